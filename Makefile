@@ -7,11 +7,13 @@ PDK_ROOT   ?= /opt/pdk
 KIT        := $(PDK_ROOT)/ihp-sg13g2
 XSCHEMRC   := $(KIT)/libs.tech/xschem/xschemrc
 PYTHON     ?= python3
+# phase-noise plot: the parameter file the model bench wrote at tt
+MODEL_PARAMS ?= build/signoff/nevquad/spec/model/tt/params_tt.json
 
 LEAF_SCH   := $(wildcard cells/*.sch)
 LEAF_SPICE := $(patsubst cells/%.sch,build/cells/%.spice,$(LEAF_SCH))
 
-.PHONY: all cells logic setup test loop loop-transistor sweep plots clean
+.PHONY: all cells logic setup test loop loop-transistor inj-spur model-bench sweep plots clean
 
 all: cells logic
 
@@ -48,12 +50,24 @@ test: setup all
 	bash tests/logic/run_cosim_smoke.sh
 
 # ---- main job: the typical closed loop ----------------------------------------
+# Fits and the settling run, as the loop bench runs them in CI
 loop: setup all
-	$(PYTHON) benches/loop/run.py loop
+	$(PYTHON) benches/loop/run.py settling
 
-# Transistor run of the loop, started in lock: about 40 minutes at tt
+# Transistor run of the loop alone, after the fits: about 50 minutes at tt
 loop-transistor: setup all
 	$(PYTHON) benches/loop/run.py transistor
+
+# Spur, weak f_L and turn phases on transistors: about 2.5 CPU hours a corner
+inj-spur: setup all
+	$(PYTHON) benches/inj/run.py
+
+# Model bench at one corner (CORNER=tt|slow|fast), outside CI
+CORNER ?= tt
+model-bench: setup all
+	mkdir -p build/model
+	cat signoff/nevquad.toml benches/model/bench.toml > build/model/nevquad_model.toml
+	signoff sim build/model/nevquad_model.toml model --corner $(CORNER) --out build/model/$(CORNER)
 
 # ---- longer runs, results recorded in doc/records -----------------------------
 sweep: setup
@@ -64,7 +78,7 @@ sweep: setup
 	done
 
 plots: setup
-	$(PYTHON) -m model.plot_noise
+	$(PYTHON) -m model.plot_noise --params $(MODEL_PARAMS) --run "model bench, $(MODEL_PARAMS)"
 	$(PYTHON) benches/osc/plot.py
 
 clean:

@@ -6,7 +6,7 @@ S {}
 E {}
 T {bias.sch   beta-multiplier bias, nbias for 100 uA tail units} -40 -200 0 0 0.4 0.4 {}
 T {Junction areas: pre-layout, the kit model computes AS/AD/PS/PD from w and ng.} -40 -160 0 0 0.2 0.2 {}
-T {en is a vdig-level input; its inverters run on vdd, 0.3 V short of full drive.} -40 -140 0 0 0.2 0.2 {}
+T {en is a vdig-level input; its inverters run on vdd as HV devices, as do the switches whose gates swing to vdd.} -40 -140 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -200 -100 0 0 {name=p1 lab=en}
 C {devices/opin.sym} -200 -70 0 0 {name=p2 lab=nbias}
 C {devices/iopin.sym} -200 -40 0 0 {name=p3 lab=vdd}
@@ -29,25 +29,25 @@ C {devices/lab_pin.sym} 380 0 0 0 {name=l10 lab=pg}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l11 lab=nd}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l12 lab=vdd}
 T {x2 mirror, 200 uA out} 440 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MPOFF l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=env}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l15 lab=pg}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l16 lab=vdd}
-T {off: pg to vdd} 640 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MPS l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {HV off: pg to vdd} 640 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MPS l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l18 lab=enb}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l19 lab=x}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l20 lab=vdd}
-T {start-up pull-up, few uA} 840 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MPI1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {HV start-up pull-up, few uA} 840 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=MPI1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l22 lab=en}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l23 lab=enb}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l24 lab=vdd}
 T {en inverter} 1040 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MPI2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l26 lab=enb}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l27 lab=env}
@@ -71,43 +71,43 @@ C {devices/lab_pin.sym} 380 200 0 0 {name=l38 lab=nd}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l40 lab=vss}
 T {2 tail units as diode} 440 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MNOFF1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=MNOFF1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 170 0 0 {name=l41 lab=n1}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l42 lab=enb}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 620 200 0 0 {name=l44 lab=vss}
-T {off: core to zero} 640 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MNOFF2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {HV off: core to zero} 640 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 200 0 0 {name=MNOFF2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 170 0 0 {name=l45 lab=nbias}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l46 lab=enb}
 C {devices/lab_pin.sym} 820 230 0 0 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l48 lab=vss}
-T {off: nbias to vss} 840 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MNS1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {HV off: nbias to vss} 840 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 200 0 0 {name=MNS1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 170 0 0 {name=l49 lab=pg}
 C {devices/lab_pin.sym} 980 200 0 0 {name=l50 lab=x}
 C {devices/lab_pin.sym} 1020 230 0 0 {name=l51 lab=n1}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l52 lab=vss}
-T {start-up kick pg to n1} 1040 210 0 0 0.2 0.2 {}
+T {HV start-up kick pg to n1} 1040 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MNS2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 170 0 0 {name=l53 lab=x}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l54 lab=n1}
 C {devices/lab_pin.sym} 1220 230 0 0 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 1220 200 0 0 {name=l56 lab=vss}
 T {running: start-up off} 1240 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MNS3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 200 0 0 {name=MNS3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 170 0 0 {name=l57 lab=x}
 C {devices/lab_pin.sym} 1380 200 0 0 {name=l58 lab=enb}
 C {devices/lab_pin.sym} 1420 230 0 0 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 1420 200 0 0 {name=l60 lab=vss}
-T {off: start-up held off} 1440 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=MNI1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {HV off: start-up held off} 1440 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 200 0 0 {name=MNI1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 170 0 0 {name=l61 lab=enb}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=l62 lab=en}
 C {devices/lab_pin.sym} 1620 230 0 0 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 1620 200 0 0 {name=l64 lab=vss}
 T {en inverter} 1640 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=MNI2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 200 0 0 {name=MNI2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 170 0 0 {name=l65 lab=env}
 C {devices/lab_pin.sym} 1780 200 0 0 {name=l66 lab=enb}
 C {devices/lab_pin.sym} 1820 230 0 0 {name=l67 lab=vss}

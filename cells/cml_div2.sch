@@ -8,6 +8,7 @@ T {cml_div2.sch  clearable CML divide-by-two for the divide-by-8} -400 -900 0 0 
 C {devices/ipin.sym} -400 -800 0 0 {name=p1 lab=in_p}
 C {devices/ipin.sym} -400 -760 0 0 {name=p2 lab=in_n}
 C {devices/ipin.sym} -400 -720 0 0 {name=p3 lab=clr}
+C {devices/ipin.sym} -300 -720 0 0 {name=p9 lab=en}
 C {devices/opin.sym} -300 -800 0 0 {name=p4 lab=out_p}
 C {devices/opin.sym} -300 -760 0 0 {name=p5 lab=out_n}
 C {devices/ipin.sym} -400 -680 0 0 {name=p6 lab=nbias}
@@ -27,7 +28,7 @@ C {devices/lab_pin.sym} -400 -300 0 0 {name=l6 lab=gp}
 C {sg13g2_pr/cap_cmim.sym} -300 -330 0 0 {name=C2 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -300 -360 0 0 {name=l7 lab=in_n}
 C {devices/lab_pin.sym} -300 -300 0 0 {name=l8 lab=gn}
-T {shift sinks, one unit each; junction areas from w and ng (pre-layout)} -400 -260 0 0 0.2 0.2 {}
+T {shift sinks, one unit each, never switched: without them the clock gates sit at the input level, up to vdd, over an LV oxide; junction areas from w and ng (pre-layout)} -400 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -190 0 0 {name=M1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -380 -220 0 0 {name=l9 lab=gp}
 C {devices/lab_pin.sym} -420 -190 0 0 {name=l10 lab=nbias}
@@ -86,7 +87,7 @@ C {devices/lab_pin.sym} 420 -420 0 0 {name=l47 lab=tm}
 C {devices/lab_pin.sym} 420 -450 0 0 {name=l48 lab=vss}
 T {tail: 10 units, 1 mA} 0 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -320 0 0 {name=M6 l=0.5u w=2u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 120 -350 0 0 {name=l49 lab=tm}
+C {devices/lab_pin.sym} 120 -350 0 0 {name=l49 lab=tmt}
 C {devices/lab_pin.sym} 80 -320 0 0 {name=l50 lab=nbias}
 C {devices/lab_pin.sym} 120 -290 0 0 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 120 -320 0 0 {name=l52 lab=vss}
@@ -138,7 +139,7 @@ C {devices/lab_pin.sym} 1020 -420 0 0 {name=l83 lab=ts}
 C {devices/lab_pin.sym} 1020 -450 0 0 {name=l84 lab=vss}
 T {tail: 10 units, 1 mA} 600 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -320 0 0 {name=M10 l=0.5u w=2u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 720 -350 0 0 {name=l85 lab=ts}
+C {devices/lab_pin.sym} 720 -350 0 0 {name=l85 lab=tst}
 C {devices/lab_pin.sym} 680 -320 0 0 {name=l86 lab=nbias}
 C {devices/lab_pin.sym} 720 -290 0 0 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 720 -320 0 0 {name=l88 lab=vss}
@@ -161,3 +162,19 @@ C {devices/lab_pin.sym} 1340 -770 0 0 {name=l98 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1400 -800 0 0 {name=Cw6 model=cparasitic C=3f spiceprefix=X}
 C {devices/lab_pin.sym} 1400 -830 0 0 {name=l99 lab=gn}
 C {devices/lab_pin.sym} 1400 -770 0 0 {name=l100 lab=vss}
+T {enable switch, 20 um: 40 mV at 1 mA; off, the tail's gate stays on nbias and its drain falls to vss} 250 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -320 0 0 {name=M11 l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 -350 0 0 {name=l101 lab=tm}
+C {devices/lab_pin.sym} 280 -320 0 0 {name=l102 lab=en}
+C {devices/lab_pin.sym} 320 -290 0 0 {name=l103 lab=tmt}
+C {devices/lab_pin.sym} 320 -320 0 0 {name=l104 lab=vss}
+T {enable switch as master} 850 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -320 0 0 {name=M12 l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 -350 0 0 {name=l105 lab=ts}
+C {devices/lab_pin.sym} 880 -320 0 0 {name=l106 lab=en}
+C {devices/lab_pin.sym} 920 -290 0 0 {name=l107 lab=tst}
+C {devices/lab_pin.sym} 920 -320 0 0 {name=l108 lab=vss}
+T {idle pull-down, 20 kohm, 75 uA: with the tails off, out_p sits 30 mV below out_n, so the tap reads a clean 0} 1100 -700 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1100 -620 0 0 {name=R7 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0}
+C {devices/lab_pin.sym} 1100 -650 0 0 {name=l109 lab=out_p}
+C {devices/lab_pin.sym} 1100 -590 0 0 {name=l110 lab=vss}

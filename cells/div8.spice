@@ -3,17 +3,24 @@
 * =============================================================================
 * s0 and s1 are read only after the window closes and the stages stop, so
 * their converters need a correct static level; s2 clocks the counter and
-* makes full CMOS edges at 1.6 GHz.
+* makes full CMOS edges at 1.6 GHz. en opens the series switches between
+* every latch tail and its emitters: the tail gates stay on nbias, so the
+* shared bias line takes no gate charge when the divider turns on. The
+* level-shift sinks and the taps stay biased (0.9 mA from vdd).
 
-.subckt div8 in_p in_n clr s0 s1 s2 nbias vdd vdig vss
+.subckt div8 in_p in_n clr en s0 s1 s2 nbias vdd vdig vss
 
-* ---- clear buffer -------------------------------------------------------------
+* ---- clear and enable buffers --------------------------------------------------
 xclear   clear    clr      vdig     vss      sg13g2_buf_1
+xenable  enable   en       vdig     vss      sg13g2_buf_1
 
 * ---- divider chain ------------------------------------------------------------
-xstage0  in_p     in_n     clear    d0_p     d0_n     nbias  vdd  vss       cml_div2
-xstage1  d0_p     d0_n     clear    d1_p     d1_n     nbias  vdd  vss       cml_div2
-xstage2  d1_p     d1_n     clear    d2_p     d2_n     nbias  vdd  vss       cml_div2
+xstage0  in_p     in_n     clear    enable   d0_p     d0_n     nbias  vdd  vss
++        cml_div2
+xstage1  d0_p     d0_n     clear    enable   d1_p     d1_n     nbias  vdd  vss
++        cml_div2
+xstage2  d1_p     d1_n     clear    enable   d2_p     d2_n     nbias  vdd  vss
++        cml_div2
 
 * ---- CMOS taps ----------------------------------------------------------------
 xtap0    d0_p     d0_n     s0       nbias    vdd      vdig   vss            cml2cmos

@@ -12,11 +12,11 @@ C {devices/opin.sym} -300 -560 0 0 {name=p4 lab=out_n}
 C {devices/ipin.sym} -400 -520 0 0 {name=p5 lab=nbias}
 C {devices/iopin.sym} -400 -480 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -400 -440 0 0 {name=p7 lab=vss}
-T {loads: 76 ohm, 4.7 mA from the bias cell gives 0.36 V swing} 0 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -560 0 0 {name=R1 w=4e-6 l=0.9e-6 model=rppd body=vss spiceprefix=X b=0}
+T {loads: 90 ohm, 4.0 mA gives 0.36 V swing} 0 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -560 0 0 {name=R1 w=4e-6 l=1.07e-6 model=rppd body=vss spiceprefix=X b=0}
 C {devices/lab_pin.sym} 0 -590 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 0 -530 0 0 {name=l2 lab=out_n}
-C {sg13g2_pr/rppd.sym} 100 -560 0 0 {name=R2 w=4e-6 l=0.9e-6 model=rppd body=vss spiceprefix=X b=0}
+C {sg13g2_pr/rppd.sym} 100 -560 0 0 {name=R2 w=4e-6 l=1.07e-6 model=rppd body=vss spiceprefix=X b=0}
 C {devices/lab_pin.sym} 100 -590 0 0 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 100 -530 0 0 {name=l4 lab=out_p}
 T {input pair, Nx=3 for 2 mA a device} 0 -480 0 0 0.2 0.2 {}
@@ -30,8 +30,8 @@ C {devices/lab_pin.sym} 120 -430 0 0 {name=l9 lab=out_p}
 C {devices/lab_pin.sym} 80 -400 0 0 {name=l10 lab=in_n}
 C {devices/lab_pin.sym} 120 -370 0 0 {name=l11 lab=tail}
 C {devices/lab_pin.sym} 120 -400 0 0 {name=l12 lab=vss}
-T {tail: 40 units, 4 mA; junction areas from w and ng (pre-layout)} 0 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 -250 0 0 {name=M1 l=0.5u w=2u ng=1 m=40 model=sg13_lv_nmos spiceprefix=X}
+T {tail: 40 units of 100 uA at the tail's Vds (w 1.58u: 2u gave 105 uA switching, 119 uA at rest); junction areas from w and ng (pre-layout)} 0 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 -250 0 0 {name=M1 l=0.5u w=1.58u ng=1 m=40 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 -280 0 0 {name=l13 lab=tail}
 C {devices/lab_pin.sym} 40 -250 0 0 {name=l14 lab=nbias}
 C {devices/lab_pin.sym} 80 -220 0 0 {name=l15 lab=vss}

@@ -12,6 +12,7 @@
 + count0 count1 count2 count3 count4 count5 count6
 + count7 count8 count9 count10 count11 count12
 + ck0 ck180 ck90 ck270
++ c5 amp0 amp1 amp2 amp_hi inj_weak wsel0 wsel1 div_en
 + vdd vdig vss
 + f0
 + f1
@@ -151,6 +152,8 @@ xcore    tp       tn
 +        count0   count1   count2   count3   count4   count5   count6
 +        count7   count8   count9   count10  count11  count12
 +        ck0      ck180    ck90     ck270
++        c5       amp0     amp1     amp2     amp_hi   inj_weak wsel0    wsel1
++        div_en
 +        nbias    vdd      vdig     vss      nevquad_core
 
 * ---- fine bank --------------------------------------------------------------

@@ -55,8 +55,8 @@ C {devices/lab_pin.sym} 220 -280 0 0 {name=l25 lab=emh}
 C {devices/lab_pin.sym} 180 -250 0 0 {name=l26 lab=ckn}
 C {devices/lab_pin.sym} 220 -220 0 0 {name=l27 lab=tsm}
 C {devices/lab_pin.sym} 220 -250 0 0 {name=l28 lab=vss}
-T {tail: 30 units, 3 mA} 0 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -120 0 0 {name=M3 l=0.5u w=2u ng=1 m=30 model=sg13_lv_nmos spiceprefix=X}
+T {tail: 30 units of 100 uA at the tail's Vds while switching (w 1.92u: 2u gave 104 uA)} 0 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -120 0 0 {name=M3 l=0.5u w=1.92u ng=1 m=30 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 -150 0 0 {name=l29 lab=tsm}
 C {devices/lab_pin.sym} 80 -120 0 0 {name=l30 lab=nbias}
 C {devices/lab_pin.sym} 120 -90 0 0 {name=l31 lab=vss}
@@ -102,8 +102,8 @@ C {devices/lab_pin.sym} 820 -280 0 0 {name=l57 lab=esh}
 C {devices/lab_pin.sym} 780 -250 0 0 {name=l58 lab=ckp}
 C {devices/lab_pin.sym} 820 -220 0 0 {name=l59 lab=tss}
 C {devices/lab_pin.sym} 820 -250 0 0 {name=l60 lab=vss}
-T {tail: 30 units, 3 mA} 600 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -120 0 0 {name=M6 l=0.5u w=2u ng=1 m=30 model=sg13_lv_nmos spiceprefix=X}
+T {tail as master} 600 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -120 0 0 {name=M6 l=0.5u w=1.92u ng=1 m=30 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 -150 0 0 {name=l61 lab=tss}
 C {devices/lab_pin.sym} 680 -120 0 0 {name=l62 lab=nbias}
 C {devices/lab_pin.sym} 720 -90 0 0 {name=l63 lab=vss}

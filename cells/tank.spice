@@ -8,16 +8,17 @@
 
 * ---- core of the tank: coil, oscillator, coarse bank, trim, rails ------------
 .subckt tank_core tp tn
-+ c0 c1 c2 c3 c4
++ c0 c1 c2 c3 c4 c5
++ amp0 amp1 amp2
 + en nbias vdd vdig vss
 
 Xcoil   tp      tn      vdd     vss     coil
-Xcore   tp      tn      en      nbias   vdd     vss     osc_core
-Xcoarse tp      tn      c0      c1      c2      c3      c4      vdd     vdig    vss     bank_coarse
+Xcore   tp      tn      en      amp0    amp1    amp2    nbias   vdd     vdig    vss     osc_core
+Xcoarse tp      tn      c0      c1      c2      c3      c4      c5      vdd     vdig    vss     bank_coarse
 
-* 42 fF across the tank (84 fF a side) holds the top of the range near
-* 14.5 GHz with the real injpair, qdiv and div8buf on the tank
-Xpad    tp      tn      cap_cmim        w=5.3u  l=5.3u  m=1
+* trim pad: 37 fF across the tank (74 fF a side) places the range for
+* the corners with every real tank load on it
+Xpad    tp      tn      cap_cmim        w=5u    l=5u    m=1
 
 * tank rails from the core to the coil and the banks
 Xwp     tp      vss     cparasitic      C=10f
@@ -27,7 +28,8 @@ Xwn     tn      vss     cparasitic      C=10f
 
 * ---- whole tank: core and the 128-unit fine bank ------------------------------
 .subckt tank tp tn
-+ c0 c1 c2 c3 c4
++ c0 c1 c2 c3 c4 c5
++ amp0 amp1 amp2
 + en nbias vdd vdig vss
 + f0
 + f1
@@ -158,7 +160,8 @@ Xwn     tn      vss     cparasitic      C=10f
 + f126
 + f127
 
-Xtcore  tp      tn      c0      c1      c2      c3      c4      en      nbias   vdd     vdig    vss     tank_core
+Xtcore  tp      tn      c0      c1      c2      c3      c4      c5      amp0    amp1    amp2
++       en      nbias   vdd     vdig    vss     tank_core
 Xfine   tp      tn      vdd     vdig    vss
 + f0
 + f1
@@ -287,6 +290,7 @@ Xfine   tp      tn      vdd     vdig    vss
 + f124
 + f125
 + f126
-+ f127 bank_fine
++ f127
++ bank_fine
 
 .ends tank

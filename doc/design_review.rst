@@ -47,7 +47,7 @@ The table gives each finding, its fix and the run that covers it.
        search with static inputs, elflop always on.
      - Oscillator bench ``load_shift_mhz`` at one code, search against lock
        loading.
-     - met: 0.79 / 1.64 / 0.60 MHz at tt / slow / fast, osc bench
+     - missed after the finer fine step: 1.29, 1.51 and 0.84 MHz at tt, slow and fast, 1.62, 2.12 and 1.00 fine steps against 1 (osc bench row load_shift, pending)
    * - R3
      - A count window gated on the logic clock can be one reference cycle
        long or short at some supply and temperature.
@@ -106,7 +106,7 @@ The table gives each finding, its fix and the run that covers it.
      - MIM plus switch units with rppd-biased switch nodes; qdiv clock pair
        AC-coupled with gates near 0.8 V.
      - Oscillator bench MOS terminal extremes; qdiv clock pair Vds.
-     - open: on switch nodes dip 35 mV below vss (mos_terminal_floor)
+     - partly: the bank switch nodes now rest at 0.07 vdd; kit driver outputs still dip below vss (mos_terminal_floor)
    * - R11
      - A stopped reference freezes the logic with lock high.
      - misses a row
@@ -179,3 +179,230 @@ was checked against the design as built, by the shortest run that shows it.
        loss the sequencer leaves start only if re-search is enabled.
      - Logic bench case of a 200 ns reference stop with re-search disabled.
      - fixed: asynchronous sticky lol, case in tests/logic/function_tb.sv
+
+3. Review of the first closed loop
+==================================
+
+The first landed loop was read by three reviewers (the tank and injection;
+the dividers, lanes and counter; the loop bench, model and logic), who also
+made short runs to show a case. The table gives each finding, its fix and
+the run that covers it, with its state after the revision that carries the
+fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 28 18 8
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - L1
+     - tspc_cnt's first stage toggled on the rising edge of div8's bit 2, so
+       a count ending at 4 to 7 mod 8 read 8 high and the search stepped the
+       wrong way; 1 to 2 counts were lost at the window's start.
+     - blocks lock
+     - The first stage is clocked from the inverse of bit 2, and a kit buffer
+       stretch holds div8buf's gate open past the window's end, where 3 to 4
+       counts were lost.
+     - Chained transistor run of div8buf, div8 and tspc_cnt behind the
+       re-timed window, windows ending on every residue 0 to 7, at every
+       corner and at the slow corner's top frequency (model bench,
+       ``count_error``).
+     - fixed at tt and fast in design runs of benches/counter (schematic): count 256/256, 260/260, 261/261, 262/262 at tt, 280/280 at 14.0 GHz at fast; missed at slow, where div8's first stage drops input cycles (counter_slow); the model bench that prints count_error runs outside CI (counter)
+   * - L2
+     - With no fine code inside the dead band, locked mode steps between two
+       codes every 16 cycles; the lock detector counted agreeing cycles
+       whatever their direction, so lock never rose.
+     - blocks lock
+     - A reversal between adjacent codes with no dead cycle between them
+       counts as the null seen.
+     - function_tb and the logic bench with dead bands of 0.3 and 0.7
+       codes and the null at x.5.
+     - fixed in the RTL: function_tb locks and holds with dead bands of 0.3 and 0.7 codes; the cocotb bench on the phase plant still misses the 0.3-code case (logic_bench)
+   * - L3
+     - run_function.sh exited 0 whatever the failure count.
+     - check cannot fail
+     - The script fails on any count but 0; the fault script takes that exit
+       as the catch.
+     - The planted track fault (tests/logic/run_function_fault.sh).
+     - met: the unpatched run_function.sh exits 1 on the planted track fault (36 failures)
+   * - L4
+     - The settling run's elflop null was the injection null by construction
+       and its dead band derived, so residual_detuning could not fail; f_L
+       was fitted as 1/(2 pi tau) but applied as a per-pulse gain.
+     - check cannot fail
+     - The turn phases of early and late against the injection null are
+       measured on transistors at each corner, in both strengths, and the
+       settling run takes them; g = 1 - exp(-T_ref/tau), f_L = f_ref g / 2 pi.
+     - Injection bench turn phases; loop bench settling run.
+     - partly: g and f_L are one quantity in the fits and the model; the turn-phase run is written and tested on synthetic records but not run on transistors (inj_turn_phases, loop_turn_phases)
+   * - L5
+     - The transistor run paired each decision with the wrong pulse, and its
+       logic left reset after the run had ended.
+     - blocks a row
+     - Each decision is paired with the pulse before its state-4 edge, the
+       step lies 5 or more reference cycles before a logic clock edge, the
+       settled error is taken before the step, and the logic leaves reset in
+       its first two cycles.
+     - Transistor run in the loop bench at every corner.
+     - built: the transistor run pairs decisions from refdiv8's state bits; its one run at tt (schematic) read count_error 0 and 10 sign errors, elflop reading early and late both high (lock_sign); it runs as make loop-transistor, outside CI (lock_count)
+   * - L6
+     - The model's Python copy of the logic was one cycle short per count,
+       hiding about 0.15 us of lock time.
+     - misses a row
+     - Lock time from the RTL itself against the plant model (cocotb on
+       Icarus); the copy is no longer used for lock time.
+     - Logic bench sweep; model bench lock_time_us.
+     - fixed in structure: nothing imports model/logic.py; lock time comes from the RTL in cocotb, whose sweep still misses (lock_time, logic_bench)
+   * - L7
+     - HBT Vce reached 1.578 V (core) and 1.668 V (injection pair) at fast
+       with a fixed tail.
+     - reliability
+     - Amplitude calibration of a shared tail DAC (V5).
+     - Oscillator bench vce_max_v at every corner and at the crossings.
+     - met at the corners: largest Vce on the tank 1.32, 1.37 and 1.34 V at tt, slow and fast with the calibrated code (osc bench design run, schematic; row vce_tank); 1.23 to 1.36 V at the two crossings run
+   * - L8
+     - LV oxides saw more than 1.32 V in qdiv, pulsegen, bias, osc_core and
+       the bank pull-ups.
+     - reliability
+     - HV devices or a mid-level bias where 1.5 V appears; pulse width
+       re-trimmed.
+     - Oscillator bench lv_max_v; terminal extremes printed by each bench.
+     - partly: pulsegen's trims, converter and shifts, the bias enable and the bank pull-ups are HV devices; cml2cmos and div8buf on the tank's loads still reach 1.46 to 1.57 V (lv_oxide_osc), and the counter chain up to 1.67 V at fast (counter_overstress)
+   * - L9
+     - The oscillator bench judged a tank with stand-in loads that ran 46 to
+       57 MHz below the loop's.
+     - misses a row
+     - One set of tank lines (benches/lib/tank_loads.spice) with the real
+       pulsegen held quiet, for the osc bench and the loop's fits; codes
+       labelled simulated; the fine step keeps its sign.
+     - Oscillator bench and loop fits.
+     - fixed: benches/lib/tank_loads.spice serves the osc bench and the loop's fits; fit codes are labelled simulated; the fine step is printed signed
+   * - L10
+     - Power 62.8 mW against 50 (div8 parked on, bias units at 118 uA,
+       lanebuf over budget).
+     - misses a row
+     - div8 biased from cnt_clr to the read-out only, tails sized for their
+       real Vds, every block's current printed.
+     - Transistor run power_mw and its current table.
+     - partly: div8 has its enable switch, qdiv and lanebuf tails were resized; the transistor run at tt read 48.48 mW, under 50 by 3 %, over the 45.9 mW budget, outside CI (power)
+   * - L11
+     - Lane duty was measured single-ended and no duty_pct was printed.
+     - misreports a row
+     - Duty at the differential crossing, printed as d and 100 - d.
+     - Lane bench under signoff.
+     - pending (lane_duty, lane_duty_corners): the output path is the next part of the work
+   * - L12
+     - The qdiv, elflop and div8 benches could not fail on function.
+     - check cannot fail
+     - Judge the division ratio, run the range ends at slow and fast from the
+       real tank, find the self-oscillation frequency.
+     - qdiv bench under signoff; the chained counter run judges div8's ratio.
+     - partly: the counter chain judges each divider stage's ratio; the qdiv bench is not yet under signoff (quad_error)
+   * - L13
+     - The 20-seed figures came from uncommitted decks.
+     - unverifiable row
+     - qdiv and lane benches under signoff with samples = 20.
+     - signoff run.
+     - pending (quad_error, lane_duty): the output path is the next part of the work
+   * - L14
+     - The reference spur is set by the pulses' harmonics 15 and 17, about
+       20 log(1.2 f_L/f_ref): -31 dBc in strong injection.
+     - misses a row
+     - Strong injection in acquire, weak in locked mode (a register-selected
+       fraction of injpair's tail); 6-bit coarse bank, fine step at most
+       0.9 MHz; locked-mode dead band wider than one code's phase move.
+     - Injection bench spur_dbc at every corner, tracked code and one step
+       either side.
+     - built, not measured: two strengths from injpair's tail (weak_sel reset 1, 1/6 of strong), 6-bit coarse bank, fine step under 0.9 MHz; the spur run exists as make inj-spur and has not finished at any corner (ref_spur)
+
+4. Review of the revision
+=========================
+
+Two further reviewers read the revision carrying L1 to L14, by reading and
+hand arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 28 18 8
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - V1
+     - The reversal rule read locked on a loop hunting across three codes
+       with a 1.5-code dead band.
+     - misses a row
+     - A reversal counts only between adjacent codes with no dead cycle
+       between them; on re-entry the extra half width is stepped a code at a
+       time while the decisions stay dead.
+     - function_tb and logic bench: a band drifting half a code in locked
+       mode.
+     - fixed in the RTL (function_tb drift and hunt cases); the cocotb bench's drifting band passes at tt and slow and misses at fast (logic_bench)
+   * - V2
+     - Switching div8's tails on drew 0.35 pC from nbias, leaving every tail
+       about 30 % low when the window opened.
+     - blocks lock
+     - A series switch between div8's tails and their emitters; the tail
+       gates stay on nbias.
+     - Chained counter run: the first window after enable.
+     - fixed: the first window after enable read exact at tt and fast; nbias dips 0.39 mV (benches/counter design runs, schematic)
+   * - V3
+     - Fine bits at Wf = 64 pushed the turn-on detuning past f_L after one
+       wrong decision.
+     - blocks lock
+     - Every fine bit at Wf = 128, ending at the bin centre, compare ">=".
+     - Logic bench sweep prints the worst turn-on detuning.
+     - built in the RTL; the cocotb sweep on a planned 6-bit plant reads a worst turn-on detuning of 16.6 MHz (logic_bench)
+   * - V4
+     - The worst lock time held a second fine search.
+     - misses a row
+     - No second fine search; a 3-bit re-centre from the code that the band
+       pick's counts predict, only outside [16, 112].
+     - Logic bench worst lock time over the sweep.
+     - built in the RTL; the cocotb sweep finds the 3-bit re-centre window too narrow for the prediction's error (logic_bench)
+   * - V5
+     - A fixed tail cannot hold Vce under 1.5 V at fast and 0.3 V of swing
+       at slow.
+     - reliability
+     - Amplitude calibration in start: ampdet and a tail DAC shared by
+       osc_core and injpair, 0.40 to 0.45 V a side.
+     - Oscillator bench at the corners and crossings with the calibrated
+       code; logic bench amplitude case.
+     - met at the corners: the calibration picks codes 1, 6 and 0 and holds 0.413, 0.419 and 0.408 V a side at tt, slow and fast (osc bench, row swing_calibrated); missed at the ss -40 C crossing, 0.366 V at the top code (swing_crossing); the swing at the band that holds 12.8 GHz reads 0.38 to 0.47 V, because the swing grows with frequency
+   * - W1
+     - The spur budget added its two lines in power; they add in amplitude.
+     - costs margin
+     - Amplitude sum budgeted; the weak strength set from the measured weak
+       spur at each corner.
+     - Injection bench spur_dbc.
+     - not measured: no spur figure yet (ref_spur)
+   * - W2
+     - A fixed weak fraction could not meet both ends at the plan's f_L
+       spread.
+     - blocks a row
+     - Fine step at most 0.9 MHz; shared tail DAC; weak fraction a register
+       field whose default meets the row at every corner.
+     - Injection bench spur_dbc at every corner; osc bench fine step.
+     - built: weak_sel register field, reset 1; fine step 0.69 to 0.89 MHz at slow and fast; the default is not yet shown against the spur (ref_spur)
+   * - W3
+     - A dead band set in ps had little room in weak mode.
+     - blocks a row
+     - Locked-mode dead band half-width 2.5 to 8 ps at every corner, centred
+       on the injection null.
+     - Injection bench weak-mode turn phases.
+     - partly: the pulse generator's weak-mode dead band reads 4.97, 6.75 and 3.56 ps half-width at tt, slow and fast at its outputs (benches/inj/pulsegen.cir); not yet measured on the tank (inj_turn_phases)
+   * - W4
+     - Lock time grew to 4.3 to 4.8 us worst with the extra coarse bit, the
+       finer step and the weak settling.
+     - misses a row
+     - Top three coarse bits at Wc = 16, acquire two codes a step, weak at
+       the first reversal, lock detection during weak settling.
+     - Logic bench worst lock time over the sweep at every corner.
+     - built in the RTL; the cocotb sweep on a planned 6-bit plant reads a worst lock time of 7.2 us (lock_time, logic_bench)

@@ -47,32 +47,33 @@ def leeson_profile(frequency, oscillator):
     return 10 * np.log10(value)
 
 
-def isf_profile(frequency, oscillator):
-    """Free-running L(f), dBc/Hz, from the impulse sensitivity function:
-
-    L(f) = isf_rms^2 i^2 / (2 q_max^2 (2 pi f)^2) (1 + f_c / f),
-    f_c = device flicker corner (isf_dc / isf_rms)^2.
-    """
-    corner = oscillator["device_flicker_corner_khz"] * 1e3 \
-        * (oscillator["isf_dc"] / oscillator["isf_rms"]) ** 2
-    value = oscillator_diffusion(oscillator) / (TWO_PI * frequency) ** 2 \
-        * (1.0 + corner / frequency)
-    return 10 * np.log10(value)
+def table_profile(frequency, oscillator):
+    """Free-running L(f), dBc/Hz, from a measured profile (impulse sensitivity
+    function and the device noise at the cycle's bias points, model.isf),
+    linear in dB against log f between its points."""
+    offsets = np.asarray(oscillator["profile_offset_hz"], dtype=float)
+    levels = np.asarray(oscillator["profile_dbc_hz"], dtype=float)
+    if offsets.shape != levels.shape or np.any(np.diff(offsets) <= 0) or offsets[0] <= 0:
+        raise ValueError("oscillator profile: offsets must be positive, rising and match levels")
+    frequency = np.asarray(frequency, dtype=float)
+    if frequency.min() < offsets[0] * (1 - 1e-9) or frequency.max() > offsets[-1] * (1 + 1e-9):
+        raise ValueError("oscillator profile does not cover the integration band")
+    return np.interp(np.log(frequency), np.log(offsets), levels)
 
 
 def oscillator_profile(frequency, oscillator):
-    """The ISF form where its leaves are given, else Leeson's."""
-    if "isf_rms" in oscillator:
-        return isf_profile(frequency, oscillator)
+    """The measured profile where it is given, else Leeson's form."""
+    if "profile_offset_hz" in oscillator:
+        return table_profile(frequency, oscillator)
     return leeson_profile(frequency, oscillator)
 
 
 def oscillator_diffusion(oscillator):
     """Phase diffusion D (rad^2/s) of the 1/f^2 region: L(f) = D / (2 pi f)^2."""
-    if "isf_rms" in oscillator:
-        charge = oscillator["charge_max_fc"] * 1e-15
-        return oscillator["isf_rms"] ** 2 * oscillator["noise_current_a2_hz"] \
-            / (2.0 * charge ** 2)
+    if "profile_offset_hz" in oscillator:
+        top = oscillator["profile_offset_hz"][-1]
+        level = 10 ** (oscillator["profile_dbc_hz"][-1] / 10)
+        return level * (TWO_PI * top) ** 2
     factor = 10 ** (oscillator["noise_factor_db"] / 10)
     power = oscillator["signal_power_mw"] * 1e-3
     half_bandwidth = oscillator["centre_ghz"] * 1e9 / (2.0 * oscillator["tank_q"])

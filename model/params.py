@@ -67,10 +67,6 @@ SCHEMA = {
     },
     "oscillator_noise": {
         "centre_ghz":             "number",
-        "tank_q":                 "number",
-        "noise_factor_db":        "number",
-        "signal_power_mw":        "number",
-        "flicker_corner_khz":     "number",
     },
     "pulsegen_noise": {
         "floor_dbc_hz":           "number",
@@ -94,32 +90,53 @@ SCHEMA = {
 }
 
 # Optional leaves: a measured tuning table replaces the capacitance model,
-# a measured phase-response curve replaces the sine.
+# a measured phase-response curve replaces the sine, a phase-noise profile
+# from the impulse sensitivity function replaces Leeson's form, and the weak
+# injection's lock range and elflop band stand beside the strong ones.
 OPTIONAL = {
     "tank": {
         "table_fine_codes":       "list",
         "table_f_ghz":            "table",
+        "coarse_code":            "count",
+        "fine_step_mhz":          "number",
     },
     "injection": {
         "prc_phase_rad":          "list",
         "prc_kick_rad":           "list",
+        "weak_lock_range_mhz":    "number",
+        "pulse_width_ps":         "number",
+    },
+    "elflop": {
+        "weak_dead_band_ps":      "number",
+        "weak_offset_ps":         "number",
     },
     "oscillator_noise": {
+        "tank_q":                 "number",
+        "noise_factor_db":        "number",
+        "signal_power_mw":        "number",
+        "flicker_corner_khz":     "number",
+        "profile_offset_hz":      "list",
+        "profile_dbc_hz":         "list",
         "isf_rms":                "number",
         "isf_dc":                 "number",
-        "noise_current_a2_hz":    "number",
         "charge_max_fc":          "number",
-        "device_flicker_corner_khz": "number",
     },
 }
 
 # Optional leaves that only stand together.
 TOGETHER = {
-    "tank": ("table_fine_codes", "table_f_ghz"),
-    "injection": ("prc_phase_rad", "prc_kick_rad"),
-    "oscillator_noise": ("isf_rms", "isf_dc", "noise_current_a2_hz", "charge_max_fc",
-                         "device_flicker_corner_khz"),
+    "tank": [("table_fine_codes", "table_f_ghz")],
+    "injection": [("prc_phase_rad", "prc_kick_rad")],
+    "elflop": [("weak_dead_band_ps", "weak_offset_ps")],
+    "oscillator_noise": [("profile_offset_hz", "profile_dbc_hz", "isf_rms", "isf_dc",
+                          "charge_max_fc"),
+                         ("tank_q", "noise_factor_db", "signal_power_mw",
+                          "flicker_corner_khz")],
 }
+
+# Sections that need one of their groups: the oscillator's phase noise comes
+# from the impulse sensitivity function (measured) or from Leeson's form.
+ONE_OF = {"oscillator_noise": TOGETHER["oscillator_noise"]}
 
 
 # ---- checks -----------------------------------------------------------------
@@ -191,10 +208,14 @@ def parse(data, name="params"):
             if key in raw:
                 values[key] = _leaf(f"{name}: {section}.{key}", kind, raw[key])
         result["sources"][section] = {key: raw[key]["source"] for key in values}
-        group = TOGETHER.get(section, ())
-        present = [key for key in group if key in values]
-        if present and len(present) != len(group):
-            raise ParamError(f"{name}: [{section}] needs all of {list(group)} or none")
+        for group in TOGETHER.get(section, ()):
+            present = [key for key in group if key in values]
+            if present and len(present) != len(group):
+                raise ParamError(f"{name}: [{section}] needs all of {list(group)} or none")
+        if section in ONE_OF and not any(all(key in values for key in group)
+                                         for group in ONE_OF[section]):
+            raise ParamError(f"{name}: [{section}] needs one of "
+                             f"{[list(group) for group in ONE_OF[section]]}")
         result[section] = values
     return result
 

@@ -24,13 +24,16 @@ def wrap(theta):
 
 # ---- tuning curve -----------------------------------------------------------
 class TuningCurve:
-    """f_free(coarse, fine) in Hz, from the tank or from a measured table."""
+    """f_free(coarse, fine) in Hz, from the tank or from a measured table.
+
+    The fine code is the number of units on, 0 to fine_units inclusive.
+    """
 
     def __init__(self, tank):
         self.coarse_codes = 1 << tank["coarse_bits"]
         self.fine_codes = tank["fine_units"]
         coarse = np.arange(self.coarse_codes)[:, None]
-        fine = np.arange(self.fine_codes)[None, :]
+        fine = np.arange(self.fine_codes + 1)[None, :]
 
         if "table_f_ghz" in tank:
             # measured: f at a few fine codes per coarse code, linear between
@@ -40,8 +43,17 @@ class TuningCurve:
                 raise ValueError("tuning table is not coarse codes by fine points")
             if np.any(np.diff(points) <= 0):
                 raise ValueError("tuning table fine codes do not rise")
-            self.table = np.array([np.interp(np.arange(self.fine_codes), points, row)
-                                   for row in rows]) * 1e9
+            # beyond the last measured point, the last segment's slope
+            codes = np.arange(self.fine_codes + 1)
+            table = []
+            for row in rows:
+                values = np.interp(codes, points, row)
+                if len(points) >= 2:
+                    slope = (row[-1] - row[-2]) / (points[-1] - points[-2])
+                    beyond = codes > points[-1]
+                    values[beyond] = row[-1] + slope * (codes[beyond] - points[-1])
+                table.append(values)
+            self.table = np.array(table) * 1e9
         else:
             # model: one side of the coil against the tank capacitance
             capacitance = tank["cap_scale"] * 1e-15 * (tank["fixed_ff"]
@@ -177,3 +189,297 @@ class Plant:
     def shift_reference(self, seconds):
         """Reference phase step: the oscillator falls behind by N times it."""
         self.theta -= TWO_PI * self.multiply * self.f_ref * seconds
+
+
+# =============================================================================
+# the logic's plant: what the RTL sees from the analog blocks
+# =============================================================================
+# Per reference cycle, with the codes the logic drives. The logic clock is
+# the reference over 8; a window gate and the decisions are taken on the
+# reference edge at state 4, half a logic cycle after the clock edge.
+
+REFMON_TIMEOUT_S = 50e-9
+
+
+def pulse_gain(tau_s, period_s):
+    """Per-pulse injection gain from the phase-step settling constant."""
+    if not (tau_s > 0 and period_s > 0):
+        raise ValueError("settling constant and period must be positive")
+    return 1.0 - math.exp(-period_s / tau_s)
+
+
+def gain_from_lock_range(lock_range_hz, f_ref):
+    """Per-pulse gain from f_L: f_L = f_ref g / 2 pi."""
+    if not (lock_range_hz > 0 and f_ref > 0):
+        raise ValueError("lock range and reference must be positive")
+    return TWO_PI * lock_range_hz / f_ref
+
+
+def elflop(timing_ps, dead_band_ps, offset_ps, period_ps=math.inf):
+    """(early, late) as 0/1 from the oscillator's timing against the null.
+
+    The leading-edge flop turns at offset + band, the trailing-edge flop at
+    offset - band; equal outputs are the dead band. Each flop reads a square
+    wave of the oscillator's phase, so both turn again half a period away:
+    a second band of the same width sits at the unstable point.
+    """
+    timing = timing_ps - offset_ps
+    if math.isfinite(period_ps):
+        timing -= period_ps * math.floor(timing / period_ps + 0.5)
+        half = period_ps / 2.0
+        early = dead_band_ps < timing < half - dead_band_ps
+        late = -half + dead_band_ps < timing < -dead_band_ps
+        return int(early), int(late)
+    return int(timing > dead_band_ps), int(timing < -dead_band_ps)
+
+
+class Strength:
+    """Injection gain and elflop band for one injection strength."""
+
+    def __init__(self, gain, dead_band_ps, offset_ps, prc=None):
+        if not 0.0 < gain < 1.0:
+            raise ValueError(f"per-pulse gain {gain} outside (0, 1)")
+        self.gain = gain
+        self.dead_band_ps = dead_band_ps
+        self.offset_ps = offset_ps
+        self.prc = prc
+
+    def kick(self, theta):
+        if self.prc is not None:
+            return self.prc(theta)
+        return self.gain * math.sin(theta)
+
+
+class Amplitude:
+    """Tank swing a side against the amp code, and ampdet's threshold."""
+
+    def __init__(self, volts, threshold_v):
+        if len(volts) != 8 or any(b <= a for a, b in zip(volts, volts[1:])):
+            raise ValueError("amplitude needs 8 values rising with the code")
+        self.volts = list(volts)
+        self.threshold_v = threshold_v
+
+    def high(self, code):
+        return int(self.volts[code] > self.threshold_v)
+
+
+class PlantSettings:
+    def __init__(self, curve, multiply, f_ref, strong, weak, amplitude,
+                 turn_on_shift_hz=0.0, sources=None):
+        self.curve = curve
+        self.multiply = multiply
+        self.f_ref = f_ref
+        self.strong = strong
+        self.weak = weak
+        self.amplitude = amplitude
+        self.turn_on_shift_hz = turn_on_shift_hz
+        self.sources = sources or {}
+
+
+def _overlay_value(overlay, key, corner):
+    try:
+        leaf = overlay[corner][key]
+        value, source = leaf["value"], leaf["source"]
+    except (KeyError, TypeError) as error:
+        raise ValueError(f"weak-mode values: no {key} for corner {corner}") from error
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"weak-mode values: {key} for corner {corner} is not a number")
+    if not isinstance(source, str) or not source.strip():
+        raise ValueError(f"weak-mode values: {key} for corner {corner} names no source")
+    return float(value), source
+
+
+def plant_settings(params, amplitude, weak_overlay=None):
+    """Plant settings from checked model parameters (model.params).
+
+    Weak-injection values come from the parameters when they hold them
+    (injection.weak_lock_range_mhz, elflop.weak_dead_band_ps,
+    elflop.weak_offset_ps), otherwise from weak_overlay, {corner: {key:
+    {"value", "source"}}}; neither is a ValueError.
+    """
+    f_ref = params["reference"]["f_mhz"] * 1e6
+    injection, flop = params["injection"], params["elflop"]
+    sources = {}
+
+    strong_gain = gain_from_lock_range(injection["lock_range_mhz"] * 1e6, f_ref)
+    prc = PhaseResponse(injection, f_ref) if "prc_phase_rad" in injection else None
+    strong = Strength(strong_gain, flop["dead_band_ps"], flop["offset_ps"], prc)
+    sources["strong"] = "; ".join(sorted({params["sources"]["injection"]["lock_range_mhz"],
+                                           params["sources"]["elflop"]["dead_band_ps"]}))
+
+    weak = {}
+    for section, key in (("injection", "weak_lock_range_mhz"), ("elflop", "weak_dead_band_ps"),
+                         ("elflop", "weak_offset_ps")):
+        if key in params[section]:
+            weak[key] = (params[section][key], params["sources"][section][key])
+        else:
+            weak[key] = _overlay_value(weak_overlay or {}, key, params["corner"])
+    weak_gain = gain_from_lock_range(weak["weak_lock_range_mhz"][0] * 1e6, f_ref)
+    weak_prc = None
+    if prc is not None:
+        scale = weak_gain / strong_gain
+        weak_prc = lambda theta: scale * prc(theta)                       # noqa: E731
+    weak_strength = Strength(weak_gain, weak["weak_dead_band_ps"][0],
+                             weak["weak_offset_ps"][0], weak_prc)
+    sources["weak"] = "; ".join(sorted({source for _, source in weak.values()}))
+
+    return PlantSettings(TuningCurve(params["tank"]), params["reference"]["multiply"], f_ref,
+                         strong, weak_strength, amplitude,
+                         params["tank"]["turn_on_shift_mhz"] * 1e6, sources)
+
+
+class Controls:
+    """The logic's outputs for one logic cycle."""
+
+    __slots__ = ("coarse", "fine", "inj_en", "inj_weak", "cnt_gate", "cnt_clr", "div_en", "amp")
+
+    def __init__(self, coarse=0, fine=0, inj_en=0, inj_weak=0, cnt_gate=0, cnt_clr=1,
+                 div_en=0, amp=0):
+        self.coarse, self.fine = coarse, fine
+        self.inj_en, self.inj_weak = inj_en, inj_weak
+        self.cnt_gate, self.cnt_clr, self.div_en = cnt_gate, cnt_clr, div_en
+        self.amp = amp
+
+
+class LoopPlant:
+    """Oscillator, injection, elflop, counter and ampdet around the logic.
+
+    theta is the oscillator's phase against N times the reference at the
+    injection instants, radians, positive when the oscillator is ahead.
+    """
+
+    COUNT_MASK = (1 << 13) - 1
+
+    def __init__(self, settings, f_ref, count_error=0, theta=0.0):
+        self.settings = settings
+        self.curve = settings.curve
+        self.multiply = settings.multiply
+        self.count_error = count_error
+        self.set_reference(f_ref)
+
+        self.k = 0
+        self.theta = theta
+        self.turns = 0
+        self.slips = 0
+        self.shift_hz = 0.0
+        self.codes = None
+        self.free_hz = 0.0
+        self.injecting = False
+        self.strength = settings.strong
+        self.amp_code = 0
+
+        self.window_open = False
+        self.count_value = 0
+        self.count_mark = 0.0
+        self.counted = False
+
+    # ---- reference and tank ------------------------------------------------------
+    def set_reference(self, f_ref):
+        self.f_ref = f_ref
+        self.period = 1.0 / f_ref
+        self.target_hz = self.multiply * f_ref
+
+    def frequency(self):
+        shift = self.settings.turn_on_shift_hz if self.injecting else 0.0
+        return self.free_hz + self.shift_hz + shift
+
+    def detuning_hz(self):
+        return self.frequency() - self.target_hz
+
+    def cycles(self):
+        """Oscillator cycles since the plant started."""
+        return self.multiply * self.k + self.turns + self.theta / TWO_PI
+
+    def timing_ps(self, theta=None):
+        theta = self.theta if theta is None else theta
+        return wrap(theta) / (TWO_PI * self.frequency()) * 1e12
+
+    def apply(self, controls):
+        codes = (controls.coarse, controls.fine)
+        if codes != self.codes:
+            self.codes = codes
+            self.free_hz = self.curve(*codes)
+        self.injecting = bool(controls.inj_en)
+        self.strength = self.settings.weak if controls.inj_weak else self.settings.strong
+
+    # ---- one reference cycle ---------------------------------------------------------
+    def reference_cycle(self):
+        theta = self.theta + TWO_PI * (self.frequency() - self.target_hz) * self.period
+        if self.injecting:
+            theta -= self.strength.kick(theta)
+        if not -math.pi < theta <= math.pi:
+            whole = math.floor((theta + math.pi) / TWO_PI)
+            theta -= TWO_PI * whole
+            self.turns += whole
+            if self.injecting:
+                self.slips += abs(whole)
+        self.theta = theta
+        self.k += 1
+
+    def free_run(self, seconds):
+        """The reference stopped: no pulses, the oscillator runs on."""
+        cycles = self.frequency() * seconds
+        whole = math.floor(cycles)
+        self.turns += whole
+        self.theta += TWO_PI * (cycles - whole)
+        if self.theta > math.pi:
+            self.theta -= TWO_PI
+            self.turns += 1
+
+    # ---- counter -----------------------------------------------------------------------
+    def _count_to_now(self, div_en):
+        now = self.cycles()
+        if div_en:
+            self.count_value += math.floor(now) - math.floor(self.count_mark)
+        self.count_mark = now
+
+    def count_reading(self, div_en):
+        if not self.counted:
+            value = 0
+        else:
+            value = (self.count_value + self.count_error) & self.COUNT_MASK
+        if not div_en:
+            value &= ~7
+        return value
+
+    # ---- one logic cycle -------------------------------------------------------------
+    def logic_cycle(self, controls):
+        """Eight reference cycles with the logic's outputs from its last edge.
+
+        Returns early, late, count and amp_hi as the logic samples them at
+        its next edge.
+        """
+        self.apply(controls)
+        if controls.cnt_clr:
+            self.window_open = False
+            self.counted = False
+            self.count_value = 0
+
+        for _ in range(3):
+            self.reference_cycle()
+        pulse_theta = self.theta
+        self.reference_cycle()
+
+        # state-4 edge: the gate and the decisions are re-timed here
+        if self.window_open:
+            self._count_to_now(controls.div_en)
+            if not controls.cnt_gate:
+                self.window_open = False
+        elif controls.cnt_gate and not controls.cnt_clr:
+            self.window_open = True
+            self.counted = True
+            self.count_mark = self.cycles()
+        strength = self.strength
+        early, late = elflop(self.timing_ps(pulse_theta), strength.dead_band_ps,
+                             strength.offset_ps, 1e12 / self.frequency())
+
+        for _ in range(4):
+            self.reference_cycle()
+        if self.window_open:
+            self._count_to_now(controls.div_en)
+
+        # ampdet evaluated at the clock edge that began this cycle, on the
+        # swing the previous code had set up
+        amp_hi = self.settings.amplitude.high(self.amp_code)
+        self.amp_code = controls.amp
+        return early, late, self.count_reading(controls.div_en), amp_hi

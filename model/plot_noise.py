@@ -2,12 +2,14 @@
 # plot_noise.py                phase noise by source, PNG for the datasheet
 # =============================================================================
 #
-#   python3 -m model.plot_noise --params model/params_tt.json \
-#       --out doc/plots/phase_noise_tt.png
+#   python3 -m model.plot_noise --params $SIGNOFF_DIR/params_tt.json \
+#       --run "model bench run NAME" --out doc/plots/phase_noise_tt.png
 #
-# Plots L(f) at 12.8 GHz of every source after the injection transfer, and
-# their sum. The curves are model estimates from the noise densities in the
-# parameter file, whose sources it names.
+# Plots L(f) at 12.8 GHz of every source after the injection transfer in
+# locked mode, their sum, and the free-running oscillator. The curves are
+# model estimates from the noise densities in the parameter file the model
+# bench wrote (device noise at frozen bias points and the simulated impulse
+# sensitivity); the title names that file's run.
 
 import argparse
 import sys
@@ -18,7 +20,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt                                     # noqa: E402
 
 from model import noise, params as parameters                      # noqa: E402
-from model.plant import PhaseResponse                              # noqa: E402
+from model.run import locked_gain                                  # noqa: E402
 
 LABELS = {
     "reference":  "reference x16",
@@ -29,21 +31,66 @@ LABELS = {
 }
 
 
+def plot_partial(path, run, out):
+    """Sources before the injection transfer, from the bench's measured blocks
+    when no whole parameter file could be written (f_L not measured)."""
+    import json
+    import math
+
+    import numpy as np
+
+    data = json.loads(open(path).read())
+    if not data.get("partial") or "oscillator_noise" not in data:
+        raise ValueError(f"{path}: neither a parameter file nor measured blocks with the"
+                         " oscillator")
+    reference = parameters.load(f"model/params_{data['corner']}.json")["reference"]
+    oscillator = {key: leaf["value"] for key, leaf in data["oscillator_noise"].items()}
+    carrier = oscillator["centre_ghz"] * 1e9
+    frequency = noise.frequency_grid(1e4, 1e8, 50)
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    axes.semilogx(frequency, noise.oscillator_profile(frequency, oscillator), color="grey",
+                  linestyle=":", label="oscillator free-running")
+    axes.semilogx(frequency, noise.reference_profile(frequency, reference) + 20 * math.log10(16),
+                  label="reference x16 (specification)")
+    for block in ("pulsegen", "qdiv", "lanebuf"):
+        edge = data.get(f"{block}_edge")
+        if edge is None:
+            continue
+        sigma, rate = edge["sigma_fs"] * 1e-15, edge["edge_rate_hz"]
+        density = np.full(frequency.size, 2 * sigma ** 2 / rate)
+        axes.semilogx(frequency, noise.profile_from_timing(density, carrier),
+                      linestyle="--" if block == "lanebuf" else "-",
+                      label=f"{LABELS[block]}, {edge['sigma_fs']:.1f} fs an edge")
+    axes.set_xlabel("offset frequency (Hz)")
+    axes.set_ylabel("L(f) at 12.8 GHz (dBc/Hz)")
+    axes.set_title(f"Phase noise by source before the injection transfer, {data['corner']}\n"
+                   "model estimate from device noise (white part; flicker not counted); "
+                   f"f_L not measured\nblocks: {run}, schematic", fontsize=8)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(out)
+    print(f"wrote {out} (before the injection transfer)")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.plot_noise")
-    parser.add_argument("--params", default="model/params_tt.json")
+    parser.add_argument("--params", required=True, help="the model bench's parameter file")
+    parser.add_argument("--run", required=True, help="the run that wrote it, for the title")
     parser.add_argument("--out", default="doc/plots/phase_noise_tt.png")
     args = parser.parse_args(argv)
 
     try:
+        if '"partial": true' in open(args.params).read():
+            return plot_partial(args.params, args.run, args.out)
         params = parameters.load(args.params)
-    except parameters.ParamError as error:
+        gain, lock_range = locked_gain(params)
+    except (parameters.ParamError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 
-    f_ref = params["reference"]["f_mhz"] * 1e6
     carrier = params["oscillator_noise"]["centre_ghz"] * 1e9
-    gain = PhaseResponse(params["injection"], f_ref).slope(0.0)
     band = params["run"]
     frequency = noise.frequency_grid(band["band_low_khz"] * 1e3, band["band_high_khz"] * 1e3, 50)
     sources = noise.by_source(params, gain, frequency)
@@ -54,13 +101,18 @@ def main(argv=None):
         style = "--" if name == "lanebuf" else "-"
         axes.semilogx(frequency, noise.profile_from_timing(density, carrier), linestyle=style,
                       label=f"{LABELS[name]}, {budget[name] * 1e12:.3f} ps")
+    free = noise.oscillator_profile(frequency, params["oscillator_noise"])
+    axes.semilogx(frequency, free, color="grey", linestyle=":",
+                  label="oscillator free-running")
     axes.semilogx(frequency, noise.profile_from_timing(sum(sources.values()), carrier),
                   color="black", linewidth=2,
-                  label=f"total, {budget['total'] * 1e12:.3f} ps rms")
+                  label=f"total from device noise, {budget['total'] * 1e12:.3f} ps rms")
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("L(f) at 12.8 GHz (dBc/Hz)")
-    axes.set_title(f"Phase noise by source, model estimate, {params['corner']} corner",
-                   fontsize=10)
+    axes.set_title(f"Phase noise by source, {params['corner']}, weak lock f_L "
+                   f"{lock_range / 1e6:.2f} MHz: model estimate from device noise\n"
+                   "(oscillator: white part; flicker not counted)\n"
+                   f"parameters written by {args.run} (schematic)", fontsize=8)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, loc="lower left")
     figure.tight_layout()

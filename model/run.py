@@ -1,22 +1,22 @@
 # =============================================================================
-# run.py                       model figures: jitter, lock time, counts
+# run.py                       model figures: jitter by source, settling
 # =============================================================================
 #
-#   python3 -m model.run --params model/params_tt.json
+#   python3 -m model.run --params FILE.json
 #
-# Prints "name = number" lines. Exits 1 when the cold start does not lock and
-# 2 when the parameter file is missing or garbled; figures that could not be
-# made are not printed.
+# Prints "name = number" lines: the jitter of every source integrated over
+# the band (an estimate from device-noise densities and simulated
+# sensitivities, not from a transient run), the deterministic wander of the
+# locked-mode tracking on the plant, and the phase-step settling constant.
+# Lock time and the count come from the RTL and the counter's transistor run
+# (the model bench), not from here. Exits 2 when the parameter file is
+# missing or garbled.
 
 import argparse
 import math
 import sys
 
-import numpy as np
-
-from model import noise, params as parameters
-from model.logic import cold_start
-from model.plant import PhaseResponse
+from model import noise, params as parameters, tracking
 from model.step import step_figures
 
 
@@ -24,25 +24,23 @@ NOISE_SECTIONS = ("reference", "oscillator_noise", "pulsegen_noise", "qdiv_noise
                   "lanebuf_noise")
 
 
-def wander_ps(record):
-    """rms of the held phase about its mean, ps (deterministic, noiseless run)."""
-    if len(record) < 2:
-        raise ValueError("no held phase record")
-    values = np.asarray(record)
-    return float(np.sqrt(np.mean((values - values.mean()) ** 2)))
+def locked_gain(params):
+    """Per-pulse gain in locked mode: weak injection where it is given."""
+    f_ref = params["reference"]["f_mhz"] * 1e6
+    injection = params["injection"]
+    lock_range = injection.get("weak_lock_range_mhz", injection["lock_range_mhz"]) * 1e6
+    gain = 2.0 * math.pi * lock_range / f_ref
+    if not 0.0 < gain < 1.0:
+        raise ValueError(f"locked-mode lock range {lock_range / 1e6} MHz gives gain {gain}")
+    return gain, lock_range
 
 
-def figures(params, f_ref=None):
-    """All model figures as an ordered list of (name, value), and the cold start."""
-    reference = params["reference"]
-    f_ref = f_ref or reference["f_mhz"] * 1e6
-    prc = PhaseResponse(params["injection"], reference["f_mhz"] * 1e6)
-    gain = prc.slope(0.0)
-    seed = params["run"]["seed"]
-    diffusion = noise.oscillator_diffusion(params["oscillator_noise"])
-
+def figures(params):
+    """All model figures as an ordered list of (name, value)."""
+    gain, lock_range = locked_gain(params)
     out = [("loop_gain_per_cycle", gain),
-           ("lock_range_mhz", prc.lock_range(f_ref) * 1e-6)]
+           ("locked_lock_range_mhz", lock_range * 1e-6),
+           ("strong_lock_range_mhz", params["injection"]["lock_range_mhz"])]
 
     # noise by source, an estimate from device-noise densities
     budget = noise.jitter_budget(params, gain)
@@ -50,30 +48,23 @@ def figures(params, f_ref=None):
         out.append((f"jitter_{name}_ps", budget[name] * 1e12))
     out.append(("jitter_random_ps", budget["total"] * 1e12))
 
-    # cold start with oscillator diffusion, seeded
-    noisy = cold_start(params, f_ref, rng=np.random.default_rng(seed), diffusion=diffusion)
-
-    # the same start without noise: deterministic wander of the tracking loop
-    quiet = cold_start(params, f_ref, rng=np.random.default_rng(seed))
-    if quiet["outcome"] == "locked":
-        wander = wander_ps(quiet["hold_record_ps"])
-        out.append(("jitter_wander_ps", wander))
-        out.append(("jitter_ps", math.hypot(budget["total"] * 1e12, wander)))
-
-    if noisy["outcome"] == "locked":
-        out.append(("lock_time_us", noisy["lock_time_us"]))
-        out.append(("hold_spread_ps", noisy["hold_spread_ps"]))
-        out.append(("hold_bound_ps", noisy["hold_bound_ps"]))
-        out.append(("lock_coarse", noisy["coarse"]))
-        out.append(("lock_fine", noisy["fine"]))
-        out.append(("lock_detuning_mhz", noisy["detuning_mhz"]))
-    if noisy["count_error"] is not None:
-        out.append(("count_error", noisy["count_error"]))
-    out.append(("lost_count", noisy["lost"]))
+    # locked-mode tracking on the plant, worst over the null's place
+    wander = 0.0
+    if "fine_step_mhz" in params["tank"]:
+        f_osc = params["reference"]["f_mhz"] * 1e6 * params["reference"]["multiply"]
+        move = tracking.code_move_ps(params["tank"]["fine_step_mhz"] * 1e6, lock_range, f_osc)
+        band = params["elflop"].get("weak_dead_band_ps", params["elflop"]["dead_band_ps"])
+        worst, results = tracking.worst_wander(params, band)
+        if any(result["slips"] for result in results):
+            raise ValueError("the plant slips a cycle in locked-mode tracking")
+        wander = worst["wander_ps"]
+        out += [("code_move_ps", move), ("dead_band_half_ps", band),
+                ("jitter_wander_ps", wander)]
+    out.append(("jitter_ps", math.hypot(budget["total"] * 1e12, wander)))
 
     for name, value in step_figures(params).items():
         out.append((name, value))
-    return out, noisy
+    return out
 
 
 def parse_changes(items):
@@ -95,38 +86,30 @@ def parse_changes(items):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.run",
                                      description="nevquad phase-domain model figures")
-    parser.add_argument("--params", default="model/params_tt.json")
-    parser.add_argument("--f-ref-mhz", type=float, default=None)
-    parser.add_argument("--events", action="store_true", help="print the mode sequence")
+    parser.add_argument("--params", required=True)
     parser.add_argument("--set", action="append", default=[], metavar="SECTION.KEY=VALUE",
-                        help="replace one value, for figures a bench has just measured")
+                        help="replace one value, for cases")
     args = parser.parse_args(argv)
 
     try:
         params = parameters.load(args.params)
         params = parameters.with_changes(params, parse_changes(args.set))
-    except parameters.ParamError as error:
+        out = figures(params)
+    except (parameters.ParamError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 
-    f_ref = args.f_ref_mhz * 1e6 if args.f_ref_mhz else None
-    out, start = figures(params, f_ref)
     print(f"# model, corner {params['corner']}, parameters {args.params}"
           + "".join(f", {item}" for item in args.set))
-    print("# jitter_*_ps: estimates from the noise densities below, not from a transient run;"
-          " jitter_wander_ps: deterministic tracking wander of a noiseless model run")
+    print("# jitter_*_ps: estimates from simulated sensitivities and device-noise densities"
+          " (oscillator from the ISF: white part, flicker upconversion not counted),"
+          " not from a transient run; jitter_wander_ps: deterministic tracking wander of the"
+          " plant in locked mode")
     for section in NOISE_SECTIONS:
         named = sorted(set(params["sources"][section].values()))
         print(f"# {section} from: {'; '.join(named)}")
     for name, value in out:
         print(f"{name} = {value:.6g}")
-    if args.events:
-        for time, mode, coarse, fine in start["events"]:
-            print(f"# {time:8.4f} us  {mode:<40s} coarse {coarse:2d} fine {fine:3d}")
-
-    if start["outcome"] != "locked":
-        print(f"error: cold start ended in {start['outcome']}", file=sys.stderr)
-        return 1
     return 0
 
 

@@ -7,6 +7,12 @@
 # settling time constant is fitted to the log of the remaining error between
 # 80% and 5% of the step, so overshoot-free first-order settling gives its
 # tau and a record that never settles raises.
+#
+# The per-pulse gain g and the lock range f_L are one quantity: each pulse
+# removes the fraction g of the phase error, so a step settles as
+# (1 - g)^k = exp(-k T_ref / tau):
+#
+#   g = 1 - exp(-T_ref / tau),   f_L = f_ref g / 2 pi
 
 import math
 
@@ -68,6 +74,26 @@ def phase_step(params, step_ps=1.0, cycles=80):
     return np.array(time), np.array(output)
 
 
+def pulse_gain(tau, f_ref):
+    """Per-pulse gain g from a phase-step settling constant, s."""
+    if not (math.isfinite(tau) and tau > 0 and f_ref > 0):
+        raise ValueError("settling constant and reference must be positive")
+    return 1.0 - math.exp(-1.0 / (f_ref * tau))
+
+
+def lock_range(tau, f_ref):
+    """f_L, Hz, from a phase-step settling constant: f_ref g / 2 pi."""
+    return f_ref * pulse_gain(tau, f_ref) / (2.0 * math.pi)
+
+
+def settling_from_lock_range(f_lock, f_ref):
+    """tau, s, of the phase step for a lock range f_L: -T_ref / ln(1 - g)."""
+    gain = 2.0 * math.pi * f_lock / f_ref
+    if not 0.0 < gain < 1.0:
+        raise ValueError(f"lock range {f_lock} Hz gives a per-pulse gain {gain} outside (0, 1)")
+    return -1.0 / (f_ref * math.log(1.0 - gain))
+
+
 def model_error_pct(tau_transistors, tau_model):
     """Disagreement of the model's settling constant, % of the transistors'."""
     if not (math.isfinite(tau_transistors) and math.isfinite(tau_model)):
@@ -78,6 +104,8 @@ def model_error_pct(tau_transistors, tau_model):
 
 
 def step_figures(params, step_ps=1.0):
+    """Settling constant of the model and the f_L it stands for (L4 relation)."""
+    f_ref = params["reference"]["f_mhz"] * 1e6
     time, output = phase_step(params, step_ps)
     tau = settling_constant(time, output, final=step_ps)
-    return {"step_tau_ns": tau * 1e9, "step_bandwidth_mhz": 1.0 / (2.0 * math.pi * tau) * 1e-6}
+    return {"step_tau_ns": tau * 1e9, "step_lock_range_mhz": lock_range(tau, f_ref) * 1e-6}

@@ -18,6 +18,7 @@ module band_search
   output logic [FINE_BITS-1:0]   fine,
   output logic                   cnt_gate,
   output logic                   cnt_clr,
+  output logic                   div_en,
   output logic                   busy,
   output logic                   done,
   output logic                   fail,
@@ -25,99 +26,159 @@ module band_search
   output logic [COUNT_BITS-1:0]  last_count
 );
 
-  // ---- window and targets -----------------------------------------------------
-  // A window of W reference cycles holds 16 W oscillator cycles at the target,
-  // so the targets are 16 x 64 and 16 x 128.
-  localparam logic [3:0]            GATE_COARSE   = 4'd7;      // 8 logic cycles, Wc = 64
-  localparam logic [3:0]            GATE_FINE     = 4'd15;     // 16 logic cycles, Wf = 128
+  // ---- windows and targets ------------------------------------------------------
+  // A window of W reference cycles holds 16 W oscillator cycles at the target.
+  // The top three coarse bits count over Wc = 16, the other three over
+  // Wc = 64; the band pick and every fine bit over Wf = 128.
+  localparam logic [3:0]            GATE_SHORT    = 4'd1;      // 2 logic cycles, W = 16
+  localparam logic [3:0]            GATE_COARSE   = 4'd7;      // 8 logic cycles, W = 64
+  localparam logic [3:0]            GATE_FINE     = 4'd15;     // 16 logic cycles, W = 128
   localparam logic [3:0]            SETTLE_CYCLES = 4'd0;      // 1 cycle, codes settle, counter clear
   localparam logic [3:0]            WAIT_CYCLES   = 4'd0;      // 1 cycle, window close and ripple
+  localparam logic [COUNT_BITS-1:0] TARGET_SHORT  = 13'd256;
   localparam logic [COUNT_BITS-1:0] TARGET_COARSE = 13'd1024;
   localparam logic [COUNT_BITS-1:0] TARGET_FINE   = 13'd2048;
-  localparam logic [FINE_BITS-1:0]  FINE_FIRST    = 8'd66;     // top bit trial, low 2 bits at mid
-  localparam logic [FINE_BITS-1:0]  MIDDLE_LOW    = 8'd32;
-  localparam logic [FINE_BITS-1:0]  MIDDLE_HIGH   = 8'd96;
+  localparam logic [2:0]            SHORT_BITS    = 3'd3;      // bits 5 to 3 at W = 16
+  localparam logic [2:0]            FINE_FIRST    = 3'd6;      // fine bits 6 to 2
+  localparam logic [2:0]            RECENTRE_FIRST = 3'd4;     // re-centre bits 4 to 2
+  localparam logic [2:0]            LAST_BIT      = 3'd2;      // bin of 4 codes, centre + 2
   localparam logic [FINE_BITS-1:0]  MARGIN_LOW    = 8'd16;
   localparam logic [FINE_BITS-1:0]  MARGIN_HIGH   = 8'd112;
-  localparam logic [1:0]            RECENTRE_MAX  = 2'd2;
+  localparam logic [FINE_BITS-1:0]  RECENTRE_HALF = 8'd16;     // half the 3-bit span
+  localparam logic [FINE_BITS-1:0]  BASE_TOP      = 8'd96;     // base + 31 within the bank
+  localparam int                    ERROR_BITS    = 9;         // pick errors held to +-255
 
   typedef enum logic [2:0] {
-    S_IDLE, S_SETTLE, S_GATE, S_WAIT, S_DECIDE, S_DONE, S_FAIL
+    S_IDLE, S_SETTLE, S_GATE, S_WAIT, S_DECIDE, S_PREDICT, S_DONE, S_FAIL
   } state_t;
 
-  typedef enum logic [1:0] {
-    P_COARSE, P_PICK_LOW, P_PICK_HIGH, P_FINE
+  typedef enum logic [2:0] {
+    P_COARSE, P_PICK_LOW, P_PICK_HIGH, P_FINE, P_RECENTRE
   } phase_t;
 
-  typedef enum logic [1:0] {
-    DIR_NONE, DIR_UP, DIR_DOWN
-  } direction_t;
+  state_t                        state,       state_next;
+  phase_t                        phase,       phase_next;
+  logic [2:0]                    bit_index,   bit_index_next;
+  logic [3:0]                    timer,       timer_next;
+  logic [COARSE_BITS-1:0]        coarse_next;
+  logic [COARSE_BITS-1:0]        pair_low,    pair_low_next;
+  logic [FINE_BITS-1:0]          base,        base_next;
+  logic [6:0]                    offset,      offset_next;
+  logic [COUNT_BITS-1:0]         last_count_next;
+  logic signed [ERROR_BITS-1:0]  error_low,   error_low_next;
+  logic signed [ERROR_BITS-1:0]  error_high,  error_high_next;
 
-  state_t                 state,       state_next;
-  phase_t                 phase,       phase_next;
-  direction_t             recentre_direction, recentre_direction_next;
-  logic [1:0]             recentres,   recentres_next;
-  logic [2:0]             bit_index,   bit_index_next;
-  logic [3:0]             timer,       timer_next;
-  logic [COARSE_BITS-1:0] coarse_next;
-  logic [FINE_BITS-1:0]   fine_next;
-  logic [COUNT_BITS-1:0]  error_low,   error_low_next;
-  logic [COUNT_BITS-1:0]  last_count_next;
-  logic                   best_valid,  best_valid_next;
-  logic [COARSE_BITS-1:0] best_coarse, best_coarse_next;
-  logic [FINE_BITS-1:0]   best_fine,   best_fine_next;
-
-  // ---- count comparisons ------------------------------------------------------
+  // ---- count comparisons ------------------------------------------------------------
+  logic                   short_window;
+  logic [COUNT_BITS-1:0]  target;
   logic                   fast_coarse, fast_fine;
-  logic [COUNT_BITS-1:0]  error_fine;
-  logic [FINE_BITS-1:0]   fine_decided;
-  logic                   want_up, want_down, margin_ok;
+  logic signed [COUNT_BITS+1:0] error_wide;
+  logic signed [ERROR_BITS-1:0] error_fine;
 
-  assign fast_coarse = count > TARGET_COARSE;
-  assign fast_fine   = count > TARGET_FINE;
-  assign error_fine  = fast_fine ? count - TARGET_FINE : TARGET_FINE - count;
+  assign short_window = (phase == P_COARSE) && (bit_index >= SHORT_BITS);
+  assign target       = short_window ? TARGET_SHORT : TARGET_COARSE;
+  assign fast_coarse  = count > target;
+  assign fast_fine    = count >= TARGET_FINE;   // ">=": the bin holds the target
+  assign error_wide   = $signed({2'b00, count}) - $signed({2'b00, TARGET_FINE});
 
-  // fine code after this decision, before the next trial bit is set
   always_comb begin
-    fine_decided = fine;
-    if (!fast_fine)
-      fine_decided[bit_index + 3'd2] = 1'b0;
+    if (error_wide > 15'sd255)       error_fine = 9'sd255;
+    else if (error_wide < -15'sd255) error_fine = -9'sd255;
+    else                             error_fine = ERROR_BITS'(error_wide);
   end
 
-  // The band searched so far whose fine code lies nearest the middle of the
-  // bank, this search included.
-  logic [FINE_BITS-1:0]   distance, best_distance;
-  logic                   improve, reverse, at_end;
-  logic [COARSE_BITS-1:0] chosen_coarse;
-  logic [FINE_BITS-1:0]   chosen_fine;
+  // ---- fine decision and bin centre --------------------------------------------
+  logic [6:0]           offset_decided;
+  logic [FINE_BITS-1:0] bin_centre;
 
-  assign distance      = (fine_decided > FINE_MID) ? fine_decided - FINE_MID : FINE_MID - fine_decided;
-  assign best_distance = (best_fine > FINE_MID) ? best_fine - FINE_MID : FINE_MID - best_fine;
-  assign improve       = !best_valid || (distance < best_distance);
-  assign chosen_coarse = improve ? coarse : best_coarse;
-  assign chosen_fine   = improve ? fine_decided : best_fine;
-
-  assign want_up   = fine_decided > MIDDLE_HIGH;
-  assign want_down = fine_decided < MIDDLE_LOW;
-  assign margin_ok = (chosen_fine >= MARGIN_LOW) && (chosen_fine <= MARGIN_HIGH);
-  assign reverse   = want_up ? (recentre_direction == DIR_DOWN) : (recentre_direction == DIR_UP);
-  assign at_end    = (recentres == RECENTRE_MAX) || (want_up ? (coarse == 5'd31) : (coarse == 5'd0));
-
-  // ---- next state ---------------------------------------------------------------
   always_comb begin
-    state_next              = state;
-    phase_next              = phase;
-    recentre_direction_next = recentre_direction;
-    recentres_next          = recentres;
-    bit_index_next          = bit_index;
-    timer_next              = timer;
-    coarse_next             = coarse;
-    fine_next               = fine;
-    error_low_next          = error_low;
-    last_count_next         = last_count;
-    best_valid_next         = best_valid;
-    best_coarse_next        = best_coarse;
-    best_fine_next          = best_fine;
+    offset_decided = offset;
+    if (!fast_fine)
+      offset_decided[bit_index] = 1'b0;
+  end
+
+  assign bin_centre = base + {1'b0, offset_decided} + 8'd2;
+
+  // ---- re-centre: band and prediction ------------------------------------------
+  // The band pick counted bands p and p + 1 at fine mid; their errors from
+  // the target, with the fine search's end code in the chosen band b, give
+  // the fine code where the next band b' meets the target:
+  //   predicted = 64 + |end - 64| x error(b') / |error(b)|, by sign of error(b').
+  // A band beyond the pair takes the pair's error step once more.
+  logic                          want_up, margin_ok, at_end;
+  logic [COARSE_BITS-1:0]        next_band;
+  logic signed [ERROR_BITS-1:0]  error_here, error_next;
+  logic signed [ERROR_BITS+1:0]  error_extrapolated;
+  logic                          next_negative;
+  logic [ERROR_BITS-2:0]         magnitude_next, magnitude_here, magnitude_fine, magnitude_low;
+  logic [6:0]                    distance;
+  logic [13:0]                   numerator;
+  logic [ERROR_BITS-2:0]         denominator;
+
+  assign want_up   = bin_centre > MARGIN_HIGH;
+  assign margin_ok = (bin_centre >= MARGIN_LOW) && (bin_centre <= MARGIN_HIGH);
+  assign at_end    = want_up ? (coarse == COARSE_TOP) : (coarse == '0);
+  assign next_band = want_up ? coarse + 6'd1 : coarse - 6'd1;
+
+  always_comb begin
+    error_here = (coarse == pair_low) ? error_low : error_high;
+    if (next_band == pair_low)
+      error_extrapolated = 11'(error_low);
+    else if (next_band == pair_low + 6'd1)
+      error_extrapolated = 11'(error_high);
+    else if (want_up)
+      error_extrapolated = 11'sd2 * 11'(error_high) - 11'(error_low);
+    else
+      error_extrapolated = 11'sd2 * 11'(error_low) - 11'(error_high);
+    if (error_extrapolated > 11'sd255)       error_next = 9'sd255;
+    else if (error_extrapolated < -11'sd255) error_next = -9'sd255;
+    else                                     error_next = ERROR_BITS'(error_extrapolated);
+  end
+
+  assign next_negative  = error_next < 0;
+  assign magnitude_next = next_negative ? 8'(-error_next) : 8'(error_next);
+  assign magnitude_here = (error_here < 0) ? 8'(-error_here) : 8'(error_here);
+  assign magnitude_fine = (error_fine < 0) ? 8'(-error_fine) : 8'(error_fine);
+  assign magnitude_low  = (error_low < 0) ? 8'(-error_low) : 8'(error_low);
+  assign distance       = (bin_centre > FINE_MID) ? 7'(bin_centre - FINE_MID) : 7'(FINE_MID - bin_centre);
+  assign numerator      = 14'(distance) * 14'(magnitude_next);
+  assign denominator    = (magnitude_here == '0) ? 8'd1 : magnitude_here;
+
+  // restoring division, one quotient bit a cycle, 6 down to 0
+  logic [13:0] remainder,  remainder_next;
+  logic [14:0] divisor,    divisor_next;
+  logic [6:0]  quotient,   quotient_next;
+  logic        saturated,  saturated_next;
+  logic        prediction_low, prediction_low_next;
+  logic [2:0]  divide_bit, divide_bit_next;
+
+  logic signed [FINE_BITS+1:0] predicted, predicted_base;
+  logic [6:0]                  quotient_final;
+
+  assign quotient_final = saturated ? 7'd127 : quotient_next;
+  assign predicted      = prediction_low ? $signed({2'b00, FINE_MID}) - $signed({3'b000, quotient_final})
+                                         : $signed({2'b00, FINE_MID}) + $signed({3'b000, quotient_final});
+  assign predicted_base = predicted - $signed({2'b00, RECENTRE_HALF});
+
+  // ---- next state -------------------------------------------------------------------
+  always_comb begin
+    state_next          = state;
+    phase_next          = phase;
+    bit_index_next      = bit_index;
+    timer_next          = timer;
+    coarse_next         = coarse;
+    pair_low_next       = pair_low;
+    base_next           = base;
+    offset_next         = offset;
+    last_count_next     = last_count;
+    error_low_next      = error_low;
+    error_high_next     = error_high;
+    remainder_next      = remainder;
+    divisor_next        = divisor;
+    quotient_next       = quotient;
+    saturated_next      = saturated;
+    prediction_low_next = prediction_low;
+    divide_bit_next     = divide_bit;
 
     case (state)
       S_IDLE, S_DONE, S_FAIL: begin
@@ -128,7 +189,9 @@ module band_search
       S_SETTLE: begin
         if (timer == 4'd0) begin
           state_next = S_GATE;
-          timer_next = (phase == P_COARSE) ? GATE_COARSE : GATE_FINE;
+          if (phase != P_COARSE)   timer_next = GATE_FINE;
+          else if (short_window)   timer_next = GATE_SHORT;
+          else                     timer_next = GATE_COARSE;
         end else begin
           timer_next = timer - 4'd1;
         end
@@ -156,70 +219,91 @@ module band_search
         timer_next      = SETTLE_CYCLES;
 
         case (phase)
-          // 5-bit successive approximation, fine at mid
+          // 6-bit successive approximation, fine at mid
           P_COARSE: begin
             if (!fast_coarse)
               coarse_next[bit_index] = 1'b0;
             if (bit_index == 3'd0) begin
-              phase_next = P_PICK_LOW;
+              // band pick counts p and p + 1; at the top code, 62 and 63
+              pair_low_next = (coarse_next == COARSE_TOP) ? COARSE_TOP - 6'd1 : coarse_next;
+              coarse_next   = pair_low_next;
+              phase_next    = P_PICK_LOW;
             end else begin
-              bit_index_next              = bit_index - 3'd1;
-              coarse_next[bit_index - 1]  = 1'b1;
+              bit_index_next             = bit_index - 3'd1;
+              coarse_next[bit_index - 1] = 1'b1;
             end
           end
 
-          // codes k and k+1 at Wf, keep the nearer
+          // codes p and p + 1 at Wf, keep the nearer
           P_PICK_LOW: begin
             error_low_next = error_fine;
-            if (coarse == 5'd31) begin
-              phase_next     = P_FINE;
-              fine_next      = FINE_FIRST;
-              bit_index_next = 3'd4;
-            end else begin
-              phase_next  = P_PICK_HIGH;
-              coarse_next = coarse + 5'd1;
-            end
+            coarse_next    = pair_low + 6'd1;
+            phase_next     = P_PICK_HIGH;
           end
 
           P_PICK_HIGH: begin
-            if (!(error_fine < error_low))
-              coarse_next = coarse - 5'd1;
+            error_high_next = error_fine;
+            if (!(magnitude_fine < magnitude_low))
+              coarse_next = pair_low;
             phase_next     = P_FINE;
-            fine_next      = FINE_FIRST;
-            bit_index_next = 3'd4;
+            base_next      = '0;
+            offset_next    = 7'd64;
+            bit_index_next = FINE_FIRST;
           end
 
-          // Top 5 fine bits, then re-centre the coarse code if needed. The
-          // search never steps back to a band it has left: a target between
-          // the middle halves of two bands would swing between them, so it
-          // keeps the searched code nearest the middle of the bank instead.
-          P_FINE: begin
-            fine_next = fine_decided;
-            if (bit_index != 3'd0) begin
-              bit_index_next                 = bit_index - 3'd1;
-              fine_next[bit_index + 3'd1]    = 1'b1;
+          // fine bits 6 to 2, or re-centre bits 4 to 2, ending at the bin centre
+          P_FINE, P_RECENTRE: begin
+            offset_next = offset_decided;
+            if (bit_index != LAST_BIT) begin
+              bit_index_next              = bit_index - 3'd1;
+              offset_next[bit_index - 1]  = 1'b1;
+            end else if (phase == P_RECENTRE || margin_ok) begin
+              // one re-centre at most, never a second full search
+              base_next   = bin_centre;
+              offset_next = '0;
+              state_next  = S_DONE;
+            end else if (at_end) begin
+              base_next   = bin_centre;
+              offset_next = '0;
+              state_next  = S_FAIL;
             end else begin
-              best_valid_next  = 1'b1;
-              best_coarse_next = chosen_coarse;
-              best_fine_next   = chosen_fine;
-              if (!want_up && !want_down) begin
-                state_next = S_DONE;
-              end else if (reverse || at_end) begin
-                coarse_next = chosen_coarse;
-                fine_next   = chosen_fine;
-                state_next  = state_t'((reverse || margin_ok) ? S_DONE : S_FAIL);
-              end else begin
-                coarse_next             = want_up ? coarse + 5'd1 : coarse - 5'd1;
-                recentre_direction_next = direction_t'(want_up ? DIR_UP : DIR_DOWN);
-                recentres_next          = recentres + 2'd1;
-                fine_next               = FINE_FIRST;
-                bit_index_next          = 3'd4;
-              end
+              // step coarse toward that end and predict the code there
+              coarse_next         = next_band;
+              remainder_next      = numerator;
+              divisor_next        = {1'b0, denominator, 6'd0};
+              quotient_next       = '0;
+              saturated_next      = {1'b0, numerator} >= {denominator, 7'd0};
+              prediction_low_next = next_negative;
+              divide_bit_next     = 3'd6;
+              phase_next          = P_RECENTRE;
+              state_next          = S_PREDICT;
             end
           end
 
           default: ;
         endcase
+      end
+
+      // seven cycles; then the 3-bit search spans the prediction +-16
+      S_PREDICT: begin
+        if (remainder >= 14'(divisor)) begin
+          remainder_next            = remainder - 14'(divisor);
+          quotient_next[divide_bit] = 1'b1;
+        end
+        divisor_next    = divisor >> 1;
+        divide_bit_next = divide_bit - 3'd1;
+        if (divide_bit == 3'd0) begin
+          if (predicted_base < 0)
+            base_next = '0;
+          else if (predicted_base > $signed({2'b00, BASE_TOP}))
+            base_next = BASE_TOP;
+          else
+            base_next = FINE_BITS'(predicted_base);
+          offset_next    = 7'd16;
+          bit_index_next = RECENTRE_FIRST;
+          state_next     = S_SETTLE;
+          timer_next     = SETTLE_CYCLES;
+        end
       end
 
       default: state_next = S_IDLE;
@@ -230,53 +314,64 @@ module band_search
 
     // a start request overrides any state
     if (start) begin
-      state_next              = S_SETTLE;
-      phase_next              = P_COARSE;
-      recentre_direction_next = DIR_NONE;
-      recentres_next          = 2'd0;
-      best_valid_next         = 1'b0;
-      bit_index_next          = 3'd4;
-      timer_next              = SETTLE_CYCLES;
-      coarse_next             = 5'b10000;
-      fine_next               = FINE_MID;
+      state_next     = S_SETTLE;
+      phase_next     = P_COARSE;
+      bit_index_next = 3'd5;
+      timer_next     = SETTLE_CYCLES;
+      coarse_next    = 6'b100000;
+      base_next      = FINE_MID;
+      offset_next    = '0;
     end
   end
 
   // ---- registers ------------------------------------------------------------------
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state              <= S_IDLE;
-      phase              <= P_COARSE;
-      recentre_direction <= DIR_NONE;
-      recentres          <= 2'd0;
-      bit_index          <= 3'd0;
-      timer              <= 4'd0;
-      coarse             <= COARSE_MID;
-      fine               <= FINE_MID;
-      error_low          <= '0;
-      last_count         <= '0;
-      best_valid         <= 1'b0;
-      best_coarse        <= COARSE_MID;
-      best_fine          <= FINE_MID;
-      cnt_gate           <= 1'b0;
-      cnt_clr            <= 1'b1;
+      state          <= S_IDLE;
+      phase          <= P_COARSE;
+      bit_index      <= 3'd0;
+      timer          <= 4'd0;
+      coarse         <= COARSE_MID;
+      pair_low       <= COARSE_MID;
+      base           <= FINE_MID;
+      offset         <= '0;
+      fine           <= FINE_MID;
+      error_low      <= '0;
+      error_high     <= '0;
+      last_count     <= '0;
+      remainder      <= '0;
+      divisor        <= '0;
+      quotient       <= '0;
+      saturated      <= 1'b0;
+      prediction_low <= 1'b0;
+      divide_bit     <= 3'd0;
+      cnt_gate       <= 1'b0;
+      cnt_clr        <= 1'b1;
+      div_en         <= 1'b0;
     end else begin
-      state              <= state_next;
-      phase              <= phase_next;
-      recentre_direction <= recentre_direction_next;
-      recentres          <= recentres_next;
-      bit_index          <= bit_index_next;
-      timer              <= timer_next;
-      coarse             <= coarse_next;
-      fine               <= fine_next;
-      error_low          <= error_low_next;
-      last_count         <= last_count_next;
-      best_valid         <= best_valid_next;
-      best_coarse        <= best_coarse_next;
-      best_fine          <= best_fine_next;
-      cnt_gate           <= (state_next == S_GATE);
-      cnt_clr            <= (state_next != S_GATE) && (state_next != S_WAIT)
-                            && (state_next != S_DECIDE);
+      state          <= state_next;
+      phase          <= phase_next;
+      bit_index      <= bit_index_next;
+      timer          <= timer_next;
+      coarse         <= coarse_next;
+      pair_low       <= pair_low_next;
+      base           <= base_next;
+      offset         <= offset_next;
+      fine           <= base_next + {1'b0, offset_next};
+      error_low      <= error_low_next;
+      error_high     <= error_high_next;
+      last_count     <= last_count_next;
+      remainder      <= remainder_next;
+      divisor        <= divisor_next;
+      quotient       <= quotient_next;
+      saturated      <= saturated_next;
+      prediction_low <= prediction_low_next;
+      divide_bit     <= divide_bit_next;
+      cnt_gate       <= (state_next == S_GATE);
+      cnt_clr        <= (state_next != S_GATE) && (state_next != S_WAIT)
+                        && (state_next != S_DECIDE);
+      div_en         <= (state_next == S_SETTLE) || (state_next == S_GATE)
+                        || (state_next == S_WAIT) || (state_next == S_DECIDE);
     end
   end
 
@@ -287,9 +382,9 @@ module band_search
 
   always_comb begin
     case (phase)
-      P_COARSE: mode = MODE_COARSE;
-      P_FINE:   mode = MODE_FINE;
-      default:  mode = MODE_PICK;
+      P_COARSE:              mode = MODE_COARSE;
+      P_FINE, P_RECENTRE:    mode = MODE_FINE;
+      default:               mode = MODE_PICK;
     endcase
   end
 

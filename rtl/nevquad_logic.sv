@@ -7,10 +7,15 @@
 module nevquad_logic
   import nevquad_pkg::*;
 #(
-  parameter logic [2:0]             CONTROL_RESET = 3'b011,   // enable, re-search
-  parameter logic [COARSE_BITS-1:0] PRESET_COARSE = COARSE_MID,
-  parameter logic [FINE_BITS-1:0]   PRESET_FINE   = FINE_MID,
-  parameter logic [4:0]             START_CYCLES  = 5'd19      // 200 ns
+  parameter logic [2:0]             CONTROL_RESET  = 3'b011,   // enable, re-search
+  parameter logic [COARSE_BITS-1:0] PRESET_COARSE  = COARSE_MID,
+  parameter logic [FINE_BITS-1:0]   PRESET_FINE    = FINE_MID,
+  parameter logic [AMP_BITS-1:0]    PRESET_AMP     = 3'd4,     // loaded with start in track
+  parameter logic [4:0]             START_CYCLES   = 5'd19,    // 200 ns
+  parameter logic                   START_WEAK     = 1'b0,     // start in track: 1 weak, 0 acquire
+  parameter logic [1:0]             WEAK_SEL_RESET = 2'd1,
+  parameter logic [AMP_BITS-1:0]    AMP_RESET      = 3'd4,     // tail DAC before calibration
+  parameter logic [2:0]             AMP_WAIT       = 3'd3      // cycles from trial code to read
 ) (
   input  logic                   clk,            // clk_lg, reference / 8
   input  logic                   rst_n,
@@ -18,15 +23,19 @@ module nevquad_logic
   input  logic [COUNT_BITS-1:0]  count,
   input  logic                   early,
   input  logic                   late,
+  input  logic                   amp_hi,
   input  logic [4:0]             reg_addr,
   input  logic [15:0]            reg_wdata,
   input  logic                   reg_we,
   output logic [COARSE_BITS-1:0] coarse,
   output logic [FINE_UNITS-1:0]  fine,
   output logic                   inj_en,
+  output logic                   inj_weak,
   output logic                   cnt_gate,
   output logic                   cnt_clr,
   output logic                   div_en,
+  output logic [AMP_BITS-1:0]    amp,
+  output logic [1:0]             weak_sel,
   output logic                   lock,
   output logic                   lol,
   output logic                   cal_fail,
@@ -69,24 +78,31 @@ module nevquad_logic
 
   // ---- blocks ---------------------------------------------------------------------
   mode_t                  mode, search_mode;
-  logic                   enable, re_search, start_in_track, lol_clear;
+  logic                   enable, re_search, start_in_track, start_weak, lol_clear;
   logic [COARSE_BITS-1:0] preset_coarse;
   logic [FINE_BITS-1:0]   preset_fine;
-  logic                   search_start, load_preset, track_start, track_from_search;
-  logic                   searching, tracking, holding, loss_event;
+  logic [AMP_BITS-1:0]    preset_amp, amp_code;
+  logic                   amp_set;
+  logic                   search_start, load_preset, track_start, track_start_weak;
+  logic                   track_from_search, searching, tracking, lost, loss_event;
   logic                   search_done, search_fail, search_busy;
   logic [COARSE_BITS-1:0] search_coarse;
   logic [FINE_BITS-1:0]   search_fine, track_fine, fine_code, fine_applied, track_start_code;
   logic                   code_update;
   logic [COUNT_BITS-1:0]  last_count;
-  logic                   track_step, track_locked, detector_lock, loss;
-  logic [FINE_BITS-1:0]   low_edge, high_edge;
+  logic                   track_step, track_step_up, track_null_step, track_weak;
+  logic                   detector_lock, loss;
+  logic [3:0]             band_width;
+  logic [FINE_BITS-1:0]   handover_code;
   logic                   ref_hold, lol_sticky;
 
   regs #(
-    .CONTROL_RESET (CONTROL_RESET),
-    .PRESET_COARSE (PRESET_COARSE),
-    .PRESET_FINE   (PRESET_FINE)
+    .CONTROL_RESET  (CONTROL_RESET),
+    .PRESET_COARSE  (PRESET_COARSE),
+    .PRESET_FINE    (PRESET_FINE),
+    .PRESET_AMP     (PRESET_AMP),
+    .START_WEAK     (START_WEAK),
+    .WEAK_SEL_RESET (WEAK_SEL_RESET)
   ) registers (
     .clk            (clk),
     .rst_n          (power_rst_n),
@@ -97,42 +113,56 @@ module nevquad_logic
     .lock           (lock),
     .lol            (lol),
     .cal_fail       (cal_fail),
+    .inj_en         (inj_en),
+    .inj_weak       (inj_weak),
     .coarse         (coarse),
     .fine           (fine_applied),
+    .amp            (amp),
     .last_count     (last_count),
-    .low_edge       (low_edge),
-    .high_edge      (high_edge),
+    .width          (band_width),
+    .handover_code  (handover_code),
     .enable         (enable),
     .re_search      (re_search),
     .start_in_track (start_in_track),
+    .start_weak     (start_weak),
+    .weak_sel       (weak_sel),
     .preset_coarse  (preset_coarse),
     .preset_fine    (preset_fine),
+    .preset_amp     (preset_amp),
     .lol_clear      (lol_clear),
     .reg_rdata      (reg_rdata)
   );
 
   seq #(
-    .START_CYCLES (START_CYCLES)
+    .START_CYCLES (START_CYCLES),
+    .AMP_WAIT     (AMP_WAIT)
   ) sequencer (
     .clk               (clk),
     .rst_n             (core_rst_n),
     .enable            (enable),
     .re_search         (re_search),
     .start_in_track    (start_in_track),
+    .start_weak        (start_weak),
     .ref_hold          (ref_hold),
+    .amp_hi            (amp_hi),
+    .amp               (amp),
+    .preset_amp        (preset_amp),
     .search_done       (search_done),
     .search_fail       (search_fail),
     .search_mode       (search_mode),
-    .track_locked      (track_locked),
+    .lock              (detector_lock),
     .loss              (loss),
     .mode              (mode),
+    .amp_set           (amp_set),
+    .amp_code          (amp_code),
     .search_start      (search_start),
     .load_preset       (load_preset),
     .track_start       (track_start),
+    .track_start_weak  (track_start_weak),
     .track_from_search (track_from_search),
     .searching         (searching),
     .tracking          (tracking),
-    .holding           (holding),
+    .lost              (lost),
     .loss_event        (loss_event)
   );
 
@@ -148,6 +178,7 @@ module nevquad_logic
     .fine          (search_fine),
     .cnt_gate      (cnt_gate),
     .cnt_clr       (cnt_clr),
+    .div_en        (div_en),
     .busy          (search_busy),
     .done          (search_done),
     .fail          (search_fail),
@@ -162,31 +193,36 @@ module nevquad_logic
   end
 
   track tracker (
-    .clk        (clk),
-    .rst_n      (core_rst_n),
-    .start      (track_start),
-    .start_code (track_start_code),
-    .run        (tracking),
-    .early      (early_q),
-    .late       (late_q),
-    .fine       (track_fine),
-    .step       (track_step),
-    .locked     (track_locked),
-    .low_edge   (low_edge),
-    .high_edge  (high_edge)
+    .clk           (clk),
+    .rst_n         (core_rst_n),
+    .start         (track_start),
+    .start_weak    (track_start_weak),
+    .start_code    (track_start_code),
+    .run           (tracking),
+    .early         (early_q),
+    .late          (late_q),
+    .fine          (track_fine),
+    .step          (track_step),
+    .step_up       (track_step_up),
+    .null_step     (track_null_step),
+    .weak_mode     (track_weak),
+    .width         (band_width),
+    .handover_code (handover_code)
   );
 
   lock_det detector (
-    .clk      (clk),
-    .rst_n    (core_rst_n),
-    .tracking (tracking),
-    .holding  (holding),
-    .early    (early_q),
-    .late     (late_q),
-    .step     (track_step),
-    .fine     (track_fine),
-    .lock     (detector_lock),
-    .loss     (loss)
+    .clk       (clk),
+    .rst_n     (core_rst_n),
+    .tracking  (tracking),
+    .weak_mode (track_weak && tracking && !lost),
+    .early     (early_q),
+    .late      (late_q),
+    .step      (track_step),
+    .step_up   (track_step_up),
+    .null_step (track_null_step),
+    .fine      (track_fine),
+    .lock      (detector_lock),
+    .loss      (loss)
   );
 
   // ---- reference-loss memory and sticky loss of lock -----------------------------------
@@ -253,14 +289,24 @@ module nevquad_logic
     end
   end
 
+  // The tail DAC code holds through a reference loss like the bank codes;
+  // power-on reset sets AMP_RESET, the calibration in start sets it again.
+  always_ff @(posedge clk or negedge power_rst_n) begin
+    if (!power_rst_n)
+      amp <= AMP_RESET;
+    else if (core_rst_n && amp_set)
+      amp <= amp_code;
+  end
+
+  // Injection: strong in acquire and when lost, weak once handed over.
   always_ff @(posedge clk or negedge core_rst_n) begin
     if (!core_rst_n) begin
       inj_en   <= 1'b0;
-      div_en   <= 1'b0;
+      inj_weak <= 1'b0;
       cal_fail <= 1'b0;
     end else begin
       inj_en   <= tracking;
-      div_en   <= searching;
+      inj_weak <= tracking && track_weak && !lost;
       cal_fail <= (mode == MODE_CAL_FAIL);
     end
   end

@@ -7,9 +7,12 @@
 module regs
   import nevquad_pkg::*;
 #(
-  parameter logic [2:0]             CONTROL_RESET = 3'b011,   // enable, re-search
-  parameter logic [COARSE_BITS-1:0] PRESET_COARSE = COARSE_MID,
-  parameter logic [FINE_BITS-1:0]   PRESET_FINE   = FINE_MID
+  parameter logic [2:0]             CONTROL_RESET  = 3'b011,   // enable, re-search
+  parameter logic [COARSE_BITS-1:0] PRESET_COARSE  = COARSE_MID,
+  parameter logic [FINE_BITS-1:0]   PRESET_FINE    = FINE_MID,
+  parameter logic [AMP_BITS-1:0]    PRESET_AMP     = 3'd4,
+  parameter logic                   START_WEAK     = 1'b0,
+  parameter logic [1:0]             WEAK_SEL_RESET = 2'd1
 ) (
   input  logic                   clk,
   input  logic                   rst_n,
@@ -20,45 +23,60 @@ module regs
   input  logic                   lock,
   input  logic                   lol,
   input  logic                   cal_fail,
+  input  logic                   inj_en,
+  input  logic                   inj_weak,
   input  logic [COARSE_BITS-1:0] coarse,
   input  logic [FINE_BITS-1:0]   fine,
+  input  logic [AMP_BITS-1:0]    amp,
   input  logic [COUNT_BITS-1:0]  last_count,
-  input  logic [FINE_BITS-1:0]   low_edge,
-  input  logic [FINE_BITS-1:0]   high_edge,
+  input  logic [3:0]             width,
+  input  logic [FINE_BITS-1:0]   handover_code,
   output logic                   enable,
   output logic                   re_search,
   output logic                   start_in_track,
+  output logic                   start_weak,
+  output logic [1:0]             weak_sel,
   output logic [COARSE_BITS-1:0] preset_coarse,
   output logic [FINE_BITS-1:0]   preset_fine,
+  output logic [AMP_BITS-1:0]    preset_amp,
   output logic                   lol_clear,
   output logic [15:0]            reg_rdata
 );
 
   // ---- address map ------------------------------------------------------------
-  localparam logic [4:0] ADDR_CONTROL = 5'h00;
-  localparam logic [4:0] ADDR_PRESET  = 5'h01;
-  localparam logic [4:0] ADDR_STATUS  = 5'h02;
-  localparam logic [4:0] ADDR_CODES   = 5'h03;
-  localparam logic [4:0] ADDR_COUNT   = 5'h04;
-  localparam logic [4:0] ADDR_BAND    = 5'h05;
+  localparam logic [4:0] ADDR_CONTROL   = 5'h00;
+  localparam logic [4:0] ADDR_PRESET    = 5'h01;
+  localparam logic [4:0] ADDR_STATUS    = 5'h02;
+  localparam logic [4:0] ADDR_CODES     = 5'h03;
+  localparam logic [4:0] ADDR_COUNT     = 5'h04;
+  localparam logic [4:0] ADDR_BAND      = 5'h05;
+  localparam logic [4:0] ADDR_AMPLITUDE = 5'h06;
 
   // ---- writes -----------------------------------------------------------------
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       {start_in_track, re_search, enable} <= CONTROL_RESET;
+      start_weak                          <= START_WEAK;
+      weak_sel                            <= WEAK_SEL_RESET;
       preset_coarse                       <= PRESET_COARSE;
       preset_fine                         <= PRESET_FINE;
+      preset_amp                          <= PRESET_AMP;
       lol_clear                           <= 1'b0;
     end else begin
       lol_clear <= 1'b0;
       if (reg_we) begin
         case (reg_addr)
-          ADDR_CONTROL: {start_in_track, re_search, enable} <= reg_wdata[2:0];
+          ADDR_CONTROL: begin
+            {start_in_track, re_search, enable} <= reg_wdata[2:0];
+            start_weak                          <= reg_wdata[3];
+            weak_sel                            <= reg_wdata[5:4];
+          end
           ADDR_PRESET: begin
-            preset_coarse <= reg_wdata[4:0];
+            preset_coarse <= reg_wdata[5:0];
             preset_fine   <= reg_wdata[15:8];
           end
-          ADDR_STATUS:  lol_clear <= reg_wdata[4];
+          ADDR_STATUS:    lol_clear  <= reg_wdata[4];
+          ADDR_AMPLITUDE: preset_amp <= reg_wdata[6:4];
           default: ;
         endcase
       end
@@ -71,13 +89,14 @@ module regs
       reg_rdata <= '0;
     end else begin
       case (reg_addr)
-        ADDR_CONTROL: reg_rdata <= {13'd0, start_in_track, re_search, enable};
-        ADDR_PRESET:  reg_rdata <= {preset_fine, 3'd0, preset_coarse};
-        ADDR_STATUS:  reg_rdata <= {10'd0, cal_fail, lol, lock, mode};
-        ADDR_CODES:   reg_rdata <= {fine, 3'd0, coarse};
-        ADDR_COUNT:   reg_rdata <= {3'd0, last_count};
-        ADDR_BAND:    reg_rdata <= {high_edge, low_edge};
-        default:      reg_rdata <= '0;
+        ADDR_CONTROL:   reg_rdata <= {10'd0, weak_sel, start_weak, start_in_track, re_search, enable};
+        ADDR_PRESET:    reg_rdata <= {preset_fine, 2'd0, preset_coarse};
+        ADDR_STATUS:    reg_rdata <= {8'd0, inj_en, inj_weak, cal_fail, lol, lock, mode};
+        ADDR_CODES:     reg_rdata <= {fine, 2'd0, coarse};
+        ADDR_COUNT:     reg_rdata <= {3'd0, last_count};
+        ADDR_BAND:      reg_rdata <= {handover_code, 4'd0, width};
+        ADDR_AMPLITUDE: reg_rdata <= {9'd0, preset_amp, 1'b0, amp};
+        default:        reg_rdata <= '0;
       endcase
     end
   end

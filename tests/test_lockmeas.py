@@ -234,67 +234,86 @@ def test_written_record_reads_back(tmp_path):
     assert result.lock_time_ns == pytest.approx(50.0)
 
 
-# ---- samples of the behavioural deck to rows ----------------------------------------
+# ---- samples of the settling deck to rows --------------------------------------------
 
-import run_behavioural  # noqa: E402
+import settling  # noqa: E402
 
 
-def deck_samples(psi_values):
+def deck_samples(psi_values, first_ns=10.58):
     samples = []
     for k, psi in enumerate(psi_values):
         samples.append({
-            "time": (k + 1) * T_REF_NS * 1e-9, "centre_ns": 0.58 + k * T_REF_NS,
+            "time": first_ns * 1e-9 + (k + 1) * T_REF_NS * 1e-9,
+            "centre_ns": first_ns + k * T_REF_NS,
             "psi": psi, "coarse_code": 16.0, "fine_code": 62.0, "lock": 1.0,
             "early_o": 0.0, "late_o": 1.0, "ffree": 12803.36, "inj_en": 1.0,
+            "inj_weak": 1.0,
         })
     return samples
 
 
 def test_deck_rows_known_answer():
     # psi 0.5 rad reads +6.217 ps; a turn gained between rows reads 17 cycles
-    rows = run_behavioural.rows_from_samples(
+    rows = settling.rows_from_samples(
         deck_samples([0.5, 0.5, 0.5 + 2 * math.pi, 0.5 + 2 * math.pi]), KEYS)
     assert [row["cycles"] for row in rows] == [16, 17, 16]
     assert rows[0]["phase_ps"] == pytest.approx(6.2170, abs=1e-3)
     assert (rows[0]["fine"], rows[0]["lock"], rows[0]["late"]) == (62, 1, 1)
-    assert rows[0]["time_ns"] == pytest.approx(0.58 + T_REF_NS)
+    assert rows[0]["time_ns"] == pytest.approx(10.58 + T_REF_NS)
+
+
+def test_deck_rows_before_reset_dropped():
+    # the logic's outputs are unknown before it leaves reset: rows there are
+    # not read, even with an unsettled level
+    samples = deck_samples([0.1] * 8, first_ns=0.58)
+    for sample in samples[:4]:
+        sample["lock"] = 0.5
+    rows = settling.rows_from_samples(samples, KEYS)
+    assert rows[0]["time_ns"] > settling.RESET_NS
+    assert len(rows) == 2
 
 
 def test_deck_rows_unsettled_level_raises():
     samples = deck_samples([0.1, 0.1, 0.1])
     samples[1]["lock"] = 0.5
-    with pytest.raises(run_behavioural.RunError):
-        run_behavioural.rows_from_samples(samples, KEYS)
+    with pytest.raises(settling.RunError):
+        settling.rows_from_samples(samples, KEYS)
 
 
 def test_deck_rows_repeated_capture_raises():
     samples = deck_samples([0.1, 0.1, 0.1])
     samples[2]["centre_ns"] = samples[1]["centre_ns"]
-    with pytest.raises(run_behavioural.RunError):
-        run_behavioural.rows_from_samples(samples, KEYS)
+    with pytest.raises(settling.RunError):
+        settling.rows_from_samples(samples, KEYS)
 
 
 def test_deck_raw_garbled_raises(tmp_path):
     raw = tmp_path / "record_raw.txt"
     raw.write_text("0 1 2 3\n")
-    with pytest.raises(run_behavioural.RunError):
-        run_behavioural.read_samples(raw)
+    with pytest.raises(settling.RunError):
+        settling.read_samples(raw)
     raw.write_text("")
-    with pytest.raises(run_behavioural.RunError):
-        run_behavioural.read_samples(raw)
+    with pytest.raises(settling.RunError):
+        settling.read_samples(raw)
 
 
-def test_record_keys_from_the_deck():
-    keys = run_behavioural.record_keys(ROOT / "benches" / "loop" / "behavioural.sp")
-    assert keys["fref_mhz"] == pytest.approx(800.0)
-    assert keys["multiply"] == 16
-    assert keys["step_mhz"] == pytest.approx(1.4)
-    assert keys["lock_range_mhz"] == pytest.approx(20.0)
+def test_deck_parameters_known_answer():
+    # f = 12.9 GHz - 1.2 MHz c + 10 Hz c^2: fine_step 1.2 MHz (frequency falls
+    # as the code rises), fine_curve 1e-5 MHz; both strengths' gains kept apart
+    curve = (10.0, -1.2e6, 12.9e9)
+    injection = {"gain": 0.15, "dead_band": 1.5e-12, "pulse_width": 42e-12, "null": -0.5e-12,
+                 "weak": {"gain": 0.025, "dead_band": 4e-12, "null": 1e-12}}
+    params = settling.parameters(11, curve, injection, 60, 1.0)
+    assert params["band_fit"] == pytest.approx(12900.0)
+    assert params["fine_step"] == pytest.approx(1.2)
+    assert params["fine_curve"] == pytest.approx(1e-5)
+    assert (params["gain_strong"], params["gain_weak"]) == (0.15, 0.025)
+    assert params["band_strong"] == pytest.approx(1.5)
+    assert params["band_weak"] == pytest.approx(4.0)
+    assert (params["null_strong"], params["null_weak"]) == (pytest.approx(-0.5), pytest.approx(1.0))
+    assert params["pulse_tau"] == pytest.approx(0.042)
 
 
-def test_record_keys_missing_parameter_raises(tmp_path):
-    deck = tmp_path / "deck.sp"
-    deck.write_text("title\n.param fref = 800e6\n.param multiply = 16\n"
-                    ".param lock_range = 20e6\n")
-    with pytest.raises(run_behavioural.RunError):
-        run_behavioural.record_keys(deck)
+def test_deck_parameters_missing_value_raises():
+    with pytest.raises(KeyError):
+        settling.parameters(11, (0.0, -1e6, 12.9e9), {"gain": 0.15}, 60, 1.0)

@@ -2,6 +2,7 @@
 # test_model.py                phase-domain model: known answers and faults
 # =============================================================================
 
+import importlib.util
 import json
 import math
 import pathlib
@@ -13,11 +14,17 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import noise, params as parameters, run, sweep          # noqa: E402
-from model.logic import agreement, cold_start, decisions            # noqa: E402
+from model import noise, params as parameters, run, tracking       # noqa: E402
 from model.plant import PhaseResponse, Plant, TuningCurve          # noqa: E402
-from model.step import (model_error_pct, phase_step, settling_constant,  # noqa: E402
+from model.step import (lock_range, model_error_pct, phase_step,     # noqa: E402
+                        pulse_gain, settling_constant, settling_from_lock_range,
                         step_figures)
+
+# the model bench's script, under a name of its own (other benches have a run.py)
+_spec = importlib.util.spec_from_file_location("model_bench_run",
+                                               ROOT / "benches" / "model" / "run.py")
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
 
 TT = ROOT / "model" / "params_tt.json"
 CASES = ROOT / "tests" / "cases"
@@ -61,18 +68,6 @@ def test_reference_reaches_output_times_n_squared(typical):
     output = noise.profile_from_timing(sources["reference"], 12.8e9)
     given = noise.reference_profile(frequency, typical["reference"])
     assert output == pytest.approx(given + 20 * math.log10(16), abs=0.05)
-
-
-def test_isf_profile_known_answer(typical):
-    # isf_rms 0.5, 1e-22 A^2/Hz, q_max 1 pC: L(1 MHz) = 0.25e-22 / (2e-24 (2 pi 1e6)^2)
-    oscillator = dict(typical["oscillator_noise"], isf_rms=0.5, isf_dc=0.05,
-                      noise_current_a2_hz=1e-22, charge_max_fc=1000.0,
-                      device_flicker_corner_khz=100.0)
-    expected = 10 * math.log10(0.25e-22 / (2e-24 * (2 * math.pi * 1e6) ** 2))
-    corner = 100e3 * (0.05 / 0.5) ** 2
-    level = noise.oscillator_profile(np.array([1e6]), oscillator)[0]
-    assert level == pytest.approx(expected + 10 * math.log10(1 + corner / 1e6), abs=0.01)
-    assert expected == pytest.approx(-125.0, abs=0.05)
 
 
 def test_leeson_diffusion_matches_its_profile(typical):
@@ -181,7 +176,7 @@ def test_phase_response_table_without_null_raises():
 
 def test_tuning_curve_falls_and_fine_step_is_planned(typical):
     curve = TuningCurve(typical["tank"])
-    band = sweep.nearest_band(curve, 12.8e9)
+    band = min(range(curve.coarse_codes), key=lambda c: abs(curve.band_centre(c) - 12.8e9))
     step = curve(band, 64) - curve(band, 65)
     lsb = curve.band_centre(band) - curve.band_centre(band + 1)
     assert 1.0e6 < step < 2.25e6
@@ -203,62 +198,56 @@ def test_measured_tuning_table_interpolates_and_checks(typical):
         TuningCurve(dict(tank, table_f_ghz=rows[:31]))
 
 
-# ---- elflop decisions -------------------------------------------------------
-@pytest.mark.parametrize("timing, expected", [(0.0, 0), (1.0, 0), (-1.0, 0),
-                                              (2.0, 1), (-2.0, -1)])
-def test_decisions_dead_band(timing, expected):
-    assert agreement(*decisions(timing, 1.47, 0.0)) == expected
+# ---- locked-mode tracking on the plant ---------------------------------------
+def tracking_params(typical, band_codes, step_mhz=-0.9, weak_mhz=3.0):
+    move = tracking.code_move_ps(step_mhz * 1e6, weak_mhz * 1e6, 12.8e9)
+    return parameters.with_changes(typical, {
+        "tank": {"fine_step_mhz": step_mhz},
+        "injection": {"weak_lock_range_mhz": weak_mhz},
+        "elflop": {"weak_dead_band_ps": band_codes * move / 2, "weak_offset_ps": 0.0}}), move
 
 
-def test_decisions_offset_moves_the_band():
-    assert agreement(*decisions(1.0, 0.5, 0.7)) == 0
-    assert agreement(*decisions(1.3, 0.5, 0.7)) == 1
-    assert agreement(*decisions(0.1, 0.5, 0.7)) == -1
+def test_code_move_known_answer():
+    # 0.9 MHz / (2 pi 12.8 GHz 3 MHz) = 3.73 ps
+    assert tracking.code_move_ps(-0.9e6, 3e6, 12.8e9) == pytest.approx(3.730, abs=0.002)
 
 
-# ---- sequence on the plant --------------------------------------------------
-def test_cold_start_locks_within_limit(typical):
-    result = cold_start(typical, 800e6, rng=np.random.default_rng(1))
-    assert result["outcome"] == "locked"
-    assert 2.0 < result["lock_time_us"] < 4.0
-    assert abs(result["detuning_mhz"]) < 8.0
-    assert result["count_error"] == 0
+@pytest.mark.parametrize("band_codes", [0.3, 0.7])
+def test_narrow_dead_band_with_null_between_codes_locks(typical, band_codes):
+    # L2: a dead band of 0.3 or 0.7 codes with the null at x.5 holds no code;
+    # the plant keeps 16 cycles every reference period while the code steps
+    # between the two neighbours, and the wander is the limit cycle's
+    params, move = tracking_params(typical, band_codes)
+    result = tracking.track(params, 10.5, params["elflop"]["weak_dead_band_ps"])
+    assert result["slips"] == 0
+    assert result["codes"] == [10, 11]
+    assert np.abs(result["timing_ps"]).max() < move
+    assert 0.25 * move < result["wander_ps"] < 0.5 * move
 
 
-@pytest.mark.parametrize("f_ref", [700e6, 950e6])
-def test_target_outside_every_band_ends_in_cal_fail(typical, f_ref):
-    result = cold_start(typical, f_ref, rng=np.random.default_rng(1))
-    assert result["outcome"] == "cal fail"
-    assert result["lock_time_us"] is None
+def test_dead_band_wider_than_a_code_holds_one_code(typical):
+    params, move = tracking_params(typical, 1.5)
+    result = tracking.track(params, 10.5, params["elflop"]["weak_dead_band_ps"])
+    assert result["slips"] == 0
+    assert len(result["codes"]) == 1
+    assert result["wander_ps"] < 1e-6
 
 
-def test_run_exits_nonzero_on_cal_fail(capsys):
-    assert run.main(["--params", str(TT), "--f-ref-mhz", "700"]) == 1
-    assert "lock_time_us" not in capsys.readouterr().out
+@pytest.mark.parametrize("step_mhz", [-0.9, 0.9])
+def test_tracking_steps_toward_the_null_either_sign(typical, step_mhz):
+    params, move = tracking_params(typical, 1.5, step_mhz=step_mhz)
+    result = tracking.track(params, 12.2, params["elflop"]["weak_dead_band_ps"])
+    assert result["codes"] == [12]
+    assert abs(result["timing_ps"].mean()) == pytest.approx(0.2 * move, rel=0.02)
 
 
-@pytest.mark.parametrize("offset", [1, -1])
-def test_count_error_is_the_worst_either_sign(typical, offset):
-    changed = parameters.with_changes(typical, {"counter": {"offset_counts": offset}})
-    result = cold_start(changed, 800e6, rng=np.random.default_rng(1))
-    assert result["count_error"] == 1
-
-
-@pytest.mark.parametrize("name", ["below_centre_75mhz_typical.json",
-                                  "below_centre_85mhz_slow.json"])
-def test_named_cases_lock(name):
-    case = sweep.load_case(CASES / name)
-    params = sweep.case_params(case, ROOT)
-    target = sweep.case_target(params, case)
-    for offset in case["count_offsets"]:
-        _, faults = sweep.check(params, target, offset)
-        assert faults == [], f"{case['name']}, offset {offset}: {faults}"
-
-
-@pytest.mark.xfail(strict=True, reason="listed miss: lock at 4.32 us against 4 us with a "
-                   "3 ps dead band, f_L 26 MHz and a re-centring search (model, fast)")
-def test_wide_dead_band_case_locks_in_time():
-    test_named_cases_lock("lock_time_wide_dead_band_fast.json")
+def test_model_figures_add_the_limit_cycle(typical):
+    params, move = tracking_params(typical, 0.3)
+    names = dict(run.figures(params))
+    assert names["jitter_wander_ps"] > 1.0
+    assert names["jitter_ps"] == pytest.approx(math.hypot(names["jitter_random_ps"],
+                                                          names["jitter_wander_ps"]))
+    assert names["loop_gain_per_cycle"] == pytest.approx(2 * math.pi * 3e6 / 800e6)
 
 
 # ---- step response ----------------------------------------------------------
@@ -290,6 +279,24 @@ def test_step_response_matches_loop_gain(typical):
     assert output[-1] == pytest.approx(-1.0, abs=1e-3)
 
 
+def test_gain_and_lock_range_are_one_quantity():
+    # L4: tau 7.3 ns at 800 MHz: g = 1 - exp(-1.25/7.3) = 0.15738, f_L = 20.04 MHz
+    assert pulse_gain(7.3e-9, 800e6) == pytest.approx(0.15738, abs=1e-5)
+    assert lock_range(7.3e-9, 800e6) == pytest.approx(20.039e6, rel=1e-4)
+    assert settling_from_lock_range(lock_range(7.3e-9, 800e6), 800e6) == pytest.approx(7.3e-9)
+    # 1 / (2 pi tau) would read 21.8 MHz: the 8 % that L4 found
+    assert 1 / (2 * math.pi * 7.3e-9) / lock_range(7.3e-9, 800e6) > 1.08
+    with pytest.raises(ValueError):
+        settling_from_lock_range(150e6, 800e6)
+
+
+def test_model_settles_with_the_transistors_constant(typical):
+    # a model given f_L from a transistor tau settles with that tau
+    f_lock = lock_range(9.0e-9, 800e6)
+    changed = parameters.with_changes(typical, {"injection": {"lock_range_mhz": f_lock / 1e6}})
+    assert step_figures(changed)["step_tau_ns"] == pytest.approx(9.0, rel=0.01)
+
+
 def test_model_error_is_relative_to_transistors():
     assert model_error_pct(10.0, 8.0) == pytest.approx(20.0)
     assert model_error_pct(8.0, 10.0) == pytest.approx(25.0)
@@ -297,13 +304,6 @@ def test_model_error_is_relative_to_transistors():
         model_error_pct(0.0, 8.0)
     with pytest.raises(ValueError):
         model_error_pct(float("nan"), 8.0)
-
-
-def test_wander_is_rms_about_mean():
-    assert run.wander_ps([1.0, -1.0, 1.0, -1.0]) == pytest.approx(1.0)
-    assert run.wander_ps([3.0, 5.0]) == pytest.approx(1.0)
-    with pytest.raises(ValueError):
-        run.wander_ps([])
 
 
 # ---- parameter files --------------------------------------------------------
@@ -344,6 +344,15 @@ def test_partial_isf_leaves_raise(tmp_path):
         parameters.load(path)
 
 
+def test_oscillator_needs_a_profile_or_leeson(tmp_path):
+    data = json.loads(TT.read_text())
+    del data["oscillator_noise"]["noise_factor_db"]
+    path = tmp_path / "partial.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(parameters.ParamError):
+        parameters.load(path)
+
+
 def test_missing_section_raises(tmp_path):
     data = json.loads(TT.read_text())
     del data["elflop"]
@@ -356,19 +365,126 @@ def test_missing_section_raises(tmp_path):
 def test_set_replaces_a_value_and_rejects_garbage(capsys):
     assert run.main(["--params", str(TT), "--set", "injection.lock_range_mhz=26"]) == 0
     out = capsys.readouterr().out
-    assert "lock_range_mhz = 26" in out
+    assert "strong_lock_range_mhz = 26" in out
     assert run.main(["--params", str(TT), "--set", "injection.lock_range_mhz=fast"]) == 2
     assert run.main(["--params", str(TT), "--set", "injection=26"]) == 2
     assert run.main(["--params", str(TT), "--set", "tank.colour=1"]) == 2
 
 
-def test_garbled_case_raises(tmp_path):
-    path = tmp_path / "case.json"
-    path.write_text('{"name": "no target"}')
-    with pytest.raises(parameters.ParamError):
-        sweep.load_case(path)
-
-
 def test_every_corner_file_loads():
     for corner in ("tt", "slow", "fast"):
         assert parameters.load(ROOT / "model" / f"params_{corner}.json")["corner"] == corner
+
+
+# ---- model bench measurements --------------------------------------------------
+def test_calibrated_code_is_the_largest_below_the_threshold():
+    swings = [0.30, 0.33, 0.36, 0.39, 0.41, 0.43, 0.45, 0.47]
+    assert bench.calibrated_code(swings) == 4
+    assert bench.calibrated_code([0.5] * 8) == 0
+    assert bench.calibrated_code([0.1 * k / 7 for k in range(8)]) == 7
+    with pytest.raises(ValueError):
+        bench.calibrated_code(swings[:7])
+
+
+def test_coarse_prediction_from_the_range_ends():
+    inductance = 0.25e-9
+    f = lambda c: 1 / (2 * math.pi * math.sqrt(inductance * (500e-15 + c * 5e-15)))  # noqa: E731
+    points = {0: f(0), 63: f(63)}
+    target = 12.8e9
+    exact = ((1 / (2 * math.pi * target)) ** 2 / inductance - 500e-15) / 5e-15
+    assert bench.predict_coarse(points, 64) == round(exact)
+    with pytest.raises(bench.DeckError):
+        bench.predict_coarse({0: f(63), 63: f(0)}, 64)
+
+
+def test_tank_frequency_from_a_known_sine():
+    time = np.arange(0, 4e-9, 1e-12)
+    vd = 0.8 * np.sin(2 * math.pi * 12.81e9 * time + 0.3)
+    assert bench.tank_frequency(time, vd) == pytest.approx(12.81e9, rel=1e-5)
+    with pytest.raises(bench.DeckError):
+        bench.tank_frequency(time, np.zeros_like(time))
+
+
+def test_swing_per_code_reads_each_dwell():
+    time = np.arange(0, 1e-9 + 8 * 1e-9, 1e-12)
+    level = np.clip(np.floor((time - 1e-9) / 1e-9), 0, 7)
+    vd = (0.6 + 0.05 * level) * np.sin(2 * math.pi * 12.8e9 * time)
+    swings = bench.swing_per_code(time, vd, 1e-9, 1e-9)
+    assert swings == pytest.approx([0.3 + 0.025 * k for k in range(8)], abs=2e-3)
+
+
+def test_edge_time_and_slope_either_direction():
+    time = np.arange(0, 200e-12, 1e-12)
+    ramp = (time - 50.5e-12) * 2e10                      # 20 V/ns through zero at 50.5 ps
+    raw = {"time": time, "v(a)": ramp / 2, "v(b)": -ramp / 2}
+    t, slope = bench.edge(raw, "a", "b", rising=True)
+    assert t == pytest.approx(50.5e-12, abs=1e-15)
+    assert slope == pytest.approx(2e10, rel=1e-6)
+    falling = {"time": time, "v(a)": -ramp / 2, "v(b)": ramp / 2}
+    t, slope = bench.edge(falling, "a", "b", rising=False)
+    assert t == pytest.approx(50.5e-12, abs=1e-15)
+    assert slope == pytest.approx(2e10, rel=1e-6)
+    with pytest.raises(bench.DeckError):
+        bench.edge(raw, "a", "b", rising=False)
+
+
+def test_node_values_leave_out_sourced_and_inner_device_nodes():
+    time = np.array([0.0, 1.0, 2.0])
+    raw = {"time": time, "v(tp)": np.array([0.0, 1.0, 2.0]), "v(vdd)": np.ones(3),
+           "v(n.xq1#c)": np.zeros(3), "i(vvdd)": np.zeros(3),
+           "v(xtank.xcoil.xp)": np.zeros(3), "v(x1.b1)": np.array([1.0, 3.0, 5.0])}
+    nodes = bench.node_values(raw, [0.5, 1.5])
+    assert nodes == {"tp": [0.5, 1.5], "x1.b1": [2.0, 4.0]}
+
+
+def test_injection_sections_keep_units_and_strengths_apart():
+    class Setup:
+        corner, run = "tt", pathlib.Path("/nowhere")
+    strong = ({"f_lock": 20e6, "pulse_width": 42e-12}, {"half_width": 1.5e-12, "offset": -0.4e-12})
+    weak = ({"f_lock": 3e6, "pulse_width": 42e-12}, {"half_width": 4e-12, "offset": 0.3e-12})
+    sections = bench.injection_sections(Setup(), strong, weak, 25, 81)
+    injection, flop = sections["injection"], sections["elflop"]
+    assert injection["lock_range_mhz"]["value"] == pytest.approx(20.0)
+    assert injection["weak_lock_range_mhz"]["value"] == pytest.approx(3.0)
+    assert injection["pulse_width_ps"]["value"] == pytest.approx(42.0)
+    assert flop["dead_band_ps"]["value"] == pytest.approx(1.5)
+    assert flop["offset_ps"]["value"] == pytest.approx(-0.4)
+    assert flop["weak_dead_band_ps"]["value"] == pytest.approx(4.0)
+    assert flop["weak_offset_ps"]["value"] == pytest.approx(0.3)
+    assert all(leaf["source"] for section in sections.values() for leaf in section.values())
+
+
+def test_tank_section_fits_every_band_and_keeps_the_measured_band():
+    tank_bench = bench.Bench.__new__(bench.Bench)
+    tank_bench.where, tank_bench.coarse, tank_bench.nearest = "test", 25, 87
+    tank_bench.at64 = {0: 14.0e9, 63: 11.45e9, 24: 12.8610e9, 25: 12.81678e9, 26: 12.7745e9}
+    tank_bench.fine_curve = np.polyfit([0, 64, 128], [12.86690e9, 12.81678e9, 12.77171e9], 2)
+    tank_bench.fine_step = -0.715e6
+    section = tank_bench.tank_section(64)
+    curve = TuningCurve({key: leaf["value"] for key, leaf in section.items()})
+    assert curve(25, 0) == pytest.approx(12.86690e9, rel=1e-9)
+    assert curve(25, 128) == pytest.approx(12.77171e9, rel=1e-9)
+    assert curve(24, 64) == pytest.approx(12.8610e9, rel=1e-9)
+    assert curve(0, 64) == pytest.approx(14.0e9, rel=1e-9)
+    assert section["coarse_bits"]["value"] == 6
+    assert section["fine_step_mhz"]["value"] == pytest.approx(-0.715)
+    # a band that rises with the code is refused
+    tank_bench.at64[26] = 12.95e9
+    with pytest.raises(bench.DeckError):
+        tank_bench.tank_section(64)
+
+
+@pytest.mark.parametrize("error", [-0.2, -0.06, 0.0, 0.06, 0.2])
+def test_kicks_spread_over_the_cycle_with_the_predicted_period(error):
+    # the fast run placed kicks for 12.8 GHz on a 12.786 GHz tank and left
+    # 2 rad of the cycle unsampled; kicks for the predicted period spread
+    actual = 1 / 12.786e9
+    kicks = np.array(bench.kick_times(actual * (1 + error / 100)))
+    phase = np.sort(np.mod(2 * math.pi * (kicks - kicks[0]) / actual, 2 * math.pi))
+    gaps = np.diff(np.concatenate((phase, [phase[0] + 2 * math.pi])))
+    assert gaps.max() < math.pi / 4
+
+
+def test_predicted_frequency_follows_the_capacitance_line():
+    f = lambda c: 1 / (2 * math.pi * math.sqrt(0.25e-9 * (500e-15 + c * 5e-15)))  # noqa: E731
+    assert bench.predict_frequency({0: f(0), 63: f(63)}, 30) == pytest.approx(f(30), rel=1e-9)

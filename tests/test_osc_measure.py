@@ -134,3 +134,126 @@ def test_overlap_garbled_bands_fail():
         measure.band_overlap((13e9, 13.1e9), (13e9, 13.1e9))
     with pytest.raises(ValueError):
         measure.least_overlap([(13e9, 13.1e9)])
+
+
+# ---- frequency over a window ---------------------------------------------------
+
+def test_frequency_window_sees_each_half():
+    # 12.80 GHz, then 12.79 GHz from 2 ns on: each window reads its own tone
+    time = np.arange(0.0, 4e-9, 1e-12)
+    phase = np.where(time < 2e-9, 12.80e9 * time, 12.80e9 * 2e-9 + 12.79e9 * (time - 2e-9))
+    value = np.sin(2 * np.pi * phase)
+    first = measure.frequency(time, value, 0.2e-9, 1.95e-9)
+    second = measure.frequency(time, value, 2.05e-9, 4e-9)
+    assert first == pytest.approx(12.80e9, abs=0.05e6)
+    assert second - first == pytest.approx(-10e6, abs=0.2e6)
+
+
+def test_frequency_window_too_short_fails():
+    time, value = sine(12.8e9)
+    with pytest.raises(ValueError):
+        measure.frequency(time, value, 1e-9, 1.2e-9, min_cycles=6)
+
+
+# ---- bands ---------------------------------------------------------------------
+
+def test_band_holding_nearest_centre():
+    bands = [(12.90e9, 13.00e9), (12.75e9, 12.86e9), (12.70e9, 12.81e9)]
+    assert measure.band_holding(bands, 12.8e9) == 1
+    assert measure.band_holding(bands[::-1], 12.8e9) == 1
+
+
+def test_band_holding_none_fails():
+    with pytest.raises(ValueError):
+        measure.band_holding([(13.0e9, 13.1e9), (12.9e9, 12.95e9)], 12.8e9)
+
+
+def test_coarse_lsb_takes_larger_neighbour_in_both_orders():
+    bands = [(13.00e9, 13.10e9), (12.96e9, 13.06e9), (12.90e9, 13.00e9)]
+    assert measure.coarse_lsb(bands, 1) == pytest.approx(60e6)
+    assert measure.coarse_lsb(bands[::-1], 1) == pytest.approx(60e6)
+    assert measure.coarse_lsb(bands, 0) == pytest.approx(40e6)
+
+
+# ---- simulator output ----------------------------------------------------------
+
+def test_read_measures_and_missing():
+    text = "tp_max              =  1.934e+00 at=  2.5e-09\nfoo = bar\namp_hi = 1.2\n"
+    values = measure.read_measures(text, ["tp_max", "amp_hi"])
+    assert values == {"tp_max": pytest.approx(1.934), "amp_hi": pytest.approx(1.2)}
+    with pytest.raises(ValueError):
+        measure.read_measures(text, ["tn_max"])
+
+
+def test_cpu_seconds():
+    assert measure.cpu_seconds("x\nTotal analysis time (seconds) = 41.5\n") == pytest.approx(41.5)
+    with pytest.raises(ValueError):
+        measure.cpu_seconds("no time here")
+
+
+def test_logic_level():
+    assert measure.logic_level(1.15, 1.2) == 1
+    assert measure.logic_level(0.05, 1.2) == 0
+    with pytest.raises(ValueError):
+        measure.logic_level(0.6, 1.2)
+
+
+# ---- devices and their extremes ------------------------------------------------
+
+NETLIST = """
+.subckt cell a b vdd vss
+XQ1 a b e vss npn13G2 Nx=1
+XQ2 vdd k e vss npn13G2 Nx=1
+XM1 e b vss vss sg13_lv_nmos w=1u l=0.13u
+XC1 a b cap_cmim w=1u l=1u
+.ends
+.subckt top2 tp tn vdd vss
+Xc tp tn vdd vss cell
++ 
+XM2 tn vdd tp vss sg13_lv_pmos w=1u l=0.13u
+.ends
+"""
+
+
+def test_tank_devices_walks_hierarchy(tmp_path):
+    path = tmp_path / "n.spice"
+    path.write_text(NETLIST)
+    found = measure.tank_devices([path], [("xt", "top2", ["tp", "tn", "vdd", "vss"])])
+    assert found["hbt"] == [("xt.xc.xq1", "tp", "tn", "xt.xc.e")]
+    assert ("xt.xc.xm1", "xt.xc.e", "tn", "vss", "vss") in found["lv"]
+    assert ("xt.xm2", "tn", "vdd", "tp", "vss") in found["lv"]
+
+
+def test_tank_devices_wrong_port_count_fails(tmp_path):
+    path = tmp_path / "n.spice"
+    path.write_text(NETLIST)
+    with pytest.raises(ValueError):
+        measure.tank_devices([path], [("xt", "top2", ["tp", "tn", "vdd"])])
+
+
+def test_extremes_known_answer_and_order():
+    t = np.linspace(0, 1e-9, 101)
+    columns = {"tp": 1.5 + 0.45 * np.sin(2e10 * t), "e": np.full_like(t, 0.4),
+               "g": np.full_like(t, 1.2), "d": np.full_like(t, 0.1)}
+    devices = {"hbt": [("q", "tp", "g", "e")],
+               "lv": [("m1", "d", "g", "vss", "vss"), ("m2", "tp", "g", "d", "vss")]}
+    found = measure.extremes(columns, devices)
+    assert found["vce_max"] == pytest.approx(1.55, abs=2e-3)
+    # the body counts as a terminal: drain to body beats drain to source
+    assert found["lv"][0][0] == "m2" and found["lv"][0][1] == pytest.approx(1.95, abs=2e-3)
+    assert found["lv"][0][2] == "db"
+    assert found["lv"][1] == ("m1", pytest.approx(1.2), "gs")
+    merged = measure.merge_extremes([[("m1", 1.0, "gs")], [("m1", 1.3, "gd"), ("m2", 0.5, "ds")]])
+    assert merged[0] == ("m1", 1.3, "gd")
+    merged_r = measure.merge_extremes([[("m1", 1.3, "gd"), ("m2", 0.5, "ds")], [("m1", 1.0, "gs")]])
+    assert merged_r[0] == ("m1", 1.3, "gd")
+
+
+def test_read_columns_garbled_fails(tmp_path):
+    path = tmp_path / "x.n0"
+    path.write_text("0 1 2\n1e-12 1 nan\n")
+    with pytest.raises(ValueError):
+        measure.read_columns([(path, ["a", "b"])], ["a", "b"])
+    path.write_text("0 1 2\n1e-12 1 2\n")
+    with pytest.raises(ValueError):
+        measure.read_columns([(path, ["a"])], ["a"])

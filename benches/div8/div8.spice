@@ -35,7 +35,7 @@ xgbuf gate  gated vdig vss sg13g2_buf_1
 
 * ---- buffer, divider and the counter's input --------------------------------------
 xbuf  tp tn gate o_p o_n nbias vdd vss div8buf
-xdiv  o_p o_n clrd s0 s1 s2 nbias vdd vdig vss div8
+xdiv  o_p o_n clrd vdig s0 s1 s2 nbias vdd vdig vss div8
 * TSPC counter input stands in as one kit inverter until the counter is added.
 xload cnt s2 vdig vss sg13g2_inv_1
 

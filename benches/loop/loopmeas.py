@@ -135,3 +135,107 @@ def percent_error(measured, reference):
     if not (math.isfinite(measured) and math.isfinite(reference)) or reference == 0.0:
         raise MeasureError("figures must be finite and the reference non-zero")
     return 100.0 * abs(measured - reference) / abs(reference)
+
+
+# ---- decisions as the logic receives them (winsync, refdiv8) ------------------
+# refdiv8 counts reference edges; winsync takes elflop's decision on the
+# reference edge that enters state 4, and the logic reads it on the next
+# clk_lg edge (state 0). The decision taken at a state-4 edge is that of the
+# last pulse before the edge, about five reference cycles before the logic
+# reads it.
+
+def states_after_edges(time, bits, edges, delay, level):
+    """refdiv8 state read `delay` after each reference edge; bits = (s0, s1, s2)."""
+    if len(bits) != 3:
+        raise MeasureError("three state bits expected")
+    edges = np.asarray(edges, dtype=float)
+    series = [_series(time, bit) for bit in bits]
+    time = series[0][0]
+    instants = edges + delay
+    if edges.size == 0 or instants[-1] > time[-1] or instants[0] < time[0]:
+        raise MeasureError("state read outside the record")
+    index = np.searchsorted(time, instants)
+    state = np.zeros(edges.size, dtype=int)
+    for weight, (_, value) in zip((1, 2, 4), series):
+        state += weight * (value[index] > level).astype(int)
+    return state
+
+
+def state4_edges(edges, states):
+    """Reference edges that enter state 4; the count must step by one.
+
+    Before the first edge that enters state 1 the divider may sit in reset
+    at 0; from it on every edge must add one, mod 8.
+    """
+    edges = np.asarray(edges, dtype=float)
+    states = np.asarray(states, dtype=int)
+    if edges.shape != states.shape or edges.size == 0:
+        raise MeasureError("one state for each edge")
+    started = np.nonzero(states == 1)[0]
+    if started.size == 0:
+        raise MeasureError("refdiv8 never counts")
+    first = started[0]
+    if np.any(states[:first] != 0):
+        raise MeasureError("refdiv8 leaves 0 before it counts")
+    counted = states[first:]
+    if np.any((counted[1:] - counted[:-1]) % 8 != 1):
+        raise MeasureError("refdiv8 skips or repeats a state")
+    return edges[states == 4]
+
+
+def pulse_before(centres, instants, period):
+    """Index of the last pulse centre before each instant, within one period."""
+    centres = np.asarray(centres, dtype=float)
+    instants = np.asarray(instants, dtype=float)
+    if centres.size == 0 or np.any(np.diff(centres) <= 0):
+        raise MeasureError("pulse centres must rise")
+    index = np.searchsorted(centres, instants) - 1
+    if np.any(index < 0):
+        raise MeasureError("an instant has no pulse before it")
+    gap = instants - centres[index]
+    if np.any(gap > period):
+        raise MeasureError("a pulse is missing before an instant")
+    return index
+
+
+def levels_at(time, value, instants, level):
+    """0 or 1: value against level at each instant."""
+    time, value = _series(time, value)
+    instants = np.asarray(instants, dtype=float)
+    if instants.size and (instants[0] < time[0] or instants[-1] > time[-1]):
+        raise MeasureError("an instant lies outside the record")
+    return (value[np.searchsorted(time, instants)] > level).astype(int)
+
+
+def handed_decisions(time, bits, early, late, edges, centres, period, level):
+    """Decisions winsync hands to the logic, each with the pulse it belongs to.
+
+    Returns the state-4 edges, the index of the pulse before each (in
+    centres), and early and late read half a period after each edge.
+    """
+    states = states_after_edges(time, bits, edges, period / 2, level)
+    taken = state4_edges(edges, states)
+    paired = pulse_before(centres, taken, period)
+    handed_early = levels_at(time, early, taken + period / 2, level)
+    handed_late = levels_at(time, late, taken + period / 2, level)
+    return taken, paired, handed_early, handed_late
+
+
+def block_power(values, blocks, vdd, vdig):
+    """Rows (label, current to vss, vdig part, power) and their sum.
+
+    values holds each block's mean current back to vss and drawn from vdig;
+    a block's vdd current is the first less the second.
+    """
+    rows, total = [], 0.0
+    for label, vss_key, vdig_key in blocks:
+        if vss_key not in values or (vdig_key and vdig_key not in values):
+            raise MeasureError(f"no current measured for {label}")
+        returned = values[vss_key]
+        digital = values[vdig_key] if vdig_key else 0.0
+        if not (math.isfinite(returned) and math.isfinite(digital)):
+            raise MeasureError(f"current of {label} is not finite")
+        power = vdd * (returned - digital) + vdig * digital
+        rows.append((label, returned, digital, power))
+        total += power
+    return rows, total

@@ -6,24 +6,31 @@
 # The whole transistor loop takes hours a corner (doc/loop_timing.md), so two
 # runs stand in for it, each figure naming its run:
 #
-#   settling run    (run.py loop) behavioural oscillator and dividers fitted
-#                   at the corner, the RTL in d_cosim: locked,
+#   settling run    behavioural oscillator and dividers fitted at the
+#                   corner, the RTL in d_cosim (settling.cir): locked,
 #                   residual_detuning_mhz
-#   transistor run  (run.py transistor, a make target for now) every analog
-#                   block as transistors, the RTL in d_cosim, started in lock,
-#                   a reference phase step: count_error, sign_errors,
-#                   model_error_pct, power_mw
+#   transistor run  every analog block as transistors, the RTL in d_cosim,
+#                   started in lock, a reference phase step (transistor.cir):
+#                   count_error, sign_errors, model_error_pct, power_mw and
+#                   every block's current
 #
-# The fits come first, from block simulations at the same corner: the tank's
-# frequency against its codes, and the injection's pull-in.
+# The tank fit comes first (fit.cir at the corner: the frequency against the
+# codes); then the transistor run goes beside the injection fit (fit.cir:
+# pull-in and a reference step, strong), whose values the settling run
+# takes. The decks are plain ngspice decks; this script writes their .param
+# values, runs them and reads their results.
+#
+#   run.py loop          the bench: all of the above
+#   run.py transistor    fits, then the transistor run (make loop-transistor)
+#   run.py settling      fits, then the settling run
+#   run.py inj           fits only, f_L printed
 
 import math
-import os
-import re
 import pathlib
-import resource
+import re
 import subprocess
 import sys
+import threading
 
 import numpy as np
 
@@ -35,10 +42,10 @@ sys.path.insert(0, str(ROOT / "benches" / "inj"))
 
 import injmeas                      # noqa: E402
 import loopmeas                     # noqa: E402
-import run_behavioural as settling  # noqa: E402
 import lockmeas                     # noqa: E402
-import transistor                   # noqa: E402
-from spice import Setup, SimulationError  # noqa: E402
+import settling                     # noqa: E402
+from model import step              # noqa: E402
+from spice import Setup, SimulationError, children_cpu  # noqa: E402
 
 # ---- settings -----------------------------------------------------------------
 
@@ -49,78 +56,183 @@ T_REF        = 1 / F_REF
 T_OSC        = 1 / TARGET
 STEP         = 1.5e-12          # 52 steps a cycle at 12.8 GHz
 EDGE         = 40e-12           # reference edges
+FINE_UNITS   = 128
+WINDOW       = 16               # fine units with their own controls
 FIT_STOP     = 4e-9
 FIT_SETTLE   = 2e-9
-PULL_CYCLES  = 28               # injection fit: cycles before the step
-WARM_CYCLES  = 24               # transistor run: cycles before the step
-STEP_CYCLES  = 26               # cycles after the step (both runs)
-JUDGED       = 6                # cycles before the step inside the judged window
+PULL_CYCLES  = 28               # injection fit: cycles before the step (20 slipped
+                                # at slow)
+FIT_AFTER    = 20               # injection fit: cycles after the step
 PHASE_STEP   = 10e-12           # reference phase step
-START_OFFSET = 2                # fine steps off the nearest code at start
-START_PHASE  = 90               # phase error at injection turn-on, degrees
-TURN_ON_RUN  = "0.26u"          # settling run cut just past injection turn-on
 SWING_IC     = 0.6              # differential tank start, V
+# Tail DAC code of the fits and of the transistor run (the logic's preset):
+# the reset code, until the osc bench gives each corner's calibrated code.
+AMP_CODE     = 4
+
+# Transistor run (L5). refdiv8 leaves reset on reference edge 0 and enters
+# state 4 on edges 4, 12, 20, 28 and state 0 (clk_lg rises) on edges 8, 16,
+# 24. The logic leaves reset on its second clk_lg edge (16). The step moves
+# edge 11 on, so the first moved pulse is the one whose decision winsync
+# takes at edge 12 and the logic reads at edge 16, five cycles after the
+# step. The settled error is the mean over pulses 7 to 10.
+TR_EDGES     = 30               # reference edges in the run: two strong
+                                # settling constants (up to 10 ns) after the step
+TR_STEP_EDGE = 11
+TR_SETTLED   = 4                # pulses before the step averaged
+# Strength in which the step is judged: strong. Its settling constant is a
+# few reference cycles (f_L 15 to 26 MHz), so the 18 cycles after the step
+# hold two of them; weak settles in about 50 ns, past a run of 30 cycles.
+# START_WEAK = 0: the logic starts in acquire, strong, and takes no step
+# before the run ends (its first decision is read on edge 24).
+START_WEAK   = 0
+JUDGE_MARGIN = 1.0e-12          # decisions within dead band + margin not judged
+START_DELAY  = 88.8e-12         # pulse centre after the reference edge (tt fit)
+START_SETTLED = 13.0e-12        # tank crossing after the pulse centre in lock (tt)
+
+
+# ---- codes ----------------------------------------------------------------------
+
+def coarse_bits():
+    """Coarse bits of tank_core, read from its port list."""
+    text = (ROOT / "cells" / "tank.spice").read_text()
+    match = re.search(r"^\.subckt tank_core ((?:.*\n\+.*)*)", text, re.M)
+    if not match:
+        raise SimulationError("cells/tank.spice has no tank_core")
+    ports = match.group(1).replace("+", " ").split()
+    return sum(1 for p in ports if re.fullmatch(r"c\d", p))
+
+
+def window(fine):
+    """First unit of the 16-unit window for a code, and the merged counts."""
+    if not 0 <= fine <= FINE_UNITS:
+        raise ValueError(f"fine code {fine} outside 0 to {FINE_UNITS}")
+    first = min(max(fine - WINDOW // 2, 1), FINE_UNITS - WINDOW - 1)
+    return first, first, FINE_UNITS - WINDOW - first
+
+
+def code_params(setup, coarse, fine):
+    """fit.cir's static code levels for a coarse and fine code."""
+    first, held_on, held_off = window(fine)
+    params = {f"c{k}v": setup.vdig if (coarse >> k) & 1 else 0.0 for k in range(6)}
+    params.update({f"amp{k}v": setup.vdig if (AMP_CODE >> k) & 1 else 0.0 for k in range(3)})
+    params.update({f"fw{j}v": setup.vdig if first + j < fine else 0.0
+                   for j in range(WINDOW)})
+    params.update({"fine_non": held_on, "fine_noff": held_off})
+    return params
+
+
+def reference_params(start, step_edge, stop):
+    return {"tref": T_REF, "ref_edge": EDGE, "ref_start": start,
+            "step_edge": start + step_edge * T_REF, "step_size": PHASE_STEP,
+            "t_stop": stop, "step_max": STEP}
+
+
+# ---- files --------------------------------------------------------------------
+
+def read_columns(path, count):
+    """wrdata file with one time column; returns time and each value."""
+    if not path.is_file():
+        raise SimulationError(f"missing {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != count + 1:
+        raise SimulationError(f"{path.name}: {data.shape[1]} columns, {count + 1} expected")
+    return [data[:, k] for k in range(count + 1)]
 
 
 # ---- tank fit -----------------------------------------------------------------
 
-def tank_frequency(setup, coarse, fine):
-    name = f"fit_c{coarse:02d}_f{fine:03d}"
-    deck = transistor.tank_deck(setup, name, coarse, fine, FIT_STOP, STEP)
-    setup.simulate(name, deck)
-    time, vd = read_columns(setup.run / f"{name}.dat", 1)
-    edges = loopmeas.rising_crossings(time, vd)
-    edges = edges[edges > FIT_SETTLE]
-    if edges.size < 20:
-        raise SimulationError(f"{name}: the tank does not oscillate")
-    return (edges.size - 1) / (edges[-1] - edges[0])
+def tank_frequencies(setup, codes):
+    """Free frequency at each (coarse, fine), runs side by side."""
+    runs = []
+    for coarse, fine in codes:
+        params = code_params(setup, coarse, fine)
+        params.update({"inject": 0})
+        params.update(reference_params(0.5e-9, 1000, FIT_STOP))
+        runs.append((f"fit_c{coarse:02d}_f{fine:03d}", "fit.cir", params))
+    setup.simulate(runs, minutes=20)
+    result = {}
+    for (coarse, fine), (name, _, _) in zip(codes, runs):
+        time, vd, _, _ = read_columns(setup.run / name / "fit.dat", 3)
+        edges = loopmeas.rising_crossings(time, vd)
+        edges = edges[edges > FIT_SETTLE]
+        if edges.size < 20:
+            raise SimulationError(f"{name}: the tank does not oscillate")
+        result[coarse, fine] = (edges.size - 1) / (edges[-1] - edges[0])
+    return result
 
 
 def fit_tank(setup):
-    """Coarse code whose band holds the target, and f(fine) there (quadratic)."""
+    """Coarse code whose band holds the target, and f(fine) there (quadratic).
+
+    1/f^2 is near linear in the coarse code; two codes a quarter from each
+    end predict the code, which the next pair brackets.
+    """
+    bits = coarse_bits()
+    top = (1 << bits) - 1
     memo = {}
 
-    def frequency(coarse, fine):
-        if (coarse, fine) not in memo:
-            memo[coarse, fine] = tank_frequency(setup, coarse, fine)
-        return memo[coarse, fine]
+    def measure(pairs):
+        todo = [p for p in pairs if p not in memo]
+        if todo:
+            memo.update(tank_frequencies(setup, todo))
 
-    low, high = 0, 31
-    while high - low > 1:
-        middle = (low + high) // 2
-        if frequency(middle, 64) > TARGET:
-            low = middle
-        else:
-            high = middle
-    coarse = min((low, high), key=lambda c: abs(frequency(c, 64) - TARGET))
-    if coarse in (0, 31) and not frequency(31, 64) < TARGET < frequency(0, 64):
-        raise SimulationError("12.8 GHz lies outside the coarse range at fine 64")
+    low, high = top // 4, 3 * top // 4
+    for _ in range(4):
+        measure([(low, 64), (high, 64)])
+        y_low, y_high = memo[low, 64] ** -2, memo[high, 64] ** -2
+        guess = low + (TARGET ** -2 - y_low) * (high - low) / (y_high - y_low)
+        guess = min(max(guess, 0), top)
+        below, above = int(math.floor(guess)), min(int(math.floor(guess)) + 1, top)
+        if (below, above) == (low, high) or below == above:
+            break
+        low, high = below, above
+    measure([(low, 64), (high, 64)])
+    candidates = [c for c in (low, high) if (c, 64) in memo]
+    coarse = min(candidates, key=lambda c: abs(memo[c, 64] - TARGET))
+    measure([(coarse, 0), (coarse, 128)])
     codes = np.array([0, 64, 128])
-    freqs = np.array([frequency(coarse, 0), frequency(coarse, 64), frequency(coarse, 128)])
-    curve = np.polyfit(codes, freqs, 2)
+    freqs = np.array([memo[coarse, 0], memo[coarse, 64], memo[coarse, 128]])
     if not freqs[2] < TARGET < freqs[0]:
-        raise SimulationError(f"coarse {coarse} does not hold 12.8 GHz")
-    return coarse, curve, memo
+        raise SimulationError(f"coarse {coarse} does not hold 12.8 GHz: "
+                              f"{freqs[0] / 1e9:.4f} to {freqs[2] / 1e9:.4f} GHz")
+    return coarse, np.polyfit(codes, freqs, 2), memo
 
 
 def nearest_code(curve):
-    codes = np.arange(129)
+    codes = np.arange(FINE_UNITS + 1)
     return int(codes[np.argmin(np.abs(np.polyval(curve, codes) - TARGET))])
 
 
 # ---- injection fit ------------------------------------------------------------
 
+def pulse_centres(time, pulse):
+    """Centres and mean width of the injection pulses (pulse_p - pulse_n above 0)."""
+    up = loopmeas.rising_crossings(time, pulse)
+    down = loopmeas.rising_crossings(time, -pulse)
+    if up.size == 0:
+        raise SimulationError("no injection pulse")
+    down = down[down > up[0]]
+    count = min(up.size, down.size)
+    if count < 4:
+        raise SimulationError("fewer than four injection pulses")
+    up, down = up[:count], down[:count]
+    return 0.5 * (up + down), float(np.mean(down - up))
+
+
 def fit_injection(setup, coarse, fine):
-    """Tank pulled in by the pulses, then a reference phase step: f_L and timing."""
+    """Tank pulled in by the pulses, then a reference phase step: f_L and timing.
+
+    f_L and the per-pulse gain are one quantity: the settling constant tau of
+    the step gives g = 1 - exp(-T_ref/tau) and f_L = f_ref g / 2 pi.
+    """
     name = f"inj_c{coarse:02d}_f{fine:03d}"
     start = 0.5e-9
-    cycles = PULL_CYCLES + STEP_CYCLES
-    reference = transistor.reference_pwl(setup.vdig, T_REF, EDGE, start, cycles + 2,
-                                         step_at=PULL_CYCLES, step=PHASE_STEP)
-    deck = transistor.injection_deck(setup, name, coarse, fine,
-                                     start + (cycles + 0.5) * T_REF, STEP, reference)
-    setup.simulate(name, deck)
-    time, vd, pulse, ref = read_columns(setup.run / f"{name}.dat", 3)
+    cycles = PULL_CYCLES + FIT_AFTER
+    params = code_params(setup, coarse, fine)
+    params.update({"inject": 1})
+    params.update(reference_params(start, PULL_CYCLES, start + (cycles + 0.5) * T_REF))
+    setup.simulate([(name, "fit.cir", params)], minutes=40)
+    time, vd, pulse, ref = read_columns(setup.run / name / "fit.dat", 3)
     centres, width = pulse_centres(time, pulse)
     ref_edges = loopmeas.rising_crossings(time, ref - setup.vdig / 2)
     if ref_edges.size < cycles or centres.size < cycles:
@@ -132,176 +244,146 @@ def fit_injection(setup, coarse, fine):
     after = centres > ref_edges[PULL_CYCLES]
     before = np.nonzero(~after)[0][-4:]
     tau = injmeas.settling_time_constant(centres[after], errors[after])
+    gain, f_lock = step.pulse_gain(tau, F_REF), step.lock_range(tau, F_REF)
     settled = float(np.mean(errors[before]))
     settled = (settled + T_OSC / 2) % T_OSC - T_OSC / 2
     counts = loopmeas.cycles_per_interval(tank, centres[before])
     if np.any(counts != MULTIPLY):
         raise SimulationError(f"{name}: not locked before the step, counts {counts}")
-    return {"f_lock": 1 / (2 * math.pi * tau), "tau_step": tau, "pulse_width": width,
+    return {"f_lock": f_lock, "gain": gain, "tau_step": tau, "pulse_width": width,
             "pulse_delay": delay, "settled_error": settled,
+            "dead_band": max(0.0, width / 2 - T_OSC / 4),
             "swing": float(np.max(np.abs(vd[time > time[-1] / 2]))) / 2}
 
 
-def pulse_centres(time, pulse):
-    """Centres and mean width of the injection pulses (pulse_p - pulse_n above 0)."""
-    up = loopmeas.rising_crossings(time, pulse)
-    down = loopmeas.rising_crossings(time, -pulse)
-    down = down[down > up[0]]
-    count = min(up.size, down.size)
-    if count < 4:
-        raise SimulationError("fewer than four injection pulses")
-    up, down = up[:count], down[:count]
-    return 0.5 * (up + down), float(np.mean(down - up))
+# ---- transistor run -------------------------------------------------------------
 
-
-# ---- files --------------------------------------------------------------------
-
-def read_columns(path, count):
-    """wrdata file: pairs of (time, value) columns; returns time and each value."""
-    if not path.is_file():
-        raise SimulationError(f"missing {path.name}")
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 2 * count:
-        raise SimulationError(f"{path.name}: {data.shape[1]} columns, {2 * count} expected")
-    return [data[:, 0]] + [data[:, 2 * k + 1] for k in range(count)]
-
-
-# ---- settling run -------------------------------------------------------------
-
-def settling_run(setup, coarse, curve, injection):
-    """Behavioural loop fitted at the corner, the RTL in d_cosim.
-
-    A first short run up to injection turn-on reads the phase error there;
-    theta_start is moved so that the full run starts 90 degrees off.
-    """
-    start_fine = nearest_code(curve) - START_OFFSET
-    step_mhz = abs(np.polyval(curve, 64) - np.polyval(curve, 65)) / 1e6
-    folder = setup.run / "settling"
-    folder.mkdir(exist_ok=True)
-    settling.build_logic(folder, control=0b101, coarse=coarse, fine=start_fine)
-    deck = settling.fitted_deck(setup.header, setup.temp, coarse, curve,
-                                injection["f_lock"], injection["pulse_width"] * 1e9,
-                                start_fine)
-    theta = float(re.search(r"^\.param theta_start = ([-0-9.]+)", deck, re.M).group(1))
-    for run_time in (TURN_ON_RUN, None):
-        text = deck
-        if run_time is not None:
-            text = re.sub(r"^\.param run_time    = \S+", f".param run_time    = {run_time}",
-                          text, count=1, flags=re.M)
-        (folder / "settling.sp").write_text(text)
-        raw = settling.simulate(folder, folder / "settling.sp")
-        keys = dict(settling.record_keys(folder / "settling.sp"), step_mhz=step_mhz)
-        rows = settling.rows_from_samples(settling.read_samples(raw), keys)
-        phase = settling.initial_phase_deg(rows, keys)
-        if not math.isfinite(phase):
-            raise SimulationError("injection never turned on in the settling run")
-        theta -= math.radians(phase - START_PHASE)
-        deck = re.sub(r"^\.param theta_start = \S+", f".param theta_start = {theta:.4f}",
-                      deck, count=1, flags=re.M)
-    if abs(phase - START_PHASE) > 10:
-        raise SimulationError(f"settling run started {phase:.0f} degrees off, not {START_PHASE}")
-    record = folder / "lock_record.csv"
-    lockmeas.write_record(record, keys, rows)
-    return lockmeas.measure(lockmeas.read_record(record)), start_fine, phase
-
-
-# ---- transistor run -----------------------------------------------------------
-
-def build_logic(setup, coarse, fine):
-    """The RTL, compiled to start in track at the given codes.
-
-    The deck starts from a settled operating point, so the sequencer's
-    200 ns wait for the bias is cut to one cycle.
-    """
-    image = "loop_transistor.vvp"
-    sources = [ROOT / "rtl" / "nevquad_logic_cosim.sv", ROOT / "rtl" / "nevquad_pkg.sv"]
-    sources += sorted(p for p in (ROOT / "rtl").glob("*.sv") if p not in sources)
-    command = ["iverilog", "-g2012", "-s", "nevquad_logic_cosim",
-               "-P", "nevquad_logic_cosim.CONTROL_RESET=5",
-               "-P", f"nevquad_logic_cosim.PRESET_COARSE={coarse}",
-               "-P", f"nevquad_logic_cosim.PRESET_FINE={fine}",
-               "-P", "nevquad_logic_cosim.START_CYCLES=1",
-               "-o", str(setup.run / image)] + [str(s) for s in sources]
+def build_logic(folder, coarse, fine, image):
+    """The RTL behind loop_cosim.sv, compiled to start in track at the codes."""
+    first, _, _ = window(fine)
+    sources = [HERE / "loop_cosim.sv"] + settling.rtl_sources()
+    command = ["iverilog", "-g2012", "-s", "loop_cosim",
+               "-P", "loop_cosim.CONTROL_RESET=5",
+               "-P", f"loop_cosim.PRESET_COARSE={coarse}",
+               "-P", f"loop_cosim.PRESET_FINE={fine}",
+               "-P", "loop_cosim.START_CYCLES=1",
+               "-P", f"loop_cosim.START_WEAK={START_WEAK}",
+               "-P", f"loop_cosim.PRESET_AMP={AMP_CODE}",
+               "-P", f"loop_cosim.AMP_RESET={AMP_CODE}",
+               "-P", f"loop_cosim.WINDOW_FIRST={first}",
+               "-o", str(folder / image)] + [str(s) for s in sources]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise SimulationError("iverilog: " + result.stdout + result.stderr)
-    return image
 
 
-def transistor_run(setup, coarse, fine, injection):
-    name = "loop_transistor"
-    image = build_logic(setup, coarse, fine)
+def transistor_run(setup, coarse, fine, edges=TR_EDGES):
+    """Every block as transistors, started in lock; returns records and measures.
+
+    It runs beside the injection fit, so its start takes the pulse delay and
+    the settled phase of the tt injection fit (run tr_tt: 88.8 and 14.6 ps,
+    12.3 ps in its transistor run); at another corner the first pulses pull
+    the phase in, and eleven cycles pass before the step.
+    """
+    name = "transistor"
     # The tank starts on its peak, so it rises through zero at 3/4 of a
-    # period and every period after; the first pulse centre is put where
-    # the injection fit found it settled against those crossings.
-    start = 0.75 * T_OSC - injection["pulse_delay"] - injection["settled_error"]
-    start += T_OSC * math.ceil((0.3e-9 - start) / T_OSC)
-    cycles = WARM_CYCLES + STEP_CYCLES
-    reference = transistor.reference_pwl(setup.vdig, T_REF, EDGE, start, cycles + 2,
-                                         step_at=WARM_CYCLES, step=PHASE_STEP)
-    stop = start + (cycles + 0.5) * T_REF
-    deck = transistor.loop_deck(setup, name, image, fine, stop, STEP, reference, SWING_IC)
-    values = setup.simulate(name, deck, minutes=70)
-    held = [h for h in values if h.startswith("fine") and h.endswith(("_max", "_min"))]
-    if len(held) != 2 * (transistor.FINE_UNITS - transistor.WINDOW):
-        raise SimulationError("held fine codes were not all measured")
-    for key in held:
-        level = values[key]
-        if 0.1 * setup.vdig < level < 0.9 * setup.vdig:
-            raise SimulationError(f"a merged fine unit changed its code: {key} = {level}")
-    first, _, _ = transistor.window(fine)
-    low = values[f"fine{first - 1}_min"]
-    high = values[f"fine{first + transistor.WINDOW}_max"]
-    if low < 0.9 * setup.vdig or high > 0.1 * setup.vdig:
-        raise SimulationError("the code left the window of individual fine units")
-    return read_columns(setup.run / f"{name}.dat", 9 + transistor.WINDOW), start
+    # period and every period after.
+    start = 0.75 * T_OSC - START_DELAY - START_SETTLED
+    start += T_OSC * math.ceil((0.7e-9 - start) / T_OSC)
+    stop = start + (edges - 0.4) * T_REF
+    _, held_on, held_off = window(fine)
+    params = reference_params(start, TR_STEP_EDGE, stop)
+    params.update({"rst_release": start - T_REF / 2, "fine_non": held_on,
+                   "fine_noff": held_off, "ic_diff": SWING_IC,
+                   "t_avg": start + (TR_STEP_EDGE - TR_SETTLED) * T_REF})
+    folder = setup.folder(name, params)
+    build_logic(folder, coarse, fine, "loop_transistor.vvp")
+    values = setup.simulate([(name, "transistor.cir", params)], minutes=90)[name]
+    if values.get("held_min", 0.0) < 0.9 * setup.vdig:
+        raise SimulationError("a merged fine unit left its start code")
+    columns = read_columns(folder / "loop_transistor.dat", 15)
+    return columns, values, params
 
 
 def transistor_figures(setup, columns, injection):
-    time, vd, ref, pulse_p, pulse_n, early, late, clk_lg, ivdd, ivdig = columns[:10]
-    centres, _ = pulse_centres(time, pulse_p - pulse_n)
+    """Counts, signs, settling and decisions of the transistor run (L5)."""
+    (time, vd, ref, pulse, raw_early, raw_late, early, late, clk_lg,
+     s0, s1, s2, early_p, early_n, late_p, late_n) = columns
+    level = setup.vdig / 2
+    centres, _ = pulse_centres(time, pulse)
     tank = loopmeas.rising_crossings(time, vd)
-
-    # judged from a few cycles before the reference phase step, once the
-    # pull-in from the start is over
-    ref_edges = loopmeas.rising_crossings(time, ref - setup.vdig / 2)
-    if ref_edges.size <= WARM_CYCLES:
-        raise SimulationError("the run ends before the reference phase step")
-    step_time = ref_edges[WARM_CYCLES]
-    steady = centres[centres > ref_edges[WARM_CYCLES - JUDGED]]
-    if steady.size < JUDGED + STEP_CYCLES - 2:
-        raise SimulationError(f"{steady.size} injection pulses in the judged window")
-    counted = loopmeas.count_error(tank, steady, MULTIPLY)
-    errors = loopmeas.phase_errors(tank, steady, T_OSC)
+    ref_edges = loopmeas.rising_crossings(time, ref - level)
+    if ref_edges.size < TR_EDGES - 1:
+        raise SimulationError(f"{ref_edges.size} reference edges, {TR_EDGES - 1} expected")
+    step_time = ref_edges[TR_STEP_EDGE]
+    centres = centres[centres > ref_edges[0]]
+    pulses = loopmeas.pulse_before(centres, ref_edges[1:], T_REF)
+    centres = centres[pulses]                    # one pulse a reference cycle
+    errors = loopmeas.phase_errors(tank, centres, T_OSC)
     errors = np.unwrap(errors * 2 * math.pi / T_OSC) * T_OSC / (2 * math.pi)
-    after = steady > step_time
-    settled = float(np.mean(errors[after][-6:]))
-    signs = loopmeas.sign_errors(errors[after], settled, 0.3e-12)
-    tau_loop = injmeas.settling_time_constant(steady[after], errors[after])
+    counted = loopmeas.count_error(tank, centres, MULTIPLY)
 
-    # decisions as winsync hands them to the logic, one per logic cycle
-    logic_edges = loopmeas.rising_crossings(time, clk_lg - setup.vdig / 2)
-    logic_edges = logic_edges[logic_edges > step_time]
-    if logic_edges.size:
-        index = np.searchsorted(time, logic_edges)
-        taken = np.searchsorted(steady, logic_edges) - 1
-        keep = taken >= 0
-        decided = loopmeas.decision_errors(
-            (early[index][keep] > setup.vdig / 2).astype(int),
-            (late[index][keep] > setup.vdig / 2).astype(int),
-            errors[taken[keep]] - settled, injection["dead_band"])
-    else:
-        decided = 0
+    before = np.nonzero(centres < step_time)[0][-TR_SETTLED:]
+    after = centres > step_time
+    settled = float(np.mean(errors[before]))
+    kick_errors = loopmeas.sign_errors(errors[after], settled, 0.3e-12)
+    # an undecided settling fit leaves model_error_pct unprinted (its row
+    # then fails as missing) but keeps the other figures of the run
+    try:
+        tau_loop, tau_reason = injmeas.settling_time_constant(centres[after], errors[after]), ""
+    except ValueError as error:
+        tau_loop, tau_reason = math.nan, str(error)
+    band = injection["dead_band"] + JUDGE_MARGIN
 
-    window = (steady[0], time[-1])
-    power = loopmeas.mean_power(time, [ivdd, ivdig], [setup.vdd, setup.vdig], *window)
-    return {"count_error": counted, "sign_errors": signs + decided,
-            "tau_loop": tau_loop, "power": power, "errors": errors, "centres": steady}
+    # each pulse's own decision, read just before the next reference edge
+    reads = ref_edges[1:len(centres) + 1] - 50e-12
+    raw = loopmeas.decision_errors(
+        loopmeas.levels_at(time, raw_early, reads, level),
+        loopmeas.levels_at(time, raw_late, reads, level),
+        errors[:reads.size] - settled, band)
+
+    # decisions as winsync hands them over: taken on the edge that enters
+    # state 4, paired with the last pulse before that edge
+    taken, paired, handed_early, handed_late = loopmeas.handed_decisions(
+        time, (s0, s1, s2), early, late, ref_edges[:-1], centres, T_REF, level)
+    handed = loopmeas.decision_errors(handed_early, handed_late,
+                                      errors[paired] - settled, band)
+    clk_edges = loopmeas.rising_crossings(time, clk_lg - level)
+    late_half = time > ref_edges[2]
+    swings = {name: (float(np.min(v[late_half])), float(np.max(v[late_half])))
+              for name, v in (("early", early_p - early_n), ("late", late_p - late_n))}
+    return {"count_error": counted, "kick_errors": kick_errors, "raw_errors": raw,
+            "handed_errors": handed, "tau_loop": tau_loop, "tau_reason": tau_reason,
+            "settled": settled,
+            "errors": errors, "centres": centres, "taken": taken, "paired": paired,
+            "handed": list(zip(handed_early, handed_late)), "clk_edges": clk_edges,
+            "step_time": step_time, "band": band, "swings": swings,
+            "judged": int(np.count_nonzero(np.abs(errors[paired] - settled) > band))}
+
+
+BLOCKS = [  # (label, vss measure, vdig measure or None)
+    ("bias", "s_bias", None), ("tank (osc_core, coil, coarse bank)", "s_tank", "d_tank"),
+    ("ampdet", "s_ampdet", "d_ampdet"), ("pulsegen", "s_pulsegen", "d_pulsegen"),
+    ("injpair", "s_injpair", "d_injpair"), ("qdiv", "s_qdiv", None),
+    ("lanebuf I", "s_lanei", None), ("lanebuf Q", "s_laneq", None),
+    ("elflop", "s_elflop", None), ("cml2cmos early", "s_toearly", "d_toearly"),
+    ("cml2cmos late", "s_tolate", "d_tolate"), ("div8buf", "s_div8buf", None),
+    ("div8", "s_div8", "d_div8"), ("tspc_cnt", "s_tspc", "d_tspc"),
+    ("refdiv8", "s_refdiv8", "d_refdiv8"), ("winsync", "s_winsync", "d_winsync"),
+    ("refmon", "s_refmon", "d_refmon"), ("fine bank", "s_finebank", "d_finebank"),
+]
+
+
+def block_table(setup, values):
+    """Each block's current and power, and the power the supplies give."""
+    rows, total = loopmeas.block_power(values, BLOCKS, setup.vdd, setup.vdig)
+    supply = setup.vdd * -values["i_vdd"] + setup.vdig * -values["i_vdig"]
+    return rows, total, supply
 
 
 def model_constant(setup, injection):
     """Settling constant of the model's phase-step response at the fitted f_L."""
-    from model import params, step
+    from model import params
     corner = setup.corner if setup.corner in ("tt", "slow", "fast") else "tt"
     values = params.load(ROOT / "model" / f"params_{corner}.json")
     values = params.with_changes(values, {
@@ -310,63 +392,156 @@ def model_constant(setup, injection):
     return step.step_figures(values)["step_tau_ns"] * 1e-9
 
 
+def report_transistor(setup, columns, values, injection):
+    figures = transistor_figures(setup, columns, injection)
+    tau_model = model_constant(setup, injection)
+    rows, total, supply = block_table(setup, values)
+    signs = figures["kick_errors"] + figures["raw_errors"] + figures["handed_errors"]
+    print("* transistor run (every block as transistors, logic in d_cosim, started "
+          "in lock, strong injection, 10 ps reference step):")
+    print(f"count_error = {figures['count_error']}")
+    print(f"sign_errors = {signs}")
+    if math.isfinite(figures["tau_loop"]):
+        print(f"model_error_pct = {loopmeas.percent_error(tau_model, figures['tau_loop']):.2f}")
+    else:
+        print(f"* transistor run: model_error_pct not measured: {figures['tau_reason']}")
+    print(f"power_mw = {supply * 1e3:.3f}")
+    print(f"* transistor run: sign errors {figures['kick_errors']} in the kicks, "
+          f"{figures['raw_errors']} in elflop's own decisions, "
+          f"{figures['handed_errors']} in the decisions winsync hands over "
+          f"({len(figures['taken'])} taken, {figures['judged']} outside "
+          f"+-{figures['band'] * 1e12:.2f} ps of the settled error)")
+    print(f"* transistor run: step settling, transistors "
+          f"{figures['tau_loop'] * 1e9:.3f} ns, model {tau_model * 1e9:.3f} ns "
+          f"(model/step.py at f_L {injection['f_lock'] / 1e6:.2f} MHz); "
+          f"settled error {figures['settled'] * 1e12:.2f} ps before the step")
+    print("* transistor run: elflop outputs (differential, from the third cycle): "
+          + ", ".join(f"{name} {low:+.3f} to {high:+.3f} V"
+                      for name, (low, high) in figures["swings"].items()))
+    record = setup.run / "transistor" / "step_record.csv"
+    with open(record, "w") as handle:
+        handle.write(f"# settled_ps = {figures['settled'] * 1e12:.4f}\n")
+        handle.write(f"# step_ns = {figures['step_time'] * 1e9:.4f}\n")
+        handle.write(f"# tau_transistors_ns = {figures['tau_loop'] * 1e9:.4f}\n")
+        handle.write(f"# tau_model_ns = {tau_model * 1e9:.4f}\n")
+        handle.write("time_ns,error_ps\n")
+        for centre, error in zip(figures["centres"], figures["errors"]):
+            handle.write(f"{centre * 1e9:.4f},{error * 1e12:.4f}\n")
+    print(f"* transistor run: phase record {record}")
+    for taken, index, (e, l) in zip(figures["taken"], figures["paired"], figures["handed"]):
+        print(f"* decision taken at {taken * 1e9:.3f} ns: pulse at "
+              f"{figures['centres'][index] * 1e9:.3f} ns, error "
+              f"{(figures['errors'][index] - figures['settled']) * 1e12:+.2f} ps, "
+              f"early {e} late {l}")
+    print("* transistor run: block currents, averaged from 4 cycles before the step "
+          "to the end (vss return; vdig part; power)")
+    print(f"* {'block':36} {'I (mA)':>8} {'vdig (mA)':>10} {'P (mW)':>8}")
+    for label, returned, digital, power in rows:
+        print(f"* {label:36} {returned * 1e3:8.3f} {digital * 1e3:10.3f} {power * 1e3:8.3f}")
+    print(f"* {'sum of blocks':36} {'':8} {'':10} {total * 1e3:8.3f}")
+    print(f"* {'supplies (vdd, vdig sources)':36} {'':8} {'':10} {supply * 1e3:8.3f}")
+    for label, returned, _, _ in rows:
+        key = re.sub(r"\W+", "_", label.split(" (")[0]).strip("_").lower()
+        print(f"current_{key}_ma = {returned * 1e3:.4f}")
+    return figures
+
+
+# ---- settling run -------------------------------------------------------------
+
+def settling_run(setup, coarse, curve, injection):
+    result, start_fine, phase = settling.run(setup, coarse, curve, injection)
+    print("* settling run (behavioural oscillator and dividers fitted at the corner, "
+          "the RTL in d_cosim):")
+    print(f"locked = {result.locked}")
+    print(f"residual_detuning_mhz = {abs(result.residual_detuning_mhz):.3f}")
+    print(f"* settling run: early turn {result.early_turns}, late turn {result.late_turns}, "
+          f"lock at {result.lock_time_ns:.0f} ns from fine {start_fine} and "
+          f"{phase:.0f} degrees; {result.reason}")
+
+
 # ---- bench --------------------------------------------------------------------
 
-def fits(setup):
+def tank_fits(setup):
     coarse, curve, points = fit_tank(setup)
     code = nearest_code(curve)
-    print(f"* tank fit (schematic): coarse {coarse}, fine {code} nearest 12.8 GHz, "
-          f"{len(points)} tank runs")
-    injection = fit_injection(setup, coarse, code)
-    injection["dead_band"] = max(0.0, injection["pulse_width"] / 2 - T_OSC / 4)
-    print(f"* injection fit (schematic): f_L {injection['f_lock'] / 1e6:.2f} MHz, "
-          f"pulse {injection['pulse_width'] * 1e12:.1f} ps, "
-          f"delay {injection['pulse_delay'] * 1e12:.1f} ps, "
-          f"settled {injection['settled_error'] * 1e12:.1f} ps")
+    step = (np.polyval(curve, code + 1) - np.polyval(curve, code)) / 1e6
+    print(f"* tank fit (schematic, fit.cir): coarse {coarse}, fine {code} nearest "
+          f"12.8 GHz (simulated codes), step {step:+.3f} MHz, {len(points)} tank runs, "
+          f"amplitude code {AMP_CODE}", flush=True)
+    return coarse, curve, code
+
+
+def fits(setup):
+    coarse, curve, code = tank_fits(setup)
+    injection = injection_fit(setup, coarse, code)
     return coarse, curve, code, injection
 
 
+def injection_fit(setup, coarse, code):
+    injection = fit_injection(setup, coarse, code)
+    print(f"* injection fit (schematic, fit.cir, strong): f_L "
+          f"{injection['f_lock'] / 1e6:.2f} MHz (g {injection['gain']:.4f}, tau "
+          f"{injection['tau_step'] * 1e9:.3f} ns), pulse "
+          f"{injection['pulse_width'] * 1e12:.1f} ps, delay "
+          f"{injection['pulse_delay'] * 1e12:.1f} ps, settled "
+          f"{injection['settled_error'] * 1e12:.1f} ps; dead band "
+          f"{injection['dead_band'] * 1e12:.2f} ps derived from the pulse width "
+          "(the inj bench's turn phases are not yet read); the weak strength is "
+          "not fitted, so the settling run takes the strong values for both", flush=True)
+    return injection
+
+
 def bench_inj(setup):
-    coarse, curve, code, injection = fits(setup)
+    _, _, _, injection = fits(setup)
     print(f"bandwidth_mhz = {injection['f_lock'] / 1e6:.3f}")
     print(f"swing_v = {injection['swing']:.3f}")
     print(f"tau_ps = {injection['pulse_width'] * 1e12:.2f}")
 
 
 def bench_loop(setup):
-    coarse, curve, code, injection = fits(setup)
+    """Tank fit; then the transistor run beside the injection fit and the
+    settling run that takes its values."""
+    coarse, curve, code = tank_fits(setup)
+    outcome = {}
 
-    result, start_fine, phase = settling_run(setup, coarse, curve, injection)
-    print("* settling run (behavioural oscillator and dividers fitted at the corner):")
-    print(f"locked = {result.locked}")
-    print(f"residual_detuning_mhz = {abs(result.residual_detuning_mhz):.3f}")
-    print(f"* early turn {result.early_turns}, late turn {result.late_turns}, "
-          f"lock at {result.lock_time_ns:.0f} ns from fine {start_fine} and "
-          f"{phase:.0f} degrees; {result.reason}")
+    def transistors():
+        try:
+            outcome["transistor"] = transistor_run(setup, coarse, code)
+        except Exception as error:          # reported below, after the settling run
+            outcome["error"] = error
+
+    worker = threading.Thread(target=transistors)
+    worker.start()
+    try:
+        injection = injection_fit(setup, coarse, code)
+        settling_run(setup, coarse, curve, injection)
+    finally:
+        worker.join()
+    if "error" in outcome:
+        raise outcome["error"]
+    columns, values, _ = outcome["transistor"]
+    report_transistor(setup, columns, values, injection)
 
 
 def bench_transistor(setup):
     coarse, curve, code, injection = fits(setup)
-    columns, _ = transistor_run(setup, coarse, code, injection)
-    figures = transistor_figures(setup, columns, injection)
-    tau_model = model_constant(setup, injection)
-    print("* transistor run (every block as transistors, started in lock):")
-    print(f"count_error = {figures['count_error']}")
-    print(f"sign_errors = {figures['sign_errors']}")
-    print(f"model_error_pct = {loopmeas.percent_error(tau_model, figures['tau_loop']):.2f}")
-    print(f"power_mw = {figures['power'] * 1e3:.3f}")
-    print(f"* step settling: transistors {figures['tau_loop'] * 1e9:.2f} ns, "
-          f"model {tau_model * 1e9:.2f} ns")
+    columns, values, _ = transistor_run(setup, coarse, code)
+    report_transistor(setup, columns, values, injection)
+
+
+def bench_settling(setup):
+    coarse, curve, code, injection = fits(setup)
+    settling_run(setup, coarse, curve, injection)
 
 
 def main():
-    benches = {"inj": bench_inj, "loop": bench_loop, "transistor": bench_transistor}
+    benches = {"inj": bench_inj, "loop": bench_loop, "transistor": bench_transistor,
+               "settling": bench_settling}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
-        raise SimulationError("usage: run.py inj|loop|transistor")
+        raise SimulationError("usage: run.py inj|loop|transistor|settling")
     setup = Setup(sys.argv[1])
     benches[sys.argv[1]](setup)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    print(f"* cpu {cpu:.0f} s in ngspice and iverilog")
+    print(f"* cpu {children_cpu():.0f} s in ngspice and iverilog (every run of this bench)")
 
 
 if __name__ == "__main__":

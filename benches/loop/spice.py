@@ -1,14 +1,22 @@
 # =============================================================================
 # spice.py                       ngspice runs for the loop benches
 # =============================================================================
+#
+# Each deck under benches/loop is a plain ngspice deck that includes
+# corner.spice and loop_params.spice from the folder it runs in. A run
+# writes those two files into its own folder and runs the deck there; runs
+# go side by side, at most `jobs` at once, and a line is printed as each ends.
 
 import os
 import pathlib
 import re
+import resource
 import shutil
 import subprocess
+import time
 
 ROOT     = pathlib.Path(__file__).resolve().parents[2]
+HERE     = pathlib.Path(__file__).resolve().parent
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 STDCELL  = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -16,6 +24,9 @@ STDCELL  = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.s
 LEVELS = ["coil", "bank_coarse", "bank_fine", "bank_fine_merged", "tank", "div8", "nevquad_core"]
 
 MEAS_LINE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)")
+FAILURES  = ("simulation interrupted", "timestep too small", "fatal error",
+             "mismatched xspice/co-simulator", "can not be reused", "no such vector",
+             "error on line", "could not find", "unknown subckt", "unknown model")
 
 
 class SimulationError(RuntimeError):
@@ -27,15 +38,15 @@ class Setup:
 
     def __init__(self, name):
         default = ROOT / "build" / "work" / "loop" / name
-        self.run = pathlib.Path(os.environ.get("SIGNOFF_DIR", default))
+        self.run = pathlib.Path(os.environ.get("SIGNOFF_DIR", default)).resolve()
         self.corner = os.environ.get("SIGNOFF_CORNER", "tt")
         self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.5"))
         self.vdig = float(os.environ.get("SIGNOFF_VDIG", "1.2"))
         self.temp = os.environ.get("SIGNOFF_TEMP")
+        self.jobs = int(os.environ.get("LOOP_JOBS", "2"))
         self.header = pathlib.Path(os.environ.get(
             "SIGNOFF_HEADER", ROOT / "benches/lib/header_tt.spice"))
         self.run.mkdir(parents=True, exist_ok=True)
-        shutil.copy(ROOT / "benches/lib/spiceinit", self.run / ".spiceinit")
         netlist = os.environ.get("SIGNOFF_NETLIST")
         if netlist:
             self.netlist = pathlib.Path(netlist)
@@ -50,8 +61,23 @@ class Setup:
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise SimulationError(f"missing file: {path}")
+        # the hand-written levels, copied once so that every deck of this
+        # bench reads the same cells
+        self.levels = []
+        for level in LEVELS:
+            source = ROOT / "cells" / f"{level}.spice"
+            if not source.is_file():
+                raise SimulationError(f"missing file: {source}")
+            copy = self.run / f"level_{level}.spice"
+            shutil.copy(source, copy)
+            self.levels.append(copy)
+        loads = ROOT / "benches/lib/tank_loads.spice"
+        if not loads.is_file():
+            raise SimulationError(f"missing file: {loads}")
+        shutil.copy(loads, self.run / "level_tank_loads.spice")
+        self.levels.append(self.run / "level_tank_loads.spice")
 
-    def includes(self):
+    def corner_text(self):
         lines = [f".include {self.header}"]
         if self.temp is not None:
             lines.append(f".temp {self.temp}")
@@ -59,31 +85,94 @@ class Setup:
         # divide-by-8 latches need a path to ground at every node for their
         # operating point; 1 Gohm changes nothing else
         lines.append(".option rshunt=1e9")
-        lines += [f".include {ROOT / 'cells' / (level + '.spice')}" for level in LEVELS]
-        return lines
+        lines += [f".include {path}" for path in self.levels]
+        return "\n".join(lines) + "\n"
 
-    def simulate(self, name, text, minutes=40):
-        """Run one deck; return the measures it printed. Any failure raises."""
-        deck = self.run / f"{name}.cir"
-        deck.write_text(text)
-        try:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.run,
-                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                    text=True, timeout=60 * minutes)
-        except subprocess.TimeoutExpired:
-            raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
-        (self.run / f"{name}.log").write_text(result.stdout)
-        if result.returncode != 0:
-            raise SimulationError(f"{name}: ngspice exit {result.returncode}")
-        for line in result.stdout.splitlines():
-            lowered = line.lower()
-            if "error" in lowered and "reference value" not in lowered:
+    def folder(self, name, params):
+        """Run folder holding corner.spice and loop_params.spice."""
+        folder = self.run / name
+        folder.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / "benches/lib/spiceinit", folder / ".spiceinit")
+        (folder / "corner.spice").write_text(self.corner_text())
+        base = {"vdd_run": self.vdd, "vdig_run": self.vdig}
+        base.update(params)
+        (folder / "loop_params.spice").write_text(param_text(base))
+        return folder
+
+    def simulate(self, runs, minutes=40):
+        """Run (name, deck, params) triples, at most self.jobs at once.
+
+        Returns {name: measures}. Any failure raises after every run ends.
+        """
+        pending = list(runs)
+        active = {}
+        results, errors = {}, []
+        while pending or active:
+            while pending and len(active) < self.jobs:
+                name, deck, params = pending.pop(0)
+                folder = self.folder(name, params)
+                log = open(folder / "ngspice.log", "w")
+                process = subprocess.Popen(["ngspice", "-b", str(HERE / deck)], cwd=folder,
+                                           stdout=log, stderr=subprocess.STDOUT)
+                active[name] = (process, log, folder, time.monotonic())
+            time.sleep(0.5)
+            for name in list(active):
+                process, log, folder, begun = active[name]
+                elapsed = time.monotonic() - begun
+                if process.poll() is None and elapsed < 60 * minutes:
+                    continue
+                if process.poll() is None:
+                    process.kill()
+                    process.wait()
+                    errors.append(f"{name}: ngspice ran past {minutes} minutes")
+                log.close()
+                del active[name]
+                try:
+                    results[name] = check_log(name, process.returncode,
+                                              (folder / "ngspice.log").read_text(errors="replace"))
+                    cpu = results[name].get("cpu_s", float("nan"))
+                    print(f"* run {name} ended: {cpu:.0f} s CPU, "
+                          f"{elapsed:.0f} s wall, folder {folder}", flush=True)
+                except SimulationError as error:
+                    errors.append(str(error))
+        if errors:
+            raise SimulationError("; ".join(errors))
+        return results
+
+
+def param_text(params):
+    lines = ["* written by benches/loop/run.py for this run"]
+    for name, value in params.items():
+        if isinstance(value, float):
+            lines.append(f".param {name:12} = {value:.9g}")
+        else:
+            lines.append(f".param {name:12} = {value}")
+    return "\n".join(lines) + "\n"
+
+
+def check_log(name, returncode, text):
+    """Measures printed by a finished run; any sign of failure raises."""
+    if returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit {returncode}")
+    for line in text.splitlines():
+        lowered = line.lower()
+        for marker in FAILURES:
+            if marker in lowered:
                 raise SimulationError(f"{name}: {line.strip()}")
-            if "mismatched xspice/co-simulator" in lowered:
-                raise SimulationError(f"{name}: {line.strip()}")
-        values = {}
-        for line in result.stdout.splitlines():
-            match = MEAS_LINE.match(line.strip())
-            if match:
-                values[match.group(1).lower()] = float(match.group(2))
-        return values
+        if lowered.startswith("error") or " error:" in lowered:
+            raise SimulationError(f"{name}: {line.strip()}")
+        if "failed" in lowered and "meas" in lowered:
+            raise SimulationError(f"{name}: {line.strip()}")
+    values = {}
+    for line in text.splitlines():
+        match = MEAS_LINE.match(line.strip())
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    cpu = re.search(r"Total (?:analysis|elapsed) time \(seconds\) = ([0-9.]+)", text)
+    if cpu:
+        values["cpu_s"] = float(cpu.group(1))
+    return values
+
+
+def children_cpu():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime

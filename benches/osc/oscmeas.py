@@ -3,6 +3,8 @@
 # =============================================================================
 
 import math
+import pathlib
+import re
 
 import numpy as np
 
@@ -51,13 +53,21 @@ def rising_crossings(time, value, start=0.0):
     return crossing[crossing >= start]
 
 
-def frequency(time, value, start=0.0, min_cycles=20):
-    """Mean frequency from the first to the last rising zero crossing."""
+def frequency(time, value, start=0.0, stop=None, min_cycles=20):
+    """Mean frequency over [start, stop] from a straight-line fit of the
+    rising zero crossings against their count (every crossing weighs in,
+    not only the first and the last)."""
     crossing = rising_crossings(time, value, start)
+    if stop is not None:
+        crossing = crossing[crossing <= stop]
     cycles = len(crossing) - 1
     if cycles < min_cycles:
-        raise ValueError(f"{cycles} cycles after {start:g} s, need {min_cycles}")
-    return cycles / (crossing[-1] - crossing[0])
+        raise ValueError(f"{cycles} cycles in the window from {start:g} s, need {min_cycles}")
+    index = np.arange(len(crossing), dtype=float)
+    period = np.polyfit(index, crossing, 1)[0]
+    if not period > 0:
+        raise ValueError("crossings do not advance")
+    return 1.0 / period
 
 
 def amplitude(value):
@@ -104,3 +114,194 @@ def _band(pair):
     if not (math.isfinite(low) and math.isfinite(high)) or low <= 0 or high <= 0:
         raise ValueError(f"band edges must be positive and finite: {pair!r}")
     return low, high
+
+
+def band_holding(bands, target):
+    """Coarse code whose band holds target, nearest centre among those that do."""
+    holding = [c for c, pair in enumerate(bands) if min(_band(pair)) <= target <= max(_band(pair))]
+    if not holding:
+        raise ValueError(f"no coarse band holds {target / 1e9:.3f} GHz")
+    return min(holding, key=lambda c: abs(0.5 * sum(_band(bands[c])) - target))
+
+
+def coarse_lsb(bands, code):
+    """Largest centre spacing between band code and its neighbours."""
+    if not 0 <= code < len(bands) or len(bands) < 2:
+        raise ValueError("band code out of range")
+    centre = [0.5 * sum(_band(pair)) for pair in bands]
+    near = [abs(centre[code] - centre[k]) for k in (code - 1, code + 1) if 0 <= k < len(bands)]
+    return max(near)
+
+
+# ---- simulator output ----------------------------------------------------------
+
+MEASURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)(\s|$)")
+CPU = re.compile(r"Total analysis time \(seconds\)\s*=\s*([-+0-9.eE]+)")
+
+
+def read_measures(text, wanted):
+    """name = value lines of an ngspice log; every wanted name must be there."""
+    values = {}
+    for line in text.splitlines():
+        match = MEASURE.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    missing = [w for w in wanted if w.lower() not in values]
+    if missing:
+        raise ValueError(f"measurement missing: {missing[0]}")
+    return {w: values[w.lower()] for w in wanted}
+
+
+def cpu_seconds(text):
+    match = CPU.search(text)
+    if not match:
+        raise ValueError("no analysis time in the log")
+    return float(match.group(1))
+
+
+def logic_level(value, supply):
+    """1 above 80 % of the supply, 0 below 20 %; anything between fails."""
+    if value > 0.8 * supply:
+        return 1
+    if value < 0.2 * supply:
+        return 0
+    raise ValueError(f"logic level {value:.3f} V is neither high nor low")
+
+
+# ---- devices on and behind the tank --------------------------------------------
+
+LV_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+HBT_MODEL = "npn13g2"
+TANK = ("tp", "tn")
+
+
+def read_subckts(paths):
+    """Subcircuits of SPICE files: name -> (ports, [(instance, nets, cell)])."""
+    cells, current = {}, None
+    for path in paths:
+        lines = []
+        for raw in pathlib.Path(path).read_text().splitlines():
+            raw = raw.split(";")[0].rstrip()
+            if not raw.strip() or raw.lstrip().startswith("*"):
+                continue
+            if raw.startswith("+") and lines:
+                lines[-1] += " " + raw[1:]
+            else:
+                lines.append(raw)
+        for line in lines:
+            words = [w for w in line.split() if "=" not in w]
+            head = words[0].lower()
+            if head == ".subckt":
+                current = words[1].lower()
+                cells[current] = ([w.lower() for w in words[2:]], [])
+            elif head == ".ends":
+                current = None
+            elif current and head[0] in "xm" and len(words) > 2:
+                cells[current][1].append((head, [w.lower() for w in words[1:-1]], words[-1].lower()))
+    return cells
+
+
+def tank_devices(paths, top):
+    """Every HBT with a terminal on the tank and every LV MOS under top.
+
+    top lists (instance, cell, nets) of the deck. Returns {"hbt": [(path,
+    c, b, e)], "lv": [(path, d, g, s, b)]} with nets as ngspice names them.
+    """
+    cells = read_subckts(paths)
+    found = {"hbt": [], "lv": []}
+
+    def walk(prefix, cell, nets):
+        if cell not in cells:
+            raise ValueError(f"subcircuit {cell} not found")
+        ports, body = cells[cell]
+        if len(ports) != len(nets):
+            raise ValueError(f"{prefix}: {cell} has {len(ports)} ports, given {len(nets)}")
+        net = dict(zip(ports, nets))
+        name = lambda n: net.get(n, f"{prefix}.{n}")
+        for instance, pins, target in body:
+            path = f"{prefix}.{instance}"
+            if target == HBT_MODEL:
+                c, b, e = (name(n) for n in pins[:3])
+                if {c, b, e} & set(TANK):
+                    found["hbt"].append((path, c, b, e))
+            elif target in LV_MODELS:
+                found["lv"].append((path,) + tuple(name(n) for n in pins[:4]))
+            elif target in cells:
+                walk(path, target, [name(n) for n in pins])
+    for instance, cell, nets in top:
+        walk(instance, cell, [n.lower() for n in nets])
+    if not found["hbt"] or not found["lv"]:
+        raise ValueError("no HBT on the tank or no LV MOS found")
+    return found
+
+
+def saved_nodes(devices):
+    nodes = set()
+    for _, *pins in devices["hbt"] + devices["lv"]:
+        nodes.update(p for p in pins if p not in ("0", "vss"))
+    return sorted(nodes)
+
+
+def read_columns(paths, names, start=0.0):
+    """Node columns of ngspice wrdata files written with wr_singlescale, from
+    time start on."""
+    columns = {}
+    for path, group in paths:
+        rows = np.loadtxt(path, ndmin=2)
+        rows = rows[rows[:, 0] >= start]
+        if len(rows) < 2:
+            raise ValueError(f"{path}: no samples after {start:g} s")
+        if rows.shape[1] != len(group) + 1:
+            raise ValueError(f"{path}: {rows.shape[1]} columns, expected {len(group) + 1}")
+        if not np.all(np.isfinite(rows)):
+            raise ValueError(f"{path}: non-finite sample")
+        for k, node in enumerate(group):
+            columns[node] = rows[:, k + 1]
+    missing = [n for n in names if n not in columns]
+    if missing:
+        raise ValueError(f"node {missing[0]} not written")
+    return columns
+
+
+def extremes(columns, devices, start_index=0):
+    """Largest Vce of each tank HBT; largest voltage across any two terminals
+    of each LV MOS (device, volts, terminal pair), largest first."""
+    def wave(node):
+        if node in ("0", "vss"):
+            return 0.0
+        return columns[node][start_index:]
+    vce = [(path, float(np.max(wave(c) - wave(e)))) for path, c, _, e in devices["hbt"]]
+    lv = []
+    labels = ("d", "g", "s", "b")
+    for path, *pins in devices["lv"]:
+        best, pair = -1.0, ""
+        for i in range(4):
+            for j in range(i + 1, 4):
+                value = float(np.max(np.abs(np.asarray(wave(pins[i])) - np.asarray(wave(pins[j])))))
+                if value > best:
+                    best, pair = value, labels[i] + labels[j]
+        lv.append((path, best, pair))
+    lv.sort(key=lambda row: -row[1])
+    vce.sort(key=lambda row: -row[1])
+    return {"vce": vce, "vce_max": vce[0][1], "lv": lv}
+
+
+def device_extremes(run, name, saves, devices, start=0.0):
+    """Extremes from the node files of one run, from time start on (the
+    first steps after an initial condition is released are not the
+    circuit's)."""
+    groups = [saves[k:k + 200] for k in range(0, len(saves), 200)]
+    paths = [(pathlib.Path(run) / f"{name}.n{k}", group) for k, group in enumerate(groups)]
+    return extremes(read_columns(paths, saves, start), devices)
+
+
+def merge_extremes(tables):
+    """Per device, the largest figure over several runs, largest first."""
+    best = {}
+    for table in tables:
+        for device, value, pair in table:
+            if device not in best or value > best[device][0]:
+                best[device] = (value, pair)
+    rows = [(d, v, p) for d, (v, p) in best.items()]
+    rows.sort(key=lambda row: -row[1])
+    return rows

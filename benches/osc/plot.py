@@ -16,14 +16,15 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 
 
 def load(path):
+    """Band edges by coarse code from the bench's tuning.csv."""
     curves = {0: {}, 128: {}}
     with open(path) as handle:
         for row in csv.DictReader(handle):
-            fine = int(row["fine"])
-            if row["name"].startswith("c") and fine in curves:
-                curves[fine][int(row["coarse"])] = float(row["freq_ghz"])
+            code = int(row["coarse"])
+            curves[0][code] = float(row["fine0_ghz"])
+            curves[128][code] = float(row["fine128_ghz"])
     for fine, points in curves.items():
-        if sorted(points) != list(range(32)):
+        if sorted(points) != list(range(64)):
             raise ValueError(f"{path}: fine {fine} lacks coarse codes")
     return curves
 

@@ -1,17 +1,16 @@
 #!/usr/bin/env python3
 # =============================================================================
-# run.py                      oscillator bench: tuning, fine step, loading
+# run.py                      oscillator bench: tuning, calibration, limits
 # =============================================================================
 
+import concurrent.futures
 import csv
 import os
-import re
 import pathlib
 import shutil
 import subprocess
 import sys
-
-import numpy as np
+import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches" / "osc"))
@@ -21,23 +20,34 @@ import oscmeas as measure  # noqa: E402
 
 # ---- settings ------------------------------------------------------------------
 
-PDK_ROOT  = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-STDCELL   = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+PDK_ROOT   = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+STDCELL    = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+LEVELS     = ["coil", "bank_coarse", "bank_fine", "bank_fine_merged", "tank"]
 
-STEP      = 1.5e-12        # 52 steps a cycle at 12.8 GHz
-STOP      = 3.2e-9
-SETTLE    = 1.2e-9         # start-up and amplitude settling
-KICK      = 0.2            # tank imbalance at t = 0, V
-TARGET    = 12.8e9
+STEP       = 1.5e-12       # 52 steps a cycle at 12.8 GHz
+KICK       = 10e-3         # start-up kick across the tank for 20 ps, A (near 0.4 V a side)
+TARGET     = 12.8e9
+COARSE     = 64
 FINE_UNITS = 128
 WINDOW     = 16
+JOBS       = int(os.environ.get("OSC_JOBS", "3"))
+# OSC_CODES = "lo:hi" sweeps only coarse codes lo..hi-1 (and the edges of
+# codes 0 and 63 for the range): a shorter design run. Unset: every code.
+CODES      = os.environ.get("OSC_CODES")
 
-# Every point carries the real injpair, qdiv and div8buf; the tuning points
-# have them as in lock (div8buf gate shut), the search point with it open.
-# The estimated loads (qdiv's clock input and div8buf's input as wire,
-# injpair as an npn13G2 pair with a 2 mA tail) stay for design runs.
-QDIV_LOAD    = "15f"
-DIV8BUF_LOAD = "12f"
+# Every run starts with the tank near its calibrated swing (a charge kick
+# across it, not an initial condition, which would put tp - tn across the
+# coil at t = 0 and ring it), so the frequency settles within a few cycles.
+# band edges: one short run at fine 0 and one at fine 128 for each code
+BAND_STOP, BAND_A      = 0.9e-9, (0.35e-9, 0.9e-9)
+# fine step and loading: one unit switched on at STEP_SWITCH
+STEP_STOP, STEP_SWITCH = 3.6e-9, 1.9e-9
+STEP_A, STEP_B         = (0.5e-9, 1.85e-9), (2.25e-9, 3.6e-9)
+# amplitude calibration: clk_lg rises at CAL_EDGE, amp_hi read at CAL_READ
+# (the latch resolves in up to 0.5 ns with its inputs near vdig)
+CAL_STOP, CAL_EDGE, CAL_READ = 4.35e-9, 3.3e-9, 4.3e-9
+SWING_FROM = 0.35e-9
+MID_COARSE, MID_FINE = 32, 64   # the logic's start codes, where it calibrates
 
 
 def settings():
@@ -60,7 +70,6 @@ def prepare(conf):
     for path in (conf["header"], STDCELL):
         if not path.is_file():
             raise FileNotFoundError(path)
-
     if conf["netlist"]:
         netlist = pathlib.Path(conf["netlist"])
     else:
@@ -73,240 +82,294 @@ def prepare(conf):
     if not netlist.is_file():
         raise FileNotFoundError(netlist)
     conf["netlist_path"] = netlist
+    sources = [STDCELL, netlist] + [ROOT / f"cells/{n}.spice" for n in LEVELS]
+    sources.append(ROOT / "benches/lib/tank_loads.spice")
+    conf["devices"] = measure.tank_devices(sources, TOP_INSTANCES)
 
 
 # ---- deck ----------------------------------------------------------------------
 
-def deck(conf, name, coarse, fine, loading="estimate"):
-    """Tank at a coarse code and fine code (units on) with its loads.
+# top-level instances of the deck, for the device walk (name, cell, nets)
+TOP_INSTANCES = [
+    ("xtank", "tank_core", ["tp", "tn", "c0", "c1", "c2", "c3", "c4", "c5", "amp0", "amp1",
+                            "amp2", "en", "nbias", "vdd", "vdig", "vss"]),
+    ("xfine", "bank_fine_merged", ["tp", "tn"] + [f"fw{k}" for k in range(WINDOW)] + ["vdd", "vdig", "vss"]),
+    ("xloads", "tank_loads", ["tp", "tn", "vss", "vss", "vss", "vss", "vss", "amp0", "amp1",
+                              "amp2", "en", "gate", "clk", "amp_hi", "nbias", "vdd", "vdig", "vss"]),
+    ("xbias", "bias", ["en", "nbias", "vdd", "vss"]),
+]
 
-    loading "estimate": injpair, qdiv and div8buf as estimated loads.
-    loading "search" or "lock": the real injpair, div8buf and qdiv cells, the
-    injpair idle with its tail on in both, div8buf's gate open in search and
-    shut in lock.
+
+def deck(conf, name, coarse, amp, loading, stop, fine, switch=None, saves=(), cal=False,
+         swing_from=SWING_FROM):
+    """Tank at a coarse, fine and amp code with every load of the chip.
+
+    The fine bank is its merged form (the loop's): a window of 16 units about
+    the code, the rest held. switch: time at which unit `fine` turns on, so
+    the code steps to fine + 1; or None.
+    loading "search": div8buf's gate open; "lock": shut.
     """
     vdd, vdig = conf["vdd"], conf["vdig"]
-    lines = [
-        f"osc bench {name}",
-        f".include {conf['header']}",
-    ]
+    lines = [f"osc bench {name}", f".include {conf['header']}"]
     if conf["temp"] is not None:
         lines.append(f".temp {conf['temp']}")
+    lines += [f".include {conf['netlist_path']}", f".include {STDCELL}"]
+    lines += [f".include {ROOT / 'cells' / (n + '.spice')}" for n in LEVELS]
     lines += [
-        f".include {conf['netlist_path']}",
-        f".include {STDCELL}",
-        f".include {ROOT / 'cells/coil.spice'}",
-        f".include {ROOT / 'cells/bank_coarse.spice'}",
-        f".include {ROOT / 'cells/bank_fine.spice'}",
-        f".include {ROOT / 'cells/bank_fine_merged.spice'}",
-        f".include {ROOT / 'cells/tank.spice'}",
+        f".include {ROOT / 'benches/lib/tank_loads.spice'}",
         "",
         "* supplies",
         f"Vdd     vdd     0       {vdd}",
         f"Vdig    vdig    0       {vdig}",
         "Vss     vss     0       0",
         "",
-        "* enable from the logic through a kit buffer",
+        "* enable and codes from the logic through kit buffers (static)",
         f"Ven     en_in   0       {vdig}",
         "Xben    en      en_in   vdig    vss     sg13g2_buf_1",
         "Xbias   en      nbias   vdd     vss     bias",
-        "",
-        "* codes from the logic, static in this bench",
     ]
-    bits = [(coarse >> k) & 1 for k in range(5)]
-    for k, bit in enumerate(bits):
-        lines.append(f"Vc{k}     c{k}      0       {vdig if bit else 0}")
-    lines.append("Vfon    fon     0       " + str(vdig))
-    lines.append("Vfoff   foff    0       0")
-    # fine code k: units 0..k-1 on; the bank is the merged form of bank_fine
-    # with a window of 16 units at the code, the rest held in two groups
-    start = min(max(fine - 8, 0), FINE_UNITS - WINDOW)
-    held_on, held_off = start, FINE_UNITS - WINDOW - start
-    window = ["fon" if start + k < fine else "foff" for k in range(WINDOW)]
-    lines += [
-        "",
-        "* tank: its core and the merged form of the fine bank",
-        "Xtank   tp      tn      c0      c1      c2      c3      c4      en      nbias   vdd     vdig    vss     tank_core",
-        "Xfine   tp      tn      " + " ".join(window),
-        f"+ vdd vdig vss bank_fine_merged non={held_on} noff={held_off}",
-    ]
-    if loading == "estimate":
-        lines += ESTIMATED_LOADS
-    elif loading in ("search", "lock"):
-        gate = vdig if loading == "search" else 0
-        lines += [line.format(gate=gate) for line in REAL_LOADS]
+    for k in range(6):
+        lines.append(f"Vc{k}     c{k}      0       {vdig if (coarse >> k) & 1 else 0}")
+    for k in range(3):
+        lines.append(f"Va{k}     amp{k}    0       {vdig if (amp >> k) & 1 else 0}")
+    lines.append(f"Vgate   gate    0       {vdig if loading == 'search' else 0}")
+    if cal:
+        # clk_lg: 40 ps edges through a kit buffer, rising once at CAL_EDGE
+        lines += [f"Vclk    clk_in  0       pwl(0 0 {CAL_EDGE} 0 {CAL_EDGE + 40e-12} {vdig})",
+                  "Xbclk   clk     clk_in  vdig    vss     sg13g2_buf_1"]
     else:
-        raise ValueError(loading)
+        lines.append("Vclk    clk     0       0")
+    start = min(max(fine - WINDOW // 2, 0), FINE_UNITS - WINDOW)
+    held_on, held_off = start, FINE_UNITS - WINDOW - start
+    lines += ["", f"* fine window: units {start} to {start + WINDOW - 1}"]
+    for k in range(WINDOW):
+        unit = start + k
+        if switch is not None and unit == fine:
+            t = switch
+            lines.append(f"Vf{k:<5d} fw{k:<5d} 0       pwl(0 0 {t} 0 {t + 40e-12} {vdig})")
+        else:
+            lines.append(f"Vf{k:<5d} fw{k:<5d} 0       {vdig if unit < fine else 0}")
     lines += [
         "",
-        "* pulsegen idle output stand-in: static CML levels through 1 kohm kit loads",
-        "Xrip    injs_p  injb_p  vss     rppd w=0.5e-6 l=1.5e-6 m=1 b=0",
-        "Xrin    injs_n  injb_n  vss     rppd w=0.5e-6 l=1.5e-6 m=1 b=0",
-        f"Vip     injs_p  0       {vdd - 0.35}",
-        f"Vin     injs_n  0       {vdd}",
+        "* tank, its fine bank and every load it carries",
+        "Xtank   tp tn c0 c1 c2 c3 c4 c5 amp0 amp1 amp2 en nbias vdd vdig vss tank_core",
+        "Xfine   tp tn " + " ".join(f"fw{k}" for k in range(WINDOW))
+        + f" vdd vdig vss bank_fine_merged non={held_on} noff={held_off}",
+        "Xloads  tp tn vss vss vss vss vss amp0 amp1 amp2 en gate clk amp_hi nbias vdd vdig vss",
+        "+       tank_loads",
         "",
-        f".ic v(tp)={vdd - KICK} v(tn)={vdd}",
+        "* start-up kick: charge across the tank, with no current in the coil",
+        f"Ikick   tp      tn      pwl(0 0 5e-12 {KICK} 25e-12 {KICK} 30e-12 0)",
+        "* KLU: the same frequencies as SPARSE to 1 Hz on band and step decks at",
+        "* tt, 20 to 35 % less CPU",
+        ".options method=trap klu",
         ".control",
-        f"tran {STEP} {STOP} 0 {STEP}",
+        f"tran {STEP} {stop} 0 {STEP}",
+        "rusage time",
         "let vd = v(tp) - v(tn)",
         f"wrdata {name}.vd vd",
+        f"meas tran tp_max max v(tp) from={swing_from}",
+        f"meas tran tp_min min v(tp) from={swing_from}",
+        f"meas tran tn_max max v(tn) from={swing_from}",
+        f"meas tran tn_min min v(tn) from={swing_from}",
     ]
-    for node in MOS_NODES:
-        lines.append(f"meas tran max_{_label(node)} max v({node}) from={SETTLE}")
-        lines.append(f"meas tran min_{_label(node)} min v({node}) from={SETTLE}")
-    lines += [
-        f"meas tran tp_max max v(tp) from={SETTLE}",
-        f"meas tran tp_min min v(tp) from={SETTLE}",
-        f"meas tran tn_max max v(tn) from={SETTLE}",
-        f"meas tran tn_min min v(tn) from={SETTLE}",
-        ".endc",
-        ".end",
-    ]
+    if cal:
+        lines.append(f"meas tran amp_hi find v(amp_hi) at={CAL_READ}")
+    if saves:
+        lines.append("set wr_singlescale")
+        for chunk in range(0, len(saves), 200):
+            part = " ".join(f"v({n})" for n in saves[chunk:chunk + 200])
+            lines.append(f"wrdata {name}.n{chunk // 200} {part}")
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-# injpair estimate: npn13G2 pair, 2 mA tail; qdiv and div8buf inputs as wire
-ESTIMATED_LOADS = [
-    "",
-    "* injpair estimate",
-    "Xqip    tp      injb_p  inje    vss     npn13G2 Nx=2",
-    "Xqin    tn      injb_n  inje    vss     npn13G2 Nx=2",
-    "Xmit    inje    nbias   vss     vss     sg13_lv_nmos w=2u l=0.5u ng=1 m=20",
-    "* qdiv clock input and div8buf input, estimated",
-    f"Xlqp    tp      vss     cparasitic C={QDIV_LOAD}",
-    f"Xlqn    tn      vss     cparasitic C={QDIV_LOAD}",
-    f"Xldp    tp      vss     cparasitic C={DIV8BUF_LOAD}",
-    f"Xldn    tn      vss     cparasitic C={DIV8BUF_LOAD}",
-]
-
-# real cells on the tank; their outputs carry estimated next-stage loads
-REAL_LOADS = [
-    "",
-    "* injpair, div8buf and qdiv",
-    "Xinj    tp      tn      injb_p  injb_n  en      nbias   vdd     vss     injpair",
-    "Vgate   gate_in 0       {gate}",
-    "Xbg     gate    gate_in vdig    vss     sg13g2_buf_1",
-    "Xd8     tp      tn      gate    d_p     d_n     nbias   vdd     vss     div8buf",
-    "Xld8p   d_p     vss     cparasitic C=10f",
-    "Xld8n   d_n     vss     cparasitic C=10f",
-    "Xqd     tp      tn      i_p     i_n     q_p     q_n     nbias   vdd     vss     qdiv",
-    "Xlip    i_p     vss     cparasitic C=30f",
-    "Xlin    i_n     vss     cparasitic C=30f",
-    "Xlqp    q_p     vss     cparasitic C=30f",
-    "Xlqn    q_n     vss     cparasitic C=30f",
-]
-
-
-# MOS terminals on the tank side: switch nodes and their bias, the core's tail
-MOS_NODES = (
-    [f"xtank.xcoarse.xu{k}.{n}" for k in range(5) for n in ("sa", "sb", "lvl")]
-    + [f"xfine.xu{k}.{n}" for k in (0, 15) for n in ("sa", "sb", "lvl")]
-    + ["xtank.xcore.tail", "xtank.xcore.ng"]
-)
-
-
-MEAS_LINE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s")
-
-
-def _label(node):
-    return node.replace(".", "_")
 
 
 # ---- simulation ----------------------------------------------------------------
 
-def simulate(conf, name, coarse, fine, loading="estimate"):
+def simulate(conf, name, text, wanted):
     run = conf["run"]
-    (run / f"{name}.cir").write_text(deck(conf, name, coarse, fine, loading))
-    (run / f"{name}.vd").unlink(missing_ok=True)
-    result = subprocess.run(
-        ["ngspice", "-b", f"{name}.cir"], cwd=run,
-        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (run / f"{name}.cir").write_text(text)
+    for old in run.glob(f"{name}.*"):
+        if old.suffix != ".cir":
+            old.unlink()
+    start = time.monotonic()
+    result = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=run,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (run / f"{name}.log").write_text(result.stdout)
     if result.returncode != 0:
         raise RuntimeError(f"{name}: ngspice exit {result.returncode}")
+    values = measure.read_measures(result.stdout, wanted)
+    cpu = measure.cpu_seconds(result.stdout)
+    sys.stderr.write(f"deck {name} done: {cpu:.0f} s CPU, {time.monotonic() - start:.0f} s wall\n")
+    time_s, vd = measure.read_wrdata(run / f"{name}.vd")
+    return values, time_s, vd, cpu
 
-    values = {}
-    for line in result.stdout.splitlines():
-        match = MEAS_LINE.match(line)
-        if match:
-            values[match.group(1).lower()] = float(match.group(2))
-    wanted = ["tp_max", "tp_min", "tn_max", "tn_min"]
-    wanted += [f"{p}_{_label(n)}" for n in MOS_NODES for p in ("max", "min")]
-    missing = [w for w in wanted if w.lower() not in values]
-    if missing:
-        raise RuntimeError(f"{name}: measurement missing: {missing[0]}")
 
-    time, vd = measure.read_wrdata(run / f"{name}.vd")
-    freq = measure.frequency(time, vd, start=SETTLE)
-    swing = min(0.5 * (values["tp_max"] - values["tp_min"]),
-                0.5 * (values["tn_max"] - values["tn_min"]))
-    mos = [values[f"{p}_{_label(n)}".lower()] for n in MOS_NODES for p in ("max", "min")]
-    return {"name": name, "coarse": coarse, "fine": fine, "loading": loading,
-            "freq": freq, "swing": swing, "mos_max": max(mos), "mos_min": min(mos)}
+SWING = ["tp_max", "tp_min", "tn_max", "tn_min"]
+
+
+def swing(values):
+    return min(0.5 * (values["tp_max"] - values["tp_min"]),
+               0.5 * (values["tn_max"] - values["tn_min"]))
+
+
+def band_edge(conf, coarse, fine, amp):
+    name = f"band_c{coarse:02d}_f{fine:03d}"
+    text = deck(conf, name, coarse, amp, "lock", BAND_STOP, fine)
+    values, t, vd, cpu = simulate(conf, name, text, SWING)
+    return {"coarse": coarse, "fine": fine, "freq": measure.frequency(t, vd, *BAND_A, min_cycles=5),
+            "swing": swing(values), "cpu": cpu}
+
+
+def step_point(conf, name, coarse, amp, code, loading="lock", saves=(), reference=False):
+    """Frequency at code and at code + 1 (one unit switched on) in one run.
+
+    The tank's frequency still creeps by a few MHz while its swing settles,
+    so with reference=True a second run at the same code with no switch
+    gives the creep between the two windows, and the step is taken less it.
+    """
+    text = deck(conf, name, coarse, amp, loading, STEP_STOP, code, STEP_SWITCH, saves,
+                swing_from=STEP_B[0])
+    values, t, vd, cpu = simulate(conf, name, text, SWING)
+    before = measure.frequency(t, vd, *STEP_A, min_cycles=12)
+    after = measure.frequency(t, vd, *STEP_B, min_cycles=12)
+    creep = 0.0
+    if reference:
+        text = deck(conf, name + "_ref", coarse, amp, loading, STEP_STOP, code, None,
+                    swing_from=STEP_B[0])
+        _, t_ref, vd_ref, cpu_ref = simulate(conf, name + "_ref", text, SWING)
+        creep = (measure.frequency(t_ref, vd_ref, *STEP_B, min_cycles=12)
+                 - measure.frequency(t_ref, vd_ref, *STEP_A, min_cycles=12))
+        cpu += cpu_ref
+    row = {"name": name, "coarse": coarse, "code": code, "loading": loading, "before": before,
+           "after": after, "step": after - before - creep, "creep": creep,
+           "swing": swing(values), "cpu": cpu}
+    if saves:
+        row["extremes"] = measure.device_extremes(conf["run"], name, saves, conf["devices"],
+                                                  SWING_FROM)
+    return row
+
+
+def calibrate(conf):
+    """The logic's calibration: from the MSB, keep a trial bit when amp_hi is 0."""
+    code, trials, cpu = 0, [], 0.0
+    for bit in (2, 1, 0):
+        trial = code | (1 << bit)
+        name = f"cal_a{trial}"
+        text = deck(conf, name, MID_COARSE, trial, "lock", CAL_STOP, MID_FINE, cal=True,
+                    swing_from=CAL_EDGE - 1e-9)
+        values, _, _, used = simulate(conf, name, text, SWING + ["amp_hi"])
+        high = measure.logic_level(values["amp_hi"], conf["vdig"])
+        trials.append((trial, high, swing(values)))
+        cpu += used
+        if not high:
+            code = trial
+    kept = [s for t, h, s in trials if t == code and not h]
+    if kept:
+        return code, trials, kept[0], cpu
+    # every trial read high: the result is code 0, which no trial ran
+    name = f"cal_a{code}"
+    text = deck(conf, name, MID_COARSE, code, "lock", CAL_STOP, MID_FINE, cal=True,
+                swing_from=CAL_EDGE - 1e-9)
+    values, _, _, used = simulate(conf, name, text, SWING + ["amp_hi"])
+    return code, trials, swing(values), cpu + used
 
 
 # ---- bench ---------------------------------------------------------------------
 
+def sweep_codes():
+    if not CODES:
+        return list(range(COARSE))
+    low, high = (int(x) for x in CODES.split(":"))
+    if not 0 <= low < high - 1 < COARSE:
+        raise ValueError(f"OSC_CODES {CODES}: need lo:hi with 0 <= lo < hi - 1 < {COARSE}")
+    return list(range(low, high))
+
+
 def main():
     conf = settings()
     prepare(conf)
-    results = []
+    started = time.monotonic()
 
-    def point(name, coarse, fine, loading="lock"):
-        row = simulate(conf, name, coarse, fine, loading)
-        results.append(row)
-        return row
+    code, trials, swing_cal, cal_cpu = calibrate(conf)
+    sys.stderr.write("calibration: " + ", ".join(
+        f"code {t} amp_hi {h} swing {s:.3f} V" for t, h, s in trials) + f"; result {code}\n")
 
-    # tuning curves: every coarse code at both fine ends
-    bands = []
-    for coarse in range(32):
-        top = point(f"c{coarse:02d}f000", coarse, 0)["freq"]
-        bottom = point(f"c{coarse:02d}f128", coarse, FINE_UNITS)["freq"]
-        bands.append((bottom, top))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
+        codes = sweep_codes()
+        ends = [] if codes[0] == 0 and codes[-1] == COARSE - 1 else [(0, 0), (COARSE - 1, FINE_UNITS)]
+        jobs = [(c, f) for c in codes for f in (0, FINE_UNITS)] + ends
+        points = list(pool.map(lambda cf: band_edge(conf, cf[0], cf[1], code), jobs))
+        bands = [{"coarse": c, "top": points[2 * k]["freq"], "bottom": points[2 * k + 1]["freq"],
+                  "swing": min(points[2 * k]["swing"], points[2 * k + 1]["swing"]),
+                  "cpu": points[2 * k]["cpu"] + points[2 * k + 1]["cpu"]}
+                 for k, c in enumerate(codes)]
+        edges = [(b["bottom"], b["top"]) for b in bands]
+        overlap, worst = measure.least_overlap(edges)
+        worst = codes[worst]
+        band = codes[measure.band_holding(edges, TARGET)]
+        freqs = [p["freq"] for p in points]
+        saves = measure.saved_nodes(conf["devices"])
+        jobs = [pool.submit(step_point, conf, f"step_{low:03d}", band, code, low, reference=True)
+                for low in (0, 63, FINE_UNITS - 1)]
+        jobs.append(pool.submit(step_point, conf, "load_search", band, code, MID_FINE,
+                                "search", saves))
+        jobs.append(pool.submit(step_point, conf, "load_lock", band, code, MID_FINE,
+                                "lock", saves))
+        jobs.append(pool.submit(step_point, conf, "top_band", 0, code, 0, "lock", saves))
+        rows = [job.result() for job in jobs]
+    steps, search, lock, top = rows[:3], rows[3], rows[4], rows[5]
 
-    overlap, worst = measure.least_overlap(bands)
-
-    # band for 12.8 GHz: nearest centre among bands that hold it
-    holding = [c for c, (lo, hi) in enumerate(bands) if lo <= TARGET <= hi]
-    if not holding:
-        raise RuntimeError("no coarse band holds 12.8 GHz")
-    band = min(holding, key=lambda c: abs(0.5 * sum(bands[c]) - TARGET))
-
-    # fine steps at both ends and the middle
-    steps = []
-    for low in (0, 63, FINE_UNITS - 1):
-        pair = []
-        for code in (low, low + 1):
-            known = [r for r in results if r["coarse"] == band and r["fine"] == code
-                     and r["loading"] == "lock"]
-            pair.append(known[0]["freq"] if known else
-                        point(f"c{band:02d}f{code:03d}", band, code)["freq"])
-        steps.append(abs(pair[0] - pair[1]))
-
-    # loading: search against lock with the real cells, mid codes
-    search = point("load_search", 16, 64, "search")["freq"]
-    lock = point("load_lock", 16, 64, "lock")["freq"]
-    tuning = [r for r in results if r["name"].startswith("c")]
+    worst_step = max(steps, key=lambda r: abs(r["step"]))
+    at = codes.index(band)
+    fine_range = bands[at]["top"] - bands[at]["bottom"]
+    lsb = measure.coarse_lsb(edges, at)
+    vce = max(r["extremes"]["vce_max"] for r in (search, lock))
+    lv = measure.merge_extremes([r["extremes"]["lv"] for r in (search, lock, top)])
+    lv_max = max(v for _, v, _ in lv)
 
     with open(conf["run"] / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["name", "coarse", "fine", "loading", "freq_ghz", "swing_v",
-                         "mos_max_v", "mos_min_v"])
-        for r in results:
-            writer.writerow([r["name"], r["coarse"], r["fine"], r["loading"],
-                             f"{r['freq'] / 1e9:.6f}", f"{r['swing']:.4f}",
-                             f"{r['mos_max']:.4f}", f"{r['mos_min']:.4f}"])
+        writer.writerow(["coarse", "fine0_ghz", "fine128_ghz", "swing_v"])
+        for b in bands:
+            writer.writerow([b["coarse"], f"{b['top'] / 1e9:.6f}", f"{b['bottom'] / 1e9:.6f}",
+                             f"{b['swing']:.4f}"])
+    with open(conf["run"] / "lv_extremes.txt", "w") as handle:
+        for device, value, pair in lv:
+            handle.write(f"{device:60s} {value:.4f} {pair}\n")
 
-    print(f"fmin_ghz = {min(r['freq'] for r in tuning) / 1e9:.4f}")
-    print(f"fmax_ghz = {max(r['freq'] for r in tuning) / 1e9:.4f}")
+    cpu = cal_cpu + sum(p["cpu"] for p in points) + sum(r["cpu"] for r in rows)
+    print(f"fmin_ghz = {min(freqs) / 1e9:.4f}")
+    print(f"fmax_ghz = {max(freqs) / 1e9:.4f}")
     print(f"overlap_min_pct = {100 * overlap:.2f}")
-    print(f"fine_step_max_mhz = {max(steps) / 1e6:.3f}")
-    print(f"mos_vmax_v = {max(r['mos_max'] for r in results):.4f}")
-    print(f"mos_vmin_v = {min(r['mos_min'] for r in results):.4f}")
-    print(f"swing_v = {min(r['swing'] for r in results):.4f}")
-    print(f"load_shift_mhz = {abs(search - lock) / 1e6:.3f}")
-    sys.stderr.write(f"band {band}, fine steps {[round(s / 1e6, 3) for s in steps]} MHz, "
-                     f"least overlap at codes {worst} and {worst + 1}\n")
+    print(f"fine_step_max_mhz = {abs(worst_step['step']) / 1e6:.4f}")
+    print(f"fine_step_signed_mhz = {worst_step['step'] / 1e6:.4f}")
+    print(f"fine_range_mhz = {fine_range / 1e6:.3f}")
+    print(f"fine_range_lsb = {fine_range / lsb:.3f}")
+    print(f"coarse_lsb_mhz = {lsb / 1e6:.3f}")
+    print(f"amp_code = {code}")
+    print(f"swing_v = {swing_cal:.4f}")
+    print(f"swing_lock_v = {lock['swing']:.4f}")
+    print(f"load_shift_mhz = {(search['before'] - lock['before']) / 1e6:.4f}")
+    print(f"load_shift_steps = {abs(search['before'] - lock['before']) / abs(worst_step['step']):.3f}")
+    print(f"vce_max_v = {vce:.4f}")
+    print(f"vce_top_band_v = {top['extremes']['vce_max']:.4f}")
+    print(f"swing_top_band_v = {top['swing']:.4f}")
+    print(f"lv_max_v = {lv_max:.4f}")
+    print(f"cpu_min = {cpu / 60:.2f}")
+    if CODES:
+        sys.stderr.write(f"design run: coarse codes {CODES} only, with the edges of 0 and 63\n")
+    sys.stderr.write(
+        f"band holding 12.8 GHz: {band}; least overlap at codes {worst} and {worst + 1}; "
+        f"fine steps " + ", ".join(f"{r['code']}->{r['code'] + 1}: {r['step'] / 1e6:+.3f} MHz"
+                                   for r in steps)
+        + " (creep between the windows taken off: "
+        + ", ".join(f"{r['creep'] / 1e6:+.3f}" for r in steps) + " MHz)"
+        + f"; search {search['before'] / 1e9:.6f} GHz, lock {lock['before'] / 1e9:.6f} GHz"
+        + f"; wall {(time.monotonic() - started) / 60:.1f} min\n")
+    sys.stderr.write("LV extremes (largest voltage across two terminals, top 12):\n")
+    for device, value, pair in lv[:12]:
+        sys.stderr.write(f"  {device:56s} {value:.4f} V {pair}\n")
 
 
 if __name__ == "__main__":

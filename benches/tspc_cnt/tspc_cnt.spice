@@ -10,6 +10,8 @@
 *   python3 measure.py tspc tspc_cnt.dat burst:445e-9:0 hold:535e-9:0 \
 *       clear:548e-9:540e-9 restart:568e-9:540e-9
 * Each read prints NAME_edges, NAME_count and NAME_error (count - edges).
+* tspc_cnt counts falling edges of clk; every burst starts and ends with clk
+* low, so its rising and falling edges are equal in number.
 
 .include ../lib/header_tt.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

@@ -2,9 +2,10 @@
 # =============================================================================
 # run_cosim_smoke.sh             build the logic and run its d_cosim smoke test
 # =============================================================================
-# Known answers come from the search sequence with the count held at zero:
-# eight-cycle coarse windows, sixteen-cycle fine windows, every coarse bit
-# cleared, cal fail 189 logic cycles after the first window opens.
+# Known answers come from the start and search sequence with amp_hi held
+# high and the count held at zero: amplitude trials of 4 logic cycles, every
+# amplitude bit cleared; count windows of 2, 8 and 16 cycles, every coarse
+# bit cleared; cal fail 182 logic cycles after the first window opens.
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
@@ -21,17 +22,31 @@ grep -a -E '^[a-z0-9_]+ = ' cosim_smoke.log || true
 # ---- checks ---------------------------------------------------------------------
 # name, low, high
 checks=(
-  "coarse4_trial_v  1.0   1.3"
-  "coarse4_final_v  -0.1  0.2"
-  "fine63_reset_v   1.0   1.3"
-  "fine64_reset_v   -0.1  0.2"
-  "div_en_search_v  1.0   1.3"
-  "cal_fail_end_v   1.0   1.3"
-  "inj_en_end_v     -0.1  0.2"
-  "gate_coarse_ns   79.5  80.5"
-  "gate_fine_ns     159.5 160.5"
-  "cal_fail_ns      2100  2200"
-  "search_ns        1889  1891"
+  "coarse5_final_v   -0.1  0.2"
+  "coarse0_final_v   -0.1  0.2"
+  "fine63_reset_v    1.0   1.3"
+  "fine64_reset_v    -0.1  0.2"
+  "amp2_reset_v      1.0   1.3"
+  "amp2_final_v      -0.1  0.2"
+  "amp0_final_v      -0.1  0.2"
+  "weak_sel1_end_v   -0.1  0.2"
+  "weak_sel0_end_v   1.0   1.3"
+  "div_en_start_v    -0.1  0.2"
+  "div_en_search_v   1.0   1.3"
+  "div_en_end_v      -0.1  0.2"
+  "cal_fail_end_v    1.0   1.3"
+  "inj_en_end_v      -0.1  0.2"
+  "inj_weak_end_v    -0.1  0.2"
+  "amp1_trial_ns     39.5  40.5"
+  "amp0_trial_ns     39.5  40.5"
+  "amp_steps_ns      39.5  40.5"
+  "amp_to_gate_ns    9.5   10.5"
+  "coarse5_kept_ns   49.5  50.5"
+  "gate_short_ns     19.5  20.5"
+  "gate_coarse_ns    79.5  80.5"
+  "gate_fine_ns      159.5 160.5"
+  "cal_fail_ns       2150  2250"
+  "search_ns         1819  1821"
 )
 
 failures=0

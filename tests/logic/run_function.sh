@@ -2,8 +2,8 @@
 # =============================================================================
 # run_function.sh                self-checking sequence tests of the logic
 # =============================================================================
-# Prints function_failures = N. Fails when the build or the run fails, or when
-# the testbench ends without printing its figure.
+# Prints function_failures = N. Fails when the build or the run fails, when
+# the testbench ends without printing its figure, and when N is not 0.
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
@@ -23,7 +23,12 @@ fi
 vvp -n "$out/function_tb.vvp" > "$out/function_tb.log" 2>&1
 grep -E '^(miss: |[a-z_]+ = )' "$out/function_tb.log"
 
-if ! grep -q -E '^function_failures = [0-9]+$' "$out/function_tb.log"; then
+failures=$(awk '$1 == "function_failures" && $2 == "=" { v = $3 } END { print v }' "$out/function_tb.log")
+if ! [[ "$failures" =~ ^[0-9]+$ ]]; then
   echo "function test: no function_failures figure"
+  exit 1
+fi
+if [ "$failures" -ne 0 ]; then
+  echo "function test: $failures failures"
   exit 1
 fi

@@ -1,0 +1,506 @@
+#!/usr/bin/env python3
+# =============================================================================
+# run.py                         injection bench: f_L, turn phases, spur
+# =============================================================================
+#
+# Every deck is benches/inj/inj.cir at static codes: the tank with the chip's
+# loads (benches/lib/tank_loads.spice), the reference through kit inverters,
+# pulsegen and injpair on transistors. This script writes the parameters,
+# runs the decks side by side and measures. At the corner it prints:
+#
+#   bandwidth_mhz        strong f_L from the settling after a reference phase
+#                        step: g = 1 - exp(-T_ref/tau), f_L = f_ref g / 2 pi
+#   weak_bandwidth_mhz   the same in weak injection, from the settling after
+#                        the switch from strong to weak at one step off
+#   spur_dbc             FFT of the tank over whole reference periods in weak
+#                        lock, worst sideband at one fine step off
+#   spur_phase_dbc       the same sideband from zero-crossing times alone
+#   lane_spur_dbc        the sideband at the lane output ck0 - ck180
+#   turn phases          offset and half-width of the dead band, both strengths
+#
+# Entry points for other benches (each runs its own decks at the corner in
+# the folder of the Setup it is given):
+#   measure_injection(setup, coarse, fine, strength, amp, wsel)
+#   measure_turns(setup, coarse, fine, strength, amp, wsel, injection)
+#   find_codes(setup, amp)
+
+import math
+import os
+import sys
+import pathlib
+
+import numpy as np
+from scipy.optimize import curve_fit
+
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+
+import injsim                                # noqa: E402
+import terminals                             # noqa: E402
+import spurmeas                              # noqa: E402
+from injsim import Setup, SimulationError    # noqa: E402
+
+# ---- settings -----------------------------------------------------------------
+
+F_REF       = 800e6
+MULTIPLY    = 16
+TARGET      = MULTIPLY * F_REF
+T_REF       = 1 / F_REF
+T_OSC       = 1 / TARGET
+STEP        = 1.5e-12          # 52 steps a cycle at 12.8 GHz
+EDGE        = 40e-12           # reference edges
+REF_START   = 0.5e-9
+FREE_STOP   = 3e-9             # free run: frequency from 1.5 ns on
+FREE_SETTLE = 1.5e-9
+PULL        = 28               # strong pull-in, reference periods (16 left 0.45 ps a period at tt)
+STEP_AFTER  = 16               # periods after the phase step
+PHASE_STEP  = 10e-12
+SPUR_PULL   = 28               # strong pull-in before the spur runs go weak
+WEAK_SETTLE = 128              # periods of weak settling before the FFT window
+WINDOW      = 16               # FFT window, reference periods
+DRIFT       = 96               # drift run, reference periods
+WEAK_SEL    = 1                # reset value of weak_sel: 2/12 of the strong tail
+# amp code at the corner: the amplitude calibration's result expected from
+# the osc bench (tt 1, slow 6, fast 1); set INJ_AMP to override
+AMP_CODE    = {"tt": 1, "slow": 6, "fast": 1}
+
+
+def amp_code(setup):
+    if "INJ_AMP" in os.environ:
+        return int(os.environ["INJ_AMP"])
+    return AMP_CODE.get(setup.corner, 4)
+
+
+def run_params(setup, coarse, fine, amp, wsel, **changes):
+    params = injsim.code_params(setup.vdig, coarse, fine, amp, wsel)
+    params.update(inject=0, pulses=0, weak_before=0, weak_at=1.0, tref=T_REF,
+                  ref_edge=EDGE, ref_start=REF_START, step_edge=1.0, step_size=0.0,
+                  step_max=STEP, t_stop=FREE_STOP)
+    params.update(changes)
+    return params
+
+
+def read_record(folder):
+    path = folder / "inj.dat"
+    if not path.is_file():
+        raise SimulationError(f"missing {path}")
+    data = np.loadtxt(path, ndmin=2)
+    names = ("vd", "pulse", "ref", "early", "late", "lane", "weak")
+    # wr_singlescale: one time column, then each vector
+    if data.shape[1] != len(names) + 1:
+        raise SimulationError(f"{path}: {data.shape[1]} columns, {len(names) + 1} expected")
+    record = {"time": data[:, 0]}
+    record.update({n: data[:, k + 1] for k, n in enumerate(names)})
+    return record
+
+
+# ---- tank frequency and codes ------------------------------------------------------
+
+def free_frequencies(setup, codes, amp):
+    """Free-running frequency at each (coarse, fine), injection off."""
+    runs = [(f"free_c{c:02d}_f{f:03d}", "inj.cir", run_params(setup, c, f, amp, WEAK_SEL))
+            for c, f in codes]
+    results = setup.simulate(runs)
+    out = {}
+    for (c, f), (name, _, _) in zip(codes, runs):
+        record = read_record(results[name][0])
+        edges = spurmeas.rising_crossings(record["time"], record["vd"])
+        edges = edges[edges > FREE_SETTLE]
+        if edges.size < 10:
+            raise SimulationError(f"{name}: the tank does not oscillate")
+        out[c, f] = (edges.size - 1) / (edges[-1] - edges[0])
+    return out
+
+
+def find_codes(setup, amp):
+    """Coarse code holding 12.8 GHz at fine 64, the fine step, the nearest code."""
+    low, high = 0, 63
+    memo = {}
+    while high - low > 1:
+        trial = sorted({low + (high - low) // 3, low + 2 * (high - low) // 3} - {low, high})
+        if not trial:
+            trial = [(low + high) // 2]
+        memo.update(free_frequencies(setup, [(c, 64) for c in trial], amp))
+        for c in trial:
+            if memo[c, 64] > TARGET:
+                low = max(low, c)
+            else:
+                high = min(high, c)
+    missing = [(c, 64) for c in (low, high) if (c, 64) not in memo]
+    if missing:
+        memo.update(free_frequencies(setup, missing, amp))
+    coarse = min((low, high), key=lambda c: abs(memo[c, 64] - TARGET))
+    ends = free_frequencies(setup, [(coarse, 48), (coarse, 80)], amp)
+    step = (ends[coarse, 80] - ends[coarse, 48]) / 32          # signed: negative
+    if not step < 0:
+        raise SimulationError(f"fine step {step / 1e6:.3f} MHz does not lower the frequency")
+    nearest = int(round(48 + (TARGET - ends[coarse, 48]) / step))
+    if not 16 <= nearest <= 112:
+        raise SimulationError(f"12.8 GHz at fine {nearest}, outside [16, 112] at coarse {coarse}")
+    f_nearest = ends[coarse, 48] + (nearest - 48) * step
+    print(f"* codes (schematic, free runs): coarse {coarse}, fine {nearest}, "
+          f"fine step {step / 1e6:.3f} MHz, {f_nearest / 1e9:.5f} GHz at the nearest code")
+    return coarse, nearest, step, f_nearest
+
+
+# ---- phase of the tank against the pulses -----------------------------------------
+
+def pulse_centres(time, pulse):
+    up = spurmeas.rising_crossings(time, pulse)
+    down = spurmeas.rising_crossings(time, -pulse)
+    if up.size < 4:
+        raise SimulationError("fewer than four injection pulses")
+    down = down[down > up[0]]
+    count = min(up.size, down.size)
+    up, down = up[:count], down[:count]
+    return 0.5 * (up + down), float(np.median(down - up))
+
+
+def phase_errors(tank_edges, instants):
+    """Tank rising crossing nearest each instant, less the instant, in (-T/2, T/2]."""
+    index = np.searchsorted(tank_edges, instants)
+    index = np.clip(index, 1, tank_edges.size - 1)
+    before, after = tank_edges[index - 1], tank_edges[index]
+    nearest = np.where(instants - before < after - instants, before, after)
+    error = nearest - instants
+    return (error + T_OSC / 2) % T_OSC - T_OSC / 2
+
+
+def settling_constant(time, error, final):
+    """Time constant of an exponential settling: end + A exp(-t/tau), fitted."""
+    return settling_fit(time, error, final)[0]
+
+
+def settling_fit(time, error, final):
+    """tau and end value of an exponential settling: end + A exp(-t/tau).
+
+    final is the starting guess of the end value; the fit frees it, since a
+    record of two or three constants has not reached it.
+    """
+    if time.size < 5:
+        raise SimulationError("settling too short to fit")
+    t = time - time[0]
+    amplitude = error[0] - final
+    if amplitude == 0:
+        raise SimulationError("the phase does not move")
+    guess = max(t[-1] / 3, 1e-10)
+
+    def model(t, end, size, tau):
+        return end + size * np.exp(-t / tau)
+
+    try:
+        (end, size, tau), _ = curve_fit(model, t, error, p0=(final, amplitude, guess),
+                                        maxfev=5000)
+    except RuntimeError as error_:
+        raise SimulationError(f"settling fit failed: {error_}") from None
+    if not (tau > 0 and abs(size) > 0.2 * abs(amplitude)):
+        raise SimulationError("the phase does not settle")
+    return float(tau), float(end)
+
+
+def injection_from_record(record, step_period, step_size, pull_periods):
+    """f_L, tau, g, pulse width and delay, settled error from a step run."""
+    time = record["time"]
+    centres, width = pulse_centres(time, record["pulse"])
+    ref_edges = spurmeas.rising_crossings(time, record["ref"] - record["ref"].max() / 2)
+    delay = float(np.median(centres[:pull_periods] - ref_edges[:pull_periods]))
+    tank = spurmeas.rising_crossings(time, record["vd"])
+    errors = phase_errors(tank, centres)
+    errors = np.unwrap(errors * 2 * math.pi / T_OSC) * T_OSC / (2 * math.pi)
+    step_at = ref_edges[step_period] - T_REF / 4
+    before = np.nonzero(centres < step_at)[0][-4:]
+    after = centres > step_at
+    counts = np.histogram(tank, bins=centres[before[0]:before[-1] + 1])[0]
+    if counts.size == 0 or np.any(counts != MULTIPLY):
+        raise SimulationError(f"not locked before the step: cycles a period {counts}")
+    settled = float(np.mean(errors[before]))
+    tau, final = settling_fit(centres[after], errors[after], float(np.mean(errors[after][-3:])))
+    # the pulses move by the step at once, the tank follows: the error jumps
+    # by -step and returns to where it was
+    jump = float(errors[after][0]) - settled
+    if abs(jump + step_size) > 0.5 * abs(step_size):
+        raise SimulationError(f"the step moved the phase {1e12 * jump:.2f} ps, "
+                              f"not {-1e12 * step_size:.1f}")
+    drift = float(errors[before[-1]] - errors[before[0]])
+    if abs(drift) > 0.1 * abs(step_size):
+        raise SimulationError(f"not settled before the step: {1e12 * drift:.2f} ps "
+                              f"over the last {before.size} periods")
+    if abs(final - settled) > 0.2 * abs(step_size):
+        raise SimulationError(f"the phase did not return after the step: "
+                              f"{1e12 * (final - settled):.2f} ps off")
+    gain = 1 - math.exp(-T_REF / tau)
+    settled = (settled + T_OSC / 2) % T_OSC - T_OSC / 2
+    return {"f_lock": F_REF * gain / (2 * math.pi), "tau_step": tau, "gain": gain,
+            "pulse_width": width, "pulse_delay": delay, "settled_error": settled,
+            "swing": float(np.max(np.abs(record["vd"][time > time[-1] / 2]))) / 2}
+
+
+def measure_injection(setup, coarse, fine, strength="strong", amp=None, wsel=WEAK_SEL):
+    """Locked tank, then a 10 ps reference phase step: f_L, tau, g and timing.
+
+    strength "strong": strong throughout. strength "weak": strong pull-in,
+    weak from PULL periods on, the step 4 weak time constants later (a long
+    run). Returns f_lock (Hz), tau_step (s), gain, pulse_width (s),
+    pulse_delay (s, reference edge to pulse centre), settled_error (s, tank
+    crossing against the pulse centre before the step), swing (V a side).
+    """
+    if strength not in ("strong", "weak"):
+        raise ValueError("strength is strong or weak")
+    amp = amp_code(setup) if amp is None else amp
+    weak = strength == "weak"
+    step_period = PULL + (4 * WEAK_SETTLE if weak else 0)
+    params = run_params(setup, coarse, fine, amp, wsel, inject=1, pulses=1,
+                        weak_at=REF_START + (PULL - 0.5) * T_REF if weak else 1.0,
+                        step_edge=REF_START + step_period * T_REF, step_size=PHASE_STEP,
+                        t_stop=REF_START + (step_period + STEP_AFTER + 0.5) * T_REF)
+    name = f"step_{strength}_c{coarse:02d}_f{fine:03d}"
+    folder, _ = setup.simulate([(name, "inj.cir", params)])[name]
+    return injection_from_record(read_record(folder), step_period, PHASE_STEP, PULL)
+
+
+# ---- turn phases ----------------------------------------------------------------------
+
+def decisions(record, instants):
+    """early and late (1.2 V CMOS after cml2cmos) sampled at the given times."""
+    early = np.interp(instants, record["time"], record["early"])
+    late = np.interp(instants, record["time"], record["late"])
+    half = record["ref"].max() / 2
+    return (early > half).astype(int), (late > half).astype(int)
+
+
+def turns_from_record(record, pulse_delay, null):
+    """Turn phases of early and late over a drift with the pulses off."""
+    time = record["time"]
+    ref_edges = spurmeas.rising_crossings(time, record["ref"] - record["ref"].max() / 2)
+    ref_edges = ref_edges[ref_edges > 4e-9]
+    centres = ref_edges + pulse_delay
+    tank = spurmeas.rising_crossings(time, record["vd"])
+    keep = centres < tank[-1] - T_OSC
+    centres, ref_edges = centres[keep], ref_edges[keep]
+    phase = phase_errors(tank, centres)
+    phase = np.unwrap(phase * 2 * math.pi / T_OSC) * T_OSC / (2 * math.pi)
+    early, late = decisions(record, ref_edges + 0.9 * T_REF)
+    # the window of a quarter tank period either side of the null
+    shifted = phase - null
+    shifted -= T_OSC * np.round(np.median(shifted) / T_OSC)
+    inside = np.abs(shifted) < T_OSC / 4
+    if inside.sum() < 8:
+        raise SimulationError("the drift does not cross the injection null")
+    result = spurmeas.turn_phases(shifted[inside], early[inside], late[inside])
+    return {"offset": result["centre"], "half_width": result["half_width"],
+            "early_turn": result["early_turn"], "late_turn": result["late_turn"]}
+
+
+def measure_turns(setup, coarse, fine, strength="weak", amp=None, wsel=WEAK_SEL,
+                  injection=None, free=None):
+    """Where early and late turn against the injection null (L4).
+
+    injection: measure_injection at the same strength and codes (its settled
+    error and f_L give the null: settled - asin(detuning / f_L) / (2 pi f0));
+    free: the free frequency at (coarse, fine). The drift run holds the
+    pulses off (the strobes run, the weak input as the strength) at a code
+    about 10 MHz off, so the tank slides about 1 ps a reference period.
+    Returns offset and half_width (s) of the dead band, and both turns.
+    """
+    amp = amp_code(setup) if amp is None else amp
+    if injection is None:
+        injection = measure_injection(setup, coarse, fine, strength, amp, wsel)
+    if free is None:
+        free = free_frequencies(setup, [(coarse, fine)], amp)[coarse, fine]
+    detuning = free - TARGET
+    ratio = max(-1.0, min(1.0, detuning / injection["f_lock"]))
+    null = injection["settled_error"] - math.asin(ratio) / (2 * math.pi * TARGET)
+    drift_fine = fine - 12 if fine >= 28 else fine + 12
+    params = run_params(setup, coarse, drift_fine, amp, wsel, inject=1, pulses=0,
+                        weak_before=1 if strength == "weak" else 0,
+                        t_stop=REF_START + (DRIFT + 0.5) * T_REF)
+    name = f"drift_{strength}_c{coarse:02d}_f{drift_fine:03d}"
+    folder, _ = setup.simulate([(name, "inj.cir", params)])[name]
+    result = turns_from_record(read_record(folder), injection["pulse_delay"], null)
+    result["null"] = null
+    return result
+
+
+# ---- spur ------------------------------------------------------------------------------
+
+def spur_from_record(record, weak_periods):
+    """Sidebands over the last WINDOW reference periods of a weak-lock record."""
+    time = record["time"]
+    ref_edges = spurmeas.rising_crossings(time, record["ref"] - record["ref"].max() / 2)
+    start, stop = ref_edges[-WINDOW - 1], ref_edges[-1]
+    stop = start + WINDOW * T_REF          # whole periods of the ideal reference
+    counts = spurmeas.cycles_per_period(time, record["vd"], ref_edges[-WINDOW - 1:])
+    if np.any(counts != MULTIPLY):
+        raise SimulationError(f"not 16 cycles in every period of the window: {counts}")
+    tank = spurmeas.sidebands(time, record["vd"], F_REF, MULTIPLY, start, stop)
+    phase = spurmeas.phase_only(time, record["vd"], F_REF, MULTIPLY, start, stop)
+    lane = spurmeas.sidebands(time, record["lane"], F_REF, MULTIPLY // 2, start, stop)
+    return {"tank": tank, "phase": phase, "lane": lane}
+
+
+def weak_from_record(record):
+    """Weak f_L from the phase's settling after the switch from strong to weak.
+
+    One step off the null the locked phase moves from asin(df/f_L,strong)
+    to asin(df/f_L,weak); the move settles with the weak time constant.
+    Fitted over the periods before the FFT window. Returns f_lock, tau_step,
+    gain and the phase move (s).
+    """
+    time = record["time"]
+    centres, _ = pulse_centres(time, record["pulse"])
+    tank = spurmeas.rising_crossings(time, record["vd"])
+    centres = centres[centres < tank[-1] - T_OSC]
+    errors = phase_errors(tank, centres)
+    errors = np.unwrap(errors * 2 * math.pi / T_OSC) * T_OSC / (2 * math.pi)
+    switch = spurmeas.rising_crossings(time, record["weak"] - record["weak"].max() / 2)
+    if switch.size != 1:
+        raise SimulationError(f"inj_weak rose {switch.size} times, not once")
+    after = centres > switch[0]
+    final = float(np.mean(errors[after][-WINDOW:]))
+    move = final - float(np.mean(errors[~after][-3:]))
+    tau = settling_constant(centres[after], errors[after], final)
+    gain = 1 - math.exp(-T_REF / tau)
+    return {"f_lock": F_REF * gain / (2 * math.pi), "tau_step": tau, "gain": gain,
+            "move": move}
+
+
+def spur_run(setup, coarse, fine, amp=None, wsel=WEAK_SEL):
+    """Strong pull-in, weak from PULL on, FFT over the last WINDOW periods."""
+    amp = amp_code(setup) if amp is None else amp
+    total = SPUR_PULL + WEAK_SETTLE + WINDOW
+    params = run_params(setup, coarse, fine, amp, wsel, inject=1, pulses=1,
+                        weak_at=REF_START + (SPUR_PULL - 0.5) * T_REF,
+                        t_stop=REF_START + (total + 0.3) * T_REF)
+    name = f"spur_c{coarse:02d}_f{fine:03d}_w{wsel}"
+    return name, params
+
+
+# ---- pulse generator alone ---------------------------------------------------------------
+
+PG_STRONG_EDGE = 2      # reference edge (from 0.2 ns, every T_ref) judged strong
+PG_WEAK_EDGE   = 3      # judged weak; weak from 3.4 ns on
+STROBE_SWING   = 0.15   # each strobe must cross zero by this much, volts
+
+
+def edge_after(edges, start):
+    later = edges[(edges > start) & (edges < start + T_REF / 2)]
+    if later.size == 0:
+        raise SimulationError(f"no edge within half a period of {start * 1e9:.3f} ns")
+    return float(later[0])
+
+
+def pulsegen_from_record(time, pulse, lead, trail, ref):
+    """tau, strobe spacing, dead band half-width and centre offset, both modes."""
+    ref_edges = spurmeas.rising_crossings(time, ref - ref.max() / 2)
+    out = {}
+    for mode, k in (("strong", PG_STRONG_EDGE), ("weak", PG_WEAK_EDGE)):
+        edge = ref_edges[k]
+        start = edge_after(spurmeas.rising_crossings(time, pulse), edge)
+        end = edge_after(spurmeas.rising_crossings(time, -pulse), start)
+        lead_at = edge_after(spurmeas.rising_crossings(time, lead), edge)
+        trail_at = edge_after(spurmeas.rising_crossings(time, trail), edge)
+        window = (time > edge) & (time < edge + T_REF)
+        for name, wave in (("lead", lead), ("trail", trail)):
+            if wave[window].max() < STROBE_SWING or wave[window].min() > -STROBE_SWING:
+                raise SimulationError(f"{mode} {name} strobe does not cross zero by "
+                                      f"{STROBE_SWING} V: {wave[window].min():.3f} to "
+                                      f"{wave[window].max():.3f} V")
+        spacing = trail_at - lead_at
+        out[mode] = {"tau": end - start, "spacing": spacing,
+                     "half_width": abs(spacing - T_OSC / 2) / 2,
+                     "offset": 0.5 * (lead_at + trail_at) - 0.5 * (start + end)}
+    return out
+
+
+def pulsegen_run(setup):
+    params = {"weak_at": 3.4e-9, "t_stop": 5.0e-9}
+    folder, values = setup.simulate([("pulsegen", "pulsegen.cir", params)])["pulsegen"]
+    data = np.loadtxt(folder / "pulsegen.dat", ndmin=2)
+    if data.shape[1] != 6:
+        raise SimulationError(f"pulsegen.dat: {data.shape[1]} columns, 6 expected")
+    time = data[:, 0]
+    figures = pulsegen_from_record(time, data[:, 1], data[:, 2], data[:, 3], data[:, 4])
+    figures["current"] = float(np.mean(data[(time > 1.45e-9) & (time < 2.7e-9), 5]))
+    figures["cpu_s"] = values.get("cpu_s", float("nan"))
+    vectors = terminals.read_raw(folder / "nodes.raw")
+    instances = {
+        "xpulse": ("pulsegen", "ref inj_en weak pulse_p pulse_n lead_p lead_n trail_p "
+                   "trail_n refout nbias vdd_p vdig vss".split()),
+        "xinject": ("injpair", "vdd vdd pulse_p pulse_n vdig weak vdig vss vdig vss vss "
+                    "nbias vdd vdig vss".split()),
+        "xflop": ("elflop", "vdd vdd vdd vdd lead_p lead_n trail_p trail_n early_p early_n "
+                  "late_p late_n nbias vdd vss".split()),
+    }
+    figures["terminals"] = terminals.extremes(vectors, setup.netlist.read_text(), instances,
+                                              skip_before=1.0e-9)
+    return figures
+
+
+def print_pulsegen(figures):
+    for mode in ("strong", "weak"):
+        f = figures[mode]
+        print(f"pulse_{mode}_tau_ps = {f['tau'] * 1e12:.2f}")
+        print(f"strobe_{mode}_spacing_ps = {f['spacing'] * 1e12:.2f}")
+        print(f"dead_band_{mode}_ps = {f['half_width'] * 1e12:.2f}")
+        print(f"strobe_{mode}_offset_ps = {f['offset'] * 1e12:.2f}")
+    print(f"pulsegen_ma = {figures['current'] * 1e3:.3f}")
+    lv = [row for row in figures["terminals"] if row[2].startswith("sg13_lv")]
+    hbt = [row for row in figures["terminals"] if row[2] == "npn13G2"]
+    for instance, device, model, worst, what in lv[:3]:
+        print(f"* LV extreme: {instance}.{device} |V{what}| {worst:.3f} V")
+    for instance, device, model, worst, what in hbt[:3]:
+        print(f"* HBT extreme: {instance}.{device} Vce {worst:.3f} V")
+    print(f"pulsegen_lv_max_v = {lv[0][3]:.3f}")
+    print(f"pulsegen_vce_max_v = {hbt[0][3]:.3f}")
+    print(f"* pulsegen deck: {figures['cpu_s']:.0f} s CPU")
+
+
+# ---- bench ------------------------------------------------------------------------------
+
+def main():
+    setup = Setup("inj")
+    amp = amp_code(setup)
+    print(f"* corner {setup.corner}, amp code {amp} (the calibration's expected result), "
+          f"weak_sel {WEAK_SEL}")
+    print_pulsegen(pulsegen_run(setup))
+    if os.environ.get("INJ_SHORT"):
+        return
+    coarse, nearest, step, f_nearest = find_codes(setup, amp)
+    # the strong step run and the spur runs one step either side, side by side
+    codes = [nearest - 1, nearest + 1]
+    runs = [spur_run(setup, coarse, c, amp) for c in codes]
+    step_name = f"step_strong_c{coarse:02d}_f{nearest:03d}"
+    step_params = run_params(setup, coarse, nearest, amp, WEAK_SEL, inject=1, pulses=1,
+                             step_edge=REF_START + PULL * T_REF, step_size=PHASE_STEP,
+                             t_stop=REF_START + (PULL + STEP_AFTER + 0.5) * T_REF)
+    results = setup.simulate([(step_name, "inj.cir", step_params)] + [(n, "inj.cir", p) for n, p in runs])
+    strong = injection_from_record(read_record(results[step_name][0]), PULL, PHASE_STEP, PULL)
+    print(f"bandwidth_mhz = {strong['f_lock'] / 1e6:.3f}")
+    print(f"tau_step_ns = {strong['tau_step'] * 1e9:.3f}")
+    print(f"gain_per_pulse = {strong['gain']:.4f}")
+    print(f"tau_ps = {strong['pulse_width'] * 1e12:.2f}")
+    print(f"swing_v = {strong['swing']:.3f}")
+    worst, weak_fits = [], []
+    for (name, _), code in zip(runs, codes):
+        record = read_record(results[name][0])
+        spur = spur_from_record(record, WEAK_SETTLE)
+        worst.append(spur)
+        weak = weak_from_record(record)
+        weak_fits.append(weak)
+        print(f"* fine {code}: weak f_L {weak['f_lock'] / 1e6:.3f} MHz (tau {weak['tau_step'] * 1e9:.1f} ns, "
+              f"phase move {weak['move'] * 1e12:.2f} ps after the switch)")
+        print(f"* fine {code}: tank {spur['tank']['lower_dbc']:.1f} / {spur['tank']['upper_dbc']:.1f} dBc, "
+              f"phase-only {spur['phase']['dbc']:.1f} dBc, lane {spur['lane']['worst_dbc']:.1f} dBc, "
+              f"drift {spur['phase']['drift'] * 1e12:.3f} ps over the window")
+    print(f"weak_bandwidth_mhz = {min(w['f_lock'] for w in weak_fits) / 1e6:.3f}")
+    print(f"spur_dbc = {max(s['tank']['worst_dbc'] for s in worst):.2f}")
+    print(f"spur_phase_dbc = {max(s['phase']['dbc'] for s in worst):.2f}")
+    print(f"lane_spur_dbc = {max(s['lane']['worst_dbc'] for s in worst):.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, spurmeas.MeasureError, ValueError) as error:
+        print(f"inj bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

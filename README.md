@@ -5,17 +5,21 @@ a DRAM interface. An 800 MHz reference drives a CML pulse generator whose
 pulses, about half an oscillator period wide, are injected through an
 npn13G2 pair into a 12.8 GHz cross-coupled LC oscillator (N = 16). A CML
 master-slave divide-by-two gives the four 6.4 GHz phases, and CML buffers
-drive the lanes. The tank tunes by a 5-bit binary coarse bank and a 128-unit
-unary fine bank. With injection off, a frequency-locked band search sets both
-codes from a count of oscillator cycles. With injection on, an early/late
-flop that samples the divided oscillator at the pulse's edges steps the fine
-bank to hold the injection null.
+drive the lanes. The tank tunes by a 6-bit binary coarse bank and a 128-unit
+unary fine bank, and its swing is set in start by an amplitude calibration
+(a tank peak detector read by a clocked comparator sets a 3-bit tail DAC of
+the oscillator and the injection pair together). With injection off, a
+frequency-locked band search sets both codes from a count of oscillator
+cycles. With injection on, an early/late flop that samples the divided
+oscillator at the pulse's edges steps the fine bank to hold the injection
+null: strong injection while it acquires, weak once it is locked, because
+the reference spur grows with the injection bandwidth.
 
 ## 1. Block diagram
 
 ```
- ref 800 MHz --+--> refdiv8 --> clk_lg 100 MHz --> logic --+--> coarse[4:0], fine[127:0]
-               +--> winsync (window, early/late) --------->+--> inj_en, cnt_gate, cnt_clr
+ ref 800 MHz --+--> refdiv8 --> clk_lg 100 MHz --> logic --+--> coarse[5:0], fine[127:0], amp[2:0]
+               +--> winsync (window, early/late) --------->+--> inj_en, inj_weak, cnt_gate, cnt_clr, div_en
                |
  pulsegen --pulse--> injpair --> tank tp/tn ---+--> qdiv --I,Q--> lanebuf x2 --> ck0/180, ck90/270
    | lead, trail    osc_core, coil,            |       \--> elflop --> cml2cmos --> winsync
@@ -59,8 +63,14 @@ project's tests (the command that CI runs besides sign-off).
     make loop
     make test
 
-`make sweep` runs the model's lock-time sweeps at every corner and records
-them in `doc/records/`; `make plots` remakes the plots in `doc/plots/`.
+Longer runs stay outside CI: `make loop-transistor` runs the closed loop
+with every analog block as transistors, started in lock; `make inj-spur`
+runs the injection bench's spur, weak-lock and turn-phase runs;
+`make model-bench CORNER=tt` runs the model bench (block noise, ISF,
+counter chain, then the model); `make sweep` runs the RTL's lock-time
+sweeps on the plant model at every corner and records them in
+`doc/records/`; `make plots` remakes the plots in `doc/plots/`. The logic
+bench needs cocotb, which `make setup` installs from `requirements.txt`.
 
 ## 4. Sign-off
 

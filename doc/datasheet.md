@@ -40,10 +40,15 @@ following table. The logic's own ports and registers are in
 | en | in | vdig CMOS | bias, oscillator and injection pair on |
 | rst_n | in | vdig CMOS | reset of the reference divider |
 | inj_en | in | vdig CMOS | injection pulses on (strobes keep running when low) |
-| c0 to c4 | in | vdig CMOS | coarse code, c0 the LSB; a set bit adds capacitance |
+| inj_weak | in | vdig CMOS | weak injection and the locked-mode strobe spacing; low is strong |
+| wsel0, wsel1 | in | vdig CMOS | weak fraction of injpair's tail (register field weak_sel) |
+| amp0 to amp2 | in | vdig CMOS | tail DAC of osc_core and injpair; a higher code gives more current |
+| amp_hi | out | vdig CMOS | ampdet: tank peak above its threshold, evaluated on clk_lg |
+| c0 to c5 | in | vdig CMOS | coarse code, c0 the LSB; a set bit adds capacitance |
 | f0 to f127 | in | vdig CMOS | fine code, thermometer; code k sets f0 to f(k-1) |
 | gate_d | in | vdig CMOS | count window from the logic, re-timed inside |
 | clr | in | vdig CMOS | clears the divide-by-8 and the TSPC counter |
+| div_en | in | vdig CMOS | biases div8 from the clear to the read-out only |
 | clk_lg | out | vdig CMOS | 100 MHz logic clock (reference / 8) |
 | early, late | out | vdig CMOS | early/late decisions, re-timed on the reference |
 | ref_ok | out | vdig CMOS | low when the reference has stopped for about 50 ns |
@@ -60,17 +65,18 @@ Each block's schematic carries the reasons for its sizes beside the devices.
 |---|---|---|
 | bias | self-biased core with kit rppd and start-up; one w=2u l=0.5u unit sinks 100 uA | 0.5 mA |
 | coil | pi model, 0.25 nH a side, Q = 10 at 12.8 GHz (no kit inductor model) | |
-| osc_core | cross-coupled npn13G2, bases AC-coupled and biased below vdd | 4 mA |
-| bank_coarse | 5 binary MIM units behind LV NMOS switches, rppd-biased switch nodes | |
-| bank_fine | 128 unary minimum-size MIM units behind a 135 fF series coupler | |
-| pulsegen | CMOS-to-CML input, two equal CML delay cells, single-level NOR | 5.6 mA |
-| injpair | npn13G2 pair on the tank, 2 mA tail, en a power-down only | 2 mA |
+| osc_core | cross-coupled npn13G2, bases AC-coupled and biased below vdd; tail from a 3-bit DAC (32 + 3 code units of 100 uA) | 4.1 mA at the calibrated code |
+| ampdet | HBT emitter followers into a 100 fF peak hold, StrongARM comparator on clk_lg; trip about 0.41 V a side | 0.2 mA |
+| bank_coarse | 6 binary MIM units behind LV NMOS switches, HV pull-ups, switch nodes held at 0.07 vdd; about 40 MHz a step at tt | |
+| bank_fine | 128 unary switched MOS-capacitor units behind 135 fF series couplers; 0.69 to 0.89 MHz a step | |
+| pulsegen | CMOS-to-CML input (HV), two equal CML delay cells with HV trims, single-level NOR, strobe gates copying the NOR's edges; weak input widens the strobe spacing | 7.45 mA |
+| injpair | npn13G2 pair on the tank; tail scaled from the same DAC as osc_core (half its units), weak mode 1/5 to 1/8 of it by wsel | 2 mA strong |
 | qdiv | CML master-slave divide-by-two, HBT data pairs, AC-coupled MOS clock pair | 6 mA |
 | lanebuf | CML buffer into 50 fF a side | 4 mA each |
 | elflop | CML flops: I at the pulse's leading edge, Q at its trailing edge | 2.7 mA |
-| div8buf, div8 | always-biased input buffer, gate after it, three clearable CML stages | 1.9 mA, 6.5 mA |
+| div8buf, div8 | always-biased input buffer, gate after it, three clearable CML stages behind series enable switches | 1.7 mA, 6.1 mA enabled |
 | cml2cmos | CML to vdig CMOS | 0.3 mA each |
-| tspc_cnt | 10-bit TSPC ripple counter | |
+| tspc_cnt | 10-bit TSPC ripple counter, first stage on the falling edge of div8's bit 2 | |
 | refdiv8, winsync | kit flip-flops: reference divide-by-8, re-timing at state 4 | |
 | refmon | retriggerable missing-pulse detector, rppd and MIM, about 50 ns | |
 

@@ -8,7 +8,9 @@ step). The deck held the bias, the tank with the merged fine bank, injpair,
 pulsegen, qdiv, two lane buffers, two CML-to-CMOS converters, div8buf, div8,
 the TSPC counter, refdiv8, winsync and refmon, all from their schematics;
 elflop and the logic were not yet in it. The whole deck as the loop bench
-runs it holds the kit devices counted in the following table.
+runs it held the kit devices counted in the following table (first landing;
+the amplitude detector, the tail DAC and the 6-bit coarse bank have been
+added since).
 
 | device | instances |
 |---|---|
@@ -30,23 +32,51 @@ run by 11 %, which does not change the decision.
 The lock run needs about 1 us of simulated time: the acquire steps, the
 dead-band search and two locked-mode tracking periods of 160 ns. At the timed
 rate that is about 6 hours a corner, far over 30 minutes, so the loop bench
-makes the two runs that stand in for it, each figure naming its run:
+makes the two runs that stand in for it, each figure naming its run. Both
+are plain ngspice decks under benches/loop; run.py writes their .param
+values (loop_params.spice) and the corner's files (corner.spice) into a run
+folder, runs them there and reads their results.
 
-- The settling run keeps the real logic in d_cosim and replaces the
-  oscillator, the injection and the dividers by the behavioural deck
-  `benches/loop/behavioural.sp`, fitted at the corner: the band that holds
-  12.8 GHz and its fine curve from transistor runs of the tank with its real
-  loads, f_L from the transistor tank's response to a reference phase step,
-  and the pulse width from the same run. It gives `locked` and
+- fit.cir: the tank at fixed codes with the chip's tank loads
+  (benches/lib/tank_loads.spice, as the osc bench), free-running for the
+  tuning fit, or pulled in by strong injection and given a 10 ps reference
+  step for f_L: g = 1 - exp(-T_ref/tau), f_L = f_ref g / 2 pi.
+- settling.cir: the settling run. The real logic in d_cosim; the
+  oscillator, the injection (strong and weak gain as the logic's inj_weak
+  selects), elflop (null and dead band in each strength) and the dividers
+  behavioural, fitted at the corner. It gives `locked` and
   `residual_detuning_mhz`.
-- The transistor run holds every analog block as transistors and the logic
-  in d_cosim, started at the fitted codes with injection on, for 44
-  reference cycles with a 10 ps reference phase step after the 24th. It
-  gives `count_error`, `sign_errors`, `model_error_pct` and `power_mw`.
-  Its first run at tt took 34 minutes of CPU for 51 ns and did not lock
-  (doc/failures/loop-transistor-reset-codes.md). It is the make target
-  `loop-transistor` and not yet part of the loop bench, so its four rows
-  stand in `signoff/pending`.
+- transistor.cir: the transistor run. Every analog block as transistors
+  (nevquad_core, the fine bank with its static units merged), the logic in
+  d_cosim, started in lock at the fitted codes with strong injection, for
+  30 reference cycles with a 10 ps reference step on the 11th edge. It
+  gives `count_error`, `sign_errors`, `model_error_pct`, `power_mw` and
+  every block's current.
+
+## 3. Measured CPU of the loop bench
+
+All runs one thread each on the shared eight-core machine, whose load ran
+at 8 to 12 throughout, so the same deck took up to twice as long from one
+run to the next (build/wip/loop; schematic; tt unless named).
+
+| deck | simulated | time points | CPU | run |
+|---|---|---|---|---|
+| fit.cir, free tank | 4 ns | 2,750 | 42 to 84 s; 100 to 172 s under more load | tr_tt, sim_tt, set_slow |
+| fit.cir, injection and step | 50 ns (40 reference cycles) | 35,092 | 771 s tt, 1,034 s slow | tr_tt, sim_slow |
+| fit.cir, injection and step | 60 ns (48 reference cycles) | | 1,363 s tt, 1,378 s slow | sim_tt, set_slow |
+| settling.cir, turn-on run | 0.26 us | 58,132 | 47 s | set_tt |
+| settling.cir, full run | 1.5 us | 333,901 | 254 s tt, 271 s tt | set_tt, sim_tt |
+| transistor.cir | 32.7 ns (26 reference edges) | 22,529 | 1,969 s (87 ms a point, 60 s a ns) | tr_tt |
+
+A corner of the loop bench runs six tank fits two at a time (about 4
+minutes), then the transistor run (now 30 reference edges, about 37 ns:
+about 37 CPU-minutes at the tr_tt rate) beside the injection fit (now 48
+reference cycles, 60 ns: about 15 CPU-minutes) and the settling run
+(about 5 CPU-minutes). Projected wall time on an idle machine: about 42
+minutes a corner with two ngspice runs at once, over the 35-minute aim;
+the bench's `minutes = 75` covers it. The transistor run of 30 edges has
+not yet been timed: the one started at 17:43 (build/wip/loop/tr2_tt) ran
+at 0.45 ns a minute under a load of 12 and was stopped after 2.3 ns.
 
 The whole transistor loop stays out of CI; no whole-transistor lock run has
 been made yet.

@@ -1,38 +1,56 @@
-# nevquad logic: registers and co-simulation pins
+# nevquad logic: registers, modes and co-simulation pins
 
 ## 1. Register block
 
 The register block sits on clk_lg. A write takes effect on the clock edge
 where reg_we is high. A read returns, on reg_rdata, the register addressed on
 the previous clock edge, so reg_rdata follows reg_addr by one cycle. Unused
-addresses read as zero and ignore writes. rst_n clears every register to the
-reset values below; a reference loss (ref_ok low) leaves them unchanged.
+addresses and unused bits read as zero and ignore writes. rst_n clears every
+register to the reset values below; a reference loss (ref_ok low) leaves them
+unchanged.
 
 The map is given in the following table.
 
-| address | name    | bits  | field          | access | reset | meaning |
-|---------|---------|-------|----------------|--------|-------|---------|
-| 0x00    | control | 0     | enable         | RW     | 1     | run the sequencer; low holds it in start and clears a stored reference loss |
-|         |         | 1     | re_search      | RW     | 1     | after a loss of lock or of the reference, search again from start |
-|         |         | 2     | start_in_track | RW     | 0     | skip the search: load the preset codes and acquire with injection on |
-| 0x01    | preset  | 4:0   | preset_coarse  | RW     | 16    | coarse code for start in track |
-|         |         | 15:8  | preset_fine    | RW     | 64    | fine code for start in track, 0 to 128 (larger values act as 128) |
-| 0x02    | status  | 2:0   | mode           | RO     | 0     | operating mode, table in section 2 |
-|         |         | 3     | lock           | RO     | 0     | lock detector output |
-|         |         | 4     | lol            | RO/W1C | 0     | sticky loss of lock or of the reference; write 1 to clear |
-|         |         | 5     | cal_fail       | RO     | 0     | the target lies outside every band |
-| 0x03    | codes   | 4:0   | coarse         | RO     | 16    | coarse code driven to the bank |
-|         |         | 15:8  | fine           | RO     | 64    | fine code (units on) driven to the bank |
-| 0x04    | count   | 12:0  | last_count     | RO     | 0     | oscillator cycles in the last count window |
-| 0x05    | band    | 7:0   | low_edge       | RO     | 0     | lowest fine code inside the dead band |
-|         |         | 15:8  | high_edge      | RO     | 0     | highest fine code inside the dead band |
+| address | name      | bits  | field          | access | reset          | meaning |
+|---------|-----------|-------|----------------|--------|----------------|---------|
+| 0x00    | control   | 0     | enable         | RW     | CONTROL_RESET[0] (1) | run the sequencer; low holds it in start and clears a stored reference loss |
+|         |           | 1     | re_search      | RW     | CONTROL_RESET[1] (1) | after a loss of lock or of the reference, search again from start |
+|         |           | 2     | start_in_track | RW     | CONTROL_RESET[2] (0) | skip the amplitude calibration and the search: load the preset codes and track |
+|         |           | 3     | start_weak     | RW     | START_WEAK (0) | start in track with weak injection and locked-mode rules at once; 0 acquires strong first |
+|         |           | 5:4   | weak_sel       | RW     | WEAK_SEL_RESET (1) | weak injection fraction, driven to injpair's wsel[1:0] |
+| 0x01    | preset    | 5:0   | preset_coarse  | RW     | PRESET_COARSE (32) | coarse code for start in track |
+|         |           | 15:8  | preset_fine    | RW     | PRESET_FINE (64) | fine code for start in track, 0 to 128 (larger values act as 128) |
+| 0x02    | status    | 2:0   | mode           | RO     | 0              | operating mode, table in section 2 |
+|         |           | 3     | lock           | RO     | 0              | lock detector output |
+|         |           | 4     | lol            | RO/W1C | 0              | sticky loss of lock or of the reference; write 1 to clear |
+|         |           | 5     | cal_fail       | RO     | 0              | the target lies outside every band |
+|         |           | 6     | inj_weak       | RO     | 0              | injection is weak |
+|         |           | 7     | inj_en         | RO     | 0              | injection is on |
+| 0x03    | codes     | 5:0   | coarse         | RO     | PRESET_COARSE  | coarse code driven to the bank |
+|         |           | 15:8  | fine           | RO     | PRESET_FINE    | fine code (units on) driven to the bank |
+| 0x04    | count     | 12:0  | last_count     | RO     | 0              | oscillator cycles in the last count window |
+| 0x05    | band      | 3:0   | width          | RO     | 2              | dead band width in fine codes as last measured in weak tracking |
+|         |           | 15:8  | handover_code  | RO     | 64             | fine code at the hand-over from strong to weak injection |
+| 0x06    | amplitude | 2:0   | amp            | RO     | AMP_RESET (4)  | tail DAC code driven to osc_core and injpair |
+|         |           | 6:4   | preset_amp     | RW     | PRESET_AMP (4) | tail DAC code for start in track |
 
-The reset values of control and preset are parameters of nevquad_logic
-(CONTROL_RESET, PRESET_COARSE, PRESET_FINE), so that a co-simulation can start
-in track without driving the register bus. A fourth parameter, START_CYCLES
-(default 19, 200 ns), sets the wait in start for the bias to settle; the
-transistor run of the closed-loop bench sets it to 1 because its deck starts
-from a settled operating point.
+The reset values are parameters of nevquad_logic, so that a co-simulation can
+start in track without driving the register bus:
+
+| parameter      | width | default | meaning |
+|----------------|-------|---------|---------|
+| CONTROL_RESET  | 3     | 3'b011  | start_in_track, re_search, enable |
+| PRESET_COARSE  | 6     | 32      | preset coarse code; also the bank's code after rst_n |
+| PRESET_FINE    | 8     | 64      | preset fine code; also the bank's code after rst_n |
+| PRESET_AMP     | 3     | 4       | tail DAC code loaded with start in track |
+| START_CYCLES   | 5     | 19      | start lasts START_CYCLES + 1 cycles (200 ns) for the bias to settle |
+| START_WEAK     | 1     | 0       | start in track: 1 weak and locked-mode rules, 0 acquire strong |
+| WEAK_SEL_RESET | 2     | 1       | reset value of weak_sel (provisional until the injection bench sets it) |
+| AMP_RESET      | 3     | 4       | tail DAC code after rst_n, before calibration |
+| AMP_WAIT       | 3     | 3       | logic cycles from a trial DAC code to the comparator read that decides it |
+
+The transistor run of the closed-loop bench sets START_CYCLES to 1 because
+its deck starts from a settled operating point.
 
 ## 2. Modes
 
@@ -40,29 +58,79 @@ The mode field reads as in the following table.
 
 | mode | name          | injection | counter | action |
 |------|---------------|-----------|---------|--------|
-| 0    | start         | off       | off     | 20 cycles (200 ns) for the bias; codes at mid (coarse 16, fine 64) after power-up, held after a reference loss |
-| 1    | coarse search | off       | on      | 5-bit binary search, fine at 64, window 64 reference cycles |
-| 2    | band pick     | off       | on      | count codes k and k+1 over 128 reference cycles, keep the nearer |
-| 3    | fine search   | off       | on      | top 5 fine bits, low 2 bits at 2, window 128; re-centre the coarse code |
-| 4    | acquire       | on        | off     | one step per 4 cycles toward the dead band, find both edges, hold the centre |
-| 5    | locked        | on        | off     | one step after 16 cycles of agreement, half the band width more on re-entry |
-| 6    | lost          | on        | off     | loss of lock; re-search if enabled, otherwise acquire again |
-| 7    | cal fail      | off       | off     | stopped until enable is cleared |
+| 0    | start         | off       | off     | START_CYCLES + 1 cycles for the bias; then the amplitude calibration: from the top bit, set a trial bit of amp, read amp_hi AMP_WAIT cycles later, keep the bit when amp_hi is 0; result the largest code below the threshold |
+| 1    | coarse search | off       | on      | 6-bit binary search from 32, fine at 64; bits 5 to 3 over Wc = 16, bits 2 to 0 over Wc = 64; a bit is kept when the count exceeds 16 Wc |
+| 2    | band pick     | off       | on      | count codes k and k + 1 (62 and 63 when k is 63) over Wf = 128 at fine 64, keep the one whose count is nearer 2048 |
+| 3    | fine search   | off       | on      | fine bits 6 to 2 over Wf = 128, low bits 0, a bit kept when the count is at least 2048; the code ends at the bin centre, the final code plus 2; a code outside [16, 112] steps coarse toward that end and runs a 3-bit re-centre (below); at the last band, cal fail |
+| 4    | acquire       | strong    | off     | two fine codes a step, a step per 4 cycles, while the decisions agree; at the first reversal, weak injection one code back; a dead decision hands over where it stands; then weak tracking (locked-mode rules) until lock |
+| 5    | locked        | weak      | off     | lock high: no step while the decisions disagree, one step after 16 cycles of agreement, on re-entering the dead band up to half its width more, a code at a time while the decisions stay dead |
+| 6    | lost          | strong    | off     | loss of lock: re-search from start if re_search is set, otherwise acquire again from the present code |
+| 7    | cal fail      | off       | off     | flagged and stopped until enable is cleared |
 
-## 3. Conventions
+Re-centre. The band pick's two errors from 2048, e(p) and e(p + 1), and the
+fine search's end code c in the chosen band b predict the fine code where the
+next band b' meets the target:
+predicted = 64 + |c - 64| |e(b')| / |e(b)|, on the side of 64 that the sign
+of e(b') gives; a band beyond the pair takes the pair's step once more. A
+7-cycle division gives it; a 3-bit search (fine bits 4 to 2, base = predicted
+- 16, held within 0 to 96) over Wf = 128 ends at its bin centre. The search
+ends there: there is never a second full search.
+
+Weak tracking. After the hand-over a step takes 8 cycles of agreement until
+the null is first seen (a dead cycle, or a step that reverses the one before
+between adjacent codes with no dead cycle between them), then 16. The dead
+band's width starts at 2 codes. On re-entering the band the logic steps up to
+half the width more, one code after each 8 dead cycles; an agreeing decision
+on the way ends it and sets the width to the codes found dead (at least 1);
+when every extra code is found dead the width is set to twice the codes
+found dead, the entry code included (at most 15), so it can grow.
+
+Lock detection runs in weak tracking. Lock rises after 32 settled cycles: no
+step other than a reversal between adjacent codes, and the null seen within
+the last 24 cycles. Lock falls when two steps other than such reversals go in
+opposite directions with no 32 settled cycles between them (a hunt across
+codes). A loss is 64 cycles without the null once it has been seen, or the
+fine code at 0 or 128; refmon's ref_ok low is a loss at once (section 4).
+
+## 3. Mode lengths
+
+Logic cycles of clk_lg (10 ns), from the RTL (tests/logic/function_tb.sv and
+the smoke run of tests/logic/run_cosim_smoke.sh read them back).
+
+| part                       | cycles                  | time    | note |
+|----------------------------|-------------------------|---------|------|
+| reset release              | 2                       | 20 ns   | after rst_n or ref_ok rises |
+| start                      | 20                      | 200 ns  | START_CYCLES + 1 |
+| amplitude calibration      | 12                      | 120 ns  | 3 trials of AMP_WAIT + 1 |
+| a count at W = 16, 64, 128 | 5, 11, 19               |         | clear 1, window W/8, close 1, decide 1 |
+| coarse search              | 3 x 5 + 3 x 11 = 48     | 480 ns  | |
+| band pick                  | 2 x 19 = 38             | 380 ns  | |
+| fine search                | 5 x 19 = 95             | 950 ns  | |
+| re-centre, when needed     | 7 + 3 x 19 = 64         | 640 ns  | prediction, then 3 counts |
+| power-up to acquire        | 2 + 20 + 12 + 181 = 215 | 2.15 us | no re-centre |
+| acquire                    | 4 a step of 2 codes     |         | strong |
+| weak settling to lock      | 8 a code, 8 an extra code, then 32 settled | | lock detection running |
+
+The function test's nominal plant (null 1.5 codes from the search's end)
+locks 2582 ns after rst_n; the re-centre case locks at 3187 ns; a slip of 12
+cycles at turn-on, at 3257 ns.
+
+## 4. Conventions
 
 A set coarse bit and a higher fine code both add tank capacitance, so the
-frequency falls as either code rises. Fine code k turns on units 0 to k-1,
-and the code runs from 0 to 128. Both codes leave the logic from flip-flops.
-A low ref_ok resets the sequencer, search and tracking but not the codes, so
-the oscillator keeps its last frequency until a new search or acquire sets
-them; only rst_n returns them to the middle.
+frequency falls as either code rises. A higher amp code gives more tail
+current. Fine code k turns on units 0 to k - 1, and the code runs from 0 to
+128. The codes leave the logic from flip-flops. A low ref_ok resets the
+sequencer, search and tracking at once (clk_lg stops with the reference) but
+not the codes or amp, so the oscillator keeps its last frequency until a new
+search or acquire sets them; only rst_n returns them to their reset values.
 
-The count is the number of oscillator cycles in the window, div8 states as
-the three low bits and the TSPC counter as the high bits. The target is
-16 x 64 = 1024 for the coarse window and 16 x 128 = 2048 for the fine window.
-A count above the target means the oscillator is fast, so the trial bit is
-kept.
+The count is the number of oscillator cycles in the window, div8's states as
+the three low bits and the TSPC counter as the high bits. The targets are
+16 W: 256, 1024 and 2048. The window is launched on clk_lg and lasts exactly
+W/8 logic cycles. div_en is high from the count's clear cycle to its
+read-out, and through back-to-back counts; it is low in start, in the
+re-centre's prediction cycles and whenever injection is on.
 
 The decisions are defined as follows. early = 1 means the decision taken at
 the pulse's leading edge finds the oscillator early (running fast), and the
@@ -70,20 +138,19 @@ fine code steps up. late = 1 means the decision taken at the trailing edge
 finds the oscillator late (running slow), and the fine code steps down. When
 early equals late the two decisions disagree, which is the dead band.
 
-The count window is launched on clk_lg and lasts exactly W/8 logic cycles:
-8 cycles for the coarse window and 16 for the fine window. Each count takes
-one cycle with cnt_clr high (codes settle, counter cleared), the window, one
-cycle for the window to close on the reference and the counter to ripple, and
-one cycle to decide: 11 cycles a coarse step and 19 a fine step.
+ampdet's comparator evaluates on the rising edge of clk_lg and holds amp_hi
+until the next; the logic reads amp_hi directly. A trial code set on edge 0
+is decided on edge AMP_WAIT + 1 from the comparator's evaluation on edge
+AMP_WAIT.
 
-## 4. Co-simulation pins
+## 5. Co-simulation pins
 
 ngspice's Icarus bridge (d_cosim, simulation="ivlng") holds one 32-bit word a
-port, so nevquad_logic_cosim has one 18-bit input vector and five output
+port, so nevquad_logic_cosim has one 19-bit input vector and five output
 vectors of at most 32 bits. The bridge lists each port most significant bit
 first, in declaration order. The d_cosim instance therefore takes its nodes in
 the order of the following table, position 0 being the first node of each
-bracket.
+bracket. The wrapper passes every parameter of section 1 through.
 
 | bracket | positions  | signals |
 |---------|------------|---------|
@@ -92,16 +159,23 @@ bracket.
 |         | 2          | ref_ok |
 |         | 3          | early |
 |         | 4          | late |
-|         | 5 to 17    | count[12] to count[0] |
-| output  | 0 to 4     | coarse[4] to coarse[0] |
-|         | 5          | inj_en |
-|         | 6          | cnt_gate |
-|         | 7          | cnt_clr |
-|         | 8          | div_en |
-|         | 9          | lock |
-|         | 10         | lol |
-|         | 11         | cal_fail |
-|         | 12 to 139  | fine[127] to fine[0] |
+|         | 5          | amp_hi |
+|         | 6 to 18    | count[12] to count[0] |
+| output  | 0 to 5     | coarse[5] to coarse[0] |
+|         | 6          | inj_en |
+|         | 7          | inj_weak |
+|         | 8          | cnt_gate |
+|         | 9          | cnt_clr |
+|         | 10         | div_en |
+|         | 11         | lock |
+|         | 12         | lol |
+|         | 13         | cal_fail |
+|         | 14 to 16   | amp[2] to amp[0] |
+|         | 17 to 18   | weak_sel[1] to weak_sel[0] |
+|         | 19 to 50   | fine[127] to fine[96] (fine_word3) |
+|         | 51 to 82   | fine[95] to fine[64] (fine_word2) |
+|         | 83 to 114  | fine[63] to fine[32] (fine_word1) |
+|         | 115 to 146 | fine[31] to fine[0] (fine_word0) |
 
 The register bus is tied off in the wrapper. ngspice converts the sim_args
 string to lower case, so the compiled file name must be lower case, and a file

@@ -22,3 +22,10 @@ A second fault showed in the same run: ngspice stopped at 51 ns with a time
 step too small in injpair, where bridge and source breakpoints fell a
 rounding error apart. The deck now sets minbreak to 10 fs, as the
 behavioural deck does; not yet rerun.
+
+Rerun (build/wip/loop/tr_tt, tt, the deck now benches/loop/transistor.cir):
+the logic's outputs held the preset codes from the start, the host reset
+was released half a reference period before the first edge, refdiv8
+counted from that edge and the logic left reset on its second clk_lg edge
+(16 reference cycles, 20 ns); the tank held 16 cycles in every reference
+period and ngspice ran the 32.7 ns to the end.

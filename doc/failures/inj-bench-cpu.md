@@ -1,0 +1,12 @@
+# inj bench: the tank deck is slow with the default sparse solver
+
+The injection deck holds the tank with every load it has in the chip. A
+3 ns run at tt took 220 s of CPU with ngspice's default SPARSE solver
+(build/wip/inj/t1, a machine shared by other runs): 73 s a nanosecond, so
+the spur run (about 120 ns) would have taken over two hours.
+
+Fix: `.options klu` in benches/inj/inj.cir. The same deck over 1 ns took
+19 s (transient only; KLU is not used for .noise, where the kit's models
+break it). Even so a corner needs about 1.5 hours of CPU for the step run,
+the two spur runs and the two drift runs; the bench's minutes are set from
+the tt run.

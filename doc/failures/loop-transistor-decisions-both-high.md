@@ -1,0 +1,20 @@
+# Transistor loop run: elflop reads early and late at once
+
+The transistor run at tt (build/wip/loop/tr_tt, cells of 16:35, strong
+injection) held 16 cycles in every reference period and settled after a
+10 ps reference step with no kick of the wrong sign, but elflop's
+decisions, read through cml2cmos just before each next reference edge,
+were early = 1 and late = 1 at the settled phase and still 1 and 1 with
+the tank 8.9 ps early after the step; late never left 1 (its converter
+output stayed above 1.17 V for the whole run), early left 1 only in the
+first cycle, 30 ps late. The loop bench counts a decision outside the
+dead band plus 1 ps that is not (1, 0) for an early tank or (0, 1) for a
+late one as a sign error: 9 of elflop's own decisions and 1 of the three
+that winsync handed over, sign_errors = 10.
+
+Cause: not found. Either elflop's turns lie more than 9 ps from the
+injection lock point (the offset L4 asks the injection bench to measure),
+or the late path (flop or converter) does not switch. The run did not
+record elflop's CML outputs; the loop deck now writes early_p/n and
+late_p/n and the bench prints their extremes. Open; lock_sign stays in
+signoff/pending.

@@ -1,0 +1,81 @@
+# Logic bench
+
+## 1. Design
+
+The logic bench runs the RTL itself (rtl/*.sv, top nevquad_logic) in Icarus
+under cocotb and closes its loops around a plant model written in Python
+(model/plant.py, class LoopPlant). The plant holds no copy of the logic. It
+stands for the analog blocks as the logic sees them, one reference cycle at
+a time, with each corner's parameters from model/params_<corner>.json.
+
+| block | plant |
+|---|---|
+| oscillator | frequency from the coarse and fine codes on the corner's tuning curve; phase against 16 times the reference |
+| pulsegen and injpair | a kick of g sin(theta) a reference cycle while inj_en is high, g = 2 pi f_L / f_ref (so f_L = f_ref g / 2 pi), f_L of the strong or the weak strength as inj_weak selects |
+| elflop and winsync | early and late from the phase at the pulse before the state-4 edge, against the injection null with the dead band and offset of the strength in use; both flops turn again half an oscillator period away |
+| div8 and tspc_cnt | oscillator edges counted from the state-4 edge after cnt_gate rises to the state-4 edge after it falls, plus the case's count error (-1, 0 or +1); cleared by cnt_clr; div8's three bits read 0 while div_en is low |
+| ampdet | amp_hi from the swing at the previous cycle's amp code against the threshold (tests/cases/logic_amplitude.json) |
+| refmon | ref_ok falls 50 ns after the reference stops and rises with its first edge |
+
+The harness drives clk_lg from the plant's own reference (8 reference cycles
+a logic cycle), reads the outputs half a cycle after each rising edge and
+drives early, late, count and amp_hi at the falling edge, the state-4 edge.
+Weak-injection values that a parameter file does not hold come from
+tests/cases/logic_weak_mode.json (planned budget, named there).
+
+## 2. Cases
+
+Each case is self-checking and prints one pass or fail line, with a summary
+of the mode sequence for a failing case.
+
+| case | passes when |
+|---|---|
+| interface | every port of the logic top has its width |
+| sweep, every corner | targets across two coarse bands about 12.8 GHz in 1 MHz steps, count errors -1, 0, +1: lock within 4 us of power-up, and for 1 us past lock no lol, no fall of lock, no slip of the plant's phase, weak injection, fine code 16 to 112 |
+| named cases (tests/cases) | as a sweep point |
+| cal fail | a target 300 MHz above or below every band: cal_fail rises within 10 us and stays, the status register holds the flag and mode 7, no injection, no lock, no count |
+| reference stop | lock, then the reference stops for 1 us and returns 1 % high or low: lol high and lock low 100 ns after the stop, relock within 4 us of the return, held as a sweep point |
+| dead band, every corner | weak dead band of 0.3 and 0.7 codes (half-width) with the null at fine 64.5: lock within 4 us, no lol, the code within a code of the band |
+| drifting band, every corner | 0.75 codes, the tank drifting half a code over 1 us in locked mode: over the last 1.5 us lock has fallen, or the code holds one value inside the band with no slip |
+| amplitude calibration | four swing curves rising with the code: amp reads 4 at power-up, ends on the largest code at or below the threshold, inside 0.40 to 0.45 V, and holds through the search |
+| re-search | the tank jumps 60 MHz (tt), or drifts 3 MHz/us to a bank end (slow): lol, a new search, relock within 4 us of lol |
+
+## 3. Figures
+
+`failures` counts the failing cases, each sweep point one, and any case that
+did not report. `lock_time_us` is the worst lock time from power-up over the
+sweep at every corner, and `turn_on_detuning_mhz` the largest detuning at
+which injection turned on; both are printed for each corner as well. The
+whole bench takes about 3.5 minutes of one core (about 840 jobs at 0.25 s).
+
+## 4. Use
+
+    bash benches/logic/run.sh                          reset test and every case
+    python3 -m benches.logic.run --only function --match "dead band" --dump
+    python3 -m benches.logic.locktime --params FILE.json [--step-mhz 5]
+
+The second form runs a subset and writes each job's trace as CSV. The third
+runs the lock-from-power-up sweep (two coarse bands, 5 MHz steps, count
+errors -1, 0, +1) on one parameter file, such as the model bench's measured
+one, and prints `lock_time_us` when every run locked.
+
+## 5. Results
+
+The committed model/params_<corner>.json still hold the planned 5-bit tuning
+curve, while the RTL has 6 coarse bits, so every plant case stops at that
+check and the bench reads failures = 1598 on them. One run of the whole
+bench on the present RTL with a 6-bit planned curve in place of the
+committed one (fixed 475 fF, coarse LSB 4.35 fF, fine unit 0.068 fF, so
+45 MHz and 0.70 MHz at 12.8 GHz typical; weak values from
+tests/cases/logic_weak_mode.json) gave the figures in the following table.
+They come from the model plant and the RTL, not from transistors.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| sweep points failing | 87 of 270 | 89 of 300 | 80 of 243 |
+| worst lock time, us | 6.79 | 6.67 | 7.20 |
+| worst turn-on detuning, MHz | -13.4 | -13.5 | +16.6 |
+
+Of the other 27 cases, 12 fail. The failures and their causes are in
+doc/failures/logic-bench-*.md. The interface, cal fail, amplitude
+calibration, bank-end re-search and drifting-band cases at tt and slow pass.
