@@ -63,6 +63,7 @@ FIT_SETTLE   = 2e-9
 PULL_CYCLES  = 28               # injection fit: cycles before the step (20 slipped
                                 # at slow)
 FIT_AFTER    = 20               # injection fit: cycles after the step
+PULL_DRIFT   = 0.3e-12          # injection fit: phase still moving before the step
 PHASE_STEP   = 10e-12           # reference phase step
 SWING_IC     = 0.6              # differential tank start, V
 # Tail DAC code of the fits and of the transistor run (the logic's preset):
@@ -224,9 +225,24 @@ def fit_injection(setup, coarse, fine):
 
     f_L and the per-pulse gain are one quantity: the settling constant tau of
     the step gives g = 1 - exp(-T_ref/tau) and f_L = f_ref g / 2 pi.
+
+    The tank starts at an arbitrary phase against the pulses; near half a
+    period from the null the pull-in is slow and still runs at the step (seen
+    at slow), so a record whose phase still moves before the step is run
+    again with the reference half a tank period later.
     """
-    name = f"inj_c{coarse:02d}_f{fine:03d}"
-    start = 0.5e-9
+    failures = []
+    for attempt, shift in enumerate((0.0, T_OSC / 2)):
+        name = f"inj_c{coarse:02d}_f{fine:03d}" + ("" if attempt == 0 else "_shift")
+        try:
+            return injection_record(setup, name, coarse, fine, 0.5e-9 + shift)
+        except (SimulationError, ValueError) as error:
+            failures.append(f"{name}: {error}")
+            print(f"* injection fit {name} not used: {error}", flush=True)
+    raise SimulationError("injection fit: " + "; ".join(failures))
+
+
+def injection_record(setup, name, coarse, fine, start):
     cycles = PULL_CYCLES + FIT_AFTER
     params = code_params(setup, coarse, fine)
     params.update({"inject": 1})
@@ -243,13 +259,17 @@ def fit_injection(setup, coarse, fine):
     errors = np.unwrap(errors * 2 * math.pi / T_OSC) * T_OSC / (2 * math.pi)
     after = centres > ref_edges[PULL_CYCLES]
     before = np.nonzero(~after)[0][-4:]
+    counts = loopmeas.cycles_per_interval(tank, centres[before])
+    if np.any(counts != MULTIPLY):
+        raise SimulationError(f"{name}: not locked before the step, counts {counts}")
+    drift = float(np.max(np.abs(np.diff(errors[before]))))
+    if drift > PULL_DRIFT:
+        raise SimulationError(f"{name}: pull-in not over before the step, "
+                              f"{drift * 1e12:.2f} ps a period")
     tau = injmeas.settling_time_constant(centres[after], errors[after])
     gain, f_lock = step.pulse_gain(tau, F_REF), step.lock_range(tau, F_REF)
     settled = float(np.mean(errors[before]))
     settled = (settled + T_OSC / 2) % T_OSC - T_OSC / 2
-    counts = loopmeas.cycles_per_interval(tank, centres[before])
-    if np.any(counts != MULTIPLY):
-        raise SimulationError(f"{name}: not locked before the step, counts {counts}")
     return {"f_lock": f_lock, "gain": gain, "tau_step": tau, "pulse_width": width,
             "pulse_delay": delay, "settled_error": settled,
             "dead_band": max(0.0, width / 2 - T_OSC / 4),
