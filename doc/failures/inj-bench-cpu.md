@@ -10,3 +10,11 @@ Fix: `.options klu` in benches/inj/inj.cir. The same deck over 1 ns took
 break it). Even so a corner needs about 1.5 hours of CPU for the step run,
 the two spur runs and the two drift runs; the bench's minutes are set from
 the tt run.
+
+The osc bench's decks were tried with KLU as well: at tt the band and step
+decks gave the same frequencies as SPARSE to 1 Hz with 20 to 35 % less CPU,
+but at fast the calibration deck's operating point failed with KLU
+(timestep too small at the first time point, in osc_core's HBT), so the
+osc bench keeps SPARSE. The loop's fit deck (benches/loop/fit.cir) keeps
+KLU: its free-running and step runs at fast gave the same frequency and the
+same f_L (19.027 MHz) as SPARSE, and its free runs passed at tt and slow.
