@@ -29,30 +29,40 @@ the reference spur grows with the injection bandwidth.
 
 ## 2. Results
 
-The table below gives each row of the specification with its worst figure
-over the corners in `signoff run` and the run that made it. Every figure is
-from schematic netlists, the RTL or the behavioural settling run; no block is
-drawn yet. The injection bandwidth is from a standalone run of the inj
-bench's deck at each corner, made after the last whole sign-off run changed
-its record length; the other figures are from that sign-off run.
+The table below gives each row with its figures at tt, slow and fast from
+the last whole `signoff run`, made by `.ci/run` on a clean clone of commit
+2d08a0a (SIGNOFF OPEN: every miss stands in `signoff/pending`). Every figure
+is from schematic netlists, the RTL, or the settling run, whose oscillator
+and dividers are behavioural and fitted at the corner by transistor runs of
+the tank and the injection; no block is drawn yet.
 
-| row | limit | worst figure | where | run | kind |
-|---|---|---|---|---|---|
-| range_low | at most 12.48 GHz | 12.045 GHz | fast | osc bench | schematic |
-| range_high | at least 13.12 GHz | 14.045 GHz | slow | osc bench | schematic |
-| band_overlap | at least 30 % | 79.75 % | fast | osc bench | schematic |
-| fine_step | at most 8 MHz | 2.58 MHz | slow | osc bench | schematic |
-| injection_bandwidth | at most 80 MHz | 19.9 MHz (15.6 at slow, 18.4 at tt) | fast | inj bench | schematic |
-| lock_typical | 1 | 1 | tt | loop bench, settling run | model (behavioural oscillator and dividers fitted at the corner), RTL |
-| lock_corners | 1 | 1 at tt, slow and fast | every corner | loop bench, settling run | as lock_typical |
-| residual_detuning | at most 8 MHz | 0.84 MHz at tt | every corner | loop bench, settling run | as lock_typical |
-| logic_reset | 0 | 0 | | logic bench, Icarus | RTL |
-| count_window_64, count_window_128 (own rows) | exactly 64, 128 | 64, 128 | every corner | winsync bench | schematic |
-| early_retimed, late_retimed (own rows) | 0 | 0 | every corner | winsync bench | schematic |
-| ref_spur, quad_error, lane_duty, monitor_flags, jitter, lock_time, counter, lock_count, lock_sign, model_agreement, power, logic_bench, logic_route, logic_setup, logic_hold | | not measured | | | see signoff/pending |
+| row | limit | tt / slow / fast | run | kind |
+|---|---|---|---|---|
+| range_low | at most 12.48 GHz | 11.740 / 11.245 / 12.303 GHz | osc bench | schematic |
+| range_high | at least 13.12 GHz | 14.274 / 13.755 / 14.798 GHz | osc bench | schematic |
+| band_overlap | at least 30 % | 119.8 / 80.3 / 165.4 % | osc bench | schematic |
+| fine_step | at most 8 MHz | 0.799 / 0.713 / 0.839 MHz | osc bench | schematic |
+| injection_bandwidth | at most 80 MHz | 16.46 / 13.24 / 19.03 MHz | inj bench (the loop's strong step run) | schematic |
+| lock_typical | 1 | 1 | loop bench, settling run | behavioural blocks fitted at the corner, RTL |
+| lock_corners | 1 | 1 / 1 / 1 | loop bench, settling run | as lock_typical |
+| residual_detuning | at most 8 MHz | 0.079 / 0.167 / 0.164 MHz | loop bench, settling run | as lock_typical |
+| logic_reset | 0 | 0 | logic bench, Icarus reset test | RTL |
+| logic_bench | 0 failures | 1598 (missed, pending) | logic bench, cocotb on the plant model | RTL and model |
+| count_window_64, count_window_128 (own rows) | exactly 64, 128 | 64, 128 at every corner | winsync bench | schematic |
+| early_retimed, late_retimed (own rows) | 0 | 0 at every corner | winsync bench | schematic |
+| vce_tank (own row) | at most 1.5 V | 1.321 / 1.369 / 1.337 V | osc bench | schematic |
+| lv_oxide_osc (own row) | at most 1.32 V | 1.491 / 1.398 / 1.574 V (missed, pending) | osc bench | schematic |
+| fine_step_weak (own row) | at most 0.9 MHz | 0.799 / 0.713 / 0.839 MHz | osc bench | schematic |
+| fine_range (own row) | at least 2 coarse steps | 2.541 / 2.001 / 2.714 | osc bench | schematic |
+| swing_calibrated (own row) | 0.40 to 0.45 V | 0.413 / 0.419 / 0.408 V | osc bench, calibrated by ampdet | schematic |
+| load_shift (own row) | at most 1 fine step | 1.615 / 2.123 / 0.998 (missed, pending) | osc bench | schematic |
+| ref_spur, quad_error, quad_error_corners, lane_duty, lane_duty_corners, monitor_flags, jitter, lock_time, counter, lock_count, lock_sign, model_agreement, power, logic_route, logic_setup, logic_hold | | not measured in CI | | see signoff/pending |
 
 Rows that are not met, and parts that are not built, are listed with their
-reasons in `signoff/pending`, which CI prints.
+reasons, and the design-run figures reached, in `signoff/pending`, which CI
+prints. That CI run took 66 minutes on 8 cores, over the 60 it should keep
+to: the osc bench holds 64 coarse bands at every corner, and the inj and
+loop benches each run the strong step run of the tank with every load.
 
 ## 3. Use
 

@@ -84,28 +84,34 @@ Each block's schematic carries the reasons for its sizes beside the devices.
 
 The figures of the last sign-off run are in the README's results table,
 taken from `signoff run`'s specification table. The design runs behind the
-first cuts are in the following table; they were made outside sign-off, at
-the typical corner unless stated.
+blocks are in the following table; they were made outside sign-off on the
+committed cells, at the typical corner unless stated.
 
 | figure | value | run |
 |---|---|---|
-| tuning range, tt / slow / fast | 11.46 to 14.51 / 10.92 to 14.05 / 12.05 to 15.06 GHz | schematic, benches/osc/run.py with the real tank loads |
-| least coarse band overlap, tt / slow / fast | 88.5 / 92.5 / 79.8 % | schematic, benches/osc/run.py |
-| largest fine step, tt / slow / fast | 2.10 / 2.58 / 1.67 MHz | schematic, benches/osc/run.py |
-| band holding 12.8 GHz, tt | coarse 15, fine 0 to 128 span 12.92 to 12.73 GHz | schematic, loop bench tank fit |
-| injection bandwidth f_L, tt / slow / fast | 18.4 / 15.6 / 19.9 MHz from the settling after a reference phase step | schematic, the inj bench's deck (benches/loop/run.py) |
-| closed loop, tt / fast | locked; residual detuning 0.84 / 0.15 MHz | model: settling run fitted at the corner, RTL in d_cosim (sign-off run) |
-| power, locked, tt | 62.8 mW (over the 50 mW limit) | schematic, first transistor run of the loop |
-| pulse width tau, tt / slow / fast | 42.8 / 41.8 / 41.0 ps | schematic, benches/inj/pulsegen.spice |
-| refmon time-out, tt / slow / fast | 51.4 / 63.2 / 41.6 ns | schematic, refmon alone |
-| count window, tt | exactly 64 and 128 reference cycles | schematic, benches/winsync/winsync.spice |
-| quadrature error, 20 seeds, tt | worst 0.95 deg | schematic, benches/qdiv on a stand-in tank |
-| lane duty, single-ended, tt | 51.83 % nominal, 51.25 to 52.48 % over 20 seeds | schematic, benches/lane on a stand-in tank |
-| integrated jitter, tt | 0.079 ps rms, an estimate from planned device-noise densities | model, python3 -m model.run |
-| lock from power-up, tt | 2.60 us; worst 3.95 us over a sweep of targets | model on planned parameters |
+| tuning range, tt / slow / fast | 11.74 to 14.27 / 11.24 to 13.75 / 12.30 to 14.80 GHz | schematic, osc bench |
+| least coarse band overlap, tt / slow / fast | 119.8 / 80.3 / 165.4 % | schematic, osc bench |
+| coarse step near 12.8 GHz, tt / slow / fast | 37.7 / 43.8 / 36.7 MHz | schematic, osc bench |
+| largest fine step, tt / slow / fast | -0.80 / -0.71 / -0.84 MHz (a higher code lowers the frequency) | schematic, osc bench |
+| fine range in coarse steps, tt / slow / fast | 2.54 / 2.00 / 2.71 | schematic, osc bench |
+| calibrated amp code and swing a side, tt / slow / fast | 1, 0.413 V / 6, 0.419 V / 0, 0.408 V | schematic, osc bench with ampdet |
+| largest HBT Vce on the tank, tt / slow / fast | 1.32 / 1.37 / 1.34 V | schematic, osc bench |
+| search-to-lock load shift, tt / slow / fast | 1.29 / 1.51 / 0.84 MHz | schematic, osc bench |
+| injection bandwidth f_L (strong), tt / fast | 16.5 / 19.0 MHz from the settling after a 10 ps reference step | schematic, loop fit deck |
+| weak f_L, tt | about 4.1 MHz (weak_sel 1) | schematic, spur bench's step run, record still settling |
+| pulse width tau, tt / slow / fast | 43.5 / 40.8 / 40.9 ps | schematic, benches/inj/pulsegen.cir |
+| strobe dead band half-width, strong / weak, tt / slow / fast | 2.05 / 4.97, 3.82 / 6.75, 0.66 / 3.56 ps | schematic, benches/inj/pulsegen.cir, at pulsegen's outputs |
+| closed loop, tt / fast | locked; residual detuning 0.079 / 0.164 MHz | behavioural oscillator and dividers fitted at the corner, RTL in d_cosim (settling run) |
+| power, locked, tt | 48.48 mW (strong injection, div8 disabled) | schematic, transistor run of the loop |
+| counter, tt / fast | exact in 4 windows at 12.80 to 13.10 GHz / at 14.0 GHz; fails at slow | schematic, benches/counter |
+| oscillator phase noise L(1 MHz), free running, tt / slow | -105.4 / -105.9 dBc/Hz, white part only | estimate from device noise: ISF of 24 charge kicks and .noise at 16 frozen bias points (model bench design runs) |
+| edge jitter of qdiv / lanebuf / pulsegen, tt | 14.1 / 10.3 / 28.7 fs rms | estimate from .noise at the frozen switching edges |
+| refmon time-out, tt / slow / fast | 51.4 / 63.2 / 41.6 ns | schematic, refmon alone (earlier revision) |
+| count window, tt | exactly 64 and 128 reference cycles | schematic, winsync bench |
 
 ## 6. What is not built
 
-The duty and quadrature monitor, the drawn qdiv, the logic's OpenROAD flow,
-the spur run and the model bench fed by block simulations are not built.
-`signoff/pending` lists each with its reason.
+The duty and quadrature monitor, the drawn qdiv and the logic's OpenROAD flow
+are not built. The spur run, the model bench and the transistor run of the
+loop are built but run outside CI for their CPU time, and have not yet given
+their figures at every corner. `signoff/pending` lists each with its reason.
