@@ -28,8 +28,11 @@ module band_search
 
   // ---- windows and targets ------------------------------------------------------
   // A window of W reference cycles holds 16 W oscillator cycles at the target.
-  // The top three coarse bits count over Wc = 16, the other three over
-  // Wc = 64; the band pick and every fine bit over Wf = 128.
+  // The top three coarse bits count over Wc = 16; one count there reads
+  // 50 MHz, so their result k may lie a few codes off. The rest of the
+  // coarse search is a 4-bit search over Wc = 64 of the 16 codes from
+  // k - 4 (held within the bank), which takes up such an error. The band
+  // pick and every fine bit count over Wf = 128.
   localparam logic [3:0]            GATE_SHORT    = 4'd1;      // 2 logic cycles, W = 16
   localparam logic [3:0]            GATE_COARSE   = 4'd7;      // 8 logic cycles, W = 64
   localparam logic [3:0]            GATE_FINE     = 4'd15;     // 16 logic cycles, W = 128
@@ -39,7 +42,9 @@ module band_search
   localparam logic [COUNT_BITS-1:0] TARGET_COARSE = 13'd1024;
   localparam logic [COUNT_BITS-1:0] TARGET_FINE   = 13'd2048;
   localparam logic [2:0]            SHORT_BITS    = 3'd3;      // bits 5 to 3 at W = 16
-  localparam logic [2:0]            FINE_FIRST    = 3'd6;      // fine bits 6 to 2
+  localparam logic [COARSE_BITS-1:0] WIDE_BELOW   = 6'd4;      // the window starts k - 4
+  localparam logic [COARSE_BITS-1:0] WIDE_TOP     = 6'd48;     // window base + 15 within the bank
+  localparam logic [2:0]            FINE_FIRST    = 3'd6;      // fine bits 6 to 2, 6 from the pick
   localparam logic [2:0]            RECENTRE_FIRST = 3'd4;     // re-centre bits 4 to 2
   localparam logic [2:0]            LAST_BIT      = 3'd2;      // bin of 4 codes, centre + 2
   localparam logic [FINE_BITS-1:0]  MARGIN_LOW    = 8'd16;
@@ -53,7 +58,7 @@ module band_search
   } state_t;
 
   typedef enum logic [2:0] {
-    P_COARSE, P_PICK_LOW, P_PICK_HIGH, P_FINE, P_RECENTRE
+    P_COARSE, P_WIDE, P_PICK_LOW, P_PICK_HIGH, P_FINE, P_RECENTRE
   } phase_t;
 
   state_t                        state,       state_next;
@@ -62,6 +67,10 @@ module band_search
   logic [3:0]                    timer,       timer_next;
   logic [COARSE_BITS-1:0]        coarse_next;
   logic [COARSE_BITS-1:0]        pair_low,    pair_low_next;
+  logic [COARSE_BITS-1:0]        wide_base,   wide_base_next;
+  logic [3:0]                    wide_offset, wide_offset_next;
+  logic [3:0]                    wide_decided;
+  logic [COARSE_BITS-1:0]        wide_end;
   logic [FINE_BITS-1:0]          base,        base_next;
   logic [6:0]                    offset,      offset_next;
   logic [COUNT_BITS-1:0]         last_count_next;
@@ -75,7 +84,7 @@ module band_search
   logic signed [COUNT_BITS+1:0] error_wide;
   logic signed [ERROR_BITS-1:0] error_fine;
 
-  assign short_window = (phase == P_COARSE) && (bit_index >= SHORT_BITS);
+  assign short_window = (phase == P_COARSE);
   assign target       = short_window ? TARGET_SHORT : TARGET_COARSE;
   assign fast_coarse  = count > target;
   assign fast_fine    = count >= TARGET_FINE;   // ">=": the bin holds the target
@@ -86,6 +95,19 @@ module band_search
     else if (error_wide < -15'sd255) error_fine = -9'sd255;
     else                             error_fine = ERROR_BITS'(error_wide);
   end
+
+  // ---- wide coarse decision ------------------------------------------------------
+  logic [1:0] wide_bit;
+
+  assign wide_bit = bit_index[1:0];
+
+  always_comb begin
+    wide_decided = wide_offset;
+    if (!fast_coarse)
+      wide_decided[wide_bit] = 1'b0;
+  end
+
+  assign wide_end = wide_base + {2'b00, wide_decided};
 
   // ---- fine decision and bin centre --------------------------------------------
   logic [6:0]           offset_decided;
@@ -151,6 +173,9 @@ module band_search
   logic        saturated,  saturated_next;
   logic        prediction_low, prediction_low_next;
   logic [2:0]  divide_bit, divide_bit_next;
+  logic        pick_fast, low_negative;
+
+  assign low_negative = error_low < 0;
 
   logic signed [FINE_BITS+1:0] predicted, predicted_base;
   logic [6:0]                  quotient_final;
@@ -168,6 +193,8 @@ module band_search
     timer_next          = timer;
     coarse_next         = coarse;
     pair_low_next       = pair_low;
+    wide_base_next      = wide_base;
+    wide_offset_next    = wide_offset;
     base_next           = base;
     offset_next         = offset;
     last_count_next     = last_count;
@@ -179,6 +206,7 @@ module band_search
     saturated_next      = saturated;
     prediction_low_next = prediction_low;
     divide_bit_next     = divide_bit;
+    pick_fast           = 1'b0;
 
     case (state)
       S_IDLE, S_DONE, S_FAIL: begin
@@ -189,9 +217,9 @@ module band_search
       S_SETTLE: begin
         if (timer == 4'd0) begin
           state_next = S_GATE;
-          if (phase != P_COARSE)   timer_next = GATE_FINE;
+          if (phase == P_WIDE)     timer_next = GATE_COARSE;
           else if (short_window)   timer_next = GATE_SHORT;
-          else                     timer_next = GATE_COARSE;
+          else                     timer_next = GATE_FINE;
         end else begin
           timer_next = timer - 4'd1;
         end
@@ -219,18 +247,39 @@ module band_search
         timer_next      = SETTLE_CYCLES;
 
         case (phase)
-          // 6-bit successive approximation, fine at mid
+          // bits 5 to 3 at Wc = 16, fine at mid
           P_COARSE: begin
             if (!fast_coarse)
               coarse_next[bit_index] = 1'b0;
-            if (bit_index == 3'd0) begin
-              // band pick counts p and p + 1; at the top code, 62 and 63
-              pair_low_next = (coarse_next == COARSE_TOP) ? COARSE_TOP - 6'd1 : coarse_next;
-              coarse_next   = pair_low_next;
-              phase_next    = P_PICK_LOW;
+            if (bit_index == SHORT_BITS) begin
+              if (coarse_next < WIDE_BELOW)
+                wide_base_next = '0;
+              else if (coarse_next - WIDE_BELOW > WIDE_TOP)
+                wide_base_next = WIDE_TOP;
+              else
+                wide_base_next = coarse_next - WIDE_BELOW;
+              wide_offset_next = 4'b1000;
+              coarse_next      = wide_base_next + 6'd8;
+              bit_index_next   = 3'd3;
+              phase_next       = P_WIDE;
             end else begin
               bit_index_next             = bit_index - 3'd1;
               coarse_next[bit_index - 1] = 1'b1;
+            end
+          end
+
+          // 4 bits at Wc = 64 over the window
+          P_WIDE: begin
+            wide_offset_next = wide_decided;
+            if (bit_index == 3'd0) begin
+              // band pick counts p and p + 1; at the top code, 62 and 63
+              pair_low_next = (wide_end == COARSE_TOP) ? COARSE_TOP - 6'd1 : wide_end;
+              coarse_next   = pair_low_next;
+              phase_next    = P_PICK_LOW;
+            end else begin
+              bit_index_next                   = bit_index - 3'd1;
+              wide_offset_next[bit_index - 1]  = 1'b1;
+              coarse_next                      = wide_base + {2'b00, wide_offset_next};
             end
           end
 
@@ -241,14 +290,21 @@ module band_search
             phase_next     = P_PICK_HIGH;
           end
 
+          // The kept band's count at fine 64 is the fine search's first
+          // trial (bit 6): it decides that bit, and the search counts bit 5
+          // next.
           P_PICK_HIGH: begin
             error_high_next = error_fine;
-            if (!(magnitude_fine < magnitude_low))
+            if (!(magnitude_fine < magnitude_low)) begin
               coarse_next = pair_low;
+              pick_fast   = !low_negative;
+            end else begin
+              pick_fast   = fast_fine;
+            end
             phase_next     = P_FINE;
             base_next      = '0;
-            offset_next    = 7'd64;
-            bit_index_next = FINE_FIRST;
+            offset_next    = {pick_fast, 6'b100000};
+            bit_index_next = FINE_FIRST - 3'd1;
           end
 
           // fine bits 6 to 2, or re-centre bits 4 to 2, ending at the bin centre
@@ -333,6 +389,8 @@ module band_search
       timer          <= 4'd0;
       coarse         <= COARSE_MID;
       pair_low       <= COARSE_MID;
+      wide_base      <= '0;
+      wide_offset    <= '0;
       base           <= FINE_MID;
       offset         <= '0;
       fine           <= FINE_MID;
@@ -355,6 +413,8 @@ module band_search
       timer          <= timer_next;
       coarse         <= coarse_next;
       pair_low       <= pair_low_next;
+      wide_base      <= wide_base_next;
+      wide_offset    <= wide_offset_next;
       base           <= base_next;
       offset         <= offset_next;
       fine           <= base_next + {1'b0, offset_next};
@@ -382,7 +442,7 @@ module band_search
 
   always_comb begin
     case (phase)
-      P_COARSE:              mode = MODE_COARSE;
+      P_COARSE, P_WIDE:      mode = MODE_COARSE;
       P_FINE, P_RECENTRE:    mode = MODE_FINE;
       default:               mode = MODE_PICK;
     endcase

@@ -90,9 +90,8 @@ module nevquad_logic
   logic [FINE_BITS-1:0]   search_fine, track_fine, fine_code, fine_applied, track_start_code;
   logic                   code_update;
   logic [COUNT_BITS-1:0]  last_count;
-  logic                   track_step, track_step_up, track_null_step, track_weak;
+  logic                   track_step, track_step_up, track_null_step, track_weak, track_slip;
   logic                   detector_lock, loss;
-  logic [3:0]             band_width;
   logic [FINE_BITS-1:0]   handover_code;
   logic                   ref_hold, lol_sticky;
 
@@ -119,7 +118,6 @@ module nevquad_logic
     .fine           (fine_applied),
     .amp            (amp),
     .last_count     (last_count),
-    .width          (band_width),
     .handover_code  (handover_code),
     .enable         (enable),
     .re_search      (re_search),
@@ -201,12 +199,12 @@ module nevquad_logic
     .run           (tracking),
     .early         (early_q),
     .late          (late_q),
+    .slip          (track_slip),
     .fine          (track_fine),
     .step          (track_step),
     .step_up       (track_step_up),
     .null_step     (track_null_step),
     .weak_mode     (track_weak),
-    .width         (band_width),
     .handover_code (handover_code)
   );
 
@@ -222,7 +220,8 @@ module nevquad_logic
     .null_step (track_null_step),
     .fine      (track_fine),
     .lock      (detector_lock),
-    .loss      (loss)
+    .loss      (loss),
+    .slip      (track_slip)
   );
 
   // ---- reference-loss memory and sticky loss of lock -----------------------------------

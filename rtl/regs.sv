@@ -29,7 +29,6 @@ module regs
   input  logic [FINE_BITS-1:0]   fine,
   input  logic [AMP_BITS-1:0]    amp,
   input  logic [COUNT_BITS-1:0]  last_count,
-  input  logic [3:0]             width,
   input  logic [FINE_BITS-1:0]   handover_code,
   output logic                   enable,
   output logic                   re_search,
@@ -94,7 +93,7 @@ module regs
         ADDR_STATUS:    reg_rdata <= {8'd0, inj_en, inj_weak, cal_fail, lol, lock, mode};
         ADDR_CODES:     reg_rdata <= {fine, 2'd0, coarse};
         ADDR_COUNT:     reg_rdata <= {3'd0, last_count};
-        ADDR_BAND:      reg_rdata <= {handover_code, 4'd0, width};
+        ADDR_BAND:      reg_rdata <= {handover_code, 8'd0};
         ADDR_AMPLITUDE: reg_rdata <= {9'd0, preset_amp, 1'b0, amp};
         default:        reg_rdata <= '0;
       endcase

@@ -26,7 +26,7 @@ _spec = importlib.util.spec_from_file_location("model_bench_run",
 bench = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(bench)
 
-TT = ROOT / "model" / "params_tt.json"
+TT = ROOT / "tests" / "cases" / "params_planned_tt.json"
 CASES = ROOT / "tests" / "cases"
 
 

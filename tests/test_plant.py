@@ -15,7 +15,7 @@ from model import params as parameters                                  # noqa: 
 from model.plant import (Amplitude, Controls, LoopPlant, Strength, elflop,  # noqa: E402
                          gain_from_lock_range, plant_settings, pulse_gain)
 
-TT = ROOT / "model" / "params_tt.json"
+TT = ROOT / "tests" / "cases" / "params_planned_tt.json"
 VOLTS = [0.365, 0.385, 0.405, 0.425, 0.445, 0.465, 0.485, 0.505]
 WEAK = {"tt": {"weak_lock_range_mhz": {"value": 3.0, "source": "test"},
                "weak_dead_band_ps": {"value": 4.0, "source": "test"},
@@ -132,7 +132,9 @@ def test_injection_pulls_by_the_strength_gain(settings, weak):
     plant.theta = 0.3
     plant.reference_cycle()
     gain = settings.weak.gain if weak else settings.strong.gain
-    assert plant.theta == pytest.approx(0.3 - gain * math.sin(0.3), rel=1e-9)
+    # the turn-on shift detunes the tank once injection is on
+    drifted = 0.3 + 2 * math.pi * settings.turn_on_shift_hz * plant.period
+    assert plant.theta == pytest.approx(drifted - gain * math.sin(drifted), rel=1e-9)
     assert settings.weak.gain == pytest.approx(2 * math.pi * 3e6 / 800e6, rel=1e-3)
 
 

@@ -129,13 +129,15 @@ def codes(harness):
 
 
 def band_target(settings, fine_code):
-    """A target at a fractional fine code of the band nearest N f_ref."""
+    """A target at a fractional fine code of the band nearest N f_ref, as the
+    tank runs under injection (the curve moved by the turn-on shift)."""
     curve = settings.curve
     nominal = settings.multiply * settings.f_ref
     band = min(range(curve.coarse_codes), key=lambda code: abs(curve.band_centre(code) - nominal))
     low = math.floor(fine_code)
     fraction = fine_code - low
-    return band, (1 - fraction) * curve(band, low) + fraction * curve(band, low + 1)
+    return band, ((1 - fraction) * curve(band, low) + fraction * curve(band, low + 1)
+                  + settings.turn_on_shift_hz)
 
 
 # ---- jobs -------------------------------------------------------------------------

@@ -27,7 +27,8 @@ module function_tb;
   // ---- plant ----------------------------------------------------------------------
   // Tank frequency falls linearly with both codes from top_hz. Count windows
   // hold 8 reference cycles a logic cycle; short_error is added to the count
-  // of every window of 2 logic cycles (W = 16). The decisions agree early
+  // of every window of 2 logic cycles (W = 16), coarse_error to every window
+  // of 8 (W = 64). The decisions agree early
   // below null - band and late above null + band, where null is the fine
   // code that puts the tank at 16 times the reference, moved by drift codes.
   // For the first slip_cycles logic cycles of injection both decisions read
@@ -37,7 +38,8 @@ module function_tb;
   // above amp_limit.
   real reference_hz = 800.0e6;
   real top_hz, coarse_hz, fine_hz, band_codes, drift_codes;
-  int  slip_cycles = 0, injecting_cycles = 0, short_error = 0, amp_limit = 5;
+  int  slip_cycles = 0, injecting_cycles = 0, short_error = 0, coarse_error = 0;
+  int  amp_limit = 5;
   int  gate_cycles = 0;
   real window_cycles, null_code, code_now;
   logic [2:0] amp_seen = '0, amp_tank = '0;
@@ -70,7 +72,8 @@ module function_tb;
     null_code = (top_hz - coarse_hz * coarse - 16.0 * reference_hz) / fine_hz + drift_codes;
     code_now  = units_on(fine);
     injecting_cycles = (inj_en === 1'b1) ? injecting_cycles + 1 : 0;
-    count <= 13'($rtoi(window_cycles) + ((gate_cycles == 2) ? short_error : 0));
+    count <= 13'($rtoi(window_cycles) + ((gate_cycles == 2) ? short_error : 0)
+                 + ((gate_cycles == 8) ? coarse_error : 0));
     if ((inj_en === 1'b1) && (injecting_cycles <= slip_cycles)) begin
       early <= 1'b0;
       late  <= 1'b1;
@@ -134,8 +137,9 @@ module function_tb;
     coarse_hz   = coarse_step;
     fine_hz     = fine_step;
     band_codes  = band;
-    drift_codes = 0.0;
-    short_error = 0;
+    drift_codes  = 0.0;
+    short_error  = 0;
+    coarse_error = 0;
   endtask
 
   task automatic power_up();
@@ -287,14 +291,17 @@ module function_tb;
           "nominal: flags, weak injection");
     check(weak_sel == 2'd1, "nominal: weak_sel at its reset value");
 
-    // ---- count windows: 3 at W = 16, 3 at W = 64, 2 + 5 at W = 128 -----------------
+    // ---- count windows: 3 at W = 16, 4 at W = 64, 2 + 4 at W = 128 -----------------
+    // The W = 64 search spans 16 codes about the short result; the kept
+    // band's pick count decides fine bit 6, so the fine search counts bits
+    // 5 to 2 only.
     cases++;
     check(windows.size() == 13, "windows: thirteen counts, no re-centre");
     sequence_ok = (windows.size() == 13);
     foreach (windows[index])
-      if (windows[index] != ((index < 3) ? 2 : (index < 6) ? 8 : 16))
+      if (windows[index] != ((index < 3) ? 2 : (index < 7) ? 8 : 16))
         sequence_ok = 1'b0;
-    check(sequence_ok, "windows: 2, 2, 2, 8, 8, 8, then 16 logic cycles");
+    check(sequence_ok, "windows: 2, 2, 2, 8, 8, 8, 8, then 16 logic cycles");
     check(div_en_misses == 0, "windows: div_en high from the clear to the read-out only");
     check(div_en === 1'b0, "windows: div_en low in locked mode");
 
@@ -379,25 +386,28 @@ module function_tb;
 
     // ---- re-centre by a 3-bit search, never a second full search ------------------------
     // The null lies 0.1 coarse step slow of coarse 39. Short windows count 2
-    // high, so the coarse search keeps bit 3 and ends at 40; the pick keeps
-    // 40, the fine search ends below 16, coarse steps to 39, and the 3-bit
-    // search from the predicted code finds the null (fine 69.6).
+    // high and the W = 64 windows 6 high (75 MHz, over a coarse step),
+    // so the coarse search ends at 40; the pick keeps 40, the fine search
+    // ends below 16, coarse steps to 39, and the 3-bit search from the
+    // predicted code finds the null (fine 69.6).
     cases++;
     plant(12.8e9 + 39.1 * 45.0e6 + 64 * 0.8e6, 45.0e6, 0.8e6, 1.0);
-    short_error = 2;
+    short_error  = 2;
+    coarse_error = 6;
     power_up();
     wait_injection(600, came);
     search_end = units_on(fine);
     check(came && coarse == 6'd39, $sformatf("re-centre: coarse stepped to 39 (read %0d)", coarse));
     check(search_end >= 16 && search_end <= 112 && search_end >= 66 && search_end <= 74,
           $sformatf("re-centre: fine within 4 codes of the null 69.6 (read %0d)", search_end));
-    check(windows.size() == 16 && windows_of(16) == 10,
-          $sformatf("re-centre: 2 pick, 5 fine and 3 re-centre windows (read %0d windows)", windows.size()));
+    check(windows.size() == 16 && windows_of(16) == 9,
+          $sformatf("re-centre: 2 pick, 4 fine and 3 re-centre windows (read %0d windows)", windows.size()));
     wait_lock(400, came);
     check(came, "re-centre: lock");
     check(($time - released) <= 4000, "re-centre: lock within 4 us");
     $display("recentre_lock_time_ns = %0d", ($time - released));
-    short_error = 0;
+    short_error  = 0;
+    coarse_error = 0;
 
     // ---- target 75 MHz below the centre of band 33 ----------------------------------------
     cases++;

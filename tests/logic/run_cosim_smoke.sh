@@ -5,7 +5,8 @@
 # Known answers come from the start and search sequence with amp_hi held
 # high and the count held at zero: amplitude trials of 4 logic cycles, every
 # amplitude bit cleared; count windows of 2, 8 and 16 cycles, every coarse
-# bit cleared; cal fail 182 logic cycles after the first window opens.
+# bit cleared; cal fail 174 logic cycles after the first window opens
+# (3 counts of 5 cycles, 4 of 11, 6 of 19).
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
@@ -45,8 +46,8 @@ checks=(
   "gate_short_ns     19.5  20.5"
   "gate_coarse_ns    79.5  80.5"
   "gate_fine_ns      159.5 160.5"
-  "cal_fail_ns       2150  2250"
-  "search_ns         1819  1821"
+  "cal_fail_ns       2060  2160"
+  "search_ns         1739  1741"
 )
 
 failures=0

@@ -29,8 +29,7 @@ The map is given in the following table.
 | 0x03    | codes     | 5:0   | coarse         | RO     | PRESET_COARSE  | coarse code driven to the bank |
 |         |           | 15:8  | fine           | RO     | PRESET_FINE    | fine code (units on) driven to the bank |
 | 0x04    | count     | 12:0  | last_count     | RO     | 0              | oscillator cycles in the last count window |
-| 0x05    | band      | 3:0   | width          | RO     | 2              | dead band width in fine codes as last measured in weak tracking |
-|         |           | 15:8  | handover_code  | RO     | 64             | fine code at the hand-over from strong to weak injection |
+| 0x05    | band      | 15:8  | handover_code  | RO     | 64             | fine code at the hand-over from strong to weak injection (bits 7:0 read 0: the dead band's measured width, once in bits 3:0, went with the locked-mode centring, section 2) |
 | 0x06    | amplitude | 2:0   | amp            | RO     | AMP_RESET (4)  | tail DAC code driven to osc_core and injpair |
 |         |           | 6:4   | preset_amp     | RW     | PRESET_AMP (4) | tail DAC code for start in track |
 
@@ -59,11 +58,11 @@ The mode field reads as in the following table.
 | mode | name          | injection | counter | action |
 |------|---------------|-----------|---------|--------|
 | 0    | start         | off       | off     | START_CYCLES + 1 cycles for the bias; then the amplitude calibration: from the top bit, set a trial bit of amp, read amp_hi AMP_WAIT cycles later, keep the bit when amp_hi is 0; result the largest code below the threshold |
-| 1    | coarse search | off       | on      | 6-bit binary search from 32, fine at 64; bits 5 to 3 over Wc = 16, bits 2 to 0 over Wc = 64; a bit is kept when the count exceeds 16 Wc |
-| 2    | band pick     | off       | on      | count codes k and k + 1 (62 and 63 when k is 63) over Wf = 128 at fine 64, keep the one whose count is nearer 2048 |
-| 3    | fine search   | off       | on      | fine bits 6 to 2 over Wf = 128, low bits 0, a bit kept when the count is at least 2048; the code ends at the bin centre, the final code plus 2; a code outside [16, 112] steps coarse toward that end and runs a 3-bit re-centre (below); at the last band, cal fail |
-| 4    | acquire       | strong    | off     | two fine codes a step, a step per 4 cycles, while the decisions agree; at the first reversal, weak injection one code back; a dead decision hands over where it stands; then weak tracking (locked-mode rules) until lock |
-| 5    | locked        | weak      | off     | lock high: no step while the decisions disagree, one step after 16 cycles of agreement, on re-entering the dead band up to half its width more, a code at a time while the decisions stay dead |
+| 1    | coarse search | off       | on      | fine at 64; bits 5 to 3 a binary search from 32 over Wc = 16 (result k, a multiple of 8); then a 4-bit binary search over Wc = 64 of the 16 codes from k - 4 (held within 0 to 63), which takes up a short window's error of a few codes; a bit is kept when the count exceeds 16 Wc |
+| 2    | band pick     | off       | on      | count codes p and p + 1 (62 and 63 when p is 63) over Wf = 128 at fine 64, keep the one whose count is nearer 2048 |
+| 3    | fine search   | off       | on      | fine bit 6 from the kept band's pick count (the same code, fine 64), bits 5 to 2 over Wf = 128, low bits 0, a bit kept when the count is at least 2048; the code ends at the bin centre, the final code plus 2; a code outside [16, 112] steps coarse toward that end and runs a 3-bit re-centre (below); at the last band, cal fail |
+| 4    | acquire       | strong    | off     | two fine codes a step, a step per 4 cycles, on the majority of the period's four decisions; the first two periods after turn-on are not read; a reversal (no decision of the period for the old direction, three of four for the new) hands over to weak injection one code back; a period read dead throughout hands over where it stands; a mixed period holds; then weak tracking (locked-mode rules) until lock |
+| 5    | locked        | weak      | off     | lock high: locked-mode rules (below) |
 | 6    | lost          | strong    | off     | loss of lock: re-search from start if re_search is set, otherwise acquire again from the present code |
 | 7    | cal fail      | off       | off     | flagged and stopped until enable is cleared |
 
@@ -76,21 +75,32 @@ of e(b') gives; a band beyond the pair takes the pair's step once more. A
 - 16, held within 0 to 96) over Wf = 128 ends at its bin centre. The search
 ends there: there is never a second full search.
 
-Weak tracking. After the hand-over a step takes 8 cycles of agreement until
-the null is first seen (a dead cycle, or a step that reverses the one before
-between adjacent codes with no dead cycle between them), then 16. The dead
-band's width starts at 2 codes. On re-entering the band the logic steps up to
-half the width more, one code after each 8 dead cycles; an agreeing decision
-on the way ends it and sets the width to the codes found dead (at least 1);
-when every extra code is found dead the width is set to twice the codes
-found dead, the entry code included (at most 15), so it can grow.
+Weak tracking (locked-mode rules). A tally adds 1 for each early decision
+and takes 1 for each late one; dead cycles leave it. When it reaches 8 (16
+once the null has been seen: 4 dead cycles in a row, or a step that reverses
+the one before) the fine code steps one code its way and the tally clears.
+A slipping phase, whose decisions turn between early and late, still walks
+toward the null this way, since its decisions dwell longer on the side the
+oscillator runs to. The code is not centred in the dead band: it holds at
+the first code whose decisions read dead (the centring by half the measured
+width was removed: with a real phase transit it stepped past the band and
+back in a cycle over four codes).
 
-Lock detection runs in weak tracking. Lock rises after 32 settled cycles: no
-step other than a reversal between adjacent codes, and the null seen within
-the last 24 cycles. Lock falls when two steps other than such reversals go in
-opposite directions with no 32 settled cycles between them (a hunt across
-codes). A loss is 64 cycles without the null once it has been seen, or the
-fine code at 0 or 128; refmon's ref_ok low is a loss at once (section 4).
+Lock detection runs in weak tracking. A settled cycle is a dead one, or any
+cycle of an alternation: the third step in a row that reverses the one
+before, so that the code turns between two adjacent codes (a dead band
+narrower than one code, the dead cycles of the phase's transit between the
+steps allowed). The first two reversals count as moving steps; 48 cycles
+with no step end a run of reversals. Lock rises after 24 settled cycles with
+no moving step and no slip between, the null seen within the last 24 cycles.
+Lock falls when two moving steps go in opposite directions with no 24
+settled cycles between them (a hunt across codes), and on a slip. A turn is
+a change of the decisions from early to late or back across fewer than 8
+dead cycles; a slip is a second turn with no reversing step since the first
+(the phase ran round the cycle while the code held or walked one way). A
+slip hands the tracker back to strong acquire. A loss is a slip while lock
+is high, 64 cycles without the null once it has been seen, or the fine code
+at 0 or 128; refmon's ref_ok low is a loss at once (section 4).
 
 ## 3. Mode lengths
 
@@ -103,17 +113,19 @@ the smoke run of tests/logic/run_cosim_smoke.sh read them back).
 | start                      | 20                      | 200 ns  | START_CYCLES + 1 |
 | amplitude calibration      | 12                      | 120 ns  | 3 trials of AMP_WAIT + 1 |
 | a count at W = 16, 64, 128 | 5, 11, 19               |         | clear 1, window W/8, close 1, decide 1 |
-| coarse search              | 3 x 5 + 3 x 11 = 48     | 480 ns  | |
+| coarse search              | 3 x 5 + 4 x 11 = 59     | 590 ns  | |
 | band pick                  | 2 x 19 = 38             | 380 ns  | |
-| fine search                | 5 x 19 = 95             | 950 ns  | |
+| fine search                | 4 x 19 = 76             | 760 ns  | bit 6 from the pick |
 | re-centre, when needed     | 7 + 3 x 19 = 64         | 640 ns  | prediction, then 3 counts |
-| power-up to acquire        | 2 + 20 + 12 + 181 = 215 | 2.15 us | no re-centre |
-| acquire                    | 4 a step of 2 codes     |         | strong |
-| weak settling to lock      | 8 a code, 8 an extra code, then 32 settled | | lock detection running |
+| power-up to acquire        | 2 + 20 + 12 + 173 = 207 | 2.07 us | no re-centre |
+| acquire                    | 8 unread, then 4 a step of 2 codes | | strong |
+| weak settling to lock      | 8 net agreeing cycles a code, then 24 settled | | lock detection running |
 
 The function test's nominal plant (null 1.5 codes from the search's end)
-locks 2582 ns after rst_n; the re-centre case locks at 3187 ns; a slip of 12
-cycles at turn-on, at 3257 ns.
+locks 2682 ns after rst_n; the re-centre case locks at 3107 ns; a slip of 12
+cycles at turn-on, at 2727 ns (tests/logic/run_function.sh on this RTL).
+Against the plant model at each corner's parameters the logic bench's sweep
+reads a worst lock time of 3.308 us over 684 sweep runs (benches/logic/run.sh).
 
 ## 4. Conventions
 

@@ -14,6 +14,11 @@ the two steps in opposite directions are taken as a hunt across codes. The
 function testbench's plant makes the decisions from the code alone, with no
 phase to cross the band.
 
-**Fix.** None in the RTL yet; the case stays a listed miss. The rule needs
-to allow the dead cycles of one phase transit between adjacent codes (a
-reversal within the settling time of the step, for example).
+**Fix (rtl/lock_det.sv).** An alternation, the third step in a row that
+reverses the one before, is the null seen whatever dead cycles lie between
+the steps; the first two reversals count as moving steps, so that a code
+pushed one code out and back still reads as a hunt (function_tb's case), and
+48 cycles without a step end a run of reversals. Lock counts settled cycles
+on dead cycles and through an alternation. The 0.3-code cases lock at tt,
+slow and fast (run build/wip/logic/bench). The bench also placed the null in
+search loading (logic-bench-null-loading.md).

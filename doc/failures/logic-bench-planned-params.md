@@ -10,7 +10,10 @@ On a 6-bit curve written by hand from the new tank's design values (45 MHz
 coarse step, 0.70 MHz fine step; not committed) the same bench failed 268 of
 840 cases: the RTL's own faults listed in the other logic-bench notes.
 
-Fix, not yet made: the plant's tuning curve, f_L of both strengths and dead
-bands come from the model bench's measured parameter file at each corner,
-and the committed files keep only the reference profile. Until then the
-logic_bench row stays in signoff/pending.
+Fix: model/plant_params.py writes model/params_{tt,slow,fast}.json from the
+osc bench's band edges and fine steps and the loop bench's fits of the whole
+sign-off run of commit 2d08a0a, copied into tests/cases/plant/ (6 coarse
+bits, 36.7 to 43.8 MHz LSB, steps 0.52 to 0.84 MHz, strong f_L 16.46, 13.24,
+19.03 MHz, dead band derived from the pulse width). The weak strength stays
+planned (f_L,w 3.0, 2.7, 3.3 MHz, band 4 ps half-width): no run of it exists.
+The logic bench then reads failures = 0 (run build/wip/logic/bench).

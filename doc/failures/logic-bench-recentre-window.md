@@ -14,7 +14,11 @@ counts each (6.25 MHz a count at Wf = 128), extrapolated one band beyond the
 pair, so one count of quantisation or of count error moves it by 8 codes or
 more, while the 3-bit search reaches only 16 codes either side.
 
-**Fix.** None in the RTL yet; the sweep's point stays a listed miss. The
-re-centred search needs a window as wide as the prediction's error at a
-count error of one (or a prediction from the end code and the band step,
-116 - LSB/step, which needs no count).
+**Fix (rtl/band_search.sv), of the cause upstream.** The re-centre itself is
+unchanged; what sent these points to it was a coarse search that ended one
+or two bands off after a short-window decision (logic-coarse-short-window.md).
+With the 16-code search over Wc = 64 the sweep's points need no re-centre at
+any corner and pass; the worst turn-on detuning over the sweeps is
+14.53 MHz (fast). A prediction from the end code and the band step, which
+needs no count, is not built; a point that needs a re-centre still takes the
+3-bit window of the prediction.

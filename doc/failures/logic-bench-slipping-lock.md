@@ -11,9 +11,12 @@ late, once a slip. lock_det counts a dead cycle as the null seen, and the
 code does not move (16 agreeing cycles are never reached), so its settled
 count reaches 32 and lock rises, and the 64-cycle loss never fires.
 
-**Fix.** None in the RTL yet. A slipping phase shows the decisions in one
-direction between dead cycles that are never followed by the other
-direction; a lock test that needs the decisions to take both signs about
-the dead band, or that counts dead cycles against slips, would fall here.
-The bench judges every hold by the plant's phase (no slip while lock is
-high), so the case stays a listed miss until the RTL changes.
+**Fix (rtl/track.sv, rtl/lock_det.sv).** The weak loop steps on a tally,
+early less late, reaching 8 (16 once the null is seen), instead of 16
+agreeing cycles in a row, so a slipping phase, whose decisions dwell longer
+on the side the oscillator runs to, walks toward the null. lock_det reads a
+slip as a second turn of the decisions (early to late or back across fewer
+than 8 dead cycles) with no reversing step since the first: it holds lock
+low, counts as a loss when lock is high, and hands the tracker back to strong
+acquire. The sweep's points pass the hold judgement (no slip while lock is
+high) at every corner (run build/wip/logic/bench).

@@ -16,7 +16,11 @@ to pull it in, and the decisions taken meanwhile carry the transient's sign,
 not the detuning's. The hand-over rule (weak at the first reversal) cannot
 tell that reversal from the null.
 
-**Fix.** None in the RTL yet; the sweep's failing points stand as listed
-misses of the logic bench. A reversal should count only after the decisions
-have settled (the first decision after turn-on ignored, or a reversal
-confirmed by the next decision, as the first loop's track did).
+**Fix (rtl/track.sv).** Acquire reads the majority of each period's four
+decisions, leaves the first two periods after turn-on unread (the pull-in,
+and the two cycles the decisions take to reach the logic), and counts a
+reversal only when no decision of the period kept the old direction and
+three of four took the new one; a mixed period holds the code. A weak phase
+that slips hands back to strong acquire (logic-bench-slipping-lock.md). The
+logic bench's sweeps then pass at tt, slow and fast (plant parameters from
+model/plant_params.py, run build/wip/logic/bench).

@@ -11,7 +11,10 @@ sweep requires. Six sweep points end this way at tt and slow.
 about 8 codes (5 to 6 MHz at a count error of one) from the code that lock
 settles on, so a code inside the window can still lock outside the margin.
 
-**Fix.** None in the RTL yet; the points stay listed misses. The window of
-the search's end code needs to be narrower than the margin by the largest
-turn-on detuning in codes (about 8), or the margin checked again once
-locked, with a re-centre from there.
+**Fix.** No change aimed at the window itself. With the search of
+logic-coarse-short-window.md, the hand-over of logic-bench-turn-on-reversal.md
+and the tally of logic-bench-slipping-lock.md, every sweep point locks with
+its code at least 16 from either end at tt, slow and fast (run
+build/wip/logic/bench). The window of [16, 112] on the search's end code is
+not narrowed, so a target whose turn-on detuning carries the code past the
+margin can still end there; none of the sweep's points does.
