@@ -44,7 +44,7 @@ C {devices/lab_pin.sym} 20 150 0 0 {name=l14 sig_type=std_logic lab=vss}
 T {series with the tail: 50 mV at 2 mA, full logic drive} 40 100 0 0 0.2 0.2 {}
 
 T {tail DAC: groups as osc_core's, 58 + 5 amp0 + 10 amp1 + 20 amp2 units} 0 250 0 0 0.3 0.3 {}
-T {unit w=2u l=0.5u on vtail, half an osc unit's current: I_inj/I_osc = 0.5 at every code} 0 280 0 0 0.2 0.2 {}
+T {unit w=2u l=0.5u on vtail, 0.425 of an osc unit's current: I_inj/I_osc = 0.425 at every code} 0 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MG0 l=0.13u w=14.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l15 sig_type=std_logic lab=tail_drain}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l16 sig_type=std_logic lab=vdig}
@@ -95,7 +95,7 @@ C {devices/lab_pin.sym} 800 520 0 0 {name=l47 sig_type=std_logic lab=vtail}
 C {devices/lab_pin.sym} 800 580 0 0 {name=l48 sig_type=std_logic lab=vss}
 T {600 fF: holds vtail against tail kicks} 820 540 0 0 0.2 0.2 {}
 
-T {reference: one osc_core half unit on nbias, mirrored 1:1} 1000 -250 0 0 0.3 0.3 {}
+T {reference: one osc_core half unit on nbias, mirrored 0.85:1} 1000 -250 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -150 0 0 {name=MR l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -180 0 0 {name=l49 sig_type=std_logic lab=pref}
 C {devices/lab_pin.sym} 980 -150 0 0 {name=l50 sig_type=std_logic lab=nbias}
@@ -114,12 +114,12 @@ C {devices/lab_pin.sym} 1180 -150 0 0 {name=l58 sig_type=std_logic lab=pref}
 C {devices/lab_pin.sym} 1220 -120 0 0 {name=l59 sig_type=std_logic lab=pref}
 C {devices/lab_pin.sym} 1220 -150 0 0 {name=l60 sig_type=std_logic lab=vdd}
 T {diode: Vsd about 0.8 V} 1240 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -150 0 0 {name=MP2 l=0.5u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -150 0 0 {name=MP2 l=0.5u w=1.7u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -180 0 0 {name=l61 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1380 -150 0 0 {name=l62 sig_type=std_logic lab=pref}
 C {devices/lab_pin.sym} 1420 -120 0 0 {name=l63 sig_type=std_logic lab=vtail}
 C {devices/lab_pin.sym} 1420 -150 0 0 {name=l64 sig_type=std_logic lab=vdd}
-T {1:1 into the tail diode} 1440 -160 0 0 0.2 0.2 {}
+T {0.85:1 into the tail diode: strong tail 1.8 mA at code 1 (budget 2.0)} 1440 -160 0 0 0.2 0.2 {}
 
 T {tail diode: 2 units strong; 2 + 8 + 2 wsel0 + 4 wsel1 weak} 1000 150 0 0 0.3 0.3 {}
 T {weak tail = 2/D of strong: wsel 0 to 3 gives 1/5, 1/6, 1/7, 1/8} 1000 180 0 0 0.2 0.2 {}
