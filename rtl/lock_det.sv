@@ -16,6 +16,7 @@ module lock_det
   input  logic                 step,         // the code moved last cycle
   input  logic                 step_up,
   input  logic                 null_step,    // that step reversed the one before
+  input  logic                 probe_step,   // a centring step last cycle
   input  logic [FINE_BITS-1:0] fine,
   output logic                 lock,
   output logic                 loss,
@@ -40,6 +41,9 @@ module lock_det
   // one way; lock falls, the count restarts and the tracker goes back to
   // strong injection. A loss is a slip while lock is high, 64 cycles
   // without the null once it has been seen, or the code at a bank end.
+  // The centring's steps after lock are no moving steps; each one clears
+  // the turn seen, since a centring step that leaves a code reading one
+  // sign turns the decisions itself.
   localparam logic [5:0] LOCK_CYCLES = 6'd24;   // 240 ns settled before lock
   localparam logic [6:0] NULL_SPAN   = 7'd24;   // null seen this recently to settle
   localparam logic [6:0] FAIL_CYCLES = 7'd64;   // 640 ns without the null is a loss
@@ -133,7 +137,7 @@ module lock_det
         quiet <= '0;
       else if (quiet != QUIET)
         quiet <= quiet + 6'd1;
-      if (step && null_step)
+      if ((step && null_step) || probe_step)
         turns <= 1'b0;
       else if (turn)
         turns <= 1'b1;

@@ -91,6 +91,8 @@ module nevquad_logic
   logic                   code_update;
   logic [COUNT_BITS-1:0]  last_count;
   logic                   track_step, track_step_up, track_null_step, track_weak, track_slip;
+  logic                   track_probe_step, track_centred;
+  logic [3:0]             band_width;
   logic                   detector_lock, loss;
   logic [FINE_BITS-1:0]   handover_code;
   logic                   ref_hold, lol_sticky;
@@ -119,6 +121,8 @@ module nevquad_logic
     .amp            (amp),
     .last_count     (last_count),
     .handover_code  (handover_code),
+    .centred        (track_centred),
+    .band_width     (band_width),
     .enable         (enable),
     .re_search      (re_search),
     .start_in_track (start_in_track),
@@ -200,28 +204,33 @@ module nevquad_logic
     .early         (early_q),
     .late          (late_q),
     .slip          (track_slip),
+    .locked        (detector_lock),
     .fine          (track_fine),
     .step          (track_step),
     .step_up       (track_step_up),
     .null_step     (track_null_step),
     .weak_mode     (track_weak),
+    .probe_step    (track_probe_step),
+    .centred       (track_centred),
+    .width         (band_width),
     .handover_code (handover_code)
   );
 
   lock_det detector (
-    .clk       (clk),
-    .rst_n     (core_rst_n),
-    .tracking  (tracking),
-    .weak_mode (track_weak && tracking && !lost),
-    .early     (early_q),
-    .late      (late_q),
-    .step      (track_step),
-    .step_up   (track_step_up),
-    .null_step (track_null_step),
-    .fine      (track_fine),
-    .lock      (detector_lock),
-    .loss      (loss),
-    .slip      (track_slip)
+    .clk        (clk),
+    .rst_n      (core_rst_n),
+    .tracking   (tracking),
+    .weak_mode  (track_weak && tracking && !lost),
+    .early      (early_q),
+    .late       (late_q),
+    .step       (track_step),
+    .step_up    (track_step_up),
+    .null_step  (track_null_step),
+    .probe_step (track_probe_step),
+    .fine       (track_fine),
+    .lock       (detector_lock),
+    .loss       (loss),
+    .slip       (track_slip)
   );
 
   // ---- reference-loss memory and sticky loss of lock -----------------------------------

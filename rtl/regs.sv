@@ -30,6 +30,8 @@ module regs
   input  logic [AMP_BITS-1:0]    amp,
   input  logic [COUNT_BITS-1:0]  last_count,
   input  logic [FINE_BITS-1:0]   handover_code,
+  input  logic                   centred,
+  input  logic [3:0]             band_width,
   output logic                   enable,
   output logic                   re_search,
   output logic                   start_in_track,
@@ -93,7 +95,7 @@ module regs
         ADDR_STATUS:    reg_rdata <= {8'd0, inj_en, inj_weak, cal_fail, lol, lock, mode};
         ADDR_CODES:     reg_rdata <= {fine, 2'd0, coarse};
         ADDR_COUNT:     reg_rdata <= {3'd0, last_count};
-        ADDR_BAND:      reg_rdata <= {handover_code, 8'd0};
+        ADDR_BAND:      reg_rdata <= {handover_code, 3'd0, centred, band_width};
         ADDR_AMPLITUDE: reg_rdata <= {9'd0, preset_amp, 1'b0, amp};
         default:        reg_rdata <= '0;
       endcase

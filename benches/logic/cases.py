@@ -23,11 +23,17 @@ from model.plant import Amplitude, LoopPlant, Strength, plant_settings
 LOCK_LIMIT_S = 4e-6           # lock from power-up or from a return
 RUN_LIMIT_S = 8e-6            # a run that has not locked by then stops
 HOLD_S = 1e-6                 # held past lock: no lol, no slip, code in margin
+CENTRE_HOLD_S = 2e-6          # from power-up: held past lock, the centring done
 FINE_MARGIN = 16
 FINE_TOP = 128
 LOL_LIMIT_S = 100e-9          # reference stop to lol
 AMPLITUDE_WINDOW_V = (0.40, 0.45)
 AMP_RESET = 4
+CENTRE_LIMIT = 0.75           # held code from the null, fine codes
+# The centring steps one code past the last code read dead over a 24-cycle
+# dwell; a code read dead may lie past the band's edge by the transit left
+# after the dwell, (1 - g)^192 of a code, under 0.02 at each corner's weak g.
+PAST_LIMIT = 1.05             # code past the dead band's edge, fine codes
 
 
 # ---- plant set-up -------------------------------------------------------------
@@ -108,6 +114,52 @@ def judge_hold(harness, faults, start, what="hold"):
         faults.append(f"{what}: injection strong while locked")
 
 
+def null_code(plant, coarse, away_ps=0.0):
+    """Fractional fine code of the locked-mode null in a coarse band: the code
+    whose tank, as it runs under injection, holds the phase read at the weak
+    dead band's centre (its offset), or away_ps from it; None when no code of
+    the band does."""
+    settings = plant.settings
+    weak = settings.weak
+    held = measure.held_detuning_hz(weak.kick, weak.gain, plant.period, plant.target_hz,
+                                    weak.offset_ps + away_ps)
+    wanted = plant.target_hz + held - plant.shift_hz - settings.turn_on_shift_hz
+    curve = plant.curve
+    return measure.fractional_code([curve(coarse, code) for code in range(curve.fine_codes + 1)],
+                                   wanted)
+
+
+def judge_centre(harness, faults, since=None):
+    """The held code's distance from the null, fine codes, at the run's end;
+    from since (s) on, the code never more than one code past the band."""
+    coarse, fine = harness.trace[-1][1], harness.trace[-1][2]
+    plant = harness.plant
+    null = null_code(plant, coarse)
+    if null is None:
+        faults.append(f"no null in coarse band {coarse}")
+        return {}
+    if since is not None:
+        edges = [null_code(plant, coarse, sign * plant.settings.weak.dead_band_ps)
+                 for sign in (-1, 1)]
+        if None in edges:
+            faults.append(f"dead band edges outside coarse band {coarse}")
+            return {}
+        low, high = min(edges) - PAST_LIMIT, max(edges) + PAST_LIMIT
+        held = harness.column("fine", since)
+        past = [code for code in held if not low <= code <= high]
+        if past:
+            faults.append(f"fine code {past[0]} more than {PAST_LIMIT:g} codes past the dead "
+                          f"band ({min(edges):.3f} to {max(edges):.3f})")
+    distance = fine - null
+    if abs(distance) > CENTRE_LIMIT:
+        faults.append(f"held code {fine} is {distance:+.2f} codes from the null {null:.2f}, "
+                      f"over {CENTRE_LIMIT:g}")
+    moves = [row[0] for before, row in zip(harness.trace, harness.trace[1:])
+             if row[2] != before[2]]
+    return {"centre_codes": distance, "null_code": null,
+            "last_move_us": moves[-1] * 1e6 if moves else None}
+
+
 def judge_lock(harness, faults, lock_time, start=0.0, limit_s=LOCK_LIMIT_S):
     if lock_time is None:
         faults.append(f"no lock within {RUN_LIMIT_S * 1e6:.0f} us")
@@ -151,12 +203,13 @@ async def job_lock(harness, setup, job):
     plant = setup.plant(job)
     check_coarse(harness, plant)
     await harness.power_up(plant)
-    lock_time = await lock_from(harness, 0.0)
+    lock_time = await lock_from(harness, 0.0, hold_s=CENTRE_HOLD_S)
     judge_lock(harness, faults, lock_time)
     if any(harness.column("cal_fail")):
         faults.append("cal fail")
+    centre = judge_centre(harness, faults, lock_time * 1e-6) if lock_time is not None else {}
     return {"faults": faults, "lock_time_us": lock_time, "turn_on_mhz": turn_on(harness),
-            **codes(harness)}
+            **centre, **codes(harness)}
 
 
 async def job_cal_fail(harness, setup, job):
@@ -276,6 +329,7 @@ async def job_dead_band(harness, setup, job):
                 faults.append(f"lock held at code {fine[0]} outside the dead band")
         info["after_drift"] = ("lock held at one code" if all(lock) and len(set(fine)) == 1
                                else "lock fell" if not all(lock) else "lock held, code hunts")
+    info.update(judge_centre(harness, faults))
     return {"faults": faults, **info, **codes(harness)}
 
 

@@ -1,5 +1,5 @@
 # =============================================================================
-# measure.py                     lock time and turn-on detuning from traces
+# measure.py                     lock time, turn-on detuning and the null
 # =============================================================================
 #
 # A trace is one sample a logic cycle: times in seconds, strictly rising,
@@ -76,3 +76,62 @@ def worst(values):
         if abs(value) > abs(best):
             best = value
     return best
+
+
+# ---- the locked-mode null ----------------------------------------------------------
+TWO_PI = 2.0 * math.pi
+
+
+def held_detuning_hz(kick, gain, period_s, f_osc_hz, timing_ps):
+    """Detuning whose steady weak lock puts the phase read at timing_ps, Hz.
+
+    Each reference cycle drifts the phase by d = 2 pi detuning T_ref, then
+    kicks it by kick(phase); the phase read is the one after the kick, theta,
+    so a steady lock holds kick(theta + d) = d. Solved by bisection over the
+    lock range, gain / (2 pi T_ref), on the stable side (a phase within a
+    quarter period). Positive timing is early: a fast tank.
+    """
+    for value in (gain, period_s, f_osc_hz, timing_ps):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value):
+            raise TraceError(f"{value!r} is not a finite number")
+    if not (0.0 < gain < 1.0 and period_s > 0.0 and f_osc_hz > 0.0):
+        raise TraceError("gain must lie in (0, 1), period and frequency above 0")
+    theta = TWO_PI * f_osc_hz * timing_ps * 1e-12
+    if abs(theta) >= math.pi / 2:
+        raise TraceError(f"{timing_ps:.3f} ps lies past a quarter period: no stable lock")
+
+    def residual(detuning):
+        drift = TWO_PI * detuning * period_s
+        return kick(theta + drift) - drift
+
+    limit = 0.999 * gain / (TWO_PI * period_s)
+    low, high = -limit, limit
+    if residual(low) * residual(high) > 0:
+        raise TraceError(f"no steady lock reads {timing_ps:.3f} ps")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if residual(low) * residual(middle) <= 0:
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+def fractional_code(frequencies_hz, wanted_hz):
+    """Code, between whole codes, where a falling curve meets wanted_hz;
+    None when it lies outside the curve."""
+    values = list(frequencies_hz)
+    if len(values) < 2:
+        raise TraceError("a curve needs two codes")
+    for value in values + [wanted_hz]:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value):
+            raise TraceError(f"{value!r} is not a finite number")
+    if any(later >= earlier for earlier, later in zip(values, values[1:])):
+        raise TraceError("the curve does not fall with the code")
+    for code, (high, low) in enumerate(zip(values, values[1:])):
+        if high >= wanted_hz >= low:
+            return code + (high - wanted_hz) / (high - low)
+    return None
+

@@ -173,6 +173,8 @@ def line(record):
         extra.append(f"turn-on {measure.worst(record['turn_on_mhz']):+.2f} MHz")
     if "coarse" in record:
         extra.append(f"coarse {record['coarse']} fine {record['fine']}")
+    if record.get("centre_codes") is not None:
+        extra.append(f"held {record['centre_codes']:+.2f} codes from the null")
     for key in ("amp", "swing_v", "after_drift"):
         if key in record:
             extra.append(f"{key} {record[key]}")
@@ -203,8 +205,10 @@ def report(plan, records):
             print(line(record))
 
     lock_times, turn_ons = [], []
+    centres = [r["centre_codes"] for r in records.values() if r.get("centre_codes") is not None]
     for group, members in groups.items():
         times = [r["lock_time_us"] for r in members if r.get("lock_time_us") is not None]
+        distances = [r["centre_codes"] for r in members if r.get("centre_codes") is not None]
         detunings = [value for r in members for value in r.get("turn_on_mhz", [])]
         failed = sum(not r["passed"] for r in members)
         corner = group.split()[1]
@@ -213,6 +217,9 @@ def report(plan, records):
         if times:
             text += f", lock time worst {max(times):.3f} us"
             print(f"lock_time_us_{corner} = {max(times):.4g}")
+        if distances:
+            text += f", held code from the null worst {measure.worst(distances):+.2f} codes"
+            print(f"centre_codes_{corner} = {abs(measure.worst(distances)):.4g}")
         if detunings:
             text += f", turn-on detuning worst {measure.worst(detunings):+.2f} MHz"
             print(f"turn_on_detuning_mhz_{corner} = {abs(measure.worst(detunings)):.4g}")
@@ -223,6 +230,8 @@ def report(plan, records):
         print(f"lock_time_us = {max(lock_times):.4g}")
     if turn_ons:
         print(f"turn_on_detuning_mhz = {abs(measure.worst(turn_ons)):.4g}")
+    if centres:
+        print(f"centre_codes = {abs(measure.worst(centres)):.4g}")
     print(f"failures = {failures}")
     return failures
 

@@ -24,7 +24,8 @@ TRACKING_PERIOD_NS = 160.0     # locked mode: one step per 16 logic cycles
 START_OFFSET       = 2         # fine steps off the nearest code at start
 START_PHASE        = 90        # phase error at injection turn-on, degrees
 TURN_ON_RUN        = 0.26e-6   # short run, just past injection turn-on
-RUN_TIME           = 1.5e-6
+RUN_TIME           = 3.5e-6    # lock near 0.6 us, the centring ends at most 1.63 us
+                                # after lock (logic bench), then the held code
 STEP_MAX           = 5e-12     # settles within 0.004 ps of a 1.5 ps run
 COARSE_LSB_MHZ     = 45.0      # planned; other bands are never selected here
 # start of the first run: about 90 degrees at a start 3.36 MHz fast (tt)

@@ -462,9 +462,9 @@ module function_tb;
     // ---- reference loss with re-search off holds start until enable is cleared ----------
     cases++;
     write_register(5'h00, 16'h0011);
+    @(negedge clk) clock_running = 1'b0;
     held_coarse = coarse;
     held_fine   = units_on(fine);
-    @(negedge clk) clock_running = 1'b0;
     #60  ref_ok = 1'b0;
     #10  check(lol === 1'b1 && lock === 1'b0 && inj_en === 1'b0 && inj_weak === 1'b0,
                "reference loss: lol, no lock, no injection");
@@ -543,10 +543,17 @@ module function_tb;
     start_in_track(35, 40, 1'b0);
     wait_lock(300, came);
     check(came, "dead band 0.7 codes: lock");
-    watch(400);
+    watch(200);
+    check(watch_locked && !watch_lol, "dead band 0.7 codes: lock held while centring, no loss");
+    check(watch_low >= 49 && watch_high <= 52,
+          "dead band 0.7 codes: centring at most one code past the band (49 to 52)");
+    watch(200);
     check(watch_locked && !watch_lol, "dead band 0.7 codes: lock held 4 us, no loss");
     check(watch_low >= 50 && watch_high <= 51 && watch_low == watch_high,
           "dead band 0.7 codes: one code inside the band");
+    read_register(5'h05, data);
+    check(data[4] == 1'b1 && data[3:0] == 4'd2,
+          $sformatf("registers: band reads centred, 2 codes dead (read %0d, %0d)", data[4], data[3:0]));
 
     // ---- the 0.7-code band drifts half a code in locked mode -----------------------------
     // Lock must fall, or the code must settle inside the band; a loop that
@@ -582,8 +589,8 @@ module function_tb;
     power_up();
     start_in_track(35, 40, 1'b0);
     wait_lock(300, came);
-    watch(50);
-    check(came && watch_locked, "hunt across codes: locked before the jump");
+    watch(200);
+    check(came && watch_locked, "hunt across codes: locked and centred before the jump");
     drift_codes = 2.0;
     repeat (40) @(posedge clk);
     drift_codes = 0.0;
@@ -591,6 +598,42 @@ module function_tb;
     check(!watch_locked && !watch_lol, "hunt across codes: lock falls, no loss");
     wait_lock(300, came);
     check(came && code_now >= 50 && code_now <= 51, "hunt across codes: relock in the band");
+
+    // ---- dead band of 1.6 codes, null at 50.2: codes 49, 50 and 51 inside --------------
+    // Acquire walks up from 40 and hands over at 51, which reads dead; the
+    // centring steps once past each side of the band (52, then 48) and
+    // holds the middle, 50.
+    cases++;
+    null_at(50.2, 1.6);
+    power_up();
+    start_in_track(35, 40, 1'b0);
+    wait_lock(300, came);
+    check(came, "wide band: lock");
+    watch(200);
+    check(watch_locked && !watch_lol, "wide band: lock held while centring, no loss");
+    check(watch_low >= 48 && watch_high <= 52,
+          "wide band: centring at most one code past the band (48 to 52)");
+    watch(200);
+    check(watch_locked && watch_low == 50 && watch_high == 50,
+          $sformatf("wide band: held at the middle code 50 (read %0d to %0d)", watch_low, watch_high));
+    read_register(5'h05, data);
+    check(data[4] == 1'b1 && data[3:0] == 4'd3,
+          $sformatf("registers: band reads centred, 3 codes dead (read %0d, %0d)", data[4], data[3:0]));
+
+    // ---- a jump of 2 codes in the centring: no loss, relock in the band -----------------
+    cases++;
+    null_at(50.2, 1.6);
+    power_up();
+    start_in_track(35, 40, 1'b0);
+    wait_lock(300, came);
+    watch(40);
+    drift_codes = 2.0;
+    watch(300);
+    check(!watch_lol, "jump in the centring: no loss");
+    watch(300);
+    check(watch_locked && watch_low == watch_high && code_now >= null_code - band_codes
+          && code_now <= null_code + band_codes,
+          $sformatf("jump in the centring: held inside the moved band (read %0d to %0d)", watch_low, watch_high));
 
     // ---- start in track weak: no acquire, locked-mode rules at once ---------------------
     cases++;

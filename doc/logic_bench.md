@@ -31,11 +31,11 @@ of the mode sequence for a failing case.
 | case | passes when |
 |---|---|
 | interface | every port of the logic top has its width |
-| sweep, every corner | targets across two coarse bands about 12.8 GHz in 1 MHz steps, count errors -1, 0, +1: lock within 4 us of power-up, and for 1 us past lock no lol, no fall of lock, no slip of the plant's phase, weak injection, fine code 16 to 112 |
+| sweep, every corner | targets across two coarse bands about 12.8 GHz in 1 MHz steps, count errors -1, 0, +1: lock within 4 us of power-up, and for 2 us past lock no lol, no fall of lock, no slip of the plant's phase, weak injection, fine code 16 to 112; the held code within 0.75 fine codes of the null, and never more than 1.05 codes past the weak dead band after lock |
 | named cases (tests/cases) | as a sweep point |
 | cal fail | a target 300 MHz above or below every band: cal_fail rises within 10 us and stays, the status register holds the flag and mode 7, no injection, no lock, no count |
 | reference stop | lock, then the reference stops for 1 us and returns 1 % high or low: lol high and lock low 100 ns after the stop, relock within 4 us of the return, held as a sweep point |
-| dead band, every corner | weak dead band of 0.3 and 0.7 codes (half-width) with the null at fine 64.5: lock within 4 us, no lol, the code within a code of the band |
+| dead band, every corner | weak dead band of 0.3 and 0.7 codes (half-width) with the null at fine 64.5: lock within 4 us, no lol, the code within a code of the band, and the held code within 0.75 fine codes of the null |
 | drifting band, every corner | 0.75 codes, the tank drifting half a code over 1 us in locked mode: over the last 1.5 us lock has fallen, or the code holds one value inside the band with no slip |
 | amplitude calibration | four swing curves rising with the code: amp reads 4 at power-up, ends on the largest code at or below the threshold, inside 0.40 to 0.45 V, and holds through the search |
 | re-search | the tank jumps 60 MHz (tt), or drifts 3 MHz/us to a bank end (slow): lol, a new search, relock within 4 us of lol |
@@ -45,8 +45,10 @@ of the mode sequence for a failing case.
 `failures` counts the failing cases, each sweep point one, and any case that
 did not report. `lock_time_us` is the worst lock time from power-up over the
 sweep at every corner, and `turn_on_detuning_mhz` the largest detuning at
-which injection turned on; both are printed for each corner as well. The
-whole bench takes about 3.5 minutes of one core (about 840 jobs at 0.25 s).
+which injection turned on; both are printed for each corner as well.
+`centre_codes` (and `centre_codes_<corner>`) is the largest distance of the
+held code from the null, in fine codes, over the sweeps. The whole bench
+takes about 3 minutes of one core (711 jobs).
 
 ## 4. Use
 
@@ -61,21 +63,20 @@ one, and prints `lock_time_us` when every run locked.
 
 ## 5. Results
 
-The committed model/params_<corner>.json still hold the planned 5-bit tuning
-curve, while the RTL has 6 coarse bits, so every plant case stops at that
-check and the bench reads failures = 1598 on them. One run of the whole
-bench on the present RTL with a 6-bit planned curve in place of the
-committed one (fixed 475 fF, coarse LSB 4.35 fF, fine unit 0.068 fF, so
-45 MHz and 0.70 MHz at 12.8 GHz typical; weak values from
-tests/cases/logic_weak_mode.json) gave the figures in the following table.
-They come from the model plant and the RTL, not from transistors.
+model/params_<corner>.json are written by model/plant_params.py from the osc
+bench's band edges and the loop fits of the whole sign-off run of commit
+2d08a0a (schematic; tests/cases/plant), the weak strength still planned.
+One run of the whole bench on the RTL with the locked-mode centring (run
+build/wip/centring/bench) gave the figures in the following table. They
+come from the model plant and the RTL, not from transistors.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| sweep points failing | 87 of 270 | 89 of 300 | 80 of 243 |
-| worst lock time, us | 6.79 | 6.67 | 7.20 |
-| worst turn-on detuning, MHz | -13.4 | -13.5 | +16.6 |
+| failures (every case) | 0 | 0 | 0 |
+| worst lock time, us | 3.141 | 3.308 | 3.153 |
+| held code from the null, fine codes | 0.502 | 0.491 | 0.507 |
 
-Of the other 27 cases, 12 fail. The failures and their causes are in
-doc/failures/logic-bench-*.md. The interface, cal fail, amplitude
-calibration, bank-end re-search and drifting-band cases at tt and slow pass.
+The worst lock time, 3.308 us at slow, lies 1.21 times under the 4 us
+limit: the 20 % margin is met when taken on the figure (at most 3.33 us)
+and missed by 0.11 us when taken off the limit (at most 3.2 us). The worst turn-on detuning is 14.53 MHz (fast). Earlier
+results and the faults they showed are in doc/failures/logic-bench-*.md.

@@ -29,7 +29,9 @@ The map is given in the following table.
 | 0x03    | codes     | 5:0   | coarse         | RO     | PRESET_COARSE  | coarse code driven to the bank |
 |         |           | 15:8  | fine           | RO     | PRESET_FINE    | fine code (units on) driven to the bank |
 | 0x04    | count     | 12:0  | last_count     | RO     | 0              | oscillator cycles in the last count window |
-| 0x05    | band      | 15:8  | handover_code  | RO     | 64             | fine code at the hand-over from strong to weak injection (bits 7:0 read 0: the dead band's measured width, once in bits 3:0, went with the locked-mode centring, section 2) |
+| 0x05    | band      | 3:0   | width          | RO     | 0              | codes read dead by the last centring, lowest to highest (section 2); 0 until a centring ends at the middle |
+|         |           | 4     | centred        | RO     | 0              | the code is held at the middle of the dead band; cleared by a tracking step, a loss or a restart |
+|         |           | 15:8  | handover_code  | RO     | 64             | fine code at the hand-over from strong to weak injection |
 | 0x06    | amplitude | 2:0   | amp            | RO     | AMP_RESET (4)  | tail DAC code driven to osc_core and injpair |
 |         |           | 6:4   | preset_amp     | RW     | PRESET_AMP (4) | tail DAC code for start in track |
 
@@ -81,10 +83,32 @@ once the null has been seen: 4 dead cycles in a row, or a step that reverses
 the one before) the fine code steps one code its way and the tally clears.
 A slipping phase, whose decisions turn between early and late, still walks
 toward the null this way, since its decisions dwell longer on the side the
-oscillator runs to. The code is not centred in the dead band: it holds at
-the first code whose decisions read dead (the centring by half the measured
-width was removed: with a real phase transit it stepped past the band and
-back in a cycle over four codes).
+oscillator runs to. The tracker stops at the first code whose decisions read
+dead, at the edge of the dead band it came from.
+
+Centring (locked mode). Once lock is high and the code has read 24 dead
+cycles in a row, the logic finds the dead band's two edges and holds the
+code at their middle, the injection null, where the static phase offset and
+with it the reference spur are least. It steps one code out past the last
+code read dead, first toward the side the tracker came from. A code that
+reads 24 dead cycles in a row is inside, and the next code out is tried. A
+code that reads 8 cycles, net, of the sign that points back into the band
+is past the edge: the code steps back at once, and the dead cycles from the
+step to the first signed decision (the phase's transit to the edge) are kept
+for that side. With both edges found the code walks, a code per 8 cycles, to
+the middle of the lowest and highest codes read dead; when those are an
+even number of codes, the middle leans away from the side whose probe read
+its sign sooner, since that probe stood farther past its edge. The code is
+held once the middle has read 24 dead cycles, and register 0x05 then reads
+centred and the number of codes read dead. The code moves one code at a time
+and never stands more than one code past a code read dead. A probe that
+reads the other sign (the band moved) ends the centring and the tracker
+takes the code from there; a code left inside that reads one sign for 32
+cycles, net, ends it with a step toward the band. A span of 15 codes read
+dead ends the probing of that side. A dead band narrower than one code never
+reads 24 dead cycles in a row, so the alternation between two codes is left
+as it is. The centring runs again after any tracking step and after every
+relock.
 
 Lock detection runs in weak tracking. A settled cycle is a dead one, or any
 cycle of an alternation: the third step in a row that reverses the one
@@ -101,6 +125,17 @@ dead cycles; a slip is a second turn with no reversing step since the first
 slip hands the tracker back to strong acquire. A loss is a slip while lock
 is high, 64 cycles without the null once it has been seen, or the fine code
 at 0 or 128; refmon's ref_ok low is a loss at once (section 4).
+
+Lock and centring. Lock does not wait for the centring: the centring starts
+when lock rises and moves the code after it, as the tracker does after lock.
+Its steps are no moving steps for the lock detector, so they neither reset
+the settled count nor make a hunt, and each one clears the turn seen, since
+a step back from a code reading one sign turns the decisions itself. Lock
+stays high through a centring; a slip or a loss during one ends it, and it
+runs again after the relock. Status reads lock from the lock edge and 0x05
+reads centred from the centring's end, 1.0 to 1.9 us later for the two to
+three codes that a 4 ps band spans at the planned weak strength, and about
+0.25 us later for each further code read dead (section 3).
 
 ## 3. Mode lengths
 
@@ -120,12 +155,16 @@ the smoke run of tests/logic/run_cosim_smoke.sh read them back).
 | power-up to acquire        | 2 + 20 + 12 + 173 = 207 | 2.07 us | no re-centre |
 | acquire                    | 8 unread, then 4 a step of 2 codes | | strong |
 | weak settling to lock      | 8 net agreeing cycles a code, then 24 settled | | lock detection running |
+| centring, after lock       | 24 dead a code inside, 8 signed and the transit a code past each edge, 8 a code walked, 24 at the middle | 1.0 to 1.9 us | 2 to 3 codes dead; lock high throughout |
 
 The function test's nominal plant (null 1.5 codes from the search's end)
 locks 2682 ns after rst_n; the re-centre case locks at 3107 ns; a slip of 12
 cycles at turn-on, at 2727 ns (tests/logic/run_function.sh on this RTL).
 Against the plant model at each corner's parameters the logic bench's sweep
-reads a worst lock time of 3.308 us over 684 sweep runs (benches/logic/run.sh).
+reads a worst lock time of 3.308 us over 684 sweep runs (benches/logic/run.sh),
+and at the end of a 2 us hold past lock the held code lies within 0.51 fine
+codes of the null (0.50 tt, 0.49 slow, 0.51 fast; the last centring step
+comes at most 1.63 us after lock; plant model, run build/wip/centring/bench).
 
 ## 4. Conventions
 
