@@ -60,10 +60,14 @@ FINE_UNITS   = 128
 WINDOW       = 16               # fine units with their own controls
 FIT_STOP     = 4e-9
 FIT_SETTLE   = 2e-9
-PULL_CYCLES  = 28               # injection fit: cycles before the step (20 slipped
-                                # at slow)
-FIT_AFTER    = 20               # injection fit: cycles after the step
-PULL_DRIFT   = 0.3e-12          # injection fit: phase still moving before the step
+PULL_CYCLES  = 6                # injection fit: cycles before the step, the first
+                                # pulse placed on the tank's crest by a probe run;
+                                # a twin run with no step runs beside it
+PROBE_CYCLES = 2                # probe run: reference cycles
+FIT_AFTER    = 26               # injection fit: cycles after the step, two settling
+                                # constants down to f_L 9.4 MHz
+TWIN_AGREE   = 0.3e-12          # injection fit: step and twin runs apart before the step
+NULL_RANGE   = 10e-12           # injection fit: settled phase from the crest, at most
 PHASE_STEP   = 10e-12           # reference phase step
 SWING_IC     = 0.6              # differential tank start, V
 # Tail DAC code of the fits and of the transistor run (the logic's preset):
@@ -75,11 +79,13 @@ AMP_CODE     = 4
 # 24. The logic leaves reset on its second clk_lg edge (16). The step moves
 # edge 11 on, so the first moved pulse is the one whose decision winsync
 # takes at edge 12 and the logic reads at edge 16, five cycles after the
-# step. The settled error is the mean over pulses 7 to 10.
+# step. The phase before the step is the mean over pulses 7 to 10; signs
+# are judged against the injection null (transistor_figures).
 TR_EDGES     = 30               # reference edges in the run: two strong
                                 # settling constants (up to 10 ns) after the step
 TR_STEP_EDGE = 11
 TR_SETTLED   = 4                # pulses before the step averaged
+TR_START_PERIODS = 2            # periods of the tank's start, not counted
 # Strength in which the step is judged: strong. Its settling constant is a
 # few reference cycles (f_L 15 to 26 MHz), so the 18 cycles after the step
 # hold two of them; weak settles in about 50 ns, past a run of 30 cycles.
@@ -87,8 +93,11 @@ TR_SETTLED   = 4                # pulses before the step averaged
 # before the run ends (its first decision is read on edge 24).
 START_WEAK   = 0
 JUDGE_MARGIN = 1.0e-12          # decisions within dead band + margin not judged
-START_DELAY  = 88.8e-12         # pulse centre after the reference edge (tt fit)
-START_SETTLED = 13.0e-12        # tank crossing after the pulse centre in lock (tt)
+# Start of the transistor run, from the loop bench's injection fits at each
+# corner (schematic, commit 2d08a0a): pulse centre after the reference edge,
+# and the tank's rising crossing after the pulse centre in lock.
+START = {"tt": (105.2e-12, 19.2e-12), "slow": (142.6e-12, 19.3e-12),
+         "fast": (80.9e-12, 19.3e-12)}
 
 
 # ---- codes ----------------------------------------------------------------------
@@ -206,7 +215,7 @@ def nearest_code(curve):
 
 # ---- injection fit ------------------------------------------------------------
 
-def pulse_centres(time, pulse):
+def pulse_centres(time, pulse, least=4):
     """Centres and mean width of the injection pulses (pulse_p - pulse_n above 0)."""
     up = loopmeas.rising_crossings(time, pulse)
     down = loopmeas.rising_crossings(time, -pulse)
@@ -214,8 +223,8 @@ def pulse_centres(time, pulse):
         raise SimulationError("no injection pulse")
     down = down[down > up[0]]
     count = min(up.size, down.size)
-    if count < 4:
-        raise SimulationError("fewer than four injection pulses")
+    if count < least:
+        raise SimulationError(f"{count} injection pulses, fewer than {least}")
     up, down = up[:count], down[:count]
     return 0.5 * (up + down), float(np.mean(down - up))
 
@@ -226,28 +235,97 @@ def fit_injection(setup, coarse, fine):
     f_L and the per-pulse gain are one quantity: the settling constant tau of
     the step gives g = 1 - exp(-T_ref/tau) and f_L = f_ref g / 2 pi.
 
-    The tank starts at an arbitrary phase against the pulses; near half a
-    period from the null the pull-in is slow and still runs at the step (seen
-    at slow), so a record whose phase still moves before the step is run
-    again with the reference half a tank period later.
+    The tank's phase before the first pulse is its free start-up from the
+    kick, the same in every run at the code, so a probe run of two
+    reference cycles gives the error of the first pulse, and the reference
+    is moved so that the first pulse lands on the tank's crest, a quarter
+    period before its rising crossing, where a pulse pushes no phase (the
+    settled error of the step runs of commit 2d08a0a: 18.9 to 19.6 ps for a
+    quarter period of 19.5 ps). The pull-in is then a few cycles. A run
+    that fails, or whose phase still moves before the step, is made once
+    more with the reference a sixteenth of a tank period later.
     """
+    start = crest_start(setup, coarse, fine)
     failures = []
-    for attempt, shift in enumerate((0.0, T_OSC / 2)):
+    for attempt, shift in enumerate((0.0, T_OSC / 16)):
         name = f"inj_c{coarse:02d}_f{fine:03d}" + ("" if attempt == 0 else "_shift")
         try:
-            return injection_record(setup, name, coarse, fine, 0.5e-9 + shift)
+            return injection_record(setup, name, coarse, fine, start + shift)
         except (SimulationError, ValueError) as error:
             failures.append(f"{name}: {error}")
             print(f"* injection fit {name} not used: {error}", flush=True)
     raise SimulationError("injection fit: " + "; ".join(failures))
 
 
+def crest_start(setup, coarse, fine, probe_start=0.5e-9):
+    """Reference start that puts the first pulse on the tank's crest."""
+    name = f"probe_c{coarse:02d}_f{fine:03d}"
+    params = code_params(setup, coarse, fine)
+    params.update({"inject": 1})
+    params.update(reference_params(probe_start, 1000,
+                                   probe_start + (PROBE_CYCLES + 0.4) * T_REF))
+    setup.simulate([(name, "fit.cir", params)], minutes=10)
+    time, vd, pulse, _ = read_columns(setup.run / name / "fit.dat", 3)
+    centres, _ = pulse_centres(time, pulse, least=PROBE_CYCLES)
+    tank = loopmeas.rising_crossings(time, vd)
+    first = float(loopmeas.phase_errors(tank, centres[:1], T_OSC)[0])
+    return probe_start + crest_shift(first, T_OSC)
+
+
+def crest_shift(first_error, period):
+    """Delay of the reference, 0 to one period, that takes the first pulse's
+    error (tank crossing after the pulse centre) to a quarter period."""
+    return (first_error - period / 4) % period
+
+
 def injection_record(setup, name, coarse, fine, start):
+    """The step run and its twin, whose reference holds its first phase.
+
+    After the pull-in the tank's swing still settles and moves the locked
+    phase by a few ps in both runs alike (tt: 4 ps over 30 cycles), and the
+    last of the pull-in runs on past the step; the twin's phase errors, taken
+    from the step run's cycle by cycle, leave the step response alone, and
+    the settling constant is fitted to that. Before the step the tank must
+    count 16 cycles a period, sit within NULL_RANGE of the crest, and the
+    two runs agree.
+    """
     cycles = PULL_CYCLES + FIT_AFTER
     params = code_params(setup, coarse, fine)
     params.update({"inject": 1})
-    params.update(reference_params(start, PULL_CYCLES, start + (cycles + 0.5) * T_REF))
-    setup.simulate([(name, "fit.cir", params)], minutes=40)
+    # the run ends off the reference's edges: a break point at t_stop stalls the
+    # time step
+    params.update(reference_params(start, PULL_CYCLES, start + (cycles + 0.4) * T_REF))
+    hold = name + "_hold"
+    setup.simulate([(name, "fit.cir", params),
+                    (hold, "fit.cir", dict(params, step_size=0.0))], minutes=40)
+    run = phase_record(setup, name, cycles)
+    twin = phase_record(setup, hold, cycles)
+    after = run["centres"] > run["ref_edges"][PULL_CYCLES]
+    before = np.nonzero(~after)[0][-4:]
+    counts = loopmeas.cycles_per_interval(run["tank"], run["centres"][before])
+    if np.any(counts != MULTIPLY):
+        raise SimulationError(f"{name}: not locked before the step, counts {counts}")
+    response = step_response(run["errors"], twin["errors"], T_OSC)
+    apart = float(np.max(np.abs(response[before])))
+    if apart > TWIN_AGREE:
+        raise SimulationError(f"{name}: step and twin runs {apart * 1e12:.2f} ps apart "
+                              "before the step")
+    tau = injmeas.settling_time_constant(run["centres"][after], response[after])
+    gain, f_lock = step.pulse_gain(tau, F_REF), step.lock_range(tau, F_REF)
+    settled = float(np.mean(run["errors"][before]))
+    settled = (settled + T_OSC / 2) % T_OSC - T_OSC / 2
+    if abs(settled - T_OSC / 4) > NULL_RANGE:
+        raise SimulationError(f"{name}: locked {settled * 1e12:.1f} ps after the pulse, "
+                              f"more than {NULL_RANGE * 1e12:.0f} ps from the crest")
+    time, vd = run["time"], run["vd"]
+    return {"f_lock": f_lock, "gain": gain, "tau_step": tau, "pulse_width": run["width"],
+            "pulse_delay": run["delay"], "settled_error": settled,
+            "dead_band": max(0.0, run["width"] / 2 - T_OSC / 4),
+            "swing": float(np.max(np.abs(vd[time > time[-1] / 2]))) / 2}
+
+
+def phase_record(setup, name, cycles):
+    """Pulse centres, tank crossings and phase errors of one injection run."""
     time, vd, pulse, ref = read_columns(setup.run / name / "fit.dat", 3)
     centres, width = pulse_centres(time, pulse)
     ref_edges = loopmeas.rising_crossings(time, ref - setup.vdig / 2)
@@ -257,23 +335,19 @@ def injection_record(setup, name, coarse, fine, start):
     tank = loopmeas.rising_crossings(time, vd)
     errors = loopmeas.phase_errors(tank, centres, T_OSC)
     errors = np.unwrap(errors * 2 * math.pi / T_OSC) * T_OSC / (2 * math.pi)
-    after = centres > ref_edges[PULL_CYCLES]
-    before = np.nonzero(~after)[0][-4:]
-    counts = loopmeas.cycles_per_interval(tank, centres[before])
-    if np.any(counts != MULTIPLY):
-        raise SimulationError(f"{name}: not locked before the step, counts {counts}")
-    drift = float(np.max(np.abs(np.diff(errors[before]))))
-    if drift > PULL_DRIFT:
-        raise SimulationError(f"{name}: pull-in not over before the step, "
-                              f"{drift * 1e12:.2f} ps a period")
-    tau = injmeas.settling_time_constant(centres[after], errors[after])
-    gain, f_lock = step.pulse_gain(tau, F_REF), step.lock_range(tau, F_REF)
-    settled = float(np.mean(errors[before]))
-    settled = (settled + T_OSC / 2) % T_OSC - T_OSC / 2
-    return {"f_lock": f_lock, "gain": gain, "tau_step": tau, "pulse_width": width,
-            "pulse_delay": delay, "settled_error": settled,
-            "dead_band": max(0.0, width / 2 - T_OSC / 4),
-            "swing": float(np.max(np.abs(vd[time > time[-1] / 2]))) / 2}
+    return {"time": time, "vd": vd, "centres": centres, "width": width,
+            "ref_edges": ref_edges, "delay": delay, "tank": tank, "errors": errors}
+
+
+def step_response(step_errors, hold_errors, period):
+    """Step run's phase errors less its twin's, cycle by cycle, within +-period/2."""
+    step_errors = np.asarray(step_errors, dtype=float)
+    hold_errors = np.asarray(hold_errors, dtype=float)
+    if step_errors.size < 2 or step_errors.size != hold_errors.size:
+        raise SimulationError(f"step and twin runs hold {step_errors.size} and "
+                              f"{hold_errors.size} pulses")
+    difference = step_errors - hold_errors
+    return (difference + period / 2) % period - period / 2
 
 
 # ---- transistor run -------------------------------------------------------------
@@ -301,14 +375,15 @@ def transistor_run(setup, coarse, fine, edges=TR_EDGES):
     """Every block as transistors, started in lock; returns records and measures.
 
     It runs beside the injection fit, so its start takes the pulse delay and
-    the settled phase of the tt injection fit (run tr_tt: 88.8 and 14.6 ps,
-    12.3 ps in its transistor run); at another corner the first pulses pull
-    the phase in, and eleven cycles pass before the step.
+    the settled phase of an earlier injection fit at the corner (START); a
+    crossing corner starts from tt's, the first pulses pull the phase in, and
+    eleven cycles pass before the step.
     """
     name = "transistor"
     # The tank starts on its peak, so it rises through zero at 3/4 of a
     # period and every period after.
-    start = 0.75 * T_OSC - START_DELAY - START_SETTLED
+    delay, settled = START.get(setup.corner, START["tt"])
+    start = 0.75 * T_OSC - delay - settled
     start += T_OSC * math.ceil((0.7e-9 - start) / T_OSC)
     stop = start + (edges - 0.4) * T_REF
     _, held_on, held_off = window(fine)
@@ -323,6 +398,21 @@ def transistor_run(setup, coarse, fine, edges=TR_EDGES):
         raise SimulationError("a merged fine unit left its start code")
     columns = read_columns(folder / "loop_transistor.dat", 15)
     return columns, values, params
+
+
+def null_branch(settled, null, period):
+    """The null on the branch of an unwrapped record nearest its settled phase."""
+    if not (math.isfinite(settled) and math.isfinite(null) and period > 0):
+        raise ValueError("settled phase, null and period must be finite")
+    return null + period * round((settled - null) / period)
+
+
+def period_counts(tank, centres, null, period):
+    """Cycles in each reference period, counted between instants half a tank
+    period before the null crossing, so a tank near its lock point never sits
+    on a boundary (the start of the run from the tank's initial condition is
+    left to the caller)."""
+    return loopmeas.cycles_per_interval(tank, np.asarray(centres) + (null - period / 2))
 
 
 def transistor_figures(setup, columns, injection):
@@ -341,12 +431,21 @@ def transistor_figures(setup, columns, injection):
     centres = centres[pulses]                    # one pulse a reference cycle
     errors = loopmeas.phase_errors(tank, centres, T_OSC)
     errors = np.unwrap(errors * 2 * math.pi / T_OSC) * T_OSC / (2 * math.pi)
-    counted = loopmeas.count_error(tank, centres, MULTIPLY)
 
     before = np.nonzero(centres < step_time)[0][-TR_SETTLED:]
     after = centres > step_time
     settled = float(np.mean(errors[before]))
-    kick_errors = loopmeas.sign_errors(errors[after], settled, 0.3e-12)
+    # Signs are judged against the injection null, the lock point of the
+    # injection fit at the corner, on the branch of the record nearest the
+    # phase before the step. The phase before the step serves only when the
+    # run starts in lock; the tt runs of the mended elflop (amp codes 4 and
+    # 1) were still pulling in at the step, 13.5 and 19 ps from the null, and
+    # named the side of every pulse right against the null but half of them
+    # wrong against that phase.
+    null = null_branch(settled, float(injection["settled_error"]), T_OSC)
+    kick_errors = loopmeas.sign_errors(errors[after], null, 0.3e-12)
+    counts = period_counts(tank, centres, null, T_OSC)
+    counted = int(np.max(np.abs(counts[TR_START_PERIODS:] - MULTIPLY)))
     # an undecided settling fit leaves model_error_pct unprinted (its row
     # then fails as missing) but keeps the other figures of the run
     try:
@@ -357,28 +456,29 @@ def transistor_figures(setup, columns, injection):
 
     # each pulse's own decision, read just before the next reference edge
     reads = ref_edges[1:len(centres) + 1] - 50e-12
-    raw = loopmeas.decision_errors(
-        loopmeas.levels_at(time, raw_early, reads, level),
-        loopmeas.levels_at(time, raw_late, reads, level),
-        errors[:reads.size] - settled, band)
+    raw_bits = (loopmeas.levels_at(time, raw_early, reads, level),
+                loopmeas.levels_at(time, raw_late, reads, level))
+    raw = loopmeas.decision_errors(*raw_bits, errors[:reads.size] - null, band)
+    raw_before = loopmeas.decision_errors(*raw_bits, errors[:reads.size] - settled, band)
 
     # decisions as winsync hands them over: taken on the edge that enters
     # state 4, paired with the last pulse before that edge
     taken, paired, handed_early, handed_late = loopmeas.handed_decisions(
         time, (s0, s1, s2), early, late, ref_edges[:-1], centres, T_REF, level)
     handed = loopmeas.decision_errors(handed_early, handed_late,
-                                      errors[paired] - settled, band)
+                                      errors[paired] - null, band)
     clk_edges = loopmeas.rising_crossings(time, clk_lg - level)
     late_half = time > ref_edges[2]
     swings = {name: (float(np.min(v[late_half])), float(np.max(v[late_half])))
               for name, v in (("early", early_p - early_n), ("late", late_p - late_n))}
     return {"count_error": counted, "kick_errors": kick_errors, "raw_errors": raw,
             "handed_errors": handed, "tau_loop": tau_loop, "tau_reason": tau_reason,
-            "settled": settled,
+            "settled": settled, "null": null, "counts": counts, "raw_before": raw_before,
+            "raw_bits": raw_bits,
             "errors": errors, "centres": centres, "taken": taken, "paired": paired,
             "handed": list(zip(handed_early, handed_late)), "clk_edges": clk_edges,
             "step_time": step_time, "band": band, "swings": swings,
-            "judged": int(np.count_nonzero(np.abs(errors[paired] - settled) > band))}
+            "judged": int(np.count_nonzero(np.abs(errors[paired] - null) > band))}
 
 
 BLOCKS = [  # (label, vss measure, vdig measure or None)
@@ -418,7 +518,7 @@ def report_transistor(setup, columns, values, injection):
     rows, total, supply = block_table(setup, values)
     signs = figures["kick_errors"] + figures["raw_errors"] + figures["handed_errors"]
     print("* transistor run (every block as transistors, logic in d_cosim, started "
-          "in lock, strong injection, 10 ps reference step):")
+          "at the injection fit's lock point, strong injection, 10 ps reference step):")
     print(f"count_error = {figures['count_error']}")
     print(f"sign_errors = {signs}")
     if math.isfinite(figures["tau_loop"]):
@@ -430,17 +530,22 @@ def report_transistor(setup, columns, values, injection):
           f"{figures['raw_errors']} in elflop's own decisions, "
           f"{figures['handed_errors']} in the decisions winsync hands over "
           f"({len(figures['taken'])} taken, {figures['judged']} outside "
-          f"+-{figures['band'] * 1e12:.2f} ps of the settled error)")
+          f"+-{figures['band'] * 1e12:.2f} ps of the null); against the phase before "
+          f"the step instead, {figures['raw_before']} of elflop's own")
     print(f"* transistor run: step settling, transistors "
           f"{figures['tau_loop'] * 1e9:.3f} ns, model {tau_model * 1e9:.3f} ns "
           f"(model/step.py at f_L {injection['f_lock'] / 1e6:.2f} MHz); "
-          f"settled error {figures['settled'] * 1e12:.2f} ps before the step")
+          f"error {figures['settled'] * 1e12:.2f} ps before the step, the null "
+          f"(the injection fit's lock point) {figures['null'] * 1e12:.2f} ps")
+    print("* transistor run: cycles a period " + " ".join(str(c) for c in figures["counts"])
+          + f" (the first {TR_START_PERIODS} the tank's start, not counted)")
     print("* transistor run: elflop outputs (differential, from the third cycle): "
           + ", ".join(f"{name} {low:+.3f} to {high:+.3f} V"
                       for name, (low, high) in figures["swings"].items()))
     record = setup.run / "transistor" / "step_record.csv"
     with open(record, "w") as handle:
         handle.write(f"# settled_ps = {figures['settled'] * 1e12:.4f}\n")
+        handle.write(f"# null_ps = {figures['null'] * 1e12:.4f}\n")
         handle.write(f"# step_ns = {figures['step_time'] * 1e9:.4f}\n")
         handle.write(f"# tau_transistors_ns = {figures['tau_loop'] * 1e9:.4f}\n")
         handle.write(f"# tau_model_ns = {tau_model * 1e9:.4f}\n")
@@ -451,8 +556,13 @@ def report_transistor(setup, columns, values, injection):
     for taken, index, (e, l) in zip(figures["taken"], figures["paired"], figures["handed"]):
         print(f"* decision taken at {taken * 1e9:.3f} ns: pulse at "
               f"{figures['centres'][index] * 1e9:.3f} ns, error "
-              f"{(figures['errors'][index] - figures['settled']) * 1e12:+.2f} ps, "
-              f"early {e} late {l}")
+              f"{(figures['errors'][index] - figures['null']) * 1e12:+.2f} ps from the "
+              f"null, early {e} late {l}")
+    for k, (centre, error) in enumerate(zip(figures["centres"], figures["errors"])):
+        if k < figures["raw_bits"][0].size:
+            print(f"* pulse at {centre * 1e9:.3f} ns: error {(error - figures['null']) * 1e12:+.2f} "
+                  f"ps from the null, elflop early {figures['raw_bits'][0][k]} "
+                  f"late {figures['raw_bits'][1][k]}")
     print("* transistor run: block currents, averaged from 4 cycles before the step "
           "to the end (vss return; vdig part; power)")
     print(f"* {'block':36} {'I (mA)':>8} {'vdig (mA)':>10} {'P (mW)':>8}")

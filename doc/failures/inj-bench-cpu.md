@@ -18,3 +18,11 @@ but at fast the calibration deck's operating point failed with KLU
 osc bench keeps SPARSE. The loop's fit deck (benches/loop/fit.cir) keeps
 KLU: its free-running and step runs at fast gave the same frequency and the
 same f_L (19.027 MHz) as SPARSE, and its free runs passed at tt and slow.
+
+Second attempt at the osc bench (decks of the whole sign-off run of commit
+2d08a0a, rerun in build/wip/lead/klu): `.options klu rshunt=1e12 gmin=1e-11`
+passes the operating point at slow and fast and gives the SPARSE figures
+(the fast band edge at coarse 0 fine 128 to 15 kHz, the swing to 5 uV),
+but the same band deck run both ways side by side on the loaded machine
+took 21.9 s with KLU against 22.7 s with SPARSE. The saving does not pay
+for a second solver setting, so the osc bench keeps SPARSE.

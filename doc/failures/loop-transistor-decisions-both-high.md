@@ -18,3 +18,12 @@ or the late path (flop or converter) does not switch. The run did not
 record elflop's CML outputs; the loop deck now writes early_p/n and
 late_p/n and the bench prints their extremes. Open; lock_sign stays in
 signoff/pending.
+
+Cause found later (doc/failures/elflop-steady-phase.md): in lock the
+tank's falling crossing sits at the pulse's leading edge, so at the lead
+strobe qdiv's Q output turns while I is steady, and the early flop sampled
+I, the late flop Q at the trailing strobe: each read a steady level, 1/1
+in that run's divider state, whatever the phase. elflop now samples the
+phase that turns at each strobe and the steady phase beside it, and an
+XNOR takes the divider state out; the transistor runs at tt and slow
+with it read no sign error after the tank's first periods.
