@@ -62,8 +62,10 @@ xlg   og  gate   vdig vss  sg13g2_buf_1
 xle   oe  early  vdig vss  sg13g2_buf_1
 xll   ol  late   vdig vss  sg13g2_buf_1
 
+* largest step 25 ps: the 10 ps run's counts and changes, margins within
+* 11 ps, 61 % of its CPU (tt, side by side)
 .control
-tran 5p 340n 0 10p
+tran 5p 340n 0 25p
 let dpin  = v(xws.dg)
 let ckpin = v(xws.ckw)
 let d2pin = v(xdiv.d2)
