@@ -6,11 +6,17 @@ import math
 import pathlib
 import sys
 
+import importlib.util
+
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches" / "inj"))
-import run as bench  # noqa: E402
+# the inj bench's run.py under a name of its own: the loop bench has a run.py too
+INJ = pathlib.Path(__file__).resolve().parents[1] / "benches" / "inj"
+sys.path.insert(0, str(INJ))
+spec = importlib.util.spec_from_file_location("inj_run", INJ / "run.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
 
 T_REF = 1.25e-9
 T_OSC = T_REF / 16

@@ -1,24 +1,22 @@
 # =============================================================================
-# injsim.py                      corner set-up and side-by-side ngspice runs
+# injsim.py                      corner set-up, codes and runs, injection bench
 # =============================================================================
 #
 # Every deck of the injection bench is a plain ngspice deck in benches/inj/
 # that reads corner.spice and inj_params.spice from the folder it runs in.
-# A run writes those two files into its own folder and runs the deck there;
-# runs go side by side, at most `jobs` at once, and a line is printed as
-# each ends, with its CPU time.
+# The set-up, folders and side-by-side runs are the loop benches' own
+# (benches/loop/spice.py), with this bench's decks, levels and parameter
+# file; this file adds the static codes of a run.
 
-import os
 import pathlib
-import re
-import shutil
-import subprocess
-import time
+import sys
 
-ROOT     = pathlib.Path(__file__).resolve().parents[2]
-HERE     = pathlib.Path(__file__).resolve().parent
-PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-STDCELL  = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(ROOT / "benches" / "loop"))
+
+import spice                                      # noqa: E402
+from spice import SimulationError, check_log, param_text  # noqa: E402,F401
 
 # Levels above the leaf cells, hand-written SPICE, and the shared tank lines
 LEVELS = ["cells/coil.spice", "cells/bank_coarse.spice", "cells/bank_fine.spice",
@@ -27,76 +25,23 @@ LEVELS = ["cells/coil.spice", "cells/bank_coarse.spice", "cells/bank_fine.spice"
 FINE_UNITS = 128
 WINDOW     = 16          # fine units with their own controls in a run
 
-MEAS_LINE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)")
-FAILURES  = ("simulation interrupted", "timestep too small", "fatal error",
-             "no such vector", "error on line", "could not find", "unknown subckt",
-             "unknown model")
 
+class Setup(spice.Setup):
+    """Corner, files and run folder; runs return (folder, measures)."""
 
-class SimulationError(RuntimeError):
-    pass
-
-
-class Setup:
-    """Corner, files and run folder, from signoff's environment or defaults."""
+    BENCH     = "inj"
+    DECKS     = HERE
+    LEVELS    = LEVELS
+    PARAMS    = "inj_params.spice"
+    WRITER    = "benches/inj/run.py"
+    JOBS      = "INJ_JOBS"
+    UNSHUNTED = ("pulsegen.cir",)      # no latch: its operating point fails with rshunt
 
     def __init__(self, name="inj", run=None, jobs=None):
-        default = ROOT / "build" / "work" / "inj" / name
-        self.run = pathlib.Path(run or os.environ.get("SIGNOFF_DIR", default)).resolve()
-        self.corner = os.environ.get("SIGNOFF_CORNER", "tt")
-        self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.5"))
-        self.vdig = float(os.environ.get("SIGNOFF_VDIG", "1.2"))
-        self.temp = os.environ.get("SIGNOFF_TEMP")
-        self.jobs = int(jobs or os.environ.get("INJ_JOBS", "2"))
-        self.header = pathlib.Path(os.environ.get(
-            "SIGNOFF_HEADER", ROOT / "benches/lib/header_tt.spice"))
-        self.run.mkdir(parents=True, exist_ok=True)
-        netlist = os.environ.get("SIGNOFF_NETLIST")
-        if netlist:
-            self.netlist = pathlib.Path(netlist)
-        else:
-            leaves = sorted(p for p in (ROOT / "build/cells").glob("*.spice")
-                            if not p.name.endswith(".raw.spice"))
-            if not leaves:
-                raise SimulationError("no leaf netlists in build/cells")
-            self.netlist = self.run / "cells.spice"
-            self.netlist.write_text("".join(p.read_text() for p in leaves)
-                                    + STDCELL.read_text())
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise SimulationError(f"missing file: {path}")
-        # the hand-written levels, copied once: every deck reads the same cells
-        self.levels = []
-        for level in LEVELS:
-            source = ROOT / level
-            if not source.is_file():
-                raise SimulationError(f"missing file: {source}")
-            copy = self.run / f"level_{source.name}"
-            shutil.copy(source, copy)
-            self.levels.append(copy)
-
-    def corner_text(self, shunt=True):
-        lines = [f".include {self.header}"]
-        if self.temp is not None:
-            lines.append(f".temp {self.temp}")
-        lines.append(f".include {self.netlist}")
-        # latches on the tank's loads need a path to ground at every node for
-        # their operating point; 1 Gohm changes nothing else. The pulse
-        # generator's deck holds no latch, and its operating point fails with it.
-        if shunt:
-            lines.append(".option rshunt=1e9")
-        lines += [f".include {path}" for path in self.levels]
-        return "\n".join(lines) + "\n"
+        super().__init__(name, run, jobs)
 
     def folder(self, name, params, deck="inj.cir"):
-        folder = self.run / name
-        folder.mkdir(parents=True, exist_ok=True)
-        shutil.copy(ROOT / "benches/lib/spiceinit", folder / ".spiceinit")
-        (folder / "corner.spice").write_text(self.corner_text(shunt=deck != "pulsegen.cir"))
-        base = {"vdd_run": self.vdd, "vdig_run": self.vdig}
-        base.update(params)
-        (folder / "inj_params.spice").write_text(param_text(base))
-        return folder
+        return super().folder(name, params, deck)
 
     def simulate(self, runs, minutes=40):
         """Run (name, deck, params) triples, at most self.jobs at once.
@@ -104,72 +49,7 @@ class Setup:
         Returns {name: (folder, measures)}. Any failure raises after every
         run ends.
         """
-        pending = list(runs)
-        active = {}
-        results, errors = {}, []
-        while pending or active:
-            while pending and len(active) < self.jobs:
-                name, deck, params = pending.pop(0)
-                folder = self.folder(name, params, deck)
-                log = open(folder / "ngspice.log", "w")
-                process = subprocess.Popen(["ngspice", "-b", str(HERE / deck)], cwd=folder,
-                                           stdout=log, stderr=subprocess.STDOUT)
-                active[name] = (process, log, folder, time.monotonic())
-            time.sleep(0.5)
-            for name in list(active):
-                process, log, folder, begun = active[name]
-                elapsed = time.monotonic() - begun
-                if process.poll() is None and elapsed < 60 * minutes:
-                    continue
-                if process.poll() is None:
-                    process.kill()
-                    process.wait()
-                    errors.append(f"{name}: ngspice ran past {minutes} minutes")
-                log.close()
-                del active[name]
-                try:
-                    values = check_log(name, process.returncode,
-                                       (folder / "ngspice.log").read_text(errors="replace"))
-                    results[name] = (folder, values)
-                    print(f"* run {name} ended: {values.get('cpu_s', float('nan')):.0f} s CPU, "
-                          f"{elapsed:.0f} s wall, folder {folder}", flush=True)
-                except SimulationError as error:
-                    errors.append(str(error))
-        if errors:
-            raise SimulationError("; ".join(errors))
-        return results
-
-
-def param_text(params):
-    lines = ["* written by benches/inj/run.py for this run"]
-    for name, value in params.items():
-        if isinstance(value, float):
-            lines.append(f".param {name:12} = {value:.9g}")
-        else:
-            lines.append(f".param {name:12} = {value}")
-    return "\n".join(lines) + "\n"
-
-
-def check_log(name, returncode, text):
-    """Measures printed by a finished run; any sign of failure raises."""
-    if returncode != 0:
-        raise SimulationError(f"{name}: ngspice exit {returncode}")
-    for line in text.splitlines():
-        lowered = line.lower()
-        for marker in FAILURES:
-            if marker in lowered:
-                raise SimulationError(f"{name}: {line.strip()}")
-        if lowered.startswith("error") or " error:" in lowered:
-            raise SimulationError(f"{name}: {line.strip()}")
-    values = {}
-    for line in text.splitlines():
-        match = MEAS_LINE.match(line.strip())
-        if match:
-            values[match.group(1).lower()] = float(match.group(2))
-    cpu = re.search(r"Total (?:analysis|elapsed) time \(seconds\) = ([0-9.]+)", text)
-    if cpu:
-        values["cpu_s"] = float(cpu.group(1))
-    return values
+        return self.run_decks(runs, minutes)
 
 
 # ---- codes ---------------------------------------------------------------------

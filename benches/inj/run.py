@@ -11,11 +11,16 @@
 #   bandwidth_mhz        strong f_L from the settling after a reference phase
 #                        step: g = 1 - exp(-T_ref/tau), f_L = f_ref g / 2 pi
 #   weak_bandwidth_mhz   the same in weak injection, from the settling after
-#                        the switch from strong to weak at one step off
-#   spur_dbc             FFT of the tank over whole reference periods in weak
-#                        lock, worst sideband at one fine step off
+#                        the switch from strong to weak at the tracked code
+#   spur_tracked_dbc     FFT of the tank over whole reference periods in weak
+#                        lock, worst sideband at the tracked code
+#   spur_dbc             the same one fine step off, the worse side
 #   spur_phase_dbc       the same sideband from zero-crossing times alone
 #   lane_spur_dbc        the sideband at the lane output ck0 - ck180
+#
+# The spur runs go weak with a reference step that puts the tank near the
+# weak lock point (the tracked code's from a guess, the codes beside it
+# from the tracked run's fit), so they settle in 48 to 96 weak periods.
 #   turn phases          offset and half-width of the dead band, both strengths
 #
 # Entry points for other benches (each runs its own decks at the corner in
@@ -55,11 +60,25 @@ FREE_SETTLE = 1.5e-9
 PULL        = 28               # strong pull-in, reference periods (16 left 0.45 ps a period at tt)
 STEP_AFTER  = 16               # periods after the phase step
 PHASE_STEP  = 10e-12
-SPUR_PULL   = 28               # strong pull-in before the spur runs go weak
-WEAK_SETTLE = 128              # periods of weak settling before the FFT window
+SPUR_PULL   = 32               # strong pull-in before the spur runs go weak
+WEAK_TRACKED = 96              # weak periods before the window, tracked code (from a guess)
+WEAK_SETTLE = 48               # the same beside it (from the tracked run's lock point)
+WEAK_SKIP   = 4                # periods after the switch left out of the weak fit
 WINDOW      = 16               # FFT window, reference periods
+WEAK_STEP_AFTER = 512          # weak periods before measure_injection's weak step
 DRIFT       = 96               # drift run, reference periods
 WEAK_SEL    = 1                # reset value of weak_sel: 2/12 of the strong tail
+# Start of the weak runs: the reference step at zero detuning that leaves
+# the tank at the weak lock point once the swing has settled, and the f_L
+# that move the lock points with the code (strong from the step run's
+# settling, weak from the lock points at fine 40 and 41), at tt (schematic,
+# spur runs at coarse 33 with injpair and pulsegen before commit 96b77fe,
+# doc/inj_bench.md; those of 96b77fe put the weak lock point near the strong
+# one). A wrong guess costs weak periods only: the window check refuses a
+# moving record.
+WEAK_NULL_SHIFT   = 11.7e-12
+GUESS_STRONG_LOCK = 18.85e6
+GUESS_WEAK_LOCK   = 2.22e6
 # amp code at the corner: the amplitude calibration's result expected from
 # the osc bench (tt 1, slow 6, fast 1); set INJ_AMP to override
 AMP_CODE    = {"tt": 1, "slow": 6, "fast": 1}
@@ -248,7 +267,7 @@ def measure_injection(setup, coarse, fine, strength="strong", amp=None, wsel=WEA
         raise ValueError("strength is strong or weak")
     amp = amp_code(setup) if amp is None else amp
     weak = strength == "weak"
-    step_period = PULL + (4 * WEAK_SETTLE if weak else 0)
+    step_period = PULL + (WEAK_STEP_AFTER if weak else 0)
     params = run_params(setup, coarse, fine, amp, wsel, inject=1, pulses=1,
                         weak_at=REF_START + (PULL - 0.5) * T_REF if weak else 1.0,
                         step_edge=REF_START + step_period * T_REF, step_size=PHASE_STEP,
@@ -323,11 +342,24 @@ def measure_turns(setup, coarse, fine, strength="weak", amp=None, wsel=WEAK_SEL,
 
 # ---- spur ------------------------------------------------------------------------------
 
-def spur_from_record(record, weak_periods):
+def phase_track(record):
+    """Pulse centres and the tank's phase error at each, unwrapped (s)."""
+    time = record["time"]
+    centres, _ = pulse_centres(time, record["pulse"])
+    tank = spurmeas.rising_crossings(time, record["vd"])
+    centres = centres[centres < tank[-1] - T_OSC]
+    errors = phase_errors(tank, centres)
+    errors = np.unwrap(errors * 2 * math.pi / T_OSC) * T_OSC / (2 * math.pi)
+    return centres, errors
+
+
+def spur_from_record(record):
     """Sidebands over the last WINDOW reference periods of a weak-lock record."""
     time = record["time"]
     ref_edges = spurmeas.rising_crossings(time, record["ref"] - record["ref"].max() / 2)
-    start, stop = ref_edges[-WINDOW - 1], ref_edges[-1]
+    if ref_edges.size < WINDOW + 1:
+        raise SimulationError(f"{ref_edges.size} reference edges, fewer than the window")
+    start = ref_edges[-WINDOW - 1]
     stop = start + WINDOW * T_REF          # whole periods of the ideal reference
     counts = spurmeas.cycles_per_period(time, record["vd"], ref_edges[-WINDOW - 1:])
     if np.any(counts != MULTIPLY):
@@ -338,41 +370,119 @@ def spur_from_record(record, weak_periods):
     return {"tank": tank, "phase": phase, "lane": lane}
 
 
-def weak_from_record(record):
+def weak_from_record(record, skip=WEAK_SKIP):
     """Weak f_L from the phase's settling after the switch from strong to weak.
 
-    One step off the null the locked phase moves from asin(df/f_L,strong)
-    to asin(df/f_L,weak); the move settles with the weak time constant.
-    Fitted over the periods before the FFT window. Returns f_lock, tau_step,
-    gain and the phase move (s).
+    The switch and the reference step that goes with it (spur_run) leave the
+    phase a residual off the weak lock point; it settles with the weak time
+    constant. Fitted from `skip` periods after the switch (the tank's
+    amplitude settles first, and moves the phase as it does) to the end.
+    Returns f_lock, tau_step, gain, before (phase before the switch), end
+    (fitted weak lock point), start (residual at the first fitted period,
+    s, against the end) and effective (the fit carried back to the first
+    pulse after the switch: where the slow settling starts, s).
     """
     time = record["time"]
-    centres, _ = pulse_centres(time, record["pulse"])
-    tank = spurmeas.rising_crossings(time, record["vd"])
-    centres = centres[centres < tank[-1] - T_OSC]
-    errors = phase_errors(tank, centres)
-    errors = np.unwrap(errors * 2 * math.pi / T_OSC) * T_OSC / (2 * math.pi)
+    centres, errors = phase_track(record)
     switch = spurmeas.rising_crossings(time, record["weak"] - record["weak"].max() / 2)
     if switch.size != 1:
         raise SimulationError(f"inj_weak rose {switch.size} times, not once")
-    after = centres > switch[0]
-    final = float(np.mean(errors[after][-WINDOW:]))
-    move = final - float(np.mean(errors[~after][-3:]))
-    tau = settling_constant(centres[after], errors[after], final)
+    after = np.nonzero(centres > switch[0])[0]
+    before = np.nonzero(centres < switch[0])[0]
+    if before.size < 3 or after.size < skip + 2 * WINDOW:
+        raise SimulationError("too few periods either side of the switch")
+    fitted = after[skip:]
+    tau, end = settling_fit(centres[fitted], errors[fitted], float(np.mean(errors[fitted][-3:])))
     gain = 1 - math.exp(-T_REF / tau)
+    start = float(errors[fitted[0]]) - end
+    effective = end + start * math.exp((centres[fitted[0]] - centres[after[0]]) / tau)
     return {"f_lock": F_REF * gain / (2 * math.pi), "tau_step": tau, "gain": gain,
-            "move": move}
+            "before": float(np.mean(errors[before[-3:]])), "end": end,
+            "start": start, "effective": effective}
 
 
-def spur_run(setup, coarse, fine, amp=None, wsel=WEAK_SEL):
-    """Strong pull-in, weak from PULL on, FFT over the last WINDOW periods."""
+def spur_run(setup, coarse, fine, amp=None, wsel=WEAK_SEL, step=0.0,
+             weak_periods=WEAK_SETTLE):
+    """Strong pull-in, then weak with the reference stepped by `step` (s).
+
+    The step moves the pulses at the switch so that the tank starts near
+    the weak lock point instead of reaching it at the weak time constant.
+    FFT over the last WINDOW periods.
+    """
     amp = amp_code(setup) if amp is None else amp
-    total = SPUR_PULL + WEAK_SETTLE + WINDOW
+    total = SPUR_PULL + weak_periods + WINDOW
     params = run_params(setup, coarse, fine, amp, wsel, inject=1, pulses=1,
                         weak_at=REF_START + (SPUR_PULL - 0.5) * T_REF,
+                        step_edge=REF_START + SPUR_PULL * T_REF, step_size=step,
                         t_stop=REF_START + (total + 0.3) * T_REF)
     name = f"spur_c{coarse:02d}_f{fine:03d}_w{wsel}"
     return name, params
+
+
+def lock_phase(detuning, f_lock):
+    """Tank phase against the null at a detuning (s): the tank leads when fast."""
+    ratio = detuning / f_lock
+    if abs(ratio) >= 1:
+        raise SimulationError(f"detuning {detuning / 1e6:.3f} MHz outside f_L {f_lock / 1e6:.3f} MHz")
+    return -math.asin(ratio) / (2 * math.pi * TARGET)
+
+
+def side_steps(tracked, weak, step, strong_lock, weak_lock, free, codes):
+    """Reference steps for the codes beside the tracked one.
+
+    tracked: the tracked code; weak: weak_from_record of its run; step: the
+    reference step of that run (s); strong_lock, weak_lock: f_L that move
+    the lock points with the code; free: {code: free frequency}. The phase
+    before the switch and the weak lock point each move with the code as
+    the lock phase at their strength does; the amplitude's quick move after
+    the switch (the start of the slow settling against the phase the step
+    left) is taken as the tracked run's.
+    """
+    quick = weak["effective"] - (weak["before"] - step)
+    steps = {}
+    for code in codes:
+        before = weak["before"] + (lock_phase(free[code] - TARGET, strong_lock)
+                                   - lock_phase(free[tracked] - TARGET, strong_lock))
+        end = weak["end"] + (lock_phase(free[code] - TARGET, weak_lock)
+                             - lock_phase(free[tracked] - TARGET, weak_lock))
+        steps[code] = before - end + quick
+    return steps
+
+
+def static_lock(ends, free):
+    """f_L from the weak lock points at two codes: sin(2 pi f0 e) = -df / f_L.
+
+    ends, free: {code: lock point (s)}, {code: free frequency}; the two
+    codes' detunings must differ. Solved for f_L by bisection.
+    """
+    (a, b) = sorted(ends)
+    spread = ends[a] - ends[b]
+    if free[a] == free[b]:
+        raise SimulationError("the two codes hold one free frequency")
+
+    def mismatch(f_lock):
+        return (lock_phase(free[a] - TARGET, f_lock) - lock_phase(free[b] - TARGET, f_lock)
+                - spread)
+
+    low = 1.0001 * max(abs(free[a] - TARGET), abs(free[b] - TARGET))
+    high = 1e3 * low
+    if mismatch(low) * mismatch(high) > 0:
+        raise SimulationError(f"lock points {1e12 * spread:.3f} ps apart fit no f_L")
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if mismatch(low) * mismatch(middle) <= 0:
+            high = middle
+        else:
+            low = middle
+    return math.sqrt(low * high)
+
+
+def settled_phase(record):
+    """Mean phase error over the last WINDOW periods (s)."""
+    _, errors = phase_track(record)
+    if errors.size < WINDOW:
+        raise SimulationError("fewer pulses than the window")
+    return float(np.mean(errors[-WINDOW:]))
 
 
 # ---- pulse generator alone ---------------------------------------------------------------
@@ -457,6 +567,33 @@ def print_pulsegen(figures):
 
 # ---- bench ------------------------------------------------------------------------------
 
+def print_spur(code, spur):
+    print(f"* fine {code}: tank {spur['tank']['lower_dbc']:.1f} / {spur['tank']['upper_dbc']:.1f} dBc "
+          f"(off-grid {spur['tank']['leak_db']:.1f} dB), phase-only {spur['phase']['dbc']:.1f} dBc, "
+          f"lane {spur['lane']['worst_dbc']:.1f} dBc, drift {spur['phase']['drift'] * 1e12:.4f} ps "
+          f"over the window")
+
+
+def side_runs(setup, amp, coarse, tracked, weak, step, strong_lock, free, spurs, ends):
+    """Spur runs one code either side, started from the tracked run's fit.
+
+    Adds each code's spur and settled phase to spurs and ends.
+    """
+    sides = [tracked - 1, tracked + 1]
+    # the weak f_L of the settling reads 2 to 3 times the one the lock
+    # points give at tt: the lock points move with the latter
+    steps = side_steps(tracked, weak, step, strong_lock, GUESS_WEAK_LOCK, free, sides)
+    runs = [spur_run(setup, coarse, c, amp, step=steps[c]) for c in sides]
+    for c in sides:
+        print(f"* spur run at fine {c}: reference step {steps[c] * 1e12:.2f} ps", flush=True)
+    results = setup.simulate([(n, "inj.cir", p) for n, p in runs], minutes=120)
+    for (name, _), code in zip(runs, sides):
+        record = read_record(results[name][0])
+        spurs[code] = spur_from_record(record)
+        ends[code] = settled_phase(record)
+        print_spur(code, spurs[code])
+
+
 def main():
     setup = Setup("inj")
     amp = amp_code(setup)
@@ -465,38 +602,71 @@ def main():
     print_pulsegen(pulsegen_run(setup))
     if os.environ.get("INJ_SHORT"):
         return
-    coarse, nearest, step, f_nearest = find_codes(setup, amp)
-    # the strong step run and the spur runs one step either side, side by side
-    codes = [nearest - 1, nearest + 1]
-    runs = [spur_run(setup, coarse, c, amp) for c in codes]
-    step_name = f"step_strong_c{coarse:02d}_f{nearest:03d}"
-    step_params = run_params(setup, coarse, nearest, amp, WEAK_SEL, inject=1, pulses=1,
+    coarse, tracked, _, f_tracked = find_codes(setup, amp)
+    spur_bench(setup, amp, coarse, tracked, f_tracked)
+
+
+def spur_bench(setup, amp, coarse, tracked, f_tracked):
+    """Strong step run, then spur runs at the tracked code and either side."""
+    sides = [tracked - 1, tracked + 1]
+    # the tracked code's spur run starts from the tt guess of the weak lock
+    # point; the strong step run and the free runs at the three codes beside it
+    guess = (WEAK_NULL_SHIFT + lock_phase(f_tracked - TARGET, GUESS_STRONG_LOCK)
+             - lock_phase(f_tracked - TARGET, GUESS_WEAK_LOCK))
+    spur_name, spur_params = spur_run(setup, coarse, tracked, amp, step=guess,
+                                      weak_periods=WEAK_TRACKED)
+    step_name = f"step_strong_c{coarse:02d}_f{tracked:03d}"
+    step_params = run_params(setup, coarse, tracked, amp, WEAK_SEL, inject=1, pulses=1,
                              step_edge=REF_START + PULL * T_REF, step_size=PHASE_STEP,
                              t_stop=REF_START + (PULL + STEP_AFTER + 0.5) * T_REF)
-    results = setup.simulate([(step_name, "inj.cir", step_params)] + [(n, "inj.cir", p) for n, p in runs])
+    free_runs = [(f"free_c{coarse:02d}_f{c:03d}", "inj.cir", run_params(setup, coarse, c, amp, WEAK_SEL))
+                 for c in [tracked] + sides]
+    print(f"* spur run at the tracked code {tracked}: reference step {guess * 1e12:.2f} ps "
+          f"at the switch to weak (guess)", flush=True)
+    results = setup.simulate([(spur_name, "inj.cir", spur_params),
+                              (step_name, "inj.cir", step_params)] + free_runs, minutes=150)
+    free = {}
+    for code, (name, _, _) in zip([tracked] + sides, free_runs):
+        record = read_record(results[name][0])
+        edges = spurmeas.rising_crossings(record["time"], record["vd"])
+        edges = edges[edges > FREE_SETTLE]
+        free[code] = (edges.size - 1) / (edges[-1] - edges[0])
+        print(f"* free run fine {code}: {free[code] / 1e9:.6f} GHz")
     strong = injection_from_record(read_record(results[step_name][0]), PULL, PHASE_STEP, PULL)
     print(f"bandwidth_mhz = {strong['f_lock'] / 1e6:.3f}")
     print(f"tau_step_ns = {strong['tau_step'] * 1e9:.3f}")
     print(f"gain_per_pulse = {strong['gain']:.4f}")
     print(f"tau_ps = {strong['pulse_width'] * 1e12:.2f}")
     print(f"swing_v = {strong['swing']:.3f}")
-    worst, weak_fits = [], []
-    for (name, _), code in zip(runs, codes):
-        record = read_record(results[name][0])
-        spur = spur_from_record(record, WEAK_SETTLE)
-        worst.append(spur)
-        weak = weak_from_record(record)
-        weak_fits.append(weak)
-        print(f"* fine {code}: weak f_L {weak['f_lock'] / 1e6:.3f} MHz (tau {weak['tau_step'] * 1e9:.1f} ns, "
-              f"phase move {weak['move'] * 1e12:.2f} ps after the switch)")
-        print(f"* fine {code}: tank {spur['tank']['lower_dbc']:.1f} / {spur['tank']['upper_dbc']:.1f} dBc, "
-              f"phase-only {spur['phase']['dbc']:.1f} dBc, lane {spur['lane']['worst_dbc']:.1f} dBc, "
-              f"drift {spur['phase']['drift'] * 1e12:.3f} ps over the window")
-    print(f"weak_bandwidth_mhz = {min(w['f_lock'] for w in weak_fits) / 1e6:.3f}")
-    print(f"spur_dbc = {max(s['tank']['worst_dbc'] for s in worst):.2f}")
-    print(f"spur_phase_dbc = {max(s['phase']['dbc'] for s in worst):.2f}")
-    print(f"lane_spur_dbc = {max(s['lane']['worst_dbc'] for s in worst):.2f}")
-
+    record = read_record(results[spur_name][0])
+    weak = weak_from_record(record)
+    print(f"* fine {tracked}: weak tau {weak['tau_step'] * 1e9:.2f} ns, lock point "
+          f"{weak['end'] * 1e12:.3f} ps, {weak['start'] * 1e12:.3f} ps off it "
+          f"{WEAK_SKIP} periods after the switch")
+    spurs = {tracked: spur_from_record(record)}
+    print_spur(tracked, spurs[tracked])
+    ends = {tracked: settled_phase(record)}
+    if os.environ.get("INJ_TRACKED_ONLY"):
+        print("* the codes either side were not run (INJ_TRACKED_ONLY)")
+    else:
+        side_runs(setup, amp, coarse, tracked, weak, guess, strong["f_lock"], free, spurs, ends)
+        # printed beside the figure, never one itself
+        try:
+            static = static_lock({c: ends[c] for c in sides}, free)
+            print(f"* weak f_L from the lock points at fine {sides[0]} and {sides[1]}: "
+                  f"{static / 1e6:.3f} MHz")
+        except SimulationError as error:
+            print(f"* weak f_L from the lock points: none ({error})")
+    print(f"weak_bandwidth_mhz = {weak['f_lock'] / 1e6:.3f}")
+    print(f"weak_tau_ns = {weak['tau_step'] * 1e9:.3f}")
+    print(f"spur_tracked_dbc = {spurs[tracked]['tank']['worst_dbc']:.2f}")
+    off = [spurs[c] for c in sides if c in spurs]
+    if not off:
+        return
+    # the row's figure: one step off the tracked code, the worse side
+    print(f"spur_dbc = {max(s['tank']['worst_dbc'] for s in off):.2f}")
+    print(f"spur_phase_dbc = {max(s['phase']['dbc'] for s in off):.2f}")
+    print(f"lane_spur_dbc = {max(s['lane']['worst_dbc'] for s in off):.2f}")
 
 if __name__ == "__main__":
     try:

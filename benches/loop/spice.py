@@ -1,11 +1,13 @@
 # =============================================================================
-# spice.py                       ngspice runs for the loop benches
+# spice.py                       ngspice runs for the loop and injection benches
 # =============================================================================
 #
 # Each deck under benches/loop is a plain ngspice deck that includes
 # corner.spice and loop_params.spice from the folder it runs in. A run
 # writes those two files into its own folder and runs the deck there; runs
 # go side by side, at most `jobs` at once, and a line is printed as each ends.
+# The injection bench's Setup (benches/inj/injsim.py) is this one with its
+# own decks, levels and parameter file.
 
 import os
 import pathlib
@@ -20,8 +22,10 @@ HERE     = pathlib.Path(__file__).resolve().parent
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 STDCELL  = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-# Levels above the leaf cells, hand-written SPICE
-LEVELS = ["coil", "bank_coarse", "bank_fine", "bank_fine_merged", "tank", "div8", "nevquad_core"]
+# Levels above the leaf cells, hand-written SPICE, and the shared tank lines
+LEVELS = ["cells/coil.spice", "cells/bank_coarse.spice", "cells/bank_fine.spice",
+          "cells/bank_fine_merged.spice", "cells/tank.spice", "cells/div8.spice",
+          "cells/nevquad_core.spice", "benches/lib/tank_loads.spice"]
 
 MEAS_LINE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)")
 FAILURES  = ("simulation interrupted", "timestep too small", "fatal error",
@@ -36,14 +40,22 @@ class SimulationError(RuntimeError):
 class Setup:
     """Corner, files and run folder, from signoff's environment or defaults."""
 
-    def __init__(self, name):
-        default = ROOT / "build" / "work" / "loop" / name
-        self.run = pathlib.Path(os.environ.get("SIGNOFF_DIR", default)).resolve()
+    BENCH    = "loop"                  # build/work/<BENCH>/<name> by default
+    DECKS    = HERE                    # folder of the decks
+    LEVELS   = LEVELS
+    PARAMS   = "loop_params.spice"
+    WRITER   = "benches/loop/run.py"
+    JOBS     = "LOOP_JOBS"             # environment variable: runs at once
+    UNSHUNTED = ()                     # decks run without rshunt
+
+    def __init__(self, name, run=None, jobs=None):
+        default = ROOT / "build" / "work" / self.BENCH / name
+        self.run = pathlib.Path(run or os.environ.get("SIGNOFF_DIR", default)).resolve()
         self.corner = os.environ.get("SIGNOFF_CORNER", "tt")
         self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.5"))
         self.vdig = float(os.environ.get("SIGNOFF_VDIG", "1.2"))
         self.temp = os.environ.get("SIGNOFF_TEMP")
-        self.jobs = int(os.environ.get("LOOP_JOBS", "2"))
+        self.jobs = int(jobs or os.environ.get(self.JOBS, "2"))
         self.header = pathlib.Path(os.environ.get(
             "SIGNOFF_HEADER", ROOT / "benches/lib/header_tt.spice"))
         self.run.mkdir(parents=True, exist_ok=True)
@@ -64,39 +76,36 @@ class Setup:
         # the hand-written levels, copied once so that every deck of this
         # bench reads the same cells
         self.levels = []
-        for level in LEVELS:
-            source = ROOT / "cells" / f"{level}.spice"
+        for level in self.LEVELS:
+            source = ROOT / level
             if not source.is_file():
                 raise SimulationError(f"missing file: {source}")
-            copy = self.run / f"level_{level}.spice"
+            copy = self.run / f"level_{source.name}"
             shutil.copy(source, copy)
             self.levels.append(copy)
-        loads = ROOT / "benches/lib/tank_loads.spice"
-        if not loads.is_file():
-            raise SimulationError(f"missing file: {loads}")
-        shutil.copy(loads, self.run / "level_tank_loads.spice")
-        self.levels.append(self.run / "level_tank_loads.spice")
 
-    def corner_text(self):
+    def corner_text(self, shunt=True):
         lines = [f".include {self.header}"]
         if self.temp is not None:
             lines.append(f".temp {self.temp}")
         lines.append(f".include {self.netlist}")
-        # divide-by-8 latches need a path to ground at every node for their
-        # operating point; 1 Gohm changes nothing else
-        lines.append(".option rshunt=1e9")
+        # latches (divide-by-8, the tank's loads) need a path to ground at
+        # every node for their operating point; 1 Gohm changes nothing else.
+        # A deck without a latch may fail its operating point with it.
+        if shunt:
+            lines.append(".option rshunt=1e9")
         lines += [f".include {path}" for path in self.levels]
         return "\n".join(lines) + "\n"
 
-    def folder(self, name, params):
-        """Run folder holding corner.spice and loop_params.spice."""
+    def folder(self, name, params, deck=None):
+        """Run folder holding corner.spice and the parameter file."""
         folder = self.run / name
         folder.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / "benches/lib/spiceinit", folder / ".spiceinit")
-        (folder / "corner.spice").write_text(self.corner_text())
+        (folder / "corner.spice").write_text(self.corner_text(shunt=deck not in self.UNSHUNTED))
         base = {"vdd_run": self.vdd, "vdig_run": self.vdig}
         base.update(params)
-        (folder / "loop_params.spice").write_text(param_text(base))
+        (folder / self.PARAMS).write_text(param_text(base, self.WRITER))
         return folder
 
     def simulate(self, runs, minutes=40):
@@ -104,15 +113,19 @@ class Setup:
 
         Returns {name: measures}. Any failure raises after every run ends.
         """
+        return {name: values for name, (_, values) in self.run_decks(runs, minutes).items()}
+
+    def run_decks(self, runs, minutes=40):
+        """As simulate; returns {name: (folder, measures)}."""
         pending = list(runs)
         active = {}
         results, errors = {}, []
         while pending or active:
             while pending and len(active) < self.jobs:
                 name, deck, params = pending.pop(0)
-                folder = self.folder(name, params)
+                folder = self.folder(name, params, deck)
                 log = open(folder / "ngspice.log", "w")
-                process = subprocess.Popen(["ngspice", "-b", str(HERE / deck)], cwd=folder,
+                process = subprocess.Popen(["ngspice", "-b", str(self.DECKS / deck)], cwd=folder,
                                            stdout=log, stderr=subprocess.STDOUT)
                 active[name] = (process, log, folder, time.monotonic())
             time.sleep(0.5)
@@ -128,9 +141,10 @@ class Setup:
                 log.close()
                 del active[name]
                 try:
-                    results[name] = check_log(name, process.returncode,
-                                              (folder / "ngspice.log").read_text(errors="replace"))
-                    cpu = results[name].get("cpu_s", float("nan"))
+                    values = check_log(name, process.returncode,
+                                       (folder / "ngspice.log").read_text(errors="replace"))
+                    results[name] = (folder, values)
+                    cpu = values.get("cpu_s", float("nan"))
                     print(f"* run {name} ended: {cpu:.0f} s CPU, "
                           f"{elapsed:.0f} s wall, folder {folder}", flush=True)
                 except SimulationError as error:
@@ -140,8 +154,8 @@ class Setup:
         return results
 
 
-def param_text(params):
-    lines = ["* written by benches/loop/run.py for this run"]
+def param_text(params, writer="benches/loop/run.py"):
+    lines = [f"* written by {writer} for this run"]
     for name, value in params.items():
         if isinstance(value, float):
             lines.append(f".param {name:12} = {value:.9g}")

@@ -1,9 +1,11 @@
 # Injection bench
 
-`benches/inj/run.py` (signoff bench `inj`) runs plain ngspice decks at the
-corner; Python writes each run's parameters (`inj_params.spice`) and the
-corner's includes (`corner.spice`), runs the decks side by side (2 at once,
-`INJ_JOBS`), and measures. Every figure below is from the schematic.
+`benches/inj/run.py` (`make inj-spur`, outside CI) runs plain ngspice decks
+at the corner; Python writes each run's parameters (`inj_params.spice`) and
+the corner's includes (`corner.spice`), runs the decks side by side (2 at
+once, `INJ_JOBS`), and measures. The set-up and the runs are the loop
+benches' (`benches/loop/spice.py`); `benches/inj/injsim.py` adds this
+bench's decks, levels and codes. Every figure below is from the schematic.
 
 ## Decks
 
@@ -12,22 +14,53 @@ corner's includes (`corner.spice`), runs the decks side by side (2 at once,
 | `pulsegen.cir` | pulsegen into injpair (collectors on vdd) and elflop's strobe inputs; strong, then weak from 3.4 ns | 5 ns |
 | `inj.cir`, free | tank_core, merged fine bank, benches/lib/tank_loads.spice (every load of the chip), injection off | 3 ns |
 | `inj.cir`, step | strong lock for 28 reference periods, a 10 ps reference step, 16 periods more | 55 ns |
-| `inj.cir`, spur | strong pull-in for 28 periods, weak for 128, FFT over the last 16 | 215 ns |
+| `inj.cir`, spur, tracked code | strong pull-in for 32 periods; weak, the reference stepped with the switch by a guess of the move to the weak lock point; 96 weak periods, FFT over the last 16 | 180 ns |
+| `inj.cir`, spur, either side | the same with the step from the tracked run's fitted lock point, 48 weak periods | 120 ns |
 | `inj.cir`, drift | pulses off, strobes on, 12 codes off: the tank slides about 1 ps a period | 120 ns |
 
 The code search (coarse by thirds at fine 64, then fine 48 and 80) takes
 8 to 10 free runs.
 
+## The spur runs
+
+The weak lock point lies away from the strong one: about 12 ps below it at
+tt with the cells before commit 96b77fe (the swing falls from 0.47 to
+0.41 V a side as the strong tail turns off), near it with those of
+96b77fe. Left to settle, a move of 12 ps takes
+about 130 weak periods before a 16-period window drifts less than the
+measurement allows (doc/failures/inj-spur-weak-lock-point.md). So the
+reference steps by the predicted move at the switch:
+
+- tracked code: step = WEAK_NULL_SHIFT + lock phase at the strong f_L less
+  lock phase at the weak f_L, at the free run's detuning (a guess from tt);
+- either side: the tracked run's phase before the switch and fitted weak
+  lock point, each moved by the code's lock phase at its strength, plus
+  the amplitude's quick move after the switch as the tracked run had it.
+
+A wrong step costs settling only: the FFT refuses any window whose
+off-grid lines are not 60 dB down (a drift of about 0.005 ps a period on a
+-40 dBc tone, tests/test_spur_weak.py), or that does not hold 16 tank
+cycles in every period. The lock phase is -asin(df / f_L) / 2 pi f0: a tank
+faster than 16 f_ref leads (the lock points fall as the free frequency
+rises, in the strong and the weak runs at tt alike).
+
 ## Figures
 
 - `bandwidth_mhz`: strong f_L from the step's settling constant tau,
   g = 1 - exp(-T_ref/tau), f_L = f_ref g / 2 pi (one quantity, L4).
-- `spur_dbc`: FFT of tp - tn over 16 whole reference periods (rectangular
-  window, every line of a locked record on a bin), sidebands at 15 and 17
-  f_ref against 16 f_ref, worst of the two codes one fine step either side
-  of the code nearest 16 f_ref. The window must be whole periods, the
-  carrier the largest line, the off-grid lines 60 dB down, and every period
-  of the window exactly 16 tank cycles, or the bench fails.
+- `weak_bandwidth_mhz`: weak f_L from the settling after the switch at
+  the tracked code, fitted from 4 periods after it to the end (the same
+  g and f_L as the strong one). At tt it reads 2.5 times the f_L that the
+  lock points at two codes give (see Runs): the weak injection is not a
+  one-constant lock, and the figure is printed with the lock points' f_L
+  beside it.
+- `spur_tracked_dbc`: FFT of tp - tn over 16 whole reference periods
+  (rectangular window, every line of a locked record on a bin), sidebands
+  at 15 and 17 f_ref against 16 f_ref, at the code nearest 16 f_ref.
+  `spur_dbc` (the ref_spur row): the same one fine step either side, the
+  worse side. The window must be whole periods, the carrier the largest
+  line, the off-grid lines 60 dB down, and every period of the window
+  exactly 16 tank cycles, or the bench fails.
 - `spur_phase_dbc`: the same sideband from zero-crossing times against an
   ideal clock (narrow-band PM, beta/2); `lane_spur_dbc`: the sideband of
   ck0 - ck180 at 7 and 9 f_ref against 8 f_ref.
@@ -53,16 +86,78 @@ inj.measure_turns(setup, coarse, fine, strength="weak", amp=None, wsel=1,
 `measure_turns` takes the injection null from a locked run at (coarse, fine)
 and the free frequency there (null = settled error - asin(detuning / f_L) /
 2 pi f0), then holds the pulses off at 12 codes away so the tank drifts past
-the null, and reads early and late once a reference period.
+the null, and reads early and late once a reference period. The spur
+runs' lock points at tt give the opposite sign (a fast tank leads): null =
+settled error + asin(detuning / f_L) / 2 pi f0; measure_turns still
+subtracts. measure_injection's weak step comes 512 weak periods after the
+switch (640 ns, about 2.3 CPU hours), past the 40-minute time-out of a run.
 
 ## CPU
 
 Measured at tt on a shared machine (see each run's line in the bench log):
-pulse generator deck 70 s; a free run 45 to 55 s; the decks with the tank
-about 17 s of CPU a simulated nanosecond with KLU (73 s with the default
-solver, doc/failures/inj-bench-cpu.md).
+pulse generator deck 70 s; a free run 30 to 60 s; the decks with the tank
+13 to 14 s of CPU a simulated nanosecond with KLU (73 s with the default
+solver, doc/failures/inj-bench-cpu.md): the strong step run 722 s, the
+tracked spur run 2268 s, a spur run either side about 1700 s.
 
 ## Runs
+
+### Spur runs at tt, cells before commit 96b77fe
+
+Schematic, tt, amp code 1, weak_sel 1 (1/6 of the strong tail), injpair
+and pulsegen as they stood before commit 96b77fe (I_inj/I_osc 0.5). Run
+folders under build/wip/spur/tt (not committed); the bench's functions
+driven a step at a time (the code search, the tracked run with the strong
+step run, then the runs either side).
+
+- codes (free runs, 30 to 62 s CPU each): coarse 33, fine 41 nearest
+  12.8 GHz; free 12.800933 / 12.800157 / 12.799382 GHz at fine 40 / 41 /
+  42 (steps of -0.776 and -0.775 MHz).
+- strong step run at fine 41 (step_strong_c33_f041, 722 s CPU): f_L 18.85
+  MHz (tau 7.80 ns, g 0.148), pulse 43.44 ps wide, 103.5 ps after the
+  reference edge, swing 0.474 V a side. The strong lock points before the
+  switch at fine 40 and 42 give 20.7 MHz.
+- spur run at fine 41 (spur_c33_f041_w1; 32 strong periods, reference
+  step 10.49 ps with the switch, 96 weak, window of 16; 2268 s CPU): the
+  tank started 1.6 ps off its weak lock point and the window passed every
+  check (off-grid lines -79.8 dB, drift 0.002 ps over the window, 16 cycles
+  in every period). Tank sidebands -45.94 dBc (15 f_ref) and -50.29 dBc
+  (17 f_ref); phase-only -47.94 dBc; lane (ck0 - ck180) -55.43 dBc; weak
+  swing 0.408 V a side. Weak settling tau 27.4 ns: f_L 5.67 MHz (5.4 to
+  6.2 MHz as the fit starts 2 to 16 periods after the switch).
+- spur runs at fine 40 and 42 (48 weak periods, steps 13.66 and 11.28 ps
+  from the tracked run's fit with its weak f_L of 5.67 MHz; 1700 and
+  1707 s CPU): both refused, off-grid lines -48.2 and -48.1 dB, the phase
+  still moving 0.015 and 0.018 ps a period in the window. No figure. Fine
+  40 settled with tau 34 to 36 periods to a lock point 4.5 ps below fine
+  41's: with fine 41's the two lock points give a weak f_L of 2.22 MHz,
+  0.4 times the settling's. Fine 42's phase still rose after 80 weak
+  periods, its local constant lengthening from 150 to 270 periods as the
+  fit moves later: one step below, the weak lock sits near the edge of its
+  range (0.62 MHz of detuning against 2.22 MHz).
+
+So at the tracked code weak_sel 1 meets -40 dBc with 5.9 dB to spare; one
+step either side, the row's own case, has no figure at tt.
+
+### Spur runs at tt, cells of commit 96b77fe
+
+injpair at I_inj/I_osc 0.425 and the new pulsegen, same codes (not
+re-searched).
+
+- spur run at fine 40 (step 16.81 ps from the runs above, 48 weak periods;
+  1537 s CPU): strong lock point -55.6 ps against -60.2 before; after the
+  switch the phase rose 17 ps and still moved 0.12 ps a period in the
+  window: refused. The weak lock point of this design lies near or above
+  the strong one, not 12 ps below it.
+- spur run at fine 40 (step -4.10 ps, a guess from the record above, 100
+  weak periods; 2454 s CPU): passed every check (off-grid lines -62.7 dB,
+  drift 0.064 ps over the window, 16 cycles in every period). Tank
+  sidebands -51.98 dBc (15 f_ref) and -46.47 dBc (17 f_ref); phase-only
+  -53.53 dBc; lane -56.72 dBc. One step above the tracked code this design
+  meets -40 dBc with 6.5 dB to spare; one step below (fine 42) and the
+  tracked code were not run on it.
+
+### Earlier runs
 
 tt, schematic, `signoff sim signoff/nevquad.toml inj --corner tt --out
 build/wip/inj/tt -j 2` (amp code 1, weak_sel 1):
