@@ -58,7 +58,8 @@ loop: setup all
 loop-transistor: setup all
 	$(PYTHON) benches/loop/run.py transistor
 
-# Spur, weak f_L and turn phases on transistors: about 2.5 CPU hours a corner
+# Spur, weak f_L and turn phases on transistors: about 2 CPU hours a corner
+# (spur search, step, tracked code and both sides; measured at tt)
 inj-spur: setup all
 	$(PYTHON) benches/inj/run.py
 

@@ -14,11 +14,11 @@ C {devices/ipin.sym} -200 -60 0 0 {name=p3 lab=sw}
 C {devices/iopin.sym} -200 -30 0 0 {name=p4 lab=vlo}
 C {devices/iopin.sym} -200 0 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -200 30 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=2.1u l=2.1u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=2.07u l=2.07u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=tp}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=sa}
-T {6.6 fF, about 40 MHz a unit at tt} 40 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C2 model=cap_cmim w=2.1u l=2.1u m=1 spiceprefix=X}
+T {6.4 fF, about 39 MHz a unit at tt; 2.07 um, not 2.1, for fine range over 2 steps at slow} 40 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C2 model=cap_cmim w=2.07u l=2.07u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l3 lab=tn}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l4 lab=sb}
 T {matched to C1} 240 10 0 0 0.2 0.2 {}

@@ -221,7 +221,7 @@ fixes.
        counts as the null seen.
      - function_tb and the logic bench with dead bands of 0.3 and 0.7
        codes and the null at x.5.
-     - fixed in the RTL: function_tb locks and holds with dead bands of 0.3 and 0.7 codes; the cocotb bench on the phase plant still misses the 0.3-code case (logic_bench)
+     - met: function_tb and the logic bench (cocotb, plant model at each corner's parameters) lock and hold with dead bands of 0.3 and 0.7 codes; a pair of adjacent codes alternating three times counts as the null (logic bench failures 0, row logic_bench)
    * - L3
      - run_function.sh exited 0 whatever the failure count.
      - check cannot fail
@@ -238,7 +238,7 @@ fixes.
        measured on transistors at each corner, in both strengths, and the
        settling run takes them; g = 1 - exp(-T_ref/tau), f_L = f_ref g / 2 pi.
      - Injection bench turn phases; loop bench settling run.
-     - partly: g and f_L are one quantity in the fits and the model; the turn-phase run is written and tested on synthetic records but not run on transistors (inj_turn_phases, loop_turn_phases)
+     - partly: g and f_L are one quantity in the fits and the model, and the step is fitted against a twin run with no step; the weak turn phases were measured on the tank at tt (measure_turns: half-width 4.5 ps, centre 7.5 ps late of the weak null), strong ones only to 5 to 8 ps at slow and fast by the elflop bench; the settling run still takes a derived dead band (inj_turn_phases, loop_turn_phases)
    * - L5
      - The transistor run paired each decision with the wrong pulse, and its
        logic left reset after the run had ended.
@@ -248,7 +248,7 @@ fixes.
        settled error is taken before the step, and the logic leaves reset in
        its first two cycles.
      - Transistor run in the loop bench at every corner.
-     - built: the transistor run pairs decisions from refdiv8's state bits; its one run at tt (schematic) read count_error 0 and 10 sign errors, elflop reading early and late both high (lock_sign); it runs as make loop-transistor, outside CI (lock_count)
+     - partly: the transistor run pairs decisions from refdiv8's state bits; the 10 sign errors of its first tt run were elflop sampling a steady phase (mended: elflop-steady-phase.md); with the mended elflop it read count_error 0 at tt and slow and 2 sign errors, both in the tank's first periods from its initial condition; it does not start in lock, so model_error_pct is undecided; fast not run; outside CI (lock_count, lock_sign, model_agreement)
    * - L6
      - The model's Python copy of the logic was one cycle short per count,
        hiding about 0.15 us of lock time.
@@ -256,7 +256,7 @@ fixes.
      - Lock time from the RTL itself against the plant model (cocotb on
        Icarus); the copy is no longer used for lock time.
      - Logic bench sweep; model bench lock_time_us.
-     - fixed in structure: nothing imports model/logic.py; lock time comes from the RTL in cocotb, whose sweep still misses (lock_time, logic_bench)
+     - fixed: model/logic.py is deleted; the logic bench's sweep of the RTL against the plant model reads a worst lock time of 3.308 us (slow); the row's own figure waits for the model bench's parameter file (lock_time)
    * - L7
      - HBT Vce reached 1.578 V (core) and 1.668 V (injection pair) at fast
        with a fixed tail.
@@ -288,7 +288,7 @@ fixes.
      - div8 biased from cnt_clr to the read-out only, tails sized for their
        real Vds, every block's current printed.
      - Transistor run power_mw and its current table.
-     - partly: div8 has its enable switch, qdiv and lanebuf tails were resized; the transistor run at tt read 48.48 mW, under 50 by 3 %, over the 45.9 mW budget, outside CI (power)
+     - partly: div8 has its enable switch, qdiv and lanebuf tails were resized, pulsegen draws 4.63 mA (7.45) and injpair 2.20 mA strong at amp code 4 (2.56) in benches/inj/pulsegen.cir; the last transistor run at tt, made with the mended elflop (3.20 mA) and the earlier pulsegen (7.61 mA), read 51.96 mW; no transistor run with the revised pulsegen yet (power)
    * - L11
      - Lane duty was measured single-ended and no duty_pct was printed.
      - misreports a row
@@ -344,7 +344,7 @@ hand arithmetic.
        time while the decisions stay dead.
      - function_tb and logic bench: a band drifting half a code in locked
        mode.
-     - fixed in the RTL (function_tb drift and hunt cases); the cocotb bench's drifting band passes at tt and slow and misses at fast (logic_bench)
+     - met: function_tb's drift and hunt cases, and the logic bench's drifting band at tt, slow and fast (failures 0)
    * - V2
      - Switching div8's tails on drew 0.35 pC from nbias, leaving every tail
        about 30 % low when the window opened.
@@ -359,14 +359,14 @@ hand arithmetic.
      - blocks lock
      - Every fine bit at Wf = 128, ending at the bin centre, compare ">=".
      - Logic bench sweep prints the worst turn-on detuning.
-     - built in the RTL; the cocotb sweep on a planned 6-bit plant reads a worst turn-on detuning of 16.6 MHz (logic_bench)
+     - met on the plant model: every sweep point locks with count errors -1, 0 and +1 (logic bench failures 0); the worst turn-on detuning is 14.53 MHz at fast, where the plant's strong f_L is 19.0 MHz, and 14.11 MHz at slow against 13.2 MHz, where acquire walks the code in before the pulses hold; the plant's f_L are the loop fits of commit 2d08a0a, before pulsegen and injpair were revised (plant_params_stale)
    * - V4
      - The worst lock time held a second fine search.
      - misses a row
      - No second fine search; a 3-bit re-centre from the code that the band
        pick's counts predict, only outside [16, 112].
      - Logic bench worst lock time over the sweep.
-     - built in the RTL; the cocotb sweep finds the 3-bit re-centre window too narrow for the prediction's error (logic_bench)
+     - met on the plant model: the coarse search ends with a 4-bit long-window search over 16 codes, so no sweep point needs the re-centre; the re-centre window itself is unchanged (logic bench failures 0)
    * - V5
      - A fixed tail cannot hold Vce under 1.5 V at fast and 0.3 V of swing
        at slow.
@@ -397,7 +397,7 @@ hand arithmetic.
      - Locked-mode dead band half-width 2.5 to 8 ps at every corner, centred
        on the injection null.
      - Injection bench weak-mode turn phases.
-     - partly: the pulse generator's weak-mode dead band reads 4.97, 6.75 and 3.56 ps half-width at tt, slow and fast at its outputs (benches/inj/pulsegen.cir); not yet measured on the tank (inj_turn_phases)
+     - partly: the pulse generator's weak-mode dead band reads 5.08, 6.47 and 5.57 ps half-width at tt, slow and fast at its outputs after its power revision (benches/inj/pulsegen.cir); on the tank at tt elflop's weak band is 4.5 ps half-width but its centre lies 7.5 ps late of the weak null (inj_turn_phases, pulsegen_strobe_centre)
    * - W4
      - Lock time grew to 4.3 to 4.8 us worst with the extra coarse bit, the
        finer step and the weak settling.
@@ -405,4 +405,4 @@ hand arithmetic.
      - Top three coarse bits at Wc = 16, acquire two codes a step, weak at
        the first reversal, lock detection during weak settling.
      - Logic bench worst lock time over the sweep at every corner.
-     - built in the RTL; the cocotb sweep on a planned 6-bit plant reads a worst lock time of 7.2 us (lock_time, logic_bench)
+     - met on the plant model: worst lock time 3.141, 3.308 and 3.153 us at tt, slow and fast over the logic bench's sweeps (1.21 times under the 4 us limit); the row's figure from the model bench is not yet printed (lock_time)

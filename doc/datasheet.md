@@ -67,13 +67,13 @@ Each block's schematic carries the reasons for its sizes beside the devices.
 | coil | pi model, 0.25 nH a side, Q = 10 at 12.8 GHz (no kit inductor model) | |
 | osc_core | cross-coupled npn13G2, bases AC-coupled and biased below vdd; tail from a 3-bit DAC (32 + 3 code units of 100 uA) | 4.1 mA at the calibrated code |
 | ampdet | HBT emitter followers into a 100 fF peak hold, StrongARM comparator on clk_lg; trip about 0.41 V a side | 0.2 mA |
-| bank_coarse | 6 binary MIM units behind LV NMOS switches, HV pull-ups, switch nodes held at 0.07 vdd; about 40 MHz a step at tt | |
+| bank_coarse | 6 binary units of two 2.07 um MIM behind LV NMOS switches, HV pull-ups, switch nodes held at 0.07 vdd; about 39 MHz a step at tt | |
 | bank_fine | 128 unary switched MOS-capacitor units behind 135 fF series couplers; 0.69 to 0.89 MHz a step | |
-| pulsegen | CMOS-to-CML input (HV), two equal CML delay cells with HV trims, single-level NOR, strobe gates copying the NOR's edges; weak input widens the strobe spacing | 7.45 mA |
-| injpair | npn13G2 pair on the tank; tail scaled from the same DAC as osc_core (half its units), weak mode 1/5 to 1/8 of it by wsel | 2 mA strong |
+| pulsegen | CMOS-to-CML input (HV), two equal CML delay cells with HV trims held near threshold on a 0.37 vdd divider, single-level NOR, strobe gates copying the NOR's edges against their own reference; weak input widens the strobe spacing | 4.63 mA |
+| injpair | npn13G2 pair on the tank; tail mirrored 0.85:1 from the same DAC as osc_core's half, weak mode 1/5 to 1/8 of it by wsel | 2.2 mA strong at amp code 4 |
 | qdiv | CML master-slave divide-by-two, HBT data pairs, AC-coupled MOS clock pair | 6 mA |
 | lanebuf | CML buffer into 50 fF a side | 4 mA each |
-| elflop | CML flops: I at the pulse's leading edge, Q at its trailing edge | 2.7 mA |
+| elflop | CML flops: at each strobe one flop samples the qdiv phase that turns there and one the steady phase; a CML XNOR removes the divider state (early = Q xnor I at the leading strobe, late = I xnor Q at the trailing one) | 3.2 mA |
 | div8buf, div8 | always-biased input buffer, gate after it, three clearable CML stages behind series enable switches | 1.7 mA, 6.1 mA enabled |
 | cml2cmos | CML to vdig CMOS | 0.3 mA each |
 | tspc_cnt | 10-bit TSPC ripple counter, first stage on the falling edge of div8's bit 2 | |
