@@ -31,38 +31,45 @@ the reference spur grows with the injection bandwidth.
 
 The table below gives each row with its figures at tt, slow and fast from
 the last whole `signoff run`, made by `.ci/run` on a clean clone of commit
-2d08a0a (SIGNOFF OPEN: every miss stands in `signoff/pending`). Every figure
-is from schematic netlists, the RTL, or the settling run, whose oscillator
-and dividers are behavioural and fitted at the corner by transistor runs of
-the tank and the injection; no block is drawn yet.
+33c8b06 (SIGNOFF OPEN, 18 of 36 specification items passed: every miss
+stands in `signoff/pending`). Every figure is from schematic netlists, the
+RTL, or the settling run, whose oscillator and dividers are behavioural and
+fitted at the corner by transistor runs of the tank and the injection; no
+block is drawn yet.
 
 | row | limit | tt / slow / fast | run | kind |
 |---|---|---|---|---|
-| range_low | at most 12.48 GHz | 11.740 / 11.245 / 12.303 GHz | osc bench | schematic |
-| range_high | at least 13.12 GHz | 14.274 / 13.755 / 14.798 GHz | osc bench | schematic |
-| band_overlap | at least 30 % | 119.8 / 80.3 / 165.4 % | osc bench | schematic |
-| fine_step | at most 8 MHz | 0.799 / 0.713 / 0.839 MHz | osc bench | schematic |
-| injection_bandwidth | at most 80 MHz | 16.46 / 13.24 / 19.03 MHz | inj bench (the loop's strong step run) | schematic |
+| range_low | at most 12.48 GHz | 11.837 / 11.334 / 12.402 GHz | osc bench | schematic |
+| range_high | at least 13.12 GHz | 14.303 / 13.780 / 14.831 GHz | osc bench | schematic |
+| band_overlap | at least 30 % | 128.8 / 89.9 / 176.7 % | osc bench | schematic |
+| fine_step | at most 8 MHz | 0.813 / 0.713 / 0.846 MHz | osc bench | schematic |
+| injection_bandwidth | at most 80 MHz | 14.58 / 11.68 / 16.70 MHz | inj bench (the loop's strong step run against its twin) | schematic |
 | lock_typical | 1 | 1 | loop bench, settling run | behavioural blocks fitted at the corner, RTL |
 | lock_corners | 1 | 1 / 1 / 1 | loop bench, settling run | as lock_typical |
-| residual_detuning | at most 8 MHz | 0.079 / 0.167 / 0.164 MHz | loop bench, settling run | as lock_typical |
+| residual_detuning | at most 8 MHz | 0.429 / 0.397 / 3.445 MHz | loop bench, settling run (3.5 us) | as lock_typical |
 | logic_reset | 0 | 0 | logic bench, Icarus reset test | RTL |
-| logic_bench | 0 failures | 1598 (missed, pending) | logic bench, cocotb on the plant model | RTL and model |
+| logic_bench | 0 failures | 0 | logic bench, cocotb on the plant model at each corner's parameters | RTL and model |
 | count_window_64, count_window_128 (own rows) | exactly 64, 128 | 64, 128 at every corner | winsync bench | schematic |
 | early_retimed, late_retimed (own rows) | 0 | 0 at every corner | winsync bench | schematic |
-| vce_tank (own row) | at most 1.5 V | 1.321 / 1.369 / 1.337 V | osc bench | schematic |
-| lv_oxide_osc (own row) | at most 1.32 V | 1.491 / 1.398 / 1.574 V (missed, pending) | osc bench | schematic |
-| fine_step_weak (own row) | at most 0.9 MHz | 0.799 / 0.713 / 0.839 MHz | osc bench | schematic |
-| fine_range (own row) | at least 2 coarse steps | 2.541 / 2.001 / 2.714 | osc bench | schematic |
-| swing_calibrated (own row) | 0.40 to 0.45 V | 0.413 / 0.419 / 0.408 V | osc bench, calibrated by ampdet | schematic |
-| load_shift (own row) | at most 1 fine step | 1.615 / 2.123 / 0.998 (missed, pending) | osc bench | schematic |
+| vce_tank (own row) | at most 1.5 V | 1.322 / 1.369 / 1.338 V | osc bench | schematic |
+| lv_oxide_osc (own row) | at most 1.32 V | 1.494 / 1.402 / 1.572 V (missed, pending) | osc bench | schematic |
+| fine_step_weak (own row) | at most 0.9 MHz | 0.813 / 0.713 / 0.846 MHz | osc bench | schematic |
+| fine_range (own row) | at least 2 coarse steps | 2.548 / 2.163 / 3.067 | osc bench | schematic |
+| swing_calibrated (own row) | 0.40 to 0.45 V | 0.420 / 0.427 / 0.415 V | osc bench, calibrated by ampdet | schematic |
+| load_shift (own row) | at most 1 fine step | 1.600 / 2.295 / 0.995 (missed, pending) | osc bench | schematic |
 | ref_spur, quad_error, quad_error_corners, lane_duty, lane_duty_corners, monitor_flags, jitter, lock_time, counter, lock_count, lock_sign, model_agreement, power, logic_route, logic_setup, logic_hold | | not measured in CI | | see signoff/pending |
+
+The residual detuning at fast is the settling run's code before the
+centring has found the dead band's second edge: the run takes the strong
+f_L (16.7 MHz) for the weak strength as well, which makes its derived dead
+band about nine codes wide (signoff/pending, logic_centring).
 
 Rows that are not met, and parts that are not built, are listed with their
 reasons, and the design-run figures reached, in `signoff/pending`, which CI
-prints. That CI run took 66 minutes on 8 cores, over the 60 it should keep
-to: the osc bench holds 64 coarse bands at every corner, and the inj and
-loop benches each run the strong step run of the tank with every load.
+prints. That CI run took 72 minutes on 8 cores (its sign-off part 66), over
+the 60 it should keep to: the osc bench holds 64 coarse bands at every
+corner, the inj and loop benches each run the strong step run and its twin,
+and the settling run now lasts 3.5 us.
 
 ## 3. Use
 
@@ -74,8 +81,9 @@ project's tests (the command that CI runs besides sign-off).
     make test
 
 Longer runs stay outside CI: `make loop-transistor` runs the closed loop
-with every analog block as transistors, started in lock; `make inj-spur`
-runs the injection bench's spur, weak-lock and turn-phase runs;
+with every analog block as transistors, started at the injection fit's
+lock point; `make inj-spur` runs the injection bench's spur, weak-lock and
+turn-phase runs;
 `make model-bench CORNER=tt` runs the model bench (block noise, ISF,
 counter chain, then the model); `make sweep` runs the RTL's lock-time
 sweeps on the plant model at every corner and records them in

@@ -89,21 +89,23 @@ committed cells, at the typical corner unless stated.
 
 | figure | value | run |
 |---|---|---|
-| tuning range, tt / slow / fast | 11.74 to 14.27 / 11.24 to 13.75 / 12.30 to 14.80 GHz | schematic, osc bench |
-| least coarse band overlap, tt / slow / fast | 119.8 / 80.3 / 165.4 % | schematic, osc bench |
-| coarse step near 12.8 GHz, tt / slow / fast | 37.7 / 43.8 / 36.7 MHz | schematic, osc bench |
-| largest fine step, tt / slow / fast | -0.80 / -0.71 / -0.84 MHz (a higher code lowers the frequency) | schematic, osc bench |
-| fine range in coarse steps, tt / slow / fast | 2.54 / 2.00 / 2.71 | schematic, osc bench |
-| calibrated amp code and swing a side, tt / slow / fast | 1, 0.413 V / 6, 0.419 V / 0, 0.408 V | schematic, osc bench with ampdet |
-| largest HBT Vce on the tank, tt / slow / fast | 1.32 / 1.37 / 1.34 V | schematic, osc bench |
-| search-to-lock load shift, tt / slow / fast | 1.29 / 1.51 / 0.84 MHz | schematic, osc bench |
-| injection bandwidth f_L (strong), tt / fast | 16.5 / 19.0 MHz from the settling after a 10 ps reference step | schematic, loop fit deck |
-| weak f_L, tt | about 4.1 MHz (weak_sel 1) | schematic, spur bench's step run, record still settling |
-| pulse width tau, tt / slow / fast | 43.5 / 40.8 / 40.9 ps | schematic, benches/inj/pulsegen.cir |
-| strobe dead band half-width, strong / weak, tt / slow / fast | 2.05 / 4.97, 3.82 / 6.75, 0.66 / 3.56 ps | schematic, benches/inj/pulsegen.cir, at pulsegen's outputs |
-| closed loop, tt / fast | locked; residual detuning 0.079 / 0.164 MHz | behavioural oscillator and dividers fitted at the corner, RTL in d_cosim (settling run) |
-| power, locked, tt | 48.48 mW (strong injection, div8 disabled) | schematic, transistor run of the loop |
+| tuning range, tt / slow / fast | 11.84 to 14.30 / 11.33 to 13.78 / 12.40 to 14.83 GHz | schematic, osc bench (sign-off run of 33c8b06) |
+| least coarse band overlap, tt / slow / fast | 128.8 / 89.9 / 176.7 % | schematic, osc bench (same run) |
+| coarse step near 12.8 GHz, tt / slow / fast | 37.6 / 40.9 / 32.4 MHz | schematic, osc bench (same run) |
+| largest fine step, tt / slow / fast | -0.81 / -0.71 / -0.85 MHz (a higher code lowers the frequency) | schematic, osc bench (same run) |
+| fine range in coarse steps, tt / slow / fast | 2.55 / 2.16 / 3.07 | schematic, osc bench (same run) |
+| calibrated amp code and swing a side, tt / slow / fast | 1, 0.420 V / 6, 0.427 V / 0, 0.415 V | schematic, osc bench with ampdet (same run) |
+| largest HBT Vce on the tank, tt / slow / fast | 1.32 / 1.37 / 1.34 V | schematic, osc bench (same run) |
+| search-to-lock load shift, tt / slow / fast | 1.30 / 1.64 / 0.84 MHz | schematic, osc bench (same run) |
+| injection bandwidth f_L (strong), tt / slow / fast | 14.6 / 11.7 / 16.7 MHz from the settling after a 10 ps reference step, against a twin run with no step | schematic, inj bench (same run) |
+| weak f_L, tt | 5.67 MHz from the settling after the hand-over, 2.22 MHz from the lock points of two codes (weak_sel 1, cells before 96b77fe) | schematic, spur runs (build/wip/spur/tt) |
+| reference spur, tt | -45.94 dBc at the tracked code (cells before 96b77fe), -46.47 dBc one fine step above it (revised cells); one step below not measured | schematic, spur runs |
+| pulse width tau, tt / slow / fast | 42.37 / 42.16 / 43.88 ps | schematic, benches/inj/pulsegen.cir |
+| strobe dead band half-width, strong / weak, tt / slow / fast | 0.84 / 5.08, 2.24 / 6.47, 1.39 / 5.57 ps | schematic, benches/inj/pulsegen.cir, at pulsegen's outputs |
+| closed loop, tt / slow / fast | locked; residual detuning 0.429 / 0.397 / 3.445 MHz after 3.5 us | behavioural oscillator and dividers fitted at the corner, RTL in d_cosim (settling run, sign-off run of 33c8b06) |
+| power, locked, tt | 51.96 mW (strong injection, div8 disabled; pulsegen before its power revision, 7.61 mA; elflop 3.20 mA) | schematic, transistor run of the loop (build/wip/elflop/tr_tt_amp1) |
 | counter, tt / fast | exact in 4 windows at 12.80 to 13.10 GHz / at 14.0 GHz; fails at slow | schematic, benches/counter |
+| lock time from power-up, worst over the sweeps, tt / slow / fast | 3.141 / 3.308 / 3.153 us; held code within 0.51 fine codes of the null | RTL against the plant model (logic bench; plant from the cells of 2d08a0a) |
 | oscillator phase noise L(1 MHz), free running, tt / slow | -105.4 / -105.9 dBc/Hz, white part only | estimate from device noise: ISF of 24 charge kicks and .noise at 16 frozen bias points (model bench design runs) |
 | edge jitter of qdiv / lanebuf / pulsegen, tt | 14.1 / 10.3 / 28.7 fs rms | estimate from .noise at the frozen switching edges |
 | refmon time-out, tt / slow / fast | 51.4 / 63.2 / 41.6 ns | schematic, refmon alone (earlier revision) |
