@@ -23,7 +23,7 @@ C {devices/iopin.sym} -800 -740 0 0 {name=p15 lab=vss}
 T {qdiv: I toggles at the tank's rising crossing (vd = tp - tn),} -800 -620 0 0 0.2 0.2 {}
 T {Q at its falling crossing; in lock the falling crossing sits at} -800 -600 0 0 0.2 0.2 {}
 T {the pulse's leading edge and the rising one at its trailing edge.} -800 -580 0 0 0.2 0.2 {}
-T {So the lead strobe samples Q and the trail strobe samples I. The} -800 -560 0 0 0.2 0.2 {}
+T {So the leading strobe samples Q and the trailing strobe samples I. The} -800 -560 0 0 0.2 0.2 {}
 T {divider's state (which way that edge goes, set at power-up) is} -800 -540 0 0 0.2 0.2 {}
 T {taken from the other phase at the same strobe: each decision is} -800 -520 0 0 0.2 0.2 {}
 T {the XNOR of the two samples, i.e. I XNOR Q (the tank re-derived,} -800 -500 0 0 0.2 0.2 {}

@@ -212,7 +212,7 @@ T {local wire} 270 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 1150 0 0 {name=R15 w=1e-6 l=2.62e-6 model=rppd body=vss spiceprefix=X b=0}
 C {devices/lab_pin.sym} 400 1120 0 0 {name=l117 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 400 1180 0 0 {name=l118 sig_type=std_logic lab=tr_n}
-T {as the lead buffer} 420 1140 0 0 0.2 0.2 {}
+T {as the leading buffer} 420 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 500 1150 0 0 {name=R16 w=1e-6 l=2.62e-6 model=rppd body=vss spiceprefix=X b=0}
 C {devices/lab_pin.sym} 500 1120 0 0 {name=l119 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 500 1180 0 0 {name=l120 sig_type=std_logic lab=tr_p}
@@ -340,7 +340,7 @@ T {trail strobe gate: the NOR's closing edge, outputs crossed, full swing} 1000 
 C {sg13g2_pr/rppd.sym} 1000 1750 0 0 {name=R21 w=1e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0}
 C {devices/lab_pin.sym} 1000 1720 0 0 {name=l207 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1000 1780 0 0 {name=l208 sig_type=std_logic lab=trail_n}
-T {500 ohm: 0.3 V at 0.6 mA; its edge is a pull-down, so it runs faster than the lead gate to match the NOR} 1020 1740 0 0 0.2 0.2 {}
+T {500 ohm: 0.3 V at 0.6 mA; its edge is a pull-down, so it runs faster than the leading gate to match the NOR} 1020 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1100 1750 0 0 {name=R22 w=1e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0}
 C {devices/lab_pin.sym} 1100 1720 0 0 {name=l209 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1100 1780 0 0 {name=l210 sig_type=std_logic lab=trail_p}

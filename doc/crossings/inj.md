@@ -23,7 +23,7 @@ Limits: tau 42 +- 3 ps; strong-mode dead band 0 to 3 ps half-width with
 the spacing at least T0/2 = 39.06 ps (below it early and late overlap);
 weak 2.5 to 8 ps; no LV device above 1.32 V across any two terminals;
 pulsegen 5.0 mA and injpair 2.0 mA strong at tt (budget). The strobe centre
-is the midpoint of the lead and trail strobes against the pulse centre at
+is the midpoint of the leading and trailing strobes against the pulse centre at
 the pulse generator's pins (elflop's replicas add the injection pair's and
 qdiv's delays after that).
 

@@ -14,7 +14,7 @@ in: the tank's rising crossing at -35.2 ps, I's edge 11.4 ps after it; the
 falling crossing at +2.6 ps, Q's edge 11.4 ps after it; elflop's lead clock
 (the level-shifted strobe at its clock pair) at -3.1 ps, its trail clock at
 +37.8 ps. In lock the tank's falling crossing sits at the pulse's leading
-edge, so at the lead strobe it is Q that turns and I stands still (39 ps
+edge, so at the leading strobe it is Q that turns and I stands still (39 ps
 from its edges), and at the trail strobe I turns. The early flop sampled I
 at lead and the late flop Q at trail: both read a steady level, 1 and 1 in
 the divider state of that run (by the same reading 0 and 0 in the other),

@@ -20,7 +20,7 @@ late_p/n and the bench prints their extremes. Open; lock_sign stays in
 signoff/pending.
 
 Cause found later (doc/failures/elflop-steady-phase.md): in lock the
-tank's falling crossing sits at the pulse's leading edge, so at the lead
+tank's falling crossing sits at the pulse's leading edge, so at the leading
 strobe qdiv's Q output turns while I is steady, and the early flop sampled
 I, the late flop Q at the trailing strobe: each read a steady level, 1/1
 in that run's divider state, whatever the phase. elflop now samples the

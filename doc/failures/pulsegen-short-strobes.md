@@ -3,7 +3,7 @@
 A first locked-mode version took both strobes from the NOR's output through
 two buffers (lead in phase, trail crossed), so that the spacing would equal
 the pulse by construction. Each strobe was then a 40 ps pulse that never
-settled: in the design run at slow (build/wip/inj/pg, schematic) the lead
+settled: in the design run at slow (build/wip/inj/pg, schematic) the leading
 strobe reached +0.14 V and the trail strobe -0.09 V in strong mode, and the
 trail strobe only +0.001 V in weak mode, so elflop's late flop would get no
 clock edge. The switched trims looked as if they narrowed the spacing only

@@ -1,6 +1,6 @@
 # pulsegen: strobes spaced wider than the pulse, strong dead band 3 to 9 ps
 
-The first pulse generator took the lead strobe from the buffer of the
+The first pulse generator took the leading strobe from the buffer of the
 reference and the trail strobe from the buffer of the delay line, and formed
 the pulse from the same two signals in a single-level NOR. The NOR's opening
 edge is an RC rise and its closing edge a pull-down, so the pulse came out
