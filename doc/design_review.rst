@@ -317,7 +317,7 @@ fixes.
        0.9 MHz; locked-mode dead band wider than one code's phase move.
      - Injection bench spur_dbc at every corner, tracked code and one step
        either side.
-     - built, not measured: two strengths from injpair's tail (weak_sel reset 1, 1/6 of strong), 6-bit coarse bank, fine step under 0.9 MHz; the spur run exists as make inj-spur and has not finished at any corner (ref_spur)
+     - partly measured: two strengths from injpair's tail (weak_sel reset 1, 1/6 of strong), 6-bit coarse bank, fine step under 0.9 MHz at every corner; spur runs at tt (schematic, benches/inj/run.py, outside CI): -45.94 dBc at the tracked code on the cells before 96b77fe, -46.47 dBc one fine step above it on the revised cells; one step below, slow and fast not measured (ref_spur)
 
 4. Review of the revision
 =========================
@@ -375,14 +375,14 @@ hand arithmetic.
        osc_core and injpair, 0.40 to 0.45 V a side.
      - Oscillator bench at the corners and crossings with the calibrated
        code; logic bench amplitude case.
-     - met at the corners: the calibration picks codes 1, 6 and 0 and holds 0.413, 0.419 and 0.408 V a side at tt, slow and fast (osc bench, row swing_calibrated); missed at the ss -40 C crossing, 0.366 V at the top code (swing_crossing); the swing at the band that holds 12.8 GHz reads 0.38 to 0.47 V, because the swing grows with frequency
+     - met at the corners: the calibration picks codes 1, 6 and 0 and holds 0.420, 0.427 and 0.415 V a side at tt, slow and fast (osc bench in the sign-off run of 33c8b06, row swing_calibrated); missed at the ss -40 C crossing, 0.366 V at the top code (swing_crossing); the swing at the band that holds 12.8 GHz reads 0.38 to 0.47 V, because the swing grows with frequency
    * - W1
      - The spur budget added its two lines in power; they add in amplitude.
      - costs margin
      - Amplitude sum budgeted; the weak strength set from the measured weak
        spur at each corner.
      - Injection bench spur_dbc.
-     - not measured: no spur figure yet (ref_spur)
+     - partly measured: the tank's two sidebands at tt read -45.94 and -50.29 dBc at the tracked code (cells before 96b77fe), the worse side is judged; slow and fast not measured (ref_spur)
    * - W2
      - A fixed weak fraction could not meet both ends at the plan's f_L
        spread.
@@ -390,7 +390,7 @@ hand arithmetic.
      - Fine step at most 0.9 MHz; shared tail DAC; weak fraction a register
        field whose default meets the row at every corner.
      - Injection bench spur_dbc at every corner; osc bench fine step.
-     - built: weak_sel register field, reset 1; fine step 0.69 to 0.89 MHz at slow and fast; the default is not yet shown against the spur (ref_spur)
+     - partly: weak_sel register field, reset 1; fine step 0.71 to 0.85 MHz at the corners (sign-off run of 33c8b06); the default meets -40 dBc at tt on the side measured, not yet at slow and fast or one step below (ref_spur)
    * - W3
      - A dead band set in ps had little room in weak mode.
      - blocks a row
