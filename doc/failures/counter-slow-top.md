@@ -55,3 +55,85 @@ Not mended in this revision. Left: the first cycles of the window at slow
 (not yet measured whether div8buf's output or the driver's grows too
 slowly there), the first TSPC stage at slow, the operating point at tt,
 then the whole bench (r0 to r7 and top) at slow, tt and fast.
+
+## Third look: the revision counts exactly in the runs made of it
+
+Design runs of the revision in build/wip/divchain/cells (schematic; the
+chained bench through `signoff sim` on a copy of the tree whose cells are
+the revision's, as the earlier runs were made; folders under
+build/wip/divchain/).
+
+Operating point. The bench's operating point failed at tt (tt_r4d, and
+again tt_r4f) on "time step too small" at div8buf's input HBT. The cause
+lies in div8 while it is off: with its enable switches open, the CML
+stages' tails and the clock driver's emitter node float, the first
+Newton step of the operating point gives NaN in an HBT's self-heating,
+and only gmin stepping or source stepping gets out of it, by chance of
+corner, phase and small changes (one stage alone converges directly with
+en high and needs gmin stepping with en low; design runs
+build/wip/divchain/w/nan*.cir). The bench refuses any "failed" line. Fix:
+a 31 kohm DC path on the clock driver's emitter node, and starting
+guesses (.nodeset lines inside div8 and div8buf) for the off state. The
+operating point then converged at all 27 corner and case pairs (r0 to r7
+and top at slow, tt and fast; operating points only, w/ops_tree5_*). Each
+later change of div8 moved the lottery again (the level shift at tt r4:
+w/ops_tree6_tt_r4; the 2.4 kohm shifts at tt r4: tt_r4r6), until the
+kit cells' outputs in div8 got starting guesses too; the final revision
+then converged with no failed line at every case at slow, tt and fast
+(w/ops_tree_r7_*, and the chained runs tt_r4r7, slow_r4r7).
+
+First TSPC stage. At slow s2 was a 0.1 to 0.9 V triangle: the tap's kit
+inv_1 drove tspc_cnt's clock, a wire and a buffer. A kit buf_4 behind the
+tap: the counter's first stage then toggled 34 times for 69 edges of d2
+(slow_top1f: 279 for 280, the stage before lost one cycle).
+
+Window opening. div8buf's gate edge kicked its park gate (vpark) 50 mV up
+for ten cycles, and the park pair took part of the tail while the gate was
+open; a MIM of 150 fF on vpark holds it. A wider pass switch (16 um) made
+div8buf's output symmetric but the first stage then missed cycles in
+steady state at slow (short decks w/wv1_slow to wv3_slow). With the clock
+pair at 10 and 30 um the first stage still missed the first input cycle as
+the window opened at slow (slow_top1f, slow_top1g: 279 for 280, toggles
+280 and 279); more tail current in every stage did not help (w/wc1_slow).
+Clock pairs of 15 and 25 um toggled on the second input edge instead of
+the third in a short deck (w/wp15n_slow), and the chained bench then read
+280 for 280 at slow (slow_top1h).
+
+Idle oxide. With the clock driver DC-coupled, its loads sit at vdd while
+div8 is off, and the first stage's clock gates with them: 1.573 V gate to
+body at fast (operating point, w/ops_tree5_fast_r5). Fix: no common load,
+and the first stage takes its clock through the same level shift as the
+later stages (2.15 kohm into one unit, bypassed by a 600 fF MIM): 1.30 V
+at fast (w/ops_tree6_fast_top); a 14 um square MIM lost input cycles at
+slow.
+
+Kit cells. In a stress deck at fast (the bench's deck with every node
+written, 14.0 GHz, one window; w/st_fast_S3a) the buffers of div8's pull
+delay, with no wire on their outputs, put a Miller kick 0.1 V over vdig:
+1.365 V across 34 kit devices; the first stage's gates reached 1.321 V and
+the later stages' 1.332 V as the divider turned off. Estimated wire of 5 fF
+on each logic node and level shifts of 2.4 kohm: 1.334 V, 20 kit devices
+of the pull delay over 1.32 V, no CML device over it, npn13G2 Vce at most
+1.388 V (w/st_fast_r6). Not mended: the kit cells' kick.
+
+Runs of the chained bench (schematic, one window of 16 reference cycles
+unless said; counts against the expected count):
+
+| corner | deck | revision | count | CPU | folder |
+|---|---|---|---|---|---|
+| slow | top1, 14.0 GHz | kc 95 ohm, s2 buffer, vpark MIM | 279 / 280 | 843 s | slow_top1f |
+| slow | top1 | level shift to stage 0, clock pair 10/30 um | 279 / 280 | 796 s | slow_top1g |
+| slow | top1 | clock pair 15/25 um | 280 / 280 | 899 s | slow_top1h |
+| slow | top1 | and wire on logic, shifts 2.4 kohm | 280 / 280 | 801 s | slow_top1r6 |
+| tt | r4, 13.0 GHz | level shift to stage 0, 10/30 um | 260 / 260 | 567 s | tt_r4g |
+| tt | top, two windows | level shift to stage 0, 10/30 um | 280, 280 | 966 s | tt_topg |
+| tt | r4 | final (with the logic nodesets) | 260 / 260 | 602 s | tt_r4r7 |
+| slow | r4, 13.0 GHz | final | 260 / 260 | 921 s | slow_r4r7 |
+| tt | top, two windows | final | 280, 280 | 1377 s | tt_topr7 |
+| fast | top1 (stress deck) | level shift to stage 0, 10/30 um | 280 / 280 | 1094 s | fast_stress1g |
+| fast | top1 | clock pair 15/25 um | 280 / 280 | 1209 s | fast_top1h |
+| fast | top1 (stress deck) | and wire on logic, shifts 2.4 kohm | 280 / 280 | 1121 s | w/st_fast_r6 |
+
+Left: the residue decks other than r4 at slow, tt and fast, r4 at fast,
+and top's second window at slow and fast, with the final revision; the
+kit cells' kick at fast; div8buf over its budget (1.19 mA at tt parked).
