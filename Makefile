@@ -13,7 +13,7 @@ MODEL_PARAMS ?= build/signoff/nevquad/spec/model/tt/params_tt.json
 LEAF_SCH   := $(wildcard cells/*.sch)
 LEAF_SPICE := $(patsubst cells/%.sch,build/cells/%.spice,$(LEAF_SCH))
 
-.PHONY: all cells logic setup test loop loop-transistor inj-spur model-bench sweep plots clean
+.PHONY: all cells logic setup test plant loop loop-transistor inj-spur model-bench sweep plots clean
 
 all: cells logic
 
@@ -49,12 +49,31 @@ test: setup all
 	bash tests/logic/run_function_fault.sh
 	bash tests/logic/run_cosim_smoke.sh
 
-# ---- main job: the typical closed loop ----------------------------------------
-# Fits and the settling run, as the loop bench runs them in CI
-loop: setup all
-	$(PYTHON) benches/loop/run.py settling
+# ---- corner characterisation ----------------------------------------------------
+# The osc and inj benches at tt, slow and fast, side by side (about 45 and 30
+# minutes a corner on 3 and 2 cores), collected into tests/cases/plant: the
+# loop bench's characterisation (refused by it once the cells change) and the
+# logic bench's plant runs; then model/params_*.json.
+plant: setup all
+	rm -rf build/plant
+	for corner in tt slow fast; do \
+	    for bench in osc inj; do \
+	        signoff sim signoff/nevquad.toml $$bench --corner $$corner \
+	            --out build/plant/$$corner/$$bench > build/plant.$$corner.$$bench.log 2>&1 && \
+	            echo "plant: $$bench at $$corner done" & \
+	    done; \
+	done; wait
+	$(PYTHON) -m model.plant_collect build/plant --label "make plant run"
+	$(PYTHON) -m model.plant_params
 
-# Transistor run of the loop alone, after the fits: about 50 minutes at tt
+# ---- main job: the typical closed loop ----------------------------------------
+# The transistor run and the settling run on the committed characterisation,
+# as the loop bench runs them in CI (about 40 minutes at tt on 2 cores)
+loop: setup all
+	$(PYTHON) benches/loop/run.py loop
+
+# Transistor run of the loop alone, after the calibration and the fits: about
+# an hour at tt
 loop-transistor: setup all
 	$(PYTHON) benches/loop/run.py transistor
 

@@ -205,3 +205,22 @@ def test_lock_record_known_answer(tmp_path, capsys, step_ps):
 def test_lock_record_missing_file_fails(tmp_path):
     with pytest.raises(OSError):
         measure.locked(str(tmp_path / "absent.dat"), 1e-9)
+
+
+def test_settling_fit_gives_the_final_phase_of_a_record_that_ends_early():
+    # a step from 8.6 ps towards a lock point of 25.3 ps, tau 8.9 ns, read
+    # for 2.5 tau: the final phase is the lock point, not the last value
+    time = np.arange(24) * 1.25e-9
+    for final, step in ((25.3e-12, -16.7e-12), (-13.0e-12, +9.0e-12)):
+        phase = final + step * np.exp(-time / 8.9e-9)
+        fitted_final, fitted_step, tau = measure.settling_fit(time, phase)
+        assert fitted_final == pytest.approx(final, abs=0.05e-12)
+        assert fitted_step == pytest.approx(step, rel=0.01)
+        assert tau == pytest.approx(8.9e-9, rel=0.01)
+        assert abs(phase[-1] - final) > 0.03 * abs(step)
+
+
+def test_settling_fit_refuses_a_record_shorter_than_two_constants():
+    time = np.arange(19) * 1.25e-9
+    with pytest.raises(ValueError, match="undecided"):
+        measure.settling_fit(time, 15e-12 - 10e-12 * np.exp(-time / 13e-9))

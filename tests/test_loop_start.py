@@ -99,3 +99,30 @@ def test_step_response_unequal_runs_fail():
         loop_run.step_response(np.zeros(30), np.zeros(31), T_OSC)
     with pytest.raises(loop_run.SimulationError):
         loop_run.step_response(np.zeros(1), np.zeros(1), T_OSC)
+
+
+# ---- transistor run's start after the warm-up -------------------------------------
+
+def test_probe_start_puts_the_first_pulse_before_the_first_usable_crossing():
+    crossings = 5.0e-9 + np.arange(20) * T_OSC          # last crossing 6.484 ns
+    delay, settled = 110.7e-12, 17.8e-12
+    start = loop_run.probe_start(crossings, 6.0e-9, delay, settled)
+    assert start >= 6.0e-9
+    # the pulse centre lands settled before a crossing, and no earlier one serves
+    crossing = start + delay + settled
+    assert np.min(np.abs(crossings - crossing)) < 1e-16
+    assert start - T_OSC < 6.0e-9
+
+
+def test_probe_start_moves_with_the_delay_not_against_it():
+    crossings = 5.0e-9 + np.arange(20) * T_OSC
+    early = loop_run.probe_start(crossings, 6.0e-9, 86e-12, 18.5e-12)
+    late = loop_run.probe_start(crossings, 6.0e-9, 152e-12, 14.5e-12)
+    for start, delay, settled in ((early, 86e-12, 18.5e-12), (late, 152e-12, 14.5e-12)):
+        assert np.min(np.abs(crossings - (start + delay + settled))) < 1e-16
+
+
+def test_probe_start_fails_without_a_crossing_after_the_warm_up():
+    crossings = 5.0e-9 + np.arange(10) * T_OSC          # last crossing 5.70 ns
+    with pytest.raises(loop_run.SimulationError, match="no tank crossing"):
+        loop_run.probe_start(crossings, 6.0e-9, 110e-12, 18e-12)

@@ -16,7 +16,7 @@ from model import plant_params                                          # noqa: 
 from model.plant import TuningCurve                                     # noqa: E402
 from model import params as parameters                                  # noqa: E402
 
-RUNS = ROOT / "tests" / "cases" / "plant"
+RUNS = ROOT / "tests" / "cases" / "plant_known"     # the runs of 2d08a0a, frozen
 
 
 def edges(top_ghz=14.0, step_mhz=40.0, span_mhz=100.0):
@@ -129,4 +129,4 @@ def test_committed_files_have_six_coarse_bits_and_name_planned_values(corner):
     data = parameters.load(ROOT / "model" / f"params_{corner}.json")
     assert data["tank"]["coarse_bits"] == 6 and len(data["tank"]["table_f_ghz"]) == 64
     assert data["sources"]["injection"]["weak_lock_range_mhz"].startswith("planned, not measured")
-    assert "2d08a0a" in data["sources"]["injection"]["lock_range_mhz"]
+    assert plant_params.RUN in data["sources"]["injection"]["lock_range_mhz"]

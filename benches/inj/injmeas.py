@@ -94,7 +94,12 @@ def unwrap_about(phase):
 # settling of a phase record
 # -----------------------------------------------------------------------------
 def settling_time_constant(time, phase):
-    """Time constant of phase(t) = final + step exp(-(t - t0) / tau).
+    """Time constant of phase(t) = final + step exp(-(t - t0) / tau)."""
+    return settling_fit(time, phase)[2]
+
+
+def settling_fit(time, phase):
+    """final, step and tau of phase(t) = final + step exp(-(t - t0) / tau).
 
     A least-squares fit of all three terms, so a record that ends before the
     phase has fully settled is not biased by its last values.  A record that
@@ -129,7 +134,7 @@ def settling_time_constant(time, phase):
     residual = phase - settling(elapsed, final, step, rate)
     if np.sqrt(np.mean(residual ** 2)) > 0.1 * abs(step):
         raise ValueError("record is not an exponential settling")
-    return tau
+    return float(final), float(step), tau
 
 
 def bandwidth_hz(time_constant):

@@ -20,12 +20,28 @@
 # takes. The decks are plain ngspice decks; this script writes their .param
 # values, runs them and reads their results.
 #
-#   run.py loop          the bench: all of the above
+#   run.py loop          the sign-off bench: the transistor run and the
+#                        settling run side by side, both on the corner's
+#                        characterisation (below)
 #   run.py transistor    fits, then the transistor run (make loop-transistor)
 #   run.py settling      fits, then the settling run
-#   run.py inj           fits only, f_L printed
+#   run.py inj           fits only, f_L printed; writes characterisation.json
+#   run.py replay DIR    the inj bench's measurement read again from the run
+#                        folders of an earlier inj bench run in DIR (no
+#                        simulation; every deck's parameters must match)
+#
+# The characterisation: the fits take about an hour a corner, the same
+# decks as the inj bench, whose run folder gets characterisation.json (tank
+# fit, injection fit, and a digest of the circuit they ran on). The loop
+# bench reads tests/cases/plant/<corner>/characterisation.json and refuses
+# it when the digest differs from the cells being signed off; `make plant`
+# writes it again from a run of the inj bench.
 
+import hashlib
+import importlib.util
+import json
 import math
+import os
 import pathlib
 import re
 import subprocess
@@ -45,7 +61,7 @@ import loopmeas                     # noqa: E402
 import lockmeas                     # noqa: E402
 import settling                     # noqa: E402
 from model import step              # noqa: E402
-from spice import Setup, SimulationError, children_cpu  # noqa: E402
+from spice import LEVELS, Setup, SimulationError, check_log, children_cpu, param_text  # noqa: E402
 
 # ---- settings -----------------------------------------------------------------
 
@@ -69,9 +85,12 @@ FIT_AFTER    = 26               # injection fit: cycles after the step, two sett
 TWIN_AGREE   = 0.3e-12          # injection fit: step and twin runs apart before the step
 NULL_RANGE   = 10e-12           # injection fit: settled phase from the crest, at most
 PHASE_STEP   = 10e-12           # reference phase step
-SWING_IC     = 0.6              # differential tank start, V
-# Tail DAC code of the fits and of the transistor run (the logic's preset):
-# the reset code, until the osc bench gives each corner's calibrated code.
+# Tail DAC code: the fits and the transistor run hold the code the logic's
+# amplitude calibration gives at the corner (the osc bench's decks, run
+# first by every mode that fits); the tank's frequency moves with it (tt: 10
+# MHz at fine 0 of the band between codes 1 and 4; fast: 38 MHz between 0
+# and 4). AMP_CODE, the logic's reset code, serves the replay of runs made
+# before the fits took the calibrated code.
 AMP_CODE     = 4
 
 # Transistor run (L5). refdiv8 leaves reset on reference edge 0 and enters
@@ -81,24 +100,27 @@ AMP_CODE     = 4
 # takes at edge 12 and the logic reads at edge 16, five cycles after the
 # step. The phase before the step is the mean over pulses 7 to 10; signs
 # are judged against the injection null (transistor_figures).
-TR_EDGES     = 30               # reference edges in the run: two strong
-                                # settling constants (up to 10 ns) after the step
+TR_EDGES     = 40               # reference edges in the run: 29 cycles, two strong
+                                # settling constants up to 18 ns, after the step
 TR_STEP_EDGE = 11
 TR_SETTLED   = 4                # pulses before the step averaged
-TR_START_PERIODS = 2            # periods of the tank's start, not counted
-# Strength in which the step is judged: strong. Its settling constant is a
-# few reference cycles (f_L 15 to 26 MHz), so the 18 cycles after the step
-# hold two of them; weak settles in about 50 ns, past a run of 30 cycles.
-# START_WEAK = 0: the logic starts in acquire, strong, and takes no step
-# before the run ends (its first decision is read on edge 24).
+TR_START_PERIODS = 0            # periods of the tank's start, not counted
+TR_RESET     = 0.1e-9           # host reset released: the logic's codes reach the banks
+TR_WARMUP    = 6.0e-9           # the banks settle (about 5 ns) before the reference starts
+TR_PROBE     = 0.45e-9          # probe run's crossings after the warm-up, then its
+TR_PROBE_LAG = 0.2e-9           # one reference edge, read for the reference's lag
+# Strength in which the step is judged: strong. Its settling constant is 6
+# to 13 reference cycles (f_L 18.7 to 9.6 MHz at the calibrated tail codes),
+# so the 29 cycles after the step hold two of them; weak settles in about
+# 50 ns, past a run of 40 cycles. START_WEAK = 0: the logic starts in acquire, strong, and moves no
+# code before the run ends (it reads decisions on edges 24, 32 and 40, and
+# acquire steps on a majority of four).
 START_WEAK   = 0
 JUDGE_MARGIN = 1.0e-12          # decisions within dead band + margin not judged
-# Start of the transistor run, from the loop bench's injection fits at each
-# corner (schematic, commit 2d08a0a): pulse centre after the reference edge,
-# and the tank's rising crossing after the pulse centre in lock.
-START = {"tt": (105.2e-12, 19.2e-12), "slow": (142.6e-12, 19.3e-12),
-         "fast": (80.9e-12, 19.3e-12)}
-
+# Characterisation of each corner (tank and injection fits), committed
+PLANT        = ROOT / "tests" / "cases" / "plant"
+# the circuit the fits ran on, besides every leaf netlist in build/cells
+DIGEST_FILES = LEVELS + ["benches/loop/fit.cir"]
 
 # ---- codes ----------------------------------------------------------------------
 
@@ -124,7 +146,8 @@ def code_params(setup, coarse, fine):
     """fit.cir's static code levels for a coarse and fine code."""
     first, held_on, held_off = window(fine)
     params = {f"c{k}v": setup.vdig if (coarse >> k) & 1 else 0.0 for k in range(6)}
-    params.update({f"amp{k}v": setup.vdig if (AMP_CODE >> k) & 1 else 0.0 for k in range(3)})
+    amp = getattr(setup, "amp", AMP_CODE)
+    params.update({f"amp{k}v": setup.vdig if (amp >> k) & 1 else 0.0 for k in range(3)})
     params.update({f"fw{j}v": setup.vdig if first + j < fine else 0.0
                    for j in range(WINDOW)})
     params.update({"fine_non": held_on, "fine_noff": held_off})
@@ -352,7 +375,7 @@ def step_response(step_errors, hold_errors, period):
 
 # ---- transistor run -------------------------------------------------------------
 
-def build_logic(folder, coarse, fine, image):
+def build_logic(folder, coarse, fine, image, amp=AMP_CODE):
     """The RTL behind loop_cosim.sv, compiled to start in track at the codes."""
     first, _, _ = window(fine)
     sources = [HERE / "loop_cosim.sv"] + settling.rtl_sources()
@@ -362,8 +385,8 @@ def build_logic(folder, coarse, fine, image):
                "-P", f"loop_cosim.PRESET_FINE={fine}",
                "-P", "loop_cosim.START_CYCLES=1",
                "-P", f"loop_cosim.START_WEAK={START_WEAK}",
-               "-P", f"loop_cosim.PRESET_AMP={AMP_CODE}",
-               "-P", f"loop_cosim.AMP_RESET={AMP_CODE}",
+               "-P", f"loop_cosim.PRESET_AMP={amp}",
+               "-P", f"loop_cosim.AMP_RESET={amp}",
                "-P", f"loop_cosim.WINDOW_FIRST={first}",
                "-o", str(folder / image)] + [str(s) for s in sources]
     result = subprocess.run(command, capture_output=True, text=True)
@@ -371,33 +394,69 @@ def build_logic(folder, coarse, fine, image):
         raise SimulationError("iverilog: " + result.stdout + result.stderr)
 
 
-def transistor_run(setup, coarse, fine, edges=TR_EDGES):
+def transistor_run(setup, coarse, fine, injection, amp=AMP_CODE, edges=TR_EDGES):
     """Every block as transistors, started in lock; returns records and measures.
 
-    It runs beside the injection fit, so its start takes the pulse delay and
-    the settled phase of an earlier injection fit at the corner (START); a
-    crossing corner starts from tt's, the first pulses pull the phase in, and
-    eleven cycles pass before the step.
+    The logic's codes reach the banks only once its co-simulation first runs
+    (at the host reset's release; the operating point sees every code 0), and
+    the banks' nodes then settle for about 5 ns while the tank slides from
+    about 70 to 78 ps a period. So the reference starts after TR_WARMUP: a
+    probe run of the same deck with the reference held low gives the tank's
+    crossings there, and the reference is placed so that the first pulse
+    meets the tank at the injection fit's settled phase (its pulse delay and
+    lock point, from the step run of fit.cir or the corner's
+    characterisation; the reference's lag behind its source from the
+    probe's one edge). Eleven cycles pass before the step. amp is the tail
+    DAC code the logic holds.
     """
-    name = "transistor"
-    # The tank starts on its peak, so it rises through zero at 3/4 of a
-    # period and every period after.
-    delay, settled = START.get(setup.corner, START["tt"])
-    start = 0.75 * T_OSC - delay - settled
-    start += T_OSC * math.ceil((0.7e-9 - start) / T_OSC)
-    stop = start + (edges - 0.4) * T_REF
     _, held_on, held_off = window(fine)
-    params = reference_params(start, TR_STEP_EDGE, stop)
-    params.update({"rst_release": start - T_REF / 2, "fine_non": held_on,
-                   "fine_noff": held_off, "ic_diff": SWING_IC,
-                   "t_avg": start + (TR_STEP_EDGE - TR_SETTLED) * T_REF})
+    fixed = {"rst_release": TR_RESET, "fine_non": held_on, "fine_noff": held_off}
+    # the probe's one reference edge comes after every crossing it serves, and
+    # gives the lag from the source's edge to the reference at pulsegen
+    probe_edge = TR_WARMUP + TR_PROBE
+    probe = dict(reference_params(probe_edge, TR_STEP_EDGE, probe_edge + TR_PROBE_LAG),
+                 **fixed)
+    probe["t_avg"] = TR_WARMUP
+    folder = setup.folder("transistor_probe", probe)
+    build_logic(folder, coarse, fine, "loop_transistor.vvp", amp)
+    setup.simulate([("transistor_probe", "transistor.cir", probe)], minutes=30)
+    columns = read_columns(folder / "loop_transistor.dat", 15)
+    tank = loopmeas.rising_crossings(columns[0], columns[1])
+    probe_refs = loopmeas.rising_crossings(columns[0], columns[2] - setup.vdig / 2)
+    if probe_refs.size != 1:
+        raise SimulationError(f"probe run: {probe_refs.size} reference edges, 1 expected")
+    lag = float(probe_refs[0]) - probe_edge
+    delay, settled = injection["pulse_delay"], injection["settled_error"]
+    start = probe_start(tank[tank < probe_edge], TR_WARMUP, delay + lag, settled)
+    periods = np.diff(tank[(tank > TR_WARMUP - 1e-9) & (tank < probe_edge)]) * 1e12
+    print(f"* transistor probe: tank period {periods.min():.2f} to {periods.max():.2f} ps "
+          f"over the last ns of the warm-up; reference {lag * 1e12:.1f} ps behind its "
+          f"source; reference from {start * 1e9:.4f} ns", flush=True)
+
+    name = "transistor"
+    stop = start + (edges - 0.4) * T_REF
+    params = dict(reference_params(start, TR_STEP_EDGE, stop), **fixed)
+    params["t_avg"] = start + (TR_STEP_EDGE - TR_SETTLED) * T_REF
     folder = setup.folder(name, params)
-    build_logic(folder, coarse, fine, "loop_transistor.vvp")
+    build_logic(folder, coarse, fine, "loop_transistor.vvp", amp)
     values = setup.simulate([(name, "transistor.cir", params)], minutes=90)[name]
     if values.get("held_min", 0.0) < 0.9 * setup.vdig:
         raise SimulationError("a merged fine unit left its start code")
     columns = read_columns(folder / "loop_transistor.dat", 15)
     return columns, values, params
+
+
+def probe_start(crossings, warmup, delay, settled):
+    """Source start that puts the first pulse centre `settled` before a
+    rising crossing of the free tank: the first crossing of the probe run
+    that leaves the source's start at or after `warmup`. delay runs from the
+    source's edge to the pulse centre (the reference's lag behind its source
+    and pulsegen's delay)."""
+    crossings = np.asarray(crossings, dtype=float)
+    usable = crossings[crossings - settled - delay >= warmup]
+    if usable.size == 0:
+        raise SimulationError("probe run: no tank crossing after the warm-up")
+    return float(usable[0] - settled - delay)
 
 
 def null_branch(settled, null, period):
@@ -443,15 +502,22 @@ def transistor_figures(setup, columns, injection):
     # named the side of every pulse right against the null but half of them
     # wrong against that phase.
     null = null_branch(settled, float(injection["settled_error"]), T_OSC)
-    kick_errors = loopmeas.sign_errors(errors[after], null, 0.3e-12)
     counts = period_counts(tank, centres, null, T_OSC)
     counted = int(np.max(np.abs(counts[TR_START_PERIODS:] - MULTIPLY)))
     # an undecided settling fit leaves model_error_pct unprinted (its row
     # then fails as missing) but keeps the other figures of the run
     try:
-        tau_loop, tau_reason = injmeas.settling_time_constant(centres[after], errors[after]), ""
+        lock_point, _, tau_loop = injmeas.settling_fit(centres[after], errors[after])
+        tau_reason = ""
     except ValueError as error:
-        tau_loop, tau_reason = math.nan, str(error)
+        lock_point, tau_loop, tau_reason = math.nan, math.nan, str(error)
+    # A kick has the wrong sign when it moves the phase away from the point
+    # the run settles to: the fitted final phase of the step response (the
+    # tank's lock point at its detuning in this run, which the injection
+    # fit's null need not equal to 0.3 ps). With the fit undecided the kicks
+    # are judged against the null.
+    kick_reference = lock_point if math.isfinite(lock_point) else null
+    kick_errors = loopmeas.sign_errors(errors[after], kick_reference, 0.3e-12)
     band = injection["dead_band"] + JUDGE_MARGIN
 
     # each pulse's own decision, read just before the next reference edge
@@ -472,6 +538,7 @@ def transistor_figures(setup, columns, injection):
     swings = {name: (float(np.min(v[late_half])), float(np.max(v[late_half])))
               for name, v in (("early", early_p - early_n), ("late", late_p - late_n))}
     return {"count_error": counted, "kick_errors": kick_errors, "raw_errors": raw,
+            "lock_point": lock_point, "kick_reference": kick_reference,
             "handed_errors": handed, "tau_loop": tau_loop, "tau_reason": tau_reason,
             "settled": settled, "null": null, "counts": counts, "raw_before": raw_before,
             "raw_bits": raw_bits,
@@ -536,7 +603,9 @@ def report_transistor(setup, columns, values, injection):
           f"{figures['tau_loop'] * 1e9:.3f} ns, model {tau_model * 1e9:.3f} ns "
           f"(model/step.py at f_L {injection['f_lock'] / 1e6:.2f} MHz); "
           f"error {figures['settled'] * 1e12:.2f} ps before the step, the null "
-          f"(the injection fit's lock point) {figures['null'] * 1e12:.2f} ps")
+          f"(the injection fit's lock point) {figures['null'] * 1e12:.2f} ps, the "
+          f"run's own lock point (fitted final phase) {figures['lock_point'] * 1e12:.2f} ps; "
+          f"kicks judged against {figures['kick_reference'] * 1e12:.2f} ps")
     print("* transistor run: cycles a period " + " ".join(str(c) for c in figures["counts"])
           + f" (the first {TR_START_PERIODS} the tank's start, not counted)")
     print("* transistor run: elflop outputs (differential, from the third cycle): "
@@ -591,25 +660,51 @@ def settling_run(setup, coarse, curve, injection):
 
 # ---- bench --------------------------------------------------------------------
 
+def calibrate_amplitude(setup):
+    """The logic's amplitude calibration at the corner, on the osc bench's own
+    decks and function (three runs from the MSB, at the logic's start codes)."""
+    spec = importlib.util.spec_from_file_location("osc_bench", ROOT / "benches" / "osc" / "run.py")
+    osc = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(osc)
+    conf = {"run": setup.run / "amp_cal", "header": setup.header,
+            "netlist": str(setup.netlist), "vdd": setup.vdd, "vdig": setup.vdig,
+            "temp": setup.temp}
+    osc.prepare(conf)
+    code, trials, swing, _ = osc.calibrate(conf)
+    print("* amplitude calibration (osc bench decks, coarse "
+          f"{osc.MID_COARSE}, fine {osc.MID_FINE}): "
+          + ", ".join(f"code {t} amp_hi {int(h)} swing {v:.3f} V" for t, h, v in trials)
+          + f"; result {code}, {swing:.3f} V a side", flush=True)
+    setup.amp = code
+    return code
+
+
 def tank_fits(setup):
     coarse, curve, points = fit_tank(setup)
     code = nearest_code(curve)
     step = (np.polyval(curve, code + 1) - np.polyval(curve, code)) / 1e6
     print(f"* tank fit (schematic, fit.cir): coarse {coarse}, fine {code} nearest "
           f"12.8 GHz (simulated codes), step {step:+.3f} MHz, {len(points)} tank runs, "
-          f"amplitude code {AMP_CODE}", flush=True)
-    return coarse, curve, code
+          f"amplitude code {getattr(setup, 'amp', AMP_CODE)}", flush=True)
+    return coarse, curve, code, points
 
 
 def fits(setup):
-    coarse, curve, code = tank_fits(setup)
+    if not isinstance(setup, Replay):
+        calibrate_amplitude(setup)
+    coarse, curve, code, points = tank_fits(setup)
     injection = injection_fit(setup, coarse, code)
-    return coarse, curve, code, injection
+    return coarse, curve, code, injection, points
 
 
 def injection_fit(setup, coarse, code):
     injection = fit_injection(setup, coarse, code)
-    print(f"* injection fit (schematic, fit.cir, strong): f_L "
+    print_injection(injection, "fit.cir")
+    return injection
+
+
+def print_injection(injection, source):
+    print(f"* injection fit (schematic, {source}, strong): f_L "
           f"{injection['f_lock'] / 1e6:.2f} MHz (g {injection['gain']:.4f}, tau "
           f"{injection['tau_step'] * 1e9:.3f} ns), pulse "
           f"{injection['pulse_width'] * 1e12:.1f} ps, delay "
@@ -618,32 +713,146 @@ def injection_fit(setup, coarse, code):
           f"{injection['dead_band'] * 1e12:.2f} ps derived from the pulse width "
           "(the inj bench's turn phases are not yet read); the weak strength is "
           "not fitted, so the settling run takes the strong values for both", flush=True)
-    return injection
 
+
+# ---- characterisation -----------------------------------------------------------
+
+def netlist_digest(root=ROOT):
+    """SHA-256 of the circuit the fits run on: every leaf netlist in
+    build/cells, the hand-written levels and fit.cir, with comment and blank
+    lines left out, so that a changed comment keeps the characterisation."""
+    leaves = sorted(p for p in (root / "build" / "cells").glob("*.spice")
+                    if not p.name.endswith(".raw.spice"))
+    if not leaves:
+        raise SimulationError(f"no leaf netlists in {root / 'build' / 'cells'}")
+    digest = hashlib.sha256()
+    for path in leaves + [root / name for name in DIGEST_FILES]:
+        if not path.is_file():
+            raise SimulationError(f"missing file: {path}")
+        digest.update(f"== {path.name}\n".encode())
+        for line in path.read_text().splitlines():
+            line = " ".join(line.split())
+            if line and not line.startswith("*"):
+                digest.update(line.encode() + b"\n")
+    return digest.hexdigest()
+
+
+def characterisation(setup, coarse, curve, code, injection, points, digest):
+    return {
+        "about": "tank and strong injection fits of one corner (schematic, fit.cir), "
+                 "written by benches/loop/run.py inj; the loop bench takes its values",
+        "corner": setup.corner, "vdd": setup.vdd, "vdig": setup.vdig,
+        "temp": None if setup.temp is None else float(setup.temp),
+        "digest": digest, "amp_code": int(getattr(setup, "amp", AMP_CODE)),
+        "coarse": int(coarse),
+        "curve": [float(c) for c in curve], "code": int(code),
+        "tank_runs": [[int(c), int(f), float(hz)] for (c, f), hz in sorted(points.items())],
+        "injection": {key: float(value) for key, value in injection.items()},
+    }
+
+
+def write_characterisation(setup, coarse, curve, code, injection, points, root=ROOT):
+    data = characterisation(setup, coarse, curve, code, injection, points,
+                            netlist_digest(root))
+    path = setup.run / "characterisation.json"
+    path.write_text(json.dumps(data, indent=1) + "\n")
+    print(f"* characterisation written: {path}")
+    return data
+
+
+INJECTION_KEYS = ("f_lock", "gain", "tau_step", "pulse_width", "pulse_delay",
+                  "settled_error", "dead_band", "swing")
+
+
+def load_characterisation(setup, folder=PLANT, digest=None):
+    """The corner's characterisation, refused if made on other cells or supplies.
+
+    Returns the fit codes, the tank curve, the injection fit and the tail DAC
+    code the fits ran at, the logic's calibrated code at the corner."""
+    path = folder / setup.corner / "characterisation.json"
+    if not path.is_file():
+        raise SimulationError(f"no characterisation for corner {setup.corner}: {path}")
+    try:
+        data = json.loads(path.read_text())
+        injection = {key: float(data["injection"][key]) for key in INJECTION_KEYS}
+        coarse, code = int(data["coarse"]), int(data["code"])
+        curve = np.array([float(c) for c in data["curve"]])
+        recorded = str(data["digest"])
+        supplies = (float(data["vdd"]), float(data["vdig"]))
+        amp = int(data["amp_code"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise SimulationError(f"{path}: unreadable characterisation ({error})") from error
+    if (curve.size != 3 or not all(math.isfinite(v) for v in injection.values())
+            or not 0 <= amp <= 7):
+        raise SimulationError(f"{path}: unreadable characterisation")
+    if data.get("corner") != setup.corner:
+        raise SimulationError(f"{path}: made at corner {data.get('corner')}, "
+                              f"not {setup.corner}")
+    if any(abs(a - b) > 1e-9 for a, b in zip(supplies, (setup.vdd, setup.vdig))):
+        raise SimulationError(f"{path}: made at vdd {supplies[0]}, vdig {supplies[1]}, "
+                              f"not {setup.vdd}, {setup.vdig}")
+    digest = digest or netlist_digest()
+    if recorded != digest:
+        raise SimulationError(f"{path}: made on other cells (digest {recorded[:12]}, "
+                              f"the cells now {digest[:12]}); `make plant` makes it again")
+    return coarse, curve, code, injection, amp
+
+
+class Replay(Setup):
+    """The runs of an earlier bench run, read again: nothing is simulated.
+
+    Each run's folder must hold the parameter file this bench would write,
+    line for line, and the ngspice log of a finished run."""
+
+    def folder(self, name, params, deck=None):
+        folder = self.run / name
+        base = {"vdd_run": self.vdd, "vdig_run": self.vdig}
+        base.update(params)
+        wanted = param_text(base, self.WRITER)
+        found = folder / self.PARAMS
+        if not found.is_file() or found.read_text() != wanted:
+            raise SimulationError(f"replay: {found} does not hold this run's parameters")
+        return folder
+
+    def simulate(self, runs, minutes=40):
+        values = {}
+        for name, deck, params in runs:
+            folder = self.folder(name, params, deck)
+            values[name] = check_log(name, 0, (folder / "ngspice.log").read_text(errors="replace"))
+            print(f"* run {name} read again from {folder}", flush=True)
+        return values
+
+
+# ---- benches ----------------------------------------------------------------------
 
 def bench_inj(setup):
-    _, _, _, injection = fits(setup)
+    coarse, curve, code, injection, points = fits(setup)
     print(f"bandwidth_mhz = {injection['f_lock'] / 1e6:.3f}")
     print(f"swing_v = {injection['swing']:.3f}")
     print(f"tau_ps = {injection['pulse_width'] * 1e12:.2f}")
+    write_characterisation(setup, coarse, curve, code, injection, points)
 
 
 def bench_loop(setup):
-    """Tank fit; then the transistor run beside the injection fit and the
-    settling run that takes its values."""
-    coarse, curve, code = tank_fits(setup)
+    """The transistor run and the settling run side by side, both taking the
+    corner's characterisation (tank fit and strong injection fit)."""
+    coarse, curve, code, injection, amp = load_characterisation(setup)
+    print(f"* characterisation of corner {setup.corner} "
+          f"({PLANT.relative_to(ROOT)}/{setup.corner}/characterisation.json, digest of "
+          f"the cells matched): coarse {coarse}, fine {code}, tail DAC code {amp} "
+          f"(calibrated), the fits' and the transistor run's")
+    print_injection(injection, "fit.cir, the characterisation's step run")
     outcome = {}
 
     def transistors():
         try:
-            outcome["transistor"] = transistor_run(setup, coarse, code)
+            outcome["transistor"] = transistor_run(setup, coarse, code, injection, amp)
         except Exception as error:          # reported below, after the settling run
             outcome["error"] = error
 
     worker = threading.Thread(target=transistors)
     worker.start()
     try:
-        injection = injection_fit(setup, coarse, code)
         settling_run(setup, coarse, curve, injection)
     finally:
         worker.join()
@@ -654,21 +863,36 @@ def bench_loop(setup):
 
 
 def bench_transistor(setup):
-    coarse, curve, code, injection = fits(setup)
-    columns, values, _ = transistor_run(setup, coarse, code)
+    coarse, curve, code, injection, _ = fits(setup)
+    columns, values, _ = transistor_run(setup, coarse, code, injection)
     report_transistor(setup, columns, values, injection)
 
 
 def bench_settling(setup):
-    coarse, curve, code, injection = fits(setup)
+    coarse, curve, code, injection, _ = fits(setup)
     settling_run(setup, coarse, curve, injection)
+
+
+def bench_replay(folder):
+    """The inj bench's fits read again from an earlier run's folders; writes
+    characterisation.json there. The circuit's digest is that of the project
+    the run was made in (the folder's build/signoff/... ancestor with
+    build/cells), which must be given as REPLAY_ROOT."""
+    root = pathlib.Path(os.environ.get("REPLAY_ROOT", ROOT)).resolve()
+    setup = Replay("replay", run=folder)
+    coarse, curve, code, injection, points = fits(setup)
+    print(f"bandwidth_mhz = {injection['f_lock'] / 1e6:.3f}")
+    write_characterisation(setup, coarse, curve, code, injection, points, root)
 
 
 def main():
     benches = {"inj": bench_inj, "loop": bench_loop, "transistor": bench_transistor,
                "settling": bench_settling}
+    if len(sys.argv) == 3 and sys.argv[1] == "replay":
+        bench_replay(pathlib.Path(sys.argv[2]).resolve())
+        return
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
-        raise SimulationError("usage: run.py inj|loop|transistor|settling")
+        raise SimulationError("usage: run.py inj|loop|transistor|settling, or run.py replay DIR")
     setup = Setup(sys.argv[1])
     benches[sys.argv[1]](setup)
     print(f"* cpu {children_cpu():.0f} s in ngspice and iverilog (every run of this bench)")

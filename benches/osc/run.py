@@ -38,11 +38,19 @@ CODES      = os.environ.get("OSC_CODES")
 # Every run starts with the tank near its calibrated swing (a charge kick
 # across it, not an initial condition, which would put tp - tn across the
 # coil at t = 0 and ring it), so the frequency settles within a few cycles.
-# band edges: one short run at fine 0 and one at fine 128 for each code
-BAND_STOP, BAND_A      = 0.9e-9, (0.35e-9, 0.9e-9)
+# band edges: one short run at fine 0 and one at fine 128 for each code, read
+# over 3.9 to 4.8 cycles. Against a window of 0.35 to 0.9 ns (the sign-off run
+# of 33c8b06 read again from its waveforms) the rows move by at most 2.5
+# points of overlap, 6.5 MHz of band edge and 1.5 % of coarse step, at slow,
+# where the frequency still creeps up as the swing settles; 28 % less CPU.
+BAND_STOP, BAND_A      = 0.66e-9, (0.3e-9, 0.65e-9)
+BAND_CYCLES            = 3
 # fine step and loading: one unit switched on at STEP_SWITCH
 STEP_STOP, STEP_SWITCH = 3.6e-9, 1.9e-9
 STEP_A, STEP_B         = (0.5e-9, 1.85e-9), (2.25e-9, 3.6e-9)
+# loading and device extremes: no switch, the frequency over STEP_A, the
+# swing from LOAD_SWING on
+LOAD_STOP, LOAD_SWING  = 1.9e-9, 1.0e-9
 # amplitude calibration: clk_lg rises at CAL_EDGE, amp_hi read at CAL_READ
 # (the latch resolves in up to 0.5 ns with its inputs near vdig)
 CAL_STOP, CAL_EDGE, CAL_READ = 4.35e-9, 3.3e-9, 4.3e-9
@@ -191,7 +199,9 @@ def simulate(conf, name, text, wanted):
         if old.suffix != ".cir":
             old.unlink()
     start = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=run,
+    # niced: the bench's many short decks fill the cores that the long single
+    # decks of the inj and loop benches leave, in CI where all run at once
+    result = subprocess.run(["nice", "-n", "10", "ngspice", "-b", f"{name}.cir"], cwd=run,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (run / f"{name}.log").write_text(result.stdout)
     if result.returncode != 0:
@@ -215,7 +225,8 @@ def band_edge(conf, coarse, fine, amp):
     name = f"band_c{coarse:02d}_f{fine:03d}"
     text = deck(conf, name, coarse, amp, "lock", BAND_STOP, fine)
     values, t, vd, cpu = simulate(conf, name, text, SWING)
-    return {"coarse": coarse, "fine": fine, "freq": measure.frequency(t, vd, *BAND_A, min_cycles=5),
+    return {"coarse": coarse, "fine": fine,
+            "freq": measure.frequency(t, vd, *BAND_A, min_cycles=BAND_CYCLES),
             "swing": swing(values), "cpu": cpu}
 
 
@@ -246,6 +257,18 @@ def step_point(conf, name, coarse, amp, code, loading="lock", saves=(), referenc
         row["extremes"] = measure.device_extremes(conf["run"], name, saves, conf["devices"],
                                                   SWING_FROM)
     return row
+
+
+def load_point(conf, name, coarse, amp, code, loading, saves):
+    """Frequency, swing and every device's terminal extremes at one code."""
+    text = deck(conf, name, coarse, amp, loading, LOAD_STOP, code, None, saves,
+                swing_from=LOAD_SWING)
+    values, t, vd, cpu = simulate(conf, name, text, SWING)
+    return {"name": name, "coarse": coarse, "code": code, "loading": loading,
+            "before": measure.frequency(t, vd, *STEP_A, min_cycles=12),
+            "swing": swing(values), "cpu": cpu,
+            "extremes": measure.device_extremes(conf["run"], name, saves, conf["devices"],
+                                                SWING_FROM)}
 
 
 def calibrate(conf):
@@ -310,11 +333,11 @@ def main():
         saves = measure.saved_nodes(conf["devices"])
         jobs = [pool.submit(step_point, conf, f"step_{low:03d}", band, code, low, reference=True)
                 for low in (0, 63, FINE_UNITS - 1)]
-        jobs.append(pool.submit(step_point, conf, "load_search", band, code, MID_FINE,
+        jobs.append(pool.submit(load_point, conf, "load_search", band, code, MID_FINE,
                                 "search", saves))
-        jobs.append(pool.submit(step_point, conf, "load_lock", band, code, MID_FINE,
+        jobs.append(pool.submit(load_point, conf, "load_lock", band, code, MID_FINE,
                                 "lock", saves))
-        jobs.append(pool.submit(step_point, conf, "top_band", 0, code, 0, "lock", saves))
+        jobs.append(pool.submit(load_point, conf, "top_band", 0, code, 0, "lock", saves))
         rows = [job.result() for job in jobs]
     steps, search, lock, top = rows[:3], rows[3], rows[4], rows[5]
 

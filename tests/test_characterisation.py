@@ -1,0 +1,138 @@
+# =============================================================================
+# test_characterisation.py       the loop bench's committed corner fits
+# =============================================================================
+# The loop bench takes its tank and injection values from
+# tests/cases/plant/<corner>/characterisation.json and must refuse one made
+# on other cells, at another corner or supply, or that it cannot read.
+
+import json
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "loop"))
+
+import run as loop_run  # noqa: E402
+from spice import SimulationError  # noqa: E402
+
+
+class Corner:
+    def __init__(self, corner="slow", vdd=1.425, vdig=1.14, temp="105", run=None):
+        self.corner, self.vdd, self.vdig, self.temp, self.run = corner, vdd, vdig, temp, run
+
+
+INJECTION = {"f_lock": 11.68e6, "gain": 0.0917, "tau_step": 12.995e-9,
+             "pulse_width": 42.4e-12, "pulse_delay": 151.5e-12,
+             "settled_error": 15.1e-12, "dead_band": 1.65e-12, "swing": 0.42}
+CURVE = np.array([-1.5e-9 * 1e6, -0.708e6, 12.83e9])
+
+
+def write(folder, setup, digest="abc", amp=6, **changes):
+    setup.amp = amp
+    data = loop_run.characterisation(setup, 22, CURVE, 44, INJECTION,
+                                     {(22, 64): 12.8e9, (22, 0): 12.84e9}, digest)
+    data.update(changes)
+    path = folder / setup.corner / "characterisation.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_round_trip_gives_the_values_back(tmp_path):
+    setup = Corner()
+    write(tmp_path, setup)
+    coarse, curve, code, injection, amp = loop_run.load_characterisation(
+        setup, tmp_path, digest="abc")
+    assert (coarse, code, amp) == (22, 44, 6)
+    assert np.allclose(curve, CURVE, rtol=1e-12)
+    assert injection["f_lock"] == pytest.approx(11.68e6, rel=1e-12)
+    assert injection["pulse_delay"] == pytest.approx(151.5e-12, rel=1e-12)
+    assert injection["settled_error"] == pytest.approx(15.1e-12, rel=1e-12)
+
+
+def test_other_cells_are_refused(tmp_path):
+    setup = Corner()
+    write(tmp_path, setup, digest="abc")
+    with pytest.raises(SimulationError, match="other cells"):
+        loop_run.load_characterisation(setup, tmp_path, digest="abd")
+
+
+def test_other_corner_or_supply_is_refused(tmp_path):
+    made = Corner()
+    write(tmp_path, made, corner="fast")
+    with pytest.raises(SimulationError, match="corner"):
+        loop_run.load_characterisation(made, tmp_path, digest="abc")
+    write(tmp_path, made)
+    with pytest.raises(SimulationError, match="vdd"):
+        loop_run.load_characterisation(Corner(vdd=1.5), tmp_path, digest="abc")
+    with pytest.raises(SimulationError, match="vdd"):
+        loop_run.load_characterisation(Corner(vdig=1.2), tmp_path, digest="abc")
+
+
+def test_missing_or_garbled_file_is_refused(tmp_path):
+    setup = Corner()
+    with pytest.raises(SimulationError, match="no characterisation"):
+        loop_run.load_characterisation(setup, tmp_path, digest="abc")
+    path = write(tmp_path, setup)
+    path.write_text(path.read_text()[:-40])
+    with pytest.raises(SimulationError, match="unreadable"):
+        loop_run.load_characterisation(setup, tmp_path, digest="abc")
+    data = json.loads(write(tmp_path, setup).read_text())
+    del data["injection"]["pulse_delay"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(SimulationError, match="unreadable"):
+        loop_run.load_characterisation(setup, tmp_path, digest="abc")
+    write(tmp_path, setup, amp=9)
+    with pytest.raises(SimulationError, match="unreadable"):
+        loop_run.load_characterisation(setup, tmp_path, digest="abc")
+    write(tmp_path, setup, curve=[1.0, 2.0])
+    with pytest.raises(SimulationError, match="unreadable"):
+        loop_run.load_characterisation(setup, tmp_path, digest="abc")
+
+
+def test_digest_ignores_comments_and_not_a_changed_device(tmp_path):
+    root = tmp_path / "project"
+    (root / "build" / "cells").mkdir(parents=True)
+    for name in loop_run.DIGEST_FILES:
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        (root / name).write_text(f"* {name}\n.subckt x a b\nR1 a b 1k\n.ends\n")
+    leaf = root / "build" / "cells" / "pulsegen.spice"
+    leaf.write_text("* pulsegen\nXr1 a b vss rppd w=0.5e-6 l=10e-6\n")
+    first = loop_run.netlist_digest(root)
+    leaf.write_text("* pulsegen, a comment changed\n\nXr1   a b vss rppd w=0.5e-6   l=10e-6\n")
+    assert loop_run.netlist_digest(root) == first
+    leaf.write_text("* pulsegen\nXr1 a b vss rppd w=0.5e-6 l=20e-6\n")
+    assert loop_run.netlist_digest(root) != first
+    leaf.unlink()
+    with pytest.raises(SimulationError, match="no leaf netlists"):
+        loop_run.netlist_digest(root)
+
+
+def test_committed_characterisations_match_the_cells():
+    # the files the loop bench reads in CI: each corner's, made on these cells
+    if not any((ROOT / "build" / "cells").glob("*.spice")):
+        pytest.fail("build/cells holds no netlists: make cells first")
+    digest = loop_run.netlist_digest()
+    for corner, vdd, vdig in (("tt", 1.5, 1.2), ("slow", 1.425, 1.14), ("fast", 1.575, 1.26)):
+        coarse, curve, code, injection, amp = loop_run.load_characterisation(
+            Corner(corner, vdd, vdig), digest=digest)
+        assert 0 <= coarse < 64 and 0 <= code <= 128
+        assert 5e6 < injection["f_lock"] < 40e6
+
+
+def test_replay_refuses_a_folder_with_other_parameters(tmp_path):
+    folder = tmp_path / "fit_c22_f064"
+    folder.mkdir()
+    replay = object.__new__(loop_run.Replay)
+    replay.run, replay.vdd, replay.vdig = tmp_path, 1.425, 1.14
+    (folder / "loop_params.spice").write_text(
+        loop_run.param_text({"vdd_run": 1.425, "vdig_run": 1.14, "inject": 0},
+                             loop_run.Replay.WRITER))
+    assert replay.folder("fit_c22_f064", {"inject": 0}) == folder
+    with pytest.raises(SimulationError, match="parameters"):
+        replay.folder("fit_c22_f064", {"inject": 1})
+    with pytest.raises(SimulationError, match="parameters"):
+        replay.folder("fit_c23_f064", {"inject": 0})

@@ -74,16 +74,21 @@ and the settling run now lasts 3.5 us.
 ## 3. Use
 
 Two commands do all the set-up on a fresh machine. The first builds every
-view and runs the typical closed loop, printing `locked`; the second runs the
-project's tests (the command that CI runs besides sign-off).
+view and runs the typical closed loop as the loop bench does (the transistor
+run and the settling run side by side, about 40 minutes on 2 cores),
+printing `locked`; the second runs the project's tests (the command that CI
+runs besides sign-off).
 
     make loop
     make test
 
-Longer runs stay outside CI: `make loop-transistor` runs the closed loop
-with every analog block as transistors, started at the injection fit's
-lock point; `make inj-spur` runs the injection bench's spur, weak-lock and
-turn-phase runs;
+The loop bench takes each corner's tank and injection fits from
+`tests/cases/plant/<corner>/characterisation.json` and refuses them once the
+cells change; `make plant` makes them again (the osc and inj benches at
+every corner, about an hour on 8 cores). Longer runs stay outside CI:
+`make loop-transistor` calibrates, fits and runs the closed loop with every
+analog block as transistors at tt; `make inj-spur` runs the injection
+bench's spur, weak-lock and turn-phase runs;
 `make model-bench CORNER=tt` runs the model bench (block noise, ISF,
 counter chain, then the model); `make sweep` runs the RTL's lock-time
 sweeps on the plant model at every corner and records them in

@@ -48,10 +48,16 @@ folder, runs them there and reads their results.
   `residual_detuning_mhz`.
 - transistor.cir: the transistor run. Every analog block as transistors
   (nevquad_core, the fine bank with its static units merged), the logic in
-  d_cosim, started in lock at the fitted codes with strong injection, for
-  30 reference cycles with a 10 ps reference step on the 11th edge. It
-  gives `count_error`, `sign_errors`, `model_error_pct`, `power_mw` and
-  every block's current.
+  d_cosim, started in lock at the fitted codes and the calibrated tail DAC
+  code with strong injection, for 40 reference cycles with a 10 ps
+  reference step on the 11th edge. It gives `count_error`, `sign_errors`,
+  `model_error_pct`, `power_mw` and every block's current.
+
+Since the characterisation (tests/cases/plant/README.md), the loop bench in
+CI runs the transistor run and the settling run side by side from its start,
+on the tank and injection fits that the inj bench's decks made at the
+corner and committed with a digest of the cells; the fits are not run again
+by the loop bench, and `make plant` makes them again when the cells change.
 
 ## 3. Measured CPU of the loop bench
 

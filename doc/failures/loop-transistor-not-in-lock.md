@@ -37,3 +37,28 @@ the run still does not start in lock, so it judges early errors only and
 its settling fit sees the pull-in and the step together (undecided); its
 start must come from a probe of the tank's start, as the injection fit's
 now does.
+
+Causes found after (runs build/wip/lead/loop_<corner>, cells of 33c8b06):
+
+- The fits ran at the reset tail code 4 and the transistor run at the
+  calibrated code (1 at tt, 6 at slow, 0 at fast); the tank's frequency
+  moves with the code, 10 MHz at tt and 38 MHz at fast at fine 0 of the
+  band, so the fit's code left the transistor run's tank detuned by up to
+  twice f_L (at fast it slipped a cycle: 15 in one period). Fix: every
+  bench that fits runs the logic's amplitude calibration first, on the osc
+  bench's decks, and fits at its code (benches/loop/run.py
+  calibrate_amplitude); tests/cases/plant holds fits at 1, 6 and 0.
+- The operating point sees every code from the logic at 0: the
+  co-simulation drives its preset codes only once it first runs, at the
+  host reset's release, and the banks' nodes then settle for about 5 ns
+  while the tank's period slides from 70 to 78 ps. The first pulses met a
+  tank at the wrong frequency (counts 17, 17, then 16), and elflop's only
+  sign error at tt was the first pulse, 47 ps from the null. Fix: the
+  reset is released at 0.1 ns, the reference starts after a 6 ns warm-up,
+  and a probe run of the same deck with the reference held low gives the
+  tank's crossings there, so that the first pulse meets the tank at the
+  fit's settled phase (run.py probe_start).
+- The kicks were judged against the fit's null; with the start still off
+  they counted as wrong while the phase crossed the null on its way to the
+  run's own lock point. They are now judged against the fitted final phase
+  of the step response (injmeas.settling_fit).

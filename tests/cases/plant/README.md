@@ -1,15 +1,33 @@
-# Plant runs: the logic bench's tuning curves and injection fits
+# Plant runs: each corner's characterisation
 
-Inputs of model/plant_params.py, which writes model/params_{tt,slow,fast}.json.
-Each corner's folder holds two files from the whole sign-off run of commit
-2d08a0a (`signoff run signoff/nevquad.toml` on a clean clone; schematic):
+Each corner's folder holds three files from the whole sign-off run of commit
+33c8b06 (`signoff run signoff/nevquad.toml` on a clean clone; schematic),
+collected by model/plant_collect.py (`make plant` makes them again from runs
+of the osc and inj benches at tt, slow and fast):
 
 - `tuning.csv`: the osc bench's band edges, copied whole from its run folder
   (spec/osc/<corner>/tuning.csv): the frequency at fine 0 and fine 128 of
-  every coarse code, lock loading (div8buf's gate shut), calibrated amp code.
+  every coarse code, lock loading (div8buf's gate shut).
 - `runs.log`: three lines copied verbatim from that run's logs: the osc
   bench's `band holding` line (fine steps at codes 0, 63 and 127, frequency
   at one code in search and lock loading) from spec/osc/<corner>/command.log,
-  and the loop bench's `tank fit` and `injection fit` lines (fine step at the
-  fit code, strong f_L, pulse width, dead band derived from the pulse width)
-  from spec/loop/<corner>/command.log.
+  and the `tank fit` and `injection fit` lines (fine step at the fit code,
+  strong f_L, pulse width, dead band derived from the pulse width) of the
+  inj bench, whose fits are the loop bench's.
+- `characterisation.json`: the inj bench's tank fit (coarse code, f(fine)
+  quadratic, every free-running run) and strong injection fit (f_L, gain,
+  settling constant, pulse width and delay, settled phase, derived dead
+  band, swing), with a digest of the circuit they ran on (every leaf netlist
+  in build/cells, the hand-written levels and fit.cir, comment lines left
+  out), and the osc bench's calibrated tail DAC code at the corner. This run's
+  inj folders were read again by `benches/loop/run.py replay` (no
+  simulation; every deck's parameters checked against the run's) to write
+  it, as the inj bench now writes it in every run.
+
+Readers:
+- model/plant_params.py writes model/params_{tt,slow,fast}.json (the logic
+  bench's plant) from `tuning.csv` and `runs.log`.
+- The loop bench (`benches/loop/run.py loop`) takes the codes, the tank
+  curve, the injection fit and the tail DAC code from
+  `characterisation.json`, and fails when its digest differs from the cells
+  being signed off, or its corner or supplies differ from the run's.

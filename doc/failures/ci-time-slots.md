@@ -1,0 +1,36 @@
+# CI over its 60 minutes: benches waiting for slots, fits run twice
+
+The whole `.ci/run` on a clean clone of commit 33c8b06 took 72 minutes on 8
+cores (sign-off 66), against at most 60. Its run folders showed three
+causes:
+
+- signoff gives each bench command at each corner one of its slots, one a
+  core, and starts the rows' benches in the order of the specification's
+  rows: osc, inj and loop at tt and slow took the eight slots, each command
+  running two or three ngspice processes, and the loop bench at fast started
+  only when the first inj bench ended, about 30 minutes in; its fits, step
+  run and settling run then ran in series to the end.
+- The loop bench ran the inj bench's decks again: the tank fits, the probe,
+  the strong step run and its twin, about a quarter of the CI's CPU, to
+  give the settling run the values the inj bench had just measured.
+- The osc bench's 128 band-edge runs of 0.9 ns each, about half of the CPU.
+
+Fix (the run after it is the measure; this note gives its time once run):
+
+- The inj bench writes characterisation.json (tank fit, strong injection
+  fit, a digest of the circuit); `make plant` collects each corner's into
+  tests/cases/plant. The loop bench takes its values from there and refuses
+  a file made on other cells, and runs the transistor run and the settling
+  run side by side from its start. The characterisation of the cells of
+  33c8b06 was read again from that run's inj folders (`run.py replay`).
+- `.ci/run` gives signoff 16 slots, so that every bench at every corner
+  starts at once and the kernel shares the cores.
+- Band-edge runs of 0.66 ns read over 0.3 to 0.65 ns: the rows of the run
+  of 33c8b06 read again from its waveforms over that window move by at most
+  2.5 points of overlap, 6.5 MHz of band edge and 1.5 % of coarse step (slow).
+  The three loading runs end at 1.9 ns: they read no switched step.
+- The transistor run with KLU: the same tank crossings to 0.02 ps and supply
+  currents to 0.01 % as SPARSE over 5 ns at tt, 23 % less CPU.
+
+The transistor run (about 25 CPU minutes a corner) joins the loop bench in
+the same change.
