@@ -98,7 +98,7 @@ The table gives each finding, its fix and the run that covers it.
      - Time 10 ns of the flattened deck first; above 30 minutes a corner,
        the two runs with each figure naming its run.
      - The recorded timing run.
-     - two runs chosen (doc/loop_timing.md); the transistor run is pending (lock_count)
+     - two runs chosen (doc/loop_timing.md); both run in the loop bench in CI at every corner, on the corner's committed tank and injection fits (tests/cases/plant)
    * - R10
      - MOS terminals on a tank at vdd leave 0 to 1.32 V; MOS-capacitor fine
        units cannot switch.
@@ -248,7 +248,7 @@ fixes.
        settled error is taken before the step, and the logic leaves reset in
        its first two cycles.
      - Transistor run in the loop bench at every corner.
-     - partly: the transistor run pairs decisions from refdiv8's state bits; the 10 sign errors of its first tt run were elflop sampling a steady phase (mended: elflop-steady-phase.md); with the mended elflop it read count_error 0 at tt and slow and 2 sign errors, both in the tank's first periods from its initial condition; it does not start in lock, so model_error_pct is undecided; fast not run; outside CI (lock_count, lock_sign, model_agreement)
+     - partly: the transistor run pairs decisions from refdiv8's state bits and runs in the loop bench in CI at every corner; it starts after a 6 ns warm-up from a probe run, at the fits of the calibrated tail code (loop-transistor-not-in-lock.md); runs of the committed code (build/wip/lead/loop2_*, schematic) read count_error 0 at tt, slow and fast, sign_errors 0, 7 and 0 (slow: kicks in the pull-in judged against the fit's null, lock_sign) and model_error_pct 8.78 %, undecided and 5.12 % (slow: the settling does not reach two constants in the run, model_agreement)
    * - L6
      - The model's Python copy of the logic was one cycle short per count,
        hiding about 0.15 us of lock time.
@@ -256,7 +256,7 @@ fixes.
      - Lock time from the RTL itself against the plant model (cocotb on
        Icarus); the copy is no longer used for lock time.
      - Logic bench sweep; model bench lock_time_us.
-     - fixed: model/logic.py is deleted; the logic bench's sweep of the RTL against the plant model reads a worst lock time of 3.308 us (slow); the row's own figure waits for the model bench's parameter file (lock_time)
+     - fixed: model/logic.py is deleted; the logic bench's sweep of the RTL against the plant model (fits at the calibrated tail codes) reads a worst lock time of 3.529 us (slow); the row's own figure waits for the model bench's parameter file (lock_time)
    * - L7
      - HBT Vce reached 1.578 V (core) and 1.668 V (injection pair) at fast
        with a fixed tail.
@@ -288,7 +288,7 @@ fixes.
      - div8 biased from cnt_clr to the read-out only, tails sized for their
        real Vds, every block's current printed.
      - Transistor run power_mw and its current table.
-     - partly: div8 has its enable switch, qdiv and lanebuf tails were resized, pulsegen draws 4.63 mA (7.45) and injpair 2.20 mA strong at amp code 4 (2.56) in benches/inj/pulsegen.cir; the last transistor run at tt, made with the mended elflop (3.20 mA) and the earlier pulsegen (7.61 mA), read 51.96 mW; no transistor run with the revised pulsegen yet (power)
+     - met at tt: the transistor run in the loop bench reads 47.16 mW at tt at the calibrated tail code 1 (schematic; pulsegen 4.75 mA, injpair 1.83, tank 4.03, qdiv 5.18, lanebuf 3.81 each, elflop 3.20, div8buf 1.45, div8 1.93 mA while disabled against none budgeted: the divider revision does not cut it, 2.0 mA at tt; build/wip/lead/loop2_tt)
    * - L11
      - Lane duty was measured single-ended and no duty_pct was printed.
      - misreports a row

@@ -199,9 +199,7 @@ def simulate(conf, name, text, wanted):
         if old.suffix != ".cir":
             old.unlink()
     start = time.monotonic()
-    # niced: the bench's many short decks fill the cores that the long single
-    # decks of the inj and loop benches leave, in CI where all run at once
-    result = subprocess.run(["nice", "-n", "10", "ngspice", "-b", f"{name}.cir"], cwd=run,
+    result = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=run,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (run / f"{name}.log").write_text(result.stdout)
     if result.returncode != 0:

@@ -29,13 +29,19 @@ the reference spur grows with the injection bandwidth.
 
 ## 2. Results
 
-The table below gives each row with its figures at tt, slow and fast from
-the last whole `signoff run`, made by `.ci/run` on a clean clone of commit
-33c8b06 (SIGNOFF OPEN, 18 of 36 specification items passed: every miss
-stands in `signoff/pending`). Every figure is from schematic netlists, the
-RTL, or the settling run, whose oscillator and dividers are behavioural and
-fitted at the corner by transistor runs of the tank and the injection; no
-block is drawn yet.
+The table below gives each row with its figures at tt, slow and fast. The
+last whole `signoff run`, made by `.ci/run` on a clean clone of commit
+dba03e4, did not pass: the osc bench at fast had not ended after its 60
+minutes (its decks ran niced and its four calibration runs took 8 to 11
+minutes each under the loop bench's transistor runs), so the spec check
+ended in error; the decks run at normal priority with 90 minutes since,
+not yet run in CI. The loop, inj, winsync and logic figures below are
+from that run (the transistor run's model agreement from the runs of the
+same decks in build/wip/lead/loop2_<corner>); the osc figures at tt are
+from that run (the same as before), at slow and fast from the run of
+33c8b06. Every figure is from schematic netlists, the RTL, the settling
+run (oscillator and dividers behavioural, fitted at the corner by
+transistor runs) or the transistor run of the loop; no block is drawn yet.
 
 | row | limit | tt / slow / fast | run | kind |
 |---|---|---|---|---|
@@ -43,10 +49,14 @@ block is drawn yet.
 | range_high | at least 13.12 GHz | 14.303 / 13.780 / 14.831 GHz | osc bench | schematic |
 | band_overlap | at least 30 % | 128.8 / 89.9 / 176.7 % | osc bench | schematic |
 | fine_step | at most 8 MHz | 0.813 / 0.713 / 0.846 MHz | osc bench | schematic |
-| injection_bandwidth | at most 80 MHz | 14.58 / 11.68 / 16.70 MHz | inj bench (the loop's strong step run against its twin) | schematic |
+| injection_bandwidth | at most 80 MHz | 16.85 / 9.60 / 18.73 MHz | inj bench (strong step run against its twin, at the calibrated tail code) | schematic |
 | lock_typical | 1 | 1 | loop bench, settling run | behavioural blocks fitted at the corner, RTL |
 | lock_corners | 1 | 1 / 1 / 1 | loop bench, settling run | as lock_typical |
-| residual_detuning | at most 8 MHz | 0.429 / 0.397 / 3.445 MHz | loop bench, settling run (3.5 us) | as lock_typical |
+| residual_detuning | at most 8 MHz | 0.203 / 0.023 / 3.486 MHz | loop bench, settling run (3.5 us) | as lock_typical |
+| lock_count | 0 cycles | 0 / 0 / 0 | loop bench, transistor run | schematic, every analog block as transistors, RTL in d_cosim |
+| lock_sign | 0 cycles | 0 / 7 / 0 (missed at slow, pending) | loop bench, transistor run | as lock_count |
+| model_agreement | at most 20 % | 8.78 / not decided / 5.12 % (pending) | loop bench, transistor run against the model at the fitted f_L | as lock_count, and the model |
+| power | at most 50 mW | 47.16 mW (tt; 40.12 / 49.53 at slow / fast) | loop bench, transistor run, locked, strong | as lock_count |
 | logic_reset | 0 | 0 | logic bench, Icarus reset test | RTL |
 | logic_bench | 0 failures | 0 | logic bench, cocotb on the plant model at each corner's parameters | RTL and model |
 | count_window_64, count_window_128 (own rows) | exactly 64, 128 | 64, 128 at every corner | winsync bench | schematic |
@@ -57,7 +67,7 @@ block is drawn yet.
 | fine_range (own row) | at least 2 coarse steps | 2.548 / 2.163 / 3.067 | osc bench | schematic |
 | swing_calibrated (own row) | 0.40 to 0.45 V | 0.420 / 0.427 / 0.415 V | osc bench, calibrated by ampdet | schematic |
 | load_shift (own row) | at most 1 fine step | 1.600 / 2.295 / 0.995 (missed, pending) | osc bench | schematic |
-| ref_spur, quad_error, quad_error_corners, lane_duty, lane_duty_corners, monitor_flags, jitter, lock_time, counter, lock_count, lock_sign, model_agreement, power, logic_route, logic_setup, logic_hold | | not measured in CI | | see signoff/pending |
+| ref_spur, quad_error, quad_error_corners, lane_duty, lane_duty_corners, monitor_flags, jitter, lock_time, counter, logic_route, logic_setup, logic_hold | | not measured in CI | | see signoff/pending |
 
 The residual detuning at fast is the settling run's code before the
 centring has found the dead band's second edge: the run takes the strong
@@ -66,10 +76,9 @@ band about nine codes wide (signoff/pending, logic_centring).
 
 Rows that are not met, and parts that are not built, are listed with their
 reasons, and the design-run figures reached, in `signoff/pending`, which CI
-prints. That CI run took 72 minutes on 8 cores (its sign-off part 66), over
-the 60 it should keep to: the osc bench holds 64 coarse bands at every
-corner, the inj and loop benches each run the strong step run and its twin,
-and the settling run now lasts 3.5 us.
+prints. The CI run of 33c8b06 took 72 minutes on 8 cores; the run of
+dba03e4 reached the 60 minutes of the spec check with the osc bench at
+fast unfinished (doc/failures/ci-time-slots.md).
 
 ## 3. Use
 

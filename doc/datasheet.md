@@ -97,15 +97,16 @@ committed cells, at the typical corner unless stated.
 | calibrated amp code and swing a side, tt / slow / fast | 1, 0.420 V / 6, 0.427 V / 0, 0.415 V | schematic, osc bench with ampdet (same run) |
 | largest HBT Vce on the tank, tt / slow / fast | 1.32 / 1.37 / 1.34 V | schematic, osc bench (same run) |
 | search-to-lock load shift, tt / slow / fast | 1.30 / 1.64 / 0.84 MHz | schematic, osc bench (same run) |
-| injection bandwidth f_L (strong), tt / slow / fast | 14.6 / 11.7 / 16.7 MHz from the settling after a 10 ps reference step, against a twin run with no step | schematic, inj bench (same run) |
+| injection bandwidth f_L (strong), tt / slow / fast | 16.85 / 9.60 / 18.73 MHz at the calibrated tail codes 1 / 6 / 0, from the settling after a 10 ps reference step, against a twin run with no step (14.6 / 11.7 / 16.7 MHz at the reset code 4) | schematic, inj bench (runs in build/plant, the decks CI runs) |
 | weak f_L, tt | 5.67 MHz from the settling after the hand-over, 2.22 MHz from the lock points of two codes (weak_sel 1, cells before 96b77fe) | schematic, spur runs (build/wip/spur/tt) |
 | reference spur, tt | -45.94 dBc at the tracked code (cells before 96b77fe), -46.47 dBc one fine step above it (revised cells); one step below not measured | schematic, spur runs |
 | pulse width tau, tt / slow / fast | 42.37 / 42.16 / 43.88 ps | schematic, benches/inj/pulsegen.cir |
 | strobe dead band half-width, strong / weak, tt / slow / fast | 0.84 / 5.08, 2.24 / 6.47, 1.39 / 5.57 ps | schematic, benches/inj/pulsegen.cir, at pulsegen's outputs |
-| closed loop, tt / slow / fast | locked; residual detuning 0.429 / 0.397 / 3.445 MHz after 3.5 us | behavioural oscillator and dividers fitted at the corner, RTL in d_cosim (settling run, sign-off run of 33c8b06) |
-| power, locked, tt | 51.96 mW (strong injection, div8 disabled; pulsegen before its power revision, 7.61 mA; elflop 3.20 mA) | schematic, transistor run of the loop (build/wip/elflop/tr_tt_amp1) |
+| closed loop, tt / slow / fast | locked; residual detuning 0.203 / 0.023 / 3.486 MHz after 3.5 us | behavioural oscillator and dividers fitted at the corner (calibrated tail codes), RTL in d_cosim (settling run of the loop bench, build/wip/lead/loop2_*) |
+| transistor loop, tt / slow / fast | 16 cycles in every reference period (count_error 0); sign errors 0 / 7 / 0 (slow: kicks in the pull-in); step settling 9.66 / undecided / 8.28 ns against the model's 8.81 / 15.94 / 7.86 ns (8.78 / - / 5.12 %) | schematic, every analog block as transistors, RTL in d_cosim, strong injection (transistor run of the loop bench, build/wip/lead/loop2_*) |
+| power, locked, tt | 47.16 mW (strong injection, tail code 1, div8 disabled but drawing 1.93 mA; pulsegen 4.75, qdiv 5.18, lanebuf 3.81 each, tank 4.03, elflop 3.20, injpair 1.83 mA); 40.12 mW at slow, 49.53 mW at fast | schematic, transistor run of the loop bench (build/wip/lead/loop2_*) |
 | counter, tt / fast | exact in 4 windows at 12.80 to 13.10 GHz / at 14.0 GHz; fails at slow | schematic, benches/counter |
-| lock time from power-up, worst over the sweeps, tt / slow / fast | 3.141 / 3.308 / 3.153 us; held code within 0.51 fine codes of the null | RTL against the plant model (logic bench; plant from the cells of 2d08a0a) |
+| lock time from power-up, worst over the sweeps, tt / slow / fast | 3.127 / 3.529 / 3.303 us; held code within 0.50 fine codes of the null | RTL against the plant model (logic bench; plant from tests/cases/plant, fits at the calibrated tail codes) |
 | oscillator phase noise L(1 MHz), free running, tt / slow | -105.4 / -105.9 dBc/Hz, white part only | estimate from device noise: ISF of 24 charge kicks and .noise at 16 frozen bias points (model bench design runs) |
 | edge jitter of qdiv / lanebuf / pulsegen, tt | 14.1 / 10.3 / 28.7 fs rms | estimate from .noise at the frozen switching edges |
 | refmon time-out, tt / slow / fast | 51.4 / 63.2 / 41.6 ns | schematic, refmon alone (earlier revision) |
@@ -114,6 +115,5 @@ committed cells, at the typical corner unless stated.
 ## 6. What is not built
 
 The duty and quadrature monitor, the drawn qdiv and the logic's OpenROAD flow
-are not built. The spur run, the model bench and the transistor run of the
-loop are built but run outside CI for their CPU time, and have not yet given
-their figures at every corner. `signoff/pending` lists each with its reason.
+are not built. The spur run and the model bench are built but run outside CI
+for their CPU time, and have not yet given their figures at every corner. `signoff/pending` lists each with its reason.

@@ -15,7 +15,7 @@ causes:
   give the settling run the values the inj bench had just measured.
 - The osc bench's 128 band-edge runs of 0.9 ns each, about half of the CPU.
 
-Fix (the run after it is the measure; this note gives its time once run):
+Fix:
 
 - The inj bench writes characterisation.json (tank fit, strong injection
   fit, a digest of the circuit); `make plant` collects each corner's into
@@ -34,3 +34,14 @@ Fix (the run after it is the measure; this note gives its time once run):
 
 The transistor run (about 25 CPU minutes a corner) joins the loop bench in
 the same change.
+
+Outcome: the whole `.ci/run` on a clean clone of dba03e4 started every
+bench at once and ran the inj, loop, winsync and logic benches to their
+figures, but the spec check stopped at 60 minutes with the osc bench at fast
+unfinished (119 of 128 band runs and two fine steps done): its decks ran
+under `nice`, and its four sequential calibration runs at fast (every trial
+reads high there) took 8 to 11 minutes each while the un-niced transistor,
+settling and step runs held the cores. Second fix, not yet run in CI: the
+osc decks run at normal priority and the bench has 90 minutes. The CI's
+total CPU also grew by the transistor runs (about 35 CPU minutes a corner),
+so the 60 minutes of a whole CI run are not yet shown to hold.
