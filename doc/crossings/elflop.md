@@ -35,7 +35,7 @@ bench as it is (coarse 32, fine 32), slow and fast with codes set by the
 same probe, since with these cells tt's code drifts 12.80 ps a period and
 the bench refuses the run (3 to 10 ps); its signs are still shown below.
 
-| case | codes (coarse, fine) | drift (ps a period) | judged strong / weak | sign errors strong / weak | strong turns, early ; late (ps) | weak turns, early ; late (ps) | lead, trail strobe (ps) | CPU (s), strong, weak |
+| case | codes (coarse, fine) | drift (ps a period) | judged strong / weak | sign errors strong / weak | strong turns, early ; late (ps) | weak turns, early ; late (ps) | leading, trailing strobe (ps) | CPU (s), strong, weak |
 |---|---|---|---|---|---|---|---|---|
 | tt 1.5 V 27 C | 32, 32 | 12.80 (refused) | 12 / 8 | 0 / 0 | -0.9, +0.4, +0.7 ; same | -5.8, -8.7, +1.0, -3.5 ; +7.4, +4.8, +14.6, +10.2 | -18.2, +22.7 | 455, 432 |
 | slow ss 1.425 V 105 C | 21, 16 | 6.07 | 10 / 6 | **2 / 2** | +5.4, +4.2 ; +11.5, +10.3 | +4.1, +1.8 ; +17.4, +15.1 | -13.8, +30.5 | 360, 356 |
@@ -47,7 +47,7 @@ the bench refuses the run (3 to 10 ps); its signs are still shown below.
 
 Turns are the phases (tank late positive, from the injection null) where a
 decision changes, to the drift's resolution (6 to 8 ps a period; tt 13
-ps). Lead and trail strobe: the first rising zero crossing of each strobe
+ps). Lead and trailing strobe: the first rising zero crossing of each strobe
 in the strong deck's record, against the pulse centre of the first two
 periods (build/wip/crossings/elflop_periods.py, which also lists every
 period's phase and decisions).
@@ -55,7 +55,7 @@ period's phase and decisions).
 Earlier corner runs of the bench (build/wip/elflop/bench_tt, bench_slow,
 bench_fast, 22:30 to 23:28 UTC, before the coarse unit's revision of
 23:50, slow also before injpair's of 22:34 and the bench's change of 23:18): 0 sign errors strong and weak at all three, strong turns
-within -2.2 to +7.7 ps, lead strobe at -18.3, -18.4 and -20.7 ps.
+within -2.2 to +7.7 ps, leading strobe at -18.3, -18.4 and -20.7 ps.
 
 Met at tt, fast and ss cold. Missed at slow, at ff hot at low supply and at
 both passive-against-transistor crossings: strong, the decisions turn 4 to
@@ -64,12 +64,12 @@ weak, the late turn lies 15 to 17 ps late, so a tank 10 to 14 ps late reads
 neither (the weak limit is a half-width of 2.5 to 8 ps).
 
 The turns follow the strobes: within the drift's resolution the early turn
-lies about 20 ps (16 to 26) after the lead strobe's first crossing and the
-late turn about 20 ps (15 to 25) before the trail strobe's, at every case.
-Where the lead strobe sits 13.8 to 15.7 ps before the pulse centre (slow,
+lies about 20 ps (16 to 26) after the leading strobe's first crossing and the
+late turn about 20 ps (15 to 25) before the trailing strobe's, at every case.
+Where the leading strobe sits 13.8 to 15.7 ps before the pulse centre (slow,
 ff hot, ss with fast passives; tt 18.2) the early turn moves late, and
-where the trail strobe sits 29.9 to 30.5 ps after it (slow, ff with slow
-passives; tt 22.7) the late turn does. At slow the lead strobe sat at
+where the trailing strobe sits 29.9 to 30.5 ps after it (slow, ff with slow
+passives; tt 22.7) the late turn does. At slow the leading strobe sat at
 -18.4 ps in the earlier run and the bench met there, so the miss at slow
 comes with a change made since (injpair at 22:34, the bench at 23:18, the
 coarse unit at 23:50); which one moved the strobes was not isolated. The
