@@ -11,11 +11,17 @@
 #   L(fm) = mean_x[s(x)^2 S_w(x)] / (2 (2 pi fm)^2)
 #
 # which for a stationary S is Gamma_rms^2 S / (2 q_max^2 (2 pi fm)^2), the
-# paper's result. Low-frequency excess noise (flicker) is not counted: it
-# acts through the dc part of the effective ISF, whose sign over the cycle
-# the .noise magnitudes do not give (phase_noise). The kicks' shifts come
-# from one transient's rising zero crossings, segment by segment between
-# kicks (kick_shifts).
+# paper's result. Low-frequency noise (flicker, and white noise below the
+# carrier that a bias node's filter keeps off the tank) acts through the dc
+# part of the effective ISF, whose sign the .noise magnitudes do not give;
+# it is taken instead from the frequency that a slow source pushes: a DC
+# step dx of the source's node moves the frequency by K dx, so a slow noise
+# x(t) of one-sided density S_x gives
+#
+#   L(fm) = K^2 S_x(fm) / (2 fm^2)                         (slow_source)
+#
+# The kicks' shifts come from one transient's rising zero crossings,
+# segment by segment between kicks (kick_shifts).
 #
 # A switching edge of output noise voltage density S_v(f) and slope dv/dt
 # has timing variance sigma^2 = integral S_v df / slope^2; edges at rate f_e
@@ -162,7 +168,7 @@ def phase_noise(sensitivity, phases, frequency, spectra, carrier_hz, offsets):
     its mean square counts: mean(s^2 S_w) (the paper's Gamma_rms,eff).
     Low-frequency excess over S_w (flicker, bias noise) reaches the phase
     through the dc part of s alpha, whose sign over the cycle .noise does
-    not give: it is not counted here, and the caller says so.
+    not give: slow_source counts it from the measured pushing.
     """
     phases = _finite("phases", phases)
     frequency = _finite("frequency", frequency)
@@ -197,6 +203,63 @@ def phase_noise(sensitivity, phases, frequency, spectra, carrier_hz, offsets):
     white_part = weights @ (s ** 2 * white)
     density = np.full(offsets.shape, white_part)
     return 10.0 * np.log10(density / (2.0 * (TWO_PI * offsets) ** 2))
+
+
+# ---- slow sources ----------------------------------------------------------------
+
+def pushing(f_base, f_pushed, step):
+    """K, Hz per unit of the source, from two free-running frequencies."""
+    for name, value in (("base frequency", f_base), ("pushed frequency", f_pushed),
+                        ("step", step)):
+        if not math.isfinite(value):
+            raise IsfError(f"{name} is not finite")
+    if step == 0.0:
+        raise IsfError("the push step is zero")
+    if f_base <= 0 or f_pushed <= 0:
+        raise IsfError("a frequency is not positive")
+    return (f_pushed - f_base) / step
+
+
+def slow_source(sensitivity_hz, frequency, density, offsets, floor_at=None):
+    """L(fm), linear (1/Hz), of a slow source x of amplitude density
+    density(f) (unit/sqrt(Hz)) that moves the frequency by sensitivity_hz
+    a unit: K^2 S_x(fm) / (2 fm^2).
+
+    floor_at: a frequency whose density the white part already counts (the
+    carrier); only the excess over it is taken, so nothing counts twice.
+    """
+    frequency = _finite("frequency", frequency)
+    density = _finite("density", density)
+    offsets = _finite("offsets", offsets)
+    if frequency.shape != density.shape or frequency.size < 2:
+        raise IsfError("frequency and density must match")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise IsfError("frequency grid must be positive and rising")
+    if np.any(density < 0):
+        raise IsfError("a noise density is negative")
+    if offsets.min() < frequency[0] or offsets.max() > frequency[-1]:
+        raise IsfError("offsets outside the noise sweep")
+    if not math.isfinite(sensitivity_hz):
+        raise IsfError("the pushing is not finite")
+    logf = np.log(frequency)
+    power = np.interp(np.log(offsets), logf, density ** 2)
+    if floor_at is not None:
+        if not frequency[0] <= floor_at <= frequency[-1]:
+            raise IsfError("the white floor's frequency lies outside the noise sweep")
+        floor = float(np.interp(math.log(floor_at), logf, density ** 2))
+        power = np.maximum(power - floor, 0.0)
+    return sensitivity_hz ** 2 * power / (2.0 * offsets ** 2)
+
+
+def with_slow_sources(levels_db, *slow):
+    """The white part's L(fm), dBc/Hz, with slow sources' linear L added."""
+    total = 10 ** (_finite("levels", levels_db) / 10)
+    for part in slow:
+        part = _finite("slow source", part)
+        if part.shape != total.shape or np.any(part < 0):
+            raise IsfError("a slow source's profile does not match the offsets")
+        total = total + part
+    return 10.0 * np.log10(total)
 
 
 # ---- edges ----------------------------------------------------------------------

@@ -120,6 +120,9 @@ OPTIONAL = {
         "isf_rms":                "number",
         "isf_dc":                 "number",
         "charge_max_fc":          "number",
+        "white_dbc_hz":           "list",
+        "tail_pushing_mhz_per_ma": "number",
+        "base_pushing_mhz_per_v": "number",
     },
 }
 
@@ -133,6 +136,10 @@ TOGETHER = {
                          ("tank_q", "noise_factor_db", "signal_power_mw",
                           "flicker_corner_khz")],
 }
+
+# Sections the plant does not read: a file for the logic's plant may leave
+# them out whole; the jitter figures need them (model.run).
+NOISE_SECTIONS = ("oscillator_noise", "pulsegen_noise", "qdiv_noise", "lanebuf_noise")
 
 # Sections that need one of their groups: the oscillator's phase noise comes
 # from the impulse sensitivity function (measured) or from Leeson's form.
@@ -193,6 +200,8 @@ def parse(data, name="params"):
     result = {"corner": data["corner"], "sources": {}}
     for section, keys in SCHEMA.items():
         raw = data.get(section)
+        if raw is None and section in NOISE_SECTIONS:
+            continue
         if not isinstance(raw, dict):
             raise ParamError(f"{name}: missing section [{section}]")
         optional = OPTIONAL.get(section, {})

@@ -6,10 +6,11 @@
 #       --run "model bench run NAME" --out doc/plots/phase_noise_tt.png
 #
 # Plots L(f) at 12.8 GHz of every source after the injection transfer in
-# locked mode, their sum, and the free-running oscillator. The curves are
-# model estimates from the noise densities in the parameter file the model
-# bench wrote (device noise at frozen bias points and the simulated impulse
-# sensitivity); the title names that file's run.
+# locked mode, their sum, and the free-running oscillator with its white
+# part. The curves are model estimates from the noise densities in the
+# parameter file the model bench wrote (device noise at frozen bias points,
+# the simulated impulse sensitivity and the slow sources' pushing); the
+# title names that file's run.
 
 import argparse
 import sys
@@ -50,6 +51,10 @@ def plot_partial(path, run, out):
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     axes.semilogx(frequency, noise.oscillator_profile(frequency, oscillator), color="grey",
                   linestyle=":", label="oscillator free-running")
+    if "white_dbc_hz" in oscillator:
+        white = dict(oscillator, profile_dbc_hz=oscillator["white_dbc_hz"])
+        axes.semilogx(frequency, noise.oscillator_profile(frequency, white), color="grey",
+                      linestyle="-.", label="oscillator free-running, white part")
     axes.semilogx(frequency, noise.reference_profile(frequency, reference) + 20 * math.log10(16),
                   label="reference x16 (specification)")
     for block in ("pulsegen", "qdiv", "lanebuf"):
@@ -64,7 +69,7 @@ def plot_partial(path, run, out):
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("L(f) at 12.8 GHz (dBc/Hz)")
     axes.set_title(f"Phase noise by source before the injection transfer, {data['corner']}\n"
-                   "model estimate from device noise (white part; flicker not counted); "
+                   "model estimate from device noise (flicker included); "
                    f"f_L not measured\nblocks: {run}, schematic", fontsize=8)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, loc="lower left")
@@ -101,9 +106,14 @@ def main(argv=None):
         style = "--" if name == "lanebuf" else "-"
         axes.semilogx(frequency, noise.profile_from_timing(density, carrier), linestyle=style,
                       label=f"{LABELS[name]}, {budget[name] * 1e12:.3f} ps")
-    free = noise.oscillator_profile(frequency, params["oscillator_noise"])
+    oscillator = params["oscillator_noise"]
+    free = noise.oscillator_profile(frequency, oscillator)
     axes.semilogx(frequency, free, color="grey", linestyle=":",
                   label="oscillator free-running")
+    if "white_dbc_hz" in oscillator:
+        white = dict(oscillator, profile_dbc_hz=oscillator["white_dbc_hz"])
+        axes.semilogx(frequency, noise.oscillator_profile(frequency, white), color="grey",
+                      linestyle="-.", label="oscillator free-running, white part")
     axes.semilogx(frequency, noise.profile_from_timing(sum(sources.values()), carrier),
                   color="black", linewidth=2,
                   label=f"total from device noise, {budget['total'] * 1e12:.3f} ps rms")
@@ -111,7 +121,8 @@ def main(argv=None):
     axes.set_ylabel("L(f) at 12.8 GHz (dBc/Hz)")
     axes.set_title(f"Phase noise by source, {params['corner']}, weak lock f_L "
                    f"{lock_range / 1e6:.2f} MHz: model estimate from device noise\n"
-                   "(oscillator: white part; flicker not counted)\n"
+                   "(oscillator: ISF and .noise, slow sources by their pushing, flicker"
+                   " included)\n"
                    f"parameters written by {args.run} (schematic)", fontsize=8)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, loc="lower left")

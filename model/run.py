@@ -35,8 +35,29 @@ def locked_gain(params):
     return gain, lock_range
 
 
-def figures(params):
-    """All model figures as an ordered list of (name, value)."""
+def measured_noise(params):
+    """Refuse a file whose noise is not from device noise: every noise
+    section present and the oscillator from its measured profile (Leeson's
+    form takes assumed values)."""
+    missing = [section for section in NOISE_SECTIONS if section not in params]
+    if missing:
+        raise parameters.ParamError(f"no noise sections {missing}")
+    if "profile_offset_hz" not in params["oscillator_noise"]:
+        raise parameters.ParamError("the oscillator's noise is Leeson's form on assumed values,"
+                                    " not a measured profile")
+
+
+def figures(params, measured_only=False, wander=True):
+    """All model figures as an ordered list of (name, value).
+
+    measured_only: jitter from measured noise profiles alone (measured_noise);
+    wander: the locked-mode tracking's wander added into jitter_ps (it needs
+    the weak dead band)."""
+    missing = [section for section in NOISE_SECTIONS if section not in params]
+    if missing:
+        raise parameters.ParamError(f"jitter needs the noise sections {missing}")
+    if measured_only:
+        measured_noise(params)
     gain, lock_range = locked_gain(params)
     out = [("loop_gain_per_cycle", gain),
            ("locked_lock_range_mhz", lock_range * 1e-6),
@@ -49,18 +70,18 @@ def figures(params):
     out.append(("jitter_random_ps", budget["total"] * 1e12))
 
     # locked-mode tracking on the plant, worst over the null's place
-    wander = 0.0
-    if "fine_step_mhz" in params["tank"]:
+    drift = 0.0
+    if wander and "fine_step_mhz" in params["tank"]:
         f_osc = params["reference"]["f_mhz"] * 1e6 * params["reference"]["multiply"]
         move = tracking.code_move_ps(params["tank"]["fine_step_mhz"] * 1e6, lock_range, f_osc)
         band = params["elflop"].get("weak_dead_band_ps", params["elflop"]["dead_band_ps"])
         worst, results = tracking.worst_wander(params, band)
         if any(result["slips"] for result in results):
             raise ValueError("the plant slips a cycle in locked-mode tracking")
-        wander = worst["wander_ps"]
+        drift = worst["wander_ps"]
         out += [("code_move_ps", move), ("dead_band_half_ps", band),
-                ("jitter_wander_ps", wander)]
-    out.append(("jitter_ps", math.hypot(budget["total"] * 1e12, wander)))
+                ("jitter_wander_ps", drift)]
+    out.append(("jitter_ps", math.hypot(budget["total"] * 1e12, drift)))
 
     for name, value in step_figures(params).items():
         out.append((name, value))
@@ -102,9 +123,12 @@ def main(argv=None):
     print(f"# model, corner {params['corner']}, parameters {args.params}"
           + "".join(f", {item}" for item in args.set))
     print("# jitter_*_ps: estimates from simulated sensitivities and device-noise densities"
-          " (oscillator from the ISF: white part, flicker upconversion not counted),"
-          " not from a transient run; jitter_wander_ps: deterministic tracking wander of the"
-          " plant in locked mode")
+          " (oscillator from the ISF and the pushing of its slow sources where the file holds"
+          " a measured profile), not from a transient run; jitter_wander_ps: deterministic"
+          " tracking wander of the plant in locked mode")
+    if "profile_offset_hz" not in params["oscillator_noise"]:
+        print("# note: the oscillator is Leeson's form on the file's values, not a profile"
+              " measured from device noise")
     for section in NOISE_SECTIONS:
         named = sorted(set(params["sources"][section].values()))
         print(f"# {section} from: {'; '.join(named)}")

@@ -247,3 +247,72 @@ def test_table_diffusion_matches_its_top_point():
     oscillator = {"profile_offset_hz": [1e4, 1e8], "profile_dbc_hz": [-60.0, -140.0]}
     diffusion = noise.oscillator_diffusion(oscillator)
     assert 10 * math.log10(diffusion / (TWO_PI * 1e8) ** 2) == pytest.approx(-140.0)
+
+
+# ---- slow sources -------------------------------------------------------------------
+
+def test_pushing_known_answer_and_sign():
+    # 100 uA more tail current raising the tank 0.25 MHz: +2.5 MHz/mA
+    assert isf.pushing(12.8e9, 12.80025e9, 100e-6) == pytest.approx(2.5e9, rel=1e-6)
+    assert isf.pushing(12.80025e9, 12.8e9, 100e-6) == pytest.approx(-2.5e9, rel=1e-6)
+    assert isf.pushing(12.8e9, 12.80025e9, -100e-6) == pytest.approx(-2.5e9, rel=1e-6)
+
+
+@pytest.mark.parametrize("args", [(12.8e9, 12.8e9, 0.0), (float("nan"), 12.8e9, 1e-4),
+                                  (12.8e9, float("inf"), 1e-4), (-1.0, 12.8e9, 1e-4)])
+def test_pushing_refuses_garbled_input(args):
+    with pytest.raises(isf.IsfError):
+        isf.pushing(*args)
+
+
+def test_slow_source_known_answer():
+    # K = 1 MHz/mA (1e9 Hz/A) on 10 pA/rtHz: L(1 MHz) = 1e18 1e-22 / (2 1e12) = 5e-17,
+    # -163.0 dBc/Hz; L falls 20 dB a decade for a flat source
+    frequency = np.logspace(3, 11, 33)
+    density = np.full(frequency.size, 1e-11)
+    offsets = np.array([1e5, 1e6])
+    level = isf.slow_source(1e9, frequency, density, offsets)
+    assert 10 * np.log10(level) == pytest.approx([-143.01, -163.01], abs=0.01)
+    # the sign of the pushing does not matter, its size does, squared
+    assert isf.slow_source(-1e9, frequency, density, offsets) == pytest.approx(level, rel=1e-12)
+    assert isf.slow_source(2e9, frequency, density, offsets) == pytest.approx(4 * level,
+                                                                             rel=1e-12)
+
+
+def test_slow_source_takes_only_the_excess_over_the_white_floor():
+    # flicker 1e-20 A^2/Hz at 10 kHz falling 10 dB a decade over a 1e-22 floor
+    frequency = np.logspace(3, 11, 65)
+    power = 1e-22 + 1e-20 * (1e4 / frequency)
+    offsets = np.array([1e4, 1e6])
+    level = isf.slow_source(1e9, frequency, np.sqrt(power), offsets, floor_at=F0)
+    expected = 1e18 * 1e-20 * (1e4 / offsets) / (2 * offsets ** 2)
+    assert level == pytest.approx(expected, rel=0.02)
+    # a white source leaves nothing over its floor
+    flat = np.full(frequency.size, 1e-11)
+    assert np.all(isf.slow_source(1e9, frequency, flat, offsets, floor_at=F0) == 0.0)
+
+
+def test_slow_source_refuses_garbled_input():
+    frequency = np.logspace(3, 11, 33)
+    density = np.full(frequency.size, 1e-11)
+    offsets = np.array([1e4, 1e6])
+    with pytest.raises(isf.IsfError):
+        isf.slow_source(1e9, frequency, density, np.array([1e2]))
+    with pytest.raises(isf.IsfError):
+        isf.slow_source(1e9, frequency, -density, offsets)
+    with pytest.raises(isf.IsfError):
+        isf.slow_source(float("nan"), frequency, density, offsets)
+    with pytest.raises(isf.IsfError):
+        isf.slow_source(1e9, frequency, density[:-1], offsets)
+    with pytest.raises(isf.IsfError):
+        isf.slow_source(1e9, frequency, density, offsets, floor_at=1e12)
+
+
+def test_slow_sources_add_to_the_white_part():
+    levels = np.array([-100.0, -120.0])
+    total = isf.with_slow_sources(levels, np.array([1e-10, 0.0]), np.array([0.0, 1e-12]))
+    assert total == pytest.approx([10 * math.log10(2e-10), 10 * math.log10(2e-12)], abs=1e-9)
+    with pytest.raises(isf.IsfError):
+        isf.with_slow_sources(levels, np.array([1e-10]))
+    with pytest.raises(isf.IsfError):
+        isf.with_slow_sources(levels, np.array([-1e-10, 0.0]))

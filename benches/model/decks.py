@@ -170,11 +170,12 @@ def supplies(setup):
     ]
 
 
-def tank_lines(setup, coarse, fine, amp, pulses="quiet", amp_nets=None):
+def tank_lines(setup, coarse, fine, amp, pulses="quiet", amp_nets=None, loading="lock"):
     """Bias, tank at static codes and every load the tank sees in the chip.
 
     pulses: "quiet" holds the reference high with injection off (the pulse
     generator stays a load); otherwise the caller drives net ref and inj_en.
+    loading: "lock" shuts div8buf's gate, "search" opens it (the count).
     """
     first, held_on, held_off = fine_window(fine)
     lines = supplies(setup) + [
@@ -194,22 +195,25 @@ def tank_lines(setup, coarse, fine, amp, pulses="quiet", amp_nets=None):
     fine_nets.update({f"fw{j}": ("hi" if first + j < fine else "lo") for j in range(WINDOW)})
     lines.append(setup.instance("xfine", "bank_fine_merged", fine_nets,
                                 f"non={held_on} noff={held_off}"))
-    lines += load_lines(setup, amp, amp_nets)
+    lines += load_lines(setup, amp, amp_nets, loading)
     if pulses == "quiet":
         lines += [f"vref    ref     0       {setup.vdig}",
                   "vinjen  inj_en  0       0"]
     return lines
 
 
-def load_lines(setup, amp, amp_nets=None):
+def load_lines(setup, amp, amp_nets=None, loading="lock"):
     """Every load on the tank, each with its next stage: the shared tank lines
     (benches/lib/tank_loads.spice) when every cell in them is in the netlist,
     else the bench's own lines of the same blocks."""
     amp_map = {f"amp{k}": (amp_nets or {}).get(f"amp{k}") or ("hi" if (amp >> k) & 1 else "lo")
                for k in range(3)}
+    if loading not in ("lock", "search"):
+        raise DeckError(f"unknown tank loading {loading}")
+    gate = "hi" if loading == "search" else "lo"
     if setup.shared_loads:
         nets = {"tp": "tp", "tn": "tn", "ref": "ref", "inj_en": "inj_en", "inj_weak": "lo",
-                "wsel0": "lo", "wsel1": "lo", "en": "hi", "gate": "lo", "clk": "lo",
+                "wsel0": "lo", "wsel1": "lo", "en": "hi", "gate": gate, "clk": "lo",
                 "amp_hi": "amp_hi", **amp_map}
         return ["* ---- tank loads: the shared tank lines -----------------------------------",
                 setup.instance("xloads", "tank_loads", nets)]
@@ -246,7 +250,7 @@ def load_lines(setup, amp, amp_nets=None):
                                                      "out": "early_d"}))
     lines.append(setup.instance("xtol", "cml2cmos", {"in_p": "late_p", "in_n": "late_n",
                                                      "out": "late_d"}))
-    lines.append(setup.instance("xdivbuf", "div8buf", {"tp": "tp", "tn": "tn", "gate": "lo",
+    lines.append(setup.instance("xdivbuf", "div8buf", {"tp": "tp", "tn": "tn", "gate": gate,
                                                        "o_p": "div_p", "o_n": "div_n"}))
     div8 = {"in_p": "div_p", "in_n": "div_n", "clr": "lo", "en": "lo",
             "s0": "s0", "s1": "s1", "s2": "s2"}
@@ -309,11 +313,21 @@ def _deck(setup, title, body, control):
     return "\n".join(lines) + "\n"
 
 
-def tank_deck(setup, name, coarse, fine, amp, stop=4e-9):
+def tank_deck(setup, name, coarse, fine, amp, stop=4e-9, loading="lock"):
     """Free-running tank at static codes with its loads; vd written."""
-    return _deck(setup, name, tank_lines(setup, coarse, fine, amp),
+    return _deck(setup, name, tank_lines(setup, coarse, fine, amp, loading=loading),
                  [f"tran {STEP} {stop} 0 {STEP}", "let vd = v(tp) - v(tn)",
                   f"wrdata {name}.dat vd"])
+
+
+def push_deck(setup, name, coarse, fine, amp, node, current, stop=4e-9):
+    """Free-running tank with a DC current drawn out of an inner node (a slow
+    source held still): vd and the node's voltage written."""
+    body = tank_lines(setup, coarse, fine, amp)
+    body.append(f"ipush   {node} 0 dc {current:.6e}")
+    return _deck(setup, name, body,
+                 [f"tran {STEP} {stop} 0 {STEP}", "let vd = v(tp) - v(tn)",
+                  f"wrdata {name}.dat vd", f"wrdata {name}_node.dat v({node})"])
 
 
 def amplitude_deck(setup, name, coarse, fine, dwell=1.2e-9, settle=1.6e-9):
@@ -374,7 +388,8 @@ def frozen_noise_deck(setup, name, coarse, fine, amp, held, forced, instants, ou
     held: nodes tied hard to their values (AC ground): {node: [value per instant]}
     forced: other nodes held at DC only, through 1 kH: {node: [value per instant]}
     output: "tank" (differential current into the held tank nodes, through
-    a noiseless 1 ohm transresistance) or (node_p, node_n) for a voltage.
+    a noiseless 1 ohm transresistance), ("current", node) for the current
+    into one held node, or (node_p, node_n) for a voltage.
     """
     body = tank_lines(setup, coarse, fine, amp, pulses="run" if pulses else "quiet")
     if pulses:
@@ -391,6 +406,9 @@ def frozen_noise_deck(setup, name, coarse, fine, amp, held, forced, instants, ou
         names = list(held)
         p, n = names.index("tp"), names.index("tn")
         body += [f"hsensep sa 0 vhold{p} 0.5", f"hsensen sd sa vhold{n} -0.5"]
+        probe = "v(sd)"
+    elif output[0] == "current":
+        body.append(f"hsense  sd 0 vhold{list(held).index(output[1])} 1")
         probe = "v(sd)"
     else:
         probe = f"v({output[0]},{output[1]})"

@@ -7,29 +7,25 @@
 #
 # Measures the blocks on transistors at the corner through $SIGNOFF_HEADER
 # and $SIGNOFF_NETLIST, writes them into $SIGNOFF_DIR/params_<corner>.json
-# beside the values that no block simulation gives (model/params_*.json, the
-# specification's), and runs the model on that file:
+# beside the values that no block simulation gives (model/params_*.json: the
+# reference's profile and the logic's constants), and runs the model on it.
 #
-#   tank           free-running tank with every load, codes static: the band
-#                  holding 16 f_ref, the fine curve there, the amp code
-#   kicks          24 charge kicks across the tank in one transient: the
-#                  impulse sensitivity function (model/isf.py)
-#   snapshots      every node over a tank cycle (pulses quiet) and over an
-#                  injection pulse: the bias points of the cycle and the edges
-#   frozen noise   .noise at those bias points, each node held at DC only:
-#                  the tank's noise current at 16 instants; the output noise
-#                  of qdiv, lanebuf and pulsegen at their switching edges
-#   injection      f_L at both strengths, pulse width, dead band and offset:
-#                  the inj bench's functions (benches/inj)
-#   counter        the chained counter, windows ending on every residue mod 8:
-#                  the counter bench's entry (benches/counter)
-#   lock time      the RTL against the plant at the measured parameters:
-#                  python3 -m benches.logic.locktime --params FILE
+#   every corner   tank: amp code, the band holding 16 f_ref, range anchors
+#                  at 12.48 and 13.12 GHz, search against lock loading
+#                  injection: f_L of both strengths by Adler's relation
+#                  (benches/loop/adler.py, started in lock)
+#                  counter: the chained counter's CI cases (benches/counter)
+#                  lock time: the RTL against the plant on this file
+#                  (python3 -m benches.logic.locktime)
+#   tt only        jitter: 24 charge kicks (ISF), .noise of the tank current
+#                  at 16 frozen bias points, the pushing and .noise of the
+#                  slow sources (tail current, base bias), .noise at the
+#                  edges of pulsegen, qdiv and lanebuf
 #
-# Decks run side by side, MODEL_JOBS at once (default 4; the counter bench's
-# nine decks share the same slots), one thread each; a
-# line is printed as each ends. A figure that cannot be made is not printed:
-# the bench says why on stderr and exits 1 after printing the others.
+# Decks run side by side, MODEL_JOBS at once (default 4), one thread each;
+# a line is printed as each ends, and the bench's CPU time at the end. A
+# figure that cannot be made is not printed: the bench says why on stderr
+# and exits 1 after printing the others.
 
 import concurrent.futures
 import importlib.util
@@ -72,6 +68,13 @@ SNAP_PULSE   = (2.65e-9, 3.15e-9)
 OSC_SWEEP    = "dec 4 1e4 1e11"
 EDGE_SWEEP   = "dec 4 1e6 2e11"
 OFFSETS      = np.logspace(4, 8, 33)   # 10 kHz to 100 MHz, 8 a decade
+RANGE_ENDS   = (12.48e9, 13.12e9)       # the reference range times 16
+JITTER_CORNERS = ("tt",)
+SLOW_INSTANTS = (0, 4, 8, 12)           # of the 16 bias points
+TAIL_PUSH    = 100e-6           # drawn out of the tail, about 2 % of it
+BASE_PUSH    = -20e-6           # into the base bias node, some 40 mV
+TAIL_NODE    = "xtank.xcore.tail"
+BASE_NODE    = "xtank.xcore.vb"
 
 # nodes a frozen deck drives from its own sources
 SOURCED = {"vdd", "vdig", "vss", "hi", "lo", "ref", "inj_en", "ref_src", "ref_b",
@@ -160,7 +163,7 @@ def calibrated_code(swings, threshold=AMP_THRESHOLD):
     return code
 
 
-def predict_coarse(points, codes):
+def predict_coarse(points, codes, target=TARGET):
     """Coarse code whose fine-64 frequency is nearest the target, from a
     straight line of 1/f^2 against the code through the measured points."""
     c = np.array(sorted(points))
@@ -168,7 +171,7 @@ def predict_coarse(points, codes):
     slope, intercept = np.polyfit(c, y, 1)
     if slope <= 0:
         raise DeckError("the tank's frequency does not fall with the coarse code")
-    guess = (1.0 / TARGET ** 2 - intercept) / slope
+    guess = (1.0 / target ** 2 - intercept) / slope
     return int(min(max(round(guess), 0), codes - 1))
 
 
@@ -252,49 +255,72 @@ def _load(source):
     return module
 
 
+LOCK_STEP_MHZ = float(os.environ.get("MODEL_LOCK_STEP_MHZ", "20"))
+
+
 def lock_time(params_path, out):
-    """lock_time_us from the RTL against the plant (the logic bench's entry)."""
-    command = [sys.executable, "-m", "benches.logic.locktime", "--params", str(params_path),
-               "--out", str(out)]
+    """lock_time_us from the RTL against the plant (the logic bench's entry):
+    (worst lock time, runs, output)."""
     if not (ROOT / "benches" / "logic" / "locktime.py").is_file():
         raise DeckError("benches/logic/locktime.py is not there")
+    command = [sys.executable, "-m", "benches.logic.locktime", "--params", str(params_path),
+               "--step-mhz", f"{LOCK_STEP_MHZ:g}", "--out", str(out)]
     result = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE,
                             stderr=subprocess.STDOUT, text=True, timeout=3600)
     (out / "locktime.log").write_text(result.stdout)
     found = re.search(r"^lock_time_us\s*=\s*([-+0-9.eE]+)\s*$", result.stdout, re.M)
-    if result.returncode != 0 or not found:
+    runs = re.search(r"^lock_time_runs\s*=\s*(\d+)\s*$", result.stdout, re.M)
+    if result.returncode != 0 or not found or not runs:
         tail = " | ".join(result.stdout.strip().splitlines()[-3:])
         raise DeckError(f"lock time: the logic bench's entry exited {result.returncode}: {tail}")
-    return float(found.group(1)), result.stdout
+    return float(found.group(1)), int(runs.group(1)), result.stdout
 
 
-def injection_module():
-    path = ROOT / "benches" / "inj" / "run.py"
+def adler_module():
+    path = ROOT / "benches" / "loop" / "adler.py"
     if not path.is_file():
-        raise DeckError("benches/inj/run.py is not there")
+        raise DeckError("benches/loop/adler.py is not there: no f_L by Adler's relation")
     module = _load(path)
-    if not all(hasattr(module, name) for name in ("measure_injection", "measure_turns", "Setup")):
-        raise DeckError("benches/inj/run.py has no measure_injection and measure_turns")
+    if not all(hasattr(module, name) for name in ("measure", "Setup")):
+        raise DeckError("benches/loop/adler.py has no measure() and Setup")
     return module
 
 
-def injection_strength(setup, strength, coarse, fine, amp, free_hz):
-    """f_L, pulse width and turn phases at one strength: the inj bench's own
-    decks (measure_injection, measure_turns), one at a time in a folder of
-    this run. The turns take the null from the same strength's settling."""
-    module = injection_module()
-    isetup = module.Setup(name=f"model_{strength}", run=setup.run / f"inj_{strength}", jobs=1)
+def adler_strengths(setup, coarse, fine, amp, jobs):
+    """f_L of both strengths by Adler's relation in runs started in lock (the
+    loop bench's probe, strong and weak runs), in a folder of this run:
+    {"strong": {...}, "weak": {...}}, each with f_lock in Hz."""
+    module = adler_module()
+    asetup = module.Setup(name="model_adler", run=setup.run / "adler", jobs=jobs)
     try:
-        injection = module.measure_injection(isetup, coarse, fine, strength, amp)
-        turns = module.measure_turns(isetup, coarse, fine, strength, amp,
-                                     injection=injection, free=free_hz)
+        result = module.measure(asetup, coarse, fine, amp)
     except Exception as error:                           # noqa: BLE001
-        raise DeckError(f"inj bench, {strength}: {error}") from error
-    return injection, turns
+        raise DeckError(f"adler: {error}") from error
+    for strength in ("strong", "weak"):
+        f_lock = float(result.get(strength, {}).get("f_lock", math.nan))
+        if not (math.isfinite(f_lock) and f_lock > 0):
+            raise DeckError(f"adler, {strength}: f_L {f_lock} is not a positive number")
+    return result
+
+
+def adler_section(setup, strong, weak, coarse, fine):
+    """[injection] of the parameter file from both strengths' Adler runs."""
+    where = (f"model bench, corner {setup.corner}, schematic: Adler's f_L = I_inj,f0 / "
+             f"(4 pi C V) (benches/loop/adler.py, started in lock) at coarse {coarse} fine "
+             f"{fine}, folder {setup.run}/adler, ")
+    section = {
+        "lock_range_mhz":      leaf(strong["f_lock"] / 1e6, where + "strong"),
+        "weak_lock_range_mhz": leaf(weak["f_lock"] / 1e6, where + "weak"),
+    }
+    if "pulse_width" in strong:
+        section["pulse_width_ps"] = leaf(strong["pulse_width"] * 1e12, where + "strong")
+    return section
 
 
 def injection_sections(setup, strong, weak, coarse, fine):
-    """[injection] and [elflop] of the parameter file from both strengths."""
+    """[injection] and [elflop] of the parameter file from both strengths'
+    step and turn-phase runs (the inj bench's measure_injection and
+    measure_turns); the bench no longer makes those runs."""
     where = (f"model bench, corner {setup.corner}, schematic: the inj bench's "
              f"measure_injection and measure_turns (benches/inj/run.py) at coarse {coarse} "
              f"fine {fine}, folder {setup.run}/inj_")
@@ -317,18 +343,31 @@ def injection_sections(setup, strong, weak, coarse, fine):
     }
 
 
+def counter_cases(count, corner):
+    """The counter bench's CI cases at the corner, as its CASES rows."""
+    if not hasattr(count, "ci_cases"):
+        raise DeckError("benches/counter/count.py has no ci_cases(corner)")
+    cases = list(count.ci_cases(corner))
+    if not cases:
+        raise DeckError(f"the counter bench names no CI case at {corner}")
+    for case in cases:
+        if len(case) != 5 or not isinstance(case[0], str):
+            raise DeckError(f"counter case {case!r} is not (name, f_osc, w_ref, phase, windows)")
+    return cases
+
+
 def counter_start(runner, setup):
-    """The chained counter (div8buf, div8, tspc_cnt behind refdiv8 and winsync),
-    windows ending on every residue mod 8 and at the top frequency: the
-    counter bench's own decks (benches/counter/count.py), run in this bench's
-    slots. Returns (module, its setup, [(case, future)])."""
+    """The chained counter (div8buf, div8, tspc_cnt behind refdiv8 and winsync):
+    the counter bench's CI cases (benches/counter/count.py), its own decks,
+    run in this bench's slots. Returns (module, its setup, [(case, future)])."""
     path = ROOT / "benches" / "counter" / "count.py"
     if not path.is_file():
         raise DeckError("benches/counter/count.py is not there")
     count = _load(path)
+    cases = counter_cases(count, setup.corner)
     csetup = count.Setup(setup.run / "counter")
     jobs = []
-    for name, f_osc, w_ref, phase, windows in count.CASES:
+    for name, f_osc, w_ref, phase, windows in cases:
         def job(name=name, f_osc=f_osc, w_ref=w_ref, phase=phase, windows=windows):
             text = count.deck_text(csetup, f_osc, w_ref, phase, windows)
             folder, values, cpu = count.simulate(csetup, f"counter_{name}", text, 60)
@@ -352,14 +391,15 @@ def counter_figures(started):
     (csetup.run / "counter.txt").write_text("\n".join(count.report(figures)) + "\n")
     if figures["ratio_faults"]:
         raise DeckError(f"counter: a stage does not divide by two: {figures['ratio_faults']}")
-    source = (f"model bench, corner {csetup.corner}, schematic: the counter bench's decks "
-              f"(benches/counter/count.py) in {csetup.run}, {figures['windows']} windows ending"
-              " on every residue mod 8 and at the top frequency")
+    names = ", ".join(name for name, _ in jobs)
+    source = (f"model bench, corner {csetup.corner}, schematic: the counter bench's CI cases "
+              f"{names} (benches/counter/count.py) in {csetup.run}, {figures['windows']} windows")
     worst = figures["count_error"]
     return {"count_error": leaf(worst, source),
             "offset_counts": leaf(int(round(worst)), source + ": worst count error"),
             "bits": leaf(13, "the interface: count[12:0]"),
-            "first_window_error": figures["first_window_error"]}
+            "first_window_error": figures["first_window_error"],
+            "cases": names}
 
 
 # ---- bench ---------------------------------------------------------------------------
@@ -376,6 +416,7 @@ class Bench:
         self.failures = []
         self.figures = []
         self.where = f"model bench, corner {self.corner}, schematic, run {self.setup.run}"
+        self.jitter = self.corner in JITTER_CORNERS
 
     def fail(self, what, error):
         self.failures.append(f"{what}: {error}")
@@ -386,9 +427,10 @@ class Bench:
         say(f"{name} = {value:.6g}")
 
     # ---- tank ---------------------------------------------------------------
-    def tank_run(self, coarse, fine, amp):
-        name = f"tank_c{coarse:02d}_f{fine:03d}_a{amp}"
-        future = self.runner.submit(name, decks.tank_deck(self.setup, name, coarse, fine, amp))
+    def tank_run(self, coarse, fine, amp, loading="lock"):
+        name = f"tank_c{coarse:02d}_f{fine:03d}_a{amp}" + ("_search" if loading == "search" else "")
+        future = self.runner.submit(name, decks.tank_deck(self.setup, name, coarse, fine, amp,
+                                                          loading=loading))
         return name, future
 
     def frequency(self, job):
@@ -397,7 +439,8 @@ class Bench:
         return tank_frequency(*read_vd(self.setup, name))
 
     def tuning(self):
-        """Band holding 16 f_ref, amp code, fine curve there."""
+        """Band holding 16 f_ref, amp code, fine curve there, range anchors,
+        search loading against lock loading."""
         setup = self.setup
         codes = 1 << coarse_bits(setup)
         amp_name = "amplitude"
@@ -420,8 +463,17 @@ class Bench:
         measured = {}
         jobs = {c: self.tank_run(c, 64, amp) for c in (guess - 1, guess, guess + 1)
                 if 0 <= c < codes}
-        self.kick_job = self.start_kicks(guess, 64, amp, predict_frequency(at64, guess))
-        self.snap_jobs = self.start_snapshots(guess, 64, amp)
+        self.base_job = jobs[guess]
+        if self.jitter:
+            frequency = predict_frequency(at64, guess)
+            self.kick_job = self.start_kicks(guess, 64, amp, frequency)
+            self.snap_jobs = self.start_snapshots(guess, 64, amp)
+            self.push_jobs = self.start_pushes(guess, 64, amp)
+        anchors = {}
+        for target in RANGE_ENDS:
+            code = predict_coarse(at64, codes, target)
+            if code not in jobs and code not in anchors:
+                anchors[code] = self.tank_run(code, 64, amp)
         for tries in range(6):
             for c, job in jobs.items():
                 measured[c] = self.frequency(job)
@@ -432,16 +484,20 @@ class Bench:
             nxt = max(above) + 1 if above else min(below) - 1
             if not 0 <= nxt < codes:
                 raise DeckError("no coarse band brackets 16 f_ref at fine 64")
-            jobs = {nxt: self.tank_run(nxt, 64, amp)}
+            jobs = {nxt: anchors.pop(nxt) if nxt in anchors else self.tank_run(nxt, 64, amp)}
         else:
             raise DeckError("the coarse search did not bracket 16 f_ref")
         coarse = min(measured, key=lambda c: abs(measured[c] - TARGET))
         self.guess = guess
         ends = {f: self.tank_run(coarse, f, amp) for f in (0, 128)}
+        search_job = self.tank_run(coarse, 64, amp, loading="search")
         fine = {0: self.frequency(ends[0]), 64: measured[coarse], 128: self.frequency(ends[128])}
         if not fine[128] < TARGET < fine[0]:
             raise DeckError(f"coarse {coarse} does not hold 16 f_ref over its fine range: "
                             f"{fine[128] / 1e9:.5f} to {fine[0] / 1e9:.5f} GHz")
+        for code, job in anchors.items():
+            measured[code] = self.frequency(job)
+        self.search_shift = self.frequency(search_job) - measured[coarse]
         curve = np.polyfit([0, 64, 128], [fine[0], fine[64], fine[128]], 2)
         codes_f = np.arange(129)
         nearest = int(codes_f[np.argmin(np.abs(np.polyval(curve, codes_f) - TARGET))])
@@ -450,17 +506,22 @@ class Bench:
         self.at64 = {**at64, **measured}
         say(f"# band: coarse {coarse}, fine 0/64/128 at {fine[0] / 1e9:.5f} "
             f"{fine[64] / 1e9:.5f} {fine[128] / 1e9:.5f} GHz, nearest code {nearest}, "
-            f"step {step / 1e6:+.3f} MHz a code there")
+            f"step {step / 1e6:+.3f} MHz a code there; runs at fine 64 on coarse "
+            f"{sorted(self.at64)}; search loading {self.search_shift / 1e6:+.3f} MHz against"
+            f" lock at coarse {coarse} fine 64")
         self.figure("tank_coarse", coarse)
         self.figure("tank_fine_nearest", nearest)
         self.figure("tank_fine_step_mhz", step / 1e6)
         self.figure("tank_gain_mhz_per_code", (fine[128] - fine[0]) / 128 / 1e6)
+        self.figure("tank_search_shift_mhz", self.search_shift / 1e6)
         self.figure("amp_code", amp)
         self.figure("swing_v", swings[amp])
         return coarse, nearest, amp
 
-    def tank_section(self, codes):
-        """Capacitance fit of every band, and the measured band's table."""
+    def tank_section(self, codes, search_shift=None):
+        """Capacitance fit of every band, and the measured band's table;
+        with search_shift (Hz, search less lock loading) the table is in
+        search loading and the turn-on shift is its negative."""
         inductance = 0.25e-9     # cells/coil.spice, a side
         points = [(c, 64, f) for c, f in self.at64.items()]
         curve = self.fine_curve
@@ -476,21 +537,32 @@ class Bench:
                   f" coarse {sorted(self.at64)} fine 64 and coarse {self.coarse} fine 0/128")
 
         # table: the fit at fine 0, 64, 128 for every band, moved onto the runs
-        # where they were made (the fit misses the measured band by a few MHz)
+        # (the fit misses a run by a few MHz; between runs the miss is
+        # interpolated), in search loading, which the counts see
         def fitted(c, fine):
             farads = 1e-15 * (fixed + c * lsb + fine * unit)
             return 1.0 / (2 * math.pi * math.sqrt(inductance * farads))
-        table = [[fitted(c, fine) for fine in (0, 64, 128)] for c in range(codes)]
-        for c, f in self.at64.items():
-            shift = f - fitted(c, 64)
-            table[c] = [value + shift for value in table[c]]
+        run_codes = sorted(self.at64)
+        misses = [self.at64[c] - fitted(c, 64) for c in run_codes]
+        table = [[fitted(c, fine) + float(np.interp(c, run_codes, misses))
+                  for fine in (0, 64, 128)] for c in range(codes)]
         table[self.coarse] = [float(np.polyval(curve, fine)) for fine in (0, 64, 128)]
-        table_ghz = [[value / 1e9 for value in row] for row in table]
+        moved = search_shift or 0.0
+        table_ghz = [[(value + moved) / 1e9 for value in row] for row in table]
         rows = np.array(table_ghz)
         if np.any(np.diff(rows, axis=0) >= 0) or np.any(np.diff(rows, axis=1) >= 0):
             raise DeckError("the tuning table does not fall with every code")
         table_source = (source + "; the fit moved onto the runs at their coarse codes, the band "
                         f"{self.coarse} as measured")
+        if search_shift is None:
+            table_source += "; lock loading"
+            turn_on = leaf(0.0, "not measured: the table is in lock loading")
+        else:
+            table_source += (f"; search loading (div8buf's gate open), {search_shift / 1e6:+.3f}"
+                             f" MHz against lock loading at coarse {self.coarse} fine 64")
+            turn_on = leaf(-search_shift / 1e6,
+                           f"{self.where}: lock loading less search loading (div8buf's gate shut"
+                           f" and open) at coarse {self.coarse} fine 64")
         return {
             "table_fine_codes": leaf([0.0, 64.0, 128.0], table_source),
             "table_f_ghz":   leaf(table_ghz, table_source),
@@ -501,8 +573,7 @@ class Bench:
             "fine_units":    leaf(128, "bank_fine: 128 unary units"),
             "fine_unit_ff":  leaf(unit, source),
             "cap_scale":     leaf(1.0, "capacitances above are the corner's own fit"),
-            "turn_on_shift_mhz": leaf(0.0, "not measured: the architecture keeps the tank load"
-                                      " equal in every mode (injpair biased, pulses quiet)"),
+            "turn_on_shift_mhz": turn_on,
             "coarse_code":   leaf(int(self.coarse), source),
             "fine_step_mhz": leaf(self.fine_step / 1e6,
                                   f"{self.where}: quadratic through fine 0/64/128 at coarse "
@@ -523,6 +594,39 @@ class Bench:
         pulsed = decks.snapshot_deck(self.setup, "snap_pulse", coarse, fine, amp, *SNAP_PULSE,
                                      pulses=True)
         return (self.runner.submit("snap_quiet", quiet), self.runner.submit("snap_pulse", pulsed))
+
+    def start_pushes(self, coarse, fine, amp):
+        """The tank with a DC current drawn out of the tail and put into the
+        base bias: their slow sources' pushing against the plain run."""
+        jobs = {}
+        for name, node, current in (("push_tail", TAIL_NODE, TAIL_PUSH),
+                                    ("push_base", BASE_NODE, BASE_PUSH)):
+            text = decks.push_deck(self.setup, name, coarse, fine, amp, node, current)
+            jobs[name] = self.runner.submit(name, text)
+        return jobs
+
+    def pushing(self):
+        """(K_tail Hz/A, K_base Hz/V) from the push runs and the plain run at
+        the same codes; the base's voltage step from the quiet snapshot."""
+        f_base = self.frequency(self.base_job)
+        for future in self.push_jobs.values():
+            future.result()
+        f_tail = tank_frequency(*read_vd(self.setup, "push_tail"))
+        f_vb = tank_frequency(*read_vd(self.setup, "push_base"))
+        node = np.loadtxt(self.setup.run / "push_base_node.dat", ndmin=2)
+        if node.shape[1] != 2 or node.shape[0] < 100:
+            raise DeckError("push_base: no record of the base bias node")
+        settled = node[:, 0] > FIT_SETTLE
+        key = f"v({BASE_NODE})"
+        if key not in self.raw_quiet:
+            raise DeckError(f"the quiet snapshot holds no {key}")
+        step_v = float(np.mean(node[settled, 1]) - np.mean(self.raw_quiet[key]))
+        k_tail = isf.pushing(f_base, f_tail, TAIL_PUSH)
+        k_base = isf.pushing(f_base, f_vb, step_v)
+        say(f"# pushing: tail {k_tail / 1e9:+.3f} MHz/mA ({(f_tail - f_base) / 1e6:+.4f} MHz for "
+            f"{TAIL_PUSH * 1e6:g} uA more), base bias {k_base / 1e6:+.3f} MHz/V "
+            f"({(f_vb - f_base) / 1e6:+.4f} MHz for {step_v * 1e3:+.2f} mV)")
+        return k_tail, k_base
 
     def sensitivity(self):
         self.kick_job.result()
@@ -558,7 +662,35 @@ class Bench:
         coarse, fine, amp = self.snap_codes
         text = decks.frozen_noise_deck(self.setup, "noise_osc", coarse, fine, amp, held, forced,
                                        INSTANTS, "tank", OSC_SWEEP)
-        return self.runner.submit("noise_osc", text), instants, start, period
+        job = self.runner.submit("noise_osc", text)
+        # slow sources at four of the bias points: the tail's current with the
+        # tail and base bias held, the base bias's voltage with the tank held
+        some = instants[list(SLOW_INSTANTS)]
+        nodes = node_values(raw, some)
+        for node in (TAIL_NODE, BASE_NODE):
+            if node not in nodes:
+                raise DeckError(f"the quiet snapshot holds no node {node}")
+        held, forced = split(nodes, ("tp", "tn", TAIL_NODE, BASE_NODE))
+        text = decks.frozen_noise_deck(self.setup, "noise_tail", coarse, fine, amp, held, forced,
+                                       len(some), ("current", TAIL_NODE), OSC_SWEEP)
+        self.slow_jobs = {"noise_tail": self.runner.submit("noise_tail", text)}
+        held, forced = split(nodes, ("tp", "tn"))
+        text = decks.frozen_noise_deck(self.setup, "noise_base", coarse, fine, amp, held, forced,
+                                       len(some), (BASE_NODE, "0"), OSC_SWEEP)
+        self.slow_jobs["noise_base"] = self.runner.submit("noise_base", text)
+        return job, instants, start, period
+
+    def slow_density(self, name):
+        """Mean power over the slow sources' bias points, as an amplitude density."""
+        self.slow_jobs[name].result()
+        frequency, power = None, []
+        for k in range(len(SLOW_INSTANTS)):
+            f, density = read_spectrum(self.setup, name, k)
+            if frequency is not None and not np.array_equal(f, frequency):
+                raise DeckError(f"{name}: the spectra's frequencies differ")
+            frequency = f
+            power.append(density ** 2)
+        return frequency, np.sqrt(np.mean(power, axis=0))
 
     def oscillator_profile(self, fit, job):
         future, instants, start, period = job
@@ -570,14 +702,34 @@ class Bench:
             spectra.append(density ** 2)
         phases = 2 * math.pi * (instants - start) / period
         carrier = 1.0 / period
-        levels = isf.phase_noise(fit, phases, frequency, np.array(spectra), carrier, OFFSETS)
+        white_levels = isf.phase_noise(fit, phases, frequency, np.array(spectra), carrier,
+                                       OFFSETS)
         q_max = self.charge_max(carrier)
         white = float(np.interp(carrier, frequency, np.mean(spectra, axis=0)))
+
+        # slow sources: their excess over what the white part counts
+        k_tail, k_base = self.pushing()
+        f_tail, tail = self.slow_density("noise_tail")
+        f_vb, base = self.slow_density("noise_base")
+        tail_part = isf.slow_source(k_tail, f_tail, tail, OFFSETS, floor_at=carrier)
+        base_part = isf.slow_source(k_base, f_vb, base, OFFSETS)
+        levels = isf.with_slow_sources(white_levels, tail_part, base_part)
+        at = lambda values: float(np.interp(6, np.log10(OFFSETS), values))   # noqa: E731
         say(f"# oscillator noise: tank current at the {INSTANTS} bias points, mean "
-            f"{math.sqrt(white) * 1e12:.2f} pA/rtHz at f0; L(1 MHz) "
-            f"{float(np.interp(6, np.log10(OFFSETS), levels)):.1f} dBc/Hz free-running")
-        np.savetxt(self.setup.run / "oscillator_profile.txt", np.column_stack((OFFSETS, levels)),
-                   header="offset (Hz), free-running L(f) (dBc/Hz) from the ISF and .noise")
+            f"{math.sqrt(white) * 1e12:.2f} pA/rtHz at f0; tail current "
+            f"{float(np.interp(4, np.log10(f_tail), tail)) * 1e12:.1f} pA/rtHz at 10 kHz, "
+            f"{float(np.interp(math.log10(carrier), np.log10(f_tail), tail)) * 1e12:.1f} at f0;"
+            f" base bias {float(np.interp(4, np.log10(f_vb), base)) * 1e9:.1f} nV/rtHz at 10 kHz")
+        say(f"# L(1 MHz) free-running: white part {at(white_levels):.1f} dBc/Hz, tail "
+            f"{10 * math.log10(max(at(tail_part), 1e-30)):.1f}, base bias "
+            f"{10 * math.log10(max(at(base_part), 1e-30)):.1f}, whole {at(levels):.1f} dBc/Hz")
+        np.savetxt(self.setup.run / "oscillator_profile.txt",
+                   np.column_stack((OFFSETS, levels, white_levels,
+                                    10 * np.log10(np.maximum(tail_part, 1e-30)),
+                                    10 * np.log10(np.maximum(base_part, 1e-30)))),
+                   header="offset (Hz), free-running L(f) (dBc/Hz): whole, white part (ISF and"
+                          " .noise), tail current (pushing), base bias (pushing)")
+        self.white_levels, self.pushings = white_levels, (k_tail, k_base)
         return levels, q_max
 
     def charge_max(self, carrier):
@@ -650,19 +802,22 @@ class Bench:
                 "corner": self.corner}
         for section in ("reference", "logic", "run"):
             data[section] = given[section]
+        # elflop's turn phases are not measured by this bench: the given file's
+        # values stand, each with its own source
+        data["elflop"] = given["elflop"]
         data["tank"] = tank
-        data["oscillator_noise"] = oscillator
-        for block, carrier in (("pulsegen", F_REF), ("qdiv", 6.4e9), ("lanebuf", 6.4e9)):
-            sigma, rate = edges[block]
-            floor = 10 * math.log10(sigma ** 2 * (2 * math.pi * carrier) ** 2 / rate)
-            source = (f"{self.where}: .noise at the frozen bias of its switching edges over "
-                      f"the edge's slope, {sigma * 1e15:.1f} fs rms an edge, white at "
-                      f"{rate / 1e9:g} GHz edges")
-            data[f"{block}_noise"] = {
-                "floor_dbc_hz": leaf(floor, source),
-                "carrier_ghz":  leaf(carrier / 1e9, "the nevquad specification")}
-        data["injection"] = injection["injection"]
-        data["elflop"] = injection["elflop"]
+        data["injection"] = injection
+        if oscillator is not None:
+            data["oscillator_noise"] = oscillator
+            for block, carrier in (("pulsegen", F_REF), ("qdiv", 6.4e9), ("lanebuf", 6.4e9)):
+                sigma, rate = edges[block]
+                floor = 10 * math.log10(sigma ** 2 * (2 * math.pi * carrier) ** 2 / rate)
+                source = (f"{self.where}: .noise at the frozen bias of its switching edges over "
+                          f"the edge's slope, {sigma * 1e15:.1f} fs rms an edge, white at "
+                          f"{rate / 1e9:g} GHz edges")
+                data[f"{block}_noise"] = {
+                    "floor_dbc_hz": leaf(floor, source),
+                    "carrier_ghz":  leaf(carrier / 1e9, "the nevquad specification")}
         if counter is not None:
             data["counter"] = {key: counter[key] for key in ("offset_counts", "bits")}
         else:
@@ -677,39 +832,86 @@ class Bench:
         return path
 
     def oscillator_section(self, fit, levels, q_max):
-        source = (f"{self.where}: impulse sensitivity from {KICKS} charge kicks in one transient "
-                  f"(coarse, fine, amp {self.kick_codes}) and .noise of the tank current at "
-                  f"{INSTANTS} frozen bias points of the cycle (codes {self.snap_codes})")
+        white = (f"{self.where}: impulse sensitivity from {KICKS} charge kicks in one transient "
+                 f"(coarse, fine, amp {self.kick_codes}) and .noise of the tank current at "
+                 f"{INSTANTS} frozen bias points of the cycle (codes {self.snap_codes})")
+        push = (f"{self.where}: free-running frequency with {TAIL_PUSH * 1e6:g} uA drawn out of "
+                f"the tail and {-BASE_PUSH * 1e6:g} uA put into the base bias, against the plain"
+                f" run at codes {self.snap_codes}")
+        source = (white + "; with the slow sources (tail current, base bias): their pushing and"
+                  f" .noise at {len(SLOW_INSTANTS)} of the bias points")
+        k_tail, k_base = self.pushings
         return {
+            "white_dbc_hz":      leaf([float(v) for v in self.white_levels], white),
+            "tail_pushing_mhz_per_ma": leaf(k_tail / 1e9, push),
+            "base_pushing_mhz_per_v": leaf(k_base / 1e6, push),
             "centre_ghz":        leaf(TARGET / 1e9, "the nevquad specification"),
             "profile_offset_hz": leaf([float(f) for f in OFFSETS], source),
             "profile_dbc_hz":    leaf([float(v) for v in levels], source),
-            "isf_rms":           leaf(fit.rms() * q_max, source + "; Gamma = s q_max"),
-            "isf_dc":            leaf(fit.dc() * q_max, source + "; Gamma = s q_max"),
-            "charge_max_fc":     leaf(q_max * 1e15, source + "; differential peak times the"
+            "isf_rms":           leaf(fit.rms() * q_max, white + "; Gamma = s q_max"),
+            "isf_dc":            leaf(fit.dc() * q_max, white + "; Gamma = s q_max"),
+            "charge_max_fc":     leaf(q_max * 1e15, white + "; differential peak times the"
                                       " tank's differential capacitance"),
         }
 
     # ---- whole bench ---------------------------------------------------------------
     def run(self):
         say(f"# model bench, corner {self.corner}: blocks on transistors (schematic), "
-            f"{self.runner.pool._max_workers} decks at once, run folder {self.setup.run}")
+            f"{self.runner.pool._max_workers} decks at once, run folder {self.setup.run}; "
+            + ("jitter, counter and lock time" if self.jitter else
+               "counter and lock time (jitter at tt only)"))
         tank = oscillator = edges = injection = counter = None
-        for cell in ("ampdet",):
-            if not self.setup.has(cell):
-                say(f"# note: {cell} is not in the netlist; its load on the tank is missing")
         if self.setup.shared_loads:
             say(f"# tank loads: the shared tank lines, {decks.LOADS.relative_to(ROOT)}")
         else:
             say(f"# note: the bench's own tank load lines; the shared ones need "
                 f"{', '.join(self.setup.missing_loads) or 'their file'} in the netlist")
+        # the counter's decks need no tank code: they start first
+        try:
+            counter_started = counter_start(self.runner, self.setup)
+        except Exception as error:                       # noqa: BLE001
+            counter_started = None
+            self.fail("counter", error)
         try:
             coarse, fine, amp = self.tuning()
-            tank = self.tank_section(1 << coarse_bits(self.setup))
+            tank = self.tank_section(1 << coarse_bits(self.setup), self.search_shift)
         except (DeckError, ValueError, isf.IsfError) as error:
             self.fail("tank tuning", error)
+            self.counter(counter_started)
             return self.finish(None)
 
+        # Adler's f_L in both strengths, started in lock at the band's code
+        adler_jobs = 2 if self.runner.pool._max_workers >= 4 else 1
+        adler_job = self.runner.call("adler", adler_strengths, self.setup, coarse, fine, amp,
+                                     adler_jobs)
+        if self.jitter:
+            oscillator, edges = self.jitter_blocks()
+        self.counter(counter_started)
+        try:
+            results = adler_job.result()
+            for strength in ("strong", "weak"):
+                self.runner.cpu[f"adler_{strength}"] = float(results[strength].get("cpu_s", 0.0))
+            injection = adler_section(self.setup, results["strong"], results["weak"],
+                                      coarse, fine)
+            for key, item in injection.items():
+                self.figure(f"inj_{key}", item["value"])
+        except Exception as error:                       # noqa: BLE001
+            self.fail("injection (f_L of both strengths by Adler's relation)", error)
+        self.write_partial(tank, oscillator, edges, counter)
+        path = None
+        wanted = [tank, injection] + ([oscillator, edges] if self.jitter else [])
+        if all(part is not None for part in wanted):
+            try:
+                path = self.compose(tank, oscillator, edges, injection, counter)
+            except (OSError, ValueError, KeyError, parameters.ParamError) as error:
+                self.fail("parameter file", error)
+        else:
+            self.fail("parameter file", "not written: a block measurement above failed")
+        return self.finish(path)
+
+    def jitter_blocks(self):
+        """The oscillator's profile and the edges' jitter (tt)."""
+        oscillator = edges = None
         try:
             edge_jobs = self.edge_decks()
         except (DeckError, ValueError, isf.IsfError) as error:
@@ -720,17 +922,6 @@ class Bench:
         except (DeckError, ValueError, isf.IsfError) as error:
             self.fail("oscillator noise decks", error)
             osc_job = None
-        # the injection runs are the longest: they start before the counter
-        free_hz = float(np.polyval(self.fine_curve, fine))
-        injection_jobs = {strength: self.runner.call(f"injection {strength}", injection_strength,
-                                                     self.setup, strength, coarse, fine, amp,
-                                                     free_hz)
-                          for strength in ("strong", "weak")}
-        try:
-            counter_started = counter_start(self.runner, self.setup)
-        except Exception as error:                       # noqa: BLE001
-            counter_started = None
-            self.fail("counter", error)
         try:
             fit, phase, per_charge = self.sensitivity()
             if osc_job is None:
@@ -739,9 +930,16 @@ class Bench:
             oscillator = self.oscillator_section(fit, levels, q_max)
             self.figure("isf_rms", fit.rms() * q_max)
             self.figure("isf_dc", fit.dc() * q_max)
-            self.figure("osc_free_1mhz_dbc_hz", float(np.interp(6, np.log10(OFFSETS), levels)))
+            k_tail, k_base = self.pushings
+            self.figure("tail_pushing_mhz_per_ma", k_tail / 1e9)
+            self.figure("base_pushing_mhz_per_v", k_base / 1e6)
+            for decade in (4, 5, 6, 7):
+                self.figure(f"osc_free_1e{decade}_dbc_hz",
+                            float(np.interp(decade, np.log10(OFFSETS), levels)))
+            self.figure("osc_white_1e6_dbc_hz",
+                        float(np.interp(6, np.log10(OFFSETS), self.white_levels)))
         except (DeckError, ValueError, isf.IsfError) as error:
-            self.fail("oscillator noise (ISF and .noise)", error)
+            self.fail("oscillator noise (ISF, .noise and pushing)", error)
         if edge_jobs:
             try:
                 edges = self.edge_jitter(edge_jobs)
@@ -749,38 +947,26 @@ class Bench:
                     self.figure(f"edge_jitter_{block}_fs", sigma * 1e15)
             except (DeckError, ValueError, isf.IsfError) as error:
                 self.fail("edge noise", error)
-        self.write_partial(tank, oscillator, edges, None)
-        if counter_started is not None:
-            try:
-                counter = counter_figures(counter_started)
-            except Exception as error:                   # noqa: BLE001
-                self.fail("counter", error)
-            else:
-                self.figure("count_error", counter["count_error"]["value"])
-                self.figure("count_first_window_error", counter["first_window_error"])
+        return oscillator, edges
+
+    def counter(self, started):
+        if started is None:
+            return None
         try:
-            results = {strength: job.result() for strength, job in injection_jobs.items()}
-            injection = injection_sections(self.setup, results["strong"], results["weak"],
-                                           coarse, fine)
-            for section in ("injection", "elflop"):
-                for key, item in injection[section].items():
-                    self.figure(f"inj_{key}", item["value"])
+            counter = counter_figures(started)
         except Exception as error:                       # noqa: BLE001
-            self.fail("injection (f_L both strengths, pulse width, dead band, offset)", error)
-        path = None
-        if all(part is not None for part in (tank, oscillator, edges, injection)):
-            try:
-                path = self.compose(tank, oscillator, edges, injection, counter)
-            except (OSError, ValueError, parameters.ParamError) as error:
-                self.fail("parameter file", error)
-        else:
-            self.fail("parameter file", "not written: a block measurement above failed")
-        self.write_partial(tank, oscillator, edges, counter)
-        return self.finish(path)
+            self.fail("counter", error)
+            return None
+        say(f"# counter: CI cases {counter['cases']} (benches/counter/count.py), schematic")
+        self.figure("count_error", counter["count_error"]["value"])
+        self.figure("count_first_window_error", counter["first_window_error"])
+        self.counter_result = counter
+        return counter
 
     def write_partial(self, tank, oscillator, edges, counter):
         """The measured sections alone, for the record and the plot; the model
         does not read this file."""
+        counter = counter or getattr(self, "counter_result", None)
         data = {"partial": True, "corner": self.corner,
                 "about": f"nevquad blocks measured by the model bench in {self.setup.run}; "
                          "the record of its block figures, not a model parameter file",
@@ -803,25 +989,39 @@ class Bench:
     def finish(self, path):
         if path is not None:
             from model import run as model_run
-            say("# jitter_*_ps: estimates from simulated sensitivities and device noise "
-                "(oscillator: white part, flicker upconversion not counted), not from a "
-                "transient run; jitter_wander_ps: the plant's locked-mode tracking")
+            params = None
             try:
                 params = parameters.load(path)
-                for name, value in model_run.figures(params):
-                    self.figure(name, value)
-            except (ValueError, parameters.ParamError) as error:
+            except parameters.ParamError as error:
                 self.fail("model", error)
-            try:
-                value, _ = lock_time(path, self.setup.run)
-                self.figure("lock_time_us", value)
-            except (DeckError, OSError, subprocess.TimeoutExpired) as error:
-                self.fail("lock_time_us", error)
+            if params is not None and self.jitter:
+                say("# jitter_*_ps: estimates from simulated sensitivities and device noise "
+                    "(oscillator: ISF and .noise at its bias points, slow sources by their "
+                    "pushing and .noise, flicker included), not from a transient run; the "
+                    "locked-mode tracking's wander is not in jitter_ps (elflop's weak dead band "
+                    "is not measured by this bench)")
+                try:
+                    for name, value in model_run.figures(params, measured_only=True,
+                                                         wander=False):
+                        self.figure(name, value)
+                except (ValueError, parameters.ParamError) as error:
+                    self.fail("jitter (model)", error)
+            if params is not None:
+                try:
+                    value, runs, _ = lock_time(path, self.setup.run)
+                    say(f"# lock time: the RTL (cocotb, Icarus) on the plant of this file, "
+                        f"{runs} runs (targets at {LOCK_STEP_MHZ:g} MHz steps, count errors -1,"
+                        " 0, +1); model")
+                    self.figure("lock_time_runs", runs)
+                    self.figure("lock_time_us", value)
+                except (DeckError, OSError, subprocess.TimeoutExpired) as error:
+                    self.fail("lock_time_us", error)
         else:
-            self.fail("jitter_ps and lock_time_us", "no parameter file for the model")
+            self.fail("lock_time_us" + (" and jitter_ps" if self.jitter else ""),
+                      "no parameter file for the model")
         self.runner.pool.shutdown(wait=True)
         total = sum(self.runner.cpu.values())
-        say(f"# CPU: " + ", ".join(f"{k} {v:.0f} s" for k, v in sorted(self.runner.cpu.items()))
+        say("# CPU: " + ", ".join(f"{k} {v:.0f} s" for k, v in sorted(self.runner.cpu.items()))
             + f"; total {total:.0f} s, wall {time.time() - self.runner.started:.0f} s")
         self.figure("bench_cpu_s", total)
         for failure in self.failures:
