@@ -136,6 +136,107 @@ def quadrature_error(time, in_phase, quadrature, minimum_cycles=3):
     return 360.0 * np.mean(lags) / cycle - 90.0
 
 
+def quadrature_edges(time, in_phase, quadrature, start=None, stop=None, minimum_cycles=3):
+    """The four quarter periods between the differential crossings, degrees.
+
+    The edges must come in the order I rise, Q rise, I fall, Q fall (Q lags
+    I); each interval is taken from its starting edge to the next edge,
+    averaged over the window's cycles and scaled by I's mean period. Returns
+    {"i_rise": a, "q_rise": b, "i_fall": c, "q_fall": d}, which sum to 360.
+    """
+    time, in_phase = _check(time, in_phase)
+    _, quadrature = _check(time, quadrature)
+    start = time[0] if start is None else start
+    stop = time[-1] if stop is None else stop
+    kinds = ("i_rise", "q_rise", "i_fall", "q_fall")
+    edges = []
+    for kind, wave, edge in zip(kinds, (in_phase, quadrature, in_phase, quadrature),
+                                ("rise", "rise", "fall", "fall")):
+        found = crossings(time, wave, 0.0, edge)
+        edges += [(t, kind) for t in found[(found >= start) & (found <= stop)]]
+    edges.sort()
+    if len(edges) < 4 * minimum_cycles + 1:
+        raise MeasureError(f"only {len(edges)} edges in the window")
+    order = [kinds.index(kind) for _, kind in edges]
+    for before, after in zip(order, order[1:]):
+        if after != (before + 1) % 4:
+            raise MeasureError(f"{kinds[before]} followed by {kinds[after]}: "
+                               "not I rise, Q rise, I fall, Q fall")
+    rises = np.array([t for t, kind in edges if kind == "i_rise"])
+    if rises.size < minimum_cycles + 1:
+        raise MeasureError(f"only {rises.size} I rises in the window")
+    cycle = (rises[-1] - rises[0]) / (rises.size - 1)
+    spans = {kind: [] for kind in kinds}
+    for (t0, kind), (t1, _) in zip(edges, edges[1:]):
+        spans[kind].append(t1 - t0)
+    return {kind: 360.0 * float(np.mean(spans[kind])) / cycle for kind in kinds}
+
+
+def quadrature_worst(quarters):
+    """(edge, |error|) of the quarter farthest from 90 degrees."""
+    if len(quarters) != 4:
+        raise MeasureError(f"{len(quarters)} quarters, expected 4")
+    name, value = worst_deviation(quarters, 90.0)
+    return name, abs(value - 90.0)
+
+
+# ---- division -------------------------------------------------------------------
+
+def division(time, clock, output, start=None, stop=None, minimum_cycles=3):
+    """Clock cycles in each output cycle, counted, and the output's phase
+    against the clock.
+
+    Between each pair of successive rising output crossings, the rising
+    clock crossings are counted. Returns (counts, spread): the list of
+    counts and the spread in seconds (largest less smallest) of the delay
+    from each output rise back to the clock rise before it. A divider that
+    follows its clock holds the delay; one running on its own drifts.
+    """
+    time, clock = _check(time, clock)
+    _, output = _check(time, output)
+    start = time[0] if start is None else start
+    stop = time[-1] if stop is None else stop
+    ticks = crossings(time, clock, 0.0, "rise")
+    outs = crossings(time, output, 0.0, "rise")
+    outs = outs[(outs >= start) & (outs <= stop)]
+    if outs.size < minimum_cycles + 1:
+        raise MeasureError(f"only {outs.size} output rises in the window")
+    if ticks.size == 0 or ticks[0] >= outs[0]:
+        raise MeasureError("no clock rise before the first output rise")
+    counts = [int(np.sum((ticks > a) & (ticks <= b))) for a, b in zip(outs, outs[1:])]
+    delays = [t - ticks[ticks <= t][-1] for t in outs]
+    return counts, float(max(delays) - min(delays))
+
+
+def free_frequency(time, value, start, minimum_swing=0.1, minimum_cycles=3):
+    """Frequency of a free-running differential output from start on, or 0.0
+    when its swing stays under minimum_swing (it stands still).
+
+    Crossings count with hysteresis of a quarter of the swing, so that a
+    node resting near zero gives no false cycles.
+    """
+    time, value = _check(time, value)
+    keep = time >= start
+    time, value = time[keep], value[keep]
+    if time.size < 3:
+        raise MeasureError("no samples after the start")
+    swing = float(value.max() - value.min())
+    if swing < minimum_swing:
+        return 0.0
+    band = swing / 4
+    stamps, armed = [], False
+    for k in range(1, value.size):
+        if value[k] < -band:
+            armed = True
+        elif armed and value[k - 1] <= band < value[k]:
+            t0, t1, v0, v1 = time[k - 1], time[k], value[k - 1], value[k]
+            stamps.append(t0 + (band - v0) * (t1 - t0) / (v1 - v0))
+            armed = False
+    if len(stamps) < minimum_cycles + 1:
+        return 0.0
+    return float((len(stamps) - 1) / (stamps[-1] - stamps[0]))
+
+
 # ---- counting -------------------------------------------------------------------
 
 def edges_in_window(time, value, gate, level, gate_level):
