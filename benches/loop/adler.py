@@ -1,0 +1,354 @@
+#!/usr/bin/env python3
+# =============================================================================
+# adler.py                       injection strength from current and swing
+# =============================================================================
+#
+# Adler's lock range from the injected current, not from a step response:
+#
+#   f_L = I_f0 / (4 pi C V),   C = 1 / (w0^2 L_side)
+#
+# every quantity a side: I_f0 the f0 component of the current injpair draws
+# from one side (half the difference of its two collector currents, which
+# leaves the tail's common part out), V one side's amplitude at f0 (half
+# the difference of tp and tn), C the side's capacitance at resonance with
+# the coil's 0.25 nH a side (cells/coil.spice). Both are taken over whole
+# reference periods of a run started near lock (adler.cir: the first pulse
+# placed on the tank's crest by a probe run), strong, and weak after a
+# switch from strong with the weak fraction field as the logic sets it.
+# The pair's own capacitance draws a current at f0 with or without pulses
+# (tt: 7.4 fF a side, 256 uA against 63 uA of strong injection; schematic,
+# build/wip/loop/adler_tt); a free run
+# of the same deck with the reference held, in each strength, gives that
+# admittance, and its current is taken off.
+#
+# The collector currents are the terminal currents (charge currents
+# included): the run's copy of the shared tank lines gets a 0 V sense source
+# in series with each injpair collector (patch_loads); the model's
+# collector current leaves C_bc's displacement current out.
+#
+# Entry points for other benches:
+#   strength(time, ic_p, ic_n, tp, tn, f0, l_side, t0, t1)  the pure measure
+#   Setup(run=folder)                    the deck's set-up at signoff's corner
+#   run_params(vdig, coarse, fine, amp, wsel, ...)   adler.cir's parameters
+#   measure(setup, coarse, fine, amp, wsel)  probe, then strong and weak runs
+#
+#   python3 benches/loop/adler.py COARSE FINE AMP [WSEL]   one corner's runs
+
+import math
+import pathlib
+import sys
+
+import numpy as np
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+sys.path.insert(0, str(HERE))
+
+import loopmeas                                  # noqa: E402
+import spice                                     # noqa: E402
+from spice import SimulationError                # noqa: E402
+
+# ---- settings -----------------------------------------------------------------
+
+F_REF     = 800e6
+MULTIPLY  = 16
+F0        = MULTIPLY * F_REF
+T_REF     = 1 / F_REF
+T_OSC     = 1 / F0
+L_SIDE    = 0.25e-9          # coil, a side (cells/coil.spice)
+STEP      = 1.5e-12          # largest time step, as the inj decks
+EDGE      = 40e-12           # reference edges
+PROBE_START = 0.5e-9         # reference of the probe run
+PROBE_CYCLES = 2
+FREE_STOP = 4e-9             # free run, reference held: the pair's idle admittance
+FREE_FROM = 2e-9             # from here on
+PULL      = 6                # strong periods before the strong window
+SWITCH    = 10               # weak periods after the switch, before the weak window
+                             # (tt: the weak current still rises 4 % a period
+                             # over the first 10, the tail's node settling)
+WINDOW    = 4                # reference periods measured
+HALVES_AGREE = 0.03          # I_f0 and V of the window's halves, at most this apart
+WEAK_SEL  = 1                # reset value of weak_sel
+LEVELS = ["cells/coil.spice", "cells/bank_coarse.spice", "cells/bank_fine.spice",
+          "cells/bank_fine_merged.spice", "cells/tank.spice", "benches/lib/tank_loads.spice"]
+INJECT_LINE = "xinject tp      tn      "
+
+
+# ---- the measure --------------------------------------------------------------
+
+def component(time, values, freq, t0, t1):
+    """Complex amplitude at freq over [t0, t1], a whole number of its periods:
+    x(t) = Re(A exp(j w t)) gives A."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    inside = (time > t0) & (time < t1)
+    grid = np.concatenate(([t0], time[inside], [t1]))
+    samples = np.interp(grid, time, values)
+    kernel = samples * np.exp(-2j * math.pi * freq * grid)
+    return 2 * np.trapezoid(kernel, grid) / (t1 - t0)
+
+
+def check_record(time, ic_p, ic_n, tp, tn):
+    """The five records as float arrays; raises on a garbled record."""
+    arrays = [np.asarray(a, dtype=float) for a in (time, ic_p, ic_n, tp, tn)]
+    size = arrays[0].size
+    if any(a.ndim != 1 or a.size != size for a in arrays):
+        raise ValueError("time, currents and voltages must be 1-D and of one length")
+    if not all(np.all(np.isfinite(a)) for a in arrays):
+        raise ValueError("a record holds a value that is not finite")
+    if size < 16 or np.any(np.diff(arrays[0]) <= 0):
+        raise ValueError("time must rise, with at least 16 points")
+    return arrays
+
+
+def check_window(time, freq, t0, t1):
+    if not (freq > 0 and math.isfinite(freq)):
+        raise ValueError("frequency must be positive")
+    if not (time[0] <= t0 < t1 <= time[-1]):
+        raise ValueError("window outside the record")
+    periods = (t1 - t0) * freq
+    if periods < 1 or abs(periods - round(periods)) > 1e-3:
+        raise ValueError(f"window holds {periods:.4f} periods, not a whole number")
+    inside = time[(time >= t0) & (time <= t1)]
+    step = float(np.max(np.diff(np.concatenate(([t0], inside, [t1])))))
+    if step * freq > 1 / 16:
+        raise ValueError(f"time step {step * 1e12:.2f} ps: under 16 points a period")
+    return int(round(periods))
+
+
+def idle_admittance(time, ic_p, ic_n, tp, tn, freq, t0, t1):
+    """Current a side over swing a side at the free frequency, the reference
+    held: the pair's own capacitance on the tank (C_bc, C_cs), part of the
+    tank's C and not injection."""
+    time, ic_p, ic_n, tp, tn = check_record(time, ic_p, ic_n, tp, tn)
+    check_window(time, freq, t0, t1)
+    swing = component(time, 0.5 * (tp - tn), freq, t0, t1)
+    if abs(swing) <= 0:
+        raise ValueError("no swing")
+    return complex(component(time, 0.5 * (ic_p - ic_n), freq, t0, t1) / swing)
+
+
+def strength(time, ic_p, ic_n, tp, tn, f0, l_side, t0, t1, idle=0j):
+    """f_L, I_f0, V, C and the current's phase against the swing, a side.
+
+    ic_p, ic_n: injpair's collector currents into the device (drawn from
+    tp, tn); [t0, t1]: a whole number of periods of f0; idle: the pair's
+    admittance with the reference held (idle_admittance), whose current
+    idle * V is taken off.
+    """
+    arrays = check_record(time, ic_p, ic_n, tp, tn)
+    time = arrays[0]
+    if not (l_side > 0 and math.isfinite(l_side)) or not np.isfinite(complex(idle)):
+        raise ValueError("l_side must be positive, idle finite")
+    periods = check_window(time, f0, t0, t1)
+    swing = component(time, 0.5 * (arrays[3] - arrays[4]), f0, t0, t1)
+    current = component(time, 0.5 * (arrays[1] - arrays[2]), f0, t0, t1) - idle * swing
+    i_f0, v = float(abs(current)), float(abs(swing))
+    if v <= 0:
+        raise ValueError("no swing at f0")
+    c = 1.0 / ((2 * math.pi * f0) ** 2 * l_side)
+    phase = float(np.angle(current / swing))
+    return {"f_lock": i_f0 / (4 * math.pi * c * v), "i_f0": i_f0, "v": v, "c": c,
+            "phase": phase, "periods": periods}
+
+
+def window_strength(record, t0, periods, idle=0j, f0=F0, l_side=L_SIDE, per=MULTIPLY):
+    """strength over `periods` reference periods from t0, with the figures of
+    each half, which must agree within HALVES_AGREE (a settling swing or
+    tail fails)."""
+    names = ("time", "ic_p", "ic_n", "tp", "tn")
+    arrays = [record[n] for n in names]
+    t1 = t0 + periods * per / f0
+    whole = strength(*arrays, f0, l_side, t0, t1, idle)
+    half = 0.5 * (t1 - t0)
+    first = strength(*arrays, f0, l_side, t0, t0 + half, idle)
+    second = strength(*arrays, f0, l_side, t0 + half, t1, idle)
+    for key in ("i_f0", "v"):
+        apart = abs(first[key] - second[key]) / whole[key]
+        whole[key + "_halves"] = (first[key], second[key])
+        if apart > HALVES_AGREE:
+            raise SimulationError(f"{key} moves {apart * 100:.1f} % between the window's "
+                                  f"halves: not settled")
+    whole["t0"], whole["t1"] = t0, t1
+    return whole
+
+
+# ---- the deck -------------------------------------------------------------------
+
+def patch_loads(text):
+    """The shared tank lines with a 0 V sense source in series with each
+    injpair collector; raises when the injpair line is not found once."""
+    if text.count(INJECT_LINE) != 1:
+        raise SimulationError("tank_loads: injpair's instance line not found once")
+    sense = ("* sense sources in series with injpair's collectors (adler.py)\n"
+             "vsensep tp      inj_cp  0\n"
+             "vsensen tn      inj_cn  0\n")
+    return text.replace(INJECT_LINE, sense + "xinject inj_cp  inj_cn  ")
+
+
+class Setup(spice.Setup):
+    """adler.cir's set-up: the inj bench's levels, injpair's collectors sensed."""
+
+    BENCH  = "adler"
+    DECKS  = HERE
+    LEVELS = LEVELS
+    PARAMS = "adler_params.spice"
+    WRITER = "benches/loop/adler.py"
+    JOBS   = "ADLER_JOBS"
+
+    def __init__(self, name="adler", run=None, jobs=None):
+        super().__init__(name, run, jobs)
+        loads = self.run / "level_tank_loads.spice"
+        loads.write_text(patch_loads(loads.read_text()))
+
+
+def code_params(vdig, coarse, fine, amp, wsel):
+    """Static code levels: coarse[5:0], fine (16-unit window), amp[2:0], wsel[1:0]."""
+    if not (0 <= coarse < 64 and 0 <= amp < 8 and 0 <= wsel < 4 and 0 <= fine <= 128):
+        raise ValueError("code outside its field")
+    first = min(max(fine - 8, 1), 128 - 16 - 1)
+    params = {f"c{k}v": vdig if (coarse >> k) & 1 else 0.0 for k in range(6)}
+    params.update({f"amp{k}v": vdig if (amp >> k) & 1 else 0.0 for k in range(3)})
+    params.update({f"wsel{k}v": vdig if (wsel >> k) & 1 else 0.0 for k in range(2)})
+    params.update({f"fw{j}v": vdig if first + j < fine else 0.0 for j in range(16)})
+    params.update({"fine_non": first, "fine_noff": 128 - 16 - first})
+    return params
+
+
+def run_params(vdig, coarse, fine, amp, wsel, start, periods, weak_from=None):
+    """adler.cir's parameters: the reference from `start` for `periods`
+    cycles, strong, weak from reference cycle `weak_from` on (None: never)."""
+    params = code_params(vdig, coarse, fine, amp, wsel)
+    stop = start + (periods + 0.4) * T_REF
+    weak_at = stop + 1e-9 if weak_from is None else start + (weak_from - 0.5) * T_REF
+    params.update({"tref": T_REF, "ref_edge": EDGE, "ref_start": start,
+                   "weak_at": weak_at, "t_stop": stop, "step_max": STEP})
+    return params
+
+
+def read_record(folder):
+    path = pathlib.Path(folder) / "adler.dat"
+    if not path.is_file():
+        raise SimulationError(f"missing {path}")
+    data = np.loadtxt(path, ndmin=2)
+    names = ("tp", "tn", "ic_p", "ic_n", "pulse", "ref", "weak")
+    if data.shape[1] != len(names) + 1:
+        raise SimulationError(f"{path}: {data.shape[1]} columns, {len(names) + 1} expected")
+    record = {"time": data[:, 0]}
+    record.update({n: data[:, k + 1] for k, n in enumerate(names)})
+    return record
+
+
+def pulse_centres(time, pulse):
+    up = loopmeas.rising_crossings(time, pulse)
+    down = loopmeas.rising_crossings(time, -pulse)
+    if up.size == 0:
+        raise SimulationError("no injection pulse")
+    down = down[down > up[0]]
+    count = min(up.size, down.size)
+    return 0.5 * (up[:count] + down[:count])
+
+
+def crest_shift(first_error, period=T_OSC):
+    """Delay, 0 to one period, that moves the first pulse's error (tank
+    crossing after the pulse centre) to a quarter period: the crest."""
+    return (first_error - period / 4) % period
+
+
+def free_run_params(vdig, coarse, fine, amp, wsel, weak=False):
+    """The reference held low, inj_weak high from the start when weak."""
+    params = run_params(vdig, coarse, fine, amp, wsel, FREE_STOP + 1e-9, 0)
+    params["t_stop"] = FREE_STOP
+    if weak:
+        params["weak_at"] = 10e-12
+    return params
+
+
+def idle_from_record(record):
+    """The pair's idle admittance and the free frequency, from a free run."""
+    tank = loopmeas.rising_crossings(record["time"], record["tp"] - record["tn"])
+    tank = tank[tank > FREE_FROM]
+    if tank.size < 10:
+        raise SimulationError("free run: the tank does not oscillate")
+    free = (tank.size - 1) / (tank[-1] - tank[0])
+    return idle_admittance(record["time"], record["ic_p"], record["ic_n"], record["tp"],
+                           record["tn"], free, tank[0], tank[0] + (tank.size - 1) / free), free
+
+
+def measure(setup, coarse, fine, amp, wsel=WEAK_SEL, tag=""):
+    """Free and probe runs, then the strong and weak runs side by side; f_L
+    of each."""
+    suffix = f"c{coarse:02d}_f{fine:03d}_a{amp}_w{wsel}{tag}"
+    probe = run_params(setup.vdig, coarse, fine, amp, wsel, PROBE_START, PROBE_CYCLES)
+    name = "adler_probe_" + suffix
+    free = {label: f"adler_free_{label}_" + suffix for label in ("strong", "weak")}
+    done = setup.run_decks([(name, "adler.cir", probe)] + [
+        (free[label], "adler.cir",
+         free_run_params(setup.vdig, coarse, fine, amp, wsel, label == "weak"))
+        for label in ("strong", "weak")], minutes=15)
+    idles = {label: idle_from_record(read_record(done[free[label]][0])) for label in free}
+    folder = done[name][0]
+    record = read_record(folder)
+    centres = pulse_centres(record["time"], record["pulse"])
+    if centres.size < PROBE_CYCLES:
+        raise SimulationError(f"{name}: {centres.size} pulses, {PROBE_CYCLES} expected")
+    tank = loopmeas.rising_crossings(record["time"], record["tp"] - record["tn"])
+    first = float(loopmeas.phase_errors(tank, centres[:1], T_OSC)[0])
+    start = PROBE_START + crest_shift(first)
+    strong = run_params(setup.vdig, coarse, fine, amp, wsel, start, PULL + WINDOW)
+    weak = run_params(setup.vdig, coarse, fine, amp, wsel, start,
+                      PULL + SWITCH + WINDOW, weak_from=PULL)
+    runs = [("adler_strong_" + suffix, "adler.cir", strong),
+            ("adler_weak_" + suffix, "adler.cir", weak)]
+    done = setup.run_decks(runs, minutes=40)
+    result = {}
+    for (name, _, params), label, skip in zip(runs, ("strong", "weak"), (PULL, PULL + SWITCH)):
+        record = read_record(done[name][0])
+        centres = pulse_centres(record["time"], record["pulse"])
+        if centres.size < skip + WINDOW:
+            raise SimulationError(f"{name}: {centres.size} pulses, {skip + WINDOW} expected")
+        if label == "weak" and not np.all(np.interp(centres[skip:], record["time"],
+                                                     record["weak"]) > setup.vdig / 2):
+            raise SimulationError(f"{name}: inj_weak not high in the window")
+        tank = loopmeas.rising_crossings(record["time"], record["tp"] - record["tn"])
+        counts = loopmeas.cycles_per_interval(tank, centres[skip:skip + WINDOW + 1])
+        # the window starts half a reference period before its first pulse
+        idle, f_free = idles[label]
+        figures = window_strength(record, float(centres[skip]) - T_REF / 2, WINDOW, idle)
+        errors = loopmeas.phase_errors(tank, centres[skip:skip + WINDOW + 1], T_OSC)
+        figures.update({"counts": [int(c) for c in counts], "run": str(done[name][0]),
+                        "phase_errors": [float(e) for e in errors],
+                        "cpu_s": done[name][1].get("cpu_s", math.nan),
+                        "idle": [idle.real, idle.imag], "f_free": f_free})
+        result[label] = figures
+    return result
+
+
+def report(result):
+    for label, f in result.items():
+        print(f"adler {label}: f_L {f['f_lock'] / 1e6:.3f} MHz (I_f0 {f['i_f0'] * 1e6:.1f} uA, "
+              f"V {f['v'] * 1e3:.1f} mV a side, C {f['c'] * 1e15:.1f} fF, current "
+              f"{math.degrees(f['phase']):.1f} deg from the swing; idle "
+              f"{f['idle'][1] / (2 * math.pi * f['f_free']) * 1e15:.2f} fF "
+              f"{f['idle'][0] * 1e6:.1f} uS; halves I "
+              f"{f['i_f0_halves'][0] * 1e6:.1f}/{f['i_f0_halves'][1] * 1e6:.1f} uA; "
+              f"cycles a period {f['counts']}; pulse-to-crossing "
+              f"{f['phase_errors'][0] * 1e12:.2f} to {f['phase_errors'][-1] * 1e12:.2f} ps; "
+              f"{f['cpu_s']:.0f} s CPU; {f['run']})", flush=True)
+
+
+def main(argv):
+    if len(argv) not in (4, 5):
+        print("usage: adler.py COARSE FINE AMP [WSEL]", file=sys.stderr)
+        return 2
+    coarse, fine, amp = (int(a) for a in argv[1:4])
+    wsel = int(argv[4]) if len(argv) == 5 else WEAK_SEL
+    setup = Setup()
+    print(f"* adler at {setup.corner}: coarse {coarse}, fine {fine}, amp {amp}, "
+          f"weak_sel {wsel}; run folder {setup.run}", flush=True)
+    report(measure(setup, coarse, fine, amp, wsel))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,234 @@
+# =============================================================================
+# test_loop_adler.py             Adler's f_L from injected current and swing
+# =============================================================================
+
+import math
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "loop"))
+
+import adler        # noqa: E402
+import loopmeas     # noqa: E402
+from spice import SimulationError   # noqa: E402
+
+F0, L_SIDE = 12.8e9, 0.25e-9
+C_SIDE = 1 / ((2 * math.pi * F0) ** 2 * L_SIDE)       # 618.4 fF
+T_REF = 16 / F0
+TANK = ROOT / "tests" / "cases" / "adler" / "tank.cir"
+
+
+def sinusoids(i_amp=50e-6, v_amp=0.4, shift=0.3, periods=4, step=1e-12, pulses=True):
+    time = np.arange(0, periods * T_REF + step / 2, step)
+    w = 2 * math.pi * F0
+    swing = v_amp * np.cos(w * time)
+    current = i_amp * np.cos(w * time + shift)
+    tail = 1e-3 * np.ones_like(time)
+    if pulses:
+        # the pulse train's other harmonics of the reference, whole periods
+        extra = 30e-6 * np.cos(2 * math.pi * time / T_REF) + 20e-6 * np.cos(w * 17 / 16 * time)
+        current = current + extra
+    return time, tail / 2 + current, tail / 2 - current, 0.9 + swing, 0.9 - swing
+
+
+def measure(arrays, t0=0.0, periods=4):
+    return adler.strength(*arrays, F0, L_SIDE, t0, t0 + periods * T_REF)
+
+
+# ---- known answers ------------------------------------------------------------
+
+def test_known_answer():
+    figures = measure(sinusoids())
+    expected = 50e-6 / (4 * math.pi * C_SIDE * 0.4)          # 16.085 MHz
+    assert figures["c"] == pytest.approx(618.4e-15, rel=1e-3)
+    assert figures["i_f0"] == pytest.approx(50e-6, rel=1e-3)
+    assert figures["v"] == pytest.approx(0.4, rel=1e-3)
+    assert figures["f_lock"] == pytest.approx(expected, rel=2e-3)
+    assert figures["f_lock"] == pytest.approx(16.085e6, rel=2e-3)
+    assert figures["phase"] == pytest.approx(0.3, abs=2e-3)
+
+
+def test_factor_of_two_each_way():
+    base = measure(sinusoids())["f_lock"]
+    assert measure(sinusoids(i_amp=100e-6))["f_lock"] == pytest.approx(2 * base, rel=2e-3)
+    assert measure(sinusoids(v_amp=0.8))["f_lock"] == pytest.approx(base / 2, rel=2e-3)
+    # a differential coil of 0.5 nH taken as a side would halve C and double f_L
+    doubled = adler.strength(*sinusoids(), F0, 2 * L_SIDE, 0.0, 4 * T_REF)["f_lock"]
+    assert doubled == pytest.approx(2 * base, rel=2e-3)
+
+
+def test_swapped_collectors_and_sides_turn_the_phase():
+    time, ic_p, ic_n, tp, tn = sinusoids(shift=0.3)
+    straight = measure((time, ic_p, ic_n, tp, tn))
+    swapped = measure((time, ic_n, ic_p, tp, tn))
+    sides = measure((time, ic_p, ic_n, tn, tp))
+    assert swapped["f_lock"] == pytest.approx(straight["f_lock"], rel=1e-6)
+    assert swapped["phase"] == pytest.approx(0.3 - math.pi, abs=2e-3)
+    assert sides["phase"] == pytest.approx(0.3 - math.pi, abs=2e-3)
+
+
+def test_common_current_injects_nothing():
+    time, ic_p, _, tp, tn = sinusoids()
+    assert measure((time, ic_p, ic_p, tp, tn))["i_f0"] < 1e-12
+
+
+def test_window_must_hold_whole_periods():
+    arrays = sinusoids()
+    with pytest.raises(ValueError):
+        adler.strength(*arrays, F0, L_SIDE, 0.0, 3.5 / F0)
+    with pytest.raises(ValueError):
+        adler.strength(*arrays, F0, L_SIDE, 0.0, 5 * T_REF)        # past the record
+
+
+@pytest.mark.parametrize("garble", ["nan", "length", "order", "swing", "l_side", "sparse"])
+def test_garbled_input_fails(garble):
+    time, ic_p, ic_n, tp, tn = sinusoids()
+    l_side = L_SIDE
+    if garble == "nan":
+        ic_p = ic_p.copy()
+        ic_p[100] = np.nan
+    elif garble == "length":
+        tn = tn[:-1]
+    elif garble == "order":
+        time = time.copy()
+        time[[10, 11]] = time[[11, 10]]
+    elif garble == "swing":
+        tp = tn = np.full_like(time, 0.9)
+    elif garble == "l_side":
+        l_side = 0.0
+    elif garble == "sparse":
+        keep = np.arange(0, time.size, 10)          # 10 ps: under 16 points a period
+        time, ic_p, ic_n, tp, tn = (a[keep] for a in (time, ic_p, ic_n, tp, tn))
+    with pytest.raises(ValueError):
+        adler.strength(time, ic_p, ic_n, tp, tn, F0, l_side, 0.0, 4 * T_REF)
+
+
+def test_unsettled_window_refused():
+    time, ic_p, ic_n, tp, tn = sinusoids(periods=4)
+    growth = 1 + 0.2 * time / time[-1]              # the swing still rising
+    record = {"time": time, "ic_p": ic_p, "ic_n": ic_n,
+              "tp": 0.9 + (tp - 0.9) * growth, "tn": 0.9 + (tn - 0.9) * growth}
+    with pytest.raises(SimulationError):
+        adler.window_strength(record, 0.0, 4)
+    record.update(tp=tp, tn=tn)
+    assert adler.window_strength(record, 0.0, 4)["f_lock"] == pytest.approx(16.085e6, rel=2e-3)
+
+
+def test_sense_sources_in_the_loads():
+    text = (ROOT / "benches" / "lib" / "tank_loads.spice").read_text()
+    patched = adler.patch_loads(text)
+    assert "vsensep tp      inj_cp  0" in patched
+    assert "xinject inj_cp  inj_cn  pulse_p" in patched
+    with pytest.raises(SimulationError):
+        adler.patch_loads(text.replace(adler.INJECT_LINE, "xinject tn      tp      "))
+
+
+# ---- the factor on an ideal tank in ngspice --------------------------------------
+# Each side an ideal L, C and R, a tanh negative conductance across, the
+# injection one pulse of half a tank period a reference period from a shared
+# tail (tests/cases/adler/tank.cir). f_L from strength() with the swing of
+# the free-running tank (the swing at the lock range's edge, where the
+# injection is in quadrature; in lock at zero detuning the in-phase injection
+# raises it); the tank must hold lock at 0.95 f_L and slip at 1.05 f_L
+# of detuning on either side. The free frequency is measured first (the
+# limiter's harmonics pull it 0.14 % under the LC resonance).
+
+R_SIDE = 10 * 2 * math.pi * F0 * L_SIDE                  # Q = 10
+
+
+def tank_run(folder, c_side, i_tail, stop, gain, v_lim):
+    folder.mkdir(parents=True, exist_ok=True)
+    params = {"l_side": L_SIDE, "c_side": c_side, "r_side": R_SIDE, "g_neg": gain / R_SIDE,
+              "v_lim": v_lim, "i_tail": i_tail, "width": 0.5 / F0, "edge": 5e-12,
+              "tref": T_REF, "t_start": 1e-9, "t_stop": stop}
+    (folder / "params.spice").write_text(
+        "".join(f".param {k} = {v:.9g}\n" for k, v in params.items()))
+    result = subprocess.run(["ngspice", "-b", str(TANK)], cwd=folder, capture_output=True,
+                            text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    data = np.loadtxt(folder / "tank.dat")
+    return {"time": data[:, 0], "tp": data[:, 1], "tn": data[:, 2],
+            "ic_p": data[:, 3], "ic_n": data[:, 4]}
+
+
+def capacitance(freq):
+    return 1 / ((2 * math.pi * freq) ** 2 * L_SIDE)
+
+
+def phase_drift(record, since, until):
+    """Tank crossings against the reference grid: phase moved over [since, until]."""
+    tank = loopmeas.rising_crossings(record["time"], record["tp"] - record["tn"])
+    grid = 1e-9 + np.arange(int(until / T_REF) + 1) * T_REF
+    grid = grid[(grid > since) & (grid < until)]
+    errors = loopmeas.phase_errors(tank, grid, 1 / F0)
+    errors = np.unwrap(errors * 2 * math.pi * F0) / (2 * math.pi * F0)
+    return float(errors[-1] - errors[0])
+
+
+def ideal_tank_lock(tmp_path, gain, v_lim, i_tail, factors):
+    free = tank_run(tmp_path / "free", capacitance(F0), 0.0, 100e-9, gain, v_lim)
+    edges = loopmeas.rising_crossings(free["time"], free["tp"] - free["tn"])
+    edges = edges[edges > 50e-9]
+    f_free = (edges.size - 1) / (edges[-1] - edges[0])
+    ratio = f_free / F0
+    t0 = 60e-9
+    v_free = abs(adler.component(free["time"], 0.5 * (free["tp"] - free["tn"]), f_free, t0,
+                                 t0 + int(30e-9 * f_free) / f_free))
+    locked = tank_run(tmp_path / "lock", capacitance(F0 / ratio), i_tail, 120e-9, gain, v_lim)
+    t0 = 80e-9 + T_REF / 2
+    figures = adler.strength(locked["time"], locked["ic_p"], locked["ic_n"], locked["tp"],
+                             locked["tn"], F0, L_SIDE, t0, t0 + 30 * T_REF)
+    f_lock = figures["f_lock"] * figures["v"] / v_free
+    drifts = {}
+    for factor in factors:
+        run = tank_run(tmp_path / f"d{factor}", capacitance((F0 + factor * f_lock) / ratio),
+                       i_tail, 400e-9, gain, v_lim)
+        drifts[factor] = phase_drift(run, 200e-9, 395e-9)
+    return f_lock, figures, drifts
+
+
+def test_ideal_tank_holds_at_095_and_slips_at_105(tmp_path):
+    f_lock, figures, drifts = ideal_tank_lock(tmp_path, 4.0, 0.15, 6e-3,
+                                              (0.95, -0.95, 1.05, -1.05))
+    assert 30e6 < f_lock < 60e6
+    for factor in (0.95, -0.95):
+        assert abs(drifts[factor]) < 1e-12, (factor, drifts)
+    for factor in (1.05, -1.05):
+        assert abs(drifts[factor]) > 0.5 / F0, (factor, drifts)
+        # slipping cycles move the phase against the detuning's sign
+        assert math.copysign(1, drifts[factor]) == -math.copysign(1, factor)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: with a hard limiter (tanh knee "
+                   "0.06 V against 0.76 V of swing, gain 10) this deck held lock at 1.05, "
+                   "1.1, 1.2 and 1.4 times the f_L from the current's f0 component "
+                   "(3.1 mA tail, design runs build/wip/loop/synth/g10.0_*); a narrow "
+                   "pulse near the crossing moves the limiter's switching, which the f0 "
+                   "component leaves out")
+def test_ideal_tank_hard_limiter_slips_at_105(tmp_path):
+    _, _, drifts = ideal_tank_lock(tmp_path, 10.0, 0.06, 6e-3, (1.05,))
+    assert abs(drifts[1.05]) > 0.5 / F0
+
+
+def test_idle_admittance_taken_off():
+    # the pair's own capacitance (7.4 fF a side) draws a current at f0 in
+    # quadrature with the swing, with or without pulses; only the rest injects
+    w = 2 * math.pi * F0
+    time, ic_p, ic_n, tp, tn = sinusoids(shift=0.3)
+    load = 7.4e-15 * np.gradient(0.5 * (tp - tn), time)
+    idle_record = sinusoids(i_amp=0.0, pulses=False)
+    idle_load = 7.4e-15 * np.gradient(0.5 * (idle_record[3] - idle_record[4]), idle_record[0])
+    idle = adler.idle_admittance(idle_record[0], idle_record[1] + idle_load,
+                                 idle_record[2] - idle_load, idle_record[3], idle_record[4],
+                                 F0, 0.0, 4 * T_REF)
+    assert idle.imag == pytest.approx(w * 7.4e-15, rel=2e-3)
+    loaded = (time, ic_p + load, ic_n - load, tp, tn)
+    assert measure(loaded)["f_lock"] > 1.5 * 16.085e6                   # the load counted
+    figures = adler.strength(*loaded, F0, L_SIDE, 0.0, 4 * T_REF, idle)
+    assert figures["f_lock"] == pytest.approx(16.085e6, rel=3e-3)
+    assert figures["phase"] == pytest.approx(0.3, abs=3e-3)
