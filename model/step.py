@@ -18,7 +18,7 @@ import math
 
 import numpy as np
 
-from model.plant import Plant
+from model.plant import Plant, PhaseResponse
 
 
 def settling_constant(time, response, final=None):
@@ -109,3 +109,36 @@ def step_figures(params, step_ps=1.0):
     time, output = phase_step(params, step_ps)
     tau = settling_constant(time, output, final=step_ps)
     return {"step_tau_ns": tau * 1e9, "step_lock_range_mhz": lock_range(tau, f_ref) * 1e-6}
+
+
+def injection_step(f_lock, lock_phase, f_ref, multiply, step_s, cycles):
+    """The model's response to a reference step at a lock point (a large-
+    signal response: a 10 ps step is 46 degrees at 12.8 GHz).
+
+    The model's own recursion, one kick a reference cycle from the sine
+    phase response whose peak holds f_L (Plant.step, tracking held):
+    theta += 2 pi df T_ref - g sin(theta), g = 2 pi f_L / f_ref, with the
+    detuning df = f_L sin(lock_phase) that holds theta at lock_phase (its
+    slope there g cos(lock_phase)). lock_phase is positive for a tank that
+    runs fast (the swing leads the injected current). The reference moves
+    later by step_s, which takes theta up by 2 pi N f_ref step_s. Returns the
+    time of each pulse from the first after the step, and the tank's
+    crossing after the pulse less its lock value, s (-step_s at the first
+    pulse, then toward 0), as the transistor step run records it.
+    """
+    if not (f_lock > 0 and f_ref > 0 and multiply > 0 and cycles >= 2):
+        raise ValueError("f_L, reference, multiply and cycles must be positive")
+    if not (math.isfinite(lock_phase) and abs(lock_phase) < math.pi / 2):
+        raise ValueError("lock phase must lie within a quarter turn of the null")
+    prc = PhaseResponse({"lock_range_mhz": f_lock * 1e-6}, f_ref)
+    if not prc.sine < 1.0:
+        raise ValueError(f"f_L {f_lock} Hz gives a per-pulse gain of 1 or more")
+    f_osc = multiply * f_ref
+    drift = prc(lock_phase)
+    theta = lock_phase + 2.0 * math.pi * f_osc * step_s
+    time, response = [], []
+    for k in range(cycles):
+        time.append(k / f_ref)
+        response.append(-(theta - lock_phase) / (2.0 * math.pi * f_osc))
+        theta += drift - prc(theta)
+    return np.array(time), np.array(response)

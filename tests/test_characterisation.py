@@ -28,12 +28,16 @@ INJECTION = {"f_lock": 11.68e6, "gain": 0.0917, "tau_step": 12.995e-9,
              "pulse_width": 42.4e-12, "pulse_delay": 151.5e-12,
              "settled_error": 15.1e-12, "dead_band": 1.65e-12, "swing": 0.42}
 CURVE = np.array([-1.5e-9 * 1e6, -0.708e6, 12.83e9])
+STRENGTHS = {"strong": {"f_lock": 11.2e6, "i_f0": 38e-6, "v": 0.43, "c": 618.4e-15,
+                        "phase": 2.95, "f_free": 12.802e9},
+             "weak": {"f_lock": 2.9e6, "i_f0": 9.6e-6, "v": 0.42, "c": 618.4e-15,
+                      "phase": -1.1, "f_free": 12.803e9}}
 
 
 def write(folder, setup, digest="abc", amp=6, **changes):
     setup.amp = amp
     data = loop_run.characterisation(setup, 22, CURVE, 44, INJECTION,
-                                     {(22, 64): 12.8e9, (22, 0): 12.84e9}, digest)
+                                     {(22, 64): 12.8e9, (22, 0): 12.84e9}, digest, STRENGTHS)
     data.update(changes)
     path = folder / setup.corner / "characterisation.json"
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -46,7 +50,10 @@ def test_round_trip_gives_the_values_back(tmp_path):
     write(tmp_path, setup)
     coarse, curve, code, injection, amp = loop_run.load_characterisation(
         setup, tmp_path, digest="abc")
+    strengths = loop_run.load_strengths(setup, tmp_path, digest="abc")
     assert (coarse, code, amp) == (22, 44, 6)
+    assert strengths["weak"]["f_lock"] == pytest.approx(2.9e6, rel=1e-12)
+    assert strengths["strong"]["phase"] == pytest.approx(2.95, rel=1e-12)
     assert np.allclose(curve, CURVE, rtol=1e-12)
     assert injection["f_lock"] == pytest.approx(11.68e6, rel=1e-12)
     assert injection["pulse_delay"] == pytest.approx(151.5e-12, rel=1e-12)
@@ -89,6 +96,17 @@ def test_missing_or_garbled_file_is_refused(tmp_path):
     with pytest.raises(SimulationError, match="unreadable"):
         loop_run.load_characterisation(setup, tmp_path, digest="abc")
     write(tmp_path, setup, curve=[1.0, 2.0])
+    with pytest.raises(SimulationError, match="unreadable"):
+        loop_run.load_characterisation(setup, tmp_path, digest="abc")
+    # made before adler.py's figures: refused, not read without them
+    data = json.loads(write(tmp_path, setup).read_text())
+    del data["adler"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(SimulationError, match="unreadable"):
+        loop_run.load_characterisation(setup, tmp_path, digest="abc")
+    data = json.loads(write(tmp_path, setup).read_text())
+    data["adler"]["weak"]["f_lock"] = 0.0
+    path.write_text(json.dumps(data))
     with pytest.raises(SimulationError, match="unreadable"):
         loop_run.load_characterisation(setup, tmp_path, digest="abc")
 

@@ -232,3 +232,37 @@ def test_idle_admittance_taken_off():
     figures = adler.strength(*loaded, F0, L_SIDE, 0.0, 4 * T_REF, idle)
     assert figures["f_lock"] == pytest.approx(16.085e6, rel=3e-3)
     assert figures["phase"] == pytest.approx(0.3, abs=3e-3)
+
+
+# ---- the loop bench's model agreement -----------------------------------------
+
+def test_lock_phase_from_the_sink_current():
+    import run as loop_run
+    # injpair draws its current 170.7 degrees from the swing: the injected
+    # current lags the swing by 9.3 degrees, a tank that runs fast
+    assert math.degrees(loop_run.lock_phase({"phase": math.radians(170.7)})) == \
+        pytest.approx(9.3, abs=1e-9)
+    assert math.degrees(loop_run.lock_phase({"phase": math.radians(-170.7)})) == \
+        pytest.approx(-9.3, abs=1e-9)
+    assert math.degrees(loop_run.lock_phase({"phase": 0.0})) == pytest.approx(-180.0)
+
+
+def test_model_agreement_row_misses_with_f_lock_a_quarter_off(capsys):
+    import run as loop_run
+    from model import step
+    import injmeas
+    strong = {"f_lock": 16.0e6, "phase": math.radians(172.0)}
+    time, record = step.injection_step(16.0e6, loop_run.lock_phase(strong), 800e6, 16,
+                                       10e-12, loop_run.FIT_AFTER)
+    injection = {"tau_step": injmeas.settling_time_constant(time, record), "f_lock": 15e6}
+
+    def printed(f_lock):
+        loop_run.print_model_agreement(injection, dict(strong, f_lock=f_lock))
+        lines = [l for l in capsys.readouterr().out.splitlines()
+                 if l.startswith("model_error_pct = ")]
+        assert len(lines) == 1
+        return float(lines[0].split("=")[1])
+
+    assert printed(16.0e6) < 0.5
+    assert printed(1.25 * 16.0e6) > 20.0
+    assert printed(16.0e6 / 1.25) > 20.0

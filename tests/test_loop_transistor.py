@@ -62,3 +62,74 @@ def test_counts_catch_a_slip():
     counts = loop_run.period_counts(edges, centres, 19.2 * PS, T)
     assert counts.tolist().count(15) == 1
     assert np.max(np.abs(counts - 16)) == 1
+
+
+# ---- the run's own lock point (lock_sign) ----------------------------------------
+
+def pull_and_step(pull=4.7 * PS, lock=-9.65 * PS, tau_in=2e-9, tau=15.9e-9, first=8, n=18):
+    t = np.arange(n) * T_REF
+    k = np.arange(n)
+    return t, np.where(k < first, lock + pull * np.exp(-t / tau_in),
+                       lock - 10 * PS * np.exp(-(t - t[first]) / tau))
+
+
+@pytest.mark.parametrize("pull", [4.7 * PS, -3.0 * PS, 0.0])
+def test_lock_point_fit_finds_the_run_own_lock_point(pull):
+    t, e = pull_and_step(pull=pull)
+    lock, a, tau_in, b, tau = loopmeas.lock_point_fit(t, e, 8)
+    assert lock == pytest.approx(-9.65 * PS, abs=0.05 * PS)
+    assert b == pytest.approx(-10 * PS, rel=0.02)
+    assert tau == pytest.approx(15.9e-9, rel=0.1)          # not a row figure
+
+
+def test_pull_in_toward_the_lock_point_is_no_sign_error():
+    # slow, design run of dba03e4: the phase moved from 4.95 to 9.65 ps early
+    # of the null before the step; against its own lock point no kick is wrong
+    t, e = pull_and_step(pull=4.7 * PS)
+    lock, a, tau_in, _, _ = loopmeas.lock_point_fit(t, e, 8)
+    start = loopmeas.settled_from(t[:8], a, tau_in, t[0], 1.0 * PS)
+    assert 0 < start < 8
+    assert loopmeas.sign_errors(e[start:8], lock, 0.3 * PS) == 0
+    assert loopmeas.sign_errors(e[8:], lock, 0.3 * PS) == 0
+    # against the null 4.7 ps away the same record reads wrong kicks
+    assert loopmeas.sign_errors(e[:8], -4.95 * PS, 0.3 * PS) > 0
+
+
+def test_lock_point_fit_refuses_a_record_that_moves_away():
+    t = np.arange(18) * T_REF
+    e = np.where(np.arange(18) < 8, 0.0, -10 * PS * np.exp((t - t[8]) / 10e-9))
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.lock_point_fit(t, e, 8)
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.lock_point_fit(t, e, 1)
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.lock_point_fit(t[:-1], e, 8)
+
+
+# ---- the logic's power estimate (power) --------------------------------------------
+
+STAT = """
+     4033 cells
+      224   $_ANDNOT_
+      844   $_AND_
+      325   $_DFFE_PN0P_
+       87   $_DFFE_PN1P_
+       87   $_DFF_PN0_
+        9   $_DFF_PN1_
+      160   $_MUX_
+"""
+
+
+def test_cell_counts_from_yosys_stat():
+    assert loop_run.parse_cell_counts(STAT) == (508, 1228)
+    with pytest.raises(Exception):
+        loop_run.parse_cell_counts("no statistics here")
+    with pytest.raises(Exception):
+        loop_run.parse_cell_counts("      224   $_ANDNOT_\n")       # no flip-flop
+
+
+def test_logic_power_known_answer():
+    # 508 flip-flops at 39.75 fJ and 3525 gates at 0.6 fJ a cycle, 100 MHz: 2.231 mW
+    assert loop_run.logic_power(508, 3525) == pytest.approx(2.2308e-3, rel=1e-3)
+    assert loop_run.logic_power(508, 3525, clock=50e6) == pytest.approx(1.1154e-3, rel=1e-3)
+    assert loop_run.logic_power(1016, 3525) > 1.9 * loop_run.logic_power(508, 0)

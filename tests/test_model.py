@@ -16,9 +16,9 @@ sys.path.insert(0, str(ROOT))
 
 from model import noise, params as parameters, run, tracking       # noqa: E402
 from model.plant import PhaseResponse, Plant, TuningCurve          # noqa: E402
-from model.step import (lock_range, model_error_pct, phase_step,     # noqa: E402
-                        pulse_gain, settling_constant, settling_from_lock_range,
-                        step_figures)
+from model.step import (injection_step, lock_range, model_error_pct,  # noqa: E402
+                        phase_step, pulse_gain, settling_constant,
+                        settling_from_lock_range, step_figures)
 
 # the model bench's script, under a name of its own (other benches have a run.py)
 _spec = importlib.util.spec_from_file_location("model_bench_run",
@@ -290,11 +290,45 @@ def test_gain_and_lock_range_are_one_quantity():
         settling_from_lock_range(150e6, 800e6)
 
 
-def test_model_settles_with_the_transistors_constant(typical):
-    # a model given f_L from a transistor tau settles with that tau
-    f_lock = lock_range(9.0e-9, 800e6)
-    changed = parameters.with_changes(typical, {"injection": {"lock_range_mhz": f_lock / 1e6}})
-    assert step_figures(changed)["step_tau_ns"] == pytest.approx(9.0, rel=0.01)
+def test_injection_step_small_signal_slope_is_g_cos_theta0():
+    # a 0.01 ps step settles as (1 - g cos theta0)^k: slope g cos(theta0)
+    f_lock, theta0 = 16.85e6, math.radians(30.0)
+    gain = 2 * math.pi * f_lock / 800e6
+    time, response = injection_step(f_lock, theta0, 800e6, 16, 0.01e-12, 40)
+    assert response[0] == pytest.approx(-0.01e-12, rel=1e-9)
+    ratio = response[1:] / response[:-1]
+    assert ratio[0] == pytest.approx(1 - gain * math.cos(theta0), rel=1e-3)
+    assert time[1] - time[0] == pytest.approx(1.25e-9)
+
+
+def test_injection_step_large_signal_depends_on_the_side_of_the_lock_point():
+    # 10 ps is 46 degrees at 12.8 GHz: from +9 degrees the step swings out
+    # to 55 (weaker pull), from -9 degrees to 37
+    _, out = injection_step(19e6, math.radians(9.3), 800e6, 16, 10e-12, 40)
+    _, back = injection_step(19e6, math.radians(-9.3), 800e6, 16, 10e-12, 40)
+    assert abs(out[3]) > abs(back[3])
+    assert out[-1] == pytest.approx(0.0, abs=0.05e-12)
+    with pytest.raises(ValueError):
+        injection_step(19e6, math.radians(95.0), 800e6, 16, 10e-12, 40)
+    with pytest.raises(ValueError):
+        injection_step(0.0, 0.0, 800e6, 16, 10e-12, 40)
+    with pytest.raises(ValueError):
+        injection_step(200e6, 0.0, 800e6, 16, 10e-12, 40)   # g above 1
+
+
+def test_model_agreement_fails_when_f_lock_is_off_by_a_quarter():
+    # the transistors' record stood for by the model's own at 16 MHz; a model
+    # given 1.25 or 0.75 times that f_L misses the 20 % row, the same f_L meets it
+    time, record = injection_step(16e6, 0.15, 800e6, 16, 10e-12, 40)
+    tau_record = settling_constant(time, record, final=0.0)
+
+    def error(f_lock):
+        t, r = injection_step(f_lock, 0.15, 800e6, 16, 10e-12, 40)
+        return model_error_pct(tau_record, settling_constant(t, r, final=0.0))
+
+    assert error(16e6) < 0.5
+    assert error(1.25 * 16e6) > 20.0
+    assert error(0.75 * 16e6) > 20.0
 
 
 def test_model_error_is_relative_to_transistors():

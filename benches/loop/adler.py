@@ -202,6 +202,25 @@ class Setup(spice.Setup):
         loads.write_text(patch_loads(loads.read_text()))
 
 
+class Replay(Setup):
+    """The runs of an earlier measure read again: nothing is simulated. Each
+    run's folder must hold the parameter file this script would write."""
+
+    def run_decks(self, runs, minutes=40):
+        results = {}
+        for name, _, params in runs:
+            folder = self.run / name
+            wanted = spice.param_text({"vdd_run": self.vdd, "vdig_run": self.vdig, **params},
+                                      self.WRITER)
+            found = folder / self.PARAMS
+            if not found.is_file() or found.read_text() != wanted:
+                raise SimulationError(f"replay: {found} does not hold this run's parameters")
+            values = spice.check_log(name, 0, (folder / "ngspice.log").read_text(errors="replace"))
+            results[name] = (folder, values)
+            print(f"* run {name} read again from {folder}", flush=True)
+        return results
+
+
 def code_params(vdig, coarse, fine, amp, wsel):
     """Static code levels: coarse[5:0], fine (16-unit window), amp[2:0], wsel[1:0]."""
     if not (0 <= coarse < 64 and 0 <= amp < 8 and 0 <= wsel < 4 and 0 <= fine <= 128):

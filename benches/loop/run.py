@@ -56,6 +56,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches" / "inj"))
 
+import adler                        # noqa: E402
 import injmeas                      # noqa: E402
 import loopmeas                     # noqa: E402
 import lockmeas                     # noqa: E402
@@ -80,8 +81,9 @@ PULL_CYCLES  = 6                # injection fit: cycles before the step, the fir
                                 # pulse placed on the tank's crest by a probe run;
                                 # a twin run with no step runs beside it
 PROBE_CYCLES = 2                # probe run: reference cycles
-FIT_AFTER    = 26               # injection fit: cycles after the step, two settling
-                                # constants down to f_L 9.4 MHz
+FIT_AFTER    = 40               # injection fit: cycles after the step, three settling
+                                # constants up to 16.7 ns (f_L 9.4 MHz); the model's
+                                # prediction is fitted over as many
 TWIN_AGREE   = 0.3e-12          # injection fit: step and twin runs apart before the step
 NULL_RANGE   = 10e-12           # injection fit: settled phase from the crest, at most
 PHASE_STEP   = 10e-12           # reference phase step
@@ -93,34 +95,44 @@ PHASE_STEP   = 10e-12           # reference phase step
 # before the fits took the calibrated code.
 AMP_CODE     = 4
 
-# Transistor run (L5). refdiv8 leaves reset on reference edge 0 and enters
-# state 4 on edges 4, 12, 20, 28 and state 0 (clk_lg rises) on edges 8, 16,
-# 24. The logic leaves reset on its second clk_lg edge (16). The step moves
-# edge 11 on, so the first moved pulse is the one whose decision winsync
-# takes at edge 12 and the logic reads at edge 16, five cycles after the
-# step. The phase before the step is the mean over pulses 7 to 10; signs
-# are judged against the injection null (transistor_figures).
-TR_EDGES     = 40               # reference edges in the run: 29 cycles, two strong
-                                # settling constants up to 18 ns, after the step
-TR_STEP_EDGE = 11
-TR_SETTLED   = 4                # pulses before the step averaged
+# Transistor runs (L5): two decks of every block as transistors with the RTL
+# in d_cosim, side by side after one probe run, each started in lock after
+# the banks' warm-up (TR_WARMUP):
+#   step deck   strong injection, a 10 ps reference step on edge
+#               TR_STEP_EDGE: count_error, sign_errors
+#   weak deck   weak locked mode (inj_weak held high from a kit buffer, the
+#               logic's weak_sel at reset), no step: count_error, power_mw
+# refdiv8 leaves reset on reference edge 0 and enters state 4 on edges 4,
+# 12 and state 0 (clk_lg rises) on edges 8, 16; the logic leaves reset on
+# its second clk_lg edge (16), so neither deck moves a code. The step's
+# settling for model_agreement comes from the characterisation's step run
+# (fit.cir, FIT_AFTER cycles); a deck of the loop holds 10 cycles after it.
+TR_STEP_EDGES = 18              # step deck: reference edges
+TR_STEP_EDGE  = 8
+TR_WEAK_EDGES = 14              # weak deck: reference edges
+TR_SETTLED    = 4               # pulses before the step averaged
+TR_AVG_FROM   = 2               # weak deck: currents averaged from this cycle on
 TR_START_PERIODS = 0            # periods of the tank's start, not counted
 TR_RESET     = 0.1e-9           # host reset released: the logic's codes reach the banks
 TR_WARMUP    = 6.0e-9           # the banks settle (about 5 ns) before the reference starts
 TR_PROBE     = 0.45e-9          # probe run's crossings after the warm-up, then its
 TR_PROBE_LAG = 0.2e-9           # one reference edge, read for the reference's lag
-# Strength in which the step is judged: strong. Its settling constant is 6
-# to 13 reference cycles (f_L 18.7 to 9.6 MHz at the calibrated tail codes),
-# so the 29 cycles after the step hold two of them; weak settles in about
-# 50 ns, past a run of 40 cycles. START_WEAK = 0: the logic starts in acquire, strong, and moves no
-# code before the run ends (it reads decisions on edges 24, 32 and 40, and
-# acquire steps on a majority of four).
-START_WEAK   = 0
+# Kicks (lock_sign): judged against the run's own lock point, the final value
+# of one fit of the pull-in before the step and the response after it
+# (loopmeas.lock_point_fit), from the first pulse whose fitted pull-in lies
+# within PULL_SETTLED of it, and every pulse after the step; the same rule at
+# every corner.
+PULL_SETTLED = 1.0e-12
+KICK_THRESHOLD = 0.3e-12        # deviations under this not judged
 JUDGE_MARGIN = 1.0e-12          # decisions within dead band + margin not judged
+# Power (P9): the weak deck's supplies, the logic's estimate (logic_power) and
+# the monitor's idle budget (not built: off when idle, its bias mirror held)
+MONITOR_IDLE_MW = 0.15          # budget: 100 uA from vdd
+LOGIC_CLOCK     = 100e6         # clk_lg
 # Characterisation of each corner (tank and injection fits), committed
 PLANT        = ROOT / "tests" / "cases" / "plant"
 # the circuit the fits ran on, besides every leaf netlist in build/cells
-DIGEST_FILES = LEVELS + ["benches/loop/fit.cir"]
+DIGEST_FILES = LEVELS + ["benches/loop/fit.cir", "benches/loop/adler.cir"]
 
 # ---- codes ----------------------------------------------------------------------
 
@@ -375,7 +387,7 @@ def step_response(step_errors, hold_errors, period):
 
 # ---- transistor run -------------------------------------------------------------
 
-def build_logic(folder, coarse, fine, image, amp=AMP_CODE):
+def build_logic(folder, coarse, fine, image, amp=AMP_CODE, start_weak=0):
     """The RTL behind loop_cosim.sv, compiled to start in track at the codes."""
     first, _, _ = window(fine)
     sources = [HERE / "loop_cosim.sv"] + settling.rtl_sources()
@@ -384,7 +396,7 @@ def build_logic(folder, coarse, fine, image, amp=AMP_CODE):
                "-P", f"loop_cosim.PRESET_COARSE={coarse}",
                "-P", f"loop_cosim.PRESET_FINE={fine}",
                "-P", "loop_cosim.START_CYCLES=1",
-               "-P", f"loop_cosim.START_WEAK={START_WEAK}",
+               "-P", f"loop_cosim.START_WEAK={start_weak}",
                "-P", f"loop_cosim.PRESET_AMP={amp}",
                "-P", f"loop_cosim.AMP_RESET={amp}",
                "-P", f"loop_cosim.WINDOW_FIRST={first}",
@@ -394,8 +406,9 @@ def build_logic(folder, coarse, fine, image, amp=AMP_CODE):
         raise SimulationError("iverilog: " + result.stdout + result.stderr)
 
 
-def transistor_run(setup, coarse, fine, injection, amp=AMP_CODE, edges=TR_EDGES):
-    """Every block as transistors, started in lock; returns records and measures.
+def transistor_run(setup, coarse, fine, injection, amp=AMP_CODE):
+    """Every block as transistors, started in lock: the probe, then the step
+    and weak decks side by side. Returns {deck: (columns, values, params)}.
 
     The logic's codes reach the banks only once its co-simulation first runs
     (at the host reset's release; the operating point sees every code 0), and
@@ -404,23 +417,23 @@ def transistor_run(setup, coarse, fine, injection, amp=AMP_CODE, edges=TR_EDGES)
     probe run of the same deck with the reference held low gives the tank's
     crossings there, and the reference is placed so that the first pulse
     meets the tank at the injection fit's settled phase (its pulse delay and
-    lock point, from the step run of fit.cir or the corner's
-    characterisation; the reference's lag behind its source from the
-    probe's one edge). Eleven cycles pass before the step. amp is the tail
-    DAC code the logic holds.
+    lock point, from the characterisation's step run; the reference's lag
+    behind its source from the probe's one edge). The weak deck starts at
+    the same phase, the strong lock point. amp is the tail DAC code the
+    logic holds.
     """
     _, held_on, held_off = window(fine)
     fixed = {"rst_release": TR_RESET, "fine_non": held_on, "fine_noff": held_off}
     # the probe's one reference edge comes after every crossing it serves, and
     # gives the lag from the source's edge to the reference at pulsegen
     probe_edge = TR_WARMUP + TR_PROBE
-    probe = dict(reference_params(probe_edge, TR_STEP_EDGE, probe_edge + TR_PROBE_LAG),
-                 **fixed)
+    probe = dict(reference_params(probe_edge, 1000, probe_edge + TR_PROBE_LAG),
+                 weak_hold=0, **fixed)
     probe["t_avg"] = TR_WARMUP
     folder = setup.folder("transistor_probe", probe)
     build_logic(folder, coarse, fine, "loop_transistor.vvp", amp)
     setup.simulate([("transistor_probe", "transistor.cir", probe)], minutes=30)
-    columns = read_columns(folder / "loop_transistor.dat", 15)
+    columns = read_columns(folder / "loop_transistor.dat", 16)
     tank = loopmeas.rising_crossings(columns[0], columns[1])
     probe_refs = loopmeas.rising_crossings(columns[0], columns[2] - setup.vdig / 2)
     if probe_refs.size != 1:
@@ -433,17 +446,24 @@ def transistor_run(setup, coarse, fine, injection, amp=AMP_CODE, edges=TR_EDGES)
           f"over the last ns of the warm-up; reference {lag * 1e12:.1f} ps behind its "
           f"source; reference from {start * 1e9:.4f} ns", flush=True)
 
-    name = "transistor"
-    stop = start + (edges - 0.4) * T_REF
-    params = dict(reference_params(start, TR_STEP_EDGE, stop), **fixed)
-    params["t_avg"] = start + (TR_STEP_EDGE - TR_SETTLED) * T_REF
-    folder = setup.folder(name, params)
-    build_logic(folder, coarse, fine, "loop_transistor.vvp", amp)
-    values = setup.simulate([(name, "transistor.cir", params)], minutes=90)[name]
-    if values.get("held_min", 0.0) < 0.9 * setup.vdig:
-        raise SimulationError("a merged fine unit left its start code")
-    columns = read_columns(folder / "loop_transistor.dat", 15)
-    return columns, values, params
+    decks = {}
+    for name, edges, step_edge, weak in (("step", TR_STEP_EDGES, TR_STEP_EDGE, 0),
+                                         ("weak", TR_WEAK_EDGES, 1000, 1)):
+        stop = start + (edges - 0.4) * T_REF
+        params = dict(reference_params(start, step_edge, stop), weak_hold=weak, **fixed)
+        params["t_avg"] = start + ((TR_STEP_EDGE - TR_SETTLED) if not weak
+                                   else TR_AVG_FROM) * T_REF
+        folder = setup.folder("transistor_" + name, params)
+        build_logic(folder, coarse, fine, "loop_transistor.vvp", amp)
+        decks[name] = ("transistor_" + name, "transistor.cir", params)
+    values = setup.simulate(list(decks.values()), minutes=45)
+    result = {}
+    for name, (run_name, _, params) in decks.items():
+        if values[run_name].get("held_min", 0.0) < 0.9 * setup.vdig:
+            raise SimulationError(f"{run_name}: a merged fine unit left its start code")
+        columns = read_columns(setup.run / run_name / "loop_transistor.dat", 16)
+        result[name] = (columns, values[run_name], params)
+    return result
 
 
 def probe_start(crossings, warmup, delay, settled):
@@ -474,16 +494,41 @@ def period_counts(tank, centres, null, period):
     return loopmeas.cycles_per_interval(tank, np.asarray(centres) + (null - period / 2))
 
 
+def weak_figures(setup, columns, injection):
+    """Counts of the weak deck, whose inj_weak must stay high."""
+    time, vd, ref, pulse = columns[:4]
+    weak = columns[16]
+    level = setup.vdig / 2
+    ref_edges = loopmeas.rising_crossings(time, ref - level)
+    if ref_edges.size < TR_WEAK_EDGES - 1:
+        raise SimulationError(f"weak deck: {ref_edges.size} reference edges, "
+                              f"{TR_WEAK_EDGES - 1} expected")
+    if np.min(weak[time > ref_edges[0] - T_REF]) < 0.9 * setup.vdig:
+        raise SimulationError("weak deck: inj_weak not held high")
+    centres, _ = pulse_centres(time, pulse)
+    centres = centres[centres > ref_edges[0]]
+    centres = centres[loopmeas.pulse_before(centres, ref_edges[1:], T_REF)]
+    tank = loopmeas.rising_crossings(time, vd)
+    errors = loopmeas.phase_errors(tank, centres, T_OSC)
+    errors = np.unwrap(errors * 2 * math.pi / T_OSC) * T_OSC / (2 * math.pi)
+    null = null_branch(float(errors[0]), float(injection["settled_error"]), T_OSC)
+    counts = period_counts(tank, centres, null, T_OSC)
+    return {"count_error": int(np.max(np.abs(counts[TR_START_PERIODS:] - MULTIPLY))),
+            "counts": counts, "errors": errors, "centres": centres}
+
+
 def transistor_figures(setup, columns, injection):
-    """Counts, signs, settling and decisions of the transistor run (L5)."""
+    """Counts, signs and decisions of the step deck (L5)."""
     (time, vd, ref, pulse, raw_early, raw_late, early, late, clk_lg,
-     s0, s1, s2, early_p, early_n, late_p, late_n) = columns
+     s0, s1, s2, early_p, early_n, late_p, late_n, weak) = columns
     level = setup.vdig / 2
     centres, _ = pulse_centres(time, pulse)
     tank = loopmeas.rising_crossings(time, vd)
     ref_edges = loopmeas.rising_crossings(time, ref - level)
-    if ref_edges.size < TR_EDGES - 1:
-        raise SimulationError(f"{ref_edges.size} reference edges, {TR_EDGES - 1} expected")
+    if ref_edges.size < TR_STEP_EDGES - 1:
+        raise SimulationError(f"{ref_edges.size} reference edges, {TR_STEP_EDGES - 1} expected")
+    if np.max(weak[time > ref_edges[0]]) > 0.1 * setup.vdig:
+        raise SimulationError("step deck: inj_weak not low")
     step_time = ref_edges[TR_STEP_EDGE]
     centres = centres[centres > ref_edges[0]]
     pulses = loopmeas.pulse_before(centres, ref_edges[1:], T_REF)
@@ -504,20 +549,24 @@ def transistor_figures(setup, columns, injection):
     null = null_branch(settled, float(injection["settled_error"]), T_OSC)
     counts = period_counts(tank, centres, null, T_OSC)
     counted = int(np.max(np.abs(counts[TR_START_PERIODS:] - MULTIPLY)))
-    # an undecided settling fit leaves model_error_pct unprinted (its row
-    # then fails as missing) but keeps the other figures of the run
+    # A kick has the wrong sign when it moves the phase away from the run's
+    # own lock point (PULL_SETTLED above); an undecided fit leaves
+    # sign_errors unprinted, so its row fails as missing
+    first_after = int(np.argmax(after))
     try:
-        lock_point, _, tau_loop = injmeas.settling_fit(centres[after], errors[after])
+        lock_point, pull, tau_in, _, tau_loop = loopmeas.lock_point_fit(
+            centres, errors, first_after)
+        judged = loopmeas.settled_from(centres[:first_after], pull, tau_in, centres[0],
+                                       PULL_SETTLED)
+        kick_errors = (loopmeas.sign_errors(errors[judged:first_after], lock_point,
+                                            KICK_THRESHOLD)
+                       if first_after - judged >= 2 else 0) \
+            + loopmeas.sign_errors(errors[first_after:], lock_point, KICK_THRESHOLD)
         tau_reason = ""
-    except ValueError as error:
-        lock_point, tau_loop, tau_reason = math.nan, math.nan, str(error)
-    # A kick has the wrong sign when it moves the phase away from the point
-    # the run settles to: the fitted final phase of the step response (the
-    # tank's lock point at its detuning in this run, which the injection
-    # fit's null need not equal to 0.3 ps). With the fit undecided the kicks
-    # are judged against the null.
-    kick_reference = lock_point if math.isfinite(lock_point) else null
-    kick_errors = loopmeas.sign_errors(errors[after], kick_reference, 0.3e-12)
+    except loopmeas.MeasureError as error:
+        lock_point, tau_loop, judged, kick_errors = math.nan, math.nan, first_after, None
+        tau_reason = str(error)
+    kick_reference = lock_point
     band = injection["dead_band"] + JUDGE_MARGIN
 
     # each pulse's own decision, read just before the next reference edge
@@ -545,6 +594,7 @@ def transistor_figures(setup, columns, injection):
             "errors": errors, "centres": centres, "taken": taken, "paired": paired,
             "handed": list(zip(handed_early, handed_late)), "clk_edges": clk_edges,
             "step_time": step_time, "band": band, "swings": swings,
+            "kicks_from": judged, "first_after": first_after,
             "judged": int(np.count_nonzero(np.abs(errors[paired] - null) > band))}
 
 
@@ -568,60 +618,153 @@ def block_table(setup, values):
     return rows, total, supply
 
 
-def model_constant(setup, injection):
-    """Settling constant of the model's phase-step response at the fitted f_L."""
-    from model import params
-    corner = setup.corner if setup.corner in ("tt", "slow", "fast") else "tt"
-    values = params.load(ROOT / "model" / f"params_{corner}.json")
-    values = params.with_changes(values, {
-        "injection": {"lock_range_mhz": injection["f_lock"] / 1e6},
-        "elflop": {"dead_band_ps": injection["dead_band"] * 1e12}})
-    return step.step_figures(values)["step_tau_ns"] * 1e-9
+def lock_phase(strength):
+    """The lock point against the injection null, rad, from adler.py's
+    phase of the current injpair draws against the swing: the injected
+    current is its opposite, and the swing leads it by the lock phase
+    (positive for a tank that runs fast)."""
+    phase = math.pi - float(strength["phase"])
+    return (phase + math.pi) % (2 * math.pi) - math.pi
 
 
-def report_transistor(setup, columns, values, injection):
+def model_prediction(strength, cycles=FIT_AFTER):
+    """The model's settling constant for the 10 ps step at the corner's lock
+    point, from adler.py's strong f_L (model/step.py's own recursion, fitted
+    as the transistor step run is: a large-signal response)."""
+    time, response = step.injection_step(strength["f_lock"], lock_phase(strength), F_REF,
+                                         MULTIPLY, PHASE_STEP, cycles)
+    return injmeas.settling_time_constant(time, response)
+
+
+def print_model_agreement(injection, strong):
+    """model_error_pct: the model's step settling at adler.py's f_L against
+    the transistor step run of the characterisation (fit.cir)."""
+    try:
+        tau_model = model_prediction(strong)
+    except ValueError as error:
+        print(f"* model agreement not measured: the model's step: {error}")
+        return
+    error = loopmeas.percent_error(tau_model, injection["tau_step"])
+    print(f"model_error_pct = {error:.2f}")
+    print(f"* model agreement: transistor step run (fit.cir, schematic, strong, 10 ps "
+          f"step, {FIT_AFTER} cycles after it) tau {injection['tau_step'] * 1e9:.3f} ns; "
+          f"model (model/step.py's recursion, sine phase response, large-signal) "
+          f"{tau_model * 1e9:.3f} ns at adler.py's f_L {strong['f_lock'] / 1e6:.3f} MHz "
+          f"(injected current at f0 and the swing, schematic) and lock phase "
+          f"{math.degrees(lock_phase(strong)):+.1f} deg; the step run's own f_L "
+          f"{injection['f_lock'] / 1e6:.3f} MHz is not the model's input", flush=True)
+
+
+LOGIC_SOURCES = ["rtl/nevquad_pkg.sv", "rtl/band_search.sv", "rtl/lock_det.sv",
+                 "rtl/regs.sv", "rtl/seq.sv", "rtl/track.sv", "rtl/nevquad_logic.sv"]
+# Energy a clk_lg cycle, the kit's typical library at 1.2 V 25 C: a
+# flip-flop's clock-pin internal energy (sg13g2_dfrbp_1: 11 fJ rising, 21 fJ
+# falling) and its clock pin (2.8 fF at 1.2 V: 4 fJ); a gate's output toggle
+# with about 4 fF of pin and wire (6 fJ) for a tenth of the gates a cycle;
+# the clock tree as one buffer (30 fJ) for every 8 flip-flops
+FLOP_CLOCK_J = 36e-15
+GATE_TOGGLE_J = 6e-15
+GATE_ACTIVITY = 0.1
+TREE_J_PER_FLOP = 30e-15 / 8
+
+
+def logic_cells(root=ROOT):
+    """Flip-flops and gates of the logic, from Yosys's generic synthesis."""
+    script = ("read_slang " + " ".join(str(root / f) for f in LOGIC_SOURCES)
+              + " --top nevquad_logic; synth -top nevquad_logic -flatten; stat")
+    result = subprocess.run(["yosys", "-p", script], capture_output=True, text=True,
+                            timeout=600)
+    if result.returncode != 0:
+        raise SimulationError("yosys: " + result.stderr[-400:])
+    return parse_cell_counts(result.stdout)
+
+
+def parse_cell_counts(text):
+    """(flip-flops, other cells) from Yosys's stat of one module."""
+    flops = gates = 0
+    found = False
+    for line in text.splitlines():
+        match = re.match(r"^\s*(\d+)\s+\$_(\w+)_\s*$", line)
+        if not match:
+            continue
+        found = True
+        count, kind = int(match.group(1)), match.group(2)
+        if kind.startswith(("DFF", "SDFF", "DLATCH", "ALDFF", "DFFSR")):
+            flops += count
+        else:
+            gates += count
+    if not found or flops == 0:
+        raise SimulationError("yosys stat: no cell counts read")
+    return flops, gates
+
+
+def logic_power(flops, gates, clock=LOGIC_CLOCK):
+    """Estimate, W: every flip-flop clocked each cycle, a tenth of the gates
+    toggling (no clock gating in the RTL)."""
+    return clock * (flops * (FLOP_CLOCK_J + TREE_J_PER_FLOP)
+                    + gates * GATE_ACTIVITY * GATE_TOGGLE_J)
+
+
+def report_transistor(setup, decks, injection):
+    columns, values, _ = decks["step"]
     figures = transistor_figures(setup, columns, injection)
-    tau_model = model_constant(setup, injection)
-    rows, total, supply = block_table(setup, values)
-    signs = figures["kick_errors"] + figures["raw_errors"] + figures["handed_errors"]
-    print("* transistor run (every block as transistors, logic in d_cosim, started "
-          "at the injection fit's lock point, strong injection, 10 ps reference step):")
-    print(f"count_error = {figures['count_error']}")
-    print(f"sign_errors = {signs}")
-    if math.isfinite(figures["tau_loop"]):
-        print(f"model_error_pct = {loopmeas.percent_error(tau_model, figures['tau_loop']):.2f}")
+    weak_columns, weak_values, _ = decks["weak"]
+    weak = weak_figures(setup, weak_columns, injection)
+    rows, total, supply = block_table(setup, weak_values)
+    _, _, step_supply = block_table(setup, values)
+    flops, gates = logic_cells()
+    logic = logic_power(flops, gates)
+    print("* transistor runs (every block as transistors, logic in d_cosim, started "
+          "at the injection fit's lock point): the step deck (strong injection, "
+          f"10 ps reference step on edge {TR_STEP_EDGE}, {TR_STEP_EDGES} edges) and "
+          f"the weak deck (weak locked mode, {TR_WEAK_EDGES} edges)")
+    print(f"count_error = {max(figures['count_error'], weak['count_error'])}")
+    if figures["kick_errors"] is not None:
+        signs = figures["kick_errors"] + figures["raw_errors"] + figures["handed_errors"]
+        print(f"sign_errors = {signs}")
     else:
-        print(f"* transistor run: model_error_pct not measured: {figures['tau_reason']}")
-    print(f"power_mw = {supply * 1e3:.3f}")
-    print(f"* transistor run: sign errors {figures['kick_errors']} in the kicks, "
+        print(f"* step deck: sign_errors not measured: the lock point fit: "
+              f"{figures['tau_reason']}")
+    print(f"power_mw = {(supply + logic) * 1e3 + MONITOR_IDLE_MW:.3f}")
+    print(f"* power: weak deck's supplies {supply * 1e3:.3f} mW (transistors, averaged "
+          f"from cycle {TR_AVG_FROM}), the logic {logic * 1e3:.3f} mW (estimate: "
+          f"{flops} flip-flops and {gates} gates of Yosys's generic synthesis at "
+          f"{LOGIC_CLOCK / 1e6:.0f} MHz, every flip-flop clocked each cycle, "
+          f"{GATE_ACTIVITY:.0%} of the gates toggling), the monitor's idle budget "
+          f"{MONITOR_IDLE_MW:.3f} mW (not built); the step deck's supplies, strong, "
+          f"{step_supply * 1e3:.3f} mW")
+    print(f"* step deck: sign errors {figures['kick_errors']} in the kicks (from pulse "
+          f"{figures['kicks_from']}, the pull-in within {PULL_SETTLED * 1e12:.1f} ps of "
+          f"the run's own lock point, and every pulse after the step), "
           f"{figures['raw_errors']} in elflop's own decisions, "
           f"{figures['handed_errors']} in the decisions winsync hands over "
           f"({len(figures['taken'])} taken, {figures['judged']} outside "
           f"+-{figures['band'] * 1e12:.2f} ps of the null); against the phase before "
           f"the step instead, {figures['raw_before']} of elflop's own")
-    print(f"* transistor run: step settling, transistors "
-          f"{figures['tau_loop'] * 1e9:.3f} ns, model {tau_model * 1e9:.3f} ns "
-          f"(model/step.py at f_L {injection['f_lock'] / 1e6:.2f} MHz); "
-          f"error {figures['settled'] * 1e12:.2f} ps before the step, the null "
-          f"(the injection fit's lock point) {figures['null'] * 1e12:.2f} ps, the "
-          f"run's own lock point (fitted final phase) {figures['lock_point'] * 1e12:.2f} ps; "
-          f"kicks judged against {figures['kick_reference'] * 1e12:.2f} ps")
-    print("* transistor run: cycles a period " + " ".join(str(c) for c in figures["counts"])
+    print(f"* step deck: error {figures['settled'] * 1e12:.2f} ps before the step, the "
+          f"null (the injection fit's lock point) {figures['null'] * 1e12:.2f} ps, the "
+          f"run's own lock point {figures['lock_point'] * 1e12:.2f} ps (one fit of the "
+          f"pull-in and the step response; response constant "
+          f"{figures['tau_loop'] * 1e9:.3f} ns over {len(figures['centres']) - figures['first_after']} "
+          f"cycles, not a model_agreement figure)")
+    print("* step deck: cycles a period " + " ".join(str(c) for c in figures["counts"])
           + f" (the first {TR_START_PERIODS} the tank's start, not counted)")
-    print("* transistor run: elflop outputs (differential, from the third cycle): "
+    print("* weak deck: cycles a period " + " ".join(str(c) for c in weak["counts"])
+          + "; pulse to crossing " + " ".join(f"{e * 1e12:.2f}" for e in weak["errors"])
+          + " ps")
+    print("* step deck: elflop outputs (differential, from the third cycle): "
           + ", ".join(f"{name} {low:+.3f} to {high:+.3f} V"
                       for name, (low, high) in figures["swings"].items()))
-    record = setup.run / "transistor" / "step_record.csv"
+    record = setup.run / "transistor_step" / "step_record.csv"
     with open(record, "w") as handle:
         handle.write(f"# settled_ps = {figures['settled'] * 1e12:.4f}\n")
         handle.write(f"# null_ps = {figures['null'] * 1e12:.4f}\n")
+        handle.write(f"# lock_point_ps = {figures['lock_point'] * 1e12:.4f}\n")
         handle.write(f"# step_ns = {figures['step_time'] * 1e9:.4f}\n")
-        handle.write(f"# tau_transistors_ns = {figures['tau_loop'] * 1e9:.4f}\n")
-        handle.write(f"# tau_model_ns = {tau_model * 1e9:.4f}\n")
         handle.write("time_ns,error_ps\n")
         for centre, error in zip(figures["centres"], figures["errors"]):
             handle.write(f"{centre * 1e9:.4f},{error * 1e12:.4f}\n")
-    print(f"* transistor run: phase record {record}")
+    print(f"* step deck: phase record {record}")
     for taken, index, (e, l) in zip(figures["taken"], figures["paired"], figures["handed"]):
         print(f"* decision taken at {taken * 1e9:.3f} ns: pulse at "
               f"{figures['centres'][index] * 1e9:.3f} ns, error "
@@ -632,8 +775,8 @@ def report_transistor(setup, columns, values, injection):
             print(f"* pulse at {centre * 1e9:.3f} ns: error {(error - figures['null']) * 1e12:+.2f} "
                   f"ps from the null, elflop early {figures['raw_bits'][0][k]} "
                   f"late {figures['raw_bits'][1][k]}")
-    print("* transistor run: block currents, averaged from 4 cycles before the step "
-          "to the end (vss return; vdig part; power)")
+    print(f"* weak deck: block currents, averaged from cycle {TR_AVG_FROM} to the end "
+          "(vss return; vdig part; power)")
     print(f"* {'block':36} {'I (mA)':>8} {'vdig (mA)':>10} {'P (mW)':>8}")
     for label, returned, digital, power in rows:
         print(f"* {label:36} {returned * 1e3:8.3f} {digital * 1e3:10.3f} {power * 1e3:8.3f}")
@@ -711,8 +854,7 @@ def print_injection(injection, source):
           f"{injection['pulse_delay'] * 1e12:.1f} ps, settled "
           f"{injection['settled_error'] * 1e12:.1f} ps; dead band "
           f"{injection['dead_band'] * 1e12:.2f} ps derived from the pulse width "
-          "(the inj bench's turn phases are not yet read); the weak strength is "
-          "not fitted, so the settling run takes the strong values for both", flush=True)
+          "(the inj bench's turn phases are not yet read)", flush=True)
 
 
 # ---- characterisation -----------------------------------------------------------
@@ -737,10 +879,16 @@ def netlist_digest(root=ROOT):
     return digest.hexdigest()
 
 
-def characterisation(setup, coarse, curve, code, injection, points, digest):
+ADLER_KEYS = ("f_lock", "i_f0", "v", "c", "phase", "f_free")
+STRENGTHS  = ("strong", "weak")
+
+
+def characterisation(setup, coarse, curve, code, injection, points, digest, strengths):
     return {
         "about": "tank and strong injection fits of one corner (schematic, fit.cir), "
-                 "written by benches/loop/run.py inj; the loop bench takes its values",
+                 "and the injection strength from injpair's current at f0 and the "
+                 "swing in both strengths (schematic, adler.cir); written by "
+                 "benches/loop/run.py inj; the loop bench takes its values",
         "corner": setup.corner, "vdd": setup.vdd, "vdig": setup.vdig,
         "temp": None if setup.temp is None else float(setup.temp),
         "digest": digest, "amp_code": int(getattr(setup, "amp", AMP_CODE)),
@@ -748,12 +896,16 @@ def characterisation(setup, coarse, curve, code, injection, points, digest):
         "curve": [float(c) for c in curve], "code": int(code),
         "tank_runs": [[int(c), int(f), float(hz)] for (c, f), hz in sorted(points.items())],
         "injection": {key: float(value) for key, value in injection.items()},
+        "adler": {"weak_sel": adler.WEAK_SEL, **{
+            label: {key: float(strengths[label][key]) for key in ADLER_KEYS}
+            for label in STRENGTHS}},
     }
 
 
-def write_characterisation(setup, coarse, curve, code, injection, points, root=ROOT):
+def write_characterisation(setup, coarse, curve, code, injection, points, strengths,
+                           root=ROOT):
     data = characterisation(setup, coarse, curve, code, injection, points,
-                            netlist_digest(root))
+                            netlist_digest(root), strengths)
     path = setup.run / "characterisation.json"
     path.write_text(json.dumps(data, indent=1) + "\n")
     print(f"* characterisation written: {path}")
@@ -767,8 +919,18 @@ INJECTION_KEYS = ("f_lock", "gain", "tau_step", "pulse_width", "pulse_delay",
 def load_characterisation(setup, folder=PLANT, digest=None):
     """The corner's characterisation, refused if made on other cells or supplies.
 
-    Returns the fit codes, the tank curve, the injection fit and the tail DAC
-    code the fits ran at, the logic's calibrated code at the corner."""
+    Returns the fit codes, the tank curve, the injection fit and the tail
+    DAC code the fits ran at (the logic's calibrated code at the corner)."""
+    return read_characterisation(setup, folder, digest)[:5]
+
+
+def load_strengths(setup, folder=PLANT, digest=None):
+    """adler.py's figures of each strength from the corner's characterisation."""
+    return read_characterisation(setup, folder, digest)[5]
+
+
+def read_characterisation(setup, folder=PLANT, digest=None):
+    """load_characterisation's values and adler.py's figures of each strength."""
     path = folder / setup.corner / "characterisation.json"
     if not path.is_file():
         raise SimulationError(f"no characterisation for corner {setup.corner}: {path}")
@@ -780,10 +942,14 @@ def load_characterisation(setup, folder=PLANT, digest=None):
         recorded = str(data["digest"])
         supplies = (float(data["vdd"]), float(data["vdig"]))
         amp = int(data["amp_code"])
+        strengths = {label: {key: float(data["adler"][label][key]) for key in ADLER_KEYS}
+                     for label in STRENGTHS}
     except (KeyError, TypeError, ValueError) as error:
         raise SimulationError(f"{path}: unreadable characterisation ({error})") from error
     if (curve.size != 3 or not all(math.isfinite(v) for v in injection.values())
-            or not 0 <= amp <= 7):
+            or not 0 <= amp <= 7
+            or not all(math.isfinite(v) for s in strengths.values() for v in s.values())
+            or not all(s["f_lock"] > 0 and s["v"] > 0 for s in strengths.values())):
         raise SimulationError(f"{path}: unreadable characterisation")
     if data.get("corner") != setup.corner:
         raise SimulationError(f"{path}: made at corner {data.get('corner')}, "
@@ -795,7 +961,7 @@ def load_characterisation(setup, folder=PLANT, digest=None):
     if recorded != digest:
         raise SimulationError(f"{path}: made on other cells (digest {recorded[:12]}, "
                               f"the cells now {digest[:12]}); `make plant` makes it again")
-    return coarse, curve, code, injection, amp
+    return coarse, curve, code, injection, amp, strengths
 
 
 class Replay(Setup):
@@ -825,23 +991,38 @@ class Replay(Setup):
 
 # ---- benches ----------------------------------------------------------------------
 
+def adler_runs(setup, coarse, code):
+    """adler.py's runs at the fits' codes and tail DAC code, weak_sel at its
+    reset value, in a folder of this run."""
+    runs = adler.Setup(run=setup.run / "adler", jobs=setup.jobs)
+    strengths = adler.measure(runs, coarse, code, int(getattr(setup, "amp", AMP_CODE)))
+    adler.report(strengths)
+    return strengths
+
+
 def bench_inj(setup):
-    coarse, curve, code, injection, points = fits(setup)
+    calibrate_amplitude(setup)
+    coarse, curve, code, points = tank_fits(setup)
+    strengths = adler_runs(setup, coarse, code)
+    injection = injection_fit(setup, coarse, code)
     print(f"bandwidth_mhz = {injection['f_lock'] / 1e6:.3f}")
     print(f"swing_v = {injection['swing']:.3f}")
     print(f"tau_ps = {injection['pulse_width'] * 1e12:.2f}")
-    write_characterisation(setup, coarse, curve, code, injection, points)
+    write_characterisation(setup, coarse, curve, code, injection, points, strengths)
 
 
 def bench_loop(setup):
     """The transistor run and the settling run side by side, both taking the
     corner's characterisation (tank fit and strong injection fit)."""
-    coarse, curve, code, injection, amp = load_characterisation(setup)
+    plant = pathlib.Path(os.environ.get("LOOP_PLANT", PLANT))
+    coarse, curve, code, injection, amp, strengths = read_characterisation(setup, plant)
     print(f"* characterisation of corner {setup.corner} "
-          f"({PLANT.relative_to(ROOT)}/{setup.corner}/characterisation.json, digest of "
+          f"({plant}/{setup.corner}/characterisation.json, digest of "
           f"the cells matched): coarse {coarse}, fine {code}, tail DAC code {amp} "
           f"(calibrated), the fits' and the transistor run's")
     print_injection(injection, "fit.cir, the characterisation's step run")
+    print_model_agreement(injection, strengths["strong"])
+    injection = with_weak(injection, strengths["weak"])
     outcome = {}
 
     def transistors():
@@ -858,14 +1039,29 @@ def bench_loop(setup):
         worker.join()
     if "error" in outcome:
         raise outcome["error"]
-    columns, values, _ = outcome["transistor"]
-    report_transistor(setup, columns, values, injection)
+    report_transistor(setup, outcome["transistor"], injection)
+
+
+def with_weak(injection, weak):
+    """The settling run's weak strength: adler.py's weak f_L (P2); its dead
+    band and null are still the strong ones, derived from the pulse width
+    (the turn phases on transistors are not read)."""
+    gain = 2 * math.pi * weak["f_lock"] / F_REF
+    print(f"* settling run's weak strength: f_L {weak['f_lock'] / 1e6:.3f} MHz (adler.py, "
+          f"schematic; per-pulse gain {gain:.4f}); dead band and null as strong, derived "
+          f"from the pulse width, not measured", flush=True)
+    return dict(injection, weak={"gain": gain, "dead_band": injection["dead_band"],
+                                 "null": 0.0})
 
 
 def bench_transistor(setup):
-    coarse, curve, code, injection, _ = fits(setup)
-    columns, values, _ = transistor_run(setup, coarse, code, injection)
-    report_transistor(setup, columns, values, injection)
+    """The transistor decks alone on the corner's characterisation (LOOP_PLANT:
+    another folder of characterisations, for design runs)."""
+    plant = pathlib.Path(os.environ.get("LOOP_PLANT", PLANT))
+    coarse, curve, code, injection, amp, strengths = read_characterisation(setup, plant)
+    print(f"* characterisation {plant}/{setup.corner}: coarse {coarse}, fine {code}, "
+          f"tail DAC code {amp}")
+    report_transistor(setup, transistor_run(setup, coarse, code, injection, amp), injection)
 
 
 def bench_settling(setup):
@@ -881,8 +1077,11 @@ def bench_replay(folder):
     root = pathlib.Path(os.environ.get("REPLAY_ROOT", ROOT)).resolve()
     setup = Replay("replay", run=folder)
     coarse, curve, code, injection, points = fits(setup)
+    runs = adler.Replay(run=setup.run / "adler")
+    strengths = adler.measure(runs, coarse, code, int(getattr(setup, "amp", AMP_CODE)))
+    adler.report(strengths)
     print(f"bandwidth_mhz = {injection['f_lock'] / 1e6:.3f}")
-    write_characterisation(setup, coarse, curve, code, injection, points, root)
+    write_characterisation(setup, coarse, curve, code, injection, points, strengths, root)
 
 
 def main():

@@ -16,6 +16,8 @@ nevquad closed loop on transistors, started in lock
 *   rst_release          host reset released (the logic then drives its codes)
 *   fine_non fine_noff   merged fine units held on and off
 *   t_avg t_stop         current averaging from t_avg; end of run
+*   weak_hold            1: inj_weak held high from a kit buffer (weak locked
+*                        mode from the start); 0: the logic's inj_weak
 *   step_max             largest time step
 
 .include corner.spice
@@ -104,7 +106,10 @@ alogicout [coarse5_d coarse4_d coarse3_d coarse2_d coarse1_d coarse0_d
 +        fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 +        inj_weak_a cnt_gate_a cnt_clr_a div_en_a amp2_a amp1_a amp0_a wsel1_a wsel0_a]
 +       from_logic
-xdrv0   inj_weak  inj_weak_a  vdig    vss     sg13g2_buf_1
+* inj_weak: the logic's, or held high with weak_hold (the logic reaches its
+* locked mode only some hundred ns after reset; the deck starts there)
+binjw   inj_weak_s 0            v = {weak_hold} > 0.5 ? {vdig_run} : v(inj_weak_a)
+xdrv0   inj_weak  inj_weak_s  vdig    vss     sg13g2_buf_1
 xdrv1   cnt_gate  cnt_gate_a  vdig    vss     sg13g2_buf_1
 xdrv2   cnt_clr   cnt_clr_a   vdig    vss     sg13g2_buf_1
 xdrv3   div_en    div_en_a    vdig    vss     sg13g2_buf_1
@@ -176,7 +181,7 @@ let vd      = v(tp) - v(tn)
 let pulse   = v(xcore.pulse_p) - v(xcore.pulse_n)
 wrdata loop_transistor.dat vd v(ref) pulse v(xcore.early_d) v(xcore.late_d)
 + v(early) v(late) v(clk_lg) v(xcore.state0) v(xcore.state1) v(xcore.state2)
-+ v(xcore.early_p) v(xcore.early_n) v(xcore.late_p) v(xcore.late_n)
++ v(xcore.early_p) v(xcore.early_n) v(xcore.late_p) v(xcore.late_n) v(inj_weak)
 * quit: in batch mode the .tran card would run a second time
 quit
 .endc
