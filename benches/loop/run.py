@@ -106,10 +106,10 @@ AMP_CODE     = 4
 # 12 and state 0 (clk_lg rises) on edges 8, 16; the logic leaves reset on
 # its second clk_lg edge (16), so neither deck moves a code. The step's
 # settling for model_agreement comes from the characterisation's step run
-# (fit.cir, FIT_AFTER cycles); a deck of the loop holds 10 cycles after it.
-TR_STEP_EDGES = 18              # step deck: reference edges
+# (fit.cir, FIT_AFTER cycles); the step deck holds 8 cycles after it.
+TR_STEP_EDGES = 16              # step deck: reference edges (about 25 ns with the warm-up)
 TR_STEP_EDGE  = 8
-TR_WEAK_EDGES = 14              # weak deck: reference edges
+TR_WEAK_EDGES = 12              # weak deck: reference edges (about 20 ns)
 TR_SETTLED    = 4               # pulses before the step averaged
 TR_AVG_FROM   = 2               # weak deck: currents averaged from this cycle on
 TR_START_PERIODS = 0            # periods of the tank's start, not counted

@@ -40,18 +40,30 @@ folder, runs them there and reads their results.
 - fit.cir: the tank at fixed codes with the chip's tank loads
   (benches/lib/tank_loads.spice, as the osc bench), free-running for the
   tuning fit, or pulled in by strong injection and given a 10 ps reference
-  step for f_L: g = 1 - exp(-T_ref/tau), f_L = f_ref g / 2 pi.
+  step, 40 cycles of it (three settling constants at the slowest corner's
+  16 ns); its settling constant is the transistors' side of
+  model_agreement.
+- adler.cir: the same tank and loads, injpair's collectors sensed; a free
+  run in each strength with the reference held gives the pair's idle
+  admittance, then a strong run and a weak run started on the crest give
+  f_L = I_f0 / (4 pi C V) a side (benches/loop/adler.py). The model takes
+  the strong f_L and lock phase and predicts the step's settling by its
+  own recursion (model/step.py); the settling run takes the weak f_L.
 - settling.cir: the settling run. The real logic in d_cosim; the
   oscillator, the injection (strong and weak gain as the logic's inj_weak
   selects), elflop (null and dead band in each strength) and the dividers
   behavioural, fitted at the corner. It gives `locked` and
   `residual_detuning_mhz`.
-- transistor.cir: the transistor run. Every analog block as transistors
+- transistor.cir: two decks of every analog block as transistors
   (nevquad_core, the fine bank with its static units merged), the logic in
   d_cosim, started in lock at the fitted codes and the calibrated tail DAC
-  code with strong injection, for 40 reference cycles with a 10 ps
-  reference step on the 11th edge. It gives `count_error`, `sign_errors`,
-  `model_error_pct`, `power_mw` and every block's current.
+  code after one probe run: the step deck (strong, 16 reference edges, a
+  10 ps step on the 8th: `count_error`, `sign_errors`) and the weak deck
+  (inj_weak held high from a kit buffer, 12 edges: `count_error`,
+  `power_mw` with the logic's estimate and the monitor's idle budget, and
+  every block's current). They run side by side, each about 20 to 25
+  CPU-minutes at the tr_tt rate below (6 ns of warm-up each), where the
+  one deck of 40 edges took 50 to 60.
 
 Since the characterisation (tests/cases/plant/README.md), the loop bench in
 CI runs the transistor run and the settling run side by side from its start,
