@@ -13,8 +13,10 @@
 # the difference of tp and tn), C the side's capacitance at resonance with
 # the coil's 0.25 nH a side (cells/coil.spice). Both are taken over whole
 # reference periods of a run started near lock (adler.cir: the first pulse
-# placed on the tank's crest by a probe run), strong, and weak after a
-# switch from strong with the weak fraction field as the logic sets it.
+# placed on the tank's crest by a probe run), strong, and weak from the
+# start with the weak fraction field as the logic sets it (started at the
+# strong crest: the phase still moves toward the weak lock point in the
+# window, which the magnitudes barely feel).
 # The pair's own capacitance draws a current at f0 with or without pulses
 # (tt: 7.4 fF a side, 256 uA against 63 uA of strong injection; schematic,
 # build/wip/loop/adler_tt); a free run
@@ -63,9 +65,10 @@ PROBE_CYCLES = 2
 FREE_STOP = 4e-9             # free run, reference held: the pair's idle admittance
 FREE_FROM = 2e-9             # from here on
 PULL      = 6                # strong periods before the strong window
-SWITCH    = 10               # weak periods after the switch, before the weak window
-                             # (tt: the weak current still rises 4 % a period
-                             # over the first 10, the tail's node settling)
+# The weak run is weak from its start: after a switch from strong the tail
+# node settles over more than 12 reference periods (tt, build/wip/loop/
+# adler_tt), and the pair's idle admittance with it, whose current is as
+# large as the weak injection (0.42 fF apart between the strengths)
 WINDOW    = 4                # reference periods measured
 HALVES_AGREE = 0.03          # I_f0 and V of the window's halves, at most this apart
 WEAK_SEL  = 1                # reset value of weak_sel
@@ -236,10 +239,16 @@ def code_params(vdig, coarse, fine, amp, wsel):
 
 def run_params(vdig, coarse, fine, amp, wsel, start, periods, weak_from=None):
     """adler.cir's parameters: the reference from `start` for `periods`
-    cycles, strong, weak from reference cycle `weak_from` on (None: never)."""
+    cycles, strong, weak from reference cycle `weak_from` on (None: never;
+    0: from the start of the run)."""
     params = code_params(vdig, coarse, fine, amp, wsel)
     stop = start + (periods + 0.4) * T_REF
-    weak_at = stop + 1e-9 if weak_from is None else start + (weak_from - 0.5) * T_REF
+    if weak_from is None:
+        weak_at = stop + 1e-9
+    elif weak_from == 0:
+        weak_at = 10e-12
+    else:
+        weak_at = start + (weak_from - 0.5) * T_REF
     params.update({"tref": T_REF, "ref_edge": EDGE, "ref_start": start,
                    "weak_at": weak_at, "t_stop": stop, "step_max": STEP})
     return params
@@ -315,13 +324,12 @@ def measure(setup, coarse, fine, amp, wsel=WEAK_SEL, tag=""):
     first = float(loopmeas.phase_errors(tank, centres[:1], T_OSC)[0])
     start = PROBE_START + crest_shift(first)
     strong = run_params(setup.vdig, coarse, fine, amp, wsel, start, PULL + WINDOW)
-    weak = run_params(setup.vdig, coarse, fine, amp, wsel, start,
-                      PULL + SWITCH + WINDOW, weak_from=PULL)
+    weak = run_params(setup.vdig, coarse, fine, amp, wsel, start, PULL + WINDOW, weak_from=0)
     runs = [("adler_strong_" + suffix, "adler.cir", strong),
             ("adler_weak_" + suffix, "adler.cir", weak)]
     done = setup.run_decks(runs, minutes=40)
     result = {}
-    for (name, _, params), label, skip in zip(runs, ("strong", "weak"), (PULL, PULL + SWITCH)):
+    for (name, _, params), label, skip in zip(runs, ("strong", "weak"), (PULL, PULL)):
         record = read_record(done[name][0])
         centres = pulse_centres(record["time"], record["pulse"])
         if centres.size < skip + WINDOW:
