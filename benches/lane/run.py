@@ -25,9 +25,11 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "qdiv"))
 import chain      # noqa: E402
 import divmeas    # noqa: E402
 
-STOP        = 2.0e-9
-FROM        = 0.8e-9
+STOP        = 1.6e-9          # as the qdiv bench's 12.8 GHz deck
+FROM        = 0.6e-9
 EDGE_SPREAD = 2.0e-12
+# the divider leaves its balance at once (doc/failures/qdiv-still-divider-balance.md)
+DIVIDER_KICK = ["Ikdiv   i_p     i_n     pwl(0 0 5e-12 1e-3 25e-12 1e-3 30e-12 0)"]
 
 
 def figures(time, columns, target):
@@ -65,8 +67,8 @@ def main():
     conf = chain.settings()
     target = chain.TARGETS["f128"]
     amp, coarse, fine = chain.codes(conf["corner"], target)
-    results = chain.run_all(conf, [("lane", chain.deck(conf, "lane", amp, coarse, fine, STOP))],
-                            jobs=1)
+    text = chain.deck(conf, "lane", amp, coarse, fine, STOP, extra=DIVIDER_KICK)
+    results = chain.run_all(conf, [("lane", text)], jobs=1)
     values, path = results["lane"]
     time, columns = divmeas.read_columns(path)
     sys.stderr.write(f"amp {amp} coarse {coarse} fine {fine}\n")

@@ -23,6 +23,11 @@ import sys
 import time
 
 ROOT     = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches" / "osc"))
+
+import numpy as np     # noqa: E402
+import oscmeas         # noqa: E402
+
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 STDCELL  = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 LEVELS   = ["coil", "bank_coarse", "bank_fine_merged", "tank"]
@@ -113,7 +118,7 @@ def codes(corner, target):
 
 # ---- deck -------------------------------------------------------------------------
 
-def deck(conf, name, amp, coarse, fine, stop, quiet=False, extra=(), step=STEP):
+def deck(conf, name, amp, coarse, fine, stop, quiet=False, extra=(), step=STEP, saves=()):
     """The chain at one set of codes; writes name.dat (waveforms) and prints
     the supply currents of the divider and of each lane buffer."""
     vdd, vdig = conf["vdd"], conf["vdig"]
@@ -216,15 +221,66 @@ def deck(conf, name, amp, coarse, fine, stop, quiet=False, extra=(), step=STEP):
         "let d0 = v(ck0) - v(ck180)",
         "let d90 = v(ck90) - v(ck270)",
         f"wrdata {name}.dat vd vi vq d0 d90 v(ck0) v(ck180) v(ck90) v(ck270)",
-        ".endc",
-        ".end",
     ]
+    if saves:
+        lines.append("set wr_singlescale")
+        for chunk in range(0, len(saves), 200):
+            part = " ".join(f"v({n})" for n in saves[chunk:chunk + 200])
+            lines.append(f"wrdata {name}.n{chunk // 200} {part}")
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 COLUMNS = ["vd", "vi", "vq", "d0", "d90", "ck0", "ck180", "ck90", "ck270"]
 MEASURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)(?:\s|$)", re.M)
 CPU     = re.compile(r"Total analysis time \(seconds\)\s*=\s*([-+0-9.eE]+)")
+
+
+# ---- terminal extremes of the divider and the lanes ----------------------------------
+
+# top-level instances walked for their devices (instance, cell, nets)
+WALKED = [
+    ("xqdiv", "qdiv", ["tp", "tn", "i_p", "i_n", "q_p", "q_n", "nbias", "vdd_div", "vss"]),
+    ("xlanei", "lanebuf", ["i_p", "i_n", "ck0", "ck180", "nbias", "vdd_li", "vss"]),
+    ("xlaneq", "lanebuf", ["q_p", "q_n", "ck90", "ck270", "nbias", "vdd_lq", "vss"]),
+]
+
+
+def devices(conf):
+    """Every npn13G2 (path, c, b, e) and LV MOS (path, d, g, s, b) of qdiv and
+    both lanebufs, with nets as ngspice names them."""
+    cells = oscmeas.read_subckts([conf["netlist"]])
+    found = {"hbt": [], "lv": []}
+    for instance, cell, nets in WALKED:
+        if cell not in cells:
+            raise BenchError(f"subcircuit {cell} not in {conf['netlist']}")
+        ports, body = cells[cell]
+        if len(ports) != len(nets):
+            raise BenchError(f"{cell} has {len(ports)} ports, the bench gives {len(nets)}")
+        net = dict(zip(ports, nets))
+        for name, pins, target in body:
+            mapped = [net.get(p, f"{instance}.{p}") for p in pins]
+            if target == oscmeas.HBT_MODEL:
+                found["hbt"].append((f"{instance}.{name}",) + tuple(mapped[:3]))
+            elif target in oscmeas.LV_MODELS:
+                found["lv"].append((f"{instance}.{name}",) + tuple(mapped[:4]))
+    if not found["hbt"] or not found["lv"]:
+        raise BenchError("no npn13G2 or no LV MOS found in qdiv and lanebuf")
+    return found
+
+
+def saved_nodes(found):
+    return sorted({p for _, *pins in found["hbt"] + found["lv"] for p in pins
+                   if p not in ("0", "vss")})
+
+
+def extremes(run, name, saves, found, start):
+    """(largest Vce, its device), (largest LV voltage, its device and terminals)."""
+    groups = [saves[k:k + 200] for k in range(0, len(saves), 200)]
+    paths = [(run / f"{name}.n{k}", group) for k, group in enumerate(groups)]
+    columns = oscmeas.read_columns(paths, saves, start)
+    table = oscmeas.extremes(columns, found)
+    return table["vce"][0], table["lv"][0]
 
 
 # ---- runs --------------------------------------------------------------------------

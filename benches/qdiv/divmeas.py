@@ -141,7 +141,8 @@ def quadrature_edges(time, in_phase, quadrature, start=None, stop=None, minimum_
 
     The edges must come in the order I rise, Q rise, I fall, Q fall (Q lags
     I); each interval is taken from its starting edge to the next edge,
-    averaged over the window's cycles and scaled by I's mean period. Returns
+    averaged over the whole cycles of the window (first to last I rise) and
+    scaled by I's mean period over them. Returns
     {"i_rise": a, "q_rise": b, "i_fall": c, "q_fall": d}, which sum to 360.
     """
     time, in_phase = _check(time, in_phase)
@@ -155,6 +156,11 @@ def quadrature_edges(time, in_phase, quadrature, start=None, stop=None, minimum_
         found = crossings(time, wave, 0.0, edge)
         edges += [(t, kind) for t in found[(found >= start) & (found <= stop)]]
     edges.sort()
+    # whole cycles only: from the first I rise to the last
+    rise_times = [t for t, kind in edges if kind == "i_rise"]
+    if len(rise_times) < 2:
+        raise MeasureError(f"only {len(rise_times)} I rises in the window")
+    edges = [(t, kind) for t, kind in edges if rise_times[0] <= t <= rise_times[-1]]
     if len(edges) < 4 * minimum_cycles + 1:
         raise MeasureError(f"only {len(edges)} edges in the window")
     order = [kinds.index(kind) for _, kind in edges]

@@ -31,14 +31,18 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import chain      # noqa: E402
 import divmeas    # noqa: E402
 
-DRIVE_STOP   = {"f128": 2.0e-9, "f1248": 1.5e-9, "f1312": 1.5e-9}
-DRIVE_FROM   = {"f128": 0.8e-9, "f1248": 0.7e-9, "f1312": 0.7e-9}
-QUIET_STOP   = 1.6e-9          # the kicked divider settles in about 0.4 ns
-QUIET_FROM   = 0.8e-9
+# the tank settles within 0.2 ns of its kick and the quarters within 0.1
+# degree by 0.6 ns (a 3 ns run at tt read the same from 0.8 to 2 ns)
+DRIVE_STOP   = {"f128": 1.6e-9, "f1248": 1.3e-9, "f1312": 1.3e-9}
+DRIVE_FROM   = {"f128": 0.6e-9, "f1248": 0.6e-9, "f1312": 0.6e-9}
+QUIET_STOP   = 1.0e-9          # the kicked divider settles in about 0.2 ns
+QUIET_FROM   = 0.4e-9
 QUIET_STEP   = 2.0e-12
 EDGE_SPREAD  = 2.0e-12         # a 20 MHz drift runs 3 ps over the window
 SELF_MARGIN  = 0.05            # of half the tank frequency
-DIVIDER_KICK = ["* charge kick on I, so that the still divider leaves its balance",
+# every deck: the balanced netlist would otherwise rest at I = Q = 0 for up
+# to 0.4 ns (doc/failures/qdiv-still-divider-balance.md)
+DIVIDER_KICK = ["* charge kick on I, so that the divider leaves its balance at once",
                 "Ikdiv   i_p     i_n     pwl(0 0 5e-12 1e-3 25e-12 1e-3 30e-12 0)"]
 
 
@@ -76,11 +80,15 @@ def main():
     conf = chain.settings()
     corner = conf["corner"]
     tags = ["f128"] if conf["mismatch"] else ["f128", "f1248", "f1312"]
+    found = chain.devices(conf)
+    saves = chain.saved_nodes(found)
     decks, points = [], {}
     for tag in tags:
         amp, coarse, fine = chain.codes(corner, chain.TARGETS[tag])
         points[tag] = (amp, coarse, fine)
-        decks.append((tag, chain.deck(conf, tag, amp, coarse, fine, DRIVE_STOP[tag])))
+        decks.append((tag, chain.deck(conf, tag, amp, coarse, fine, DRIVE_STOP[tag],
+                                      extra=DIVIDER_KICK,
+                                      saves=saves if tag == "f128" else ())))
     amp, coarse, fine = points["f128"]
     decks.insert(1, ("quiet", chain.deck(conf, "quiet", amp, coarse, fine, QUIET_STOP,
                                          quiet=True, extra=DIVIDER_KICK, step=QUIET_STEP)))
@@ -116,6 +124,11 @@ def main():
         print(f"quad_error_qdiv_deg_{tag} = {f['qerr'][1]:.4f}")
         print(f"quad_error_lane_deg_{tag} = {f['lane_qerr'][1]:.4f}")
     print(f"quad_error_deg = {worst:.4f}")
+    vce, lv = chain.extremes(conf["run"], "f128", saves, found, DRIVE_FROM["f128"] / 4)
+    sys.stderr.write(f"terminal extremes at 12.8 GHz from {DRIVE_FROM['f128'] / 4 * 1e9:.1f} ns: "
+                     f"Vce {vce[1]:.4f} V ({vce[0]}), LV {lv[1]:.4f} V ({lv[0]}, {lv[2]})\n")
+    print(f"vce_max_v = {vce[1]:.4f}")
+    print(f"lv_max_v = {lv[1]:.4f}")
     values = results["f128"][0]
     print(f"qdiv_ma = {1e3 * values['i_div']:.4f}")
     print(f"lanebuf_ma = {1e3 * values['i_lanei']:.4f}")
