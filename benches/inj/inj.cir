@@ -15,7 +15,7 @@ nevquad injection bench
 *   fw0v ... fw15v         the 16 window units of the fine bank, 0 or vdig_run
 *   fine_non fine_noff     merged fine units held on and off
 *   inject                 1: reference edges run; 0: reference held high
-*   pulses                 1: inj_en high (pulses); 0: strobes only
+*   pulses pulses_off      1: inj_en high (pulses) until pulses_off; 0: strobes only
 *   weak_before weak_at    inj_weak (0 or 1) before weak_at, its inverse after
 *   tref ref_edge ref_start step_edge step_size   reference, stepped at step_edge
 *   t_stop step_max        end of run, largest time step
@@ -72,7 +72,8 @@ xloads  tp      tn      ref     inj_en  inj_weak wsel0  wsel1   amp0    amp1    
 +       vdig    vss     vss     amp_hi  nbias   vdd     vdig    vss     tank_loads
 
 * ---- logic controls through kit buffers ------------------------------------------
-vinj    inj_src 0       {pulses*vdig_run}
+vinj    inj_src 0       pwl(0 {pulses*vdig_run} {pulses_off} {pulses*vdig_run}
++                           {pulses_off+50p} 0)
 xinjb   inj_en  inj_src vbench  vss     sg13g2_buf_1
 vweak   weak_src 0      pwl(0 {weak_before*vdig_run} {weak_at} {weak_before*vdig_run}
 +                           {weak_at+50p} {(1-weak_before)*vdig_run})

@@ -33,6 +33,7 @@ import math
 import os
 import sys
 import pathlib
+import threading
 
 import numpy as np
 from scipy.optimize import curve_fit
@@ -43,6 +44,7 @@ sys.path.insert(0, str(HERE))
 import injsim                                # noqa: E402
 import terminals                             # noqa: E402
 import spurmeas                              # noqa: E402
+import spurplan                              # noqa: E402
 from injsim import Setup, SimulationError    # noqa: E402
 
 # ---- settings -----------------------------------------------------------------
@@ -94,7 +96,7 @@ def run_params(setup, coarse, fine, amp, wsel, **changes):
     params = injsim.code_params(setup.vdig, coarse, fine, amp, wsel)
     params.update(inject=0, pulses=0, weak_before=0, weak_at=1.0, tref=T_REF,
                   ref_edge=EDGE, ref_start=REF_START, step_edge=1.0, step_size=0.0,
-                  step_max=STEP, t_stop=FREE_STOP)
+                  step_max=STEP, t_stop=FREE_STOP, pulses_off=1.0)
     params.update(changes)
     return params
 
@@ -115,9 +117,13 @@ def read_record(folder):
 
 # ---- tank frequency and codes ------------------------------------------------------
 
-def free_frequencies(setup, codes, amp):
-    """Free-running frequency at each (coarse, fine), injection off."""
-    runs = [(f"free_c{c:02d}_f{f:03d}", "inj.cir", run_params(setup, c, f, amp, WEAK_SEL))
+def free_frequencies(setup, codes, amp, weak=False, wsel=WEAK_SEL):
+    """Free-running frequency at each (coarse, fine), injection off.
+
+    weak: inj_weak high throughout (injpair idle as in locked mode)."""
+    tag = "freew" if weak else "free"
+    runs = [(f"{tag}_c{c:02d}_f{f:03d}", "inj.cir",
+             run_params(setup, c, f, amp, wsel, weak_before=1 if weak else 0))
             for c, f in codes]
     results = setup.simulate(runs)
     out = {}
@@ -164,11 +170,11 @@ def find_codes(setup, amp):
 
 # ---- phase of the tank against the pulses -----------------------------------------
 
-def pulse_centres(time, pulse):
+def pulse_centres(time, pulse, least=4):
     up = spurmeas.rising_crossings(time, pulse)
     down = spurmeas.rising_crossings(time, -pulse)
-    if up.size < 4:
-        raise SimulationError("fewer than four injection pulses")
+    if up.size < least:
+        raise SimulationError(f"{up.size} injection pulses, fewer than {least}")
     down = down[down > up[0]]
     count = min(up.size, down.size)
     up, down = up[:count], down[:count]
@@ -287,11 +293,11 @@ def decisions(record, instants):
     return (early > half).astype(int), (late > half).astype(int)
 
 
-def turns_from_record(record, pulse_delay, null):
+def turns_from_record(record, pulse_delay, null, after=4e-9):
     """Turn phases of early and late over a drift with the pulses off."""
     time = record["time"]
     ref_edges = spurmeas.rising_crossings(time, record["ref"] - record["ref"].max() / 2)
-    ref_edges = ref_edges[ref_edges > 4e-9]
+    ref_edges = ref_edges[ref_edges > after]
     centres = ref_edges + pulse_delay
     tank = spurmeas.rising_crossings(time, record["vd"])
     keep = centres < tank[-1] - T_OSC
@@ -315,7 +321,8 @@ def measure_turns(setup, coarse, fine, strength="weak", amp=None, wsel=WEAK_SEL,
     """Where early and late turn against the injection null (L4).
 
     injection: measure_injection at the same strength and codes (its settled
-    error and f_L give the null: settled - asin(detuning / f_L) / (2 pi f0));
+    error and f_L give the null: settled + asin(detuning / f_L) / (2 pi f0),
+    a fast tank leading);
     free: the free frequency at (coarse, fine). The drift run holds the
     pulses off (the strobes run, the weak input as the strength) at a code
     about 10 MHz off, so the tank slides about 1 ps a reference period.
@@ -326,9 +333,8 @@ def measure_turns(setup, coarse, fine, strength="weak", amp=None, wsel=WEAK_SEL,
         injection = measure_injection(setup, coarse, fine, strength, amp, wsel)
     if free is None:
         free = free_frequencies(setup, [(coarse, fine)], amp)[coarse, fine]
-    detuning = free - TARGET
-    ratio = max(-1.0, min(1.0, detuning / injection["f_lock"]))
-    null = injection["settled_error"] - math.asin(ratio) / (2 * math.pi * TARGET)
+    # a fast tank leads: the null lies after a fast tank's lock point
+    null = spurplan.weak_null(injection["settled_error"], free - TARGET, injection["f_lock"])
     drift_fine = fine - 12 if fine >= 28 else fine + 12
     params = run_params(setup, coarse, drift_fine, amp, wsel, inject=1, pulses=0,
                         weak_before=1 if strength == "weak" else 0,
@@ -563,6 +569,257 @@ def print_pulsegen(figures):
     print(f"pulsegen_lv_max_v = {lv[0][3]:.3f}")
     print(f"pulsegen_vce_max_v = {hbt[0][3]:.3f}")
     print(f"* pulsegen deck: {figures['cpu_s']:.0f} s CPU")
+
+
+# ---- spur sides under drift (P3, P15) ------------------------------------------------
+#
+# Locked mode may hold any code whose weak lock phase lies in elflop's weak
+# dead band (spurplan.py). The chain at one corner, every deck started where
+# its measurement starts:
+#   free runs (weak, injection off) at the tracked code and 6 either side:
+#       detuning per code
+#   adler.py's runs (benches/loop) at the tracked code: f_L in both
+#       strengths from the injected current, the weak null from the weak
+#       current's angle to the swing
+#   the turn run: weak strobes, two pulsed periods (the weak pulse centre),
+#       then the pulses off at TURN_CODES codes faster, so the tank slides
+#       about 1 ps a period across the band; its start placed by a probe
+#   the sides, one step outward from the outermost held code: free runs at
+#       their codes, a probe each, then weak lock from the first pulse, the
+#       first pulse on the predicted lock phase; FFT over the last WINDOW
+#       periods, refused while the phase drifts more than DRIFT_LIMIT a period
+
+SIDE_START    = 1.0e-9          # probe and side runs: the reference starts (tank swing near its end)
+PROBE_PERIODS = 2
+SIDE_SETTLE   = 44              # weak periods before the window (about 20 CPU-minutes a side at tt)
+DRIFT_LIMIT   = 0.002e-12       # window's drift a period, at most: a side 1 % past its lock
+                                # range crawls 0.0026 ps a period at its slowest (Adler)
+ANGLE_LIMIT   = 80.0            # settled lock angle from the weak null, degrees, at most:
+                                # nearer the edge a window cannot tell lock from a crawl
+CURVE_CODES   = 6               # free runs at the tracked code and this many either side
+TURN_CODES    = 14              # turn run: codes faster than the tracked one (about 1.1 ps a period)
+TURN_PULSED   = 2               # turn run: pulsed periods
+TURN_PERIODS  = 44              # turn run: drift periods, over half a tank period and more
+FINE_MAX      = 127             # highest fine code with a unit either side
+TURN_MARGIN   = 3e-12           # turn run starts this far past a quarter period from the centre
+
+
+def probe_errors(setup, items, amp, wsel):
+    """First pulse's error (tank crossing less pulse centre, s) of short weak runs.
+
+    items: [(name, coarse, fine)]; each run holds weak pulses for
+    PROBE_PERIODS from SIDE_START, as the side and turn runs start."""
+    runs = [(name, "inj.cir", run_params(setup, coarse, fine, amp, wsel, inject=1, pulses=1,
+                                         weak_before=1, ref_start=SIDE_START,
+                                         t_stop=SIDE_START + (PROBE_PERIODS + 0.4) * T_REF))
+            for name, coarse, fine in items]
+    results = setup.simulate(runs, minutes=15)
+    out = {}
+    for name, _, _ in runs:
+        record = read_record(results[name][0])
+        centres, _ = pulse_centres(record["time"], record["pulse"], least=PROBE_PERIODS)
+        tank = spurmeas.rising_crossings(record["time"], record["vd"])
+        out[name] = float(phase_errors(tank, centres[:1])[0])
+    return out
+
+
+def turn_run(setup, coarse, fine, amp, wsel, centre, first):
+    """Weak turn phases over a drift placed by its probe's first error."""
+    start = SIDE_START + spurplan.reference_shift(first, centre + T_OSC / 4 + TURN_MARGIN)
+    total = TURN_PULSED + TURN_PERIODS
+    params = run_params(setup, coarse, fine, amp, wsel, inject=1, pulses=1, weak_before=1,
+                        ref_start=start, pulses_off=start + (TURN_PULSED - 0.25) * T_REF,
+                        t_stop=start + (total + 0.4) * T_REF)
+    return f"turns_c{coarse:02d}_f{fine:03d}_w{wsel}", params
+
+
+def turns_from_turn_run(record, centre):
+    """Weak pulse delay from the pulsed periods, then the turns about centre."""
+    time = record["time"]
+    centres, _ = pulse_centres(time, record["pulse"], least=TURN_PULSED)
+    ref_edges = spurmeas.rising_crossings(time, record["ref"] - record["ref"].max() / 2)
+    if centres.size != TURN_PULSED or ref_edges.size < TURN_PULSED + 8:
+        raise SimulationError(f"turn run: {centres.size} pulses, {ref_edges.size} edges")
+    delay = float(np.median(centres[:TURN_PULSED] - ref_edges[:TURN_PULSED]))
+    after = ref_edges[TURN_PULSED] - T_REF / 4
+    result = turns_from_record(record, delay, centre, after=after)
+    result["pulse_delay"] = delay
+    return result
+
+
+def side_run(setup, coarse, fine, amp, wsel, first, phase):
+    """Weak lock from the first pulse, placed on the predicted lock phase."""
+    start = SIDE_START + spurplan.reference_shift(first, phase)
+    params = run_params(setup, coarse, fine, amp, wsel, inject=1, pulses=1, weak_before=1,
+                        ref_start=start,
+                        t_stop=start + (SIDE_SETTLE + WINDOW + 0.3) * T_REF)
+    return f"side_c{coarse:02d}_f{fine:03d}_w{wsel}", params
+
+
+def side_figures(record, predicted):
+    """Spur of one side's record, its drift check and settled phase."""
+    spur = spur_from_record(record)
+    # one phase a reference period (at the pulse centres): the spur's own
+    # modulation at f_ref drops out of the slope
+    centres, errors = phase_track(record)
+    drift = float(np.polyfit(centres[-WINDOW - 1:], errors[-WINDOW - 1:], 1)[0]) * T_REF
+    settled = float(np.mean(errors[-WINDOW:]))
+    settled -= T_OSC * round((settled - predicted) / T_OSC)
+    spur.update({"drift_per_period": drift, "settled": settled,
+                 "first": float(errors[0]) - T_OSC * round((errors[0] - predicted) / T_OSC)})
+    if abs(drift) > DRIFT_LIMIT:
+        raise SimulationError(f"the phase drifts {drift * 1e12:.4f} ps a period in the window, "
+                              f"more than {DRIFT_LIMIT * 1e12:.4f}: refused")
+    return spur
+
+
+def check_angle(settled, null):
+    """Settled lock angle from the null (degrees); refused past ANGLE_LIMIT."""
+    angle = math.degrees(2 * math.pi * TARGET * (settled - null))
+    if abs(angle) > ANGLE_LIMIT:
+        raise SimulationError(f"settled {angle:.1f} deg from the weak null, past "
+                              f"{ANGLE_LIMIT:.0f}: at the edge of the lock range")
+    return angle
+
+
+def load_adler():
+    import adler                               # benches/loop, on the path through injsim
+    return adler
+
+
+def spur_sides(setup, coarse, tracked, amp, wsel, strong):
+    """The spur at both sides of the held codes; returns the figures.
+
+    strong: the corner's strong fit (settled_error centres the turn run)."""
+    adler = load_adler()
+    print(f"* spur chain at {setup.corner}: coarse {coarse}, tracked fine {tracked}, "
+          f"amp code {amp}, weak_sel {wsel}", flush=True)
+    outcome = {}
+
+    def injection():
+        try:
+            asetup = adler.Setup(run=setup.run / "adler", jobs=1)
+            outcome["adler"] = adler.measure(asetup, coarse, tracked, amp, wsel)
+        except Exception as error:             # reported after the other runs end
+            outcome["adler_error"] = error
+
+    # adler's runs one at a time beside this chain's
+    jobs = setup.jobs
+    setup.jobs = max(1, jobs - 1)
+    worker = threading.Thread(target=injection)
+    worker.start()
+    try:
+        curve_codes = [tracked - CURVE_CODES, tracked, tracked + CURVE_CODES]
+        drift_fine = tracked - TURN_CODES
+        turn_probe = f"probe_turns_c{coarse:02d}_f{drift_fine:03d}_w{wsel}"
+        first = probe_errors(setup, [(turn_probe, coarse, drift_fine)], amp, wsel)[turn_probe]
+        centre = strong["settled_error"]
+        name, params = turn_run(setup, coarse, drift_fine, amp, wsel, centre, first)
+        turn_folder = setup.simulate([(name, "inj.cir", params)], minutes=40)[name][0]
+        free = free_frequencies(setup, [(coarse, c) for c in curve_codes], amp, weak=True,
+                                wsel=wsel)
+    finally:
+        worker.join()
+        setup.jobs = jobs
+    if "adler_error" in outcome:
+        raise SimulationError(f"adler runs: {outcome['adler_error']}")
+    result = outcome["adler"]
+    adler.report(result)
+    f_strong, f_weak = result["strong"]["f_lock"], result["weak"]["f_lock"]
+    weak_error = float(np.mean(result["weak"]["phase_errors"]))
+    null, reference = spurplan.current_null(weak_error, result["weak"]["phase"])
+    strong_null, _ = spurplan.current_null(float(np.mean(result["strong"]["phase_errors"])),
+                                           result["strong"]["phase"])
+    print(f"* f_L (Adler, schematic, {setup.corner}): strong {f_strong / 1e6:.3f} MHz, "
+          f"weak {f_weak / 1e6:.3f} MHz; nulls from the current's angle: strong "
+          f"{strong_null * 1e12:.2f} ps, weak {null * 1e12:.2f} ps after the pulse centre "
+          f"(reference angle {math.degrees(reference):.0f} deg)", flush=True)
+    turns = turns_from_turn_run(read_record(turn_folder), null)
+    print(f"* weak turns (turn run {name}, schematic): early {turns['early_turn'] * 1e12:.2f} ps, "
+          f"late {turns['late_turn'] * 1e12:.2f} ps against the weak null: half-width "
+          f"{turns['half_width'] * 1e12:.2f} ps, centre {turns['offset'] * 1e12:+.2f} ps; "
+          f"weak pulse delay {turns['pulse_delay'] * 1e12:.1f} ps", flush=True)
+    points = {f: hz for (c, f), hz in free.items()}
+    span = range(max(1, tracked - CURVE_CODES - spurplan.REACH),
+                 min(FINE_MAX, tracked + CURVE_CODES + spurplan.REACH) + 1)
+    detunings = spurplan.detunings(points, span)
+    band = (null + turns["early_turn"], null + turns["late_turn"])
+    plan = spurplan.plan_sides(detunings, f_weak, null, band)
+    print("* held codes (lock phase in the weak band, f_L,w and detuning per code from the "
+          "free runs): " + ", ".join(f"{c} ({detunings[c] / 1e6:+.3f} MHz)" for c in plan["held"]),
+          flush=True)
+    # the sides' own free runs
+    side_codes = [side["code"] for side in plan["sides"]]
+    own = free_frequencies(setup, [(coarse, c) for c in side_codes if c not in points],
+                           amp, weak=True, wsel=wsel)
+    points.update({f: hz for (c, f), hz in own.items()})
+    detunings = spurplan.detunings(points, span)
+    plan = spurplan.plan_sides(detunings, f_weak, null, band)
+    figures = {"f_strong": f_strong, "f_weak": f_weak, "null": null, "turns": turns,
+               "held": plan["held"], "sides": plan["sides"]}
+    for side in plan["sides"]:
+        locked = "inside" if side["locks"] else "OUTSIDE"
+        print(f"* side fine {side['code']}: detuning {side['detuning'] / 1e6:+.3f} MHz, "
+              f"{locked} f_L,w {f_weak / 1e6:.3f} MHz"
+              + (f", predicted lock phase {side['phase'] * 1e12:.2f} ps" if side["locks"] else ""),
+              flush=True)
+    dead = [side["code"] for side in plan["sides"] if not side["locks"]]
+    if dead:
+        raise SimulationError(f"side code(s) {dead}: free-running detuning exceeds the "
+                              f"weak f_L: no lock, the row fails")
+    probes = [(f"probe_side_c{coarse:02d}_f{s['code']:03d}_w{wsel}", coarse, s["code"])
+              for s in plan["sides"]]
+    firsts = probe_errors(setup, probes, amp, wsel)
+    runs = [side_run(setup, coarse, s["code"], amp, wsel, firsts[p[0]], s["phase"])
+            for s, p in zip(plan["sides"], probes)]
+    results = setup.simulate([(n, "inj.cir", p) for n, p in runs], minutes=60)
+    failures = []
+    for side, (name, _) in zip(plan["sides"], runs):
+        record = read_record(results[name][0])
+        try:
+            side["spur"] = side_figures(record, side["phase"])
+            side["angle"] = check_angle(side["spur"]["settled"], figures["null"])
+        except (SimulationError, spurmeas.MeasureError) as error:
+            failures.append(f"side fine {side['code']} ({name}): {error}")
+            continue
+        spur = side["spur"]
+        print_spur(side["code"], spur)
+        print(f"* side fine {side['code']}: first pulse {spur['first'] * 1e12:.2f} ps, settled "
+              f"{spur['settled'] * 1e12:.2f} ps against {side['phase'] * 1e12:.2f} predicted "
+              f"({side['angle']:.1f} deg from the weak null); "
+              f"drift {spur['drift_per_period'] * 1e12:.4f} ps a period; run {name}", flush=True)
+    if failures:
+        raise SimulationError("; ".join(failures))
+    return figures
+
+
+def print_sides(figures):
+    """The row's figure and those printed beside it."""
+    sides = figures["sides"]
+    for side in sides:
+        try:
+            check = spurplan.lock_from_phase(side["spur"]["settled"], figures["null"],
+                                             side["detuning"])
+            print(f"* f_L,w from side fine {side['code']}'s settled phase against the weak "
+                  f"null: {check / 1e6:.3f} MHz")
+        except spurplan.PlanError as error:
+            print(f"* f_L,w from side fine {side['code']}'s settled phase: none ({error})")
+    try:
+        static = static_lock({s["code"]: s["spur"]["settled"] for s in sides},
+                             {s["code"]: s["detuning"] + TARGET for s in sides})
+        print(f"* f_L,w from the two sides' settled phases: {static / 1e6:.3f} MHz")
+    except SimulationError as error:
+        print(f"* f_L,w from the two sides' settled phases: none ({error})")
+    low, high = sides
+    print(f"spur_low_side_dbc = {low['spur']['tank']['worst_dbc']:.2f}")
+    print(f"spur_high_side_dbc = {high['spur']['tank']['worst_dbc']:.2f}")
+    print(f"spur_dbc = {max(s['spur']['tank']['worst_dbc'] for s in sides):.2f}")
+    print(f"spur_phase_dbc = {max(s['spur']['phase']['dbc'] for s in sides):.2f}")
+    print(f"lane_spur_dbc = {max(s['spur']['lane']['worst_dbc'] for s in sides):.2f}")
+    print(f"weak_lock_mhz = {figures['f_weak'] / 1e6:.3f}")
+    print(f"strong_lock_mhz = {figures['f_strong'] / 1e6:.3f}")
+    print(f"weak_half_width_ps = {figures['turns']['half_width'] * 1e12:.2f}")
+    print(f"weak_band_offset_ps = {figures['turns']['offset'] * 1e12:.2f}")
 
 
 # ---- bench ------------------------------------------------------------------------------
