@@ -1,11 +1,11 @@
 # =============================================================================
-# sweep.py                     sweep targets and named cases across coarse bands
+# sweep.py                     sweep targets over the range and named cases
 # =============================================================================
 #
 #   python3 -m model.sweep --params model/params_tt.json [--step-mhz 1]
 #
-# Targets across two coarse bands about the band nearest N f_ref, and the
-# named cases of tests/cases. The lock-time sweep itself runs the RTL against
+# Targets across the whole output range, 12.48 to 13.12 GHz, and the named
+# cases of tests/cases. The lock-time sweep itself runs the RTL against
 # the plant (benches/logic); this command runs it at one corner's parameters
 # and prints its figures. The exit status is 1 when any run fails.
 
@@ -23,18 +23,24 @@ COUNT_OFFSETS = (-1, 0, 1)
 
 
 # ---- band targets -----------------------------------------------------------
+# The specification's reference of 780 to 820 MHz, times 16
+RANGE_LOW_HZ = 12.48e9
+RANGE_HIGH_HZ = 13.12e9
+
+
 def nearest_band(curve, frequency_hz):
     return min(range(curve.coarse_codes), key=lambda c: abs(curve.band_centre(c) - frequency_hz))
 
 
 def sweep_targets(params, step_hz=1e6):
-    """Targets across two coarse bands about the one nearest N f_ref."""
-    curve = TuningCurve(params["tank"])
-    centre = params["reference"]["f_mhz"] * 1e6 * params["reference"]["multiply"]
-    band = nearest_band(curve, centre)
-    high = curve.band_centre(max(band - 1, 0))
-    low = curve.band_centre(min(band + 1, curve.coarse_codes - 1))
-    return np.arange(np.ceil(low / step_hz), np.floor(high / step_hz) + 1) * step_hz
+    """Targets from 12.48 to 13.12 GHz, both ends held, in steps (reference = target / 16)."""
+    if not step_hz > 0:
+        raise ValueError("the sweep step must be positive")
+    count = int(np.floor((RANGE_HIGH_HZ - RANGE_LOW_HZ) / step_hz + 1e-9))
+    targets = RANGE_LOW_HZ + step_hz * np.arange(count + 1)
+    if targets[-1] < RANGE_HIGH_HZ - 1.0:
+        targets = np.append(targets, RANGE_HIGH_HZ)
+    return targets
 
 
 def case_target(params, case):

@@ -32,26 +32,45 @@ module band_search
   // 50 MHz, so their result k may lie a few codes off. The rest of the
   // coarse search is a 4-bit search over Wc = 64 of the 16 codes from
   // k - 4 (held within the bank), which takes up such an error. The band
-  // pick and every fine bit count over Wf = 128.
-  localparam logic [3:0]            GATE_SHORT    = 4'd1;      // 2 logic cycles, W = 16
-  localparam logic [3:0]            GATE_COARSE   = 4'd7;      // 8 logic cycles, W = 64
-  localparam logic [3:0]            GATE_FINE     = 4'd15;     // 16 logic cycles, W = 128
-  localparam logic [3:0]            SETTLE_CYCLES = 4'd0;      // 1 cycle, codes settle, counter clear
-  localparam logic [3:0]            WAIT_CYCLES   = 4'd0;      // 1 cycle, window close and ripple
+  // pick and the fine bits count over Wf = 128. The fine search ends on
+  // one count over 2 Wf = 256 at its last trial code, and that count's
+  // error from 4096 moves the code (below).
+  localparam logic [4:0]            GATE_SHORT    = 5'd1;      // 2 logic cycles, W = 16
+  localparam logic [4:0]            GATE_COARSE   = 5'd7;      // 8 logic cycles, W = 64
+  localparam logic [4:0]            GATE_FINE     = 5'd15;     // 16 logic cycles, W = 128
+  localparam logic [4:0]            GATE_LONG     = 5'd31;     // 32 logic cycles, W = 256
+  localparam logic [4:0]            SETTLE_CYCLES = 5'd0;      // 1 cycle, codes settle, counter clear
+  localparam logic [4:0]            WAIT_CYCLES   = 5'd0;      // 1 cycle, window close and ripple
   localparam logic [COUNT_BITS-1:0] TARGET_SHORT  = 13'd256;
   localparam logic [COUNT_BITS-1:0] TARGET_COARSE = 13'd1024;
   localparam logic [COUNT_BITS-1:0] TARGET_FINE   = 13'd2048;
+  localparam logic [COUNT_BITS-1:0] TARGET_LONG   = 13'd4096;
   localparam logic [2:0]            SHORT_BITS    = 3'd3;      // bits 5 to 3 at W = 16
   localparam logic [COARSE_BITS-1:0] WIDE_BELOW   = 6'd4;      // the window starts k - 4
   localparam logic [COARSE_BITS-1:0] WIDE_TOP     = 6'd48;     // window base + 15 within the bank
-  localparam logic [2:0]            FINE_FIRST    = 3'd6;      // fine bits 6 to 2, 6 from the pick
-  localparam logic [2:0]            RECENTRE_FIRST = 3'd4;     // re-centre bits 4 to 2
-  localparam logic [2:0]            LAST_BIT      = 3'd2;      // bin of 4 codes, centre + 2
+  localparam logic [2:0]            FINE_FIRST    = 3'd6;      // fine bits 6 to 4, 6 from the pick
+  localparam logic [2:0]            RECENTRE_FIRST = 3'd4;     // re-centre bit 4
+  localparam logic [2:0]            MEASURE_BIT   = 3'd3;      // trial of bit 3 counted over 2 Wf
   localparam logic [FINE_BITS-1:0]  MARGIN_LOW    = 8'd16;
   localparam logic [FINE_BITS-1:0]  MARGIN_HIGH   = 8'd112;
   localparam logic [FINE_BITS-1:0]  RECENTRE_HALF = 8'd16;     // half the 3-bit span
   localparam logic [FINE_BITS-1:0]  BASE_TOP      = 8'd96;     // base + 31 within the bank
   localparam int                    ERROR_BITS    = 9;         // pick errors held to +-255
+  localparam int                    DELTA_LIMIT   = 15;        // 2 Wf count errors held to +-15
+
+  // The 2 Wf count's error of one count is 3.125 MHz; the fine step falls
+  // from about 0.81 MHz at code 0 to 0.70 at 64 and 0.60 at 128 across
+  // 12.48 to 13.12 GHz at every corner, so a count is about 3.9, 4.5 or
+  // 5.2 codes. Half codes a count, by the measured code's region:
+  localparam logic [FINE_BITS-1:0]  REGION_LOW    = 8'd48;
+  localparam logic [FINE_BITS-1:0]  REGION_HIGH   = 8'd80;
+  localparam logic [3:0]            HALF_CODES_LOW  = 4'd8;
+  localparam logic [3:0]            HALF_CODES_MID  = 4'd9;
+  localparam logic [3:0]            HALF_CODES_HIGH = 4'd10;
+  // Opening div8buf's gate raises the tank by 1.1 to 2.4 fine steps at
+  // the corners (osc bench's load shift), and injection turns on with the
+  // gate shut, so the search ends two codes below the count's estimate.
+  localparam logic signed [4:0]     TURN_ON_TRIM  = -5'sd2;
 
   typedef enum logic [2:0] {
     S_IDLE, S_SETTLE, S_GATE, S_WAIT, S_DECIDE, S_PREDICT, S_DONE, S_FAIL
@@ -64,7 +83,7 @@ module band_search
   state_t                        state,       state_next;
   phase_t                        phase,       phase_next;
   logic [2:0]                    bit_index,   bit_index_next;
-  logic [3:0]                    timer,       timer_next;
+  logic [4:0]                    timer,       timer_next;
   logic [COARSE_BITS-1:0]        coarse_next;
   logic [COARSE_BITS-1:0]        pair_low,    pair_low_next;
   logic [COARSE_BITS-1:0]        wide_base,   wide_base_next;
@@ -109,9 +128,20 @@ module band_search
 
   assign wide_end = wide_base + {2'b00, wide_decided};
 
-  // ---- fine decision and bin centre --------------------------------------------
-  logic [6:0]           offset_decided;
-  logic [FINE_BITS-1:0] bin_centre;
+  // ---- fine decision and the 2 Wf count's code ----------------------------------
+  // The last window counts over 2 Wf at the trial code t = base + offset.
+  // Its error from 4096, d (held to +-15), moves the code by d counts'
+  // worth of codes, rounded: measured = t + floor((k d + 1) / 2) + trim,
+  // k half codes a count, held within 0 to 128. A count over one window
+  // reads its frequency to within one count either way, whatever the
+  // earlier fine bits decided.
+  logic [6:0]                     offset_decided;
+  logic                           measuring;
+  logic signed [COUNT_BITS+1:0]   error_long;
+  logic signed [5:0]              delta;
+  logic [3:0]                     half_codes;
+  logic signed [10:0]             moved_half, measured_wide;
+  logic [FINE_BITS-1:0]           trial_code, measured;
 
   always_comb begin
     offset_decided = offset;
@@ -119,7 +149,28 @@ module band_search
       offset_decided[bit_index] = 1'b0;
   end
 
-  assign bin_centre = base + {1'b0, offset_decided} + 8'd2;
+  assign measuring  = ((phase == P_FINE) || (phase == P_RECENTRE)) && (bit_index == MEASURE_BIT);
+  assign trial_code = base + {1'b0, offset};
+  assign error_long = $signed({2'b00, count}) - $signed({2'b00, TARGET_LONG});
+
+  always_comb begin
+    if (error_long > DELTA_LIMIT)       delta = 6'sd15;
+    else if (error_long < -DELTA_LIMIT) delta = -6'sd15;
+    else                                delta = 6'(error_long);
+
+    if (trial_code < REGION_LOW)       half_codes = HALF_CODES_LOW;
+    else if (trial_code < REGION_HIGH) half_codes = HALF_CODES_MID;
+    else                               half_codes = HALF_CODES_HIGH;
+
+    moved_half    = 11'(delta) * $signed({7'd0, half_codes}) + 11'sd1;
+    measured_wide = $signed({3'b000, trial_code}) + (moved_half >>> 1) + 11'(TURN_ON_TRIM);
+    if (measured_wide < 0)
+      measured = '0;
+    else if (measured_wide > $signed({3'b000, FINE_TOP}))
+      measured = FINE_TOP;
+    else
+      measured = FINE_BITS'(measured_wide);
+  end
 
   // ---- re-centre: band and prediction ------------------------------------------
   // The band pick counted bands p and p + 1 at fine mid; their errors from
@@ -137,8 +188,8 @@ module band_search
   logic [13:0]                   numerator;
   logic [ERROR_BITS-2:0]         denominator;
 
-  assign want_up   = bin_centre > MARGIN_HIGH;
-  assign margin_ok = (bin_centre >= MARGIN_LOW) && (bin_centre <= MARGIN_HIGH);
+  assign want_up   = measured > MARGIN_HIGH;
+  assign margin_ok = (measured >= MARGIN_LOW) && (measured <= MARGIN_HIGH);
   assign at_end    = want_up ? (coarse == COARSE_TOP) : (coarse == '0);
   assign next_band = want_up ? coarse + 6'd1 : coarse - 6'd1;
 
@@ -162,7 +213,7 @@ module band_search
   assign magnitude_here = (error_here < 0) ? 8'(-error_here) : 8'(error_here);
   assign magnitude_fine = (error_fine < 0) ? 8'(-error_fine) : 8'(error_fine);
   assign magnitude_low  = (error_low < 0) ? 8'(-error_low) : 8'(error_low);
-  assign distance       = (bin_centre > FINE_MID) ? 7'(bin_centre - FINE_MID) : 7'(FINE_MID - bin_centre);
+  assign distance       = (measured > FINE_MID) ? 7'(measured - FINE_MID) : 7'(FINE_MID - measured);
   assign numerator      = 14'(distance) * 14'(magnitude_next);
   assign denominator    = (magnitude_here == '0) ? 8'd1 : magnitude_here;
 
@@ -215,30 +266,31 @@ module band_search
       end
 
       S_SETTLE: begin
-        if (timer == 4'd0) begin
+        if (timer == 5'd0) begin
           state_next = S_GATE;
           if (phase == P_WIDE)     timer_next = GATE_COARSE;
           else if (short_window)   timer_next = GATE_SHORT;
+          else if (measuring)      timer_next = GATE_LONG;
           else                     timer_next = GATE_FINE;
         end else begin
-          timer_next = timer - 4'd1;
+          timer_next = timer - 5'd1;
         end
       end
 
       S_GATE: begin
-        if (timer == 4'd0) begin
+        if (timer == 5'd0) begin
           state_next = S_WAIT;
           timer_next = WAIT_CYCLES;
         end else begin
-          timer_next = timer - 4'd1;
+          timer_next = timer - 5'd1;
         end
       end
 
       S_WAIT: begin
-        if (timer == 4'd0)
+        if (timer == 5'd0)
           state_next = S_DECIDE;
         else
-          timer_next = timer - 4'd1;
+          timer_next = timer - 5'd1;
       end
 
       S_DECIDE: begin
@@ -307,19 +359,20 @@ module band_search
             bit_index_next = FINE_FIRST - 3'd1;
           end
 
-          // fine bits 6 to 2, or re-centre bits 4 to 2, ending at the bin centre
+          // fine bits 6 to 4, or re-centre bit 4, then the 2 Wf count at
+          // bit 3's trial code, which sets the code
           P_FINE, P_RECENTRE: begin
-            offset_next = offset_decided;
-            if (bit_index != LAST_BIT) begin
+            if (!measuring) begin
+              offset_next                 = offset_decided;
               bit_index_next              = bit_index - 3'd1;
               offset_next[bit_index - 1]  = 1'b1;
             end else if (phase == P_RECENTRE || margin_ok) begin
               // one re-centre at most, never a second full search
-              base_next   = bin_centre;
+              base_next   = measured;
               offset_next = '0;
               state_next  = S_DONE;
             end else if (at_end) begin
-              base_next   = bin_centre;
+              base_next   = measured;
               offset_next = '0;
               state_next  = S_FAIL;
             end else begin
@@ -340,7 +393,7 @@ module band_search
         endcase
       end
 
-      // seven cycles; then the 3-bit search spans the prediction +-16
+      // seven cycles; then bit 4 spans the prediction +-16
       S_PREDICT: begin
         if (remainder >= 14'(divisor)) begin
           remainder_next            = remainder - 14'(divisor);
@@ -386,7 +439,7 @@ module band_search
       state          <= S_IDLE;
       phase          <= P_COARSE;
       bit_index      <= 3'd0;
-      timer          <= 4'd0;
+      timer          <= 5'd0;
       coarse         <= COARSE_MID;
       pair_low       <= COARSE_MID;
       wide_base      <= '0;

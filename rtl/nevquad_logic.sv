@@ -14,6 +14,8 @@ module nevquad_logic
   parameter logic [4:0]             START_CYCLES   = 5'd19,    // 200 ns
   parameter logic                   START_WEAK     = 1'b0,     // start in track: 1 weak, 0 acquire
   parameter logic [1:0]             WEAK_SEL_RESET = 2'd1,
+  // weak_sel for each amp code; by default WEAK_SEL_RESET for every code
+  parameter logic [15:0]            WEAK_TABLE_RESET = {8{WEAK_SEL_RESET}},
   parameter logic [AMP_BITS-1:0]    AMP_RESET      = 3'd4,     // tail DAC before calibration
   parameter logic [2:0]             AMP_WAIT       = 3'd3      // cycles from trial code to read
 ) (
@@ -96,14 +98,15 @@ module nevquad_logic
   logic                   detector_lock, loss;
   logic [FINE_BITS-1:0]   handover_code;
   logic                   ref_hold, lol_sticky;
+  logic [15:0]            weak_table;
 
   regs #(
-    .CONTROL_RESET  (CONTROL_RESET),
-    .PRESET_COARSE  (PRESET_COARSE),
-    .PRESET_FINE    (PRESET_FINE),
-    .PRESET_AMP     (PRESET_AMP),
-    .START_WEAK     (START_WEAK),
-    .WEAK_SEL_RESET (WEAK_SEL_RESET)
+    .CONTROL_RESET    (CONTROL_RESET),
+    .PRESET_COARSE    (PRESET_COARSE),
+    .PRESET_FINE      (PRESET_FINE),
+    .PRESET_AMP       (PRESET_AMP),
+    .START_WEAK       (START_WEAK),
+    .WEAK_TABLE_RESET (WEAK_TABLE_RESET)
   ) registers (
     .clk            (clk),
     .rst_n          (power_rst_n),
@@ -123,11 +126,12 @@ module nevquad_logic
     .handover_code  (handover_code),
     .centred        (track_centred),
     .band_width     (band_width),
+    .weak_sel       (weak_sel),
     .enable         (enable),
     .re_search      (re_search),
     .start_in_track (start_in_track),
     .start_weak     (start_weak),
-    .weak_sel       (weak_sel),
+    .weak_table     (weak_table),
     .preset_coarse  (preset_coarse),
     .preset_fine    (preset_fine),
     .preset_amp     (preset_amp),
@@ -304,6 +308,16 @@ module nevquad_logic
       amp <= AMP_RESET;
     else if (core_rst_n && amp_set)
       amp <= amp_code;
+  end
+
+  // Weak strength from the calibrated tail code: the table sets the weak
+  // slices so that the weak injection bandwidth holds at every corner,
+  // which the amplitude calibration's code tells apart on each die.
+  always_ff @(posedge clk or negedge power_rst_n) begin
+    if (!power_rst_n)
+      weak_sel <= WEAK_TABLE_RESET[2 * AMP_RESET +: 2];
+    else
+      weak_sel <= weak_table[2 * amp +: 2];
   end
 
   // Injection: strong in acquire and when lost, weak once handed over.

@@ -31,15 +31,16 @@
 `timescale 1ns / 1ps
 
 module nevquad_logic_cosim #(
-  parameter logic [2:0] CONTROL_RESET  = 3'b011,   // enable, re-search
-  parameter logic [5:0] PRESET_COARSE  = 6'd32,
-  parameter logic [7:0] PRESET_FINE    = 8'd64,
-  parameter logic [2:0] PRESET_AMP     = 3'd4,
-  parameter logic [4:0] START_CYCLES   = 5'd19,
-  parameter logic       START_WEAK     = 1'b0,
-  parameter logic [1:0] WEAK_SEL_RESET = 2'd1,
-  parameter logic [2:0] AMP_RESET      = 3'd4,
-  parameter logic [2:0] AMP_WAIT       = 3'd3
+  parameter logic [2:0]  CONTROL_RESET    = 3'b011,   // enable, re-search
+  parameter logic [5:0]  PRESET_COARSE    = 6'd32,
+  parameter logic [7:0]  PRESET_FINE      = 8'd64,
+  parameter logic [2:0]  PRESET_AMP       = 3'd4,
+  parameter logic [4:0]  START_CYCLES     = 5'd19,
+  parameter logic        START_WEAK       = 1'b0,
+  parameter logic [1:0]  WEAK_SEL_RESET   = 2'd1,
+  parameter logic [15:0] WEAK_TABLE_RESET = {8{WEAK_SEL_RESET}},
+  parameter logic [2:0]  AMP_RESET        = 3'd4,
+  parameter logic [2:0]  AMP_WAIT         = 3'd3
 ) (
   input  logic [18:0] pins_in,
   output logic [18:0] control_out,
@@ -57,15 +58,16 @@ module nevquad_logic_cosim #(
   logic [15:0]  reg_rdata;
 
   nevquad_logic #(
-    .CONTROL_RESET  (CONTROL_RESET),
-    .PRESET_COARSE  (PRESET_COARSE),
-    .PRESET_FINE    (PRESET_FINE),
-    .PRESET_AMP     (PRESET_AMP),
-    .START_CYCLES   (START_CYCLES),
-    .START_WEAK     (START_WEAK),
-    .WEAK_SEL_RESET (WEAK_SEL_RESET),
-    .AMP_RESET      (AMP_RESET),
-    .AMP_WAIT       (AMP_WAIT)
+    .CONTROL_RESET    (CONTROL_RESET),
+    .PRESET_COARSE    (PRESET_COARSE),
+    .PRESET_FINE      (PRESET_FINE),
+    .PRESET_AMP       (PRESET_AMP),
+    .START_CYCLES     (START_CYCLES),
+    .START_WEAK       (START_WEAK),
+    .WEAK_SEL_RESET   (WEAK_SEL_RESET),
+    .WEAK_TABLE_RESET (WEAK_TABLE_RESET),
+    .AMP_RESET        (AMP_RESET),
+    .AMP_WAIT         (AMP_WAIT)
   ) logic_core (
     .clk       (pins_in[18]),
     .rst_n     (pins_in[17]),

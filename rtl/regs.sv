@@ -12,7 +12,7 @@ module regs
   parameter logic [FINE_BITS-1:0]   PRESET_FINE    = FINE_MID,
   parameter logic [AMP_BITS-1:0]    PRESET_AMP     = 3'd4,
   parameter logic                   START_WEAK     = 1'b0,
-  parameter logic [1:0]             WEAK_SEL_RESET = 2'd1
+  parameter logic [15:0]            WEAK_TABLE_RESET = {8{2'd1}}
 ) (
   input  logic                   clk,
   input  logic                   rst_n,
@@ -32,11 +32,12 @@ module regs
   input  logic [FINE_BITS-1:0]   handover_code,
   input  logic                   centred,
   input  logic [3:0]             band_width,
+  input  logic [1:0]             weak_sel,       // in force, from the table
   output logic                   enable,
   output logic                   re_search,
   output logic                   start_in_track,
   output logic                   start_weak,
-  output logic [1:0]             weak_sel,
+  output logic [15:0]            weak_table,     // weak_sel for amp code k at bits 2k + 1:2k
   output logic [COARSE_BITS-1:0] preset_coarse,
   output logic [FINE_BITS-1:0]   preset_fine,
   output logic [AMP_BITS-1:0]    preset_amp,
@@ -52,13 +53,14 @@ module regs
   localparam logic [4:0] ADDR_COUNT     = 5'h04;
   localparam logic [4:0] ADDR_BAND      = 5'h05;
   localparam logic [4:0] ADDR_AMPLITUDE = 5'h06;
+  localparam logic [4:0] ADDR_WEAK      = 5'h07;
 
   // ---- writes -----------------------------------------------------------------
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       {start_in_track, re_search, enable} <= CONTROL_RESET;
       start_weak                          <= START_WEAK;
-      weak_sel                            <= WEAK_SEL_RESET;
+      weak_table                          <= WEAK_TABLE_RESET;
       preset_coarse                       <= PRESET_COARSE;
       preset_fine                         <= PRESET_FINE;
       preset_amp                          <= PRESET_AMP;
@@ -70,7 +72,6 @@ module regs
           ADDR_CONTROL: begin
             {start_in_track, re_search, enable} <= reg_wdata[2:0];
             start_weak                          <= reg_wdata[3];
-            weak_sel                            <= reg_wdata[5:4];
           end
           ADDR_PRESET: begin
             preset_coarse <= reg_wdata[5:0];
@@ -78,6 +79,7 @@ module regs
           end
           ADDR_STATUS:    lol_clear  <= reg_wdata[4];
           ADDR_AMPLITUDE: preset_amp <= reg_wdata[6:4];
+          ADDR_WEAK:      weak_table <= reg_wdata;
           default: ;
         endcase
       end
@@ -97,6 +99,7 @@ module regs
         ADDR_COUNT:     reg_rdata <= {3'd0, last_count};
         ADDR_BAND:      reg_rdata <= {handover_code, 3'd0, centred, band_width};
         ADDR_AMPLITUDE: reg_rdata <= {9'd0, preset_amp, 1'b0, amp};
+        ADDR_WEAK:      reg_rdata <= weak_table;
         default:        reg_rdata <= '0;
       endcase
     end

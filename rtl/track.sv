@@ -41,7 +41,7 @@ module track
   localparam logic [4:0] HOLD_RUN       = 5'd16;  // a step per 16 agreeing cycles, net
   localparam logic [4:0] SETTLE_RUN     = 5'd8;   // 8 until the null is first seen
   localparam logic [1:0] FOUND_RUN      = 2'd3;   // 4 dead cycles in a row: the null
-  localparam logic [1:0] BLANK_PERIODS  = 2'd2;   // periods not read after turn-on
+  localparam logic [1:0] BLANK_PERIODS  = 2'd3;   // periods not read after turn-on
 
   // centring after lock
   localparam logic [4:0] DWELL          = 5'd24;  // dead cycles in a row: inside, settled
@@ -195,11 +195,13 @@ module track
       T_IDLE: timer_next = 2'd0;
 
       // Strong injection: two codes a step while the period's majority
-      // agrees. The first two periods after turn-on are not read: the
-      // phase is still pulled in from wherever it stood, and the decisions
-      // reach the tally two cycles late. The first reversal hands
-      // over to weak injection one code back, between the last two codes;
-      // a period read dead throughout hands over where it stands.
+      // agrees. The first three periods after turn-on are not read: the
+      // phase is still pulled in from wherever it stood (from near the
+      // unstable point that takes over 8 cycles at slow's f_L of 9.6 MHz),
+      // and the decisions reach the tally two cycles late. The first
+      // reversal hands over to weak injection one code back, between the
+      // last two codes; a period read dead throughout hands over where it
+      // stands.
       T_ACQUIRE: begin
         votes_up_next   = total_up;
         votes_down_next = total_down;

@@ -237,17 +237,28 @@ def test_elflop_turns_again_half_a_period_away(timing, expected):
 
 
 # ---- sweep targets and named cases ------------------------------------------------------
-def test_sweep_spans_two_coarse_bands_in_steps():
+def test_sweep_spans_the_reference_range_in_steps():
     from model import sweep
-    from model.plant import TuningCurve
     params = parameters.load(TT)
-    curve = TuningCurve(params["tank"])
-    band = sweep.nearest_band(curve, 12.8e9)
-    targets = sweep.sweep_targets(params, 1e6)
-    span = curve.band_centre(band - 1) - curve.band_centre(band + 1)
-    assert targets[-1] - targets[0] == pytest.approx(span, abs=2e6)
-    assert set(round(step) for step in (targets[1:] - targets[:-1])) == {1000000}
-    assert targets[0] >= curve.band_centre(band + 1) and targets[-1] <= curve.band_centre(band - 1)
+    targets = sweep.sweep_targets(params, 2.5e6)
+    # 780 to 820 MHz times 16, both ends held
+    assert targets[0] == pytest.approx(12.48e9) and targets[-1] == pytest.approx(13.12e9)
+    assert len(targets) == 257
+    assert set(round(step) for step in (targets[1:] - targets[:-1])) == {2500000}
+
+
+def test_sweep_holds_the_top_end_off_the_grid():
+    from model import sweep
+    targets = sweep.sweep_targets(parameters.load(TT), 3e6)
+    assert targets[-1] == pytest.approx(13.12e9) and targets[-2] == pytest.approx(13.119e9)
+    assert targets.min() >= 12.48e9 and targets.max() <= 13.12e9
+
+
+@pytest.mark.parametrize("step", [0.0, -1e6])
+def test_sweep_refuses_a_step_that_is_not_positive(step):
+    from model import sweep
+    with pytest.raises(ValueError):
+        sweep.sweep_targets(parameters.load(TT), step)
 
 
 def test_named_case_target_below_its_band_centre():

@@ -86,3 +86,25 @@ def test_worst_of_lock_times_in_both_orders():
 def test_worst_garbled_fails(values):
     with pytest.raises(measure.TraceError):
         measure.worst(values)
+
+
+# ---- turn-on detuning against the strong lock range ------------------------------------
+def test_turn_on_over_known_answer():
+    # 0.8 of 9.6 MHz is 7.68 MHz: 7.7 passes it, 7.6 and -7.6 do not
+    assert measure.turn_on_over([7.6, -7.6, 7.7], 9.6) == [7.7]
+    assert measure.turn_on_over([-7.7], 9.6) == [-7.7]
+    # a lock range taken twice as wide passes every one
+    assert measure.turn_on_over([7.7, -15.0], 19.2) == []
+
+
+@pytest.mark.parametrize("values", [[3.0, -8.0], [-8.0, 3.0]])
+def test_turn_on_over_either_order(values):
+    assert measure.turn_on_over(values, 9.6) == [-8.0]
+
+
+@pytest.mark.parametrize("values, lock_range", [([], 9.6), ([1.0, float("nan")], 9.6),
+                                                ([1.0, "2"], 9.6), ([1.0], 0.0),
+                                                ([1.0], -9.6), ([True], 9.6)])
+def test_turn_on_over_garbled(values, lock_range):
+    with pytest.raises(measure.TraceError):
+        measure.turn_on_over(values, lock_range)

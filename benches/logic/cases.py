@@ -34,6 +34,10 @@ CENTRE_LIMIT = 0.75           # held code from the null, fine codes
 # dwell; a code read dead may lie past the band's edge by the transit left
 # after the dwell, (1 - g)^192 of a code, under 0.02 at each corner's weak g.
 PAST_LIMIT = 1.05             # code past the dead band's edge, fine codes
+# Strong injection pulls in without a slip from a turn-on detuning under
+# 0.8 of its lock range; the search must end within it, a count error of
+# one included.
+TURN_ON_FRACTION = 0.8
 
 
 # ---- plant set-up -------------------------------------------------------------
@@ -169,6 +173,20 @@ def judge_lock(harness, faults, lock_time, start=0.0, limit_s=LOCK_LIMIT_S):
     judge_hold(harness, faults, start + lock_time * 1e-6)
 
 
+def judge_turn_on(plant, detunings_mhz, faults):
+    """Each turn-on's detuning within TURN_ON_FRACTION of the strong f_L."""
+    settings = plant.settings
+    lock_range_mhz = settings.strong.gain * settings.f_ref / (2 * math.pi) * 1e-6
+    try:
+        over = measure.turn_on_over(detunings_mhz, lock_range_mhz, TURN_ON_FRACTION)
+    except measure.TraceError as error:
+        faults.append(f"turn-on: {error}")
+        return
+    for value in over:
+        faults.append(f"turn-on detuning {value:+.2f} MHz over {TURN_ON_FRACTION:g} of the "
+                      f"strong f_L ({TURN_ON_FRACTION * lock_range_mhz:.2f} MHz)")
+
+
 def turn_on(harness, start=0.0):
     return measure.turn_on_detuning_mhz(harness.column("time", start),
                                         harness.column("inj_en", start),
@@ -208,7 +226,9 @@ async def job_lock(harness, setup, job):
     if any(harness.column("cal_fail")):
         faults.append("cal fail")
     centre = judge_centre(harness, faults, lock_time * 1e-6) if lock_time is not None else {}
-    return {"faults": faults, "lock_time_us": lock_time, "turn_on_mhz": turn_on(harness),
+    detunings = turn_on(harness)
+    judge_turn_on(plant, detunings, faults)
+    return {"faults": faults, "lock_time_us": lock_time, "turn_on_mhz": detunings,
             **centre, **codes(harness)}
 
 

@@ -62,6 +62,26 @@ def turn_on_detuning_mhz(times, inj_en, detuning_hz):
             if now and not before]
 
 
+def turn_on_over(detunings_mhz, lock_range_mhz, fraction=0.8):
+    """Turn-on detunings whose magnitude passes fraction of the lock range, MHz.
+
+    No turn-on at all is a TraceError: the run never reached acquire.
+    """
+    for value in (lock_range_mhz, fraction):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value) or value <= 0:
+            raise TraceError(f"{value!r} is not a positive number")
+    values = list(detunings_mhz)
+    if not values:
+        raise TraceError("no turn-on of injection")
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value):
+            raise TraceError(f"detuning {value!r} is not a finite number")
+    limit = fraction * lock_range_mhz
+    return [value for value in values if abs(value) > limit]
+
+
 def worst(values):
     """The value of largest magnitude, its sign kept; the first of equal ones."""
     values = list(values)

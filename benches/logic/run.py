@@ -2,17 +2,22 @@
 # run.py                         logic bench: RTL against the plant, Icarus
 # =============================================================================
 #
-#   python3 -m benches.logic.run [--out DIR] [--step-mhz 1] [--corners tt slow fast]
+#   python3 -m benches.logic.run [--out DIR] [--step-mhz 5] [--corners tt slow fast]
+#                                [--processes 2]
 #
 # Builds rtl/ for Icarus, writes the plan of cases, runs it through cocotb
-# and prints a pass or fail line a case, then the figures. Exits 1 when the
+# in side-by-side parts (one Icarus process each, a line as each ends) and
+# prints a pass or fail line a case, then the figures. Exits 1 when the
 # simulation does not run or does not report every case; failing cases are
 # counted in `failures`, not in the exit status.
 
 import argparse
+import concurrent.futures
 import json
+import multiprocessing
 import os
 import pathlib
+import resource
 import sys
 import time
 import zlib
@@ -135,32 +140,67 @@ def rtl_sources():
                       if path not in package and not path.name.endswith("_cosim.sv")]
 
 
-def simulate(plan, out):
-    """Build and run; the records, one a job that reported."""
+def run_part(plan, part_dir):
+    """Build and run one Icarus process on a part of the plan; its records,
+    wall and CPU seconds, and an error text or None."""
     from cocotb_tools.runner import get_runner
 
-    out.mkdir(parents=True, exist_ok=True)
-    for old in out.glob("trace_*.csv"):
+    began, cpu_began = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
+    part_dir.mkdir(parents=True, exist_ok=True)
+    for old in part_dir.glob("trace_*.csv"):
         old.unlink()
-    plan_path, results_path = out / "plan.json", out / "results.jsonl"
+    plan_path, results_path = part_dir / "plan.json", part_dir / "results.jsonl"
     plan_path.write_text(json.dumps(plan))
     results_path.write_text("")
-
-    runner = get_runner("icarus")
-    runner.build(sources=rtl_sources(), hdl_toplevel="nevquad_logic", build_dir=out / "sim",
-                 always=True, timescale=("1ns", "1ps"), log_file=out / "build.log")
     env = {"PYTHONPATH": os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")])),
            "NEVQUAD_LOGIC_PLAN": str(plan_path), "NEVQUAD_LOGIC_RESULTS": str(results_path)}
+    error = None
+    runner = get_runner("icarus")
     try:
+        runner.build(sources=rtl_sources(), hdl_toplevel="nevquad_logic",
+                     build_dir=part_dir / "sim", always=True, timescale=("1ns", "1ps"),
+                     log_file=part_dir / "build.log")
         runner.test(test_module="benches.logic.cases", hdl_toplevel="nevquad_logic",
-                    build_dir=out / "sim", test_dir=out, extra_env=env,
-                    results_xml=str(out / "results.xml"), log_file=out / "sim.log")
-    except (SystemExit, RuntimeError, OSError) as error:
-        print(f"error: simulation did not finish ({error}); see {out / 'sim.log'}")
+                    build_dir=part_dir / "sim", test_dir=part_dir, extra_env=env,
+                    results_xml=str(part_dir / "results.xml"), log_file=part_dir / "sim.log")
+    except (SystemExit, RuntimeError, OSError) as caught:
+        error = f"simulation did not finish ({caught}); see {part_dir / 'sim.log'}"
     records = {}
     for line in results_path.read_text().splitlines():
         record = json.loads(line)
         records[record["id"]] = record
+    cpu_ended = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (cpu_ended.ru_utime + cpu_ended.ru_stime) - (cpu_began.ru_utime + cpu_began.ru_stime)
+    return records, time.time() - began, cpu, error
+
+
+def simulate(plan, out, processes=2):
+    """Run the plan in parts side by side, each job in one part; the records,
+    one a job that reported. A line is printed as each part ends."""
+    out.mkdir(parents=True, exist_ok=True)
+    processes = max(1, min(processes, len(plan["jobs"])))
+    parts = []
+    for index in range(processes):
+        part = dict(plan, jobs=plan["jobs"][index::processes])
+        parts.append((part, out / f"part{index + 1}"))
+
+    records = {}
+    context = multiprocessing.get_context("fork")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=processes, mp_context=context) as pool:
+        futures = {pool.submit(run_part, part, part_dir): (index, part)
+                   for index, (part, part_dir) in enumerate(parts)}
+        for future in concurrent.futures.as_completed(futures):
+            index, part = futures[future]
+            try:
+                part_records, wall, cpu, error = future.result()
+            except Exception as caught:                                  # noqa: BLE001
+                part_records, wall, cpu = {}, 0.0, 0.0
+                error = f"{type(caught).__name__}: {caught}"
+            records.update(part_records)
+            print(f"# part {index + 1} of {processes} ended: {len(part_records)} of "
+                  f"{len(part['jobs'])} jobs reported, {wall:.0f} s wall, {cpu:.0f} s CPU", flush=True)
+            if error:
+                print(f"error: part {index + 1}: {error}", flush=True)
     return records
 
 
@@ -215,13 +255,18 @@ def report(plan, records):
         verdict = "pass" if not failed else "fail"
         text = f"{verdict}: {group}: {len(members)} runs, {failed} failing"
         if times:
-            text += f", lock time worst {max(times):.3f} us"
+            slowest = max((r for r in members if r.get("lock_time_us") is not None),
+                          key=lambda r: r["lock_time_us"])
+            text += f", lock time worst {max(times):.3f} us ({slowest['label']})"
             print(f"lock_time_us_{corner} = {max(times):.4g}")
         if distances:
             text += f", held code from the null worst {measure.worst(distances):+.2f} codes"
             print(f"centre_codes_{corner} = {abs(measure.worst(distances)):.4g}")
         if detunings:
-            text += f", turn-on detuning worst {measure.worst(detunings):+.2f} MHz"
+            widest = max((r for r in members if r.get("turn_on_mhz")),
+                         key=lambda r: abs(measure.worst(r["turn_on_mhz"])))
+            text += (f", turn-on detuning worst {measure.worst(detunings):+.2f} MHz "
+                     f"({widest['label']})")
             print(f"turn_on_detuning_mhz_{corner} = {abs(measure.worst(detunings)):.4g}")
         print(text)
         lock_times += times
@@ -241,7 +286,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m benches.logic.run")
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR")
                         or str(ROOT / "build" / "logic" / "bench"))
-    parser.add_argument("--step-mhz", type=float, default=1.0)
+    parser.add_argument("--step-mhz", type=float, default=5.0,
+                        help="sweep step over 12.48 to 13.12 GHz (default 5 MHz)")
+    parser.add_argument("--processes", type=int, default=2,
+                        help="Icarus processes side by side (default 2)")
     parser.add_argument("--params-dir", default=str(PARAMS_DIR),
                         help="folder of params_<corner>.json (default model/)")
     parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=CORNERS)
@@ -252,6 +300,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if not args.step_mhz > 0:
         parser.error("--step-mhz must be positive")
+    if args.processes < 1:
+        parser.error("--processes must be at least 1")
 
     PARAMS_DIR = pathlib.Path(args.params_dir).resolve()
     began = time.time()
@@ -268,10 +318,12 @@ def main(argv=None):
     print(f"# logic bench: RTL (rtl/*.sv, Icarus, cocotb) against the plant model; "
           f"sweep step {args.step_mhz:g} MHz, corners {' '.join(args.corners)}, "
           f"parameters {PARAMS_DIR}/params_<corner>.json, "
-          f"{len(plan['jobs'])} jobs")
-    records = simulate(plan, out)
+          f"{len(plan['jobs'])} jobs in {args.processes} processes", flush=True)
+    records = simulate(plan, out, args.processes)
     report(plan, records)
-    print(f"# logic bench wall time {time.time() - began:.0f} s")
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"# logic bench wall time {time.time() - began:.0f} s, CPU "
+          f"{sum(u.ru_utime + u.ru_stime for u in used):.0f} s on {args.processes} processes")
     return 0 if len(records) == len(plan["jobs"]) else 1
 
 

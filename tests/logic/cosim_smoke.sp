@@ -6,12 +6,12 @@ nevquad logic d_cosim smoke test
 * written nevquad_logic_cosim.vvp there. amp_hi is held high, so the
 * amplitude calibration clears every trial bit (amp 4, 2, 1, then 0, a trial
 * each 4 cycles). The counter input is held at zero, so the search clears
-* every coarse bit, keeps band 0, ends the fine search at 2 and, with no band
-* below, ends in cal fail after thirteen count windows: 3 coarse steps of 5
-* cycles (W = 16), 3 of 11 (W = 64), 2 band-pick and 5 fine steps of 19
-* (W = 128), less the first step's settling cycle, plus 2 cycles to the
-* cal_fail flop, is 182 cycles (1820 ns) from the first window opening to
-* cal_fail.
+* every coarse bit, keeps band 0, ends the fine search at 0 and, with no band
+* below, ends in cal fail after twelve count windows: 3 coarse steps of 5
+* cycles (W = 16), 4 of 11 (W = 64), 2 band-pick and 2 fine steps of 19
+* (W = 128) and the fine count of 35 (W = 256), less the first step's
+* settling cycle, plus 2 cycles to the cal_fail flop, is 171 cycles
+* (1710 ns) from the first window opening to cal_fail.
 
 .include ../../benches/lib/header_tt.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -118,7 +118,8 @@ meas tran amp0_rise_s      when v(amp0)=0.6 rise=1
 meas tran amp0_fall_s      when v(amp0)=0.6 fall=1
 meas tran gate_short_s     trig v(cnt_gate) val=0.6 rise=1 targ v(cnt_gate) val=0.6 fall=1
 meas tran gate_coarse_s    trig v(cnt_gate) val=0.6 rise=4 targ v(cnt_gate) val=0.6 fall=4
-meas tran gate_fine_s      trig v(cnt_gate) val=0.6 rise=13 targ v(cnt_gate) val=0.6 fall=13
+meas tran gate_fine_s      trig v(cnt_gate) val=0.6 rise=11 targ v(cnt_gate) val=0.6 fall=11
+meas tran gate_long_s      trig v(cnt_gate) val=0.6 rise=12 targ v(cnt_gate) val=0.6 fall=12
 meas tran gate_first_s     when v(cnt_gate)=0.6 rise=1
 meas tran coarse5_fall_s    when v(coarse5)=0.6 fall=1
 meas tran cal_fail_s       when v(cal_fail)=0.6 rise=1
@@ -130,6 +131,7 @@ let coarse5_kept_ns = (coarse5_fall_s-gate_first_s)*1e9
 let gate_short_ns  = gate_short_s*1e9
 let gate_coarse_ns = gate_coarse_s*1e9
 let gate_fine_ns   = gate_fine_s*1e9
+let gate_long_ns   = gate_long_s*1e9
 let gate_first_ns  = gate_first_s*1e9
 let cal_fail_ns    = cal_fail_s*1e9
 let search_ns      = (cal_fail_s-gate_first_s)*1e9
@@ -156,6 +158,7 @@ echo coarse5_kept_ns = $&coarse5_kept_ns
 echo gate_short_ns = $&gate_short_ns
 echo gate_coarse_ns = $&gate_coarse_ns
 echo gate_fine_ns = $&gate_fine_ns
+echo gate_long_ns = $&gate_long_ns
 echo gate_first_ns = $&gate_first_ns
 echo cal_fail_ns = $&cal_fail_ns
 echo search_ns = $&search_ns

@@ -291,17 +291,17 @@ module function_tb;
           "nominal: flags, weak injection");
     check(weak_sel == 2'd1, "nominal: weak_sel at its reset value");
 
-    // ---- count windows: 3 at W = 16, 4 at W = 64, 2 + 4 at W = 128 -----------------
+    // ---- count windows: 3 at W = 16, 4 at W = 64, 2 + 2 at W = 128, 1 at 256 -------
     // The W = 64 search spans 16 codes about the short result; the kept
     // band's pick count decides fine bit 6, so the fine search counts bits
-    // 5 to 2 only.
+    // 5 and 4, then once over 2 Wf at bit 3's trial code.
     cases++;
-    check(windows.size() == 13, "windows: thirteen counts, no re-centre");
-    sequence_ok = (windows.size() == 13);
+    check(windows.size() == 12, "windows: twelve counts, no re-centre");
+    sequence_ok = (windows.size() == 12);
     foreach (windows[index])
-      if (windows[index] != ((index < 3) ? 2 : (index < 7) ? 8 : 16))
+      if (windows[index] != ((index < 3) ? 2 : (index < 7) ? 8 : (index < 11) ? 16 : 32))
         sequence_ok = 1'b0;
-    check(sequence_ok, "windows: 2, 2, 2, 8, 8, 8, 8, then 16 logic cycles");
+    check(sequence_ok, "windows: 2, 2, 2, 8, 8, 8, 8, 16, 16, 16, 16, then 32 logic cycles");
     check(div_en_misses == 0, "windows: div_en high from the clear to the read-out only");
     check(div_en === 1'b0, "windows: div_en low in locked mode");
 
@@ -314,10 +314,19 @@ module function_tb;
     check(data[5:0] == coarse && data[15:8] == units_on(fine), "registers: codes read back");
     read_register(5'h06, data);
     check(data[2:0] == amp && data[6:4] == 3'd4, "registers: amplitude code and preset");
-    write_register(5'h00, 16'h0033);
-    check(weak_sel == 2'd3, "registers: weak_sel written");
+    // weak_sel follows the table's entry for the amp code in force; the
+    // control register's weak_sel bits read it and ignore writes
+    write_register(5'h07, 16'h0003 << (2 * amp));
+    @(negedge clk);
+    check(weak_sel == 2'd3, "registers: weak_sel from the table's entry for the amp code");
+    read_register(5'h07, data);
+    check(data == (16'h0003 << (2 * amp)), "registers: weak table reads back");
+    write_register(5'h00, 16'h0003);
     read_register(5'h00, data);
-    check(data == 16'h0033, "registers: control reads back");
+    check(data == 16'h0033, "registers: control reads back, weak_sel as in force");
+    write_register(5'h07, 16'h5555);
+    @(negedge clk);
+    check(weak_sel == 2'd1, "registers: weak table rewritten");
     write_register(5'h00, 16'h0013);
 
     // ---- slow drift of the null, 6 codes at one code a microsecond ------------------------
@@ -346,13 +355,20 @@ module function_tb;
     // amp_hi is high for codes above amp_limit; -1 puts every code above.
     cases++;
     plant(14.4e9, 45.0e6, 0.8e6, 1.0);
+    // The weak table holds amp code k mod 4 at entry k, so weak_sel must
+    // follow each calibrated code.
     for (int limit = -1; limit <= 7; limit++) begin
       amp_limit = limit;
       power_up();
+      write_register(5'h07, 16'hE4E4);
       wait (dut.mode == 3'd1);
       check(amp == 3'((limit < 0) ? 0 : limit),
             $sformatf("amplitude: comparator high above code %0d calibrates to %0d (read %0d)",
                       limit, (limit < 0) ? 0 : limit, amp));
+      // weak_sel is registered: one cycle after the code
+      repeat (2) @(negedge clk);
+      check(weak_sel == amp[1:0],
+            $sformatf("amplitude: weak_sel %0d from the table's entry for amp code %0d", weak_sel, amp));
     end
     // after reset at 4 (the first trial), trials 6 and 5, 4 logic cycles apart
     amp_limit = 5;
@@ -370,26 +386,42 @@ module function_tb;
           "amplitude: reset release 2, start 20 and calibration 12 logic cycles");
     $display("start_and_amplitude_ns = %0d", ($time - released));
 
-    // ---- fine search ends at the bin centre; ">=" keeps a trial at the target ---------
+    // ---- the 2 Wf count sets the code ------------------------------------------------------
     // At coarse 35 and fine 64 the tank is 1 MHz above 16 f_ref, which counts
-    // exactly 2048 over 128 reference cycles: ">=" keeps fine bit 6 and every
-    // later trial is slow, so the search ends at 64 + 2 (">" would end at 62).
+    // exactly 2048 over 128 reference cycles: ">=" keeps fine bit 6, bits 5
+    // and 4 read slow, and the count over 256 at code 72 (12.7946 GHz) reads
+    // 4094: d = -2, 9 half codes a count at 72, so the code ends at
+    // 72 + floor((9 x -2 + 1) / 2) - 2 = 61 (a swapped sign ends at 79).
     cases++;
     plant(12.801e9 + 35 * 45.0e6 + 64 * 0.8e6, 45.0e6, 0.8e6, 1.0);
     power_up();
     wait_injection(400, came);
     search_end = units_on(fine);
-    check(came && coarse == 6'd35 && search_end == 66,
-          $sformatf("bin centre: search ends at coarse 35, fine 66 (read %0d, %0d)", coarse, search_end));
+    check(came && coarse == 6'd35 && search_end == 61,
+          $sformatf("2 Wf count below the target: search ends at coarse 35, fine 61 (read %0d, %0d)",
+                    coarse, search_end));
     wait_lock(400, came);
-    check(came, "bin centre: lock");
+    check(came, "2 Wf count: lock");
 
-    // ---- re-centre by a 3-bit search, never a second full search ------------------------
+    // Code 88 runs 3.75 MHz above 16 f_ref: bits 6 and 4 are kept, 5 is not,
+    // and the count over 256 at 88 reads 4097: d = +1, 10 half codes a count
+    // from code 80, so the code ends at 88 + floor((10 + 1) / 2) - 2 = 91
+    // (a swapped sign ends at 81).
+    cases++;
+    plant(12.80375e9 + 35 * 45.0e6 + 88 * 0.8e6, 45.0e6, 0.8e6, 1.0);
+    power_up();
+    wait_injection(400, came);
+    search_end = units_on(fine);
+    check(came && coarse == 6'd35 && search_end == 91,
+          $sformatf("2 Wf count above the target: search ends at coarse 35, fine 91 (read %0d, %0d)",
+                    coarse, search_end));
+
+    // ---- re-centre by bit 4 and a 2 Wf count, never a second full search ----------------
     // The null lies 0.1 coarse step slow of coarse 39. Short windows count 2
     // high and the W = 64 windows 6 high (75 MHz, over a coarse step),
     // so the coarse search ends at 40; the pick keeps 40, the fine search
-    // ends below 16, coarse steps to 39, and the 3-bit search from the
-    // predicted code finds the null (fine 69.6).
+    // ends below 16, coarse steps to 39, and bit 4 about the predicted code
+    // and the 2 Wf count find the null (fine 69.6).
     cases++;
     plant(12.8e9 + 39.1 * 45.0e6 + 64 * 0.8e6, 45.0e6, 0.8e6, 1.0);
     short_error  = 2;
@@ -398,10 +430,12 @@ module function_tb;
     wait_injection(600, came);
     search_end = units_on(fine);
     check(came && coarse == 6'd39, $sformatf("re-centre: coarse stepped to 39 (read %0d)", coarse));
-    check(search_end >= 16 && search_end <= 112 && search_end >= 66 && search_end <= 74,
-          $sformatf("re-centre: fine within 4 codes of the null 69.6 (read %0d)", search_end));
-    check(windows.size() == 16 && windows_of(16) == 9,
-          $sformatf("re-centre: 2 pick, 4 fine and 3 re-centre windows (read %0d windows)", windows.size()));
+    check(search_end >= 16 && search_end <= 112 && search_end >= 64 && search_end <= 71,
+          $sformatf("re-centre: fine within 4 codes of the null 69.6 less the trim of 2 (read %0d)",
+                    search_end));
+    check(windows.size() == 14 && windows_of(16) == 5 && windows_of(32) == 2,
+          $sformatf("re-centre: 2 pick, 2 fine, 1 long, 1 re-centre and 1 long window (read %0d windows)",
+                    windows.size()));
     wait_lock(400, came);
     check(came, "re-centre: lock");
     check(($time - released) <= 4000, "re-centre: lock within 4 us");

@@ -46,8 +46,9 @@ checks=(
   "gate_short_ns     19.5  20.5"
   "gate_coarse_ns    79.5  80.5"
   "gate_fine_ns      159.5 160.5"
-  "cal_fail_ns       2060  2160"
-  "search_ns         1739  1741"
+  "gate_long_ns      319.5 320.5"
+  "cal_fail_ns       2030  2130"
+  "search_ns         1709  1711"
 )
 
 failures=0

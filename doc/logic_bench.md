@@ -31,13 +31,13 @@ of the mode sequence for a failing case.
 | case | passes when |
 |---|---|
 | interface | every port of the logic top has its width |
-| sweep, every corner | targets across two coarse bands about 12.8 GHz in 1 MHz steps, count errors -1, 0, +1: lock within 4 us of power-up, and for 2 us past lock no lol, no fall of lock, no slip of the plant's phase, weak injection, fine code 16 to 112; the held code within 0.75 fine codes of the null, and never more than 1.05 codes past the weak dead band after lock |
+| sweep, every corner | targets from 12.48 to 13.12 GHz (reference = target / 16) in 5 MHz steps, count errors -1, 0, +1: lock within 4 us of power-up; injection turns on at a detuning under 0.8 of the corner's strong f_L; for 2 us past lock no lol, no fall of lock, no slip of the plant's phase, weak injection, fine code 16 to 112; the held code within 0.75 fine codes of the null, and never more than 1.05 codes past the weak dead band after lock |
 | named cases (tests/cases) | as a sweep point |
 | cal fail | a target 300 MHz above or below every band: cal_fail rises within 10 us and stays, the status register holds the flag and mode 7, no injection, no lock, no count |
 | reference stop | lock, then the reference stops for 1 us and returns 1 % high or low: lol high and lock low 100 ns after the stop, relock within 4 us of the return, held as a sweep point |
 | dead band, every corner | weak dead band of 0.3 and 0.7 codes (half-width) with the null at fine 64.5: lock within 4 us, no lol, the code within a code of the band, and the held code within 0.75 fine codes of the null |
 | drifting band, every corner | 0.75 codes, the tank drifting half a code over 1 us in locked mode: over the last 1.5 us lock has fallen, or the code holds one value inside the band with no slip |
-| amplitude calibration | four swing curves rising with the code: amp reads 4 at power-up, ends on the largest code at or below the threshold, inside 0.40 to 0.45 V, and holds through the search |
+| amplitude calibration | four swing curves rising with the code: amp reads 4 at power-up, ends on the largest code at or below the threshold, inside 0.40 to 0.45 V, and holds through the search; weak_sel reads the weak table's entry for that code |
 | re-search | the tank jumps 60 MHz (tt), or drifts 3 MHz/us to a bank end (slow): lol, a new search, relock within 4 us of lol |
 
 ## 3. Figures
@@ -45,21 +45,23 @@ of the mode sequence for a failing case.
 `failures` counts the failing cases, each sweep point one, and any case that
 did not report. `lock_time_us` is the worst lock time from power-up over the
 sweep at every corner, and `turn_on_detuning_mhz` the largest detuning at
-which injection turned on; both are printed for each corner as well.
-`centre_codes` (and `centre_codes_<corner>`) is the largest distance of the
-held code from the null, in fine codes, over the sweeps. The whole bench
-takes about 3 minutes of one core (711 jobs).
+which injection turned on; both are printed for each corner as well, with
+the case that gave them. `centre_codes` (and `centre_codes_<corner>`) is the
+largest distance of the held code from the null, in fine codes, over the
+sweeps. The plan runs in two Icarus processes side by side, each job in one
+of them, and a line is printed as each ends.
 
 ## 4. Use
 
     bash benches/logic/run.sh                          reset test and every case
     python3 -m benches.logic.run --only function --match "dead band" --dump
-    python3 -m benches.logic.locktime --params FILE.json [--step-mhz 5]
+    python3 -m benches.logic.locktime --params FILE.json [--step-mhz 2.5] [--processes 2]
 
 The second form runs a subset and writes each job's trace as CSV. The third
-runs the lock-from-power-up sweep (two coarse bands, 5 MHz steps, count
-errors -1, 0, +1) on one parameter file, such as the model bench's measured
-one, and prints `lock_time_us` when every run locked.
+runs the lock-from-power-up sweep (12.48 to 13.12 GHz, 2.5 MHz steps, count
+errors -1, 0, +1, 771 runs) on one parameter file, such as the model bench's
+measured one, and prints `lock_time_us` when every run locked, with the
+slowest case and the widest turn-on detuning.
 
 ## 5. Results
 

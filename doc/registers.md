@@ -17,7 +17,7 @@ The map is given in the following table.
 |         |           | 1     | re_search      | RW     | CONTROL_RESET[1] (1) | after a loss of lock or of the reference, search again from start |
 |         |           | 2     | start_in_track | RW     | CONTROL_RESET[2] (0) | skip the amplitude calibration and the search: load the preset codes and track |
 |         |           | 3     | start_weak     | RW     | START_WEAK (0) | start in track with weak injection and locked-mode rules at once; 0 acquires strong first |
-|         |           | 5:4   | weak_sel       | RW     | WEAK_SEL_RESET (1) | weak injection fraction, driven to injpair's wsel[1:0] |
+|         |           | 5:4   | weak_sel       | RO     | WEAK_SEL_RESET (1) | weak strength in force, driven to injpair's wsel[1:0]: the weak table's entry for the amp code (0x07); writes are ignored |
 | 0x01    | preset    | 5:0   | preset_coarse  | RW     | PRESET_COARSE (32) | coarse code for start in track |
 |         |           | 15:8  | preset_fine    | RW     | PRESET_FINE (64) | fine code for start in track, 0 to 128 (larger values act as 128) |
 | 0x02    | status    | 2:0   | mode           | RO     | 0              | operating mode, table in section 2 |
@@ -34,6 +34,7 @@ The map is given in the following table.
 |         |           | 15:8  | handover_code  | RO     | 64             | fine code at the hand-over from strong to weak injection |
 | 0x06    | amplitude | 2:0   | amp            | RO     | AMP_RESET (4)  | tail DAC code driven to osc_core and injpair |
 |         |           | 6:4   | preset_amp     | RW     | PRESET_AMP (4) | tail DAC code for start in track |
+| 0x07    | weak      | 15:0  | weak_table     | RW     | WEAK_TABLE_RESET (0x5555) | weak_sel for amp code k at bits 2k + 1 to 2k |
 
 The reset values are parameters of nevquad_logic, so that a co-simulation can
 start in track without driving the register bus:
@@ -46,7 +47,8 @@ start in track without driving the register bus:
 | PRESET_AMP     | 3     | 4       | tail DAC code loaded with start in track |
 | START_CYCLES   | 5     | 19      | start lasts START_CYCLES + 1 cycles (200 ns) for the bias to settle |
 | START_WEAK     | 1     | 0       | start in track: 1 weak and locked-mode rules, 0 acquire strong |
-| WEAK_SEL_RESET | 2     | 1       | reset value of weak_sel (provisional until the injection bench sets it) |
+| WEAK_SEL_RESET | 2     | 1       | weak_sel for every amp code in the default weak table (provisional until the injection bench measures f_L,w per setting) |
+| WEAK_TABLE_RESET | 16  | 8 x WEAK_SEL_RESET (0x5555) | reset value of the weak table (0x07) |
 | AMP_RESET      | 3     | 4       | tail DAC code after rst_n, before calibration |
 | AMP_WAIT       | 3     | 3       | logic cycles from a trial DAC code to the comparator read that decides it |
 
@@ -62,20 +64,41 @@ The mode field reads as in the following table.
 | 0    | start         | off       | off     | START_CYCLES + 1 cycles for the bias; then the amplitude calibration: from the top bit, set a trial bit of amp, read amp_hi AMP_WAIT cycles later, keep the bit when amp_hi is 0; result the largest code below the threshold |
 | 1    | coarse search | off       | on      | fine at 64; bits 5 to 3 a binary search from 32 over Wc = 16 (result k, a multiple of 8); then a 4-bit binary search over Wc = 64 of the 16 codes from k - 4 (held within 0 to 63), which takes up a short window's error of a few codes; a bit is kept when the count exceeds 16 Wc |
 | 2    | band pick     | off       | on      | count codes p and p + 1 (62 and 63 when p is 63) over Wf = 128 at fine 64, keep the one whose count is nearer 2048 |
-| 3    | fine search   | off       | on      | fine bit 6 from the kept band's pick count (the same code, fine 64), bits 5 to 2 over Wf = 128, low bits 0, a bit kept when the count is at least 2048; the code ends at the bin centre, the final code plus 2; a code outside [16, 112] steps coarse toward that end and runs a 3-bit re-centre (below); at the last band, cal fail |
-| 4    | acquire       | strong    | off     | two fine codes a step, a step per 4 cycles, on the majority of the period's four decisions; the first two periods after turn-on are not read; a reversal (no decision of the period for the old direction, three of four for the new) hands over to weak injection one code back; a period read dead throughout hands over where it stands; a mixed period holds; then weak tracking (locked-mode rules) until lock |
+| 3    | fine search   | off       | on      | fine bit 6 from the kept band's pick count (the same code, fine 64), bits 5 and 4 over Wf = 128, a bit kept when the count is at least 2048; then one count over 2 Wf = 256 at bit 3's trial code, whose error from 4096 sets the code (below); a code outside [16, 112] steps coarse toward that end and runs a re-centre (below); at the last band, cal fail |
+| 4    | acquire       | strong    | off     | two fine codes a step, a step per 4 cycles, on the majority of the period's four decisions; the first three periods after turn-on are not read; a reversal (no decision of the period for the old direction, three of four for the new) hands over to weak injection one code back; a period read dead throughout hands over where it stands; a mixed period holds; then weak tracking (locked-mode rules) until lock |
 | 5    | locked        | weak      | off     | lock high: locked-mode rules (below) |
 | 6    | lost          | strong    | off     | loss of lock: re-search from start if re_search is set, otherwise acquire again from the present code |
 | 7    | cal fail      | off       | off     | flagged and stopped until enable is cleared |
+
+The 2 Wf count. The search's last window counts over 256 reference cycles
+at the trial code t, so that one count is 3.125 MHz. Its error from 4096,
+d (held to +-15), moves the code by the codes that d counts span:
+code = t + floor((k d + 1) / 2) - 2, held within 0 to 128, where k is 8, 9
+or 10 half codes a count for t below 48, below 80, and from 80 up (the fine
+step falls from about 0.81 MHz at code 0 to 0.60 MHz at 128 across 12.48 to
+13.12 GHz at every corner). The count reads the frequency at t to within one
+count either way, whatever the earlier bits decided, so with a counter
+error of one count the code ends within about 6.3 MHz of the target plus
+the rounding. The last term, -2, is a trim for the tank's rise of 1.1 to 2.4
+fine steps at the corners while div8buf's gate is open (osc bench, load
+shift): injection turns on with the gate shut.
 
 Re-centre. The band pick's two errors from 2048, e(p) and e(p + 1), and the
 fine search's end code c in the chosen band b predict the fine code where the
 next band b' meets the target:
 predicted = 64 + |c - 64| |e(b')| / |e(b)|, on the side of 64 that the sign
 of e(b') gives; a band beyond the pair takes the pair's step once more. A
-7-cycle division gives it; a 3-bit search (fine bits 4 to 2, base = predicted
-- 16, held within 0 to 96) over Wf = 128 ends at its bin centre. The search
-ends there: there is never a second full search.
+7-cycle division gives it; fine bit 4 over Wf = 128 (base = predicted - 16,
+held within 0 to 96) and the 2 Wf count at bit 3's trial code set the code.
+The search ends there: there is never a second full search.
+
+Weak table. weak_sel, the weak injection's strength setting, is the weak
+table's entry (0x07) for the amp code in force, registered, so it follows
+the amplitude calibration one cycle later. The calibrated code tells the
+corner of each die apart, and the table sets the weak slices so that f_L,w
+holds 2.7 to 3.3 MHz on every die. Until the injection bench gives f_L,w for
+each setting at each corner, every entry holds WEAK_SEL_RESET (1), today's
+setting.
 
 Weak tracking (locked-mode rules). A tally adds 1 for each early decision
 and takes 1 for each late one; dead cycles leave it. When it reaches 8 (16
@@ -147,13 +170,13 @@ the smoke run of tests/logic/run_cosim_smoke.sh read them back).
 | reset release              | 2                       | 20 ns   | after rst_n or ref_ok rises |
 | start                      | 20                      | 200 ns  | START_CYCLES + 1 |
 | amplitude calibration      | 12                      | 120 ns  | 3 trials of AMP_WAIT + 1 |
-| a count at W = 16, 64, 128 | 5, 11, 19               |         | clear 1, window W/8, close 1, decide 1 |
+| a count at W = 16, 64, 128, 256 | 5, 11, 19, 35      |         | clear 1, window W/8, close 1, decide 1 |
 | coarse search              | 3 x 5 + 4 x 11 = 59     | 590 ns  | |
 | band pick                  | 2 x 19 = 38             | 380 ns  | |
-| fine search                | 4 x 19 = 76             | 760 ns  | bit 6 from the pick |
-| re-centre, when needed     | 7 + 3 x 19 = 64         | 640 ns  | prediction, then 3 counts |
-| power-up to acquire        | 2 + 20 + 12 + 173 = 207 | 2.07 us | no re-centre |
-| acquire                    | 8 unread, then 4 a step of 2 codes | | strong |
+| fine search                | 2 x 19 + 35 = 73        | 730 ns  | bit 6 from the pick, bits 5 and 4, the 2 Wf count |
+| re-centre, when needed     | 7 + 19 + 35 = 61        | 610 ns  | prediction, bit 4, the 2 Wf count |
+| power-up to acquire        | 2 + 20 + 12 + 170 = 204 | 2.04 us | no re-centre |
+| acquire                    | 12 unread, then 4 a step of 2 codes | | strong |
 | weak settling to lock      | 8 net agreeing cycles a code, then 24 settled | | lock detection running |
 | centring, after lock       | 24 dead a code inside, 8 signed and the transit a code past each edge, 8 a code walked, 24 at the middle | 1.0 to 1.9 us | 2 to 3 codes dead; lock high throughout |
 
@@ -178,7 +201,7 @@ search or acquire sets them; only rst_n returns them to their reset values.
 
 The count is the number of oscillator cycles in the window, div8's states as
 the three low bits and the TSPC counter as the high bits. The targets are
-16 W: 256, 1024 and 2048. The window is launched on clk_lg and lasts exactly
+16 W: 256, 1024, 2048 and 4096. The window is launched on clk_lg and lasts exactly
 W/8 logic cycles. div_en is high from the count's clear cycle to its
 read-out, and through back-to-back counts; it is low in start, in the
 re-centre's prediction cycles and whenever injection is on.
