@@ -122,6 +122,10 @@ STAT = """
 
 def test_cell_counts_from_yosys_stat():
     assert loop_run.parse_cell_counts(STAT) == (508, 1228)
+    # the one module's table printed twice (local and hierarchy)
+    assert loop_run.parse_cell_counts(STAT + STAT) == (508, 1228)
+    with pytest.raises(Exception):
+        loop_run.parse_cell_counts(STAT + STAT.replace("325", "326"))
     with pytest.raises(Exception):
         loop_run.parse_cell_counts("no statistics here")
     with pytest.raises(Exception):

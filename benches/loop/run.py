@@ -681,21 +681,21 @@ def logic_cells(root=ROOT):
 
 def parse_cell_counts(text):
     """(flip-flops, other cells) from Yosys's stat of one module."""
-    flops = gates = 0
-    found = False
+    counts = {}
     for line in text.splitlines():
         match = re.match(r"^\s*(\d+)\s+\$_(\w+)_\s*$", line)
-        if not match:
-            continue
-        found = True
-        count, kind = int(match.group(1)), match.group(2)
-        if kind.startswith(("DFF", "SDFF", "DLATCH", "ALDFF", "DFFSR")):
-            flops += count
-        else:
-            gates += count
-    if not found or flops == 0:
+        if match:
+            kind, count = match.group(2), int(match.group(1))
+            # stat may print the one module's table twice; a kind read again
+            # with another count is a second module
+            if counts.get(kind, count) != count:
+                raise SimulationError(f"yosys stat: {kind} read as {counts[kind]} and {count}")
+            counts[kind] = count
+    flops = sum(n for k, n in counts.items()
+                if k.startswith(("DFF", "SDFF", "DLATCH", "ALDFF")))
+    if flops == 0:
         raise SimulationError("yosys stat: no cell counts read")
-    return flops, gates
+    return flops, sum(counts.values()) - flops
 
 
 def logic_power(flops, gates, clock=LOGIC_CLOCK):
