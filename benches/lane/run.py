@@ -16,6 +16,8 @@
 # printed as duty_se_pct_<output>, for information: no row judges it.
 # Function first: each lane must run at half the tank, 2 rising tank
 # crossings to each of its cycles with a steady delay, else the run exits 1.
+# The terminal extremes of qdiv's and both lanebufs' devices (largest Vce,
+# largest voltage across two terminals of an LV MOS) are printed too.
 
 import pathlib
 import sys
@@ -67,13 +69,20 @@ def main():
     conf = chain.settings()
     target = chain.TARGETS["f128"]
     amp, coarse, fine = chain.codes(conf["corner"], target)
-    text = chain.deck(conf, "lane", amp, coarse, fine, STOP, extra=DIVIDER_KICK)
+    found = chain.devices(conf)
+    saves = chain.saved_nodes(found)
+    text = chain.deck(conf, "lane", amp, coarse, fine, STOP, extra=DIVIDER_KICK, saves=saves)
     results = chain.run_all(conf, [("lane", text)], jobs=1)
     values, path = results["lane"]
     time, columns = divmeas.read_columns(path)
     sys.stderr.write(f"amp {amp} coarse {coarse} fine {fine}\n")
     for name, value in figures(time, columns, target):
         print(f"{name} = {value:.4f}")
+    vce, lv = chain.extremes(conf["run"], "lane", saves, found, FROM / 4)
+    sys.stderr.write(f"terminal extremes from {FROM / 4 * 1e9:.2f} ns: Vce {vce[1]:.4f} V "
+                     f"({vce[0]}), LV {lv[1]:.4f} V ({lv[0]}, {lv[2]})\n")
+    print(f"vce_max_v = {vce[1]:.4f}")
+    print(f"lv_max_v = {lv[1]:.4f}")
     print(f"lanebuf_ma = {1e3 * values['i_lanei']:.4f}")
     print(f"cpu_min = {values['cpu_s'] / 60:.2f}")
 
