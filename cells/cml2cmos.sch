@@ -38,17 +38,17 @@ T {pmos pair tail, 4.2 kohm from vdd: about 100 uA} 300 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 -640 0 0 {name=R1 w=0.5e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0}
 C {devices/lab_pin.sym} 300 -670 0 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 300 -610 0 0 {name=l18 lab=ps}
-T {pmos pair, 4 um: steers the tail with 0.35 V input} 300 -560 0 0 0.2 0.2 {}
+T {pmos pair, 4 um: steers the tail with 0.35 V input; wells on ps, so no drain reaches a whole supply to body} 300 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -500 0 0 {name=M3 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -530 0 0 {name=l19 lab=ps}
 C {devices/lab_pin.sym} 280 -500 0 0 {name=l20 lab=shp}
 C {devices/lab_pin.sym} 320 -470 0 0 {name=l21 lab=mirror}
-C {devices/lab_pin.sym} 320 -500 0 0 {name=l22 lab=vdd}
+C {devices/lab_pin.sym} 320 -500 0 0 {name=l22 lab=ps}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -500 0 0 {name=M4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -530 0 0 {name=l23 lab=ps}
 C {devices/lab_pin.sym} 380 -500 0 0 {name=l24 lab=shn}
 C {devices/lab_pin.sym} 420 -470 0 0 {name=l25 lab=swing}
-C {devices/lab_pin.sym} 420 -500 0 0 {name=l26 lab=vdd}
+C {devices/lab_pin.sym} 420 -500 0 0 {name=l26 lab=ps}
 T {nmos mirror load, long for matching} 300 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -360 0 0 {name=M5 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -390 0 0 {name=l27 lab=mirror}

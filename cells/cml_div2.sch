@@ -14,18 +14,18 @@ C {devices/opin.sym} -300 -760 0 0 {name=p5 lab=out_n}
 C {devices/ipin.sym} -400 -680 0 0 {name=p6 lab=nbias}
 C {devices/iopin.sym} -400 -640 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -400 -600 0 0 {name=p8 lab=vss}
-T {clock level shift: 4.3 kohm at 100 uA drops 0.43 V to a 0.9 V gate level} -400 -540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -400 -460 0 0 {name=R1 w=0.5e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0}
+T {clock level shift: 2.4 kohm at 100 uA drops 0.24 V, gates near 1.05 V: clock pair out of triode at ss 105 C} -400 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -400 -460 0 0 {name=R1 w=0.5e-6 l=4.35e-6 model=rppd body=vss spiceprefix=X b=0}
 C {devices/lab_pin.sym} -400 -490 0 0 {name=l1 lab=in_p}
 C {devices/lab_pin.sym} -400 -430 0 0 {name=l2 lab=gp}
-C {sg13g2_pr/rppd.sym} -300 -460 0 0 {name=R2 w=0.5e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0}
+C {sg13g2_pr/rppd.sym} -300 -460 0 0 {name=R2 w=0.5e-6 l=4.35e-6 model=rppd body=vss spiceprefix=X b=0}
 C {devices/lab_pin.sym} -300 -490 0 0 {name=l3 lab=in_n}
 C {devices/lab_pin.sym} -300 -430 0 0 {name=l4 lab=gn}
-T {bypass MIM 10 um square, 150 fF: each clock node carries 40 um of gate, so edges arrive at about 0.6 of the input} -400 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -400 -330 0 0 {name=C1 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+T {bypass MIM 20 um square, 600 fF: over 10x the 40 um of gate on each clock node, edges arrive at about 0.9 of the input} -400 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -400 -330 0 0 {name=C1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -400 -360 0 0 {name=l5 lab=in_p}
 C {devices/lab_pin.sym} -400 -300 0 0 {name=l6 lab=gp}
-C {sg13g2_pr/cap_cmim.sym} -300 -330 0 0 {name=C2 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 -330 0 0 {name=C2 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -300 -360 0 0 {name=l7 lab=in_n}
 C {devices/lab_pin.sym} -300 -300 0 0 {name=l8 lab=gn}
 T {shift sinks, one unit each, never switched: without them the clock gates sit at the input level, up to vdd, over an LV oxide; junction areas from w and ng (pre-layout)} -400 -260 0 0 0.2 0.2 {}
@@ -68,22 +68,22 @@ C {devices/lab_pin.sym} 320 -630 0 0 {name=l33 lab=mp}
 C {devices/lab_pin.sym} 280 -600 0 0 {name=l34 lab=mn}
 C {devices/lab_pin.sym} 320 -570 0 0 {name=l35 lab=emh}
 C {devices/lab_pin.sym} 320 -600 0 0 {name=l36 lab=vss}
-T {clock pair, 10 um to the data pair, 30 um to the hold pair: at the clock crossing both latches hold, so slow edges cannot race} 0 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -450 0 0 {name=M3 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clock pair, 15 um to the data pair, 25 um to the hold pair: the data side tracks within one 14 GHz half cycle at ss, the hold side still wins at the crossing} 0 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -450 0 0 {name=M3 l=0.13u w=15u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -480 0 0 {name=l37 lab=emd}
 C {devices/lab_pin.sym} -20 -450 0 0 {name=l38 lab=gp}
 C {devices/lab_pin.sym} 20 -420 0 0 {name=l39 lab=tm}
 C {devices/lab_pin.sym} 20 -450 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -450 0 0 {name=M4 l=0.13u w=30u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -450 0 0 {name=M4 l=0.13u w=25u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 -480 0 0 {name=l41 lab=emh}
 C {devices/lab_pin.sym} 180 -450 0 0 {name=l42 lab=gn}
 C {devices/lab_pin.sym} 220 -420 0 0 {name=l43 lab=tm}
 C {devices/lab_pin.sym} 220 -450 0 0 {name=l44 lab=vss}
-T {clear: 1.2 V gate outruns both clock gates and pulls mp low} 300 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -450 0 0 {name=M5 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clear pull-down, HV 4 um: mp sits at vdd with the tails off, over an LV oxide; on while the tails return, so the master resolves cleared} 300 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -450 0 0 {name=M5 l=0.45u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -480 0 0 {name=l45 lab=mp}
 C {devices/lab_pin.sym} 380 -450 0 0 {name=l46 lab=clr}
-C {devices/lab_pin.sym} 420 -420 0 0 {name=l47 lab=tm}
+C {devices/lab_pin.sym} 420 -420 0 0 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 420 -450 0 0 {name=l48 lab=vss}
 T {tail: 10 units, 1 mA} 0 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -320 0 0 {name=M6 l=0.5u w=2u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
@@ -121,22 +121,16 @@ C {devices/lab_pin.sym} 880 -600 0 0 {name=l70 lab=out_n}
 C {devices/lab_pin.sym} 920 -570 0 0 {name=l71 lab=esh}
 C {devices/lab_pin.sym} 920 -600 0 0 {name=l72 lab=vss}
 T {clock pair as master, phases swapped} 600 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -450 0 0 {name=M7 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -450 0 0 {name=M7 l=0.13u w=15u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -480 0 0 {name=l73 lab=esd}
 C {devices/lab_pin.sym} 580 -450 0 0 {name=l74 lab=gn}
 C {devices/lab_pin.sym} 620 -420 0 0 {name=l75 lab=ts}
 C {devices/lab_pin.sym} 620 -450 0 0 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -450 0 0 {name=M8 l=0.13u w=30u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -450 0 0 {name=M8 l=0.13u w=25u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -480 0 0 {name=l77 lab=esh}
 C {devices/lab_pin.sym} 780 -450 0 0 {name=l78 lab=gp}
 C {devices/lab_pin.sym} 820 -420 0 0 {name=l79 lab=ts}
 C {devices/lab_pin.sym} 820 -450 0 0 {name=l80 lab=vss}
-T {clear, as master: pulls out_p low} 900 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -450 0 0 {name=M9 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -480 0 0 {name=l81 lab=out_p}
-C {devices/lab_pin.sym} 980 -450 0 0 {name=l82 lab=clr}
-C {devices/lab_pin.sym} 1020 -420 0 0 {name=l83 lab=ts}
-C {devices/lab_pin.sym} 1020 -450 0 0 {name=l84 lab=vss}
 T {tail: 10 units, 1 mA} 600 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -320 0 0 {name=M10 l=0.5u w=2u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 -350 0 0 {name=l85 lab=tst}
@@ -162,7 +156,7 @@ C {devices/lab_pin.sym} 1340 -770 0 0 {name=l98 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1400 -800 0 0 {name=Cw6 model=cparasitic C=3f spiceprefix=X}
 C {devices/lab_pin.sym} 1400 -830 0 0 {name=l99 lab=gn}
 C {devices/lab_pin.sym} 1400 -770 0 0 {name=l100 lab=vss}
-T {enable switch, 20 um: 40 mV at 1 mA; off, the tail's gate stays on nbias and its drain falls to vss} 250 -380 0 0 0.2 0.2 {}
+T {enable switch, 20 um: 40 mV at 1 mA; en is high while counting and not clearing; off, the tail's gate stays on nbias} 250 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -320 0 0 {name=M11 l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -350 0 0 {name=l101 lab=tm}
 C {devices/lab_pin.sym} 280 -320 0 0 {name=l102 lab=en}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {div8buf.sch  always-biased tank buffer with gate for the divide-by-8} -400 -900 0 0 0.4 0.4 {}
+T {div8buf.sch  tank buffer, pass and park pairs, for the divide-by-8} -400 -900 0 0 0.4 0.4 {}
 C {devices/ipin.sym} -400 -800 0 0 {name=p1 lab=tp}
 C {devices/ipin.sym} -400 -760 0 0 {name=p2 lab=tn}
 C {devices/ipin.sym} -400 -720 0 0 {name=p3 lab=gate}
@@ -42,7 +42,7 @@ C {sg13g2_pr/cap_cmim.sym} -200 -190 0 0 {name=C3 model=cap_cmim w=10u l=10u m=1
 C {devices/lab_pin.sym} -200 -220 0 0 {name=l13 lab=vb}
 C {devices/lab_pin.sym} -200 -160 0 0 {name=l14 lab=vss}
 T {input stage, never gated, so the tank load stays fixed} 0 -900 0 0 0.25 0.25 {}
-T {loads: 700 ohm, 0.5 mA gives 0.35 V swing} 0 -860 0 0 0.2 0.2 {}
+T {loads: 700 ohm, 0.4 mA gives 0.28 V, enough to switch both pairs} 0 -860 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -760 0 0 {name=R5 w=0.5e-6 l=1.09e-6 model=rppd body=vss spiceprefix=X b=0}
 C {devices/lab_pin.sym} 0 -790 0 0 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 0 -730 0 0 {name=l16 lab=a_p}
@@ -60,21 +60,21 @@ C {devices/lab_pin.sym} 120 -630 0 0 {name=l23 lab=a_p}
 C {devices/lab_pin.sym} 80 -600 0 0 {name=l24 lab=bn}
 C {devices/lab_pin.sym} 120 -570 0 0 {name=l25 lab=ei}
 C {devices/lab_pin.sym} 120 -600 0 0 {name=l26 lab=vss}
-T {tail: 5 units, 0.5 mA; junction areas from w and ng (pre-layout)} 0 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 -450 0 0 {name=M1 l=0.5u w=2u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
+T {tail: 4 units, 0.4 mA, 0.28 V into two pairs' bases; junction areas from w and ng (pre-layout)} 0 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 -450 0 0 {name=M1 l=0.5u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 -480 0 0 {name=l27 lab=ei}
 C {devices/lab_pin.sym} 40 -450 0 0 {name=l28 lab=nbias}
 C {devices/lab_pin.sym} 80 -420 0 0 {name=l29 lab=vss}
 C {devices/lab_pin.sym} 80 -450 0 0 {name=l30 lab=vss}
-T {gate stage: passes the clock, or parks o_p low and o_n high} 600 -900 0 0 0.25 0.25 {}
-T {loads: 250 ohm, 1.4 mA: 0.35 V at 12.8 GHz into the first stage} 600 -860 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 -760 0 0 {name=R7 w=1e-6 l=0.7e-6 model=rppd body=vss spiceprefix=X b=0}
+T {gate stage: the tail steers between a pass pair and a park pair on the same bases, so the input stage's load stays put} 600 -900 0 0 0.25 0.25 {}
+T {loads: 400 ohm, 0.8 mA: 0.32 V into div8's clock driver bases} 600 -860 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 -760 0 0 {name=R7 w=1e-6 l=1.26e-6 model=rppd body=vss spiceprefix=X b=0}
 C {devices/lab_pin.sym} 600 -790 0 0 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 600 -730 0 0 {name=l32 lab=o_p}
-C {sg13g2_pr/rppd.sym} 700 -760 0 0 {name=R8 w=1e-6 l=0.7e-6 model=rppd body=vss spiceprefix=X b=0}
+C {sg13g2_pr/rppd.sym} 700 -760 0 0 {name=R8 w=1e-6 l=1.26e-6 model=rppd body=vss spiceprefix=X b=0}
 C {devices/lab_pin.sym} 700 -790 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 700 -730 0 0 {name=l34 lab=o_n}
-T {pair, Nx=1} 600 -680 0 0 0.2 0.2 {}
+T {pass pair, Nx=1} 600 -680 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 600 -600 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 620 -630 0 0 {name=l35 lab=o_n}
 C {devices/lab_pin.sym} 580 -600 0 0 {name=l36 lab=a_p}
@@ -85,20 +85,20 @@ C {devices/lab_pin.sym} 720 -630 0 0 {name=l39 lab=o_p}
 C {devices/lab_pin.sym} 680 -600 0 0 {name=l40 lab=a_n}
 C {devices/lab_pin.sym} 720 -570 0 0 {name=l41 lab=eg}
 C {devices/lab_pin.sym} 720 -600 0 0 {name=l42 lab=vss}
-T {pass switch, 16 um: gate high at 1.2 V outruns the park device} 600 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -450 0 0 {name=M2 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pass switch, 8 um: gate at 1.2 V outruns the park switch; 32 um cost the first stage cycles at ss} 600 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -450 0 0 {name=M2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -480 0 0 {name=l43 lab=eg}
 C {devices/lab_pin.sym} 580 -450 0 0 {name=l44 lab=gate}
 C {devices/lab_pin.sym} 620 -420 0 0 {name=l45 lab=tg}
 C {devices/lab_pin.sym} 620 -450 0 0 {name=l46 lab=vss}
-T {park device, 8 um, gate at 0.9 V: takes the tail when gate is low} 800 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -450 0 0 {name=M3 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 -480 0 0 {name=l47 lab=o_p}
+T {park switch, 16 um, gate at 0.9 V, on the park pair's emitters (below 0.8 V): takes the tail when gate is low} 800 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -450 0 0 {name=M3 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 -480 0 0 {name=l47 lab=ep}
 C {devices/lab_pin.sym} 780 -450 0 0 {name=l48 lab=vpark}
 C {devices/lab_pin.sym} 820 -420 0 0 {name=l49 lab=tg}
 C {devices/lab_pin.sym} 820 -450 0 0 {name=l50 lab=vss}
-T {tail: 14 units, 1.4 mA} 600 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -320 0 0 {name=M4 l=0.5u w=2u ng=1 m=14 model=sg13_lv_nmos spiceprefix=X}
+T {tail: 8 units, 0.8 mA} 600 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -320 0 0 {name=M4 l=0.5u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 -350 0 0 {name=l51 lab=tg}
 C {devices/lab_pin.sym} 680 -320 0 0 {name=l52 lab=nbias}
 C {devices/lab_pin.sym} 720 -290 0 0 {name=l53 lab=vss}
@@ -122,3 +122,18 @@ C {devices/lab_pin.sym} 1240 -770 0 0 {name=l64 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1300 -800 0 0 {name=Cw6 model=cparasitic C=3f spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -830 0 0 {name=l65 lab=a_n}
 C {devices/lab_pin.sym} 1300 -770 0 0 {name=l66 lab=vss}
+T {park pair, Nx=1, both collectors on o_p: parked, o_p sits one swing under o_n} 800 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 800 -600 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 820 -630 0 0 {name=l69 lab=o_p}
+C {devices/lab_pin.sym} 780 -600 0 0 {name=l70 lab=a_p}
+C {devices/lab_pin.sym} 820 -570 0 0 {name=l71 lab=ep}
+C {devices/lab_pin.sym} 820 -600 0 0 {name=l72 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 900 -600 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 920 -630 0 0 {name=l73 lab=o_p}
+C {devices/lab_pin.sym} 880 -600 0 0 {name=l74 lab=a_n}
+C {devices/lab_pin.sym} 920 -570 0 0 {name=l75 lab=ep}
+C {devices/lab_pin.sym} 920 -600 0 0 {name=l76 lab=vss}
+T {park gate hold, MIM 10 um square, 150 fF: the gate edge kicked vpark 50 mV for ten cycles} -200 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -200 -50 0 0 {name=C4 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} -200 -80 0 0 {name=l77 lab=vpark}
+C {devices/lab_pin.sym} -200 -20 0 0 {name=l78 lab=vss}

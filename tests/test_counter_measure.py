@@ -150,3 +150,90 @@ def test_idle_levels(tmp_path):
     assert measure.idle_undecided(data, VDIG) == 0
     data["c1"] = np.where(data["time"] < 15e-9, 0.6, data["c1"])
     assert measure.idle_undecided(data, VDIG) == 1
+
+
+def test_ci_cases_residues_and_slow_top():
+    for corner in ("tt", "slow", "fast"):
+        cases = count.ci_cases(corner)
+        residues = sorted(round(f * 16 * 1.25e-9) % 8 for name, f, w, phase, windows in cases
+                          if name.startswith("r"))
+        assert residues == [0, 4]
+        tops = [case for case in cases if case[1] >= 14.0e9]
+        assert len(tops) == (1 if corner == "slow" else 0)
+        assert all(windows == 1 for *_, windows in cases)
+
+
+def test_ci_cases_unknown_corner_fails():
+    with pytest.raises(count.BenchError):
+        count.ci_cases("nokit_typ")
+
+
+# ---- div8 bench (benches/div8/run.py) ----------------------------------------------
+import importlib.util  # noqa: E402
+
+_spec = importlib.util.spec_from_file_location(
+    "div8_run", pathlib.Path(__file__).resolve().parents[1] / "benches/div8/run.py")
+div8run = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(div8run)
+
+
+def div8_record(cycles=27, halve=True, swap=False, set_stage=None):
+    """Ideal divider behind a gated sine: stage k+1 toggles when stage k falls."""
+    time = np.arange(0.0, 8e-9, 1e-12)
+    f = 14e9
+    t0 = div8run.T_OPEN + 0.1e-9
+    phase = 2 * np.pi * f * (time - t0)
+    inside = (time > t0) & (phase < 2 * np.pi * cycles - np.pi / 2)
+    osc = np.where(inside, np.sin(phase - np.pi / 2 + 1e-3), -0.3)
+    above = osc > 0
+    rises = np.zeros(len(time), dtype=int)
+    rises[1:] = np.cumsum(~above[:-1] & above[1:])
+    n = rises.copy()
+    if set_stage is not None:
+        n = n + (1 << set_stage)
+    if not halve:
+        n = n | ((n & 1) << 1)
+    columns = {"osc": osc, "gate": inside * VDIG, "clr": np.zeros(len(time)),
+               "en": np.full(len(time), VDIG)}
+    for k in range(3):
+        bit = (n >> k) & 1
+        if not halve and k == 1:
+            bit = n & 1
+        columns[f"d{k}"] = np.where(bit, 0.4, -0.4)
+        columns[f"c{k}"] = bit * VDIG
+    if swap:
+        columns["c0"], columns["c1"] = columns["c1"].copy(), columns["c0"].copy()
+    data = {"time": time}
+    data.update(columns)
+    return data
+
+
+def test_div8_known_state():
+    figures = div8run.judge(div8_record(27), VDIG)
+    assert figures["osc_cycles"] == 27
+    assert figures["state"] == 3 and figures["state_error"] == 0
+    assert figures["stage_faults"] == 0 and figures["not_cleared"] == 0
+    assert figures["toggles"] == [27, 13, 6]
+
+
+def test_div8_swapped_taps_caught():
+    assert div8run.judge(div8_record(26, swap=True), VDIG)["state_error"] != 0
+    assert div8run.judge(div8_record(25, swap=True), VDIG)["state_error"] != 0
+
+
+def test_div8_stage_that_does_not_divide_caught():
+    assert div8run.judge(div8_record(27, halve=False), VDIG)["stage_faults"] >= 1
+
+
+def test_div8_stage_not_cleared_caught():
+    figures = div8run.judge(div8_record(27, set_stage=1), VDIG)
+    assert figures["not_cleared"] == 1
+
+
+def test_div8_garbled_record_fails(tmp_path):
+    path = tmp_path / "div8.dat"
+    path.write_text("time osc d0\n0 1 2\n1 x 3\n")
+    with pytest.raises(div8run.BenchError):
+        div8run.load(path)
+    with pytest.raises(div8run.BenchError):
+        div8run.load(tmp_path / "absent.dat")

@@ -38,6 +38,19 @@ CASES = [(f"r{r}", 12.8e9 + r * 50e6, 16, 45.0 * r, 1) for r in range(8)]
 CASES.append(("top", 14.0e9, 16, 10.0, 2))
 # on request only: the top frequency with its first window alone
 EXTRA = [("top1", 14.0e9, 16, 10.0, 1)]
+CORNERS = ("tt", "slow", "fast")
+
+
+def ci_cases(corner):
+    """The decks the model bench runs in CI at a corner: windows ending on
+    residues 0 and 4 (the first window after turn-on, about 10 CPU minutes
+    each), and at slow the top frequency's first window (about 14)."""
+    if corner not in CORNERS:
+        raise BenchError(f"unknown corner {corner!r} (one of {', '.join(CORNERS)})")
+    cases = [case for case in CASES if case[0] in ("r0", "r4")]
+    if corner == "slow":
+        cases += [case for case in EXTRA if case[0] == "top1"]
+    return cases
 
 
 class BenchError(RuntimeError):
@@ -232,6 +245,10 @@ def stress_run(setup, case="top", minutes=60):
     text = deck_text(setup, f_osc, w_ref, phase, windows, stress=1)
     folder, values, cpu = simulate(setup, f"stress_{name}", text, minutes)
     print(f"deck stress_{name} done: CPU {cpu:.0f} s", flush=True)
+    # the same deck counts: its windows are judged as in run()
+    result = measure_case(setup, name, f_osc, w_ref, folder, values)
+    result["cpu_s"] = cpu
+    counted = report(summarise(setup, [result]))
     instances = [line for line in text.splitlines() if line.split()[:1] and line.split()[0] in CHAIN]
     if len(instances) != len(CHAIN):
         raise BenchError(f"chain instances not found once each in {DECK}")
@@ -241,4 +258,4 @@ def stress_run(setup, case="top", minutes=60):
     except stress.StressError as error:
         raise BenchError(f"stress: {error}") from None
     raw.unlink()
-    return lines
+    return counted + lines

@@ -142,10 +142,9 @@ XCw1   c1   vss  cparasitic C=20f
 XCw2   c2   vss  cparasitic C=20f
 
 * ---- convergence --------------------------------------------------------------------
-* The cleared state as a starting guess for the six latches; 1 Gohm from
-* every node to ground (without them the operating point does not converge).
-.nodeset v(xdiv8.d0_p)=1.1 v(xdiv8.d0_n)=1.5 v(xdiv8.d1_p)=1.1 v(xdiv8.d1_n)=1.5
-.nodeset v(xdiv8.d2_p)=1.1 v(xdiv8.d2_n)=1.5
+* div8 starts off; its starting guesses for that state sit in the cell.
+* 1 Gohm from every node to ground (without it the operating point does
+* not converge).
 .option rshunt=1e9
 * Gear integration: with trap the slow corner stops on a time step too small
 * in div8buf's input HBT within the first 150 ps. Counting needs no phase

@@ -1,60 +1,83 @@
-* div8.spice  divide-by-8 behind its gated tank buffer
-* ============================================================================
-.include ../../benches/lib/header_tt.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ../../build/cells/bias.spice
-.include ../../build/cells/div8buf.spice
-.include ../../build/cells/cml_div2.spice
-.include ../../build/cells/cml2cmos.spice
+* =============================================================================
+* div8.spice                    divide-by-8 behind its gated tank buffer
+* =============================================================================
+* The tank stand-in (a differential sine through 100 ohm a side, as in the
+* counter bench) drives div8buf; div8 turns on at 1 ns, clears until 2 ns,
+* and div8buf's gate opens at 4.5 ns for n_cyc oscillator cycles through a
+* kit buf_4, as the window drives it. tspc_cnt loads s2. run.py writes the
+* values between the two rules below, runs the deck and measures; with
+* signoff's samples each run is one mismatch sample.
+
+* ---- run values ---------------------------------------------------------------
+.include ../lib/header_tt.spice
+.include ../../build/cells/cells.spice
 .include ../../cells/div8.spice
+.param f_osc = 14.0e9
+.param n_cyc = 28
+* ---- end of run values ----------------------------------------------------------
 
-* ---- supplies and bias --------------------------------------------------------
-.param amp=0.3
-.param f0=12.8e9
-vdd   vdd  0 {vdd}
-vss   vss  0 0
-vdig  vdig 0 {vdig}
-xbias vdig nbias vdd vss bias
+.param swing = 0.42
+.param vsrc  = {1.03*swing}
+.param rsrc  = 100
+.param ton   = 1n
+.param tclr  = 2n
+.param topen = 4.5n
+.param tshut = {topen + n_cyc/f_osc}
+.param tstop = {tshut + 1.5n}
 
-* ---- tank stand-in ------------------------------------------------------------
-* Design stand-in only, as in the qdiv bench; 0.3 V is the smallest swing.
-vtp  tps 0 sin({vdd} {amp} {f0} 0 0 0)
-vtn  tns 0 sin({vdd} {amp} {f0} 0 0 180)
-rtp  tps tp 25
-rtn  tns tn 25
+* ---- supplies and bias: one source a block ------------------------------------------
+Vbias  vddb   0  {vdd}
+Vbuf   vddf   0  {vdd}
+Vdiv   vddd   0  {vdd}
+Vdig   vdig   0  {vdig}
+Vss    vss    0  0
+Vten   vten   0  0.5
+xbias  vdig nbias vddb vss  bias
+* the rest of the chip's 290 tail units hold their gate charge on nbias
+XMten  vten nbias vss vss  sg13_lv_nmos w=2u l=0.5u ng=1 m=290
 
-* ---- controls -----------------------------------------------------------------
-* Logic-level sources with 40 ps edges through kit buffers, as the re-timer
-* and the logic drive them. Clear to 2 ns; window from 3 ns for 4.3 ns,
-* 55 tank cycles, so the three low bits end at a count of 7.
-vclr  clrs  0 pulse(0 {vdig} -1n 40p 40p 2.96n 100n)
-vgate gates 0 pulse(0 {vdig} 3n 40p 40p 4.26n 100n)
-rclr  clrs  clrd  100
-rgate gates gated 100
-xgbuf gate  gated vdig vss sg13g2_buf_1
+* ---- tank stand-in -------------------------------------------------------------
+Vtp    tps    0  sin({vdd} {vsrc} {f_osc} 0 0 0)
+Vtn    tns    0  sin({vdd} {vsrc} {f_osc} 0 0 180)
+Rtp    tps    tp {rsrc}
+Rtn    tns    tn {rsrc}
 
-* ---- buffer, divider and the counter's input --------------------------------------
-xbuf  tp tn gate o_p o_n nbias vdd vss div8buf
-xdiv  o_p o_n clrd vdig s0 s1 s2 nbias vdd vdig vss div8
-* TSPC counter input stands in as one kit inverter until the counter is added.
-xload cnt s2 vdig vss sg13g2_inv_1
+* ---- controls: 40 ps edges through kit buffers, as the logic drives them ----------
+Ven    ens    0  pwl(0 0 {ton} 0 {ton+40p} {vdig})
+Vclr   clrs   0  pwl(0 {vdig} {tclr} {vdig} {tclr+40p} 0)
+Vgate  gates  0  pwl(0 0 {topen} 0 {topen+40p} {vdig} {tshut} {vdig} {tshut+40p} 0)
+xben   en     ens    vdig vss  sg13g2_buf_1
+xbcl   clr    clrs   vdig vss  sg13g2_buf_1
+xbgt   gate   gates  vdig vss  sg13g2_buf_4
+XCwe   en     vss    cparasitic C=20f
+XCwc   clr    vss    cparasitic C=20f
+XCwg   gate   vss    cparasitic C=10f
 
-* ---- convergence ----------------------------------------------------------------
-* The cleared state as a starting guess, and 1 Gohm from every node to ground:
-* without them the operating point of the six latches does not converge.
-.nodeset v(xdiv.d0_p)=1.1 v(xdiv.d0_n)=1.5 v(xdiv.d1_p)=1.1 v(xdiv.d1_n)=1.5
-.nodeset v(xdiv.d2_p)=1.1 v(xdiv.d2_n)=1.5
+* ---- buffer, divider and the counter ------------------------------------------------
+xbuf   tp tn gate o_p o_n nbias vddf vss  div8buf
+xdiv8  o_p o_n clr en c0 c1 c2 nbias vddd vdig vss  div8
+xcnt   c2 clr c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 vdig vss  tspc_cnt
+XCw0   c0     vss    cparasitic C=20f
+XCw1   c1     vss    cparasitic C=20f
+XCw2   c2     vss    cparasitic C=20f
+
 .option rshunt=1e9
+.option method=gear
+.tran {1/(20*f_osc)} {tstop} 0 {1/(20*f_osc)}
+.meas tran i_buf_shut avg i(Vbuf) from=0.5n to={ton}
+.meas tran i_buf_open avg i(Vbuf) from={topen+0.5n} to={tshut}
+.meas tran i_div_off  avg i(Vdiv) from=0.5n to={ton}
+.meas tran i_div_on   avg i(Vdiv) from={topen+0.5n} to={tshut}
 
 .control
-tran 0.39p 10n
-meas tran idd_vdd avg i(vdd) from=4n to=7n
-meas tran idd_vdig avg i(vdig) from=4n to=7n
-let supply_vdd_ma  = -1000 * idd_vdd
-let supply_vdig_ma = -1000 * idd_vdig
-print supply_vdd_ma supply_vdig_ma
-let tank = v(tp) - v(tn)
-linearize tank v(gate) v(clrd) v(s0) v(s1) v(s2)
-wrdata div8.dat tank v(gate) v(clrd) v(s0) v(s1) v(s2)
+run
+let osc = v(o_p) - v(o_n)
+let d0 = v(xdiv8.d0_p) - v(xdiv8.d0_n)
+let d1 = v(xdiv8.d1_p) - v(xdiv8.d1_n)
+let d2 = v(xdiv8.d2_p) - v(xdiv8.d2_n)
+set wr_singlescale
+set wr_vecnames
+wrdata div8.dat osc d0 d1 d2 gate clr en c0 c1 c2
+quit
 .endc
 .end
