@@ -255,7 +255,7 @@ def _load(source):
     return module
 
 
-LOCK_STEP_MHZ = float(os.environ.get("MODEL_LOCK_STEP_MHZ", "20"))
+LOCK_STEP_MHZ = float(os.environ.get("MODEL_LOCK_STEP_MHZ", "10"))   # 65 targets
 
 
 def lock_time(params_path, out):
