@@ -15,11 +15,11 @@ C {devices/ipin.sym} -400 -520 0 0 {name=p7 lab=nbias}
 C {devices/iopin.sym} -400 -480 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -400 -440 0 0 {name=p9 lab=vss}
 T {master latch (I), transparent while tp is high} 0 -700 0 0 0.25 0.25 {}
-T {loads: 106 ohm, 3 mA gives 0.32 V swing} 0 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -560 0 0 {name=R1 w=2e-6 l=0.55e-6 model=rppd body=vss spiceprefix=X b=0}
+T {loads: 106 ohm, 3 mA gives 0.32 V swing; 4 x 1.365 um, five times the area of 2 x 0.55 um, for the kit's rppd mismatch (worst quarter of mismatch sample 2 at tt 1.53 to 1.31 deg)} 0 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -560 0 0 {name=R1 w=4e-6 l=1.365e-6 model=rppd body=vss spiceprefix=X b=0}
 C {devices/lab_pin.sym} 0 -590 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 0 -530 0 0 {name=l2 lab=i_p}
-C {sg13g2_pr/rppd.sym} 100 -560 0 0 {name=R2 w=2e-6 l=0.55e-6 model=rppd body=vss spiceprefix=X b=0}
+C {sg13g2_pr/rppd.sym} 100 -560 0 0 {name=R2 w=4e-6 l=1.365e-6 model=rppd body=vss spiceprefix=X b=0}
 C {devices/lab_pin.sym} 100 -590 0 0 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 100 -530 0 0 {name=l4 lab=i_n}
 T {data pair, Nx=2 for 1.5 mA a device near peak fT} 0 -480 0 0 0.2 0.2 {}
@@ -63,10 +63,10 @@ C {devices/lab_pin.sym} 120 -90 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 120 -120 0 0 {name=l32 lab=vss}
 T {slave latch (Q), transparent while tn is high} 600 -700 0 0 0.25 0.25 {}
 T {loads as master} 600 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 -560 0 0 {name=R3 w=2e-6 l=0.55e-6 model=rppd body=vss spiceprefix=X b=0}
+C {sg13g2_pr/rppd.sym} 600 -560 0 0 {name=R3 w=4e-6 l=1.365e-6 model=rppd body=vss spiceprefix=X b=0}
 C {devices/lab_pin.sym} 600 -590 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 600 -530 0 0 {name=l34 lab=q_p}
-C {sg13g2_pr/rppd.sym} 700 -560 0 0 {name=R4 w=2e-6 l=0.55e-6 model=rppd body=vss spiceprefix=X b=0}
+C {sg13g2_pr/rppd.sym} 700 -560 0 0 {name=R4 w=4e-6 l=1.365e-6 model=rppd body=vss spiceprefix=X b=0}
 C {devices/lab_pin.sym} 700 -590 0 0 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 700 -530 0 0 {name=l36 lab=q_n}
 T {data pair as master} 600 -480 0 0 0.2 0.2 {}
