@@ -114,9 +114,32 @@ def test_unsettled_window_refused():
     record = {"time": time, "ic_p": ic_p, "ic_n": ic_n,
               "tp": 0.9 + (tp - 0.9) * growth, "tn": 0.9 + (tn - 0.9) * growth}
     with pytest.raises(SimulationError):
-        adler.window_strength(record, 0.0, 4)
+        adler.window_strength(record, 0.0, 4, idle=0j)
     record.update(tp=tp, tn=tn)
-    assert adler.window_strength(record, 0.0, 4)["f_lock"] == pytest.approx(16.085e6, rel=2e-3)
+    assert adler.window_strength(record, 0.0, 4, idle=0j)["f_lock"] == \
+        pytest.approx(16.085e6, rel=2e-3)
+
+
+def test_idle_fitted_away_from_the_pulses():
+    # a 7.4 fF and 30 uS idle load on top of a pulse train: fitted between
+    # the pulses, its current taken off, the pulses' f0 component is left
+    w = 2 * math.pi * F0
+    time = np.arange(0, 4 * T_REF + 0.25e-12, 0.5e-12)
+    swing = 0.42 * np.cos(w * time + 1.0)
+    centres = 0.3e-9 + np.arange(4) * T_REF
+    pulses = sum(2e-3 * (np.abs(time - c) < 0.25 / F0) for c in centres)
+    idle_current = 30e-6 * swing + 7.4e-15 * np.gradient(swing, time)
+    ic_p, ic_n = 1e-3 + pulses / 2 + idle_current, 1e-3 - pulses / 2 - idle_current
+    tp, tn = 0.9 + swing, 0.9 - swing
+    record = {"time": time, "ic_p": ic_p, "ic_n": ic_n, "tp": tp, "tn": tn}
+    idle = adler.window_idle(time, ic_p, ic_n, tp, tn, centres, F0, 0.0, 4 * T_REF)
+    assert idle.real == pytest.approx(30e-6, rel=0.02)
+    assert idle.imag == pytest.approx(w * 7.4e-15, rel=0.02)
+    expected = 1e-3 / (8 * math.pi)                 # half of 2 mA, half a period a reference period
+    figures = adler.window_strength(record, 0.0, 4, centres=centres)
+    assert figures["i_f0"] == pytest.approx(expected, rel=0.02)
+    with pytest.raises(ValueError):
+        adler.window_idle(time, ic_p, ic_n, tp, tn, [], F0, 0.0, 4 * T_REF)
 
 
 def test_sense_sources_in_the_loads():

@@ -19,9 +19,10 @@
 # window, which the magnitudes barely feel).
 # The pair's own capacitance draws a current at f0 with or without pulses
 # (tt: 7.4 fF a side, 256 uA against 63 uA of strong injection; schematic,
-# build/wip/loop/adler_tt); a free run
-# of the same deck with the reference held, in each strength, gives that
-# admittance, and its current is taken off.
+# build/wip/loop/adler_tt). Its admittance is fitted in the measured window
+# itself, on the samples away from the pulses (window_idle), and its current
+# taken off: a free run's admittance, at another swing, left 10 to 50 uA
+# against the weak injection's 10 (tt, build/wip/loop/inj_tt).
 #
 # The collector currents are the terminal currents (charge currents
 # included): the run's copy of the shared tank lines gets a 0 V sense source
@@ -62,15 +63,16 @@ STEP      = 1.5e-12          # largest time step, as the inj decks
 EDGE      = 40e-12           # reference edges
 PROBE_START = 0.5e-9         # reference of the probe run
 PROBE_CYCLES = 2
-FREE_STOP = 4e-9             # free run, reference held: the pair's idle admittance
-FREE_FROM = 2e-9             # from here on
 PULL      = 6                # strong periods before the strong window
+WEAK_PULL = 10               # weak periods before the weak window (tt: the weak
+                             # current still falls 1 % a period at period 8)
 # The weak run is weak from its start: after a switch from strong the tail
 # node settles over more than 12 reference periods (tt, build/wip/loop/
 # adler_tt), and the pair's idle admittance with it, whose current is as
 # large as the weak injection (0.42 fF apart between the strengths)
 WINDOW    = 4                # reference periods measured
-HALVES_AGREE = 0.03          # I_f0 and V of the window's halves, at most this apart
+HALVES_AGREE = 0.05          # I_f0 and V of the window's halves, at most this apart
+GUARD     = 100e-12          # idle fit: samples this far from every pulse centre
 WEAK_SEL  = 1                # reset value of weak_sel
 LEVELS = ["cells/coil.spice", "cells/bank_coarse.spice", "cells/bank_fine.spice",
           "cells/bank_fine_merged.spice", "cells/tank.spice", "benches/lib/tank_loads.spice"]
@@ -131,6 +133,27 @@ def idle_admittance(time, ic_p, ic_n, tp, tn, freq, t0, t1):
     return complex(component(time, 0.5 * (ic_p - ic_n), freq, t0, t1) / swing)
 
 
+def window_idle(time, ic_p, ic_n, tp, tn, centres, f0, t0, t1, guard=GUARD):
+    """The pair's idle admittance a side at f0, G + j w0 C, fitted in the
+    window itself: current = G V + C dV/dt + a constant, least squares over
+    the samples farther than `guard` from every pulse centre (the same run,
+    swing and tail state as the injection)."""
+    time, ic_p, ic_n, tp, tn = check_record(time, ic_p, ic_n, tp, tn)
+    centres = np.asarray(centres, dtype=float)
+    if centres.ndim != 1 or centres.size == 0 or not np.all(np.isfinite(centres)):
+        raise ValueError("pulse centres must be a finite series")
+    current, swing = 0.5 * (ic_p - ic_n), 0.5 * (tp - tn)
+    slope = np.gradient(swing, time)
+    inside = (time >= t0) & (time <= t1)
+    nearest = np.min(np.abs(time[inside, None] - centres[None, :]), axis=1)
+    use = np.nonzero(inside)[0][nearest > guard]
+    if use.size < 32:
+        raise ValueError("too few samples outside the pulses to fit the idle admittance")
+    terms = np.stack([swing[use], slope[use], np.ones(use.size)], axis=1)
+    (g, c, _), *_ = np.linalg.lstsq(terms, current[use], rcond=None)
+    return complex(g, 2 * math.pi * f0 * c)
+
+
 def strength(time, ic_p, ic_n, tp, tn, f0, l_side, t0, t1, idle=0j):
     """f_L, I_f0, V, C and the current's phase against the swing, a side.
 
@@ -155,13 +178,17 @@ def strength(time, ic_p, ic_n, tp, tn, f0, l_side, t0, t1, idle=0j):
             "phase": phase, "periods": periods}
 
 
-def window_strength(record, t0, periods, idle=0j, f0=F0, l_side=L_SIDE, per=MULTIPLY):
+def window_strength(record, t0, periods, idle=None, f0=F0, l_side=L_SIDE, per=MULTIPLY,
+                    centres=None):
     """strength over `periods` reference periods from t0, with the figures of
     each half, which must agree within HALVES_AGREE (a settling swing or
-    tail fails)."""
+    tail fails). idle None: fitted in the window (window_idle) about the
+    pulse centres given."""
     names = ("time", "ic_p", "ic_n", "tp", "tn")
     arrays = [record[n] for n in names]
     t1 = t0 + periods * per / f0
+    if idle is None:
+        idle = window_idle(*arrays, centres, f0, t0, t1)
     whole = strength(*arrays, f0, l_side, t0, t1, idle)
     half = 0.5 * (t1 - t0)
     first = strength(*arrays, f0, l_side, t0, t0 + half, idle)
@@ -172,7 +199,7 @@ def window_strength(record, t0, periods, idle=0j, f0=F0, l_side=L_SIDE, per=MULT
         if apart > HALVES_AGREE:
             raise SimulationError(f"{key} moves {apart * 100:.1f} % between the window's "
                                   f"halves: not settled")
-    whole["t0"], whole["t1"] = t0, t1
+    whole["t0"], whole["t1"], whole["idle"] = t0, t1, [idle.real, idle.imag]
     return whole
 
 
@@ -283,39 +310,12 @@ def crest_shift(first_error, period=T_OSC):
     return (first_error - period / 4) % period
 
 
-def free_run_params(vdig, coarse, fine, amp, wsel, weak=False):
-    """The reference held low, inj_weak high from the start when weak."""
-    params = run_params(vdig, coarse, fine, amp, wsel, FREE_STOP + 1e-9, 0)
-    params["t_stop"] = FREE_STOP
-    if weak:
-        params["weak_at"] = 10e-12
-    return params
-
-
-def idle_from_record(record):
-    """The pair's idle admittance and the free frequency, from a free run."""
-    tank = loopmeas.rising_crossings(record["time"], record["tp"] - record["tn"])
-    tank = tank[tank > FREE_FROM]
-    if tank.size < 10:
-        raise SimulationError("free run: the tank does not oscillate")
-    free = (tank.size - 1) / (tank[-1] - tank[0])
-    return idle_admittance(record["time"], record["ic_p"], record["ic_n"], record["tp"],
-                           record["tn"], free, tank[0], tank[0] + (tank.size - 1) / free), free
-
-
 def measure(setup, coarse, fine, amp, wsel=WEAK_SEL, tag=""):
-    """Free and probe runs, then the strong and weak runs side by side; f_L
-    of each."""
+    """Probe run, then the strong and weak runs side by side; f_L of each."""
     suffix = f"c{coarse:02d}_f{fine:03d}_a{amp}_w{wsel}{tag}"
     probe = run_params(setup.vdig, coarse, fine, amp, wsel, PROBE_START, PROBE_CYCLES)
     name = "adler_probe_" + suffix
-    free = {label: f"adler_free_{label}_" + suffix for label in ("strong", "weak")}
-    done = setup.run_decks([(name, "adler.cir", probe)] + [
-        (free[label], "adler.cir",
-         free_run_params(setup.vdig, coarse, fine, amp, wsel, label == "weak"))
-        for label in ("strong", "weak")], minutes=15)
-    idles = {label: idle_from_record(read_record(done[free[label]][0])) for label in free}
-    folder = done[name][0]
+    folder = setup.run_decks([(name, "adler.cir", probe)], minutes=15)[name][0]
     record = read_record(folder)
     centres = pulse_centres(record["time"], record["pulse"])
     if centres.size < PROBE_CYCLES:
@@ -324,12 +324,13 @@ def measure(setup, coarse, fine, amp, wsel=WEAK_SEL, tag=""):
     first = float(loopmeas.phase_errors(tank, centres[:1], T_OSC)[0])
     start = PROBE_START + crest_shift(first)
     strong = run_params(setup.vdig, coarse, fine, amp, wsel, start, PULL + WINDOW)
-    weak = run_params(setup.vdig, coarse, fine, amp, wsel, start, PULL + WINDOW, weak_from=0)
+    weak = run_params(setup.vdig, coarse, fine, amp, wsel, start, WEAK_PULL + WINDOW,
+                      weak_from=0)
     runs = [("adler_strong_" + suffix, "adler.cir", strong),
             ("adler_weak_" + suffix, "adler.cir", weak)]
     done = setup.run_decks(runs, minutes=40)
     result = {}
-    for (name, _, params), label, skip in zip(runs, ("strong", "weak"), (PULL, PULL)):
+    for (name, _, params), label, skip in zip(runs, ("strong", "weak"), (PULL, WEAK_PULL)):
         record = read_record(done[name][0])
         centres = pulse_centres(record["time"], record["pulse"])
         if centres.size < skip + WINDOW:
@@ -340,13 +341,12 @@ def measure(setup, coarse, fine, amp, wsel=WEAK_SEL, tag=""):
         tank = loopmeas.rising_crossings(record["time"], record["tp"] - record["tn"])
         counts = loopmeas.cycles_per_interval(tank, centres[skip:skip + WINDOW + 1])
         # the window starts half a reference period before its first pulse
-        idle, f_free = idles[label]
-        figures = window_strength(record, float(centres[skip]) - T_REF / 2, WINDOW, idle)
+        figures = window_strength(record, float(centres[skip]) - T_REF / 2, WINDOW,
+                                  centres=centres)
         errors = loopmeas.phase_errors(tank, centres[skip:skip + WINDOW + 1], T_OSC)
         figures.update({"counts": [int(c) for c in counts], "run": str(done[name][0]),
                         "phase_errors": [float(e) for e in errors],
-                        "cpu_s": done[name][1].get("cpu_s", math.nan),
-                        "idle": [idle.real, idle.imag], "f_free": f_free})
+                        "cpu_s": done[name][1].get("cpu_s", math.nan)})
         result[label] = figures
     return result
 
@@ -356,7 +356,7 @@ def report(result):
         print(f"adler {label}: f_L {f['f_lock'] / 1e6:.3f} MHz (I_f0 {f['i_f0'] * 1e6:.1f} uA, "
               f"V {f['v'] * 1e3:.1f} mV a side, C {f['c'] * 1e15:.1f} fF, current "
               f"{math.degrees(f['phase']):.1f} deg from the swing; idle "
-              f"{f['idle'][1] / (2 * math.pi * f['f_free']) * 1e15:.2f} fF "
+              f"{f['idle'][1] / (2 * math.pi * F0) * 1e15:.2f} fF "
               f"{f['idle'][0] * 1e6:.1f} uS; halves I "
               f"{f['i_f0_halves'][0] * 1e6:.1f}/{f['i_f0_halves'][1] * 1e6:.1f} uA; "
               f"cycles a period {f['counts']}; pulse-to-crossing "

@@ -879,7 +879,7 @@ def netlist_digest(root=ROOT):
     return digest.hexdigest()
 
 
-ADLER_KEYS = ("f_lock", "i_f0", "v", "c", "phase", "f_free")
+ADLER_KEYS = ("f_lock", "i_f0", "v", "c", "phase")
 STRENGTHS  = ("strong", "weak")
 
 
