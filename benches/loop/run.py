@@ -1065,8 +1065,13 @@ def bench_transistor(setup):
 
 
 def bench_settling(setup):
-    coarse, curve, code, injection, _ = fits(setup)
-    settling_run(setup, coarse, curve, injection)
+    """The settling run alone on the corner's characterisation (LOOP_PLANT:
+    another folder of characterisations, for design runs)."""
+    plant = pathlib.Path(os.environ.get("LOOP_PLANT", PLANT))
+    coarse, curve, code, injection, amp, strengths = read_characterisation(setup, plant)
+    print(f"* characterisation {plant}/{setup.corner}: coarse {coarse}, fine {code}, "
+          f"tail DAC code {amp}")
+    settling_run(setup, coarse, curve, with_weak(injection, strengths["weak"]))
 
 
 def bench_replay(folder):
