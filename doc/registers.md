@@ -181,13 +181,14 @@ the smoke run of tests/logic/run_cosim_smoke.sh read them back).
 | centring, after lock       | 24 dead a code inside, 8 signed and the transit a code past each edge, 8 a code walked, 24 at the middle | 1.0 to 1.9 us | 2 to 3 codes dead; lock high throughout |
 
 The function test's nominal plant (null 1.5 codes from the search's end)
-locks 2682 ns after rst_n; the re-centre case locks at 3107 ns; a slip of 12
-cycles at turn-on, at 2727 ns (tests/logic/run_function.sh on this RTL).
-Against the plant model at each corner's parameters the logic bench's sweep
-reads a worst lock time of 3.308 us over 684 sweep runs (benches/logic/run.sh),
-and at the end of a 2 us hold past lock the held code lies within 0.51 fine
-codes of the null (0.50 tt, 0.49 slow, 0.51 fast; the last centring step
-comes at most 1.63 us after lock; plant model, run build/wip/centring/bench).
+locks 2692 ns after rst_n; the re-centre case locks at 3347 ns; a slip of 12
+cycles at turn-on, at 2737 ns (tests/logic/run_function.sh on the RTL of
+commit 596337c). Against the plant model at each corner's parameters the
+logic bench's sweep over 12.48 to 13.12 GHz reads a worst lock time of
+3.168 us over 1161 sweep runs (3.076 tt, 3.095 slow, 3.168 fast; run
+build/wip/logic/bench2), and at the end of a 2 us hold past lock the held
+code lies within 0.51 fine codes of the null (0.49 tt, 0.51 slow, 0.49
+fast).
 
 ## 4. Conventions
 
