@@ -175,6 +175,50 @@ def test_coarse_lsb_takes_larger_neighbour_in_both_orders():
     assert measure.coarse_lsb(bands, 0) == pytest.approx(40e6)
 
 
+# ---- fine steps from static runs -----------------------------------------------
+
+def test_fine_steps_known_answer_and_sign():
+    freq = {0: 12.8010e9, 1: 12.8002e9, 63: 12.7500e9, 64: 12.7493e9}
+    steps = measure.fine_steps(freq, (0, 63))
+    assert steps[0] == (0, pytest.approx(-0.8e6, abs=1e3))
+    assert steps[1] == (63, pytest.approx(-0.7e6, abs=1e3))
+    # a step twice as large reads twice as large, and a rising one reads positive
+    doubled = measure.fine_steps({0: 12.8010e9, 1: 12.7994e9}, (0,))
+    assert doubled[0][1] == pytest.approx(-1.6e6, abs=1e3)
+    rising = measure.fine_steps({0: 12.8002e9, 1: 12.8010e9}, (0,))
+    assert rising[0][1] == pytest.approx(0.8e6, abs=1e3)
+
+
+def test_fine_steps_missing_or_garbled_fails():
+    with pytest.raises(ValueError):
+        measure.fine_steps({0: 12.8e9}, (0,))
+    with pytest.raises(ValueError):
+        measure.fine_steps({0: 12.8e9, 1: float("nan")}, (0,))
+    with pytest.raises(ValueError):
+        measure.fine_steps({0: 12.8e9, 1: 0.0}, (0,))
+    with pytest.raises(ValueError):
+        measure.fine_steps({0: 12.8e9, 1: 12.79e9}, ())
+
+
+def test_largest_vce_over_runs_in_both_orders():
+    runs = [("band_c00_f000", {"vce": [("q1", 1.465), ("q2", 1.40)]}),
+            ("code_063", {"vce": [("q1", 1.322)]}),
+            ("band_c40_f128", {"vce": [("q2", 1.30)]})]
+    assert measure.largest_vce(runs) == (pytest.approx(1.465), "q1", "band_c00_f000")
+    assert measure.largest_vce(runs[::-1]) == (pytest.approx(1.465), "q1", "band_c00_f000")
+
+
+def test_largest_vce_garbled_fails():
+    with pytest.raises(ValueError):
+        measure.largest_vce([])
+    with pytest.raises(ValueError):
+        measure.largest_vce([("a", {"vce": []})])
+    with pytest.raises(ValueError):
+        measure.largest_vce([("a", {"vce": [("q1", float("nan"))]})])
+    with pytest.raises(KeyError):
+        measure.largest_vce([("a", {"lv": []})])
+
+
 # ---- simulator output ----------------------------------------------------------
 
 def test_read_measures_and_missing():
@@ -247,6 +291,28 @@ def test_extremes_known_answer_and_order():
     assert merged[0] == ("m1", 1.3, "gd")
     merged_r = measure.merge_extremes([[("m1", 1.3, "gd"), ("m2", 0.5, "ds")], [("m1", 1.0, "gs")]])
     assert merged_r[0] == ("m1", 1.3, "gd")
+
+
+def test_floors_known_answer_and_both_orders():
+    t = np.linspace(0, 1e-9, 101)
+    columns = {"sw": 0.1 + 0.05 * np.sin(2e10 * t), "drv": np.full_like(t, -0.012),
+               "tp": np.full_like(t, 1.5)}
+    low = measure.floors(columns)
+    assert low[0] == ("drv", pytest.approx(-0.012))
+    assert low[1] == ("sw", pytest.approx(0.05, abs=1e-3))
+    merged = measure.merge_floors([[("a", -0.01), ("b", 0.2)], [("a", 0.03), ("b", -0.05)]])
+    assert merged == [("b", -0.05), ("a", -0.01)]
+    merged_r = measure.merge_floors([[("a", 0.03), ("b", -0.05)], [("a", -0.01), ("b", 0.2)]])
+    assert merged_r == merged
+
+
+def test_floors_garbled_fails():
+    with pytest.raises(ValueError):
+        measure.floors({})
+    with pytest.raises(ValueError):
+        measure.merge_floors([[("a", float("nan"))]])
+    with pytest.raises(ValueError):
+        measure.merge_floors([])
 
 
 def test_read_columns_garbled_fails(tmp_path):

@@ -133,6 +133,40 @@ def coarse_lsb(bands, code):
     return max(near)
 
 
+# ---- fine steps ----------------------------------------------------------------
+
+def fine_steps(freq, lows):
+    """f(n + 1) - f(n) for each n in lows, from static runs at every code
+    (freq maps code to Hz). A higher code adds capacitance, so a working
+    bank gives negative steps; the sign is kept."""
+    steps = []
+    for low in lows:
+        for code in (low, low + 1):
+            if code not in freq:
+                raise ValueError(f"no run at fine code {code}")
+            if not (math.isfinite(freq[code]) and freq[code] > 0):
+                raise ValueError(f"fine code {code}: frequency {freq[code]!r}")
+        steps.append((low, freq[low + 1] - freq[low]))
+    if not steps:
+        raise ValueError("no fine step asked for")
+    return steps
+
+
+def largest_vce(runs):
+    """Largest Vce over runs: (volts, device, run) from (run, extremes) pairs,
+    extremes as extremes() gives them."""
+    best = None
+    for run, found in runs:
+        for device, value in found["vce"]:
+            if not math.isfinite(value):
+                raise ValueError(f"{run}: Vce of {device} is {value!r}")
+            if best is None or value > best[0]:
+                best = (value, device, run)
+    if best is None:
+        raise ValueError("no Vce in any run")
+    return best
+
+
 # ---- simulator output ----------------------------------------------------------
 
 MEASURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)(\s|$)")
@@ -283,7 +317,29 @@ def extremes(columns, devices, start_index=0):
         lv.append((path, best, pair))
     lv.sort(key=lambda row: -row[1])
     vce.sort(key=lambda row: -row[1])
-    return {"vce": vce, "vce_max": vce[0][1], "lv": lv}
+    return {"vce": vce, "vce_max": vce[0][1], "lv": lv, "floor": floors(columns, start_index)}
+
+
+def floors(columns, start_index=0):
+    """Lowest voltage of each node against vss, lowest first."""
+    rows = [(node, float(np.min(np.asarray(wave)[start_index:]))) for node, wave in columns.items()]
+    if not rows:
+        raise ValueError("no node to read")
+    rows.sort(key=lambda row: row[1])
+    return rows
+
+
+def merge_floors(tables):
+    """Per node, the lowest figure over several runs, lowest first."""
+    low = {}
+    for table in tables:
+        for node, value in table:
+            if not math.isfinite(value):
+                raise ValueError(f"node {node}: {value!r}")
+            low[node] = min(value, low.get(node, value))
+    if not low:
+        raise ValueError("no node in any run")
+    return sorted(low.items(), key=lambda row: row[1])
 
 
 def device_extremes(run, name, saves, devices, start=0.0):

@@ -10,6 +10,7 @@ import pathlib
 import shutil
 import subprocess
 import sys
+import threading
 import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -42,15 +43,22 @@ CODES      = os.environ.get("OSC_CODES")
 # over 3.9 to 4.8 cycles. Against a window of 0.35 to 0.9 ns (the sign-off run
 # of 33c8b06 read again from its waveforms) the rows move by at most 2.5
 # points of overlap, 6.5 MHz of band edge and 1.5 % of coarse step, at slow,
-# where the frequency still creeps up as the swing settles; 28 % less CPU.
+# where the frequency still creeps up as the swing settles. The two ends
+# stay two runs: with every unit switched mid-run the fx rails hold the
+# units' charge for nanoseconds (doc/failures/osc-band-switch-mid-run.md).
+# Every band run records the tank's devices: the swing, and so Vce, grows
+# with frequency.
 BAND_STOP, BAND_A      = 0.66e-9, (0.3e-9, 0.65e-9)
 BAND_CYCLES            = 3
-# fine step and loading: one unit switched on at STEP_SWITCH
-STEP_STOP, STEP_SWITCH = 3.6e-9, 1.9e-9
-STEP_A, STEP_B         = (0.5e-9, 1.85e-9), (2.25e-9, 3.6e-9)
-# loading and device extremes: no switch, the frequency over STEP_A, the
-# swing from LOAD_SWING on
-LOAD_STOP, LOAD_SWING  = 1.9e-9, 1.0e-9
+# fine step: static runs at code and code + 1, both read over STEP_A, so the
+# swing's creep is the same in both and drops out of the difference, and
+# the fx rails have settled on each code (a unit switched mid-run reads the
+# step before they recover). The code-63 run is the lock-loading point.
+STEP_STOP, STEP_A      = 1.9e-9, (0.5e-9, 1.85e-9)
+STEP_CODES             = (0, 63, 127)
+# loading and device extremes: the swing from LOAD_SWING on
+LOAD_SWING             = 1.0e-9
+LOAD_CODE              = 63
 # amplitude calibration: clk_lg rises at CAL_EDGE, amp_hi read at CAL_READ
 # (the latch resolves in up to 0.5 ns with its inputs near vdig)
 CAL_STOP, CAL_EDGE, CAL_READ = 4.35e-9, 3.3e-9, 4.3e-9
@@ -192,23 +200,42 @@ def deck(conf, name, coarse, amp, loading, stop, fine, switch=None, saves=(), ca
 
 # ---- simulation ----------------------------------------------------------------
 
-def simulate(conf, name, text, wanted):
+CPU_TOTAL = {"s": 0.0, "decks": 0}
+CPU_LOCK = threading.Lock()
+
+
+def simulate(conf, name, text, wanted, saves=()):
+    """One deck in ngspice; its CPU time from the process's own rusage (the
+    log's analysis time is wall time, which a loaded machine stretches)."""
     run = conf["run"]
     (run / f"{name}.cir").write_text(text)
     for old in run.glob(f"{name}.*"):
         if old.suffix != ".cir":
             old.unlink()
     start = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=run,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (run / f"{name}.log").write_text(result.stdout)
-    if result.returncode != 0:
-        raise RuntimeError(f"{name}: ngspice exit {result.returncode}")
-    values = measure.read_measures(result.stdout, wanted)
-    cpu = measure.cpu_seconds(result.stdout)
-    sys.stderr.write(f"deck {name} done: {cpu:.0f} s CPU, {time.monotonic() - start:.0f} s wall\n")
+    with open(run / f"{name}.log", "w") as log:
+        proc = subprocess.Popen(["ngspice", "-b", f"{name}.cir"], cwd=run,
+                                stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    with CPU_LOCK:
+        CPU_TOTAL["s"] += cpu
+        CPU_TOTAL["decks"] += 1
+        total = CPU_TOTAL["s"]
+    sys.stderr.write(f"deck {name} done: {cpu:.0f} s CPU, {time.monotonic() - start:.0f} s wall; "
+                     f"bench {total / 60:.1f} CPU minutes so far\n")
+    sys.stderr.flush()
+    if proc.returncode != 0:
+        raise RuntimeError(f"{name}: ngspice exit {proc.returncode}")
+    output = (run / f"{name}.log").read_text(errors="replace")
+    values = measure.read_measures(output, wanted)
+    measure.cpu_seconds(output)   # the analysis ran to its end
     time_s, vd = measure.read_wrdata(run / f"{name}.vd")
-    return values, time_s, vd, cpu
+    extremes = None
+    if saves:
+        extremes = measure.device_extremes(run, name, saves, conf["devices"], SWING_FROM)
+    return values, time_s, vd, cpu, extremes
 
 
 SWING = ["tp_max", "tp_min", "tn_max", "tn_min"]
@@ -219,54 +246,25 @@ def swing(values):
                0.5 * (values["tn_max"] - values["tn_min"]))
 
 
-def band_edge(conf, coarse, fine, amp):
+def band_edge(conf, coarse, fine, amp, saves, stop=BAND_STOP, swing_from=SWING_FROM):
+    """Frequency over BAND_A, swing and device extremes at one band edge."""
     name = f"band_c{coarse:02d}_f{fine:03d}"
-    text = deck(conf, name, coarse, amp, "lock", BAND_STOP, fine)
-    values, t, vd, cpu = simulate(conf, name, text, SWING)
-    return {"coarse": coarse, "fine": fine,
+    text = deck(conf, name, coarse, amp, "lock", stop, fine, saves=saves, swing_from=swing_from)
+    values, t, vd, cpu, extremes = simulate(conf, name, text, SWING, saves)
+    return {"name": name, "coarse": coarse, "fine": fine,
             "freq": measure.frequency(t, vd, *BAND_A, min_cycles=BAND_CYCLES),
-            "swing": swing(values), "cpu": cpu}
+            "swing": swing(values), "cpu": cpu, "extremes": extremes}
 
 
-def step_point(conf, name, coarse, amp, code, loading="lock", saves=(), reference=False):
-    """Frequency at code and at code + 1 (one unit switched on) in one run.
-
-    The tank's frequency still creeps by a few MHz while its swing settles,
-    so with reference=True a second run at the same code with no switch
-    gives the creep between the two windows, and the step is taken less it.
-    """
-    text = deck(conf, name, coarse, amp, loading, STEP_STOP, code, STEP_SWITCH, saves,
-                swing_from=STEP_B[0])
-    values, t, vd, cpu = simulate(conf, name, text, SWING)
-    before = measure.frequency(t, vd, *STEP_A, min_cycles=12)
-    after = measure.frequency(t, vd, *STEP_B, min_cycles=12)
-    creep = 0.0
-    if reference:
-        text = deck(conf, name + "_ref", coarse, amp, loading, STEP_STOP, code, None,
-                    swing_from=STEP_B[0])
-        _, t_ref, vd_ref, cpu_ref = simulate(conf, name + "_ref", text, SWING)
-        creep = (measure.frequency(t_ref, vd_ref, *STEP_B, min_cycles=12)
-                 - measure.frequency(t_ref, vd_ref, *STEP_A, min_cycles=12))
-        cpu += cpu_ref
-    row = {"name": name, "coarse": coarse, "code": code, "loading": loading, "before": before,
-           "after": after, "step": after - before - creep, "creep": creep,
-           "swing": swing(values), "cpu": cpu}
-    if saves:
-        row["extremes"] = measure.device_extremes(conf["run"], name, saves, conf["devices"],
-                                                  SWING_FROM)
-    return row
-
-
-def load_point(conf, name, coarse, amp, code, loading, saves):
-    """Frequency, swing and every device's terminal extremes at one code."""
-    text = deck(conf, name, coarse, amp, loading, LOAD_STOP, code, None, saves,
+def code_point(conf, name, coarse, amp, code, loading, saves):
+    """Frequency over STEP_A, swing from LOAD_SWING and every device's
+    terminal extremes at one static code."""
+    text = deck(conf, name, coarse, amp, loading, STEP_STOP, code, None, saves,
                 swing_from=LOAD_SWING)
-    values, t, vd, cpu = simulate(conf, name, text, SWING)
+    values, t, vd, cpu, extremes = simulate(conf, name, text, SWING, saves)
     return {"name": name, "coarse": coarse, "code": code, "loading": loading,
-            "before": measure.frequency(t, vd, *STEP_A, min_cycles=12),
-            "swing": swing(values), "cpu": cpu,
-            "extremes": measure.device_extremes(conf["run"], name, saves, conf["devices"],
-                                                SWING_FROM)}
+            "freq": measure.frequency(t, vd, *STEP_A, min_cycles=12),
+            "swing": swing(values), "cpu": cpu, "extremes": extremes}
 
 
 def calibrate(conf):
@@ -277,7 +275,7 @@ def calibrate(conf):
         name = f"cal_a{trial}"
         text = deck(conf, name, MID_COARSE, trial, "lock", CAL_STOP, MID_FINE, cal=True,
                     swing_from=CAL_EDGE - 1e-9)
-        values, _, _, used = simulate(conf, name, text, SWING + ["amp_hi"])
+        values, _, _, used, _ = simulate(conf, name, text, SWING + ["amp_hi"])
         high = measure.logic_level(values["amp_hi"], conf["vdig"])
         trials.append((trial, high, swing(values)))
         cpu += used
@@ -290,7 +288,7 @@ def calibrate(conf):
     name = f"cal_a{code}"
     text = deck(conf, name, MID_COARSE, code, "lock", CAL_STOP, MID_FINE, cal=True,
                 swing_from=CAL_EDGE - 1e-9)
-    values, _, _, used = simulate(conf, name, text, SWING + ["amp_hi"])
+    values, _, _, used, _ = simulate(conf, name, text, SWING + ["amp_hi"])
     return code, trials, swing(values), cpu + used
 
 
@@ -305,47 +303,63 @@ def sweep_codes():
     return list(range(low, high))
 
 
+def band_jobs(codes):
+    """(coarse, fine) of every band run, the range ends first: coarse 0 at
+    fine 0 is the top band, run to STEP_STOP."""
+    jobs = [(c, f) for c in codes for f in (0, FINE_UNITS)]
+    for end in ((0, 0), (COARSE - 1, FINE_UNITS)):
+        if end in jobs:
+            jobs.remove(end)
+    return [(0, 0), (COARSE - 1, FINE_UNITS)] + jobs
+
+
 def main():
     conf = settings()
     prepare(conf)
     started = time.monotonic()
+    saves = measure.saved_nodes(conf["devices"])
 
     code, trials, swing_cal, cal_cpu = calibrate(conf)
     sys.stderr.write("calibration: " + ", ".join(
         f"code {t} amp_hi {h} swing {s:.3f} V" for t, h, s in trials) + f"; result {code}\n")
 
+    def band(cf):
+        coarse, fine = cf
+        if (coarse, fine) == (0, 0):
+            return band_edge(conf, 0, 0, code, saves, STEP_STOP, LOAD_SWING)
+        return band_edge(conf, coarse, fine, code, saves)
+
+    codes = sweep_codes()
     with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
-        codes = sweep_codes()
-        ends = [] if codes[0] == 0 and codes[-1] == COARSE - 1 else [(0, 0), (COARSE - 1, FINE_UNITS)]
-        jobs = [(c, f) for c in codes for f in (0, FINE_UNITS)] + ends
-        points = list(pool.map(lambda cf: band_edge(conf, cf[0], cf[1], code), jobs))
-        bands = [{"coarse": c, "top": points[2 * k]["freq"], "bottom": points[2 * k + 1]["freq"],
-                  "swing": min(points[2 * k]["swing"], points[2 * k + 1]["swing"]),
-                  "cpu": points[2 * k]["cpu"] + points[2 * k + 1]["cpu"]}
-                 for k, c in enumerate(codes)]
+        points = {(p["coarse"], p["fine"]): p for p in pool.map(band, band_jobs(codes))}
+        bands = [{"coarse": c, "top": points[(c, 0)]["freq"],
+                  "bottom": points[(c, FINE_UNITS)]["freq"],
+                  "swing": min(points[(c, 0)]["swing"], points[(c, FINE_UNITS)]["swing"])}
+                 for c in codes]
         edges = [(b["bottom"], b["top"]) for b in bands]
         overlap, worst = measure.least_overlap(edges)
         worst = codes[worst]
-        band = codes[measure.band_holding(edges, TARGET)]
-        freqs = [p["freq"] for p in points]
-        saves = measure.saved_nodes(conf["devices"])
-        jobs = [pool.submit(step_point, conf, f"step_{low:03d}", band, code, low, reference=True)
-                for low in (0, 63, FINE_UNITS - 1)]
-        jobs.append(pool.submit(load_point, conf, "load_search", band, code, MID_FINE,
-                                "search", saves))
-        jobs.append(pool.submit(load_point, conf, "load_lock", band, code, MID_FINE,
-                                "lock", saves))
-        jobs.append(pool.submit(load_point, conf, "top_band", 0, code, 0, "lock", saves))
-        rows = [job.result() for job in jobs]
-    steps, search, lock, top = rows[:3], rows[3], rows[4], rows[5]
+        held = codes[measure.band_holding(edges, TARGET)]
+        fine = sorted({n for low in STEP_CODES for n in (low, low + 1)})
+        jobs = {n: pool.submit(code_point, conf, f"code_{n:03d}", held, code, n, "lock", saves)
+                for n in fine}
+        jobs["search"] = pool.submit(code_point, conf, f"search_{LOAD_CODE:03d}", held, code,
+                                     LOAD_CODE, "search", saves)
+        rows = {key: job.result() for key, job in jobs.items()}
+    search, lock, top = rows["search"], rows[LOAD_CODE], points[(0, 0)]
+    steps = [{"code": n, "step": step} for n, step in measure.fine_steps(
+        {n: rows[n]["freq"] for n in fine}, STEP_CODES)]
 
     worst_step = max(steps, key=lambda r: abs(r["step"]))
-    at = codes.index(band)
+    at = codes.index(held)
     fine_range = bands[at]["top"] - bands[at]["bottom"]
     lsb = measure.coarse_lsb(edges, at)
-    vce = max(r["extremes"]["vce_max"] for r in (search, lock))
-    lv = measure.merge_extremes([r["extremes"]["lv"] for r in (search, lock, top)])
+    runs = list(points.values()) + list(rows.values())
+    vce, vce_device, vce_run = measure.largest_vce([(r["name"], r["extremes"]) for r in runs])
+    lv = measure.merge_extremes([r["extremes"]["lv"] for r in runs])
     lv_max = max(v for _, v, _ in lv)
+    floor = measure.merge_floors([r["extremes"]["floor"] for r in runs])
+    freqs = [p["freq"] for p in points.values()]
 
     with open(conf["run"] / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -356,8 +370,15 @@ def main():
     with open(conf["run"] / "lv_extremes.txt", "w") as handle:
         for device, value, pair in lv:
             handle.write(f"{device:60s} {value:.4f} {pair}\n")
+    with open(conf["run"] / "node_floor.txt", "w") as handle:
+        for node, value in floor:
+            handle.write(f"{node:60s} {value:.4f}\n")
+    with open(conf["run"] / "vce_runs.txt", "w") as handle:
+        for r in sorted(runs, key=lambda r: r["name"]):
+            device, value = r["extremes"]["vce"][0]
+            handle.write(f"{r['name']:16s} {device:40s} {value:.4f}\n")
 
-    cpu = cal_cpu + sum(p["cpu"] for p in points) + sum(r["cpu"] for r in rows)
+    shift = search["freq"] - lock["freq"]
     print(f"fmin_ghz = {min(freqs) / 1e9:.4f}")
     print(f"fmax_ghz = {max(freqs) / 1e9:.4f}")
     print(f"overlap_min_pct = {100 * overlap:.2f}")
@@ -369,26 +390,31 @@ def main():
     print(f"amp_code = {code}")
     print(f"swing_v = {swing_cal:.4f}")
     print(f"swing_lock_v = {lock['swing']:.4f}")
-    print(f"load_shift_mhz = {(search['before'] - lock['before']) / 1e6:.4f}")
-    print(f"load_shift_steps = {abs(search['before'] - lock['before']) / abs(worst_step['step']):.3f}")
+    print(f"load_shift_mhz = {shift / 1e6:.4f}")
+    print(f"load_shift_steps = {abs(shift) / abs(worst_step['step']):.3f}")
     print(f"vce_max_v = {vce:.4f}")
     print(f"vce_top_band_v = {top['extremes']['vce_max']:.4f}")
     print(f"swing_top_band_v = {top['swing']:.4f}")
     print(f"lv_max_v = {lv_max:.4f}")
-    print(f"cpu_min = {cpu / 60:.2f}")
+    print(f"node_min_v = {floor[0][1]:.4f}")
+    print(f"cpu_min = {CPU_TOTAL['s'] / 60:.2f}")
     if CODES:
         sys.stderr.write(f"design run: coarse codes {CODES} only, with the edges of 0 and 63\n")
     sys.stderr.write(
-        f"band holding 12.8 GHz: {band}; least overlap at codes {worst} and {worst + 1}; "
+        f"band holding 12.8 GHz: {held}; least overlap at codes {worst} and {worst + 1}; "
         f"fine steps " + ", ".join(f"{r['code']}->{r['code'] + 1}: {r['step'] / 1e6:+.3f} MHz"
                                    for r in steps)
-        + " (creep between the windows taken off: "
-        + ", ".join(f"{r['creep'] / 1e6:+.3f}" for r in steps) + " MHz)"
-        + f"; search {search['before'] / 1e9:.6f} GHz, lock {lock['before'] / 1e9:.6f} GHz"
-        + f"; wall {(time.monotonic() - started) / 60:.1f} min\n")
+        + " (static runs at each code, read over 0.5 to 1.85 ns)"
+        + f"; search {search['freq'] / 1e9:.6f} GHz, lock {lock['freq'] / 1e9:.6f} GHz;"
+        + f" both at fine {LOAD_CODE}; wall {(time.monotonic() - started) / 60:.1f} min\n")
+    sys.stderr.write(f"largest Vce: {vce:.4f} V, {vce_device} in {vce_run}; CPU "
+                     f"{CPU_TOTAL['s'] / 60:.1f} minutes over {CPU_TOTAL['decks']} decks\n")
     sys.stderr.write("LV extremes (largest voltage across two terminals, top 12):\n")
     for device, value, pair in lv[:12]:
         sys.stderr.write(f"  {device:56s} {value:.4f} V {pair}\n")
+    sys.stderr.write("lowest device nodes against vss (lowest 6):\n")
+    for node, value in floor[:6]:
+        sys.stderr.write(f"  {node:56s} {value:.4f} V\n")
 
 
 if __name__ == "__main__":

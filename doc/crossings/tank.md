@@ -85,3 +85,15 @@ with res and cap bcs; ff at 1.575 V, -40 C with res and cap wcs), for want
 of time; the fine step and the band sweep at the crossings; the whole band
 sweep of 64 codes at any corner (the design runs swept 10 codes about
 12.8 GHz and the two range ends).
+
+## Vce and LV over every run of the bench
+
+The osc bench records every device's terminals in each of its runs: the
+128 band-edge runs (from 0.35 ns on; the top band, coarse 0 at fine 0, runs
+to 1.9 ns), the six static fine-code runs and the search-loading run, and
+takes vce_max_v and lv_max_v over all of them. Design run at tt of the bench
+so built (schematic; cells of the working tree at 11:07 UTC, with the
+divider revision's div8buf and cml2cmos; build/wip/osc/new_tt): Vce 1.4155 V,
+injpair's xq1 at the top band (1.4098 V at coarse 1; swing 0.529 V a side
+at the top band against 0.413 V at the band holding 12.8 GHz), where the
+search and lock runs alone had read 1.322 V; LV 1.263 V, in osc_core.
