@@ -22,24 +22,24 @@ C {devices/lab_pin.sym} 0 -530 0 0 {name=l2 lab=i_p}
 C {sg13g2_pr/rppd.sym} 100 -560 0 0 {name=R2 w=4e-6 l=1.365e-6 model=rppd body=vss spiceprefix=X b=0}
 C {devices/lab_pin.sym} 100 -590 0 0 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 100 -530 0 0 {name=l4 lab=i_n}
-T {data pair, Nx=2 for 1.5 mA a device near peak fT} 0 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 -400 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=2}
+T {data pair, each device two Nx=1 (Q1b, Q2b at right) for 1.5 mA near peak fT} 0 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 -400 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 20 -430 0 0 {name=l5 lab=i_n}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l6 lab=q_n}
 C {devices/lab_pin.sym} 20 -370 0 0 {name=l7 lab=emd}
 C {devices/lab_pin.sym} 20 -400 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 100 -400 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 100 -400 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 120 -430 0 0 {name=l9 lab=i_p}
 C {devices/lab_pin.sym} 80 -400 0 0 {name=l10 lab=q_p}
 C {devices/lab_pin.sym} 120 -370 0 0 {name=l11 lab=emd}
 C {devices/lab_pin.sym} 120 -400 0 0 {name=l12 lab=vss}
-T {hold pair, same size as data pair} 200 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 200 -400 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=2}
+T {hold pair, same size as data pair (Q3b, Q4b at right)} 200 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 200 -400 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 220 -430 0 0 {name=l13 lab=i_n}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l14 lab=i_p}
 C {devices/lab_pin.sym} 220 -370 0 0 {name=l15 lab=emh}
 C {devices/lab_pin.sym} 220 -400 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 300 -400 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 300 -400 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 320 -430 0 0 {name=l17 lab=i_p}
 C {devices/lab_pin.sym} 280 -400 0 0 {name=l18 lab=i_n}
 C {devices/lab_pin.sym} 320 -370 0 0 {name=l19 lab=emh}
@@ -70,23 +70,23 @@ C {sg13g2_pr/rppd.sym} 700 -560 0 0 {name=R4 w=4e-6 l=1.365e-6 model=rppd body=v
 C {devices/lab_pin.sym} 700 -590 0 0 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 700 -530 0 0 {name=l36 lab=q_n}
 T {data pair as master} 600 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 600 -400 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 600 -400 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 620 -430 0 0 {name=l37 lab=q_n}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l38 lab=i_p}
 C {devices/lab_pin.sym} 620 -370 0 0 {name=l39 lab=esd}
 C {devices/lab_pin.sym} 620 -400 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 700 -400 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 700 -400 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 720 -430 0 0 {name=l41 lab=q_p}
 C {devices/lab_pin.sym} 680 -400 0 0 {name=l42 lab=i_n}
 C {devices/lab_pin.sym} 720 -370 0 0 {name=l43 lab=esd}
 C {devices/lab_pin.sym} 720 -400 0 0 {name=l44 lab=vss}
 T {hold pair as master} 800 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 800 -400 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 800 -400 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 820 -430 0 0 {name=l45 lab=q_n}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l46 lab=q_p}
 C {devices/lab_pin.sym} 820 -370 0 0 {name=l47 lab=esh}
 C {devices/lab_pin.sym} 820 -400 0 0 {name=l48 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 900 -400 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 900 -400 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 920 -430 0 0 {name=l49 lab=q_p}
 C {devices/lab_pin.sym} 880 -400 0 0 {name=l50 lab=q_n}
 C {devices/lab_pin.sym} 920 -370 0 0 {name=l51 lab=esh}
@@ -159,3 +159,44 @@ C {devices/lab_pin.sym} 1460 -70 0 0 {name=l92 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1520 -100 0 0 {name=Cw8 model=cparasitic C=3f spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -130 0 0 {name=l93 lab=ckn}
 C {devices/lab_pin.sym} 1520 -70 0 0 {name=l94 lab=vss}
+T {second instance of each HBT: Q1 to Q8 are each two npn13G2 Nx=1 in parallel; the kit draws area mismatch per instance whatever Nx, so two instances average it (worst quarter over mismatch samples 1 to 6 at tt 1.31 to 0.95 deg)} 2000 -700 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2000 -400 0 0 {name=Q1b model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 2020 -430 0 0 {name=l5b lab=i_n}
+C {devices/lab_pin.sym} 1980 -400 0 0 {name=l6b lab=q_n}
+C {devices/lab_pin.sym} 2020 -370 0 0 {name=l7b lab=emd}
+C {devices/lab_pin.sym} 2020 -400 0 0 {name=l8b lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2100 -400 0 0 {name=Q2b model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 2120 -430 0 0 {name=l9b lab=i_p}
+C {devices/lab_pin.sym} 2080 -400 0 0 {name=l10b lab=q_p}
+C {devices/lab_pin.sym} 2120 -370 0 0 {name=l11b lab=emd}
+C {devices/lab_pin.sym} 2120 -400 0 0 {name=l12b lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2200 -400 0 0 {name=Q3b model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 2220 -430 0 0 {name=l13b lab=i_n}
+C {devices/lab_pin.sym} 2180 -400 0 0 {name=l14b lab=i_p}
+C {devices/lab_pin.sym} 2220 -370 0 0 {name=l15b lab=emh}
+C {devices/lab_pin.sym} 2220 -400 0 0 {name=l16b lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2300 -400 0 0 {name=Q4b model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 2320 -430 0 0 {name=l17b lab=i_p}
+C {devices/lab_pin.sym} 2280 -400 0 0 {name=l18b lab=i_n}
+C {devices/lab_pin.sym} 2320 -370 0 0 {name=l19b lab=emh}
+C {devices/lab_pin.sym} 2320 -400 0 0 {name=l20b lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2600 -400 0 0 {name=Q5b model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 2620 -430 0 0 {name=l37b lab=q_n}
+C {devices/lab_pin.sym} 2580 -400 0 0 {name=l38b lab=i_p}
+C {devices/lab_pin.sym} 2620 -370 0 0 {name=l39b lab=esd}
+C {devices/lab_pin.sym} 2620 -400 0 0 {name=l40b lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2700 -400 0 0 {name=Q6b model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 2720 -430 0 0 {name=l41b lab=q_p}
+C {devices/lab_pin.sym} 2680 -400 0 0 {name=l42b lab=i_n}
+C {devices/lab_pin.sym} 2720 -370 0 0 {name=l43b lab=esd}
+C {devices/lab_pin.sym} 2720 -400 0 0 {name=l44b lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2800 -400 0 0 {name=Q7b model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 2820 -430 0 0 {name=l45b lab=q_n}
+C {devices/lab_pin.sym} 2780 -400 0 0 {name=l46b lab=q_p}
+C {devices/lab_pin.sym} 2820 -370 0 0 {name=l47b lab=esh}
+C {devices/lab_pin.sym} 2820 -400 0 0 {name=l48b lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2900 -400 0 0 {name=Q8b model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 2920 -430 0 0 {name=l49b lab=q_p}
+C {devices/lab_pin.sym} 2880 -400 0 0 {name=l50b lab=q_n}
+C {devices/lab_pin.sym} 2920 -370 0 0 {name=l51b lab=esh}
+C {devices/lab_pin.sym} 2920 -400 0 0 {name=l52b lab=vss}
