@@ -28,6 +28,7 @@
 # quarters, and 1.5 degrees would hold the lane duty to 50 +- 0.42 %, where
 # the specification sets 50 +- 2 % (the lane bench's row)
 
+import os
 import pathlib
 import sys
 
@@ -44,6 +45,7 @@ QUIET_STOP   = 1.0e-9          # the kicked divider settles in about 0.2 ns
 QUIET_FROM   = 0.4e-9
 QUIET_STEP   = 2.0e-12
 EDGE_SPREAD  = 2.0e-12         # a 20 MHz drift runs 3 ps over the window
+JOBS         = int(os.environ.get("QDIV_JOBS", "2"))   # decks at once
 SELF_MARGIN  = 0.05            # of half the tank frequency
 # every deck: the balanced netlist would otherwise rest at I = Q = 0 for up
 # to 0.4 ns (doc/failures/qdiv-still-divider-balance.md)
@@ -97,7 +99,7 @@ def main():
     amp, coarse, fine = points["f128"]
     decks.insert(1, ("quiet", chain.deck(conf, "quiet", amp, coarse, fine, QUIET_STOP,
                                          quiet=True, extra=DIVIDER_KICK, step=QUIET_STEP)))
-    results = chain.run_all(conf, decks, jobs=2)
+    results = chain.run_all(conf, decks, jobs=JOBS)
 
     drives = {tag: judge_drive(tag, results[tag][1], chain.TARGETS[tag]) for tag in tags}
     time, columns = divmeas.read_columns(results["quiet"][1])
