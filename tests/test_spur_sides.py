@@ -117,3 +117,34 @@ def test_settled_angle_limit():
         bench.check_angle(null + 85 * degree, null)
     with pytest.raises(bench.SimulationError):
         bench.check_angle(null - 85 * degree, null)
+
+
+# ---- codes near 16 f_ref -------------------------------------------------------------------
+
+F0 = 12.8e9
+
+
+def linear_points(zero=47, step=-0.766e6, codes=(41, 47, 53)):
+    return {c: F0 + (c - zero) * step for c in codes}
+
+
+def test_zero_code_known_answer():
+    assert bench.zero_code(linear_points()) == 47
+    assert bench.zero_code(linear_points(zero=58.6)) == 59
+    # 16 f_ref past the runs' reach
+    with pytest.raises(bench.SimulationError):
+        bench.zero_code(linear_points(zero=90))
+
+
+def test_cover_codes_known_answer_and_factor_two():
+    # |df| < 3 MHz + two steps (4.53 MHz): codes 42 to 52, one more each end
+    assert bench.cover_codes(linear_points(), 3e6) == list(range(41, 54))
+    # twice the f_L,w: |df| < 7.53 MHz, codes 38 to 56, then 37 to 57
+    assert bench.cover_codes(linear_points(), 6e6) == list(range(37, 58))
+
+
+def test_cover_codes_garbled_fails():
+    with pytest.raises(bench.SimulationError):
+        bench.cover_codes(linear_points(zero=200), 3e6)
+    with pytest.raises(bench.spurplan.PlanError):
+        bench.cover_codes({47: F0}, 3e6)

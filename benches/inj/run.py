@@ -687,19 +687,60 @@ def load_adler():
     return adler
 
 
+def free_points(setup, coarse, codes, amp, wsel):
+    """Weak free frequencies {fine code: Hz} at the codes."""
+    free = free_frequencies(setup, [(coarse, c) for c in codes], amp, weak=True, wsel=wsel)
+    return {f: hz for (_, f), hz in free.items()}
+
+
+def cover_codes(points, f_weak):
+    """Codes whose weak detuning must be measured: every code the parabola
+    through the free runs puts within f_L,w and two steps, and one more at
+    each end."""
+    span = range(max(1, min(points) - spurplan.REACH),
+                 min(FINE_MAX, max(points) + spurplan.REACH) + 1)
+    estimate = spurplan.detunings(points, span)
+    step = abs(estimate[span[1]] - estimate[span[0]])
+    near = [c for c, df in estimate.items() if abs(df) < f_weak + 2 * step]
+    if not near:
+        raise SimulationError(f"no fine code within {f_weak / 1e6:.3f} MHz of 16 f_ref")
+    low, high = max(1, min(near) - 1), min(FINE_MAX, max(near) + 1)
+    if low == span[0] or high == span[-1]:
+        raise SimulationError(f"the codes near 16 f_ref reach past the free runs ({low} to {high})")
+    return list(range(low, high + 1))
+
+
+def zero_code(points):
+    """The code whose weak detuning the parabola puts nearest zero."""
+    span = range(max(1, min(points) - spurplan.REACH),
+                 min(FINE_MAX, max(points) + spurplan.REACH) + 1)
+    estimate = spurplan.detunings(points, span)
+    code = min(estimate, key=lambda c: abs(estimate[c]))
+    if code in (span[0], span[-1]):
+        raise SimulationError(f"no code near 16 f_ref within the free runs' reach ({code})")
+    return code
+
+
 def spur_sides(setup, coarse, tracked, amp, wsel, strong):
     """The spur at both sides of the held codes; returns the figures.
 
+    tracked: the tank fit's code nearest 12.8 GHz (a starting point only);
     strong: the corner's strong fit (settled_error centres the turn run)."""
     adler = load_adler()
-    print(f"* spur chain at {setup.corner}: coarse {coarse}, tracked fine {tracked}, "
+    print(f"* spur chain at {setup.corner}: coarse {coarse}, the fit's code {tracked}, "
           f"amp code {amp}, weak_sel {wsel}", flush=True)
+    points = free_points(setup, coarse, [tracked - CURVE_CODES, tracked, tracked + CURVE_CODES],
+                         amp, wsel)
+    centre = zero_code(points)
+    print(f"* weak free runs: fine {sorted(points)} at "
+          + ", ".join(f"{(points[c] - TARGET) / 1e6:+.3f}" for c in sorted(points))
+          + f" MHz; nearest 16 f_ref by their parabola: fine {centre}", flush=True)
     outcome = {}
 
     def injection():
         try:
             asetup = adler.Setup(run=setup.run / "adler", jobs=1)
-            outcome["adler"] = adler.measure(asetup, coarse, tracked, amp, wsel)
+            outcome["adler"] = adler.measure(asetup, coarse, centre, amp, wsel)
         except Exception as error:             # reported after the other runs end
             outcome["adler_error"] = error
 
@@ -709,15 +750,15 @@ def spur_sides(setup, coarse, tracked, amp, wsel, strong):
     worker = threading.Thread(target=injection)
     worker.start()
     try:
-        curve_codes = [tracked - CURVE_CODES, tracked, tracked + CURVE_CODES]
-        drift_fine = tracked - TURN_CODES
+        drift_fine = centre - TURN_CODES
         turn_probe = f"probe_turns_c{coarse:02d}_f{drift_fine:03d}_w{wsel}"
         first = probe_errors(setup, [(turn_probe, coarse, drift_fine)], amp, wsel)[turn_probe]
-        centre = strong["settled_error"]
-        name, params = turn_run(setup, coarse, drift_fine, amp, wsel, centre, first)
+        name, params = turn_run(setup, coarse, drift_fine, amp, wsel,
+                                strong["settled_error"], first)
         turn_folder = setup.simulate([(name, "inj.cir", params)], minutes=40)[name][0]
-        free = free_frequencies(setup, [(coarse, c) for c in curve_codes], amp, weak=True,
-                                wsel=wsel)
+        # the codes near 16 f_ref, at a guessed f_L,w of 4 MHz; more below
+        guess = [c for c in cover_codes(points, 4e6) if c not in points]
+        points.update(free_points(setup, coarse, guess, amp, wsel))
     finally:
         worker.join()
         setup.jobs = jobs
@@ -730,51 +771,49 @@ def spur_sides(setup, coarse, tracked, amp, wsel, strong):
     null, reference = spurplan.current_null(weak_error, result["weak"]["phase"])
     strong_null, _ = spurplan.current_null(float(np.mean(result["strong"]["phase_errors"])),
                                            result["strong"]["phase"])
-    print(f"* f_L (Adler, schematic, {setup.corner}): strong {f_strong / 1e6:.3f} MHz, "
-          f"weak {f_weak / 1e6:.3f} MHz; nulls from the current's angle: strong "
-          f"{strong_null * 1e12:.2f} ps, weak {null * 1e12:.2f} ps after the pulse centre "
-          f"(reference angle {math.degrees(reference):.0f} deg)", flush=True)
+    print(f"* f_L (Adler, schematic, {setup.corner}, fine {centre}): strong "
+          f"{f_strong / 1e6:.3f} MHz, weak {f_weak / 1e6:.3f} MHz; nulls from the current's "
+          f"angle: strong {strong_null * 1e12:.2f} ps, weak {null * 1e12:.2f} ps after the "
+          f"pulse centre (reference angle {math.degrees(reference):.0f} deg)", flush=True)
     turns = turns_from_turn_run(read_record(turn_folder), null)
     print(f"* weak turns (turn run {name}, schematic): early {turns['early_turn'] * 1e12:.2f} ps, "
           f"late {turns['late_turn'] * 1e12:.2f} ps against the weak null: half-width "
           f"{turns['half_width'] * 1e12:.2f} ps, centre {turns['offset'] * 1e12:+.2f} ps; "
           f"weak pulse delay {turns['pulse_delay'] * 1e12:.1f} ps", flush=True)
-    points = {f: hz for (c, f), hz in free.items()}
-    span = range(max(1, tracked - CURVE_CODES - spurplan.REACH),
-                 min(FINE_MAX, tracked + CURVE_CODES + spurplan.REACH) + 1)
-    detunings = spurplan.detunings(points, span)
+    for _ in range(3):
+        missing = [c for c in cover_codes(points, f_weak) if c not in points]
+        if not missing:
+            break
+        points.update(free_points(setup, coarse, missing, amp, wsel))
+    else:
+        raise SimulationError("the codes near 16 f_ref still grow after three rounds")
+    codes = cover_codes(points, f_weak)
+    detunings = {c: points[c] - TARGET for c in codes}
+    print("* weak detuning per code (free runs, schematic): "
+          + ", ".join(f"{c} {detunings[c] / 1e6:+.3f}" for c in codes) + " MHz", flush=True)
     band = (null + turns["early_turn"], null + turns["late_turn"])
     plan = spurplan.plan_sides(detunings, f_weak, null, band)
-    print("* held codes (lock phase in the weak band, f_L,w and detuning per code from the "
-          "free runs): " + ", ".join(f"{c} ({detunings[c] / 1e6:+.3f} MHz)" for c in plan["held"]),
-          flush=True)
-    # the sides' own free runs
-    side_codes = [side["code"] for side in plan["sides"]]
-    own = free_frequencies(setup, [(coarse, c) for c in side_codes if c not in points],
-                           amp, weak=True, wsel=wsel)
-    points.update({f: hz for (c, f), hz in own.items()})
-    detunings = spurplan.detunings(points, span)
-    plan = spurplan.plan_sides(detunings, f_weak, null, band)
+    print(f"* held codes (weak lock phase in the weak band): {plan['held']}", flush=True)
     figures = {"f_strong": f_strong, "f_weak": f_weak, "null": null, "turns": turns,
                "held": plan["held"], "sides": plan["sides"]}
+    failures = []
     for side in plan["sides"]:
         locked = "inside" if side["locks"] else "OUTSIDE"
         print(f"* side fine {side['code']}: detuning {side['detuning'] / 1e6:+.3f} MHz, "
               f"{locked} f_L,w {f_weak / 1e6:.3f} MHz"
               + (f", predicted lock phase {side['phase'] * 1e12:.2f} ps" if side["locks"] else ""),
               flush=True)
-    dead = [side["code"] for side in plan["sides"] if not side["locks"]]
-    if dead:
-        raise SimulationError(f"side code(s) {dead}: free-running detuning exceeds the "
-                              f"weak f_L: no lock, the row fails")
+        if not side["locks"]:
+            failures.append(f"side fine {side['code']}: free-running detuning "
+                            f"{side['detuning'] / 1e6:+.3f} MHz exceeds the weak f_L: no lock")
+    live = [side for side in plan["sides"] if side["locks"]]
     probes = [(f"probe_side_c{coarse:02d}_f{s['code']:03d}_w{wsel}", coarse, s["code"])
-              for s in plan["sides"]]
-    firsts = probe_errors(setup, probes, amp, wsel)
+              for s in live]
+    firsts = probe_errors(setup, probes, amp, wsel) if live else {}
     runs = [side_run(setup, coarse, s["code"], amp, wsel, firsts[p[0]], s["phase"])
-            for s, p in zip(plan["sides"], probes)]
-    results = setup.simulate([(n, "inj.cir", p) for n, p in runs], minutes=60)
-    failures = []
-    for side, (name, _) in zip(plan["sides"], runs):
+            for s, p in zip(live, probes)]
+    results = setup.simulate([(n, "inj.cir", p) for n, p in runs], minutes=60) if runs else {}
+    for side, (name, _) in zip(live, runs):
         record = read_record(results[name][0])
         try:
             side["spur"] = side_figures(record, side["phase"])
