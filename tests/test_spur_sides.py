@@ -39,10 +39,11 @@ def test_side_drift_past_the_limit_refused():
     # just past the limit: the drift check itself refuses (the off-grid check
     # passes a record this slow)
     ramp = 1.05 * bench.DRIFT_LIMIT / T_REF
-    with pytest.raises(bench.SimulationError, match="drifts"):
+    with pytest.raises(bench.RowFailure, match="drifts"):
         bench.side_figures(weak_record(tau=3e-9, beta=0.0, ramp=ramp), -8e-12)
-    # twice the limit with the spur on: refused by one check or the other
-    with pytest.raises((bench.SimulationError, bench.spurmeas.MeasureError)):
+    # twice the limit with the spur on: refused by one check or the other,
+    # as the row's failure (not a failed run)
+    with pytest.raises(bench.RowFailure):
         bench.side_figures(weak_record(tau=3e-9, beta=0.02, ramp=2 * ramp), -8e-12)
 
 
@@ -113,9 +114,9 @@ def test_settled_angle_limit():
     degree = 1 / (360 * 12.8e9)
     assert bench.check_angle(null - 30 * degree, null) == pytest.approx(-30.0)
     assert bench.check_angle(null + 60 * degree, null) == pytest.approx(60.0)
-    with pytest.raises(bench.SimulationError):
+    with pytest.raises(bench.RowFailure):
         bench.check_angle(null + 85 * degree, null)
-    with pytest.raises(bench.SimulationError):
+    with pytest.raises(bench.RowFailure):
         bench.check_angle(null - 85 * degree, null)
 
 

@@ -12,7 +12,10 @@
 #          when made on other cells): f_L in both strengths (Adler), the weak
 #          turn phases, the held codes and both sides; prints spur_dbc and
 #          the figures beside it
-# Exits non-zero when either part fails.
+# Exits non-zero when a run of either part fails. When every run ended but
+# the row's case fails (a side with no lock, a window still moving), the
+# spur figures are not printed, so the row reads not measured, and the
+# fits' figures stand.
 
 import importlib.util
 import os
@@ -56,8 +59,8 @@ def main():
     worker = threading.Thread(target=fits, args=(base / "fits", outcome))
     worker.start()
     failed = []
+    inj = load("inj_run", HERE / "run.py")
     try:
-        inj = load("inj_run", HERE / "run.py")
         loop = load("loop_run", ROOT / "benches/loop/run.py")
         setup = inj.Setup("inj", run=base / "spur")
         coarse, _, code, injection, amp = loop.load_characterisation(setup)
@@ -66,9 +69,14 @@ def main():
         figures = inj.spur_sides(setup, coarse, code, amp, inj.WEAK_SEL, injection)
         with LOCK:
             inj.print_sides(figures)
-    except Exception as error:                 # any failure of the chain fails the bench
-        say(f"* spur chain failed: {type(error).__name__}: {error}")
-        failed.append("spur")
+    except Exception as error:                 # a run that failed fails the bench
+        if isinstance(error, inj.RowFailure):
+            # every run ended; the row's case fails: spur_dbc is not printed,
+            # so the row reads not measured, and the fits' figures stand
+            say(f"* spur_dbc not measured: {error}")
+        else:
+            say(f"* spur chain failed: {type(error).__name__}: {error}")
+            failed.append("spur")
     finally:
         worker.join()
     if outcome.get("fits") != 0:

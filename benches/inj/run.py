@@ -604,6 +604,11 @@ FINE_MAX      = 127             # highest fine code with a unit either side
 TURN_MARGIN   = 3e-12           # turn run starts this far past a quarter period from the centre
 
 
+class RowFailure(SimulationError):
+    """The runs ended but the row's case fails: a side with no lock, a window
+    still moving or too near the edge. The row is then not measured."""
+
+
 def probe_errors(setup, items, amp, wsel):
     """First pulse's error (tank crossing less pulse centre, s) of short weak runs.
 
@@ -658,7 +663,10 @@ def side_run(setup, coarse, fine, amp, wsel, first, phase):
 
 def side_figures(record, predicted):
     """Spur of one side's record, its drift check and settled phase."""
-    spur = spur_from_record(record)
+    try:
+        spur = spur_from_record(record)
+    except spurmeas.MeasureError as error:
+        raise RowFailure(str(error)) from None
     # one phase a reference period (at the pulse centres): the spur's own
     # modulation at f_ref drops out of the slope
     centres, errors = phase_track(record)
@@ -668,7 +676,7 @@ def side_figures(record, predicted):
     spur.update({"drift_per_period": drift, "settled": settled,
                  "first": float(errors[0]) - T_OSC * round((errors[0] - predicted) / T_OSC)})
     if abs(drift) > DRIFT_LIMIT:
-        raise SimulationError(f"the phase drifts {drift * 1e12:.4f} ps a period in the window, "
+        raise RowFailure(f"the phase drifts {drift * 1e12:.4f} ps a period in the window, "
                               f"more than {DRIFT_LIMIT * 1e12:.4f}: refused")
     return spur
 
@@ -677,7 +685,7 @@ def check_angle(settled, null):
     """Settled lock angle from the null (degrees); refused past ANGLE_LIMIT."""
     angle = math.degrees(2 * math.pi * TARGET * (settled - null))
     if abs(angle) > ANGLE_LIMIT:
-        raise SimulationError(f"settled {angle:.1f} deg from the weak null, past "
+        raise RowFailure(f"settled {angle:.1f} deg from the weak null, past "
                               f"{ANGLE_LIMIT:.0f}: at the edge of the lock range")
     return angle
 
@@ -744,11 +752,13 @@ def spur_sides(setup, coarse, tracked, amp, wsel, strong):
         except Exception as error:             # reported after the other runs end
             outcome["adler_error"] = error
 
-    # adler's runs one at a time beside this chain's
+    # adler's runs one at a time beside this chain's; with one job, first
     jobs = setup.jobs
     setup.jobs = max(1, jobs - 1)
     worker = threading.Thread(target=injection)
     worker.start()
+    if jobs == 1:
+        worker.join()
     try:
         drift_fine = centre - TURN_CODES
         turn_probe = f"probe_turns_c{coarse:02d}_f{drift_fine:03d}_w{wsel}"
@@ -818,7 +828,7 @@ def spur_sides(setup, coarse, tracked, amp, wsel, strong):
         try:
             side["spur"] = side_figures(record, side["phase"])
             side["angle"] = check_angle(side["spur"]["settled"], figures["null"])
-        except (SimulationError, spurmeas.MeasureError) as error:
+        except RowFailure as error:
             failures.append(f"side fine {side['code']} ({name}): {error}")
             continue
         spur = side["spur"]
@@ -828,7 +838,7 @@ def spur_sides(setup, coarse, tracked, amp, wsel, strong):
               f"({side['angle']:.1f} deg from the weak null); "
               f"drift {spur['drift_per_period'] * 1e12:.4f} ps a period; run {name}", flush=True)
     if failures:
-        raise SimulationError("; ".join(failures))
+        raise RowFailure("; ".join(failures))
     return figures
 
 

@@ -21,7 +21,44 @@ bench's decks, levels and codes. Every figure below is from the schematic.
 The code search (coarse by thirds at fine 64, then fine 48 and 80) takes
 8 to 10 free runs.
 
-## The spur runs
+## The spur sides under drift (CI)
+
+The inj bench in CI is `benches/inj/ci.py`: the loop bench's tank,
+strong-injection and Adler fits (`benches/loop/run.py inj`, which prints
+`bandwidth_mhz`) run beside the spur chain of `run.py` (`spur_sides`), which
+takes the corner's coarse code, the fit's fine code and the calibrated tail
+code from the committed characterisation (`tests/cases/plant/<corner>`,
+refused when made on other cells). Locked mode steps no code while early and
+late disagree, so under drift it may hold any code whose weak lock phase
+lies in elflop's weak dead band; the row's case is one step outward from the
+outermost of them, on either side (`benches/inj/spurplan.py`). The chain,
+every deck started where its measurement starts:
+
+| deck | what | length |
+|---|---|---|
+| free runs, weak | injection off, inj_weak high: the fit's code and 6 either side, then every code whose detuning lies within f_L,w and two steps, one more at each end | 3 ns each |
+| `benches/loop/adler.cir` | at the code nearest 16 f_ref: Adler's f_L = I_f0 / (4 pi C V) in both strengths (`benches/loop/adler.py`); the weak null from the weak current's angle to the swing (no quadrature current at the null) | about 18 ns |
+| turn run | weak strobes, two weak pulses (the weak pulse centre), then the pulses off 14 codes faster: the tank slides about 1.1 ps a period over more than half a tank period about the strong fit's lock point, placed by a probe | 46 periods |
+| probe | two weak pulses from 1 ns: the first pulse's phase | 2.4 periods |
+| side | weak from the first pulse, which the probe places on the side's predicted lock phase; FFT over the last 16 of 60 periods | 60 periods |
+
+The lock phase is null - asin(df / f_L,w) / 2 pi f0 (a fast tank leads:
+the lock points fall as the free frequency rises, in every spur run). The
+held codes are those whose lock phase lies between the weak turns (or the
+two that bracket a band narrower than a code). A side whose free-running
+detuning is not inside f_L,w has no lock; a side's window is refused when
+its phase moves more than 0.002 ps a period (one phase a reference period,
+at the pulse centres, so that the spur's own modulation drops out; a side
+1 % past its range crawls 0.0026 ps a period at its slowest), or when it
+settles more than 80 degrees from the weak null (too near the edge to tell
+lock from a crawl). Then `spur_dbc` is not printed and the row reads not
+measured; a run that fails exits non-zero. Printed beside `spur_dbc` (the
+worse side): each side's figure, the phase-only and lane figures, f_L in
+both strengths, the weak band's half-width and offset, and f_L,w from the
+sides' settled phases (against the weak null, and the two together) as a
+cross-check of the Adler figure.
+
+## The spur runs (tracked code, outside CI)
 
 The weak lock point lies away from the strong one: about 12 ps below it at
 tt with the cells before commit 96b77fe (the swing falls from 0.47 to
@@ -84,13 +121,13 @@ inj.measure_turns(setup, coarse, fine, strength="weak", amp=None, wsel=1,
 ```
 
 `measure_turns` takes the injection null from a locked run at (coarse, fine)
-and the free frequency there (null = settled error - asin(detuning / f_L) /
-2 pi f0), then holds the pulses off at 12 codes away so the tank drifts past
-the null, and reads early and late once a reference period. The spur
-runs' lock points at tt give the opposite sign (a fast tank leads): null =
-settled error + asin(detuning / f_L) / 2 pi f0; measure_turns still
-subtracts. measure_injection's weak step comes 512 weak periods after the
-switch (640 ns, about 2.3 CPU hours), past the 40-minute time-out of a run.
+and the free frequency there (null = settled error + asin(detuning / f_L) /
+2 pi f0: a fast tank leads, as the spur runs' lock points at tt show), then
+holds the pulses off at 12 codes away so the tank drifts past the null, and
+reads early and late once a reference period. measure_injection's weak step
+comes 512 weak periods after the switch (640 ns, about 2.3 CPU hours), past
+the 40-minute time-out of a run; the spur chain takes the weak null from
+Adler's current angle instead and needs neither.
 
 ## CPU
 
