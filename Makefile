@@ -54,11 +54,18 @@ test: setup all
 # minutes a corner on 3 and 2 cores), collected into tests/cases/plant: the
 # loop bench's characterisation (refused by it once the cells change) and the
 # logic bench's plant runs; then model/params_*.json.
+# The inj bench's spur chain reads the committed characterisation, so the
+# plant runs take a copy of the configuration whose inj bench runs the fits
+# alone.
 plant: setup all
 	rm -rf build/plant
+	mkdir -p build/plant
+	sed 's#^command = "python3 benches/inj/ci.py"#command = "python3 benches/loop/run.py inj"#' \
+	    signoff/nevquad.toml > build/plant/nevquad_plant.toml
+	grep -q '^command = "python3 benches/loop/run.py inj"' build/plant/nevquad_plant.toml
 	for corner in tt slow fast; do \
 	    for bench in osc inj; do \
-	        signoff sim signoff/nevquad.toml $$bench --corner $$corner \
+	        signoff sim build/plant/nevquad_plant.toml $$bench --corner $$corner \
 	            --out build/plant/$$corner/$$bench > build/plant.$$corner.$$bench.log 2>&1 && \
 	            echo "plant: $$bench at $$corner done" & \
 	    done; \
