@@ -51,8 +51,13 @@ module band_search
   localparam logic [2:0]            FINE_FIRST    = 3'd6;      // fine bits 6 to 4, 6 from the pick
   localparam logic [2:0]            RECENTRE_FIRST = 3'd4;     // re-centre bit 4
   localparam logic [2:0]            MEASURE_BIT   = 3'd3;      // trial of bit 3 counted over 2 Wf
-  localparam logic [FINE_BITS-1:0]  MARGIN_LOW    = 8'd16;
+  localparam logic [FINE_BITS-1:0]  MARGIN_LOW    = 8'd16;      // tracking margin to a bank end
   localparam logic [FINE_BITS-1:0]  MARGIN_HIGH   = 8'd112;
+  // The held code settles up to 4 codes from the search's end (the count's
+  // error, the dead band and the centring's probe), so a code within 6 of
+  // the margin moves to the next band when there is one.
+  localparam logic [FINE_BITS-1:0]  KEEP_LOW      = 8'd22;
+  localparam logic [FINE_BITS-1:0]  KEEP_HIGH     = 8'd106;
   localparam logic [FINE_BITS-1:0]  RECENTRE_HALF = 8'd16;     // half the 3-bit span
   localparam logic [FINE_BITS-1:0]  BASE_TOP      = 8'd96;     // base + 31 within the bank
   localparam int                    ERROR_BITS    = 9;         // pick errors held to +-255
@@ -178,7 +183,7 @@ module band_search
   // the fine code where the next band b' meets the target:
   //   predicted = 64 + |end - 64| x error(b') / |error(b)|, by sign of error(b').
   // A band beyond the pair takes the pair's error step once more.
-  logic                          want_up, margin_ok, at_end;
+  logic                          want_up, keep_ok, margin_ok, at_end;
   logic [COARSE_BITS-1:0]        next_band;
   logic signed [ERROR_BITS-1:0]  error_here, error_next;
   logic signed [ERROR_BITS+1:0]  error_extrapolated;
@@ -188,7 +193,8 @@ module band_search
   logic [13:0]                   numerator;
   logic [ERROR_BITS-2:0]         denominator;
 
-  assign want_up   = measured > MARGIN_HIGH;
+  assign want_up   = measured > KEEP_HIGH;
+  assign keep_ok   = (measured >= KEEP_LOW) && (measured <= KEEP_HIGH);
   assign margin_ok = (measured >= MARGIN_LOW) && (measured <= MARGIN_HIGH);
   assign at_end    = want_up ? (coarse == COARSE_TOP) : (coarse == '0);
   assign next_band = want_up ? coarse + 6'd1 : coarse - 6'd1;
@@ -366,15 +372,17 @@ module band_search
               offset_next                 = offset_decided;
               bit_index_next              = bit_index - 3'd1;
               offset_next[bit_index - 1]  = 1'b1;
-            end else if (phase == P_RECENTRE || margin_ok) begin
+            end else if (phase == P_RECENTRE || keep_ok) begin
               // one re-centre at most, never a second full search
               base_next   = measured;
               offset_next = '0;
               state_next  = S_DONE;
             end else if (at_end) begin
+              // no band beyond: kept within the margin, otherwise cal fail
               base_next   = measured;
               offset_next = '0;
-              state_next  = S_FAIL;
+              if (margin_ok) state_next = S_DONE;
+              else           state_next = S_FAIL;
             end else begin
               // step coarse toward that end and predict the code there
               coarse_next         = next_band;

@@ -64,7 +64,7 @@ The mode field reads as in the following table.
 | 0    | start         | off       | off     | START_CYCLES + 1 cycles for the bias; then the amplitude calibration: from the top bit, set a trial bit of amp, read amp_hi AMP_WAIT cycles later, keep the bit when amp_hi is 0; result the largest code below the threshold |
 | 1    | coarse search | off       | on      | fine at 64; bits 5 to 3 a binary search from 32 over Wc = 16 (result k, a multiple of 8); then a 4-bit binary search over Wc = 64 of the 16 codes from k - 4 (held within 0 to 63), which takes up a short window's error of a few codes; a bit is kept when the count exceeds 16 Wc |
 | 2    | band pick     | off       | on      | count codes p and p + 1 (62 and 63 when p is 63) over Wf = 128 at fine 64, keep the one whose count is nearer 2048 |
-| 3    | fine search   | off       | on      | fine bit 6 from the kept band's pick count (the same code, fine 64), bits 5 and 4 over Wf = 128, a bit kept when the count is at least 2048; then one count over 2 Wf = 256 at bit 3's trial code, whose error from 4096 sets the code (below); a code outside [16, 112] steps coarse toward that end and runs a re-centre (below); at the last band, cal fail |
+| 3    | fine search   | off       | on      | fine bit 6 from the kept band's pick count (the same code, fine 64), bits 5 and 4 over Wf = 128, a bit kept when the count is at least 2048; then one count over 2 Wf = 256 at bit 3's trial code, whose error from 4096 sets the code (below); a code outside [22, 106] steps coarse toward that end and runs a re-centre (below); at the last band a code within [16, 112] is kept, one outside it is cal fail |
 | 4    | acquire       | strong    | off     | two fine codes a step, a step per 4 cycles, on the majority of the period's four decisions; the first three periods after turn-on are not read; a reversal (no decision of the period for the old direction, three of four for the new) hands over to weak injection one code back; a period read dead throughout hands over where it stands; a mixed period holds; then weak tracking (locked-mode rules) until lock |
 | 5    | locked        | weak      | off     | lock high: locked-mode rules (below) |
 | 6    | lost          | strong    | off     | loss of lock: re-search from start if re_search is set, otherwise acquire again from the present code |
@@ -81,7 +81,10 @@ count either way, whatever the earlier bits decided, so with a counter
 error of one count the code ends within about 6.3 MHz of the target plus
 the rounding. The last term, -2, is a trim for the tank's rise of 1.1 to 2.4
 fine steps at the corners while div8buf's gate is open (osc bench, load
-shift): injection turns on with the gate shut.
+shift): injection turns on with the gate shut. A code outside [22, 106]
+moves to the next band, because the held code settles up to about 4 codes
+from the search's end (the count's error, the dead band and the centring's
+probe) and must stay 16 codes from either end of the bank for tracking.
 
 Re-centre. The band pick's two errors from 2048, e(p) and e(p + 1), and the
 fine search's end code c in the chosen band b predict the fine code where the
