@@ -237,3 +237,20 @@ def test_div8_garbled_record_fails(tmp_path):
         div8run.load(path)
     with pytest.raises(div8run.BenchError):
         div8run.load(tmp_path / "absent.dat")
+
+
+def test_div8_runts_not_counted():
+    data = div8_record(26)
+    time = data["time"]
+    t_end = time[np.nonzero(data["osc"] > 0)[0][-1]] + 100e-12
+    runt = (time > t_end) & (time < t_end + 30e-12)
+    data["osc"] = np.where(runt, 0.01, data["osc"])
+    figures = div8run.judge(data, VDIG)
+    assert figures["osc_cycles"] == 26 and figures["stage_faults"] == 0
+
+
+def test_div8_full_cycles_known_answer():
+    time = np.arange(0.0, 1e-9, 1e-13)
+    wave = 0.3 * np.sin(2 * np.pi * 10e9 * time)
+    assert div8run.full_cycles(time, wave) == 10 - 1
+    assert div8run.full_cycles(time, 0.04 * np.sin(2 * np.pi * 10e9 * time)) == 0

@@ -5,8 +5,8 @@
 
 Reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDIG (design
 runs: the tt header and build/cells), writes div8.spice's run values, runs
-ngspice and prints: osc_cycles (div8buf's rising output edges in the
-window), state (the taps' reading after it), state_error (state less the
+ngspice and prints: osc_cycles (div8buf's full output cycles in the
+window, past +-50 mV), state (the taps' reading after it), state_error (state less the
 cycles, mod 8, in -4 ... 3), stage_faults (stages whose toggles are not the
 falling edges of their input, or the input's edges for the first stage),
 not_cleared (stages not at their cleared level as the gate opens), and the
@@ -35,6 +35,10 @@ END      = "* ---- end of run values"
 COLUMNS  = ["osc", "d0", "d1", "d2", "gate", "clr", "en", "c0", "c1", "c2"]
 # the deck's fixed instants
 T_OPEN   = 4.5e-9
+# a cycle of div8buf's output counts once it swings past +-50 mV: the gate's
+# opening and closing leave runts of a few mV (slow: +0.002 to +0.013 V
+# against +0.12 V a full cycle), which no stage is meant to take
+RUNT_V   = 0.05
 
 
 class BenchError(RuntimeError):
@@ -56,6 +60,20 @@ def load(path):
     return {name: rows[:, k] for k, name in enumerate(names)}
 
 
+def full_cycles(time, value, level=RUNT_V):
+    """Rising passes from below -level to above +level."""
+    low = value < -level
+    high = value > level
+    cycles, armed = 0, False
+    for is_low, is_high in zip(low, high):
+        if is_low:
+            armed = True
+        elif is_high and armed:
+            cycles += 1
+            armed = False
+    return cycles
+
+
 def judge(data, vdig, t_open=T_OPEN):
     """Figures of one window: cycles, state, its error, stage faults."""
     time = data["time"]
@@ -65,7 +83,7 @@ def judge(data, vdig, t_open=T_OPEN):
     not_cleared = sum(1 for v in before if v > -0.1)
     after = time >= t_open - 50e-12
     t = time[after]
-    cycles = len(measure.crossings(t, data["osc"][after], 0.0, True))
+    cycles = full_cycles(t, data["osc"][after])
     faults = 0
     rising = [measure.crossings(t, data[f"d{k}"][after], 0.0, True) for k in range(3)]
     falling = [measure.crossings(t, data[f"d{k}"][after], 0.0, False) for k in range(3)]
