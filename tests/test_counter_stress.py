@@ -82,3 +82,9 @@ def test_port_count_mismatch_fails(tmp_path):
     path, netlist = setup(tmp_path)
     with pytest.raises(stress.StressError):
         stress.report(path, [netlist], ["x1 n1 n2 n3 vdd cell"])
+
+
+def test_blocks_over_limit_listed(tmp_path):
+    path, netlist = setup(tmp_path)
+    lines = stress.report(path, [netlist], ["x1 n1 n2 n3 vdd vss cell"])
+    assert "# LV over 1.32 V in x1: 1, worst 1.400 V" in lines

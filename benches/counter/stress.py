@@ -159,6 +159,17 @@ def report(raw, netlists, instances):
     for label, group in (("LV MOS", lv), ("HV MOS", hv), ("npn13G2", hbt)):
         for value, name, model, what in sorted(group, reverse=True)[:8]:
             lines.append(f"# {label} {name}: {what} {value:.3f} V")
+    # LV devices over 1.32 V by block: the subcircuit that holds the device
+    # (xdiv8.xstage0, xdiv8.xrun, xcnt ...), up to the second level
+    blocks = {}
+    for value, name, model, what in lv:
+        if value > 1.32:
+            parts = name.split(".")
+            block = ".".join(parts[:2]) if len(parts) > 2 else parts[0]
+            count, top = blocks.get(block, (0, 0.0))
+            blocks[block] = (count + 1, max(top, value))
+    for block, (count, top) in sorted(blocks.items(), key=lambda item: -item[1][1]):
+        lines.append(f"# LV over 1.32 V in {block}: {count}, worst {top:.3f} V")
     lines += [f"devices = {len(rows)}",
               f"lv_max_v = {max((row[0] for row in lv), default=0.0):.4f}",
               f"hv_max_v = {max((row[0] for row in hv), default=0.0):.4f}",
