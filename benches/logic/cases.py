@@ -16,7 +16,8 @@ import time
 import cocotb
 
 from benches.logic import measure
-from benches.logic.harness import ADDRESS_STATUS, STATUS_CAL_FAIL, Harness, interface_faults
+from benches.logic.harness import (ADDRESS_STATUS, ADDRESS_WEAK, STATUS_CAL_FAIL, Harness,
+                                   interface_faults)
 from model import params as parameters
 from model.plant import Amplitude, LoopPlant, Strength, plant_settings
 
@@ -386,7 +387,20 @@ async def job_amplitude(harness, setup, job):
     low, high = AMPLITUDE_WINDOW_V
     if not low <= volts[result] <= high:
         faults.append(f"swing {volts[result]:.3f} V outside {low} to {high} V")
-    return {"faults": faults, "amp": result, "swing_v": volts[result]}
+
+    # the weak strength in force is the weak table's entry for the code
+    info = {}
+    if harness.has["weak_sel"]:
+        table = await harness.read_register(ADDRESS_WEAK)
+        entry = (table >> (2 * harness.read("amp"))) & 3
+        weak_sel = harness.read("weak_sel")
+        info = {"weak_sel": weak_sel}
+        if weak_sel != entry:
+            faults.append(f"weak_sel {weak_sel}, the weak table {table:#06x} holds {entry} "
+                          f"for amp code {harness.read('amp')}")
+    else:
+        faults.append("no weak_sel port: no weak strength from the amp code")
+    return {"faults": faults, "amp": result, "swing_v": volts[result], **info}
 
 
 async def job_re_search(harness, setup, job):

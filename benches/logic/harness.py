@@ -23,6 +23,7 @@ TRACE = ("time", "coarse", "fine", "inj_en", "inj_weak", "lock", "lol", "cal_fai
          "slips", "detuning", "amp", "div_en", "early", "late", "timing_ps", "count", "mode")
 
 ADDRESS_STATUS = 0x02
+ADDRESS_WEAK = 0x07
 STATUS_CAL_FAIL = 5
 
 

@@ -215,7 +215,7 @@ def line(record):
         extra.append(f"coarse {record['coarse']} fine {record['fine']}")
     if record.get("centre_codes") is not None:
         extra.append(f"held {record['centre_codes']:+.2f} codes from the null")
-    for key in ("amp", "swing_v", "after_drift"):
+    for key in ("amp", "swing_v", "weak_sel", "after_drift"):
         if key in record:
             extra.append(f"{key} {record[key]}")
     verdict = "pass" if record["passed"] else "fail"
