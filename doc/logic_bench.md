@@ -69,30 +69,33 @@ model/params_<corner>.json are written by model/plant_params.py from the osc
 bench's band edges and the inj bench's strong fits at each corner's
 calibrated tail code in the whole sign-off run of commit 33c8b06
 (schematic; tests/cases/plant), the weak strength still planned. The runs
-below are of the RTL of commit 596337c against that plant. They come from
+below are of the RTL of commit 48316fe against that plant. They come from
 the plant model and the RTL, not from transistors.
 
-The whole bench (5 MHz steps, 1188 jobs, run build/wip/logic/bench2) and
-the lock-time entry on each corner's parameter file (2.5 MHz steps, 771
-runs a corner, runs build/wip/logic/lt_<corner>) gave the figures in the
-following table.
+The whole bench (5 MHz steps, 1188 jobs, run build/wip/logic/bench3), the
+lock-time entry on each corner's parameter file (2.5 MHz steps, 771 runs a
+corner, runs build/wip/logic/lt2_<corner>) and `python3 -m model.sweep` at
+1 MHz steps (1923 runs a corner, runs build/wip/logic/sweep2_<corner>) gave
+the figures in the following table.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| failures, whole bench | 0 | 0 | 0 |
+| failures, whole bench and 1 MHz sweeps | 0 | 0 | 0 |
 | worst lock time, us, 5 MHz steps | 3.076 | 3.095 | 3.168 |
 | worst lock time, us, 2.5 MHz steps | 3.084 | 3.095 | 3.168 |
-| its case, 2.5 MHz steps | 12.5325 GHz, count -1 | 12.4900 GHz, count 0 | 12.4850 GHz, count -1 |
-| median lock time, us, 2.5 MHz steps | 2.589 | 2.779 | 2.832 |
-| turn-on detuning, MHz, 2.5 MHz steps | -5.87 to +6.51 | -6.37 to +5.80 | -5.77 to +8.18 |
+| worst lock time, us, 1 MHz steps | 3.116 | 3.170 | 3.168 |
+| its case, 1 MHz steps | 12.486 GHz, count -1 | 13.041 GHz, count -1 (re-centred) | 12.485 GHz, count -1 |
+| median lock time, us, 1 MHz steps | 2.590 | 2.783 | 2.833 |
+| turn-on detuning, MHz, 1 MHz steps | -5.93 to +7.72 | -6.54 to +6.08 | -5.77 to +8.23 |
 | 0.8 of the strong f_L, MHz | 13.48 | 7.68 | 14.98 |
 | held code from the null, fine codes, 5 MHz steps | 0.494 | 0.506 | 0.492 |
 
-The worst lock time, 3.168 us at fast, lies 0.83 us (21 %) under the 4 us
-limit. The whole bench took 294 s of wall time and 357 s of CPU on two
-processes on a loaded machine; the lock-time entry 130 to 149 s of wall
-time and 178 to 213 s of CPU a corner. The RTL before the 2 Wf count (commit
-2ee1381) read at slow over the same range a worst lock time of 3.768 us and
-turn-on detunings down to -15.21 MHz (run build/wip/logic/before_slow;
-doc/failures/logic-turn-on-count-error.md). Earlier results and the faults
-they showed are in doc/failures/logic-*.md.
+The worst lock time, 3.170 us at slow, lies 0.83 us (21 %) under the 4 us
+limit. The whole bench took 171 s of wall time and 211 s of CPU on two
+processes on a loaded machine (reset test included); the lock-time entry
+110 to 133 s of wall time and 132 to 156 s of CPU a corner; a 1 MHz sweep
+256 to 372 s of wall time and 350 to 484 s of CPU a corner. The RTL before
+the 2 Wf count (commit 2ee1381) read at slow over the same range a worst lock
+time of 3.768 us and turn-on detunings down to -15.21 MHz (2.5 MHz steps, run
+build/wip/logic/before_slow; doc/failures/logic-turn-on-count-error.md).
+Earlier results and the faults they showed are in doc/failures/logic-*.md.

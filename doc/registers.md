@@ -186,12 +186,12 @@ the smoke run of tests/logic/run_cosim_smoke.sh read them back).
 The function test's nominal plant (null 1.5 codes from the search's end)
 locks 2692 ns after rst_n; the re-centre case locks at 3347 ns; a slip of 12
 cycles at turn-on, at 2737 ns (tests/logic/run_function.sh on the RTL of
-commit 596337c). Against the plant model at each corner's parameters the
+commit 48316fe). Against the plant model at each corner's parameters the
 logic bench's sweep over 12.48 to 13.12 GHz reads a worst lock time of
 3.168 us over 1161 sweep runs (3.076 tt, 3.095 slow, 3.168 fast; run
-build/wip/logic/bench2), and at the end of a 2 us hold past lock the held
+build/wip/logic/bench3), and at the end of a 2 us hold past lock the held
 code lies within 0.51 fine codes of the null (0.49 tt, 0.51 slow, 0.49
-fast).
+fast). At 1 MHz steps the worst is 3.170 us (slow; doc/logic_bench.md).
 
 ## 4. Conventions
 
