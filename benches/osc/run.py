@@ -54,7 +54,9 @@ BAND_CYCLES            = 3
 # swing's creep is the same in both and drops out of the difference, and
 # the fx rails have settled on each code (a unit switched mid-run reads the
 # step before they recover). The code-63 run is the lock-loading point.
-STEP_STOP, STEP_A      = 1.9e-9, (0.5e-9, 1.85e-9)
+# The window starts at 0.85 ns: at slow the pairs still differ by up to
+# 3 MHz over 0.4 to 0.75 ns, and agree within 0.05 MHz after.
+STEP_STOP, STEP_A      = 2.2e-9, (0.85e-9, 2.15e-9)
 STEP_CODES             = (0, 63, 127)
 # loading and device extremes: the swing from LOAD_SWING on
 LOAD_SWING             = 1.0e-9
@@ -404,7 +406,7 @@ def main():
         f"band holding 12.8 GHz: {held}; least overlap at codes {worst} and {worst + 1}; "
         f"fine steps " + ", ".join(f"{r['code']}->{r['code'] + 1}: {r['step'] / 1e6:+.3f} MHz"
                                    for r in steps)
-        + " (static runs at each code, read over 0.5 to 1.85 ns)"
+        + f" (static runs at each code, read over {STEP_A[0] * 1e9:g} to {STEP_A[1] * 1e9:g} ns)"
         + f"; search {search['freq'] / 1e9:.6f} GHz, lock {lock['freq'] / 1e9:.6f} GHz;"
         + f" both at fine {LOAD_CODE}; wall {(time.monotonic() - started) / 60:.1f} min\n")
     sys.stderr.write(f"largest Vce: {vce:.4f} V, {vce_device} in {vce_run}; CPU "

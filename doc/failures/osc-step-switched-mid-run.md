@@ -25,6 +25,14 @@ static runs of 3.6 ns read -0.763 MHz over 0.5 to 1.85 ns, -0.758 MHz over
 cells of the same working tree): the static step does not depend on the
 window. The loop's tank fit, from static runs, read -0.756 MHz at fine 47.
 
-Fix: the bench reads every step from static runs. The rows that take the
+At slow the static pairs still differ by up to 3 MHz over 0.4 to 0.75 ns
+(0 -> 1: -3.10 MHz there, then -0.90, -0.79, -0.77 MHz in the next 0.35 ns
+windows; build/wip/osc/new_slow, read again from its waveforms), while
+elflop's converters settle one way or the other in some runs and not in
+others; from 0.85 ns on, the pairs agree within 0.05 MHz from window to
+window. Read over 0.85 to 1.9 ns, the steps are -0.829, -0.746, -0.675 MHz
+at tt and -0.792, -0.685, -0.641 MHz at slow (the same runs).
+
+Fix: the bench reads every step from static runs, over 0.85 to 2.15 ns. The rows that take the
 step (fine_step_max, fine_step_weak, and load_shift in steps) now judge the
 settled step.
