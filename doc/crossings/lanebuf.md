@@ -1,51 +1,50 @@
 # Lane buffer at the corners and crossings
 
-Part of the corner and crossing record; the bench is benches/lane (qdiv
-into both lanebufs with their MIM loads, bias, on the tank stand-in: a sine
-pair of 0.45 V a side at 12.8 GHz through 25 ohm; schematic). The
-stand-in is a design stand-in, as in the qdiv bench.
+Part of the corner and crossing record. The bench is the lane bench
+(benches/lane/run.py): qdiv and both lanebufs on the corner's tank at
+12.8 GHz (tank_core and the merged fine bank at the characterisation's
+codes, every tank load of the chip), 50 fF kit MIM a side on each lane,
+elflop and the monitor's estimate on I and Q; schematic. Cells: lanebuf of
+commit ae6e130 (27 tail units, Nx=2 pair, 130 ohm), qdiv of 1eeff44.
 
-What was run, outside CI, once a case: the bench's deck as it is, with its
-header include replaced by a header of the kit's corner libraries for the
-case and its relative includes made absolute (design script
-build/wip/crossings/run_deck.sh), then the measurements of
-benches/lane/run.sh (`divmeas.py duty` on the four outputs single-ended, at
-each output's midpoint, and on the two differential pairs at their
-crossing). The corners were run the same way in this session, for
-comparison. Cells as installed at 04:00 UTC.
+What was run: tt, slow and fast with `signoff sim signoff/nevquad.toml
+lane` (build/wip/output/lane_samples for tt, lane_corners for slow and
+fast); the crossings through the bench's own functions with a header of
+the kit's corner libraries for the case (design script, not committed;
+build/wip/output/crossings/lane/<case>). The crossings take the tank codes
+of the corner whose passives they share (slow and cold: slow's; fast and
+hot: fast's; ss with fast passives: fast's coarse and fine with slow's tail
+code; ff with slow passives: slow's coarse and fine with fast's tail code),
+so the tank runs off 12.8 GHz as the table says; with the transistors'
+corner's own codes the last two ran at 13.62 and 11.83 GHz and the bench
+refused them.
 
-| case | lane swing (V) | duty ck0 (%) | ck180 | ck90 | ck270 | duty diff0 (%) | diff90 | CPU (s) |
+| case | tank (GHz) | duty lane 0 / 90 at the crossing, d (%) | single-ended ck0 (%) | lane swing (V) | lanebuf (mA) | Vce max (V) | LV max (V) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt 1.5 V 27 C | 0.372 | 51.762 | 51.763 | 51.756 | 51.760 | 50.000 | 49.998 | 15 |
-| slow ss 1.425 V 105 C | 0.338 | 52.107 | 52.106 | 52.104 | 52.100 | 50.000 | 50.001 | 15 |
-| fast ff 1.575 V -40 C | 0.333 | 51.627 | 51.630 | 51.623 | 51.627 | 49.998 | 49.999 | 15 |
-| ss, wcs, 1.425 V -40 C | 0.256 | 52.247 | 52.243 | 52.243 | 52.239 | 50.002 | 50.001 | 19 |
-| ff, bcs, 1.425 V 105 C | 0.382 | 51.594 | 51.595 | 51.592 | 51.591 | 50.000 | 50.000 | 18 |
-| ss, hbt wcs, res and cap bcs, 1.425 V 105 C | 0.316 | 52.270 | 52.269 | 52.265 | 52.264 | 50.001 | 49.999 | 17 |
-| ff, hbt bcs, res and cap wcs, 1.575 V -40 C | 0.286 | 51.678 | 51.681 | 51.674 | 51.679 | 49.998 | 49.999 | 16 |
+| tt 1.5 V 27 C | 12.813 | 50.000 / 49.998 | 51.279 | 0.359 | 2.62 | 0.956 | 1.115 | 32 |
+| slow ss 1.425 V 105 C | 12.810 | 50.001 / 49.999 | 51.601 | 0.333 | 2.26 | 0.881 | 1.138 | 63 |
+| fast ff 1.575 V -40 C | 12.813 | 50.000 / 49.999 | 51.132 | 0.316 | 2.51 | 1.003 | 1.115 | 66 |
+| ss, wcs, 1.425 V -40 C | 12.891 | 50.001 / 49.998 | 51.563 | 0.242 | 1.62 | 0.978 | 1.061 | 86 |
+| ff, bcs, 1.425 V 105 C | 12.742 | 49.997 / 50.000 | 51.165 | 0.369 | 2.95 | 0.862 | 1.050 | 85 |
+| ss, hbt wcs, res and cap bcs, 1.425 V 105 C | 12.674 | 50.001 / 49.999 | 51.740 | 0.308 | 2.50 | 0.888 | 1.117 | 49 |
+| ff, hbt bcs, res and cap wcs, 1.575 V -40 C | 12.948 | 50.000 / 49.999 | 51.029 | 0.270 | 1.83 | 0.991 | 1.094 | 53 |
 
-Limit (lane_duty_corners, nominal devices): 48 to 52 % at every output.
-The division ratio is judged in the qdiv bench (qdiv.md: I at 6.4000 GHz
-at every case, same circuit and stand-in); this bench does not judge it.
+Limit (lane_duty_corners, nominal devices; lane_duty over 20 mismatch
+samples at tt): 48 to 52 % at each lane's differential crossing, as d and
+100 - d. Met at every case: the crossing reads 50.00 % within 0.003 %.
+Under mismatch (20 samples at tt, lane_samples) the lanes read 49.259 to
+50.741 %.
 
-Single-ended, the duty misses at slow (52.107 %) and at the two crossings
-with ss transistors: 52.247 % at ss cold and 52.270 % at ss with fast
-passives; it is within the limit at tt, fast and the two ff crossings. At
-the differential crossing every case reads 50.00 %. The single-ended
-excess is the one found at tt (signoff/pending: lane_duty,
-doc/failures/lanebuf-single-ended-duty.md): the tail capacitance turns each
-crossing into a common-mode pulse; the excess is larger with the ss
-transistors (52.10 to 52.27 %) than with tt or ff (51.59 to 51.76 %).
-The row lane_duty_corners is not wired into sign-off, and the figure it
-will judge (single-ended or at the crossing, finding L11) is not settled;
-this record keeps both. Listed in signoff/pending (lanebuf_crossing).
+The single-ended duty of ck0, printed for information, reads 51.0 to 51.7 % at
+every case (52.10 to 52.27 % at slow and the ss crossings with the cell of
+40 tail units): the tail's common-mode pulse at each crossing is smaller
+with 27 units (doc/failures/lanebuf-single-ended-duty.md).
 
-The lane swing falls to 0.256 V at ss cold (0.372 at tt): the bias's
-current falls with the cold ss devices (qdiv.md: the deck's vdd current
-8.79 mA against 13.70 mA at tt). No limit on the swing is set; the next
-stage's need is not in this bench.
+The lane swing, a side, falls to 0.242 V at ss cold (1.62 mA) and 0.270 V
+at ff with slow passives; no limit is set on it, and the lane receiver's
+need is not in this bench. The terminal extremes are of qdiv's and both
+lanebufs' devices: the largest LV voltage is qdiv's clock switch, gate to
+bulk; Vce stays under 1.01 V.
 
-The bench does not print terminal extremes.
-
-Run folders (not committed): build/wip/crossings/lane/<case>, case one of
-tt, slow, fast, ss_cold, ff_hot, ss_pbcs, ff_pwcs.
+The division is judged in every run: each lane cycle holds 2 rising tank
+crossings, with the delay from the tank's rise steady to 0.03 ps.
