@@ -1,5 +1,5 @@
 # =============================================================================
-# chain.py                    tank, divider and lanes as they sit in the chip
+# chain.py                    tank, divider and lanes as in the chip
 # =============================================================================
 """Decks of the qdiv and lane benches, and their runs.
 

@@ -37,8 +37,9 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import chain      # noqa: E402
 import divmeas    # noqa: E402
 
-# the tank settles within 0.2 ns of its kick and the quarters within 0.1
-# degree by 0.6 ns (a 3 ns run at tt read the same from 0.8 to 2 ns)
+# the tank settles within 0.2 ns of its kick; a 3 ns run at tt read the
+# same quarters, to 0.01 degree, from window starts of 0.8 to 2.0 ns, and
+# with the kick on I the divider runs from the tank's first cycles
 DRIVE_STOP   = {"f128": 1.6e-9, "f1248": 1.3e-9, "f1312": 1.3e-9}
 DRIVE_FROM   = {"f128": 0.6e-9, "f1248": 0.6e-9, "f1312": 0.6e-9}
 QUIET_STOP   = 1.0e-9          # the kicked divider settles in about 0.2 ns
