@@ -62,3 +62,28 @@ The bench does not print terminal extremes; the chained counter bench's
 stress run does (counter.md).
 
 Run folders (not committed): build/wip/crossings/div8/<case>.
+
+## Runs of the cells of e18ea38
+
+The bench has been rewritten with the divider revision (benches/div8:
+div8buf into div8 and tspc_cnt on a tank stand-in of 0.42 V a side
+through 100 ohm, div8 on at 1 ns, clear to 2 ns, the gate open from 4.5 ns
+through a kit buf_4; run.py judges each stage's toggles against its
+input's, the clear before the window and the taps' state against the full
+cycles of div8buf's output, past +-50 mV). Each crossing was run once,
+outside CI, with `signoff sim` on a configuration copy that adds the four
+crossings as corners and the bench at 12.8 GHz for 28 cycles (schematic;
+build/wip/counter/x_<case>). The table above is of the earlier cells and
+bench.
+
+| case | full cycles | toggles d0 d1 d2 | state | stage faults | div8buf shut / open (mA) | div8 off / on (mA) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| ss, wcs, 1.425 V, -40 C (ss_cold) | 27 | 27 13 6 | 3 | 0 | 0.759 / 0.994 | 1.344 / 7.739 | 51 |
+| ff, bcs, 1.425 V, 105 C (ff_hot_low) | 28 | 28 14 7 | 4 | 0 | 1.332 / 1.641 | 2.212 / 11.39 | 42 |
+| ss, hbt wcs, res and cap bcs, 1.425 V, 105 C (ss_pbcs) | 27 | 27 13 6 | 3 | 0 | 1.030 / 1.347 | 1.886 / 9.563 | 38 |
+| ff, hbt bcs, res and cap wcs, 1.575 V, -40 C (ff_pwcs) | 28 | 28 14 7 | 4 | 0 | 0.985 / 1.174 | 1.547 / 9.335 | 47 |
+
+Every stage divides and the state reads the cycles mod 8 at each
+crossing; the operating point converged at each. The chained counter
+bench (counter.md) was not run at the crossings on these cells. The
+20-sample mismatch runs at tt and slow are in doc/counter_runs.md.

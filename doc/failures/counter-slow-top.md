@@ -137,3 +137,21 @@ unless said; counts against the expected count):
 Left: the residue decks other than r4 at slow, tt and fast, r4 at fast,
 and top's second window at slow and fast, with the final revision; the
 kit cells' kick at fast; div8buf over its budget (1.19 mA at tt parked).
+
+## Fourth look: the revision rebuilt as the cells
+
+The revision's folder was lost with its machine; it was rebuilt from the
+notes above as cells/div8.spice, cml_div2.sch, div8buf.sch and
+cml2cmos.sch (sizes as listed there: a clock driver of Nx = 2 at 24 units
+into 180 ohm with a 31 kohm path on its emitter node, level shifts of 2.35
+kohm into one unit bypassed by 600 fF, clock pairs of 15 and 25 um in
+every stage, HV clear pull-downs of 4 um on mp, a buf_4 behind s2, 5 fF on
+each logic node, starting guesses for the off state in div8).
+
+A short deck of div8buf into div8 (design run build/wip/counter/q,
+14.0 GHz, 28 cycles, schematic) came back set after the clear: stage 1 at
+tt, stages 0 and 2 at slow. run (en and not clr, from a kit nor2_1) drives
+the six enable switches, 120 um of gate, and took 2 ns to rise at tt, so
+the tails returned after the pull had already let mp go. Fix: a buf_4
+behind the nor2_1; the stages then came back cleared at tt, slow and fast
+and the state read 27, 27 and 28 cycles mod 8 there.
