@@ -149,3 +149,10 @@ def test_cover_codes_garbled_fails():
         bench.cover_codes(linear_points(zero=200), 3e6)
     with pytest.raises(bench.spurplan.PlanError):
         bench.cover_codes({47: F0}, 3e6)
+
+
+def test_weak_setting_table():
+    assert [bench.weak_setting(a) for a in (0, 1, 6)] == [2, 1, 0]
+    for amp in (-1, 8):
+        with pytest.raises(ValueError):
+            bench.weak_setting(amp)

@@ -65,8 +65,9 @@ def main():
         setup = inj.Setup("inj", run=base / "spur")
         coarse, _, code, injection, amp = loop.load_characterisation(setup)
         say(f"* spur chain on the characterisation of {setup.corner} (digest of the cells "
-            f"matched): coarse {coarse}, fine {code}, amp code {amp}")
-        figures = inj.spur_sides(setup, coarse, code, amp, inj.WEAK_SEL, injection)
+            f"matched): coarse {coarse}, fine {code}, amp code {amp}, weak_sel "
+            f"{inj.weak_setting(amp)} (the table from the amp code)")
+        figures = inj.spur_sides(setup, coarse, code, amp, inj.weak_setting(amp), injection)
         with LOCK:
             inj.print_sides(figures)
     except Exception as error:                 # a run that failed fails the bench

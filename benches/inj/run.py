@@ -86,6 +86,21 @@ GUESS_WEAK_LOCK   = 2.22e6
 AMP_CODE    = {"tt": 1, "slow": 6, "fast": 1}
 
 
+# weak_sel for each tail DAC code, holding Adler's weak f_L within 2.7 to 3.3
+# MHz (P14). Measured (schematic, adler.py's weak window, build/wip/spur/runs/
+# p14_*): code 0 at fast 4.342 / 3.516 / 2.916 / 2.468 MHz for weak_sel 0 to
+# 3; code 1 at tt 3.614 / 2.908 (0, 1); code 6 at slow 2.782 / 2.297 (0, 1).
+# Codes 2 to 5 and 7 are not measured: taken from their neighbours.
+WEAK_TABLE  = (2, 1, 1, 1, 0, 0, 0, 0)
+
+
+def weak_setting(amp):
+    """weak_sel the logic sets for a tail DAC code."""
+    if not 0 <= amp < len(WEAK_TABLE):
+        raise ValueError(f"tail DAC code {amp} outside 0 to {len(WEAK_TABLE) - 1}")
+    return WEAK_TABLE[amp]
+
+
 def amp_code(setup):
     if "INJ_AMP" in os.environ:
         return int(os.environ["INJ_AMP"])

@@ -58,6 +58,30 @@ both strengths, the weak band's half-width and offset, and f_L,w from the
 sides' settled phases (against the weak null, and the two together) as a
 cross-check of the Adler figure.
 
+## Weak strength by tail DAC code (P14)
+
+Adler's weak f_L (`benches/loop/adler.py`'s window: weak from the run's
+start at the strong crest, 10 weak periods, a 4-period window, the pair's
+idle admittance fitted in the window) for each weak_sel, at each corner's
+characterisation codes and calibrated tail DAC code; schematic, design
+runs outside CI (build/wip/spur/runs/p14_fast, p14_slow, p14b_tt, tt3, on
+the cells of the repository between commits e18ea38 and 8d4c0bd; the tank
+slid 0.2 to 0.9 ps a period in the windows, whose halves agree within
+1.5 %):
+
+| corner | tail DAC code | weak_sel 0 | 1 | 2 | 3 |
+|---|---|---|---|---|---|
+| fast | 0 | 4.342 | 3.516 | **2.916** | 2.468 MHz |
+| tt | 1 | 3.614 | **2.908** | not run | not run |
+| slow | 6 | **2.782** | 2.297 | not run | not run |
+
+The bench's table (`WEAK_TABLE` in run.py, which the CI spur chain takes
+for the corner's code) holds f_L,w within 2.7 to 3.3 MHz at the three
+corners: code 0 to weak_sel 2, code 1 to 1, code 6 to 0; codes 2 to 5 and
+7 are not measured and take their neighbours' settings (1 for 2 and 3, 0
+for 4 to 7). Slow holds 0.08 MHz above the lower bound with the largest
+weak fraction the field has. The logic's table must be the same.
+
 ## The spur runs (tracked code, outside CI)
 
 The weak lock point lies away from the strong one: about 12 ps below it at
