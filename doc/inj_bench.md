@@ -65,7 +65,8 @@ start at the strong crest, 10 weak periods, a 4-period window, the pair's
 idle admittance fitted in the window) for each weak_sel, at each corner's
 characterisation codes and calibrated tail DAC code; schematic, design
 runs outside CI (build/wip/spur/runs/p14_fast, p14_slow, p14b_tt, tt3, on
-the cells of the repository between commits e18ea38 and 8d4c0bd; the tank
+the netlists in build/cells at 11:43 UTC for tt, after commit 8d4c0bd, and
+11:52 for slow and fast, after 1eeff44; the tank
 slid 0.2 to 0.9 ps a period in the windows, whose halves agree within
 1.5 %):
 
