@@ -6,7 +6,14 @@
 # Every deck is benches/inj/inj.cir at static codes: the tank with the chip's
 # loads (benches/lib/tank_loads.spice), the reference through kit inverters,
 # pulsegen and injpair on transistors. This script writes the parameters,
-# runs the decks side by side and measures. At the corner it prints:
+# runs the decks side by side and measures.
+#
+# In CI (benches/inj/ci.py) spur_sides() runs the row's case: the codes
+# locked mode may hold under drift, from the weak detuning per code, Adler's
+# weak f_L (benches/loop/adler.py) and the weak turn phases, and the spur one
+# step outward on either side, each side started on its predicted weak lock
+# phase; print_sides() prints spur_dbc (the worse side) and the figures
+# beside it. Run alone (`make inj-spur`, outside CI) at the corner it prints:
 #
 #   bandwidth_mhz        strong f_L from the settling after a reference phase
 #                        step: g = 1 - exp(-T_ref/tau), f_L = f_ref g / 2 pi
@@ -28,6 +35,7 @@
 #   measure_injection(setup, coarse, fine, strength, amp, wsel)
 #   measure_turns(setup, coarse, fine, strength, amp, wsel, injection)
 #   find_codes(setup, amp)
+#   spur_sides(setup, coarse, fine, amp, wsel, strong)
 
 import math
 import os
