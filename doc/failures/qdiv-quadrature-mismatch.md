@@ -20,5 +20,11 @@ Fix: loads of 4 x 1.365 um (the same 106 ohm, five times the area; sample
 Nx=1 instances in parallel (samples 1 to 6 at 0.29 to 0.95 degrees against
 0.17 to 1.31 with the loads alone; build/wip/output/qvar, the bench's 12.8
 GHz deck on the same sample headers; with more instances the draws of the
-later devices move, so a sample is not the same die in both). The whole
-20-sample run of the mended cell is the quad_error row's record.
+later devices move, so a sample is not the same die in both).
+
+Still missed on one sample: the 20-sample run of the mended cell (signoff
+sim, tt, commit 1eeff44; build/wip/output/qdiv_samples2) reads 0.168 to
+0.965 degrees on 19 samples and 1.589 on sample 17, whose quarters (89.10,
+91.26, 88.41, 91.23) hold 1.25 degrees of quadrature proper: the master
+and slave latches switch at unequal delays. Which devices set that delay
+difference is not yet traced (signoff/pending, quad_error).
