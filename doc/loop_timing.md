@@ -85,6 +85,15 @@ run to the next (build/wip/loop; schematic; tt unless named).
 | settling.cir, turn-on run | 0.26 us | 58,132 | 47 s | set_tt |
 | settling.cir, full run | 1.5 us | 333,901 | 254 s tt, 271 s tt | set_tt, sim_tt |
 | transistor.cir | 32.7 ns (26 reference edges) | 22,529 | 1,969 s (87 ms a point, 60 s a ns) | tr_tt |
+| fit.cir, injection and step | 58 ns (46 reference cycles), with its twin | | 1,177 s and 1,160 s | inj_tt |
+| adler.cir, probe; strong; weak | 3.5; 13.5; 18.5 ns | | 50 s; 279 s; 349 s | inj_tt |
+| settling.cir, full run | 3.5 us | | 605 s | settle_tt |
+| transistor.cir, probe | 6.65 ns | | 400 s | tr_tt |
+
+The inj bench at tt (amplitude calibration, six tank fits, adler.py's three
+runs, the probe and the 46-cycle step run with its twin, two at a time)
+took 2,486 CPU seconds and 36 minutes of wall time on the loaded machine
+(build/wip/loop/inj_tt, a run of `signoff sim`).
 
 A corner of the loop bench runs six tank fits two at a time (about 4
 minutes), then the transistor run (now 30 reference edges, about 37 ns:
