@@ -37,8 +37,7 @@ module nevquad_logic_cosim #(
   parameter logic [2:0]  PRESET_AMP       = 3'd4,
   parameter logic [4:0]  START_CYCLES     = 5'd19,
   parameter logic        START_WEAK       = 1'b0,
-  parameter logic [1:0]  WEAK_SEL_RESET   = 2'd1,
-  parameter logic [15:0] WEAK_TABLE_RESET = {8{WEAK_SEL_RESET}},
+  parameter logic [15:0] WEAK_TABLE_RESET = 16'h0056,
   parameter logic [2:0]  AMP_RESET        = 3'd4,
   parameter logic [2:0]  AMP_WAIT         = 3'd3
 ) (
@@ -64,7 +63,6 @@ module nevquad_logic_cosim #(
     .PRESET_AMP       (PRESET_AMP),
     .START_CYCLES     (START_CYCLES),
     .START_WEAK       (START_WEAK),
-    .WEAK_SEL_RESET   (WEAK_SEL_RESET),
     .WEAK_TABLE_RESET (WEAK_TABLE_RESET),
     .AMP_RESET        (AMP_RESET),
     .AMP_WAIT         (AMP_WAIT)

@@ -6,9 +6,8 @@
 # and build/logic/reset_tb.vvp. The wrapper's parameters may be set from the
 # environment: CONTROL_RESET (3 bits: start_in_track, re_search, enable),
 # PRESET_COARSE (0 to 63), PRESET_FINE (0 to 128), PRESET_AMP (0 to 7),
-# START_CYCLES (0 to 31), START_WEAK (0 or 1), WEAK_SEL_RESET (0 to 3),
-# WEAK_TABLE_RESET (0 to 65535; by default WEAK_SEL_RESET for every amp
-# code), AMP_RESET (0 to 7), AMP_WAIT (0 to 7).
+# START_CYCLES (0 to 31), START_WEAK (0 or 1), WEAK_TABLE_RESET (0 to
+# 65535), AMP_RESET (0 to 7), AMP_WAIT (0 to 7).
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
@@ -31,13 +30,9 @@ fine=${PRESET_FINE:-64}
 amp=${PRESET_AMP:-4}
 start=${START_CYCLES:-19}
 weak=${START_WEAK:-0}
-weak_sel=${WEAK_SEL_RESET:-1}
+weak_table=${WEAK_TABLE_RESET:-86}
 amp_reset=${AMP_RESET:-4}
 amp_wait=${AMP_WAIT:-3}
-weak_table=()
-if [ -n "${WEAK_TABLE_RESET:-}" ]; then
-  weak_table=(-P nevquad_logic_cosim.WEAK_TABLE_RESET="$WEAK_TABLE_RESET")
-fi
 
 # The timescale of the first file carries over to the RTL that follows it.
 
@@ -49,8 +44,7 @@ iverilog -g2012 -Wall -s nevquad_logic_cosim \
   -P nevquad_logic_cosim.PRESET_AMP="$amp" \
   -P nevquad_logic_cosim.START_CYCLES="$start" \
   -P nevquad_logic_cosim.START_WEAK="$weak" \
-  -P nevquad_logic_cosim.WEAK_SEL_RESET="$weak_sel" \
-  "${weak_table[@]}" \
+  -P nevquad_logic_cosim.WEAK_TABLE_RESET="$weak_table" \
   -P nevquad_logic_cosim.AMP_RESET="$amp_reset" \
   -P nevquad_logic_cosim.AMP_WAIT="$amp_wait" \
   -o "$out/nevquad_logic_cosim.vvp" "$root/rtl/nevquad_logic_cosim.sv" "${rtl[@]}"
