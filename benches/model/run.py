@@ -34,6 +34,7 @@ import math
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 import threading
@@ -1020,9 +1021,13 @@ class Bench:
             self.fail("lock_time_us" + (" and jitter_ps" if self.jitter else ""),
                       "no parameter file for the model")
         self.runner.pool.shutdown(wait=True)
-        total = sum(self.runner.cpu.values())
+        # every child the bench waited for: its decks, the Adler runs, the
+        # lock-time sweep's simulators
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        total = children.ru_utime + children.ru_stime
         say("# CPU: " + ", ".join(f"{k} {v:.0f} s" for k, v in sorted(self.runner.cpu.items()))
-            + f"; total {total:.0f} s, wall {time.time() - self.runner.started:.0f} s")
+            + f"; decks {sum(self.runner.cpu.values()):.0f} s; every child process "
+            f"{total:.0f} s; wall {time.time() - self.runner.started:.0f} s")
         self.figure("bench_cpu_s", total)
         for failure in self.failures:
             print(f"error: {failure}", file=sys.stderr)
