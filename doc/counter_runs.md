@@ -23,7 +23,7 @@ CPU is ngspice's own for the deck.
 | tt | r4, 13.0 GHz | 260 / 260 | 260 260 130 65 32 16 8 4 2 1 | none | 731 | tt_r4 |
 | fast | top1, 14.0 GHz (stress deck) | 280 / 280 | 280 280 140 70 35 17 8 4 2 1 | none | 1381 | fast_stress |
 | tt | r0, 12.8 GHz | 256 / 256 | 256 256 128 64 32 16 8 4 2 1 | none | 616 | tt_r0 |
-| slow | r0, 12.8 GHz | SLOW_R0 | | | | slow_r0 |
+| slow | r0, 12.8 GHz | 256 / 256 | 257 256 128 64 32 16 8 4 2 1 | none | 846 | slow_r0 |
 
 idle_undecided_bits read 0 in every run above. Not run on these cells:
 r1 to r3 and r5 to r7 at every corner, r4 at slow and fast, r0 at fast,

@@ -51,3 +51,10 @@ The bench takes the crossings as they are: `signoff sim` with a
 configuration whose corner sets the models, vdd, vdig and temperature
 runs every case. What was not run at the crossings: the other eight decks
 (r1 to r7 and top, two windows at 14.0 GHz), at each crossing.
+
+## Cells of e18ea38
+
+The runs above are of the cells before the divider revision of e18ea38.
+The chained bench has not been run at the crossings on the revised cells;
+the div8 bench divides at all four on them (div8.md), and the chained
+runs at slow, tt and fast are in doc/counter_runs.md.
