@@ -14,8 +14,8 @@ crossings are:
 
 The runs take headers of the kit's corner libraries in the form of
 sign-off's corner headers (for the records of this session in
-build/wip/crossings/headers, not committed; tank and inj wrote theirs in
-their own run folders). Each record says what was run, its figures beside
+build/wip/crossings/headers, not committed; tank, inj, qdiv and lanebuf
+wrote theirs in their own run folders). Each record says what was run, its figures beside
 the corners where they were run, CPU time, and the terminal extremes where
 the bench prints them.
 
@@ -28,13 +28,15 @@ the bench prints them.
 | div8 alone (div8.md) | missed (state 3 after 56 tank cycles, 0 expected; s2 rising 3 times for 7) | not run (operating point fails, as at tt and slow) | not run (operating point fails, as at tt and slow) | missed (state 5 after 55 tank cycles, 7 expected) |
 | tspc_cnt (tspc_cnt.md) | met | met | met | met |
 | counter, chained, case r0 (counter.md) | missed (133 for 256; LV 1.520 V) | met for the count (256 for 256); missed for LV (1.445 V) | missed (193 for 256; LV 1.441 V) | missed (239 for 256; LV 1.668 V) |
-| qdiv, stand-in tank (qdiv.md) | met (ratio 2, quadrature error -0.09 deg; no self-oscillation) | met (ratio 2, -0.07 deg; self-oscillation 18.50 GHz) | met (ratio 2, -0.08 deg; no self-oscillation) | met (ratio 2, -0.08 deg; self-oscillation 19.69 GHz) |
-| lanebuf, stand-in tank (lanebuf.md) | missed (single-ended duty 52.247 %; 50.002 % at the crossing) | met (51.595 %) | missed (single-ended duty 52.270 %; 50.001 % at the crossing) | met (51.681 %) |
+| qdiv on the corner's tank (qdiv.md) | met (ratio 2, quadrature error 0.374 deg; still divider stands still) | met (ratio 2, 0.067 deg; own frequency 16.10 GHz) | met (ratio 2, 0.110 deg; stands still) | met (ratio 2, 0.231 deg; own frequency 15.22 GHz) |
+| lanebuf on the corner's tank (lanebuf.md) | met (duty at the differential crossing, worse side, 49.998 %; swing 0.242 V a side) | met (49.997 %) | met (49.999 %) | met (49.999 %) |
 
 The records were made on the cells installed when each was run: the
 tank's on those of 17:50 UTC (tank.md), pulsegen and injpair's on those of
-about 22:30 (inj.md, runs of 22:31 to 22:36), the rest in this session
-(03:00 to 04:45 UTC) on the schematics as last changed at 23:50.
+about 22:30 (inj.md, runs of 22:31 to 22:36), qdiv's and lanebuf's on qdiv
+of commit 1eeff44 and lanebuf of ae6e130 (runs of 12:20 to 12:36 UTC on
+the 21st, through the qdiv and lane benches' own functions), the rest
+from 03:00 to 04:45 UTC on the schematics as last changed at 23:50.
 Not run: the tank at the two passive-against-transistor crossings; div8
 alone where its operating point fails; the counter's other eight decks at
 every crossing.
@@ -42,12 +44,13 @@ every crossing.
 Met and missed are against the specification's limits and the project's
 rows that the bench's figures feed (each record names them); a figure with
 no limit (self-oscillation, lane swing, margins) is given but not judged.
-elflop also misses at the slow corner with the present cells (elflop.md)
-and lanebuf's single-ended duty at slow (52.107 %), so those two misses
-are not the crossings' alone.
+elflop also misses at the slow corner with the present cells (elflop.md),
+so that miss is not the crossings' alone. lanebuf's duty is judged at each
+lane's differential crossing; its single-ended duty, 51.0 to 51.7 % at
+every case, is printed for information and judged by no row.
 
 Open items from these runs stand in signoff/pending: swing_crossing
-(tank), pulsegen_tau_crossings (pulsegen), elflop_crossing, div8_crossing,
-lanebuf_crossing and counter_crossing; the LV extremes of the
+(tank), pulsegen_tau_crossings (pulsegen), elflop_crossing, div8_crossing
+and counter_crossing; the LV extremes of the
 counter chain stand under counter_overstress and those on the tank's loads
 under nevquad:spec:lv_oxide_osc.

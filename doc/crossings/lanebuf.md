@@ -17,7 +17,12 @@ hot: fast's; ss with fast passives: fast's coarse and fine with slow's tail
 code; ff with slow passives: slow's coarse and fine with fast's tail code),
 so the tank runs off 12.8 GHz as the table says; with the transistors'
 corner's own codes the last two ran at 13.62 and 11.83 GHz and the bench
-refused them.
+refused them. The design script widens the bench's tuning tolerance from
+1.5 to 5 %; every tank in the table lies within 1.2 % of 12.8 GHz.
+
+The figures of each case are in the following table (d of lane 0 and lane
+90, the single-ended duty of ck0, the smallest swing a side of the four
+outputs, one lanebuf's vdd current, CPU of the one deck).
 
 | case | tank (GHz) | duty lane 0 / 90 at the crossing, d (%) | single-ended ck0 (%) | lane swing (V) | lanebuf (mA) | Vce max (V) | LV max (V) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
@@ -35,10 +40,14 @@ samples at tt): 48 to 52 % at each lane's differential crossing, as d and
 Under mismatch (20 samples at tt, lane_samples) the lanes read 49.259 to
 50.741 %.
 
-The single-ended duty of ck0, printed for information, reads 51.0 to 51.7 % at
-every case (52.10 to 52.27 % at slow and the ss crossings with the cell of
-40 tail units): the tail's common-mode pulse at each crossing is smaller
-with 27 units (doc/failures/lanebuf-single-ended-duty.md).
+The single-ended duty of each output at the midpoint of its own swing,
+printed for information and judged by no row, reads 51.0 to 51.7 % on all
+four outputs at every case, and 50.49 to 51.97 % over the 20 samples at
+tt (lane_samples). The former cell of 40 tail units read 52.10 to 52.27 %
+at slow and the ss crossings, in the earlier record on a sine stand-in for
+the tank; with 27 units the tail's capacitance, which each crossing's
+common-mode pulse charges, is smaller
+(doc/failures/lanebuf-single-ended-duty.md).
 
 The lane swing, a side, falls to 0.242 V at ss cold (1.62 mA) and 0.270 V
 at ff with slow passives; no limit is set on it, and the lane receiver's

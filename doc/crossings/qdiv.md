@@ -1,60 +1,70 @@
 # Quadrature divider at the corners and crossings
 
-Part of the corner and crossing record; the bench is benches/qdiv (qdiv
-with both lanebufs and their MIM loads, bias, on the tank stand-in: a sine
-pair of 0.45 V a side at 12.8 GHz through 25 ohm; schematic). The
-stand-in is a design stand-in: qdiv is not yet in a bench with the real
-tank (signoff/pending: quad_error, quad_error_corners).
+Part of the corner and crossing record. The bench is the qdiv bench
+(benches/qdiv/run.py): qdiv on the corner's tank (tank_core and the merged
+fine bank at the characterisation's codes, every tank load of the chip)
+with the core's loads on I and Q (both lanebufs with 50 fF kit MIM a side,
+elflop, the monitor's estimate); schematic. Cells: qdiv of commit 1eeff44
+(rppd loads of 4 by 1.365 um, each latch HBT two npn13G2 Nx=1 instances),
+lanebuf of ae6e130.
 
-What was run, outside CI, once a case: the bench's deck as it is, with its
-header include replaced by a header of the kit's corner libraries for the
-case and its relative includes made absolute (design script
-build/wip/crossings/run_deck.sh), then the measurement of benches/qdiv/run.sh
-(`divmeas.py quad qdiv.dat`). A second run of the same deck looks for
-self-oscillation: the stand-in's sine decays with a time constant of 0.2 ns
-(its damping term set to 5e9 /s), so the divider is kicked by a few input
-cycles and then sees a DC clock at the common mode from 1 ns on; the
-record from 3 to 6 ns is read for a swing of I (build/wip/crossings/selfosc.py:
-peak to peak of I, and its frequency when it exceeds 50 mV). The corners
-were run the same way in this session, for comparison. Cells as installed
-at 04:00 UTC.
+The bench runs four decks: the tank at 12.8 GHz (f128), at 12.48 and
+13.12 GHz (f1248, f1312; nominal devices only) and a still clock (quiet:
+the oscillator off, a charge kick on I, for the divider's own frequency).
+Each driven deck is judged on function first: every cycle of I and of Q
+must hold 2 rising tank crossings with a steady delay. The quadrature
+error is the largest departure from 90 degrees among the four quarter
+periods between the differential crossings of I and Q at qdiv's outputs,
+worst over the decks run; the same quarters at the lanes are printed for
+information.
 
-| case | I frequency (GHz) | quadrature error (deg) | I swing (V) | clock pair Vds margin (V) | tail min (V) | clock gate (V) | vdd current (mA) | self-oscillation, DC clock | CPU (s), both runs |
+What was run: tt with `signoff sim` of the qdiv bench, nominal and 20
+mismatch samples (build/wip/output/qdiv_samples2), slow and fast with
+`signoff sim` at one corner each (build/wip/output/qdiv_slow3,
+qdiv_fast2). The four crossings went through the bench's own functions
+with a header of the kit's corner libraries for the case, one deck at a
+time (design script, not committed; build/wip/output/crossings/qdiv/<case>).
+The crossings take the tank codes of the corner whose passives they share,
+as in the lane record (lanebuf.md), and the design script widens the
+bench's tuning tolerance from 1.5 to 5 %; the 12.8 GHz deck's tank lies
+within 1.2 % of 12.8 GHz at every case.
+
+The figures of each case are in the following table (tanks of the f128,
+f1248 and f1312 decks; qdiv and one lanebuf's vdd current; CPU of the four
+decks summed).
+
+| case | tanks (GHz) | quadrature error, qdiv (deg) | lanes, information (deg) | own frequency, still clock (GHz) | qdiv (mA) | lanebuf (mA) | Vce max (V) | LV max (V) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt 1.5 V 27 C | 6.4000 | -0.0807 | 0.393 | 0.280 | 0.146 | 0.392 to 1.148 | 13.70 | 16.53 GHz, 161 mV pp | 15, 14 |
-| slow ss 1.425 V 105 C | 6.4000 | -0.0875 | 0.311 | 0.282 | 0.140 | 0.343 to 1.112 | 11.22 | none (settles) | 14, 11 |
-| fast ff 1.575 V -40 C | 6.4000 | -0.0712 | 0.402 | 0.267 | 0.174 | 0.447 to 1.184 | 13.95 | 22.54 GHz, 256 mV pp | 14, 13 |
-| ss, wcs, 1.425 V -40 C | 6.4000 | -0.0917 | 0.300 | 0.209 | 0.105 | 0.345 to 1.115 | 8.79 | none (settles) | 19, 12 |
-| ff, bcs, 1.425 V 105 C | 6.4000 | -0.0732 | 0.364 | 0.275 | 0.176 | 0.364 to 1.100 | 15.03 | 18.50 GHz, 118 mV pp | 21, 18 |
-| ss, hbt wcs, res and cap bcs, 1.425 V 105 C | 6.4000 | -0.0762 | 0.277 | 0.293 | 0.132 | 0.355 to 1.101 | 12.12 | none (settles) | 19, 13 |
-| ff, hbt bcs, res and cap wcs, 1.575 V -40 C | 6.4000 | -0.0846 | 0.362 | 0.235 | 0.208 | 0.436 to 1.200 | 10.54 | 19.69 GHz, 237 mV pp | 16, 16 |
+| tt 1.5 V 27 C | 12.813, 12.492, 13.134 | 0.245 | 0.274 | 14.05 | 5.33 | 2.62 | 0.956 | 1.115 | 164 |
+| slow ss 1.425 V 105 C | 12.810, 12.500, 13.141 | 0.334 | 0.458 | none | 4.26 | 2.26 | 0.881 | 1.138 | 191 |
+| fast ff 1.575 V -40 C | 12.813, 12.490, 13.132 | 0.044 | 0.057 | 18.69 | 5.83 | 2.51 | 1.003 | 1.115 | 215 |
+| ss, wcs, 1.425 V -40 C | 12.891, 12.572, 13.241 | 0.374 | 0.427 | none | 3.40 | 1.62 | 0.978 | 1.061 | 130 |
+| ff, bcs, 1.425 V 105 C | 12.742, 12.425, 13.054 | 0.067 | 0.104 | 16.10 | 5.48 | 2.95 | 0.862 | 1.050 | 121 |
+| ss, hbt wcs, res and cap bcs, 1.425 V 105 C | 12.674, 12.367, 12.972 | 0.110 | 0.186 | none | 4.42 | 2.50 | 0.888 | 1.117 | 101 |
+| ff, hbt bcs, res and cap wcs, 1.575 V -40 C | 12.948, 12.621, 13.306 | 0.231 | 0.225 | 15.22 | 4.37 | 1.83 | 0.991 | 1.094 | 119 |
 
-The I frequency is half the input's, 12.8 GHz, at every case: the ratio is
-right. The quadrature error is far inside the 1.5 degree limit
-(quad_error_corners, nominal devices) at every case; the mismatch run (20
-seeds) was made at tt only, before this record. The vdd current is the
-deck's (qdiv, both lanebufs, bias).
+Limit (quad_error_corners, nominal devices; quad_error on the worst of 20
+mismatch samples at tt): 1.5 degrees. Nominal devices meet it at every
+corner and crossing, 0.044 to 0.374 degrees. The division ratio is 2 in
+every deck of every case: each output cycle held 2 rising tank crossings.
 
-Self-oscillation: with the ff transistors the divider free-runs at 18.5 to
-22.5 GHz at its outputs (37 to 45 GHz at its input), at tt at 16.5 GHz
-(33 GHz at its input), all far above the tank's range (11.3 to 14.8 GHz
-over the corners, osc bench of the sign-off run of commit 33c8b06), so the
-tank's range lies on the low side of the divider's sensitivity curve. With
-the ss transistors there is none: the divider settles to its balanced
-point within the record (I at 0.0000 mV peak to peak from 3 ns on), so the
-two latches' loop gain with a DC clock is under one there. At these cases the
-divider still divides the 0.45 V tank correctly, but its input sensitivity
-at 12.8 GHz then comes from the clock's swing alone; the smallest tank
-swing it divides was not run at any case.
+Under mismatch (20 samples at tt, 12.8 GHz deck only, qdiv_samples2) the
+quadrature error reads 0.168 to 0.965 degrees on 19 samples and 1.589 on
+sample 17, which misses the limit; it stands in signoff/pending under
+quad_error, with its cause in doc/failures/qdiv-quadrature-mismatch.md.
+The divider's own frequency over the samples reads 13.18 to 14.66 GHz.
 
-ss cold is the weakest case: the bias gives about two thirds of its tt
-current (vdd current 8.79 mA against 13.70), the I swing is 0.300 V, the
-tail sits at 0.105 V at its lowest and the clock pair's Vds margin is
-0.209 V (0.280 at tt).
+With a still clock the divider free-runs at 14.05 GHz at tt and 15.2 to
+18.7 GHz with the ff transistors, all above the 12.48 to 13.12 GHz the
+tank runs at; with the ss transistors it stands still after the kick (no
+output frequency read), so there its input sensitivity comes from the
+clock's swing alone. The smallest tank swing it divides was not run at
+any case.
 
-The bench does not print terminal extremes; the clock gate reaches 1.200 V
-at ff with slow passives.
+The terminal extremes are of qdiv's and both lanebufs' devices at the
+12.8 GHz deck: the largest Vce, 1.003 V at fast, is a lanebuf input
+device; the largest LV voltage, 1.138 V at slow, is qdiv's clock switch,
+gate to bulk.
 
-Run folders (not committed): build/wip/crossings/qdiv/<case> and
-<case>_selfosc, case one of tt, slow, fast, ss_cold, ff_hot, ss_pbcs,
-ff_pwcs.
+An earlier record of this block on a sine stand-in for the tank and older
+cells is replaced by this one; its figures are not carried over.
