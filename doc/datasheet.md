@@ -53,8 +53,13 @@ following table. The logic's own ports and registers are in
 | early, late | out | vdig CMOS | early/late decisions, re-timed on the reference |
 | ref_ok | out | vdig CMOS | low when the reference has stopped for about 50 ns |
 | count0 to count12 | out | vdig CMOS | oscillator cycles in the last window |
-| ck0, ck180, ck90, ck270 | out | CML | the four lane phases |
+| ck0, ck180 | out | CML, differential pair | lane I: the 0 and 180 degree phases |
+| ck90, ck270 | out | CML, differential pair | lane Q: the 90 and 270 degree phases |
 | vdd, vdig, vss | supply | | |
+
+Each lane is a differential pair for a differential receiver, which
+switches where the pair crosses; each side drives 50 fF. Its duty and the
+quadrature error are defined under Output clocks in section 5.
 
 ## 4. Blocks
 
@@ -71,8 +76,8 @@ Each block's schematic carries the reasons for its sizes beside the devices.
 | bank_fine | 128 unary switched MOS-capacitor units behind 135 fF series couplers; 0.69 to 0.89 MHz a step | |
 | pulsegen | CMOS-to-CML input (HV), two equal CML delay cells with HV trims held near threshold on a 0.37 vdd divider, single-level NOR, strobe gates copying the NOR's edges against their own reference; weak input widens the strobe spacing | 4.63 mA |
 | injpair | npn13G2 pair on the tank; tail mirrored 0.85:1 from the same DAC as osc_core's half, weak mode 1/5 to 1/8 of it by wsel | 2.2 mA strong at amp code 4 |
-| qdiv | CML master-slave divide-by-two, HBT data pairs, AC-coupled MOS clock pair | 6 mA |
-| lanebuf | CML buffer into 50 fF a side | 4 mA each |
+| qdiv | CML master-slave divide-by-two; data and hold pairs with each HBT two npn13G2 Nx=1 instances; rppd loads of 106 ohm, 4 by 1.365 um; AC-coupled LV MOS clock pair; tail of 30 units of 100 uA a latch | 5.33 mA at tt, 4.26 slow, 5.83 fast (qdiv bench, schematic) |
+| lanebuf | CML buffer: npn13G2 Nx=2 pair, 130 ohm rppd loads, tail of 27 units of 100 uA, into 50 fF kit MIM a side | 2.62 mA each at tt, 2.26 slow, 2.51 fast (lane bench, schematic) |
 | elflop | CML flops: at each strobe one flop samples the qdiv phase that turns there and one the steady phase; a CML XNOR removes the divider state (early = Q xnor I at the leading strobe, late = I xnor Q at the trailing one) | 3.2 mA |
 | div8buf, div8 | always-biased input buffer, gate after it, three clearable CML stages behind series enable switches | 1.7 mA, 6.1 mA enabled |
 | cml2cmos | CML to vdig CMOS | 0.3 mA each |
@@ -111,6 +116,39 @@ committed cells, at the typical corner unless stated.
 | edge jitter of qdiv / lanebuf / pulsegen, tt | 14.1 / 10.3 / 28.7 fs rms | estimate from .noise at the frozen switching edges |
 | refmon time-out, tt / slow / fast | 51.4 / 63.2 / 41.6 ns | schematic, refmon alone (earlier revision) |
 | count window, tt | exactly 64 and 128 reference cycles | schematic, winsync bench |
+
+### Output clocks
+
+A lane's duty is the share of the period during which its pair's
+difference (ck0 - ck180, or ck90 - ck270) is positive, read at the pair's
+differential crossings, where its receiver switches. It is given as d and
+100 - d, so that the worse side is judged against 48 to 52 %. The
+single-ended duty, each output against the midpoint of its own swing, is
+given for information only. The quadrature error is the largest departure
+from 90 degrees among the four quarter periods between the differential
+crossings of I and Q at qdiv's outputs.
+
+The output clocks' figures are in the following table. All are from the
+schematic, qdiv and both lanebufs on the corner's tank with the core's
+loads on I and Q, in design runs of the qdiv bench (benches/qdiv/run.py)
+and the lane bench (benches/lane/run.py) outside CI on qdiv of commit
+1eeff44 and lanebuf of ae6e130. The run folders named are under
+build/wip/output; the crossings' runs and their conditions are recorded
+in doc/crossings/qdiv.md and lanebuf.md.
+
+| figure | value | run |
+|---|---|---|
+| division ratio | 2 at every corner, crossing and sample: each output cycle holds 2 rising tank crossings | schematic, qdiv and lane benches (every run named here) |
+| quadrature error, tt / slow / fast | 0.245 / 0.334 / 0.044 deg, worst of 12.48, 12.8 and 13.12 GHz | schematic, qdiv bench (qdiv_samples2 nominal, qdiv_slow3, qdiv_fast2) |
+| quadrature error, four crossings | 0.07 to 0.37 deg | schematic, qdiv bench (crossings/qdiv) |
+| quadrature error, 20 mismatch samples at tt | 0.168 to 0.965 deg on 19 samples; 1.589 deg on sample 17, over the 1.5 deg limit (missed; signoff/pending, quad_error) | schematic, qdiv bench, 12.8 GHz deck (qdiv_samples2) |
+| lane duty, tt / slow / fast | 49.998 to 50.002 % | schematic, lane bench (lane_samples nominal, lane_corners) |
+| lane duty, four crossings | 50.00 % within 0.003 % | schematic, lane bench (crossings/lane) |
+| lane duty, 20 mismatch samples at tt | 49.259 to 50.741 % | schematic, lane bench (lane_samples) |
+| single-ended duty, for information | 51.0 to 51.7 % at the corners and crossings; 50.49 to 51.97 % over the 20 samples | schematic, lane bench (lane_samples, lane_corners, crossings/lane) |
+| lane swing a side | 0.36 V at tt, 0.33 slow, 0.32 fast; lowest 0.242 V at the ss -40 C crossing | schematic, lane bench (lane_samples nominal, lane_corners, crossings/lane) |
+| divider's own frequency, still clock | 14.05 GHz at tt, 18.69 at fast; stands still at slow | schematic, qdiv bench, quiet deck (qdiv_samples2 nominal, qdiv_slow3, qdiv_fast2) |
+| largest Vce / LV MOS voltage, qdiv and lanebufs | 1.003 V (a lanebuf input device, fast) / 1.138 V (qdiv's clock switch, gate to bulk, slow) | schematic, qdiv bench (qdiv_fast2, qdiv_slow3) and lane bench (lane_corners) |
 
 ## 6. What is not built
 
