@@ -147,7 +147,7 @@ in doc/crossings/qdiv.md and lanebuf.md.
 | lane duty, 20 mismatch samples at tt | 49.259 to 50.741 % | schematic, lane bench (lane_samples) |
 | single-ended duty, for information | 51.0 to 51.7 % at the corners and crossings; 50.49 to 51.97 % over the 20 samples | schematic, lane bench (lane_samples, lane_corners, crossings/lane) |
 | lane swing a side | 0.36 V at tt, 0.33 slow, 0.32 fast; lowest 0.242 V at the ss -40 C crossing | schematic, lane bench (lane_samples nominal, lane_corners, crossings/lane) |
-| divider's own frequency, still clock | 14.05 GHz at tt, 18.69 at fast; stands still at slow | schematic, qdiv bench, quiet deck (qdiv_samples2 nominal, qdiv_slow3, qdiv_fast2) |
+| divider's own frequency at I, still clock | 14.05 GHz at tt, 18.69 at fast; stands still at slow | schematic, qdiv bench, quiet deck (qdiv_samples2 nominal, qdiv_slow3, qdiv_fast2) |
 | largest Vce / LV MOS voltage, qdiv and lanebufs | 1.003 V (a lanebuf input device, fast) / 1.138 V (qdiv's clock switch, gate to bulk, slow) | schematic, qdiv bench (qdiv_fast2, qdiv_slow3) and lane bench (lane_corners) |
 
 ## 6. What is not built

@@ -28,7 +28,7 @@ the bench prints them.
 | div8 alone (div8.md) | missed (state 3 after 56 tank cycles, 0 expected; s2 rising 3 times for 7) | not run (operating point fails, as at tt and slow) | not run (operating point fails, as at tt and slow) | missed (state 5 after 55 tank cycles, 7 expected) |
 | tspc_cnt (tspc_cnt.md) | met | met | met | met |
 | counter, chained, case r0 (counter.md) | missed (133 for 256; LV 1.520 V) | met for the count (256 for 256); missed for LV (1.445 V) | missed (193 for 256; LV 1.441 V) | missed (239 for 256; LV 1.668 V) |
-| qdiv on the corner's tank (qdiv.md) | met (ratio 2, quadrature error 0.374 deg; still divider stands still) | met (ratio 2, 0.067 deg; own frequency 16.10 GHz) | met (ratio 2, 0.110 deg; stands still) | met (ratio 2, 0.231 deg; own frequency 15.22 GHz) |
+| qdiv on the corner's tank (qdiv.md) | met (ratio 2, quadrature error 0.374 deg; still divider stands still) | met (ratio 2, 0.067 deg; own frequency at I 16.10 GHz) | met (ratio 2, 0.110 deg; stands still) | met (ratio 2, 0.231 deg; own frequency at I 15.22 GHz) |
 | lanebuf on the corner's tank (lanebuf.md) | met (duty at the differential crossing, worse side, 49.998 %; swing 0.242 V a side) | met (49.997 %) | met (49.999 %) | met (49.999 %) |
 
 The records were made on the cells installed when each was run: the

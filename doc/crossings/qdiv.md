@@ -33,7 +33,7 @@ The figures of each case are in the following table (tanks of the f128,
 f1248 and f1312 decks; qdiv and one lanebuf's vdd current; CPU of the four
 decks summed).
 
-| case | tanks (GHz) | quadrature error, qdiv (deg) | lanes, information (deg) | own frequency, still clock (GHz) | qdiv (mA) | lanebuf (mA) | Vce max (V) | LV max (V) | CPU (s) |
+| case | tanks (GHz) | quadrature error, qdiv (deg) | lanes, information (deg) | I's own frequency, still clock (GHz) | qdiv (mA) | lanebuf (mA) | Vce max (V) | LV max (V) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
 | tt 1.5 V 27 C | 12.813, 12.492, 13.134 | 0.245 | 0.274 | 14.05 | 5.33 | 2.62 | 0.956 | 1.115 | 164 |
 | slow ss 1.425 V 105 C | 12.810, 12.500, 13.141 | 0.334 | 0.458 | none | 4.26 | 2.26 | 0.881 | 1.138 | 191 |
@@ -51,15 +51,16 @@ every deck of every case: each output cycle held 2 rising tank crossings.
 Under mismatch (20 samples at tt, 12.8 GHz deck only, qdiv_samples2) the
 quadrature error reads 0.168 to 0.965 degrees on 19 samples and 1.589 on
 sample 17, which misses the limit; it stands in signoff/pending under
-quad_error, with its cause in doc/failures/qdiv-quadrature-mismatch.md.
-The divider's own frequency over the samples reads 13.18 to 14.66 GHz.
+quad_error, with the attempts and what is known of its cause in
+doc/failures/qdiv-quadrature-mismatch.md. I's own frequency with a still
+clock reads 13.18 to 14.66 GHz over the samples.
 
-With a still clock the divider free-runs at 14.05 GHz at tt and 15.2 to
-18.7 GHz with the ff transistors, all above the 12.48 to 13.12 GHz the
-tank runs at; with the ss transistors it stands still after the kick (no
-output frequency read), so there its input sensitivity comes from the
-clock's swing alone. The smallest tank swing it divides was not run at
-any case.
+With a still clock the divider's output I free-runs at 14.05 GHz at tt
+and 15.2 to 18.7 GHz with the ff transistors, more than twice the 6.2 to
+6.7 GHz it gives when driven in these runs. With the ss transistors it
+stands still after the kick (no output frequency read), so there it
+divides on the clock's swing alone. The smallest tank swing it divides
+was not run at any case.
 
 The terminal extremes are of qdiv's and both lanebufs' devices at the
 12.8 GHz deck: the largest Vce, 1.003 V at fast, is a lanebuf input
