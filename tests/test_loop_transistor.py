@@ -66,44 +66,55 @@ def test_counts_catch_a_slip():
 
 # ---- the run's own lock point (lock_sign) ----------------------------------------
 
-def pull_and_step(pull=4.7 * PS, lock=-9.65 * PS, tau_in=2e-9, tau=15.9e-9, first=8, n=18):
+def pull_and_step(pull=4.7 * PS, lock=-9.65 * PS, tau_in=2e-9, tau=15.9e-9, first=8, n=16):
     t = np.arange(n) * T_REF
     k = np.arange(n)
     return t, np.where(k < first, lock + pull * np.exp(-t / tau_in),
                        lock - 10 * PS * np.exp(-(t - t[first]) / tau))
 
 
-@pytest.mark.parametrize("pull", [4.7 * PS, -3.0 * PS, 0.0])
-def test_lock_point_fit_finds_the_run_own_lock_point(pull):
-    t, e = pull_and_step(pull=pull)
-    lock, a, tau_in, b, tau = loopmeas.lock_point_fit(t, e, 8)
-    assert lock == pytest.approx(-9.65 * PS, abs=0.05 * PS)
-    assert b == pytest.approx(-10 * PS, rel=0.02)
-    assert tau == pytest.approx(15.9e-9, rel=0.1)          # not a row figure
+@pytest.mark.parametrize("step", [10 * PS, -10 * PS])
+def test_step_fit_finds_the_lock_point_from_a_short_record(step):
+    # 8 pulses after the step, half a settling constant: the final value
+    # is extrapolated
+    t = np.arange(8) * T_REF
+    e = 21.4 * PS - step * np.exp(-t / 12.8e-9)
+    final, b, tau = loopmeas.step_final_fit(t, e)
+    assert final == pytest.approx(21.4 * PS, abs=0.01 * PS)
+    assert b == pytest.approx(-step, rel=1e-3)
+    assert tau == pytest.approx(12.8e-9, rel=1e-3)
 
 
 def test_pull_in_toward_the_lock_point_is_no_sign_error():
-    # slow, design run of dba03e4: the phase moved from 4.95 to 9.65 ps early
-    # of the null before the step; against its own lock point no kick is wrong
-    t, e = pull_and_step(pull=4.7 * PS)
-    lock, a, tau_in, _, _ = loopmeas.lock_point_fit(t, e, 8)
-    start = loopmeas.settled_from(t[:8], a, tau_in, t[0], 1.0 * PS)
-    assert 0 < start < 8
-    assert loopmeas.sign_errors(e[start:8], lock, 0.3 * PS) == 0
-    assert loopmeas.sign_errors(e[8:], lock, 0.3 * PS) == 0
-    # against the null 4.7 ps away the same record reads wrong kicks
+    # slow, loop bench run of dba03e4: the phase moved from 4.95 to 9.65 ps
+    # early of the null over the first four cycles; from pulse PULL_SKIP on
+    # and after the step, against the step fit's final value, no kick is wrong
+    t, e = pull_and_step(pull=4.7 * PS, tau_in=1.25e-9)
+    final, _, _ = loopmeas.step_final_fit(t[8:], e[8:])
+    assert final == pytest.approx(-9.65 * PS, abs=0.05 * PS)
+    skip = loop_run.PULL_SKIP
+    assert loopmeas.sign_errors(e[skip:8], final, loop_run.KICK_THRESHOLD) == 0
+    assert loopmeas.sign_errors(e[8:], final, loop_run.KICK_THRESHOLD) == 0
+    # against the null 4.7 ps away the pull-in reads wrong kicks
     assert loopmeas.sign_errors(e[:8], -4.95 * PS, 0.3 * PS) > 0
+    # a kick that turns away from the lock point after the step is counted
+    wrong = e.copy()
+    wrong[12:] = wrong[11] - np.arange(1, 5) * 0.5 * PS
+    assert loopmeas.sign_errors(wrong[8:], final, loop_run.KICK_THRESHOLD) > 0
 
 
-def test_lock_point_fit_refuses_a_record_that_moves_away():
-    t = np.arange(18) * T_REF
-    e = np.where(np.arange(18) < 8, 0.0, -10 * PS * np.exp((t - t[8]) / 10e-9))
+def test_step_fit_refuses_garbage():
+    t = np.arange(8) * T_REF
     with pytest.raises(loopmeas.MeasureError):
-        loopmeas.lock_point_fit(t, e, 8)
+        loopmeas.step_final_fit(t, -10 * PS * np.exp(t / 10e-9))     # grows
     with pytest.raises(loopmeas.MeasureError):
-        loopmeas.lock_point_fit(t, e, 1)
+        loopmeas.step_final_fit(t[:4], np.zeros(4))
     with pytest.raises(loopmeas.MeasureError):
-        loopmeas.lock_point_fit(t[:-1], e, 8)
+        loopmeas.step_final_fit(t, np.where(np.arange(8) % 2, 5 * PS, -5 * PS))
+    bad = -10 * PS * np.exp(-t / 10e-9)
+    bad[3] = np.nan
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.step_final_fit(t, bad)
 
 
 # ---- the logic's power estimate (power) --------------------------------------------

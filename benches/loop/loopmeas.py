@@ -92,62 +92,44 @@ def sign_errors(errors, settled, threshold):
     return int(np.count_nonzero(wrong))
 
 
-def lock_point_fit(times, errors, first_after):
-    """The run's own lock point: one final value L for the pull-in before
-    the step and the response after it, each with its own constant (the
-    pull-in holds the tank's swing and detuning settling as the pulses
-    start, faster than the loop),
-
-        e = L + a exp(-(t - t[0]) / tau_in)              before first_after
-        e = L + b exp(-(t - t[first_after]) / tau)        from first_after on
-
-    fitted by least squares. Returns L, a, tau_in, b, tau; raises
-    MeasureError when the fit fails or does not settle."""
+def step_final_fit(times, errors):
+    """final, step b and tau of e = final + b exp(-(t - t[0]) / tau), a least-
+    squares fit of the response after a reference step (no span is asked
+    of it: a short record extrapolates its final value, and a poor fit
+    raises MeasureError)."""
     from scipy import optimize
     times = np.asarray(times, dtype=float)
     errors = np.asarray(errors, dtype=float)
-    if times.shape != errors.shape or times.ndim != 1:
-        raise MeasureError("times and errors must be matching series")
+    if times.shape != errors.shape or times.ndim != 1 or times.size < 5:
+        raise MeasureError("five pulses or more after the step expected")
     if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))):
         raise MeasureError("a value is not finite")
-    if not (2 <= first_after <= times.size - 4):
-        raise MeasureError("too few pulses before or after the step")
     if np.any(np.diff(times) <= 0):
         raise MeasureError("times must rise")
-    after = np.arange(times.size) >= first_after
-    origin = np.where(after, times[first_after], times[0])
-    elapsed = times - origin
+    elapsed = times - times[0]
 
-    def model(_, final, a, rate_in, b, rate):
-        return final + np.where(after, b * np.exp(-rate * elapsed),
-                                a * np.exp(-rate_in * elapsed))
+    def model(t, final, b, rate):
+        return final + b * np.exp(-rate * t)
 
-    span = times[-1] - times[first_after]
-    start = (float(np.mean(errors[first_after - 2:first_after])),
-             float(errors[0] - errors[first_after - 1]), 4.0 / span,
-             float(errors[first_after] - errors[first_after - 1]), 1.0 / span)
+    span = elapsed[-1]
+    start = (float(errors[-1]), float(errors[0] - errors[-1]), 1.0 / span)
     try:
-        (final, a, rate_in, b, rate), _ = optimize.curve_fit(model, times, errors, p0=start,
-                                                             maxfev=20000)
+        (final, b, rate), _ = optimize.curve_fit(model, elapsed, errors, p0=start,
+                                                 maxfev=20000)
     except (RuntimeError, optimize.OptimizeWarning) as error:
-        raise MeasureError(f"lock point fit failed: {error}") from error
-    if not (np.isfinite(rate) and rate > 0 and np.isfinite(rate_in)
-            and (rate_in > 0 or abs(a) < 0.1 * abs(b))):
-        raise MeasureError("lock point fit: the phase does not settle")
-    residual = errors - model(times, final, a, rate_in, b, rate)
-    if np.sqrt(np.mean(residual ** 2)) > 0.1 * abs(b):
-        raise MeasureError("lock point fit: the record is not a settling")
-    return (float(final), float(a), 1.0 / float(rate_in) if rate_in > 0 else math.inf,
-            float(b), 1.0 / float(rate))
-
-
-def settled_from(times, a, tau, start, limit):
-    """Index of the first pulse whose fitted pull-in residual a exp(-(t -
-    start) / tau) lies within limit."""
-    times = np.asarray(times, dtype=float)
-    residual = np.abs(a) * np.exp(-(times - start) / tau)
-    inside = np.nonzero(residual <= limit)[0]
-    return int(inside[0]) if inside.size else times.size
+        raise MeasureError(f"step fit failed: {error}") from error
+    if not (np.isfinite(rate) and rate > 0 and np.isfinite(final)):
+        raise MeasureError("step fit: the phase does not settle")
+    # the extrapolation is bounded: the record holds a quarter of a settling
+    # constant or more, and the final value lies within twice the record's
+    # move beyond its last point
+    if 1.0 / rate > 4 * span or \
+            abs(final - errors[-1]) > 2 * abs(errors[0] - errors[-1]):
+        raise MeasureError("step fit: the record is too short for its settling")
+    residual = errors - model(elapsed, final, b, rate)
+    if np.sqrt(np.mean(residual ** 2)) > 0.05 * abs(b):
+        raise MeasureError("step fit: the record is not an exponential settling")
+    return float(final), float(b), 1.0 / float(rate)
 
 
 def decision_errors(early, late, errors, dead_band):

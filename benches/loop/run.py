@@ -118,11 +118,13 @@ TR_WARMUP    = 6.0e-9           # the banks settle (about 5 ns) before the refer
 TR_PROBE     = 0.45e-9          # probe run's crossings after the warm-up, then its
 TR_PROBE_LAG = 0.2e-9           # one reference edge, read for the reference's lag
 # Kicks (lock_sign): judged against the run's own lock point, the final value
-# of one fit of the pull-in before the step and the response after it
-# (loopmeas.lock_point_fit), from the first pulse whose fitted pull-in lies
-# within PULL_SETTLED of it, and every pulse after the step; the same rule at
-# every corner.
-PULL_SETTLED = 1.0e-12
+# of an exponential fit of the response after the step
+# (loopmeas.step_final_fit), at every pulse after the step and before it from
+# pulse PULL_SKIP on; the first PULL_SKIP pulses are the pull-in, the tank's
+# swing and detuning settling as the pulses start (the phase moved away from
+# the lock point over the first four cycles at slow in the loop bench run of
+# dba03e4, two at tt in build/wip/loop/tr_tt). The same rule at every corner.
+PULL_SKIP    = 4
 KICK_THRESHOLD = 0.3e-12        # deviations under this not judged
 JUDGE_MARGIN = 1.0e-12          # decisions within dead band + margin not judged
 # Power (P9): the weak deck's supplies, the logic's estimate (logic_power) and
@@ -550,21 +552,19 @@ def transistor_figures(setup, columns, injection):
     counts = period_counts(tank, centres, null, T_OSC)
     counted = int(np.max(np.abs(counts[TR_START_PERIODS:] - MULTIPLY)))
     # A kick has the wrong sign when it moves the phase away from the run's
-    # own lock point (PULL_SETTLED above); an undecided fit leaves
-    # sign_errors unprinted, so its row fails as missing
+    # own lock point (PULL_SKIP above); an undecided fit leaves sign_errors
+    # unprinted, so its row fails as missing
     first_after = int(np.argmax(after))
+    judged = min(PULL_SKIP, first_after)
     try:
-        lock_point, pull, tau_in, _, tau_loop = loopmeas.lock_point_fit(
-            centres, errors, first_after)
-        judged = loopmeas.settled_from(centres[:first_after], pull, tau_in, centres[0],
-                                       PULL_SETTLED)
+        lock_point, _, tau_loop = loopmeas.step_final_fit(centres[after], errors[after])
         kick_errors = (loopmeas.sign_errors(errors[judged:first_after], lock_point,
                                             KICK_THRESHOLD)
                        if first_after - judged >= 2 else 0) \
             + loopmeas.sign_errors(errors[first_after:], lock_point, KICK_THRESHOLD)
         tau_reason = ""
     except loopmeas.MeasureError as error:
-        lock_point, tau_loop, judged, kick_errors = math.nan, math.nan, first_after, None
+        lock_point, tau_loop, kick_errors = math.nan, math.nan, None
         tau_reason = str(error)
     kick_reference = lock_point
     band = injection["dead_band"] + JUDGE_MARGIN
@@ -734,8 +734,8 @@ def report_transistor(setup, decks, injection):
           f"{MONITOR_IDLE_MW:.3f} mW (not built); the step deck's supplies, strong, "
           f"{step_supply * 1e3:.3f} mW")
     print(f"* step deck: sign errors {figures['kick_errors']} in the kicks (from pulse "
-          f"{figures['kicks_from']}, the pull-in within {PULL_SETTLED * 1e12:.1f} ps of "
-          f"the run's own lock point, and every pulse after the step), "
+          f"{figures['kicks_from']}, after the pull-in, and every pulse after the step, "
+          f"against the run's own lock point), "
           f"{figures['raw_errors']} in elflop's own decisions, "
           f"{figures['handed_errors']} in the decisions winsync hands over "
           f"({len(figures['taken'])} taken, {figures['judged']} outside "
@@ -743,8 +743,8 @@ def report_transistor(setup, decks, injection):
           f"the step instead, {figures['raw_before']} of elflop's own")
     print(f"* step deck: error {figures['settled'] * 1e12:.2f} ps before the step, the "
           f"null (the injection fit's lock point) {figures['null'] * 1e12:.2f} ps, the "
-          f"run's own lock point {figures['lock_point'] * 1e12:.2f} ps (one fit of the "
-          f"pull-in and the step response; response constant "
+          f"run's own lock point {figures['lock_point'] * 1e12:.2f} ps (the final value "
+          f"of the step response's fit; its constant "
           f"{figures['tau_loop'] * 1e9:.3f} ns over {len(figures['centres']) - figures['first_after']} "
           f"cycles, not a model_agreement figure)")
     print("* step deck: cycles a period " + " ".join(str(c) for c in figures["counts"])
