@@ -72,10 +72,11 @@ module band_search
   localparam logic [3:0]            HALF_CODES_LOW  = 4'd8;
   localparam logic [3:0]            HALF_CODES_MID  = 4'd9;
   localparam logic [3:0]            HALF_CODES_HIGH = 4'd10;
-  // Opening div8buf's gate raises the tank by 1.1 to 2.4 fine steps at
-  // the corners (osc bench's load shift), and injection turns on with the
-  // gate shut, so the search ends two codes below the count's estimate.
-  localparam logic signed [4:0]     TURN_ON_TRIM  = -5'sd2;
+  // Opening div8buf's gate raises the tank by 0.6 to 0.7 fine steps at tt
+  // and slow with its pass and park pairs (osc bench's load shift), and
+  // injection turns on with the gate shut, so the search ends one code
+  // below the count's estimate.
+  localparam logic signed [4:0]     TURN_ON_TRIM  = -5'sd1;
 
   typedef enum logic [2:0] {
     S_IDLE, S_SETTLE, S_GATE, S_WAIT, S_DECIDE, S_PREDICT, S_DONE, S_FAIL

@@ -391,29 +391,29 @@ module function_tb;
     // exactly 2048 over 128 reference cycles: ">=" keeps fine bit 6, bits 5
     // and 4 read slow, and the count over 256 at code 72 (12.7946 GHz) reads
     // 4094: d = -2, 9 half codes a count at 72, so the code ends at
-    // 72 + floor((9 x -2 + 1) / 2) - 2 = 61 (a swapped sign ends at 79).
+    // 72 + floor((9 x -2 + 1) / 2) - 1 = 62 (a swapped sign ends at 80).
     cases++;
     plant(12.801e9 + 35 * 45.0e6 + 64 * 0.8e6, 45.0e6, 0.8e6, 1.0);
     power_up();
     wait_injection(400, came);
     search_end = units_on(fine);
-    check(came && coarse == 6'd35 && search_end == 61,
-          $sformatf("2 Wf count below the target: search ends at coarse 35, fine 61 (read %0d, %0d)",
+    check(came && coarse == 6'd35 && search_end == 62,
+          $sformatf("2 Wf count below the target: search ends at coarse 35, fine 62 (read %0d, %0d)",
                     coarse, search_end));
     wait_lock(400, came);
     check(came, "2 Wf count: lock");
 
     // Code 88 runs 3.75 MHz above 16 f_ref: bits 6 and 4 are kept, 5 is not,
     // and the count over 256 at 88 reads 4097: d = +1, 10 half codes a count
-    // from code 80, so the code ends at 88 + floor((10 + 1) / 2) - 2 = 91
-    // (a swapped sign ends at 81).
+    // from code 80, so the code ends at 88 + floor((10 + 1) / 2) - 1 = 92
+    // (a swapped sign ends at 82).
     cases++;
     plant(12.80375e9 + 35 * 45.0e6 + 88 * 0.8e6, 45.0e6, 0.8e6, 1.0);
     power_up();
     wait_injection(400, came);
     search_end = units_on(fine);
-    check(came && coarse == 6'd35 && search_end == 91,
-          $sformatf("2 Wf count above the target: search ends at coarse 35, fine 91 (read %0d, %0d)",
+    check(came && coarse == 6'd35 && search_end == 92,
+          $sformatf("2 Wf count above the target: search ends at coarse 35, fine 92 (read %0d, %0d)",
                     coarse, search_end));
 
     // ---- re-centre by bit 4 and a 2 Wf count, never a second full search ----------------
@@ -430,8 +430,8 @@ module function_tb;
     wait_injection(600, came);
     search_end = units_on(fine);
     check(came && coarse == 6'd39, $sformatf("re-centre: coarse stepped to 39 (read %0d)", coarse));
-    check(search_end >= 16 && search_end <= 112 && search_end >= 64 && search_end <= 71,
-          $sformatf("re-centre: fine within 4 codes of the null 69.6 less the trim of 2 (read %0d)",
+    check(search_end >= 16 && search_end <= 112 && search_end >= 65 && search_end <= 72,
+          $sformatf("re-centre: fine within 4 codes of the null 69.6 less the trim of 1 (read %0d)",
                     search_end));
     check(windows.size() == 14 && windows_of(16) == 5 && windows_of(32) == 2,
           $sformatf("re-centre: 2 pick, 2 fine, 1 long, 1 re-centre and 1 long window (read %0d windows)",
