@@ -83,6 +83,25 @@ corners: code 0 to weak_sel 2, code 1 to 1, code 6 to 0; codes 2 to 5 and
 for 4 to 7). Slow holds 0.08 MHz above the lower bound with the largest
 weak fraction the field has. The logic's table must be the same.
 
+## Runs of the spur chain
+
+Design run at tt outside CI (schematic; the chain of `spur_sides` with one
+job, on the codes of the committed characterisation, coarse 35, fit's code
+47, amp code 1, weak_sel 1; one netlist, build/cells at 12:09 UTC;
+build/wip/spur/runs/tt5):
+
+- weak free runs: +11.168, +6.560, +1.977 MHz at fine 41, 47, 53; nearest
+  16 f_ref fine 56; then fine 49 to 62 at -0.75 to -0.77 MHz a code (56:
+  -0.298 MHz).
+- Adler at fine 56: f_L 19.118 MHz strong, 3.164 MHz weak; nulls from the
+  current's angle 19.71 ps (strong) and 20.02 ps (weak) after the pulse
+  centre.
+- turn run (fine 42, 1.0 ps a period, 796 s CPU): weak turns 0.39 ps
+  before and 10.82 ps after the weak null: half-width 5.61 ps, centre 5.21
+  ps late; weak pulse 104.6 ps after the reference edge.
+- held codes 56, 57, 58; sides 55 (+0.463 MHz, predicted lock phase 18.19
+  ps) and 59 (-2.553 MHz, 0.81 f_L,w, 31.69 ps): both inside f_L,w.
+
 ## The spur runs (tracked code, outside CI)
 
 The weak lock point lies away from the strong one: about 12 ps below it at
