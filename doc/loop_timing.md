@@ -61,9 +61,9 @@ folder, runs them there and reads their results.
   10 ps step on the 8th: `count_error`, `sign_errors`) and the weak deck
   (inj_weak held high from a kit buffer, 12 edges: `count_error`,
   `power_mw` with the logic's estimate and the monitor's idle budget, and
-  every block's current). They run side by side, each about 20 to 25
-  CPU-minutes at the tr_tt rate below (6 ns of warm-up each), where the
-  one deck of 40 edges took 50 to 60.
+  every block's current). They run side by side after the probe: 7, 16
+  and 13 CPU-minutes at tt (6 ns of warm-up each), where the one deck of
+  40 edges took 50 to 60.
 
 Since the characterisation (tests/cases/plant/README.md), the loop bench in
 CI runs the transistor run and the settling run side by side from its start,
@@ -89,6 +89,8 @@ run to the next (build/wip/loop; schematic; tt unless named).
 | adler.cir, probe; strong; weak | 3.5; 13.5; 18.5 ns | | 50 s; 279 s; 349 s | inj_tt |
 | settling.cir, full run | 3.5 us | | 605 s | settle_tt |
 | transistor.cir, probe | 6.65 ns | | 400 s | tr_tt |
+| transistor.cir, step deck | 25.3 ns (16 reference edges) | | 982 s | tr_tt |
+| transistor.cir, weak deck | 20.3 ns (12 reference edges) | | 805 s | tr_tt |
 
 The inj bench at tt (amplitude calibration, six tank fits, adler.py's three
 runs, the probe and the 46-cycle step run with its twin, two at a time)
