@@ -887,7 +887,7 @@ class Bench:
                                      adler_jobs)
         if self.jitter:
             oscillator, edges = self.jitter_blocks()
-        self.counter(counter_started)
+        counter = self.counter(counter_started)
         try:
             results = adler_job.result()
             for strength in ("strong", "weak"):
