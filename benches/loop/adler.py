@@ -39,6 +39,7 @@
 
 import math
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -73,7 +74,8 @@ WEAK_PULL = 10               # weak periods before the weak window (tt: the weak
 WINDOW    = 4                # reference periods measured
 HALVES_AGREE = 0.05          # I_f0 and V of the window's halves, at most this apart
 GUARD     = 100e-12          # idle fit: samples this far from every pulse centre
-WEAK_SEL  = 1                # reset value of weak_sel
+WEAK_SEL  = 1                # weak_sel for the reset tail code (4 is 0 by the table)
+LOGIC     = ROOT / "rtl" / "nevquad_logic.sv"
 LEVELS = ["cells/coil.spice", "cells/bank_coarse.spice", "cells/bank_fine.spice",
           "cells/bank_fine_merged.spice", "cells/tank.spice", "benches/lib/tank_loads.spice"]
 INJECT_LINE = "xinject tp      tn      "
@@ -251,6 +253,18 @@ class Replay(Setup):
         return results
 
 
+def weak_sel(amp, source=LOGIC):
+    """weak_sel as the logic sets it for a tail DAC code: two bits a code of
+    its WEAK_TABLE_RESET parameter (rtl/nevquad_logic.sv)."""
+    text = pathlib.Path(source).read_text()
+    match = re.search(r"WEAK_TABLE_RESET\s*=\s*16'h([0-9a-fA-F_]+)", text)
+    if not match:
+        raise SimulationError(f"{source}: no WEAK_TABLE_RESET")
+    if not 0 <= amp < 8:
+        raise ValueError("tail code outside 0 to 7")
+    return (int(match.group(1).replace("_", ""), 16) >> (2 * amp)) & 3
+
+
 def code_params(vdig, coarse, fine, amp, wsel):
     """Static code levels: coarse[5:0], fine (16-unit window), amp[2:0], wsel[1:0]."""
     if not (0 <= coarse < 64 and 0 <= amp < 8 and 0 <= wsel < 4 and 0 <= fine <= 128):
@@ -369,7 +383,7 @@ def main(argv):
         print("usage: adler.py COARSE FINE AMP [WSEL]", file=sys.stderr)
         return 2
     coarse, fine, amp = (int(a) for a in argv[1:4])
-    wsel = int(argv[4]) if len(argv) == 5 else WEAK_SEL
+    wsel = int(argv[4]) if len(argv) == 5 else weak_sel(amp)
     setup = Setup()
     print(f"* adler at {setup.corner}: coarse {coarse}, fine {fine}, amp {amp}, "
           f"weak_sel {wsel}; run folder {setup.run}", flush=True)

@@ -896,7 +896,7 @@ def characterisation(setup, coarse, curve, code, injection, points, digest, stre
         "curve": [float(c) for c in curve], "code": int(code),
         "tank_runs": [[int(c), int(f), float(hz)] for (c, f), hz in sorted(points.items())],
         "injection": {key: float(value) for key, value in injection.items()},
-        "adler": {"weak_sel": adler.WEAK_SEL, **{
+        "adler": {"weak_sel": int(strengths.get("weak_sel", adler.WEAK_SEL)), **{
             label: {key: float(strengths[label][key]) for key in ADLER_KEYS}
             for label in STRENGTHS}},
     }
@@ -992,10 +992,12 @@ class Replay(Setup):
 # ---- benches ----------------------------------------------------------------------
 
 def adler_runs(setup, coarse, code):
-    """adler.py's runs at the fits' codes and tail DAC code, weak_sel at its
-    reset value, in a folder of this run."""
+    """adler.py's runs at the fits' codes and tail DAC code, weak_sel as the
+    logic's table sets it for that code, in a folder of this run."""
     runs = adler.Setup(run=setup.run / "adler", jobs=setup.jobs)
-    strengths = adler.measure(runs, coarse, code, int(getattr(setup, "amp", AMP_CODE)))
+    amp = int(getattr(setup, "amp", AMP_CODE))
+    strengths = adler.measure(runs, coarse, code, amp, adler.weak_sel(amp))
+    strengths["weak_sel"] = adler.weak_sel(amp)
     adler.report(strengths)
     return strengths
 
@@ -1083,7 +1085,9 @@ def bench_replay(folder):
     setup = Replay("replay", run=folder)
     coarse, curve, code, injection, points = fits(setup)
     runs = adler.Replay(run=setup.run / "adler")
-    strengths = adler.measure(runs, coarse, code, int(getattr(setup, "amp", AMP_CODE)))
+    amp = int(getattr(setup, "amp", AMP_CODE))
+    strengths = adler.measure(runs, coarse, code, amp, adler.weak_sel(amp))
+    strengths["weak_sel"] = adler.weak_sel(amp)
     adler.report(strengths)
     print(f"bandwidth_mhz = {injection['f_lock'] / 1e6:.3f}")
     write_characterisation(setup, coarse, curve, code, injection, points, strengths, root)
