@@ -69,33 +69,40 @@ model/params_<corner>.json are written by model/plant_params.py from the osc
 bench's band edges and the inj bench's strong fits at each corner's
 calibrated tail code in the whole sign-off run of commit 33c8b06
 (schematic; tests/cases/plant), the weak strength still planned. The runs
-below are of the RTL of commit 48316fe against that plant. They come from
+below are of the RTL of commit 14ff42c against that plant. They come from
 the plant model and the RTL, not from transistors.
 
-The whole bench (5 MHz steps, 1188 jobs, run build/wip/logic/bench3), the
+The whole bench (5 MHz steps, 1188 jobs, run build/wip/logic/bench4), the
 lock-time entry on each corner's parameter file (2.5 MHz steps, 771 runs a
-corner, runs build/wip/logic/lt2_<corner>) and `python3 -m model.sweep` at
-1 MHz steps (1923 runs a corner, runs build/wip/logic/sweep2_<corner>) gave
-the figures in the following table.
+corner, runs build/wip/logic/lt3_<corner>) and `python3 -m model.sweep` at
+1 MHz steps at slow (1923 runs, run build/wip/logic/sweep3_slow) gave the
+figures in the following table.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| failures, whole bench and 1 MHz sweeps | 0 | 0 | 0 |
-| worst lock time, us, 5 MHz steps | 3.076 | 3.095 | 3.168 |
-| worst lock time, us, 2.5 MHz steps | 3.084 | 3.095 | 3.168 |
-| worst lock time, us, 1 MHz steps | 3.116 | 3.170 | 3.168 |
-| its case, 1 MHz steps | 12.486 GHz, count -1 | 13.041 GHz, count -1 (re-centred) | 12.485 GHz, count -1 |
-| median lock time, us, 1 MHz steps | 2.590 | 2.783 | 2.833 |
-| turn-on detuning, MHz, 1 MHz steps | -5.93 to +7.72 | -6.54 to +6.08 | -5.77 to +8.23 |
+| failures, whole bench and sweeps | 0 | 0 | 0 |
+| worst lock time, us, 5 MHz steps | 3.115 | 3.255 | 3.164 |
+| worst lock time, us, 2.5 MHz steps | 3.115 | 3.255 | 3.164 |
+| its case, 2.5 MHz steps | 12.490 GHz, count -1 | 13.095 GHz, count +1 | 12.540 GHz, count -1 |
+| median lock time, us, 2.5 MHz steps | 2.587 | 2.794 | 2.831 |
+| turn-on detuning, MHz, 2.5 MHz steps | -6.64 to +5.78 | -7.12 to +5.12 | -6.49 to +7.33 |
 | 0.8 of the strong f_L, MHz | 13.48 | 7.68 | 14.98 |
 | held code from the null, fine codes, 5 MHz steps | 0.494 | 0.506 | 0.492 |
+| worst lock time, us, 1 MHz steps | not run | 3.255 (turn-on -7.19 to +5.39 MHz) | not run |
 
-The worst lock time, 3.170 us at slow, lies 0.83 us (21 %) under the 4 us
-limit. The whole bench took 171 s of wall time and 211 s of CPU on two
-processes on a loaded machine (reset test included); the lock-time entry
-110 to 133 s of wall time and 132 to 156 s of CPU a corner; a 1 MHz sweep
-256 to 372 s of wall time and 350 to 484 s of CPU a corner. The RTL before
-the 2 Wf count (commit 2ee1381) read at slow over the same range a worst lock
-time of 3.768 us and turn-on detunings down to -15.21 MHz (2.5 MHz steps, run
-build/wip/logic/before_slow; doc/failures/logic-turn-on-count-error.md).
-Earlier results and the faults they showed are in doc/failures/logic-*.md.
+The worst lock time, 3.255 us at slow, lies 0.75 us (19 %) under the 4 us
+limit. At 1 MHz steps the RTL of commit 48316fe (a trim of two codes) read
+3.116 us at tt and 3.168 us at fast with no failure (runs
+build/wip/logic/sweep2_tt, sweep2_fast). The plant's load shift is that of the cells of commit 33c8b06 (1.30,
+1.64 and 0.84 MHz at tt, slow and fast), while the search's trim of one code
+suits the committed div8buf (0.52 and 0.43 MHz at tt and slow in osc bench
+design runs); with the slow plant's shift set to 0.426 MHz the slow sweep at
+2.5 MHz reads 3.137 us and turn-on detunings up to +6.33 MHz (run
+build/wip/logic/rev_slow_trim1). The whole bench took 197 s of wall time and
+290 s of CPU on two processes on a loaded machine (reset test included); the
+lock-time entry 114 to 122 s of wall time and 164 to 200 s of CPU a corner.
+The RTL before the 2 Wf count (commit 2ee1381) read at slow over the same
+range a worst lock time of 3.768 us and turn-on detunings down to -15.21 MHz
+(2.5 MHz steps, run build/wip/logic/before_slow;
+doc/failures/logic-turn-on-count-error.md). Earlier results and the faults
+they showed are in doc/failures/logic-*.md.

@@ -72,15 +72,16 @@ The mode field reads as in the following table.
 The 2 Wf count. The search's last window counts over 256 reference cycles
 at the trial code t, so that one count is 3.125 MHz. Its error from 4096,
 d (held to +-15), moves the code by the codes that d counts span:
-code = t + floor((k d + 1) / 2) - 2, held within 0 to 128, where k is 8, 9
+code = t + floor((k d + 1) / 2) - 1, held within 0 to 128, where k is 8, 9
 or 10 half codes a count for t below 48, below 80, and from 80 up (the fine
 step falls from about 0.81 MHz at code 0 to 0.60 MHz at 128 across 12.48 to
 13.12 GHz at every corner). The count reads the frequency at t to within one
 count either way, whatever the earlier bits decided, so with a counter
 error of one count the code ends within about 6.3 MHz of the target plus
-the rounding. The last term, -2, is a trim for the tank's rise of 1.1 to 2.4
-fine steps at the corners while div8buf's gate is open (osc bench, load
-shift): injection turns on with the gate shut. A code outside [22, 106]
+the rounding. The last term, -1, is a trim for the tank's rise of 0.6 to 0.7
+fine steps at tt and slow while div8buf's gate is open (osc bench design
+runs of its pass and park pairs, load shift): injection turns on with the
+gate shut. A code outside [22, 106]
 moves to the next band, because the held code settles up to about 4 codes
 from the search's end (the count's error, the dead band and the centring's
 probe) and must stay 16 codes from either end of the bank for tracking.
@@ -193,14 +194,14 @@ the smoke run of tests/logic/run_cosim_smoke.sh read them back).
 | centring, after lock       | 24 dead a code inside, 8 signed and the transit a code past each edge, 8 a code walked, 24 at the middle | 1.0 to 1.9 us | 2 to 3 codes dead; lock high throughout |
 
 The function test's nominal plant (null 1.5 codes from the search's end)
-locks 2692 ns after rst_n; the re-centre case locks at 3347 ns; a slip of 12
-cycles at turn-on, at 2737 ns (tests/logic/run_function.sh on the RTL of
-commit 48316fe). Against the plant model at each corner's parameters the
+locks 2772 ns after rst_n; the re-centre case locks at 3227 ns; a slip of 12
+cycles at turn-on, at 2817 ns (tests/logic/run_function.sh on the RTL of
+commit 14ff42c). Against the plant model at each corner's parameters the
 logic bench's sweep over 12.48 to 13.12 GHz reads a worst lock time of
-3.168 us over 1161 sweep runs (3.076 tt, 3.095 slow, 3.168 fast; run
-build/wip/logic/bench3), and at the end of a 2 us hold past lock the held
+3.255 us over 1161 sweep runs (3.115 tt, 3.255 slow, 3.164 fast; run
+build/wip/logic/bench4), and at the end of a 2 us hold past lock the held
 code lies within 0.51 fine codes of the null (0.49 tt, 0.51 slow, 0.49
-fast). At 1 MHz steps the worst is 3.170 us (slow; doc/logic_bench.md).
+fast). At 1 MHz steps the slow worst is also 3.255 us (doc/logic_bench.md).
 
 ## 4. Conventions
 

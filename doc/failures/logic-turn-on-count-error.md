@@ -23,12 +23,19 @@ as with none.
 
 **Fix (rtl/band_search.sv).** Bits 6 (from the pick), 5 and 4 over Wf, then
 one count over 2 Wf at bit 3's trial code t, whose error d from 4096 sets
-the code: t + floor((k d + 1) / 2) - 2, with k = 8, 9 or 10 half codes a
-count by the region of t, and -2 for the tank's fall when div8buf's gate
-shuts. The count reads the tank at t to within one count (3.125 MHz) either
-way, so a count error of one leaves at most about 6.3 MHz plus the rounding,
-whatever the earlier bits decided. The fine search takes 73 cycles instead
-of 76. With three unread periods at turn-on
-(logic-turn-on-unstable-point.md) the same sweep reads turn-on detunings
+the code: t + floor((k d + 1) / 2) + trim, with k = 8, 9 or 10 half codes a
+count by the region of t, and the trim for the tank's fall when div8buf's
+gate shuts. The count reads the tank at t to within one count (3.125 MHz)
+either way, so a count error of one leaves at most about 6.3 MHz plus the
+rounding, whatever the earlier bits decided. The fine search takes 73 cycles
+instead of 76. With a trim of -2 (the load shift of the cells in the plant,
+1.1 to 2.4 fine steps) and three unread periods at turn-on
+(logic-turn-on-unstable-point.md) the same sweep read turn-on detunings
 within -6.37 to +5.80 MHz and a slowest lock of 3.095 us (RTL of commit
-596337c, run build/wip/logic/lt_slow).
+596337c, run build/wip/logic/lt_slow). The committed cells' div8buf shifts
+the tank by 0.6 to 0.7 steps, so the trim is -1 (commit 14ff42c): on the
+same plant the sweep reads -7.12 MHz at worst and 3.255 us (run
+build/wip/logic/cur_slow_trim1), and with the plant's load shift set to that
+of the committed div8buf at slow (0.426 MHz, a parameter file outside the
+repository) +6.33 MHz and 3.137 us (run build/wip/logic/rev_slow_trim1),
+against +7.01 MHz with a trim of -2 (run build/wip/logic/rev_slow_trim2).
