@@ -24,10 +24,21 @@ CPU is ngspice's own for the deck.
 | fast | top1, 14.0 GHz (stress deck) | 280 / 280 | 280 280 140 70 35 17 8 4 2 1 | none | 1381 | fast_stress |
 | tt | r0, 12.8 GHz | 256 / 256 | 256 256 128 64 32 16 8 4 2 1 | none | 616 | tt_r0 |
 | slow | r0, 12.8 GHz | 256 / 256 | 257 256 128 64 32 16 8 4 2 1 | none | 846 | slow_r0 |
+| fast | r0, 12.8 GHz (stress deck) | 257 / 256 | 257 257 128 64 32 16 8 4 2 1 | none | 1193 | fast_stress_r0 |
 
-idle_undecided_bits read 0 in every run above. Not run on these cells:
-r1 to r3 and r5 to r7 at every corner, r4 at slow and fast, r0 at fast,
-top's second window at every corner.
+idle_undecided_bits read 0 in every run above. At fast, r0 read one
+count over (within the row's +-1, not the 0 sought): the re-timed gate
+was high for 15.981 reference cycles (255.7 oscillator cycles at its
+half-supply crossings), div8buf passed 257 full cycles (past +-50 mV),
+the first 216 ps after the gate rose and the last 236 ps after it fell,
+and the first stage took all 257. At tt the same window passed 256 (311
+and 279 ps); at slow 257 passed (429 and 472 ps) and the first stage
+took 256, the count reading right. Which part sets the extra cycle at
+fast (div8buf's opening and closing, the gate path's two-buffer hold
+set for the earlier div8buf, or the stand-in's phase at the edges) was
+not isolated; not mended. Not run on these cells: r1 to r3 and r5 to r7
+at every corner, r4 at slow and fast, top's second window at every
+corner.
 
 ## Currents (chained bench, tt unless said)
 
@@ -75,7 +86,13 @@ mc_slow mixes both judges (stage_faults 0..1).
 | HV MOS | 1.619 V | div8's clear pull-downs, drain to gate |
 | npn13G2 Vce | 1.360 V | div8's taps' followers |
 
-103 LV devices over 1.32 V in all. A short deck at fast with the nor2's
+103 LV devices over 1.32 V in all. The stress deck of r0 at fast
+(12.8 GHz, fast_stress_r0) gives the same extremes and the count by
+block: 98 over 1.32 V, 68 in tspc_cnt's own devices (worst 1.678 V) and
+4 in its output inverters (1.358 V), 2 in div8's run gate (1.774 V), 3 in
+the pull's nor2 (1.374 V), 21 in the pull delay's kit buffers and its and2
+(1.320 to 1.327 V); no CML device of div8, div8buf or cml2cmos over
+1.32 V. A short deck at fast with the nor2's
 inputs swapped (en_n on the rail-side PMOS; build/wip/counter/q/fast)
 kept its stack node at -0.124 V (1.384 V across the PMOS), and counted
 right; it is not committed (no chained run of it before the cells were
