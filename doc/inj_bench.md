@@ -101,6 +101,13 @@ build/wip/spur/runs/tt5):
   ps late; weak pulse 104.6 ps after the reference edge.
 - held codes 56, 57, 58; sides 55 (+0.463 MHz, predicted lock phase 18.19
   ps) and 59 (-2.553 MHz, 0.81 f_L,w, 31.69 ps): both inside f_L,w.
+- side 55 (60 periods, 1106 s CPU): the first pulse met the tank at 19.08
+  ps (0.9 ps off the probe's placement), and the phase settled to about
+  15.8 ps, turning by 0.01 ps over the last periods; the window was refused
+  (off-grid line -59.3 dB, drift -0.004 ps a period): no figure. The lock
+  phase lies 4.2 ps before the weak null, where Adler's 3.164 MHz puts it
+  1.8 ps before: read through sin theta = df / f_L,w it gives 1.39 MHz.
+  Side 59 had not ended when this was written.
 
 ## The spur runs (tracked code, outside CI)
 
