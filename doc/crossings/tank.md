@@ -90,10 +90,19 @@ sweep of 64 codes at any corner (the design runs swept 10 codes about
 
 The osc bench records every device's terminals in each of its runs: the
 128 band-edge runs (from 0.35 ns on; the top band, coarse 0 at fine 0, runs
-to 1.9 ns), the six static fine-code runs and the search-loading run, and
-takes vce_max_v and lv_max_v over all of them. Design run at tt of the bench
-so built (schematic; cells of the working tree at 11:07 UTC, with the
-divider revision's div8buf and cml2cmos; build/wip/osc/new_tt): Vce 1.4155 V,
-injpair's xq1 at the top band (1.4098 V at coarse 1; swing 0.529 V a side
-at the top band against 0.413 V at the band holding 12.8 GHz), where the
-search and lock runs alone had read 1.322 V; LV 1.263 V, in osc_core.
+as long as the fine-code runs), the six static fine-code runs and the
+search-loading run, and takes vce_max_v and lv_max_v over all of them.
+Design runs of the bench at a6859a4 (schematic; div8buf and cml2cmos as
+committed in e18ea38; qdiv as before 8d4c0bd at tt, as 8d4c0bd at slow and
+as 1eeff44 at fast; build/wip/osc/new_tt, new_slow, new_fast):
+
+| corner | amp code | Vce max (V) | where | LV max (V) | where | lowest node (V) |
+|---|---|---|---|---|---|---|
+| tt | 1 | 1.4155 | injpair xq1, top band | 1.2629 | osc_core xmsb, gate to body | -0.0304 (osc_core a2_b) |
+| slow | 5 | 1.4332 | osc_core xq2, top band | 1.2196 | qdiv xm2, gate to body | -0.0168 (coarse driver s5) |
+| fast | 0 | 1.4137 | injpair xq1, top band | 1.3276 | osc_core xmsb, gate to body | -0.0324 (osc_core a2_b) |
+
+The search and lock runs alone had read 1.322 V at tt; the top band's swing
+is 0.529, 0.538 and 0.502 V a side at tt, slow and fast against 0.413, 0.438
+and 0.379 V at the band holding 12.8 GHz. At fast the LV figure misses 1.32 V
+by 7.6 mV in osc_core's own switches (nevquad:spec:lv_oxide_osc).
