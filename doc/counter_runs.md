@@ -25,6 +25,7 @@ CPU is ngspice's own for the deck.
 | tt | r0, 12.8 GHz | 256 / 256 | 256 256 128 64 32 16 8 4 2 1 | none | 616 | tt_r0 |
 | slow | r0, 12.8 GHz | 256 / 256 | 257 256 128 64 32 16 8 4 2 1 | none | 846 | slow_r0 |
 | fast | r0, 12.8 GHz (stress deck) | 257 / 256 | 257 257 128 64 32 16 8 4 2 1 | none | 1193 | fast_stress_r0 |
+| fast | r4, 13.0 GHz | 260 / 260 | 260 260 130 65 32 16 8 4 2 1 | none | 1245 | fast_r4 |
 
 idle_undecided_bits read 0 in every run above. At fast, r0 read one
 count over (within the row's +-1, not the 0 sought): the re-timed gate
@@ -37,8 +38,7 @@ took 256, the count reading right. Which part sets the extra cycle at
 fast (div8buf's opening and closing, the gate path's two-buffer hold
 set for the earlier div8buf, or the stand-in's phase at the edges) was
 not isolated; not mended. Not run on these cells: r1 to r3 and r5 to r7
-at every corner, r4 at slow and fast, top's second window at every
-corner.
+at every corner, r4 at slow, top's second window at every corner.
 
 ## Currents (chained bench, tt unless said)
 
