@@ -79,8 +79,8 @@ plant: setup all
 loop: setup all
 	$(PYTHON) benches/loop/run.py loop
 
-# Transistor run of the loop alone, after the calibration and the fits: about
-# an hour at tt
+# Transistor decks of the loop alone, on the committed characterisation:
+# about 40 CPU minutes at tt
 loop-transistor: setup all
 	$(PYTHON) benches/loop/run.py transistor
 
@@ -89,12 +89,11 @@ loop-transistor: setup all
 inj-spur: setup all
 	$(PYTHON) benches/inj/run.py
 
-# Model bench at one corner (CORNER=tt|slow|fast), outside CI
+# Model bench at one corner (CORNER=tt|slow|fast), as CI runs it
 CORNER ?= tt
 model-bench: setup all
 	mkdir -p build/model
-	cat signoff/nevquad.toml benches/model/bench.toml > build/model/nevquad_model.toml
-	signoff sim build/model/nevquad_model.toml model --corner $(CORNER) --out build/model/$(CORNER)
+	signoff sim signoff/nevquad.toml model --corner $(CORNER) --out build/model/$(CORNER)
 
 # ---- longer runs, results recorded in doc/records -----------------------------
 sweep: setup
