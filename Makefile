@@ -13,7 +13,7 @@ MODEL_PARAMS ?= build/signoff/nevquad/spec/model/tt/params_tt.json
 LEAF_SCH   := $(wildcard cells/*.sch)
 LEAF_SPICE := $(patsubst cells/%.sch,build/cells/%.spice,$(LEAF_SCH))
 
-.PHONY: all cells logic setup test plant loop loop-transistor inj-spur model-bench sweep plots clean
+.PHONY: all cells logic setup test plant loop loop-transistor inj-spur inj-spur-ci model-bench sweep plots clean
 
 all: cells logic
 
@@ -54,18 +54,12 @@ test: setup all
 # minutes a corner on 3 and 2 cores), collected into tests/cases/plant: the
 # loop bench's characterisation (refused by it once the cells change) and the
 # logic bench's plant runs; then model/params_*.json.
-# The inj bench's spur chain reads the committed characterisation, so the
-# plant runs take a copy of the configuration whose inj bench runs the fits
-# alone.
 plant: setup all
 	rm -rf build/plant
 	mkdir -p build/plant
-	sed 's#^command = "python3 benches/inj/ci.py"#command = "python3 benches/loop/run.py inj"#' \
-	    signoff/nevquad.toml > build/plant/nevquad_plant.toml
-	grep -q '^command = "python3 benches/loop/run.py inj"' build/plant/nevquad_plant.toml
 	for corner in tt slow fast; do \
 	    for bench in osc inj; do \
-	        signoff sim build/plant/nevquad_plant.toml $$bench --corner $$corner \
+	        signoff sim signoff/nevquad.toml $$bench --corner $$corner \
 	            --out build/plant/$$corner/$$bench > build/plant.$$corner.$$bench.log 2>&1 && \
 	            echo "plant: $$bench at $$corner done" & \
 	    done; \
@@ -88,6 +82,15 @@ loop-transistor: setup all
 # (spur search, step, tracked code and both sides; measured at tt)
 inj-spur: setup all
 	$(PYTHON) benches/inj/run.py
+
+# The inj bench with the spur chain beside the fits (benches/inj/ci.py), at
+# one corner, on the committed characterisation: about 70 minutes wall
+inj-spur-ci: setup all
+	mkdir -p build/spur
+	sed 's#^command = "python3 benches/loop/run.py inj"#command = "python3 benches/inj/ci.py"#' \
+	    signoff/nevquad.toml > build/spur/nevquad_spur.toml
+	grep -q '^command = "python3 benches/inj/ci.py"' build/spur/nevquad_spur.toml
+	signoff sim build/spur/nevquad_spur.toml inj --corner $(CORNER) --out build/spur/$(CORNER)
 
 # Model bench at one corner (CORNER=tt|slow|fast), as CI runs it
 CORNER ?= tt
