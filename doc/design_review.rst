@@ -406,3 +406,160 @@ hand arithmetic.
        the first reversal, lock detection during weak settling.
      - Logic bench worst lock time over the sweep at every corner.
      - met on the plant model: worst lock time 3.141, 3.308 and 3.153 us at tt, slow and fast over the logic bench's sweeps (1.21 times under the 4 us limit); the row's figure from the model bench is not yet printed (lock_time)
+
+5. Review of the loop before sign-off at its corners
+====================================================
+
+Three reviewers read the landed loop (cells, benches, rows and pending list,
+logic, logic bench and model) and made short runs to show a case; one more
+read the plan as revised for their findings and found P13 to P17. The table
+gives each finding, its fix, the test or run that covers it and its state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 28 18 8
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - P1
+     - model_agreement compared two transistor decks of the same step: the
+       model took its f_L from the step's own settling constant and turned
+       it back into the same constant, so the row could not fail.
+     - a row that cannot fail
+     - The model's injection from a measurement that is not the step: the
+       injected current's component at f0 with the tank's swing and
+       capacitance (Adler, f_L = I_inj,f0 / (4 pi C V), per side).
+     - benches/loop/adler.py on an ideal tank (tests/test_loop_adler.py); the
+       loop bench's model_error_pct at every corner; a test in which the row
+       fails with f_L off by 25 %.
+     - fixed at tt in a design run: Adler's f_L 19.03 MHz strong and 2.95 MHz weak (inj bench, schematic, build/wip/loop/inj_tt); the model's step 8.564 ns against the transistors' 8.590 ns, 0.31 %; slow and fast judged by CI on the characterisation of the make plant run (model_agreement)
+   * - P2
+     - The settling run took the strong injection for weak and the dead band
+       from the pulse width, so a slip in weak lock could not show.
+     - a row that cannot fail
+     - The settling run takes the measured weak f_L and the turn phases
+       measured on transistors in each strength.
+     - Loop bench settling run at every corner.
+     - partly: the settling run takes Adler's weak f_L; the dead band and null are still derived from the pulse width, not measured turn phases (loop_turn_phases)
+   * - P3
+     - The spur was measured at the free-running code nearest 12.8 GHz, not
+       at the code locked mode holds, on one side at tt only.
+     - misreports a row
+     - The held codes found by the locked-mode rule from the bench's own
+       runs; each side started at its predicted weak lock phase; every
+       corner in CI.
+     - Injection bench spur_dbc at tt, slow and fast.
+     - partly: the spur chain finds the held codes (56 to 58 at tt) and starts each side on its predicted weak lock phase; its one design run at tt refused both sides as still moving; it takes about 70 minutes a corner and runs outside CI (ref_spur)
+   * - P4
+     - Lane duty was judged single-ended, and the quadrature and lane rows
+       were said to need a bench that the loop's decks already held.
+     - misreports a row
+     - qdiv and lane benches under signoff on the corner's real tank with
+       the core's loads; duty at each pair's differential crossing as d and
+       100 - d; 20 mismatch samples at tt.
+     - qdiv and lane benches, every corner and 20 samples.
+     - fixed: qdiv and lane benches in CI; lane duty 49.998 to 50.002 % at the corners and 49.259 to 50.741 % over 20 samples, quadrature 0.245 / 0.334 / 0.044 deg at the corners (design runs, schematic); one sample of 20 reads 1.589 deg (quad_error)
+   * - P5
+     - vce_tank left out the top band, where the swing is largest.
+     - misreports a row
+     - The row's maximum over every band run, the top band included.
+     - Oscillator bench vce_max_v at every corner.
+     - fixed: Vce over every run of the osc bench, the top band included, 1.416 / 1.433 / 1.414 V at tt / slow / fast (design runs build/wip/osc/new_<corner>, schematic)
+   * - P6
+     - The counter missed at slow and at three crossings: div8's first
+       clock pair was driven far below the swing it needs.
+     - blocks calibration
+     - The divider revision committed as the cells (clock driver inside
+       div8, level-shifted clocks, pass and park pair in div8buf); a
+       20-sample mismatch run of the first stage.
+     - Chained counter decks in the model bench at every corner; the first
+       stage's mismatch run.
+     - fixed in design runs: the chained counter counts exactly at slow (top 280, r0 256), tt (r0, r4) and fast (r4, top); fast r0 reads 257 for 256, within the row; the first stage divides on all 20 mismatch samples at tt and slow (doc/counter_runs.md); r0 and r4 at every corner and slow's top run in CI in the model bench (counter); 103 LV devices still over 1.32 V at fast (counter_overstress)
+   * - P7
+     - Opening div8buf's gate moved the tank 1.6 to 2.1 fine steps, past the
+       turn-on budget at slow.
+     - blocks lock at slow
+     - div8buf's pass and park pair on the same bases; the remaining shift
+       counted in the turn-on budget.
+     - Oscillator bench load_shift_steps at every corner.
+     - partly: the pass and park pair gives 0.757 / 0.742 / 0.557 fine steps at tt / slow / fast against 1.60 / 2.30 / 1.00 before (osc bench design runs); the row, tightened to half a step, is missed (load_shift); the logic's turn-on trim of one code takes the rest
+   * - P8
+     - The early/late zero sat 4 to 12 ps off the injection null over the
+       corners, and the weak band's centre 7.5 ps off the weak null at tt.
+     - costs margin
+     - Strobe gates as replicas of the pulse's NOR stage, symmetric weak
+       widening, identical injpair slices that all conduct.
+     - elflop bench and the turn-phase runs in each strength.
+     - open: not revised in this revision (pulsegen_strobe_centre, inj_turn_phases, elflop_crossing)
+   * - P9
+     - The power row was taken in strong injection without the logic and
+       the monitor; div8 drew 1.93 mA disabled and each lanebuf 3.81 mA.
+     - misreports a row
+     - The row in weak locked mode with the logic's power and the monitor's
+       idle current counted; div8's taps and pull-downs off with div_en;
+       lanebuf sized for 6.4 GHz into its load.
+     - Loop bench power_mw at tt with the per-block table.
+     - partly: power in weak locked mode 43.48 mW at tt with the logic's estimate (2.23 mW) and the monitor's budget (0.15 mW) counted (loop bench design run build/wip/loop/tr_tt, schematic); lanebuf 2.62 mA; div8 still draws 1.97 mA off, since turning its taps off needs cml2cmos's ports changed
+   * - P10
+     - The lock-time sweep covered one band either side of 12.8 GHz; over
+       the reference range the RTL locked in 3.892 us at slow.
+     - misses the margin
+     - Targets over 12.48 to 13.12 GHz at every corner; turn-on detuning
+       under 0.8 of the strong f_L.
+     - Logic bench sweep and the model bench's lock_time_us at tt, slow and
+       fast.
+     - fixed on the plant model: worst lock time 3.115 / 3.255 / 3.164 us at tt / slow / fast over 12.48 to 13.12 GHz, count errors -1, 0, +1 (logic bench, RTL of 14ff42c); the model bench's lock_time_us at every corner in CI
+   * - P11
+     - The logic had no monitor control and no frequency read in service.
+     - blocks a row
+     - mon_ctl with its registers and a one-window count on request.
+     - Monitor bench (monitor_flags).
+     - open: mon_ctl and the monitor are not built (monitor)
+   * - P12
+     - The jitter figure was Leeson on assumed values.
+     - misreports a figure
+     - The oscillator from its ISF and .noise at the cycle's bias points,
+       the other blocks from their own .noise, the weak f_L measured.
+     - Model bench jitter_ps at tt.
+     - fixed at tt in a design run: jitter_ps 0.243 ps from the ISF, .noise at the cycle's bias points and the slow sources' flicker (model bench, build/wip/model/tt2; an estimate from device noise); params_*.json still carry the planned noise sections, which the model's unit tests read and the bench's figure does not
+   * - P13
+     - Weak slices at a third of the current density and the off slices'
+       C_bc feed-through keep a weak-only null shift.
+     - costs margin
+     - Every slice conducts in both strengths, dummy pairs take the unused
+       current, neutralising devices.
+     - Turn-phase runs in each strength, the gap between the nulls printed.
+     - open: injpair is not revised (pending with P8)
+   * - P14
+     - A fixed weak fraction cannot hold f_L,w over the corners.
+     - misses the spur margin
+     - A table from the amplitude calibration's code to the weak setting,
+       with register fields and defaults.
+     - Injection bench f_L,w at each corner (Adler).
+     - partly: the weak table in the logic (register 0x07, amp code 0 to weak_sel 2, codes 1 to 3 to 1, 4 to 7 to 0) from Adler's weak f_L per setting: 2.916 MHz at fast, 2.908 at tt, 2.782 at slow at code 6 (inj bench design runs); slow now calibrates to code 5, where the make plant run measures it
+   * - P15
+     - The spur bench's tracked code was the optimistic one.
+     - misreports a row
+     - Each side one step outward from the outermost held code; a side past
+       f_L,w fails; the weak half-width capped.
+     - Injection bench spur sides at every corner.
+     - partly: each side one step outward from the outermost held code, a side past f_L,w fails, a moving window is refused (benches/inj/spurplan.py with its tests); the half-width cap is not applied, since elflop is not revised
+   * - P16
+     - model_agreement's run was too short for the weak f_L and its closed
+       form dropped cos theta0.
+     - a row that cannot judge
+     - A strong step run of at least 3 tau; the model's own recursion at the
+       measured lock point with slope g cos theta0.
+     - Loop bench model_error_pct at every corner.
+     - fixed at tt: a 40-cycle step run and the model's recursion with slope g cos theta0 from the same start (0.31 %); slow and fast judged by CI
+   * - P17
+     - The turn-on budget left out a count error of one, 6.25 MHz at slow.
+     - misses the margin
+     - The last fine count at 2 Wf (a count off by one is 3.1 MHz).
+     - Logic bench sweep: worst turn-on detuning against 0.8 of the strong
+       f_L.
+     - fixed on the plant model: one count over 2 Wf sets the code; worst turn-on detuning 7.12 MHz at slow against 0.8 of its strong f_L, 7.68 MHz (logic bench, RTL of 14ff42c)
