@@ -91,18 +91,20 @@ runs besides sign-off).
     make loop
     make test
 
-The loop bench takes each corner's tank and injection fits from
-`tests/cases/plant/<corner>/characterisation.json` and refuses them once the
-cells change; `make plant` makes them again (the osc and inj benches at
-every corner, about an hour on 8 cores). Longer runs stay outside CI:
-`make loop-transistor` calibrates, fits and runs the closed loop with every
-analog block as transistors at tt; `make inj-spur` runs the injection
-bench's spur, weak-lock and turn-phase runs;
-`make model-bench CORNER=tt` runs the model bench (block noise, ISF,
-counter chain, then the model); `make sweep` runs the RTL's lock-time
-sweeps on the plant model at every corner and records them in
-`doc/records/`; `make plots` remakes the plots in `doc/plots/`. The logic
-bench needs cocotb, which `make setup` installs from `requirements.txt`.
+The loop bench takes each corner's tank fits, strong step run and injection
+strengths (Adler's relation on injpair's current at f0, `benches/loop/adler.py`)
+from `tests/cases/plant/<corner>/characterisation.json` and refuses them once
+the cells change; `make plant` makes them again (the osc and inj benches at
+every corner, about an hour on 8 cores). Other targets: `make
+loop-transistor` runs the loop's transistor decks alone at tt; `make
+model-bench CORNER=tt` runs the model bench as CI does (tank, Adler, the
+counter's windows, lock time, and at tt the device-noise decks); `make
+inj-spur-ci CORNER=tt` runs the injection bench with the spur chain beside
+its fits (about 70 minutes a corner, outside CI); `make inj-spur` runs the
+older spur, weak-lock and turn-phase runs; `make sweep` runs the RTL's
+lock-time sweeps on the plant model and records them in `doc/records/`;
+`make plots` remakes the plots in `doc/plots/`. The logic bench needs
+cocotb, which `make setup` installs from `requirements.txt`.
 
 ## 4. Sign-off
 
