@@ -94,28 +94,31 @@ committed cells, at the typical corner unless stated.
 
 | figure | value | run |
 |---|---|---|
-| tuning range, tt / slow / fast | 11.84 to 14.30 / 11.33 to 13.78 / 12.40 to 14.83 GHz | schematic, osc bench (sign-off run of 33c8b06) |
-| least coarse band overlap, tt / slow / fast | 128.8 / 89.9 / 176.7 % | schematic, osc bench (same run) |
-| coarse step near 12.8 GHz, tt / slow / fast | 37.6 / 40.9 / 32.4 MHz | schematic, osc bench (same run) |
-| largest fine step, tt / slow / fast | -0.81 / -0.71 / -0.85 MHz (a higher code lowers the frequency) | schematic, osc bench (same run) |
-| fine range in coarse steps, tt / slow / fast | 2.55 / 2.16 / 3.07 | schematic, osc bench (same run) |
-| calibrated amp code and swing a side, tt / slow / fast | 1, 0.420 V / 6, 0.427 V / 0, 0.415 V | schematic, osc bench with ampdet (same run) |
-| largest HBT Vce on the tank, tt / slow / fast | 1.32 / 1.37 / 1.34 V | schematic, osc bench (same run) |
-| search-to-lock load shift, tt / slow / fast | 1.30 / 1.64 / 0.84 MHz | schematic, osc bench (same run) |
-| injection bandwidth f_L (strong), tt / slow / fast | 16.85 / 9.60 / 18.73 MHz at the calibrated tail codes 1 / 6 / 0, from the settling after a 10 ps reference step, against a twin run with no step (14.6 / 11.7 / 16.7 MHz at the reset code 4) | schematic, inj bench (runs in build/plant, the decks CI runs) |
-| weak f_L, tt | 5.67 MHz from the settling after the hand-over, 2.22 MHz from the lock points of two codes (weak_sel 1, cells before 96b77fe) | schematic, spur runs (build/wip/spur/tt) |
-| reference spur, tt | -45.94 dBc at the tracked code (cells before 96b77fe), -46.47 dBc one fine step above it (revised cells); one step below not measured | schematic, spur runs |
+| tuning range, tt / slow / fast | 11.84 to 14.31 / 11.33 to 13.80 / 12.40 to 14.83 GHz | schematic, osc bench design runs of commit a6859a4 (build/wip/osc/new_<corner>) |
+| least coarse band overlap, tt / slow / fast | 128.2 / 85.6 / 175.6 % | schematic, same runs |
+| largest fine step, tt / slow / fast | 0.83 / 0.79 / 0.89 MHz (static runs at code and code + 1, read from 0.85 ns) | schematic, same runs |
+| fine range in coarse steps, tt / slow / fast | 2.56 / 2.19 / 3.06 | schematic, same runs |
+| calibrated amp code and swing a side, tt / slow / fast | 1, 0.419 V / 5, 0.398 V / 0, 0.414 V (slow under 0.40 V, pending) | schematic, same runs, calibrated by ampdet |
+| largest HBT Vce, every osc run, top band included, tt / slow / fast | 1.416 / 1.433 / 1.414 V | schematic, same runs |
+| load shift, div8buf's gate open against shut, tt / slow / fast | 0.757 / 0.742 / 0.557 fine steps | schematic, same runs, div8buf's pass and park pair |
+| f_L by Adler's relation, strong / weak, tt | 19.03 / 2.95 MHz (I_f0 63.2 uA a side, swing 0.427 V) | schematic, inj bench design run build/wip/loop/inj_tt |
+| weak f_L by weak_sel 0 / 1 / 2 / 3 at fast (code 0) | 4.342 / 3.516 / 2.916 / 2.468 MHz; tt (code 1) 3.614 / 2.908 MHz at weak_sel 0 / 1; slow (code 6) 2.782 / 2.297 MHz | schematic, Adler runs (build/wip/spur/runs/p14_*) |
+| strong step settling, tt | 8.590 ns on transistors (40 cycles after a 10 ps step) against 8.564 ns from the model's recursion at Adler's f_L (0.31 %) | schematic and model, build/wip/loop/inj_tt |
+| transistor loop, tt | 16 cycles in every reference period in the strong step deck and the weak locked deck; sign errors 0 against the run's own lock point | schematic, every analog block as transistors, RTL in d_cosim (build/wip/loop/tr_tt) |
+| power, weak locked, tt | 43.48 mW: 41.09 mW of both supplies, 2.23 mW of logic (estimate from Yosys cell counts at 100 MHz) and a 0.15 mW monitor idle budget | schematic, weak locked deck of the loop bench (build/wip/loop/tr_tt) |
+| counter | exact at slow (r0, 14.0 GHz top), tt (r0, r4) and fast (r4, top); fast r0 257 for 256 | schematic, chained counter bench (build/wip/counter; doc/counter_runs.md) |
+| div8 and div8buf currents, tt | div8 10.72 mA counting, 1.97 mA off; div8buf 1.215 mA gate shut, 1.525 mA open | schematic, chained counter bench |
+| lock time from power-up, worst over 12.48 to 13.12 GHz, tt / slow / fast | 3.115 / 3.255 / 3.164 us, count errors -1, 0, +1; worst turn-on detuning 7.12 MHz at slow | RTL against the plant model (logic bench, RTL of 14ff42c, build/wip/logic/bench4) |
+| integrated jitter 10 kHz to 100 MHz, tt | 0.243 ps rms (oscillator 0.243, reference 0.011, pulsegen 0.004, qdiv 0.003, lanebuf 0.003) | estimate from device noise: ISF of charge kicks, .noise at frozen bias points, the slow sources' flicker by their pushing (model bench design run build/wip/model/tt2) |
 | pulse width tau, tt / slow / fast | 42.37 / 42.16 / 43.88 ps | schematic, benches/inj/pulsegen.cir |
-| strobe dead band half-width, strong / weak, tt / slow / fast | 0.84 / 5.08, 2.24 / 6.47, 1.39 / 5.57 ps | schematic, benches/inj/pulsegen.cir, at pulsegen's outputs |
-| closed loop, tt / slow / fast | locked; residual detuning 0.203 / 0.023 / 3.486 MHz after 3.5 us | behavioural oscillator and dividers fitted at the corner (calibrated tail codes), RTL in d_cosim (settling run of the loop bench, build/wip/lead/loop2_*) |
-| transistor loop, tt / slow / fast | 16 cycles in every reference period (count_error 0); sign errors 0 / 7 / 0 (slow: kicks in the pull-in); step settling 9.66 / undecided / 8.28 ns against the model's 8.81 / 15.94 / 7.86 ns (8.78 / - / 5.12 %) | schematic, every analog block as transistors, RTL in d_cosim, strong injection (transistor run of the loop bench, build/wip/lead/loop2_*) |
-| power, locked, tt | 47.16 mW (strong injection, tail code 1, div8 disabled but drawing 1.93 mA; pulsegen 4.75, qdiv 5.18, lanebuf 3.81 each, tank 4.03, elflop 3.20, injpair 1.83 mA); 40.12 mW at slow, 49.53 mW at fast | schematic, transistor run of the loop bench (build/wip/lead/loop2_*) |
-| counter, tt / fast | exact in 4 windows at 12.80 to 13.10 GHz / at 14.0 GHz; fails at slow | schematic, benches/counter |
-| lock time from power-up, worst over the sweeps, tt / slow / fast | 3.127 / 3.529 / 3.303 us; held code within 0.50 fine codes of the null | RTL against the plant model (logic bench; plant from tests/cases/plant, fits at the calibrated tail codes) |
-| oscillator phase noise L(1 MHz), free running, tt / slow | -105.4 / -105.9 dBc/Hz, white part only | estimate from device noise: ISF of 24 charge kicks and .noise at 16 frozen bias points (model bench design runs) |
-| edge jitter of qdiv / lanebuf / pulsegen, tt | 14.1 / 10.3 / 28.7 fs rms | estimate from .noise at the frozen switching edges |
 | refmon time-out, tt / slow / fast | 51.4 / 63.2 / 41.6 ns | schematic, refmon alone (earlier revision) |
 | count window, tt | exactly 64 and 128 reference cycles | schematic, winsync bench |
+
+The plots in `doc/plots/` show the tuning curves at tt (`tuning_tt.png`,
+osc bench), the settling run's lock transient (`lock_settling_tt.png`), the
+transistor step run (`lock_step_tt.png`) and the phase noise by source at
+tt (`phase_noise_tt.png`, the model bench's run build/wip/model/tt2, an
+estimate from device noise).
 
 ### Output clocks
 
