@@ -37,6 +37,7 @@
 # it when the digest differs from the cells being signed off; `make plant`
 # writes it again from a run of the inj bench.
 
+import concurrent.futures
 import hashlib
 import importlib.util
 import json
@@ -1005,8 +1006,12 @@ def adler_runs(setup, coarse, code):
 def bench_inj(setup):
     calibrate_amplitude(setup)
     coarse, curve, code, points = tank_fits(setup)
-    strengths = adler_runs(setup, coarse, code)
-    injection = injection_fit(setup, coarse, code)
+    # Adler's runs and the step run need only the fits' codes, so they run
+    # side by side: the bench's longest chain is then the step run's
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        adler_job = pool.submit(adler_runs, setup, coarse, code)
+        step_job = pool.submit(injection_fit, setup, coarse, code)
+        strengths, injection = adler_job.result(), step_job.result()
     print(f"bandwidth_mhz = {injection['f_lock'] / 1e6:.3f}")
     print(f"swing_v = {injection['swing']:.3f}")
     print(f"tau_ps = {injection['pulse_width'] * 1e12:.2f}")
