@@ -154,3 +154,29 @@ def test_replay_refuses_a_folder_with_other_parameters(tmp_path):
         replay.folder("fit_c22_f064", {"inject": 1})
     with pytest.raises(SimulationError, match="parameters"):
         replay.folder("fit_c23_f064", {"inject": 0})
+
+
+def test_adler_runs_report_before_the_weak_setting_is_added(monkeypatch, tmp_path, capsys):
+    reported = {}
+
+    class Runs:
+        def __init__(self, run, jobs):
+            self.run = run
+
+    def measure(runs, coarse, code, amp, weak_sel):
+        return {label: dict(values) for label, values in STRENGTHS.items()}
+
+    def report(result):
+        reported.update(result)
+        for label, figures in result.items():
+            print(f"adler {label}: f_L {figures['f_lock'] / 1e6:.3f} MHz")
+
+    monkeypatch.setattr(loop_run.adler, "Setup", Runs)
+    monkeypatch.setattr(loop_run.adler, "measure", measure)
+    monkeypatch.setattr(loop_run.adler, "report", report)
+    setup = Corner(run=tmp_path)
+    setup.jobs, setup.amp = 2, 0
+    strengths = loop_run.adler_runs(setup, 51, 73)
+    assert set(reported) == {"strong", "weak"}
+    assert strengths["weak_sel"] == loop_run.adler.weak_sel(0)
+    assert "adler weak: f_L 2.900 MHz" in capsys.readouterr().out

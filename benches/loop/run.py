@@ -998,8 +998,8 @@ def adler_runs(setup, coarse, code):
     runs = adler.Setup(run=setup.run / "adler", jobs=setup.jobs)
     amp = int(getattr(setup, "amp", AMP_CODE))
     strengths = adler.measure(runs, coarse, code, amp, adler.weak_sel(amp))
-    strengths["weak_sel"] = adler.weak_sel(amp)
     adler.report(strengths)
+    strengths["weak_sel"] = adler.weak_sel(amp)
     return strengths
 
 
@@ -1092,8 +1092,8 @@ def bench_replay(folder):
     runs = adler.Replay(run=setup.run / "adler")
     amp = int(getattr(setup, "amp", AMP_CODE))
     strengths = adler.measure(runs, coarse, code, amp, adler.weak_sel(amp))
-    strengths["weak_sel"] = adler.weak_sel(amp)
     adler.report(strengths)
+    strengths["weak_sel"] = adler.weak_sel(amp)
     print(f"bandwidth_mhz = {injection['f_lock'] / 1e6:.3f}")
     write_characterisation(setup, coarse, curve, code, injection, points, strengths, root)
 
