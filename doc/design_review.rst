@@ -540,7 +540,7 @@ gives each finding, its fix, the test or run that covers it and its state.
      - A table from the amplitude calibration's code to the weak setting,
        with register fields and defaults.
      - Injection bench f_L,w at each corner (Adler).
-     - partly: the weak table in the logic (register 0x07, amp code 0 to weak_sel 2, codes 1 to 3 to 1, 4 to 7 to 0) from Adler's weak f_L per setting: 2.916 MHz at fast, 2.908 at tt, 2.782 at slow at code 6 (inj bench design runs); slow now calibrates to code 5, where the make plant run measures it
+     - partly: the weak table in the logic (register 0x07, amp code 0 to weak_sel 2, codes 1 to 3 to 1, 4 to 7 to 0) from Adler's weak f_L per setting: 2.916 MHz at fast, 2.908 at tt, 2.782 at slow at code 6 (inj bench design runs); slow now calibrates to code 5 (swing_calibrated), where weak_sel 0, the strongest weak setting, gives 2.488 MHz (make plant run of the committed cells, schematic): under 2.7 MHz, so the table does not hold the band at slow, and tt reads 2.964 MHz at weak_sel 1
    * - P15
      - The spur bench's tracked code was the optimistic one.
      - misreports a row
