@@ -486,7 +486,7 @@ gives each finding, its fix, the test or run that covers it and its state.
      - div8buf's pass and park pair on the same bases; the remaining shift
        counted in the turn-on budget.
      - Oscillator bench load_shift_steps at every corner.
-     - partly: the pass and park pair gives 0.757 / 0.742 / 0.557 fine steps at tt / slow / fast against 1.60 / 2.30 / 1.00 before (osc bench design runs); the row, tightened to half a step, is missed (load_shift); the logic's turn-on trim of one code takes the rest
+     - partly: the pass and park pair gives 0.754 / 0.809 / 0.566 fine steps at tt / slow / fast against 1.60 / 2.30 / 1.00 before (osc bench, make plant run of the committed cells); the row, tightened to half a step, is missed (load_shift); the logic's turn-on trim of one code takes the rest
    * - P8
      - The early/late zero sat 4 to 12 ps off the injection null over the
        corners, and the weak band's centre 7.5 ps off the weak null at tt.

@@ -100,7 +100,7 @@ committed cells, at the typical corner unless stated.
 | fine range in coarse steps, tt / slow / fast | 2.56 / 2.19 / 3.06 | schematic, same runs |
 | calibrated amp code and swing a side, tt / slow / fast | 1, 0.419 V / 5, 0.398 V / 0, 0.414 V (slow under 0.40 V, pending) | schematic, same runs, calibrated by ampdet |
 | largest HBT Vce, every osc run, top band included, tt / slow / fast | 1.416 / 1.433 / 1.414 V | schematic, same runs |
-| load shift, div8buf's gate open against shut, tt / slow / fast | 0.757 / 0.742 / 0.557 fine steps | schematic, same runs, div8buf's pass and park pair |
+| load shift, div8buf's gate open against shut, tt / slow / fast | 0.754 / 0.809 / 0.566 fine steps | schematic, osc bench in the make plant run of the committed cells (build/plant/<corner>/osc) |
 | f_L by Adler's relation, strong / weak, tt | 19.03 / 2.95 MHz (I_f0 63.2 uA a side, swing 0.427 V) | schematic, inj bench design run build/wip/loop/inj_tt |
 | weak f_L by weak_sel 0 / 1 / 2 / 3 at fast (code 0) | 4.342 / 3.516 / 2.916 / 2.468 MHz; tt (code 1) 3.614 / 2.908 MHz at weak_sel 0 / 1; slow (code 6) 2.782 / 2.297 MHz | schematic, Adler runs (build/wip/spur/runs/p14_*) |
 | strong step settling, tt | 8.590 ns on transistors (40 cycles after a 10 ps step) against 8.564 ns from the model's recursion at Adler's f_L (0.31 %) | schematic and model, build/wip/loop/inj_tt |
