@@ -54,12 +54,17 @@ test: setup all
 # minutes a corner on 3 and 2 cores), collected into tests/cases/plant: the
 # loop bench's characterisation (refused by it once the cells change) and the
 # logic bench's plant runs; then model/params_*.json.
+# The inj bench's characterisation mode (run.py inj: Adler's runs beside the
+# step run, characterisation.json), from a copy of the configuration
 plant: setup all
 	rm -rf build/plant
 	mkdir -p build/plant
+	sed 's#^command = "python3 benches/loop/run.py step"#command = "python3 benches/loop/run.py inj"#' \
+	    signoff/nevquad.toml > build/plant/nevquad_plant.toml
+	grep -q '^command = "python3 benches/loop/run.py inj"' build/plant/nevquad_plant.toml
 	for corner in tt slow fast; do \
 	    for bench in osc inj; do \
-	        signoff sim signoff/nevquad.toml $$bench --corner $$corner \
+	        signoff sim build/plant/nevquad_plant.toml $$bench --corner $$corner \
 	            --out build/plant/$$corner/$$bench > build/plant.$$corner.$$bench.log 2>&1 && \
 	            echo "plant: $$bench at $$corner done" & \
 	    done; \
@@ -87,7 +92,7 @@ inj-spur: setup all
 # one corner, on the committed characterisation: about 70 minutes wall
 inj-spur-ci: setup all
 	mkdir -p build/spur
-	sed 's#^command = "python3 benches/loop/run.py inj"#command = "python3 benches/inj/ci.py"#' \
+	sed 's#^command = "python3 benches/loop/run.py step"#command = "python3 benches/inj/ci.py"#' \
 	    signoff/nevquad.toml > build/spur/nevquad_spur.toml
 	grep -q '^command = "python3 benches/inj/ci.py"' build/spur/nevquad_spur.toml
 	signoff sim build/spur/nevquad_spur.toml inj --corner $(CORNER) --out build/spur/$(CORNER)

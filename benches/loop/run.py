@@ -1018,6 +1018,19 @@ def bench_inj(setup):
     write_characterisation(setup, coarse, curve, code, injection, points, strengths)
 
 
+def bench_step(setup):
+    """The inj bench in CI: calibration, tank fits and the strong step run,
+    for bandwidth_mhz. Adler's runs and the characterisation file are the
+    inj mode's (make plant); the loop bench reads them from the committed
+    characterisation."""
+    calibrate_amplitude(setup)
+    coarse, curve, code, points = tank_fits(setup)
+    injection = injection_fit(setup, coarse, code)
+    print(f"bandwidth_mhz = {injection['f_lock'] / 1e6:.3f}")
+    print(f"swing_v = {injection['swing']:.3f}")
+    print(f"tau_ps = {injection['pulse_width'] * 1e12:.2f}")
+
+
 def bench_loop(setup):
     """The transistor run and the settling run side by side, both taking the
     corner's characterisation (tank fit and strong injection fit)."""
@@ -1099,13 +1112,13 @@ def bench_replay(folder):
 
 
 def main():
-    benches = {"inj": bench_inj, "loop": bench_loop, "transistor": bench_transistor,
-               "settling": bench_settling}
+    benches = {"inj": bench_inj, "step": bench_step, "loop": bench_loop,
+               "transistor": bench_transistor, "settling": bench_settling}
     if len(sys.argv) == 3 and sys.argv[1] == "replay":
         bench_replay(pathlib.Path(sys.argv[2]).resolve())
         return
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
-        raise SimulationError("usage: run.py inj|loop|transistor|settling, or run.py replay DIR")
+        raise SimulationError("usage: run.py inj|step|loop|transistor|settling, or run.py replay DIR")
     setup = Setup(sys.argv[1])
     benches[sys.argv[1]](setup)
     print(f"* cpu {children_cpu():.0f} s in ngspice and iverilog (every run of this bench)")
