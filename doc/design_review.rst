@@ -436,7 +436,7 @@ gives each finding, its fix, the test or run that covers it and its state.
      - benches/loop/adler.py on an ideal tank (tests/test_loop_adler.py); the
        loop bench's model_error_pct at every corner; a test in which the row
        fails with f_L off by 25 %.
-     - fixed at tt in a design run: Adler's f_L 19.03 MHz strong and 2.95 MHz weak (inj bench, schematic, build/wip/loop/inj_tt); the model's step 8.564 ns against the transistors' 8.590 ns, 0.31 %; slow and fast judged by CI on the characterisation of the make plant run (model_agreement)
+     - fixed at tt in a design run: Adler's f_L 19.03 MHz strong and 2.95 MHz weak (inj bench, schematic, build/wip/loop/inj_tt); the model's step 8.564 ns against the transistors' 8.590 ns, 0.31 %; on the characterisation of the committed cells 0.45 % at tt and 7.10 % at fast, 42.71 % at slow (model 18.13 ns against 12.70 ns; model_agreement)
    * - P2
      - The settling run took the strong injection for weak and the dead band
        from the pulse width, so a slip in weak lock could not show.
@@ -555,7 +555,7 @@ gives each finding, its fix, the test or run that covers it and its state.
      - A strong step run of at least 3 tau; the model's own recursion at the
        measured lock point with slope g cos theta0.
      - Loop bench model_error_pct at every corner.
-     - fixed at tt: a 40-cycle step run and the model's recursion with slope g cos theta0 from the same start (0.31 %); slow and fast judged by CI
+     - fixed at tt: a 40-cycle step run and the model's recursion with slope g cos theta0 from the same start (0.31 % in the design run, 0.45 % on the committed characterisation); slow misses at 42.71 %
    * - P17
      - The turn-on budget left out a count error of one, 6.25 MHz at slow.
      - misses the margin
