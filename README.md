@@ -31,54 +31,49 @@ the reference spur grows with the injection bandwidth.
 
 The table below gives each row with its figures at tt, slow and fast. The
 last whole `signoff run`, made by `.ci/run` on a clean clone of commit
-dba03e4, did not pass: the osc bench at fast had not ended after its 60
-minutes (its decks ran niced and its four calibration runs took 8 to 11
-minutes each under the loop bench's transistor runs), so the spec check
-ended in error; the decks run at normal priority with 90 minutes since,
-not yet run in CI. The loop, inj, winsync and logic figures below are
-from that run (the transistor run's model agreement from the runs of the
-same decks in build/wip/lead/loop2_<corner>); the osc figures at tt are
-from that run (the same as before), at slow and fast from the run of
-33c8b06. Every figure is from schematic netlists, the RTL, the settling
-run (oscillator and dividers behavioural, fitted at the corner by
-transistor runs) or the transistor run of the loop; no block is drawn yet.
+ab7d7a4 (started 14:23 UTC, 8 cores, an empty HOME), had not ended when
+this table was written, so no verdict of it is recorded here. The figures
+come from the benches of that run that had ended (qdiv, lane, logic, and
+the loop bench's model agreement, which it computes from the committed
+characterisation), from the characterisation run of the same cells (`make
+plant`: the osc bench and the inj bench's fits, the same decks as CI's), and
+from design runs, each named. Every figure is from schematic netlists, the
+RTL, the model, or the settling run (oscillator and dividers behavioural,
+fitted at the corner by transistor runs); no block is drawn yet.
 
 | row | limit | tt / slow / fast | run | kind |
 |---|---|---|---|---|
-| range_low | at most 12.48 GHz | 11.837 / 11.334 / 12.402 GHz | osc bench | schematic |
-| range_high | at least 13.12 GHz | 14.303 / 13.780 / 14.831 GHz | osc bench | schematic |
-| band_overlap | at least 30 % | 128.8 / 89.9 / 176.7 % | osc bench | schematic |
-| fine_step | at most 8 MHz | 0.813 / 0.713 / 0.846 MHz | osc bench | schematic |
-| injection_bandwidth | at most 80 MHz | 16.85 / 9.60 / 18.73 MHz | inj bench (strong step run against its twin, at the calibrated tail code) | schematic |
-| lock_typical | 1 | 1 | loop bench, settling run | behavioural blocks fitted at the corner, RTL |
-| lock_corners | 1 | 1 / 1 / 1 | loop bench, settling run | as lock_typical |
-| residual_detuning | at most 8 MHz | 0.203 / 0.023 / 3.486 MHz | loop bench, settling run (3.5 us) | as lock_typical |
-| lock_count | 0 cycles | 0 / 0 / 0 | loop bench, transistor run | schematic, every analog block as transistors, RTL in d_cosim |
-| lock_sign | 0 cycles | 0 / 7 / 0 (missed at slow, pending) | loop bench, transistor run | as lock_count |
-| model_agreement | at most 20 % | 8.78 / not decided / 5.12 % (pending) | loop bench, transistor run against the model at the fitted f_L | as lock_count, and the model |
-| power | at most 50 mW | 47.16 mW (tt; 40.12 / 49.53 at slow / fast) | loop bench, transistor run, locked, strong | as lock_count |
-| logic_reset | 0 | 0 | logic bench, Icarus reset test | RTL |
-| logic_bench | 0 failures | 0 | logic bench, cocotb on the plant model at each corner's parameters | RTL and model |
-| count_window_64, count_window_128 (own rows) | exactly 64, 128 | 64, 128 at every corner | winsync bench | schematic |
-| early_retimed, late_retimed (own rows) | 0 | 0 at every corner | winsync bench | schematic |
-| vce_tank (own row) | at most 1.5 V | 1.322 / 1.369 / 1.338 V | osc bench | schematic |
-| lv_oxide_osc (own row) | at most 1.32 V | 1.494 / 1.402 / 1.572 V (missed, pending) | osc bench | schematic |
-| fine_step_weak (own row) | at most 0.9 MHz | 0.813 / 0.713 / 0.846 MHz | osc bench | schematic |
-| fine_range (own row) | at least 2 coarse steps | 2.548 / 2.163 / 3.067 | osc bench | schematic |
-| swing_calibrated (own row) | 0.40 to 0.45 V | 0.420 / 0.427 / 0.415 V | osc bench, calibrated by ampdet | schematic |
-| load_shift (own row) | at most 1 fine step | 1.600 / 2.295 / 0.995 (missed, pending) | osc bench | schematic |
-| ref_spur, quad_error, quad_error_corners, lane_duty, lane_duty_corners, monitor_flags, jitter, lock_time, counter, logic_route, logic_setup, logic_hold | | not measured in CI | | see signoff/pending |
-
-The residual detuning at fast is the settling run's code before the
-centring has found the dead band's second edge: the run takes the strong
-f_L (16.7 MHz) for the weak strength as well, which makes its derived dead
-band about nine codes wide (signoff/pending, logic_centring).
+| range_low | at most 12.48 GHz | 11.838 / 11.330 / 12.403 GHz | osc bench, make plant run | schematic |
+| range_high | at least 13.12 GHz | 14.309 / 13.799 / 14.832 GHz | osc bench, make plant run | schematic |
+| band_overlap | at least 30 % | 128.8 / 89.5 / 175.6 % | osc bench, make plant run | schematic |
+| fine_step, fine_step_weak (own) | at most 8, 0.9 MHz | 0.830 / 0.744 / 0.890 MHz | osc bench, make plant run | schematic |
+| fine_range (own) | at least 2 coarse steps | 2.552 / 2.199 / 3.055 | osc bench, make plant run | schematic |
+| swing_calibrated (own) | 0.40 to 0.45 V | 0.419 / 0.398 / 0.414 V (missed at slow, pending) | osc bench, make plant run | schematic |
+| vce_tank (own) | at most 1.5 V | 1.416 / 1.435 / 1.414 V, every run, top band included | osc bench, make plant run | schematic |
+| lv_oxide_osc (own) | at most 1.32 V | 1.263 / 1.220 / 1.328 V (missed at fast, pending) | osc bench, make plant run | schematic |
+| load_shift (own) | at most 0.5 fine step | 0.754 / 0.809 / 0.566 (missed, pending) | osc bench, make plant run | schematic |
+| injection_bandwidth | at most 80 MHz | 17.34 / 11.93 / 18.98 MHz | inj bench step run, make plant run | schematic |
+| model_agreement | at most 20 % | 0.45 / 42.71 / 7.10 % (missed at slow, pending) | loop bench (CI run of ab7d7a4): model/step.py's recursion at Adler's f_L 19.03 / 10.65 / 21.79 MHz against the step run | model and schematic |
+| quad_error | at most 1.5 deg, 20 samples | 0.168 to 1.588 deg (one sample over, pending) | qdiv bench, CI run of ab7d7a4 | schematic |
+| quad_error_corners | at most 1.5 deg | 0.244 / 0.340 / 0.044 deg | qdiv bench, CI run of ab7d7a4 | schematic |
+| lane_duty | 48 to 52 %, 20 samples | 49.258 to 50.742 % | lane bench, CI run of ab7d7a4 | schematic |
+| lane_duty_corners | 48 to 52 % | 49.998 to 50.002 % at every corner | lane bench, CI run of ab7d7a4 | schematic |
+| logic_bench, logic_reset | 0 | 0, 0; worst lock time 3.104 / 3.017 / 3.160 us on the plant model | logic bench, CI run of ab7d7a4 | RTL and model |
+| lock_typical, lock_corners, residual_detuning | 1, at most 8 MHz | tt design run: locked, 0.104 MHz on Adler's weak f_L | loop bench settling run (build/wip/loop/settle_tt) | behavioural blocks fitted at the corner, RTL |
+| lock_count, lock_sign | 0 | tt design run: 0, 0 | loop bench transistor decks (build/wip/loop/tr_tt) | schematic, every analog block as transistors, RTL in d_cosim |
+| power | at most 50 mW | 43.48 mW at tt, weak locked, logic estimate and monitor budget counted | loop bench weak deck (build/wip/loop/tr_tt) | schematic and estimate |
+| jitter (stretch 1.0 ps) | at most 1.5 ps | 0.243 ps at tt, an estimate from device noise | model bench design run build/wip/model/tt2 | model on schematic block runs |
+| lock_time | at most 4 us | 3.09 us at tt | model bench design run build/wip/model/tt2 | model and RTL |
+| counter | at most 1 count | 0 / 0 / +1 (fast r0) | counter bench design runs (doc/counter_runs.md) | schematic |
+| count_window_64, count_window_128, early_retimed, late_retimed (own) | 64, 128, 0, 0 | as before at every corner | winsync bench | schematic |
+| ref_spur, monitor_flags, logic_route, logic_setup, logic_hold | | not measured in CI | | see signoff/pending |
 
 Rows that are not met, and parts that are not built, are listed with their
 reasons, and the design-run figures reached, in `signoff/pending`, which CI
 prints. The CI run of 33c8b06 took 72 minutes on 8 cores; the run of
-dba03e4 reached the 60 minutes of the spec check with the osc bench at
-fast unfinished (doc/failures/ci-time-slots.md).
+ab7d7a4 was still running after 45 minutes of sign-off, with every corner's
+benches sharing the 8 cores (about 35 processes), so CI is not yet within
+its 60 minutes (doc/failures/ci-time-slots.md).
 
 ## 3. Use
 
