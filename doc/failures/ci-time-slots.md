@@ -45,3 +45,20 @@ settling and step runs held the cores. Second fix, not yet run in CI: the
 osc decks run at normal priority and the bench has 90 minutes. The CI's
 total CPU also grew by the transistor runs (about 35 CPU minutes a corner),
 so the 60 minutes of a whole CI run are not yet shown to hold.
+
+## Third look: every row's bench in CI
+
+The revision that brought the qdiv, lane and model benches into CI raised
+its CPU to about 650 CPU minutes: osc about 45 a corner, the inj bench's
+fits and step run about 40, the loop bench's probe, strong and weak decks
+and settling run about 45, the model bench 55 to 65 (its counter decks 10
+to 20 each), qdiv and lane about 50 over their 46 runs. On a clean clone of
+ab7d7a4 every corner's benches started at once and the machine ran about 35
+processes on its 8 cores; after 45 minutes of sign-off the osc benches were
+half done. Fixes made: the inj bench in CI runs only the calibration, tank
+fits and step run (`run.py step`; Adler's runs and the characterisation are
+`make plant`'s), Adler's runs beside the step run where they are made, the
+spur chain (about 70 minutes a corner) outside CI, and every bench's time-out
+raised for the shared cores. Not yet done: the osc bench's band decks (three
+quarters of its CPU) and a model bench that reads the tank and Adler's
+figures from the committed characterisation, as the loop bench does.
