@@ -97,11 +97,12 @@ inj-spur-ci: setup all
 	grep -q '^command = "python3 benches/inj/ci.py"' build/spur/nevquad_spur.toml
 	signoff sim build/spur/nevquad_spur.toml inj --corner $(CORNER) --out build/spur/$(CORNER)
 
-# Model bench at one corner (CORNER=tt|slow|fast), as CI runs it
+# Model bench at one corner (CORNER=tt|slow|fast), outside CI
 CORNER ?= tt
 model-bench: setup all
 	mkdir -p build/model
-	signoff sim signoff/nevquad.toml model --corner $(CORNER) --out build/model/$(CORNER)
+	cat signoff/nevquad.toml benches/model/bench.toml > build/model/nevquad_model.toml
+	signoff sim build/model/nevquad_model.toml model --corner $(CORNER) --out build/model/$(CORNER)
 
 # ---- longer runs, results recorded in doc/records -----------------------------
 sweep: setup
