@@ -62,9 +62,9 @@ fitted at the corner by transistor runs); no block is drawn yet.
 | lock_typical, lock_corners, residual_detuning | 1, at most 8 MHz | tt design run: locked, 0.104 MHz on Adler's weak f_L | loop bench settling run (build/wip/loop/settle_tt) | behavioural blocks fitted at the corner, RTL |
 | lock_count, lock_sign | 0 | tt design run: 0, 0 | loop bench transistor decks (build/wip/loop/tr_tt) | schematic, every analog block as transistors, RTL in d_cosim |
 | power | at most 50 mW | 43.48 mW at tt, weak locked, logic estimate and monitor budget counted | loop bench weak deck (build/wip/loop/tr_tt) | schematic and estimate |
-| jitter (stretch 1.0 ps) | at most 1.5 ps | 0.243 ps at tt, an estimate from device noise | model bench design run build/wip/model/tt2 | model on schematic block runs |
-| lock_time | at most 4 us | 3.09 us at tt | model bench design run build/wip/model/tt2 | model and RTL |
-| counter | at most 1 count | 0 / 0 / +1 (fast r0) | counter bench design runs (doc/counter_runs.md) | schematic |
+| jitter (stretch 1.0 ps) | at most 1.5 ps | 0.243 ps at tt, an estimate from device noise (not in CI, pending) | model bench design run build/wip/model/tt2 | model on schematic block runs |
+| lock_time | at most 4 us | 3.09 us at tt (not in CI, pending) | model bench design run build/wip/model/tt2 | model and RTL |
+| counter | at most 1 count | 0 / 0 / +1 (fast r0) (not in CI, pending) | counter bench design runs (doc/counter_runs.md) | schematic |
 | count_window_64, count_window_128, early_retimed, late_retimed (own) | 64, 128, 0, 0 | as before at every corner | winsync bench | schematic |
 | ref_spur, monitor_flags, logic_route, logic_setup, logic_hold | | not measured in CI | | see signoff/pending |
 
@@ -92,7 +92,7 @@ from `tests/cases/plant/<corner>/characterisation.json` and refuses them once
 the cells change; `make plant` makes them again (the osc and inj benches at
 every corner, about an hour on 8 cores). Other targets: `make
 loop-transistor` runs the loop's transistor decks alone at tt; `make
-model-bench CORNER=tt` runs the model bench as CI does (tank, Adler, the
+model-bench CORNER=tt` runs the model bench, outside CI (tank, Adler, the
 counter's windows, lock time, and at tt the device-noise decks); `make
 inj-spur-ci CORNER=tt` runs the injection bench with the spur chain beside
 its fits (about 70 minutes a corner, outside CI); `make inj-spur` runs the

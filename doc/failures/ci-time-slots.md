@@ -58,7 +58,8 @@ processes on its 8 cores; after 45 minutes of sign-off the osc benches were
 half done. Fixes made: the inj bench in CI runs only the calibration, tank
 fits and step run (`run.py step`; Adler's runs and the characterisation are
 `make plant`'s), Adler's runs beside the step run where they are made, the
-spur chain (about 70 minutes a corner) outside CI, and every bench's time-out
-raised for the shared cores. Not yet done: the osc bench's band decks (three
-quarters of its CPU) and a model bench that reads the tank and Adler's
-figures from the committed characterisation, as the loop bench does.
+spur chain (about 70 minutes a corner) and the model bench (run whole only
+at tt) outside CI, and every bench's time-out raised for the shared cores. Not yet done: the osc bench's band decks (three
+quarters of its CPU), and a model bench that reads the tank and Adler's
+figures from the committed characterisation, as the loop bench does, so
+that it can return to CI.
