@@ -478,7 +478,7 @@ gives each finding, its fix, the test or run that covers it and its state.
        20-sample mismatch run of the first stage.
      - Chained counter decks in the model bench at every corner; the first
        stage's mismatch run.
-     - fixed in design runs: the chained counter counts exactly at slow (top 280, r0 256), tt (r0, r4) and fast (r4, top); fast r0 reads 257 for 256, within the row; the first stage divides on all 20 mismatch samples at tt and slow (doc/counter_runs.md); r0 and r4 at every corner and slow's top run in CI in the model bench (counter); 103 LV devices still over 1.32 V at fast (counter_overstress)
+     - fixed in design runs: the chained counter counts exactly at slow (top 280, r0 256), tt (r0, r4) and fast (r4, top); fast r0 reads 257 for 256, within the row; the first stage divides on all 20 mismatch samples at tt and slow (doc/counter_runs.md); r0 and r4 at every corner and slow's top are the model bench's counter cases, outside CI (counter); 103 LV devices still over 1.32 V at fast (counter_overstress)
    * - P7
      - Opening div8buf's gate moved the tank 1.6 to 2.1 fine steps, past the
        turn-on budget at slow.
@@ -512,7 +512,7 @@ gives each finding, its fix, the test or run that covers it and its state.
        under 0.8 of the strong f_L.
      - Logic bench sweep and the model bench's lock_time_us at tt, slow and
        fast.
-     - fixed on the plant model: worst lock time 3.115 / 3.255 / 3.164 us at tt / slow / fast over 12.48 to 13.12 GHz, count errors -1, 0, +1 (logic bench, RTL of 14ff42c); the model bench's lock_time_us at every corner in CI
+     - fixed on the plant model: worst lock time 3.115 / 3.255 / 3.164 us at tt / slow / fast over 12.48 to 13.12 GHz, count errors -1, 0, +1 (logic bench, RTL of 14ff42c); the model bench's lock_time_us, outside CI, 3.09 us at tt (lock_time)
    * - P11
      - The logic had no monitor control and no frequency read in service.
      - blocks a row
@@ -525,7 +525,7 @@ gives each finding, its fix, the test or run that covers it and its state.
      - The oscillator from its ISF and .noise at the cycle's bias points,
        the other blocks from their own .noise, the weak f_L measured.
      - Model bench jitter_ps at tt.
-     - fixed at tt in a design run: jitter_ps 0.243 ps from the ISF, .noise at the cycle's bias points and the slow sources' flicker (model bench, build/wip/model/tt2; an estimate from device noise); params_*.json still carry the planned noise sections, which the model's unit tests read and the bench's figure does not
+     - fixed at tt in a design run, outside CI (jitter): jitter_ps 0.243 ps from the ISF, .noise at the cycle's bias points and the slow sources' flicker (model bench, build/wip/model/tt2; an estimate from device noise); params_*.json still carry the planned noise sections, which the model's unit tests read and the bench's figure does not
    * - P13
      - Weak slices at a third of the current density and the off slices'
        C_bc feed-through keep a weak-only null shift.
