@@ -26,6 +26,8 @@
 #   run.py transistor    fits, then the transistor run (make loop-transistor)
 #   run.py settling      fits, then the settling run
 #   run.py inj           fits only, f_L printed; writes characterisation.json
+#   run.py step          the inj bench in CI: the step run and its twin at the
+#                        codes of the corner's characterisation, f_L printed
 #   run.py replay DIR    the inj bench's measurement read again from the run
 #                        folders of an earlier inj bench run in DIR (no
 #                        simulation; every deck's parameters must match)
@@ -1019,16 +1021,52 @@ def bench_inj(setup):
 
 
 def bench_step(setup):
-    """The inj bench in CI: calibration, tank fits and the strong step run,
-    for bandwidth_mhz. Adler's runs and the characterisation file are the
-    inj mode's (make plant); the loop bench reads them from the committed
-    characterisation."""
-    calibrate_amplitude(setup)
-    coarse, curve, code, points = tank_fits(setup)
-    injection = injection_fit(setup, coarse, code)
+    """The inj bench in CI: the probe, the strong step run and its twin at the
+    tail DAC code, coarse and fine codes of the corner's committed
+    characterisation (the calibration and the tank fits of `make plant`'s inj
+    mode, on the same cells), for bandwidth_mhz. f_L is this run's own; the
+    file's step run is printed beside it, not used."""
+    point = step_operating_point(setup, PLANT)
+    setup.amp = point["amp"]
+    print(f"* operating point from {point['path']} (digest {point['digest']}, the "
+          f"cells' own; run named in it: {point['run']}): tail DAC code "
+          f"{point['amp']} (calibrated), coarse {point['coarse']}, fine "
+          f"{point['code']} nearest 12.8 GHz on its tank curve "
+          f"({point['f_code'] / 1e9:.4f} GHz, step {point['step'] / 1e6:+.3f} MHz); "
+          "no calibration or tank fit runs in this mode", flush=True)
+    injection = injection_fit(setup, point["coarse"], point["code"])
     print(f"bandwidth_mhz = {injection['f_lock'] / 1e6:.3f}")
     print(f"swing_v = {injection['swing']:.3f}")
     print(f"tau_ps = {injection['pulse_width'] * 1e12:.2f}")
+    print(f"* f_L {injection['f_lock'] / 1e6:.3f} MHz from this run's step run; the "
+          f"characterisation's step run gave {point['f_file'] / 1e6:.3f} MHz "
+          "(printed only)", flush=True)
+
+
+def step_operating_point(setup, folder=PLANT, digest=None):
+    """The step run's codes from the corner's characterisation, refused as
+    read_characterisation refuses it, and when it names no run or its fine
+    code is not its tank curve's nearest 12.8 GHz inside the fine range."""
+    digest = digest or netlist_digest()
+    coarse, curve, code, injection, amp, _ = read_characterisation(setup, folder, digest)
+    path = folder / setup.corner / "characterisation.json"
+    made = json.loads(path.read_text()).get("run")
+    if not isinstance(made, str) or not made.strip():
+        raise SimulationError(f"{path}: names no run")
+    if not 0 <= coarse < 1 << coarse_bits():
+        raise SimulationError(f"{path}: coarse code {coarse} outside the bank")
+    low, high = np.polyval(curve, 0), np.polyval(curve, FINE_UNITS)
+    if not high < TARGET < low:
+        raise SimulationError(f"{path}: tank curve {low / 1e9:.4f} to {high / 1e9:.4f} GHz "
+                              "does not hold 12.8 GHz")
+    if nearest_code(curve) != code:
+        raise SimulationError(f"{path}: fine code {code}, the tank curve's nearest "
+                              f"12.8 GHz is {nearest_code(curve)}")
+    return {"path": path, "digest": digest, "run": made.strip(), "amp": amp,
+            "coarse": coarse, "code": code, "curve": curve,
+            "f_code": float(np.polyval(curve, code)),
+            "step": float(np.polyval(curve, code + 1) - np.polyval(curve, code)),
+            "f_file": injection["f_lock"]}
 
 
 def bench_loop(setup):
