@@ -40,3 +40,7 @@ if grep -qiE "^error|simulation interrupted|timestep too small" winsync.log; the
     exit 1
 fi
 python3 "$root/benches/winsync/measure.py" winsync winsync.dat
+# the CPU of ngspice and the measurement, from the shell's children
+times > times.txt
+awk 'NR == 2 { split($1, u, "m"); split($2, s, "m");
+    printf "# winsync bench CPU %.0f s in ngspice and its measurement\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' times.txt
