@@ -125,6 +125,15 @@ def injection_step(f_lock, lock_phase, f_ref, multiply, step_s, cycles):
     time of each pulse from the first after the step, and the tank's
     crossing after the pulse less its lock value, s (-step_s at the first
     pulse, then toward 0), as the transistor step run records it.
+
+    f_lock and lock_phase are those of the part of the injected current
+    that is locked to the reference: the part that turns against the swing
+    as the tank's phase moves against the pulses, and so pulls the phase.
+    A current that the pulses draw in proportion to the swing (the pair's
+    admittance while it conducts) keeps its angle to the swing whatever the
+    phase: it belongs to the tank, its in-phase part a loss and its
+    quadrature part a detuning, and is not part of f_lock. Both inputs are
+    taken at the settled lock point, not in the pull-in.
     """
     if not (f_lock > 0 and f_ref > 0 and multiply > 0 and cycles >= 2):
         raise ValueError("f_L, reference, multiply and cycles must be positive")
