@@ -411,40 +411,12 @@ def test_every_corner_file_loads():
 
 
 # ---- model bench measurements --------------------------------------------------
-def test_calibrated_code_is_the_largest_below_the_threshold():
-    swings = [0.30, 0.33, 0.36, 0.39, 0.41, 0.43, 0.45, 0.47]
-    assert bench.calibrated_code(swings) == 4
-    assert bench.calibrated_code([0.5] * 8) == 0
-    assert bench.calibrated_code([0.1 * k / 7 for k in range(8)]) == 7
-    with pytest.raises(ValueError):
-        bench.calibrated_code(swings[:7])
-
-
-def test_coarse_prediction_from_the_range_ends():
-    inductance = 0.25e-9
-    f = lambda c: 1 / (2 * math.pi * math.sqrt(inductance * (500e-15 + c * 5e-15)))  # noqa: E731
-    points = {0: f(0), 63: f(63)}
-    target = 12.8e9
-    exact = ((1 / (2 * math.pi * target)) ** 2 / inductance - 500e-15) / 5e-15
-    assert bench.predict_coarse(points, 64) == round(exact)
-    with pytest.raises(bench.DeckError):
-        bench.predict_coarse({0: f(63), 63: f(0)}, 64)
-
-
 def test_tank_frequency_from_a_known_sine():
     time = np.arange(0, 4e-9, 1e-12)
     vd = 0.8 * np.sin(2 * math.pi * 12.81e9 * time + 0.3)
     assert bench.tank_frequency(time, vd) == pytest.approx(12.81e9, rel=1e-5)
     with pytest.raises(bench.DeckError):
         bench.tank_frequency(time, np.zeros_like(time))
-
-
-def test_swing_per_code_reads_each_dwell():
-    time = np.arange(0, 1e-9 + 8 * 1e-9, 1e-12)
-    level = np.clip(np.floor((time - 1e-9) / 1e-9), 0, 7)
-    vd = (0.6 + 0.05 * level) * np.sin(2 * math.pi * 12.8e9 * time)
-    swings = bench.swing_per_code(time, vd, 1e-9, 1e-9)
-    assert swings == pytest.approx([0.3 + 0.025 * k for k in range(8)], abs=2e-3)
 
 
 def test_edge_time_and_slope_either_direction():
@@ -471,43 +443,6 @@ def test_node_values_leave_out_sourced_and_inner_device_nodes():
     assert nodes == {"tp": [0.5, 1.5], "x1.b1": [2.0, 4.0]}
 
 
-def test_injection_sections_keep_units_and_strengths_apart():
-    class Setup:
-        corner, run = "tt", pathlib.Path("/nowhere")
-    strong = ({"f_lock": 20e6, "pulse_width": 42e-12}, {"half_width": 1.5e-12, "offset": -0.4e-12})
-    weak = ({"f_lock": 3e6, "pulse_width": 42e-12}, {"half_width": 4e-12, "offset": 0.3e-12})
-    sections = bench.injection_sections(Setup(), strong, weak, 25, 81)
-    injection, flop = sections["injection"], sections["elflop"]
-    assert injection["lock_range_mhz"]["value"] == pytest.approx(20.0)
-    assert injection["weak_lock_range_mhz"]["value"] == pytest.approx(3.0)
-    assert injection["pulse_width_ps"]["value"] == pytest.approx(42.0)
-    assert flop["dead_band_ps"]["value"] == pytest.approx(1.5)
-    assert flop["offset_ps"]["value"] == pytest.approx(-0.4)
-    assert flop["weak_dead_band_ps"]["value"] == pytest.approx(4.0)
-    assert flop["weak_offset_ps"]["value"] == pytest.approx(0.3)
-    assert all(leaf["source"] for section in sections.values() for leaf in section.values())
-
-
-def test_tank_section_fits_every_band_and_keeps_the_measured_band():
-    tank_bench = bench.Bench.__new__(bench.Bench)
-    tank_bench.where, tank_bench.coarse, tank_bench.nearest = "test", 25, 87
-    tank_bench.at64 = {0: 14.0e9, 63: 11.45e9, 24: 12.8610e9, 25: 12.81678e9, 26: 12.7745e9}
-    tank_bench.fine_curve = np.polyfit([0, 64, 128], [12.86690e9, 12.81678e9, 12.77171e9], 2)
-    tank_bench.fine_step = -0.715e6
-    section = tank_bench.tank_section(64)
-    curve = TuningCurve({key: leaf["value"] for key, leaf in section.items()})
-    assert curve(25, 0) == pytest.approx(12.86690e9, rel=1e-9)
-    assert curve(25, 128) == pytest.approx(12.77171e9, rel=1e-9)
-    assert curve(24, 64) == pytest.approx(12.8610e9, rel=1e-9)
-    assert curve(0, 64) == pytest.approx(14.0e9, rel=1e-9)
-    assert section["coarse_bits"]["value"] == 6
-    assert section["fine_step_mhz"]["value"] == pytest.approx(-0.715)
-    # a band that rises with the code is refused
-    tank_bench.at64[26] = 12.95e9
-    with pytest.raises(bench.DeckError):
-        tank_bench.tank_section(64)
-
-
 @pytest.mark.parametrize("error", [-0.2, -0.06, 0.0, 0.06, 0.2])
 def test_kicks_spread_over_the_cycle_with_the_predicted_period(error):
     # the fast run placed kicks for 12.8 GHz on a 12.786 GHz tank and left
@@ -517,8 +452,3 @@ def test_kicks_spread_over_the_cycle_with_the_predicted_period(error):
     phase = np.sort(np.mod(2 * math.pi * (kicks - kicks[0]) / actual, 2 * math.pi))
     gaps = np.diff(np.concatenate((phase, [phase[0] + 2 * math.pi])))
     assert gaps.max() < math.pi / 4
-
-
-def test_predicted_frequency_follows_the_capacitance_line():
-    f = lambda c: 1 / (2 * math.pi * math.sqrt(0.25e-9 * (500e-15 + c * 5e-15)))  # noqa: E731
-    assert bench.predict_frequency({0: f(0), 63: f(63)}, 30) == pytest.approx(f(30), rel=1e-9)

@@ -1,10 +1,11 @@
 # =============================================================================
-# test_model_bench.py          model bench: cases, sections, measured noise
+# test_model_bench.py          model bench: plant, cases, measured noise
 # =============================================================================
 
 import importlib.util
 import json
 import pathlib
+import shutil
 import sys
 import types
 
@@ -47,64 +48,146 @@ def test_counter_cases_refuse_a_missing_or_garbled_list(count):
         bench.counter_cases(count, "slow")
 
 
+# ---- characterisation ------------------------------------------------------------------
+
+PLANT = ROOT / "tests" / "cases" / "plant"
+LOOP = bench.loop_module()
+TT_DIGEST = json.loads((PLANT / "tt" / "characterisation.json").read_text())["digest"]
+
+
+class Corner:
+    def __init__(self, corner="tt", vdd=1.5, vdig=1.2):
+        self.corner, self.vdd, self.vdig, self.run = corner, vdd, vdig, pathlib.Path("/nowhere")
+
+
+def plant_copy(tmp_path):
+    folder = tmp_path / "plant"
+    shutil.copytree(PLANT / "tt", folder / "tt")
+    return folder
+
+
+def test_committed_characterisation_gives_the_tt_values():
+    # known answers typed from tests/cases/plant/tt (the make plant run)
+    plant = bench.read_plant(Corner(), LOOP, PLANT, digest=TT_DIGEST)
+    assert (plant["coarse"], plant["code"], plant["amp"]) == (35, 50, 1)
+    injection = plant["injection"]
+    assert injection["lock_range_mhz"]["value"] == pytest.approx(19.032, abs=1e-3)
+    assert injection["weak_lock_range_mhz"]["value"] == pytest.approx(2.964, abs=1e-3)
+    assert injection["pulse_width_ps"]["value"] == pytest.approx(42.62, abs=1e-2)
+    # search loading above lock loading; the turn-on shift takes it back
+    assert plant["search_shift"] == pytest.approx(0.626e6, abs=1.0)
+    assert plant["tank"]["turn_on_shift_mhz"]["value"] == pytest.approx(-0.626, abs=1e-6)
+    assert plant["fine_step"] == pytest.approx(-0.752e6, abs=1.0)
+    assert plant["swing"] == pytest.approx(0.412, abs=1e-6)
+    assert plant["anchors"][12.48e9] == [43, 44, 45]
+    assert plant["anchors"][13.12e9] == [25, 26, 27]
+    curve = TuningCurve({key: leaf["value"] for key, leaf in plant["tank"].items()})
+    # fine 0 of coarse 35 in search loading: tuning.csv's 12.837096 GHz + 0.626 MHz
+    assert curve(35, 0) == pytest.approx(12.837096e9 + 0.626e6, abs=2e3)
+    assert all("tests/cases/plant/tt" in leaf["source"]
+               for leaf in injection.values())
+    assert "Adler" in injection["weak_lock_range_mhz"]["source"]
+
+
+def test_committed_characterisations_match_the_cells_at_every_corner():
+    if not any((ROOT / "build" / "cells").glob("*.spice")):
+        pytest.fail("build/cells holds no netlists: make cells first")
+    for corner, vdd, vdig in (("tt", 1.5, 1.2), ("slow", 1.425, 1.14), ("fast", 1.575, 1.26)):
+        plant = bench.read_plant(Corner(corner, vdd, vdig), LOOP)
+        assert plant["injection"]["weak_lock_range_mhz"]["value"] < \
+            plant["injection"]["lock_range_mhz"]["value"]
+
+
+def test_other_cells_corner_or_supply_are_refused(tmp_path):
+    with pytest.raises(bench.DeckError, match="other cells"):
+        bench.read_plant(Corner(), LOOP, PLANT, digest="0" * 64)
+    with pytest.raises(bench.DeckError, match="vdd"):
+        bench.read_plant(Corner("tt", 1.425, 1.14), LOOP, PLANT, digest=TT_DIGEST)
+    # tt's files in the slow folder
+    shutil.copytree(PLANT / "tt", tmp_path / "slow")
+    with pytest.raises(bench.DeckError, match="corner tt"):
+        bench.read_plant(Corner("slow", 1.5, 1.2), LOOP, tmp_path, digest=TT_DIGEST)
+
+
+@pytest.mark.parametrize("name", ["characterisation.json", "tuning.csv", "runs.log"])
+def test_a_missing_file_is_refused(tmp_path, name):
+    folder = plant_copy(tmp_path)
+    (folder / "tt" / name).unlink()
+    with pytest.raises(bench.DeckError):
+        bench.read_plant(Corner(), LOOP, folder, digest=TT_DIGEST)
+
+
+@pytest.mark.parametrize("name, garble", [
+    ("characterisation.json", lambda text: text[: len(text) // 2]),
+    ("characterisation.json", lambda text: text.replace('"amp_code": 1', '"amp_code": "one"')),
+    ("tuning.csv", lambda text: text.replace("12.837096", "12.8x7096")),
+    ("tuning.csv", lambda text: "\n".join(text.splitlines()[:30])),
+    ("runs.log", lambda text: text.replace("band holding", "band hold")),
+    ("runs.log", lambda text: text.replace("-0.752 MHz", "--0.752 MHz")),
+])
+def test_a_garbled_file_is_refused(tmp_path, name, garble):
+    folder = plant_copy(tmp_path)
+    path = folder / "tt" / name
+    path.write_text(garble(path.read_text()))
+    with pytest.raises(bench.DeckError):
+        bench.read_plant(Corner(), LOOP, folder, digest=TT_DIGEST)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("coarse 35, fine 50", "coarse 35, fine 51"),      # another tank fit
+    ("coarse 35, fine 50", "coarse 34, fine 50"),
+    ("f_L 17.34 MHz", "f_L 17.44 MHz"),                # another injection fit
+])
+def test_files_of_different_runs_are_refused(tmp_path, old, new):
+    folder = plant_copy(tmp_path)
+    path = folder / "tt" / "runs.log"
+    assert old in path.read_text()
+    path.write_text(path.read_text().replace(old, new))
+    with pytest.raises(bench.DeckError, match="different runs"):
+        bench.read_plant(Corner(), LOOP, folder, digest=TT_DIGEST)
+
+
+def test_a_band_that_misses_16_f_ref_is_refused(tmp_path):
+    folder = plant_copy(tmp_path)
+    path = folder / "tt" / "characterisation.json"
+    data = json.loads(path.read_text())
+    data["coarse"] = 20                                 # a band far above 12.8 GHz
+    path.write_text(json.dumps(data))
+    runs = folder / "tt" / "runs.log"
+    runs.write_text(runs.read_text().replace("coarse 35, fine 50", "coarse 20, fine 50"))
+    with pytest.raises(bench.DeckError, match="not 16 f_ref"):
+        bench.read_plant(Corner(), LOOP, folder, digest=TT_DIGEST)
+
+
+def test_loop_reader_missing_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    with pytest.raises(bench.DeckError):
+        bench.loop_module()
+
+
 # ---- injection ------------------------------------------------------------------------
 
 def test_adler_section_keeps_units_and_strengths_apart():
-    strong = {"f_lock": 16.85e6, "pulse_width": 42.5e-12}
+    strong = {"f_lock": 16.85e6}
     weak = {"f_lock": 2.9e6}
-    section = bench.adler_section(Setup(), strong, weak, 35, 47)
+    section = bench.adler_section("Adler ", strong, weak, 42.5e-12, "step fit")
     assert section["lock_range_mhz"]["value"] == pytest.approx(16.85, abs=0)
     assert section["weak_lock_range_mhz"]["value"] == pytest.approx(2.9, abs=0)
     assert section["pulse_width_ps"]["value"] == pytest.approx(42.5, abs=0)
-    swapped = bench.adler_section(Setup(), weak, strong, 35, 47)
+    swapped = bench.adler_section("Adler ", weak, strong, 42.5e-12, "step fit")
     assert swapped["lock_range_mhz"]["value"] == pytest.approx(2.9, abs=0)
-    assert all("Adler" in leaf["source"] or "4 pi C V" in leaf["source"]
-               for leaf in section.values())
+    assert swapped["weak_lock_range_mhz"]["value"] == pytest.approx(16.85, abs=0)
 
 
-def test_adler_without_its_file_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(bench, "ROOT", tmp_path)
+@pytest.mark.parametrize("strong, weak, width", [
+    ({"f_lock": 0.0}, {"f_lock": 2.9e6}, 42e-12),
+    ({"f_lock": 16e6}, {}, 42e-12),
+    ({"f_lock": 16e6}, {"f_lock": float("nan")}, 42e-12),
+    ({"f_lock": 16e6}, {"f_lock": 2.9e6}, -1.0),
+])
+def test_adler_section_refuses_a_missing_or_bad_value(strong, weak, width):
     with pytest.raises(bench.DeckError):
-        bench.adler_module()
-
-
-# ---- tank -------------------------------------------------------------------------------
-
-def tank_bench():
-    tank = bench.Bench.__new__(bench.Bench)
-    tank.where, tank.coarse, tank.nearest = "test", 25, 87
-    tank.at64 = {0: 14.0e9, 63: 11.45e9, 16: 13.15e9, 24: 12.8610e9, 25: 12.81678e9,
-                 26: 12.7745e9, 33: 12.46e9}
-    tank.fine_curve = np.polyfit([0, 64, 128], [12.86690e9, 12.81678e9, 12.77171e9], 2)
-    tank.fine_step = -0.715e6
-    return tank
-
-
-def test_search_loading_moves_the_table_and_sets_the_turn_on_shift():
-    tank = tank_bench()
-    lock = tank.tank_section(64)
-    search = tank.tank_section(64, search_shift=1.3e6)
-    assert search["turn_on_shift_mhz"]["value"] == pytest.approx(-1.3, abs=1e-12)
-    moved = np.array(search["table_f_ghz"]["value"]) - np.array(lock["table_f_ghz"]["value"])
-    assert moved == pytest.approx(np.full(moved.shape, 1.3e-3), abs=1e-12)
-    assert "not measured" in lock["turn_on_shift_mhz"]["source"]
-
-
-def test_tank_table_passes_through_every_run_and_the_anchors():
-    tank = tank_bench()
-    curve = TuningCurve({key: leaf["value"] for key, leaf in tank.tank_section(64).items()})
-    for code in (16, 24, 33):
-        assert curve(code, 64) == pytest.approx(tank.at64[code], rel=1e-9)
-
-
-def test_range_anchor_codes_bracket_the_range():
-    f = lambda c: 1 / (2 * np.pi * np.sqrt(0.25e-9 * (500e-15 + c * 5e-15)))  # noqa: E731
-    points = {0: f(0), 63: f(63)}
-    high = bench.predict_coarse(points, 64, 13.12e9)
-    low = bench.predict_coarse(points, 64, 12.48e9)
-    assert low > high
-    assert abs(f(high) - 13.12e9) < abs(f(high) - f(high + 1))
-    assert abs(f(low) - 12.48e9) < abs(f(low) - f(low + 1))
+        bench.adler_section("Adler ", strong, weak, width, "step fit")
 
 
 # ---- jitter only from measured noise ------------------------------------------------------

@@ -330,26 +330,6 @@ def push_deck(setup, name, coarse, fine, amp, node, current, stop=4e-9):
                   f"wrdata {name}.dat vd", f"wrdata {name}_node.dat v({node})"])
 
 
-def amplitude_deck(setup, name, coarse, fine, dwell=1.2e-9, settle=1.6e-9):
-    """Tank stepped through amp codes 0 to 7, one code each dwell."""
-    amp_nets = {f"amp{k}": f"amp{k}" for k in range(3)}
-    body = tank_lines(setup, coarse, fine, 0, amp_nets=amp_nets)
-    edge = 20e-12
-    for k in range(3):
-        points = [(0.0, 0.0)]
-        for code in range(8):
-            level = setup.vdig if (code >> k) & 1 else 0.0
-            start = settle + code * dwell if code else 0.0
-            points += [(start + (edge if code else 0.0), level),
-                       (settle + (code + 1) * dwell, level)]
-        text = " ".join(f"{t:.5e} {v:g}" for t, v in points)
-        body.append(f"vamp{k}   amp{k}   0       pwl({text})")
-    stop = settle + 8 * dwell
-    return _deck(setup, name, body,
-                 [f"tran {STEP} {stop} 0 {STEP}", "let vd = v(tp) - v(tn)",
-                  f"wrdata {name}.dat vd"]), settle, dwell
-
-
 def kick_deck(setup, name, coarse, fine, amp, kicks, charge, width=2e-12, stop=None):
     """Tank with charge kicks across it (into tp, out of tn) at the given times."""
     body = tank_lines(setup, coarse, fine, amp)

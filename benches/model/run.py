@@ -5,29 +5,37 @@
 #
 #   python3 benches/model/run.py          (from signoff, in $SIGNOFF_DIR)
 #
-# Measures the blocks on transistors at the corner through $SIGNOFF_HEADER
-# and $SIGNOFF_NETLIST, writes them into $SIGNOFF_DIR/params_<corner>.json
-# beside the values that no block simulation gives (model/params_*.json: the
-# reference's profile and the logic's constants), and runs the model on it.
+# Takes the tank and the injection from the corner's committed
+# characterisation (tests/cases/plant/<corner>: characterisation.json read by
+# the loop bench's reader and refused when the cells' digest, the corner or
+# the supplies differ; tuning.csv and runs.log of the same run through
+# model/plant_params.py), measures the rest on transistors at the corner
+# through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, writes
+# $SIGNOFF_DIR/params_<corner>.json beside the values that no block
+# simulation gives (model/params_*.json: the reference's profile, elflop's
+# bands and the logic's constants), and runs the model on it.
 #
-#   every corner   tank: amp code, the band holding 16 f_ref, range anchors
-#                  at 12.48 and 13.12 GHz, search against lock loading
+#   every corner   tank: band, fine step, tuning table in search loading,
+#                  turn-on shift, range anchors at 12.48 and 13.12 GHz, amp
+#                  code (characterisation, no deck)
 #                  injection: f_L of both strengths by Adler's relation
-#                  (benches/loop/adler.py, started in lock)
+#                  (characterisation, no deck)
 #                  counter: the chained counter's CI cases (benches/counter)
 #                  lock time: the RTL against the plant on this file
 #                  (python3 -m benches.logic.locktime)
-#   tt only        jitter: 24 charge kicks (ISF), .noise of the tank current
-#                  at 16 frozen bias points, the pushing and .noise of the
+#   tt only        jitter, at the band's lock codes: 24 charge kicks (ISF),
+#                  .noise of the tank current at 16 frozen bias points, the
+#                  pushing (against one plain tank run) and .noise of the
 #                  slow sources (tail current, base bias), .noise at the
 #                  edges of pulsegen, qdiv and lanebuf
 #
-# Decks run side by side, MODEL_JOBS at once (default 4), one thread each;
+# Decks run side by side, MODEL_JOBS at once (default 3), one thread each;
 # a line is printed as each ends, and the bench's CPU time at the end. A
 # figure that cannot be made is not printed: the bench says why on stderr
 # and exits 1 after printing the others.
 
 import concurrent.futures
+import csv
 import importlib.util
 import json
 import math
@@ -50,6 +58,7 @@ sys.path.insert(0, str(HERE))
 import decks                                         # noqa: E402
 from decks import DeckError                          # noqa: E402
 from model import isf, params as parameters          # noqa: E402
+from model import plant_params                       # noqa: E402
 
 # ---- settings -------------------------------------------------------------------
 
@@ -57,8 +66,6 @@ F_REF        = 800e6
 MULTIPLY     = 16
 TARGET       = MULTIPLY * F_REF
 FIT_SETTLE   = 2.0e-9           # tank runs: frequency taken after this
-AMP_THRESHOLD = 0.42            # ampdet's design threshold, V a side
-AMP_RESET    = 4
 KICKS        = 24               # charge kicks in one transient
 KICK_CHARGE  = 2e-15            # 0.8 % of q_max (about 260 fC)
 KICK_SPACING = 11               # tank cycles between kicks
@@ -70,6 +77,8 @@ OSC_SWEEP    = "dec 4 1e4 1e11"
 EDGE_SWEEP   = "dec 4 1e6 2e11"
 OFFSETS      = np.logspace(4, 8, 33)   # 10 kHz to 100 MHz, 8 a decade
 RANGE_ENDS   = (12.48e9, 13.12e9)       # the reference range times 16
+PLANT        = ROOT / "tests" / "cases" / "plant"
+F_LOCK_AGREE = 0.006e6          # runs.log prints the strong f_L to 10 kHz
 JITTER_CORNERS = ("tt",)
 SLOW_INSTANTS = (0, 4, 8, 12)           # of the 16 bias points
 TAIL_PUSH    = 100e-6           # drawn out of the tail, about 2 % of it
@@ -140,62 +149,12 @@ def tank_frequency(time_s, vd, settle=FIT_SETTLE):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def swing_per_code(time_s, vd, settle, dwell):
-    """Peak of vd / 2 (V a side) over the last 40 % of each code's dwell."""
-    swings = []
-    for code in range(8):
-        stop = settle + (code + 1) * dwell
-        window = (time_s > stop - 0.4 * dwell) & (time_s < stop)
-        if window.sum() < 20:
-            raise DeckError(f"amp code {code}: too few points in its window")
-        swings.append(float(np.max(np.abs(vd[window]))) / 2.0)
-    return swings
-
-
-def calibrated_code(swings, threshold=AMP_THRESHOLD):
-    """The logic's 3-step search from the MSB: keep a bit while the swing at
-    the trial code stays below the threshold."""
-    if len(swings) != 8:
-        raise ValueError("eight swings needed")
-    code = 0
-    for bit in (4, 2, 1):
-        if swings[code | bit] < threshold:
-            code |= bit
-    return code
-
-
-def predict_coarse(points, codes, target=TARGET):
-    """Coarse code whose fine-64 frequency is nearest the target, from a
-    straight line of 1/f^2 against the code through the measured points."""
-    c = np.array(sorted(points))
-    y = np.array([1.0 / points[k] ** 2 for k in c])
-    slope, intercept = np.polyfit(c, y, 1)
-    if slope <= 0:
-        raise DeckError("the tank's frequency does not fall with the coarse code")
-    guess = (1.0 / target ** 2 - intercept) / slope
-    return int(min(max(round(guess), 0), codes - 1))
-
-
-def predict_frequency(points, code):
-    """Frequency at a coarse code from the straight line of 1/f^2 (fine 64)."""
-    c = np.array(sorted(points))
-    slope, intercept = np.polyfit(c, [1.0 / points[k] ** 2 for k in c], 1)
-    return 1.0 / math.sqrt(intercept + slope * code)
-
-
 def kick_times(period):
     """Kick instants KICK_SPACING cycles and the golden fraction of a cycle
     apart: their phases fill the cycle evenly even when the period is off by
     a few tenths of a percent (a step of 1/KICKS would leave a gap)."""
     step = KICK_SPACING + (math.sqrt(5.0) - 1.0) / 2.0
     return [KICK_FIRST + k * step * period for k in range(KICKS)]
-
-
-def coarse_bits(setup):
-    bits = [p for p in setup.ports.get("tank_core", []) if re.fullmatch(r"c\d", p)]
-    if not bits:
-        raise DeckError("tank_core has no coarse code ports")
-    return len(bits)
 
 
 # ---- snapshots and frozen noise ------------------------------------------------------
@@ -277,70 +236,101 @@ def lock_time(params_path, out):
     return float(found.group(1)), int(runs.group(1)), result.stdout
 
 
-def adler_module():
-    path = ROOT / "benches" / "loop" / "adler.py"
+def loop_module():
+    """The loop bench's module (benches/loop/run.py): its characterisation
+    reader and the cells' digest."""
+    path = ROOT / "benches" / "loop" / "run.py"
     if not path.is_file():
-        raise DeckError("benches/loop/adler.py is not there: no f_L by Adler's relation")
+        raise DeckError("benches/loop/run.py is not there: no characterisation reader")
     module = _load(path)
-    if not all(hasattr(module, name) for name in ("measure", "Setup")):
-        raise DeckError("benches/loop/adler.py has no measure() and Setup")
+    if not all(hasattr(module, name) for name in ("read_characterisation", "netlist_digest",
+                                                  "SimulationError")):
+        raise DeckError("benches/loop/run.py has no read_characterisation and netlist_digest")
     return module
 
 
-def adler_strengths(setup, coarse, fine, amp, jobs):
-    """f_L of both strengths by Adler's relation in runs started in lock (the
-    loop bench's probe, strong and weak runs), in a folder of this run:
-    {"strong": {...}, "weak": {...}}, each with f_lock in Hz."""
-    module = adler_module()
-    asetup = module.Setup(name="model_adler", run=setup.run / "adler", jobs=jobs)
+def read_plant(setup, loop, folder=PLANT, digest=None):
+    """The corner's committed characterisation (tests/cases/plant/<corner>):
+    characterisation.json through the loop bench's reader (refused on other
+    cells, corner or supplies), tuning.csv and runs.log of the same run
+    through model/plant_params.py. Returns a dict of the values the bench
+    takes, the tank and injection sections with their sources."""
     try:
-        result = module.measure(asetup, coarse, fine, amp)
-    except Exception as error:                           # noqa: BLE001
-        raise DeckError(f"adler: {error}") from error
-    for strength in ("strong", "weak"):
-        f_lock = float(result.get(strength, {}).get("f_lock", math.nan))
+        coarse, curve, code, injection, amp, strengths = loop.read_characterisation(
+            setup, folder, digest)
+    except loop.SimulationError as error:
+        raise DeckError(f"characterisation: {error}") from error
+    here = pathlib.Path(folder) / setup.corner
+    try:
+        run = str(json.loads((here / "characterisation.json").read_text())["run"])
+        edges = plant_params.read_tuning(here / "tuning.csv")
+        runs = plant_params.read_runs(here / "runs.log")
+        sections = plant_params.sections(setup.corner, edges, runs)
+    except (plant_params.RunError, KeyError, TypeError, ValueError, OSError) as error:
+        raise DeckError(f"characterisation: {error}") from error
+    # the three files of one run: the tank and injection fits agree
+    tank_fit, osc = runs["tank"], runs["osc"]
+    if (int(tank_fit["coarse"]), int(tank_fit["fine"])) != (coarse, code):
+        raise DeckError(f"characterisation: runs.log's tank fit (coarse {tank_fit['coarse']:.0f}"
+                        f" fine {tank_fit['fine']:.0f}) is not characterisation.json's (coarse "
+                        f"{coarse} fine {code}): files of different runs")
+    if abs(runs["injection"]["f_lock"] * 1e6 - injection["f_lock"]) > F_LOCK_AGREE:
+        raise DeckError(f"characterisation: runs.log's strong f_L {runs['injection']['f_lock']}"
+                        f" MHz is not characterisation.json's {injection['f_lock'] / 1e6:.4f}"
+                        " MHz: files of different runs")
+    top, bottom = edges[coarse]
+    if not bottom < TARGET < top:
+        raise DeckError(f"characterisation: coarse {coarse} spans {bottom / 1e9:.5f} to "
+                        f"{top / 1e9:.5f} GHz, not 16 f_ref")
+    anchors = {}
+    for target in RANGE_ENDS:
+        holding = [c for c in range(len(edges)) if edges[c, 1] < target < edges[c, 0]]
+        if not holding:
+            raise DeckError(f"characterisation: no band holds {target / 1e9:.2f} GHz")
+        anchors[target] = holding
+    swing = read_swing(here / "tuning.csv", coarse)
+    label = f"{run}, tests/cases/plant/{setup.corner}"
+    tank = sections["tank"]
+    for item in tank.values():
+        item["source"] = item["source"].replace(plant_params.RUN, label)
+    where = (f"{label}/characterisation.json (adler.cir at coarse {coarse} fine {code}, tail "
+             f"DAC code {amp}): Adler's f_L = I_inj,f0 / (4 pi C V), ")
+    section = adler_section(where, strengths["strong"], strengths["weak"],
+                            injection["pulse_width"],
+                            f"{label}/characterisation.json: the strong step fit (fit.cir)")
+    return {"coarse": coarse, "code": code, "amp": amp, "curve": curve, "edges": edges,
+            "anchors": anchors, "swing": swing, "run": label,
+            "search_shift": (osc["search"] - osc["lock"]) * 1e9,
+            "fine_step": tank_fit["step"] * 1e6,
+            "tank": tank, "injection": section}
+
+
+def read_swing(path, coarse):
+    """tuning.csv's swing_v (V a side, calibrated tail code) at a coarse code."""
+    try:
+        with open(path, newline="") as handle:
+            rows = [row for row in csv.DictReader(handle) if row.get("coarse") == str(coarse)]
+        swing = float(rows[0]["swing_v"]) if len(rows) == 1 else math.nan
+    except (OSError, KeyError, TypeError, ValueError) as error:
+        raise DeckError(f"characterisation: {path}: no swing_v ({error})") from error
+    if not 0 < swing < 2:
+        raise DeckError(f"characterisation: {path}: no swing_v at coarse {coarse}")
+    return swing
+
+
+def adler_section(where, strong, weak, pulse_width, pulse_where):
+    """[injection] of the parameter file: f_L of both strengths (Hz) and the
+    strong pulse width (s), each with its source."""
+    for label, values in (("strong", strong), ("weak", weak)):
+        f_lock = float(values.get("f_lock", math.nan))
         if not (math.isfinite(f_lock) and f_lock > 0):
-            raise DeckError(f"adler, {strength}: f_L {f_lock} is not a positive number")
-    return result
-
-
-def adler_section(setup, strong, weak, coarse, fine):
-    """[injection] of the parameter file from both strengths' Adler runs."""
-    where = (f"model bench, corner {setup.corner}, schematic: Adler's f_L = I_inj,f0 / "
-             f"(4 pi C V) (benches/loop/adler.py, started in lock) at coarse {coarse} fine "
-             f"{fine}, folder {setup.run}/adler, ")
-    section = {
+            raise DeckError(f"adler, {label}: f_L {f_lock} is not a positive number")
+    if not (math.isfinite(pulse_width) and pulse_width > 0):
+        raise DeckError(f"pulse width {pulse_width} is not a positive number")
+    return {
         "lock_range_mhz":      leaf(strong["f_lock"] / 1e6, where + "strong"),
         "weak_lock_range_mhz": leaf(weak["f_lock"] / 1e6, where + "weak"),
-    }
-    if "pulse_width" in strong:
-        section["pulse_width_ps"] = leaf(strong["pulse_width"] * 1e12, where + "strong")
-    return section
-
-
-def injection_sections(setup, strong, weak, coarse, fine):
-    """[injection] and [elflop] of the parameter file from both strengths'
-    step and turn-phase runs (the inj bench's measure_injection and
-    measure_turns); the bench no longer makes those runs."""
-    where = (f"model bench, corner {setup.corner}, schematic: the inj bench's "
-             f"measure_injection and measure_turns (benches/inj/run.py) at coarse {coarse} "
-             f"fine {fine}, folder {setup.run}/inj_")
-    (si, st), (wi, wt) = strong, weak
-    return {
-        "injection": {
-            "lock_range_mhz":      leaf(si["f_lock"] / 1e6, where + "strong: f_L = f_ref g / 2 pi,"
-                                        " g = 1 - exp(-T_ref / tau) of a 10 ps reference step"),
-            "weak_lock_range_mhz": leaf(wi["f_lock"] / 1e6, where + "weak: the same, weak"),
-            "pulse_width_ps":      leaf(si["pulse_width"] * 1e12, where + "strong"),
-        },
-        "elflop": {
-            "dead_band_ps":      leaf(st["half_width"] * 1e12, where + "strong: half-width of"
-                                      " the band between the turns of early and late"),
-            "offset_ps":         leaf(st["offset"] * 1e12, where + "strong: the band's centre"
-                                      " against the injection null"),
-            "weak_dead_band_ps": leaf(wt["half_width"] * 1e12, where + "weak"),
-            "weak_offset_ps":    leaf(wt["offset"] * 1e12, where + "weak"),
-        },
+        "pulse_width_ps":      leaf(pulse_width * 1e12, pulse_where),
     }
 
 
@@ -412,7 +402,7 @@ def leaf(value, source):
 class Bench:
     def __init__(self):
         self.setup = decks.Setup()
-        self.runner = Runner(self.setup, int(os.environ.get("MODEL_JOBS", "4")))
+        self.runner = Runner(self.setup, int(os.environ.get("MODEL_JOBS", "3")))
         self.corner = self.setup.corner
         self.failures = []
         self.figures = []
@@ -439,147 +429,38 @@ class Bench:
         future.result()
         return tank_frequency(*read_vd(self.setup, name))
 
-    def tuning(self):
-        """Band holding 16 f_ref, amp code, fine curve there, range anchors,
-        search loading against lock loading."""
-        setup = self.setup
-        codes = 1 << coarse_bits(setup)
-        amp_name = "amplitude"
-        text, settle, dwell = decks.amplitude_deck(setup, amp_name, codes // 2, 64)
-        amp_job = self.runner.submit(amp_name, text)
-        ends = {c: self.tank_run(c, 64, AMP_RESET) for c in (0, codes - 1)}
-        at64 = {c: self.frequency(job) for c, job in ends.items()}
-        if not at64[codes - 1] < TARGET < at64[0]:
-            raise DeckError(f"16 f_ref lies outside the coarse range at fine 64: "
-                            f"{at64[codes - 1] / 1e9:.4f} to {at64[0] / 1e9:.4f} GHz")
-        amp_job.result()
-        swings = swing_per_code(*read_vd(setup, amp_name), settle, dwell)
-        amp = calibrated_code(swings)
-        say("# amp code swings (V a side): " + " ".join(f"{v:.3f}" for v in swings)
-            + f"; calibrated code {amp} against {AMP_THRESHOLD} V (tank peak, ampdet's design"
-            " threshold)")
-        self.swings, self.amp = swings, amp
-
-        guess = predict_coarse(at64, codes)
-        measured = {}
-        jobs = {c: self.tank_run(c, 64, amp) for c in (guess - 1, guess, guess + 1)
-                if 0 <= c < codes}
-        self.base_job = jobs[guess]
-        if self.jitter:
-            frequency = predict_frequency(at64, guess)
-            self.kick_job = self.start_kicks(guess, 64, amp, frequency)
-            self.snap_jobs = self.start_snapshots(guess, 64, amp)
-            self.push_jobs = self.start_pushes(guess, 64, amp)
-        anchors = {}
-        for target in RANGE_ENDS:
-            code = predict_coarse(at64, codes, target)
-            if code not in jobs and code not in anchors:
-                anchors[code] = self.tank_run(code, 64, amp)
-        for tries in range(6):
-            for c, job in jobs.items():
-                measured[c] = self.frequency(job)
-            above = [c for c in measured if measured[c] >= TARGET]
-            below = [c for c in measured if measured[c] < TARGET]
-            if above and below and min(below) - max(above) == 1:
-                break
-            nxt = max(above) + 1 if above else min(below) - 1
-            if not 0 <= nxt < codes:
-                raise DeckError("no coarse band brackets 16 f_ref at fine 64")
-            jobs = {nxt: anchors.pop(nxt) if nxt in anchors else self.tank_run(nxt, 64, amp)}
-        else:
-            raise DeckError("the coarse search did not bracket 16 f_ref")
-        coarse = min(measured, key=lambda c: abs(measured[c] - TARGET))
-        self.guess = guess
-        ends = {f: self.tank_run(coarse, f, amp) for f in (0, 128)}
-        search_job = self.tank_run(coarse, 64, amp, loading="search")
-        fine = {0: self.frequency(ends[0]), 64: measured[coarse], 128: self.frequency(ends[128])}
-        if not fine[128] < TARGET < fine[0]:
-            raise DeckError(f"coarse {coarse} does not hold 16 f_ref over its fine range: "
-                            f"{fine[128] / 1e9:.5f} to {fine[0] / 1e9:.5f} GHz")
-        for code, job in anchors.items():
-            measured[code] = self.frequency(job)
-        self.search_shift = self.frequency(search_job) - measured[coarse]
-        curve = np.polyfit([0, 64, 128], [fine[0], fine[64], fine[128]], 2)
-        codes_f = np.arange(129)
-        nearest = int(codes_f[np.argmin(np.abs(np.polyval(curve, codes_f) - TARGET))])
-        step = float(np.polyval(curve, nearest + 1) - np.polyval(curve, nearest))
-        self.coarse, self.fine_curve, self.nearest, self.fine_step = coarse, curve, nearest, step
-        self.at64 = {**at64, **measured}
-        say(f"# band: coarse {coarse}, fine 0/64/128 at {fine[0] / 1e9:.5f} "
-            f"{fine[64] / 1e9:.5f} {fine[128] / 1e9:.5f} GHz, nearest code {nearest}, "
-            f"step {step / 1e6:+.3f} MHz a code there; runs at fine 64 on coarse "
-            f"{sorted(self.at64)}; search loading {self.search_shift / 1e6:+.3f} MHz against"
-            f" lock at coarse {coarse} fine 64")
-        self.figure("tank_coarse", coarse)
-        self.figure("tank_fine_nearest", nearest)
-        self.figure("tank_fine_step_mhz", step / 1e6)
-        self.figure("tank_gain_mhz_per_code", (fine[128] - fine[0]) / 128 / 1e6)
-        self.figure("tank_search_shift_mhz", self.search_shift / 1e6)
-        self.figure("amp_code", amp)
-        self.figure("swing_v", swings[amp])
-        return coarse, nearest, amp
-
-    def tank_section(self, codes, search_shift=None):
-        """Capacitance fit of every band, and the measured band's table;
-        with search_shift (Hz, search less lock loading) the table is in
-        search loading and the turn-on shift is its negative."""
-        inductance = 0.25e-9     # cells/coil.spice, a side
-        points = [(c, 64, f) for c, f in self.at64.items()]
-        curve = self.fine_curve
-        points += [(self.coarse, 0, np.polyval(curve, 0)),
-                   (self.coarse, 128, np.polyval(curve, 128))]
-        rows = np.array([[1.0, c, fine] for c, fine, _ in points])
-        capacitance = np.array([1.0 / ((2 * math.pi * f) ** 2 * inductance) for _, _, f in points])
-        solution, *_ = np.linalg.lstsq(rows, capacitance, rcond=None)
-        fixed, lsb, unit = (solution * 1e15).tolist()
-        if lsb <= 0 or unit <= 0:
-            raise DeckError("the capacitance fit does not rise with the codes")
-        source = (f"{self.where}: capacitance fit (1/(2 pi f)^2 L, L = 0.25 nH) of tank runs at"
-                  f" coarse {sorted(self.at64)} fine 64 and coarse {self.coarse} fine 0/128")
-
-        # table: the fit at fine 0, 64, 128 for every band, moved onto the runs
-        # (the fit misses a run by a few MHz; between runs the miss is
-        # interpolated), in search loading, which the counts see
-        def fitted(c, fine):
-            farads = 1e-15 * (fixed + c * lsb + fine * unit)
-            return 1.0 / (2 * math.pi * math.sqrt(inductance * farads))
-        run_codes = sorted(self.at64)
-        misses = [self.at64[c] - fitted(c, 64) for c in run_codes]
-        table = [[fitted(c, fine) + float(np.interp(c, run_codes, misses))
-                  for fine in (0, 64, 128)] for c in range(codes)]
-        table[self.coarse] = [float(np.polyval(curve, fine)) for fine in (0, 64, 128)]
-        moved = search_shift or 0.0
-        table_ghz = [[(value + moved) / 1e9 for value in row] for row in table]
-        rows = np.array(table_ghz)
-        if np.any(np.diff(rows, axis=0) >= 0) or np.any(np.diff(rows, axis=1) >= 0):
-            raise DeckError("the tuning table does not fall with every code")
-        table_source = (source + "; the fit moved onto the runs at their coarse codes, the band "
-                        f"{self.coarse} as measured")
-        if search_shift is None:
-            table_source += "; lock loading"
-            turn_on = leaf(0.0, "not measured: the table is in lock loading")
-        else:
-            table_source += (f"; search loading (div8buf's gate open), {search_shift / 1e6:+.3f}"
-                             f" MHz against lock loading at coarse {self.coarse} fine 64")
-            turn_on = leaf(-search_shift / 1e6,
-                           f"{self.where}: lock loading less search loading (div8buf's gate shut"
-                           f" and open) at coarse {self.coarse} fine 64")
-        return {
-            "table_fine_codes": leaf([0.0, 64.0, 128.0], table_source),
-            "table_f_ghz":   leaf(table_ghz, table_source),
-            "inductance_nh": leaf(0.25, "cells/coil.spice: 0.25 nH a side"),
-            "fixed_ff":      leaf(fixed, source),
-            "coarse_lsb_ff": leaf(lsb, source),
-            "coarse_bits":   leaf(int(math.log2(codes)), "tank_core's coarse ports in the netlist"),
-            "fine_units":    leaf(128, "bank_fine: 128 unary units"),
-            "fine_unit_ff":  leaf(unit, source),
-            "cap_scale":     leaf(1.0, "capacitances above are the corner's own fit"),
-            "turn_on_shift_mhz": turn_on,
-            "coarse_code":   leaf(int(self.coarse), source),
-            "fine_step_mhz": leaf(self.fine_step / 1e6,
-                                  f"{self.where}: quadratic through fine 0/64/128 at coarse "
-                                  f"{self.coarse}, at code {self.nearest}"),
-        }
+    def take_plant(self, plant):
+        """Print the characterisation's values, each with its source."""
+        where = plant["run"]
+        top, bottom = plant["edges"][plant["coarse"]]
+        say(f"# tank and injection: the committed characterisation ({where}), digest-checked "
+            "against these cells by the loop bench's reader; no tank or Adler deck in this "
+            "bench")
+        say(f"# band: coarse {plant['coarse']} spans {top / 1e9:.6f} to {bottom / 1e9:.6f} GHz "
+            f"(fine 0 to 128, lock loading; tuning.csv); fine {plant['code']} nearest 12.8 GHz, "
+            f"step {plant['fine_step'] / 1e6:+.3f} MHz (characterisation.json and runs.log: "
+            "tank fit, fit.cir)")
+        say("# range anchors: " + "; ".join(
+            f"{target / 1e9:.2f} GHz in coarse {', '.join(map(str, codes))}"
+            for target, codes in plant["anchors"].items()) + " (tuning.csv, lock loading)")
+        say(f"# search loading {plant['search_shift'] / 1e6:+.3f} MHz against lock loading, "
+            f"turn-on shift {plant['tank']['turn_on_shift_mhz']['value']:+.4f} MHz (runs.log: "
+            "the osc bench's band holding line, div8buf's gate open against shut at one code)")
+        say(f"# amp code {plant['amp']} (characterisation.json: the osc bench's calibrated tail "
+            f"DAC code, the fits' code); swing {plant['swing']:.4f} V a side at coarse "
+            f"{plant['coarse']} (tuning.csv swing_v)")
+        for key, item in plant["injection"].items():
+            say(f"# inj_{key} from {item['source']}")
+        say(f"# tuning table: {plant['tank']['table_f_ghz']['source']}")
+        self.figure("tank_coarse", plant["coarse"])
+        self.figure("tank_fine_nearest", plant["code"])
+        self.figure("tank_fine_step_mhz", plant["fine_step"] / 1e6)
+        self.figure("tank_gain_mhz_per_code", (bottom - top) / 128 / 1e6)
+        self.figure("tank_search_shift_mhz", plant["search_shift"] / 1e6)
+        self.figure("amp_code", plant["amp"])
+        self.figure("swing_v", plant["swing"])
+        for key, item in plant["injection"].items():
+            self.figure(f"inj_{key}", item["value"])
 
     # ---- oscillator: kicks and bias points -----------------------------------------
     def start_kicks(self, coarse, fine, amp, frequency):
@@ -874,30 +755,25 @@ class Bench:
             counter_started = None
             self.fail("counter", error)
         try:
-            coarse, fine, amp = self.tuning()
-            tank = self.tank_section(1 << coarse_bits(self.setup), self.search_shift)
-        except (DeckError, ValueError, isf.IsfError) as error:
-            self.fail("tank tuning", error)
-            self.counter(counter_started)
-            return self.finish(None)
-
-        # Adler's f_L in both strengths, started in lock at the band's code
-        adler_jobs = 2 if self.runner.pool._max_workers >= 4 else 1
-        adler_job = self.runner.call("adler", adler_strengths, self.setup, coarse, fine, amp,
-                                     adler_jobs)
-        if self.jitter:
+            plant = read_plant(self.setup, loop_module())
+            self.take_plant(plant)
+            tank, injection = plant["tank"], plant["injection"]
+        except (DeckError, ValueError) as error:
+            self.fail("characterisation (tank and injection)", error)
+            plant = None
+        if self.jitter and plant is not None:
+            # the jitter decks at the lock point: the band's coarse and fine
+            # codes and the calibrated tail code
+            coarse, fine, amp = plant["coarse"], plant["code"], plant["amp"]
+            self.kick_job = self.start_kicks(coarse, fine, amp,
+                                             float(np.polyval(plant["curve"], fine)))
+            self.snap_jobs = self.start_snapshots(coarse, fine, amp)
+            self.push_jobs = self.start_pushes(coarse, fine, amp)
+            self.base_job = self.tank_run(coarse, fine, amp)
             oscillator, edges = self.jitter_blocks()
+        elif self.jitter:
+            self.fail("jitter decks", "not started: no characterisation")
         counter = self.counter(counter_started)
-        try:
-            results = adler_job.result()
-            for strength in ("strong", "weak"):
-                self.runner.cpu[f"adler_{strength}"] = float(results[strength].get("cpu_s", 0.0))
-            injection = adler_section(self.setup, results["strong"], results["weak"],
-                                      coarse, fine)
-            for key, item in injection.items():
-                self.figure(f"inj_{key}", item["value"])
-        except Exception as error:                       # noqa: BLE001
-            self.fail("injection (f_L of both strengths by Adler's relation)", error)
         self.write_partial(tank, oscillator, edges, counter)
         path = None
         wanted = [tank, injection] + ([oscillator, edges] if self.jitter else [])
