@@ -323,3 +323,75 @@ def test_read_columns_garbled_fails(tmp_path):
     path.write_text("0 1 2\n1e-12 1 2\n")
     with pytest.raises(ValueError):
         measure.read_columns([(path, ["a"])], ["a"])
+
+
+# ---- band decks of several runs ------------------------------------------------
+
+def test_split_points_known_answer():
+    text = ("header\npoint band_c01_f000\ntp_max = 1.9\nTotal analysis time (seconds) = 3\n"
+            "point band_c02_f000\ntp_max = 1.8\n")
+    parts = measure.split_points(text, ["band_c01_f000", "band_c02_f000"])
+    assert measure.read_measures(parts["band_c01_f000"], ["tp_max"])["tp_max"] == 1.9
+    assert measure.read_measures(parts["band_c02_f000"], ["tp_max"])["tp_max"] == 1.8
+    assert "header" not in parts["band_c01_f000"]
+
+
+def test_split_points_garbled_fails():
+    text = "point a\nx = 1\npoint b\nx = 2\n"
+    for names in (["b", "a"], ["a"], ["a", "b", "c"], []):
+        with pytest.raises(ValueError):
+            measure.split_points(text, names)
+    with pytest.raises(ValueError):
+        measure.split_points("point a\npoint a\n", ["a"])
+
+
+def test_covers():
+    measure.covers(np.array([0.0, 0.5e-9, 0.66e-9]), 0.66e-9)
+    with pytest.raises(ValueError):
+        measure.covers(np.array([0.0, 0.3e-9]), 0.66e-9)
+    with pytest.raises(ValueError):
+        measure.covers(np.array([]), 0.66e-9)
+
+
+def osc_run():
+    import importlib.util
+    path = pathlib.Path(__file__).resolve().parents[1] / "benches" / "osc" / "run.py"
+    spec = importlib.util.spec_from_file_location("osc_bench_run", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_band_batches_hold_every_band_run_once():
+    run = osc_run()
+    for codes in (list(range(64)), list(range(30, 40))):
+        batches = run.band_batches(codes)
+        runs = [(c, fine) for fine, group in batches for c in group]
+        assert sorted(runs) == sorted(run.band_jobs(codes)[1:])
+        assert (0, 0) not in runs
+        assert all(0 < len(group) <= run.BAND_BATCH for _, group in batches)
+
+
+def test_batch_deck_sets_each_point_code():
+    # replay the deck's source lines and alters: each point runs at its own code
+    run = osc_run()
+    conf = {"header": "h.spice", "netlist_path": "n.spice", "temp": None,
+            "vdd": 1.5, "vdig": 1.2}
+    codes = [37, 8, 63, 0]
+    labels = [f"band_c{c:02d}_f128" for c in codes]
+    text = run.deck(conf, "b", codes[0], 1, "lock", 0.66e-9, 128, saves=["tp"],
+                    batch=list(zip(labels, codes)))
+    level = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() in [f"vc{k}" for k in range(6)]:
+            level[words[0].lower()] = float(words[3])
+        elif words[:1] == ["alter"]:
+            level[words[1]] = float(words[3])
+        elif words[:1] == ["echo"]:
+            code = codes[labels.index(words[2])]
+            assert all(level[f"vc{k}"] == (1.2 if (code >> k) & 1 else 0.0) for k in range(6))
+    assert text.count("echo point") == len(codes)
+    assert sum(line.startswith("tran ") for line in text.splitlines()) == len(codes)
+    with pytest.raises(ValueError):
+        run.deck(conf, "b", 5, 1, "lock", 0.66e-9, 128, batch=list(zip(labels, codes)))

@@ -186,6 +186,27 @@ def read_measures(text, wanted):
     return {w: values[w.lower()] for w in wanted}
 
 
+POINT = re.compile(r"^point (\S+)\s*$", re.M)
+
+
+def split_points(text, names):
+    """Log segments of a deck that runs several points, each opened by an
+    echoed line "point NAME": {name: text}. Every name must open exactly one
+    segment, in the order given, and no other name may appear."""
+    found = [(m.group(1), m.start()) for m in POINT.finditer(text)]
+    seen = [name for name, _ in found]
+    if seen != list(names):
+        raise ValueError(f"points in the log {seen}, expected {list(names)}")
+    ends = [start for _, start in found[1:]] + [len(text)]
+    return {name: text[start:end] for (name, start), end in zip(found, ends)}
+
+
+def covers(time, stop):
+    """The run reached stop (a transient that broke off early fails)."""
+    if len(time) == 0 or time[-1] < stop * (1 - 1e-6):
+        raise ValueError(f"run ends at {time[-1] if len(time) else 0:g} s, before {stop:g} s")
+
+
 def cpu_seconds(text):
     match = CPU.search(text)
     if not match:

@@ -50,6 +50,11 @@ CODES      = os.environ.get("OSC_CODES")
 # with frequency.
 BAND_STOP, BAND_A      = 0.66e-9, (0.3e-9, 0.65e-9)
 BAND_CYCLES            = 3
+# band runs go BAND_BATCH to a deck (one fine end, the coarse sources
+# altered between runs): the netlist is read once for 8 runs. Of a band run
+# of about 19 s CPU at tt, about 1.5 s is reading the netlist and 3 s the
+# operating point, 13.5 s the transient and 0.7 s writing the nodes.
+BAND_BATCH             = 8
 # fine step: static runs at code and code + 1, both read over STEP_A, so the
 # swing's creep is the same in both and drops out of the difference, and
 # the fx rails have settled on each code (a unit switched mid-run reads the
@@ -119,13 +124,16 @@ TOP_INSTANCES = [
 
 
 def deck(conf, name, coarse, amp, loading, stop, fine, switch=None, saves=(), cal=False,
-         swing_from=SWING_FROM):
+         swing_from=SWING_FROM, batch=None):
     """Tank at a coarse, fine and amp code with every load of the chip.
 
     The fine bank is its merged form (the loop's): a window of 16 units about
     the code, the rest held. switch: time at which unit `fine` turns on, so
     the code steps to fine + 1; or None.
     loading "search": div8buf's gate open; "lock": shut.
+    batch: [(point name, coarse code)], the first at `coarse`: one run a
+    point in this one deck, the coarse sources altered between runs, each
+    point's files and log segment under its own name.
     """
     vdd, vdig = conf["vdd"], conf["vdig"]
     lines = [f"osc bench {name}", f".include {conf['header']}"]
@@ -178,8 +186,32 @@ def deck(conf, name, coarse, amp, loading, stop, fine, switch=None, saves=(), ca
         "",
         "* start-up kick: charge across the tank, with no current in the coil",
         f"Ikick   tp      tn      pwl(0 0 5e-12 {KICK} 25e-12 {KICK} 30e-12 0)",
-        ".options method=trap",
-        ".control",
+    ]
+    if batch is None:
+        lines += [".options method=trap", ".control"]
+        lines += point(name, stop, swing_from, cal, saves)
+    else:
+        # noopiter: every point's operating point by gmin stepping from zero,
+        # as the first direct attempt fails on this netlist at every corner
+        lines += [".options method=trap noopiter", ".control"]
+        previous = coarse
+        for number, (label, code) in enumerate(batch):
+            if number == 0 and code != coarse:
+                raise ValueError(f"{name}: the batch opens at coarse {code}, the deck at {coarse}")
+            if number:
+                lines.append("destroy all")
+                lines += [f"alter vc{k} = {vdig if (code >> k) & 1 else 0}" for k in range(6)
+                          if (code >> k) & 1 != (previous >> k) & 1]
+            lines.append(f"echo point {label}")
+            lines += point(label, stop, swing_from, cal, saves)
+            previous = code
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def point(name, stop, swing_from, cal, saves):
+    """Control lines of one run: its transient, swing measures and files."""
+    lines = [
         f"tran {STEP} {stop} 0 {STEP}",
         "rusage time",
         "let vd = v(tp) - v(tn)",
@@ -196,8 +228,7 @@ def deck(conf, name, coarse, amp, loading, stop, fine, switch=None, saves=(), ca
         for chunk in range(0, len(saves), 200):
             part = " ".join(f"v({n})" for n in saves[chunk:chunk + 200])
             lines.append(f"wrdata {name}.n{chunk // 200} {part}")
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 # ---- simulation ----------------------------------------------------------------
@@ -240,6 +271,43 @@ def simulate(conf, name, text, wanted, saves=()):
     return values, time_s, vd, cpu, extremes
 
 
+def simulate_batch(conf, name, text, labels, stop, saves):
+    """One deck of several points (deck's batch): per point its measures,
+    waveform, a share of the deck's CPU and its device extremes."""
+    run = conf["run"]
+    for label in [name] + list(labels):
+        for old in run.glob(f"{label}.*"):
+            old.unlink()
+    (run / f"{name}.cir").write_text(text)
+    start = time.monotonic()
+    with open(run / f"{name}.log", "w") as log:
+        proc = subprocess.Popen(["ngspice", "-b", f"{name}.cir"], cwd=run,
+                                stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    with CPU_LOCK:
+        CPU_TOTAL["s"] += cpu
+        CPU_TOTAL["decks"] += 1
+        total = CPU_TOTAL["s"]
+    sys.stderr.write(f"deck {name} done ({len(labels)} points): {cpu:.0f} s CPU, "
+                     f"{time.monotonic() - start:.0f} s wall; bench {total / 60:.1f} CPU "
+                     "minutes so far\n")
+    sys.stderr.flush()
+    if proc.returncode != 0:
+        raise RuntimeError(f"{name}: ngspice exit {proc.returncode}")
+    output = (run / f"{name}.log").read_text(errors="replace")
+    found = {}
+    for label, segment in measure.split_points(output, labels).items():
+        values = measure.read_measures(segment, SWING)
+        measure.cpu_seconds(segment)   # this point's analysis ran to its end
+        time_s, vd = measure.read_wrdata(run / f"{label}.vd")
+        measure.covers(time_s, stop)
+        extremes = measure.device_extremes(run, label, saves, conf["devices"], SWING_FROM)
+        found[label] = (values, time_s, vd, cpu / len(labels), extremes)
+    return found
+
+
 SWING = ["tp_max", "tp_min", "tn_max", "tn_min"]
 
 
@@ -256,6 +324,22 @@ def band_edge(conf, coarse, fine, amp, saves, stop=BAND_STOP, swing_from=SWING_F
     return {"name": name, "coarse": coarse, "fine": fine,
             "freq": measure.frequency(t, vd, *BAND_A, min_cycles=BAND_CYCLES),
             "swing": swing(values), "cpu": cpu, "extremes": extremes}
+
+
+def band_batch(conf, fine, coarses, amp, saves):
+    """Band runs at one fine end for several coarse codes, in one deck."""
+    labels = [f"band_c{c:02d}_f{fine:03d}" for c in coarses]
+    name = f"band_f{fine:03d}_c{coarses[0]:02d}_c{coarses[-1]:02d}"
+    text = deck(conf, name, coarses[0], amp, "lock", BAND_STOP, fine, saves=saves,
+                batch=list(zip(labels, coarses)))
+    found = simulate_batch(conf, name, text, labels, BAND_STOP, saves)
+    rows = []
+    for label, coarse in zip(labels, coarses):
+        values, t, vd, cpu, extremes = found[label]
+        rows.append({"name": label, "coarse": coarse, "fine": fine,
+                     "freq": measure.frequency(t, vd, *BAND_A, min_cycles=BAND_CYCLES),
+                     "swing": swing(values), "cpu": cpu, "extremes": extremes})
+    return rows
 
 
 def code_point(conf, name, coarse, amp, code, loading, saves):
@@ -315,6 +399,17 @@ def band_jobs(codes):
     return [(0, 0), (COARSE - 1, FINE_UNITS)] + jobs
 
 
+def band_batches(codes):
+    """(fine, [coarse]) of the band decks: every band run but the top band's
+    (coarse 0 at fine 0, its own deck), BAND_BATCH codes of one fine end a
+    deck, in code order."""
+    ends = {0: [], FINE_UNITS: []}
+    for coarse, fine in band_jobs(codes)[1:]:
+        ends[fine].append(coarse)
+    return [(fine, sorted(ends[fine])[k:k + BAND_BATCH])
+            for fine in (0, FINE_UNITS) for k in range(0, len(ends[fine]), BAND_BATCH)]
+
+
 def main():
     conf = settings()
     prepare(conf)
@@ -325,15 +420,15 @@ def main():
     sys.stderr.write("calibration: " + ", ".join(
         f"code {t} amp_hi {h} swing {s:.3f} V" for t, h, s in trials) + f"; result {code}\n")
 
-    def band(cf):
-        coarse, fine = cf
-        if (coarse, fine) == (0, 0):
-            return band_edge(conf, 0, 0, code, saves, STEP_STOP, LOAD_SWING)
-        return band_edge(conf, coarse, fine, code, saves)
-
     codes = sweep_codes()
     with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
-        points = {(p["coarse"], p["fine"]): p for p in pool.map(band, band_jobs(codes))}
+        first = pool.submit(band_edge, conf, 0, 0, code, saves, STEP_STOP, LOAD_SWING)
+        batches = [pool.submit(band_batch, conf, fine, group, code, saves)
+                   for fine, group in band_batches(codes)]
+        found = [first.result()] + [p for job in batches for p in job.result()]
+        points = {(p["coarse"], p["fine"]): p for p in found}
+        if len(points) != len(found) or set(points) != set(band_jobs(codes)):
+            raise RuntimeError("band runs missing or repeated")
         bands = [{"coarse": c, "top": points[(c, 0)]["freq"],
                   "bottom": points[(c, FINE_UNITS)]["freq"],
                   "swing": min(points[(c, 0)]["swing"], points[(c, FINE_UNITS)]["swing"])}
