@@ -286,25 +286,29 @@ def extremes(run, name, saves, found, start):
 # ---- runs --------------------------------------------------------------------------
 
 def simulate(conf, name, text):
-    """Run one deck in the run folder; the log's figures, its waveforms and its CPU."""
+    """Run one deck in the run folder; the log's figures, its waveforms and
+    its CPU, from the process's own rusage (the log's analysis time is wall
+    time, which a loaded machine stretches)."""
     run = conf["run"]
     for old in run.glob(f"{name}.*"):
         old.unlink()
     (run / f"{name}.cir").write_text(text)
     begun = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=run,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (run / f"{name}.log").write_text(result.stdout)
-    lowered = result.stdout.lower()
+    with open(run / f"{name}.log", "w") as log:
+        proc = subprocess.Popen(["ngspice", "-b", f"{name}.cir"], cwd=run,
+                                stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(proc.pid, 0)
+    returncode = os.waitstatus_to_exitcode(status)
+    output = (run / f"{name}.log").read_text(errors="replace")
+    lowered = output.lower()
     bad = [f for f in FAILURES if f in lowered]
-    if result.returncode != 0 or bad:
-        raise BenchError(f"deck {name}: ngspice exit {result.returncode}"
+    if returncode != 0 or bad:
+        raise BenchError(f"deck {name}: ngspice exit {returncode}"
                          + (f", '{bad[0]}' in its log" if bad else "") + f"; see {run / name}.log")
-    values = {m.group(1).lower(): float(m.group(2)) for m in MEASURE.finditer(result.stdout)}
-    cpu = CPU.findall(result.stdout)
-    if not cpu:
+    values = {m.group(1).lower(): float(m.group(2)) for m in MEASURE.finditer(output)}
+    if not CPU.findall(output):
         raise BenchError(f"deck {name}: no analysis time in its log")
-    values["cpu_s"] = float(cpu[-1])
+    values["cpu_s"] = usage.ru_utime + usage.ru_stime
     sys.stderr.write(f"deck {name} done: {values['cpu_s']:.0f} s CPU, "
                      f"{time.monotonic() - begun:.0f} s wall\n")
     sys.stderr.flush()
