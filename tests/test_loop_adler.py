@@ -257,6 +257,191 @@ def test_idle_admittance_taken_off():
     assert figures["phase"] == pytest.approx(0.3, abs=3e-3)
 
 
+# ---- the span: locked part, admittance, its mixing -------------------------------
+# A record whose swing's phase moves over the periods (pulling in from
+# 60 deg), its current a part fixed to the reference, an admittance's
+# current that keeps its angle to the swing, and that admittance mixed by
+# 2 f0 (Z conj(V)); the split must give each back.
+
+LOCKED = 40e-6 * complex(math.cos(0.7), math.sin(0.7))     # A
+ADMIT = complex(60e-6, 80e-6)                               # Y: 60 uS, 80 uS quadrature
+MIX = complex(-40e-6, 10e-6)                                # Z
+
+
+def span_record(locked=LOCKED, admit=ADMIT, mix=MIX, sweep=60.0, periods=16, step=0.5e-12,
+                v_amp=0.42, noise=0.0):
+    """Time record and pulse centres: the swing's angle falls from `sweep`
+    deg to 0 as exp(-t / 4 T_ref); current = Re((A + Y V + Z conj(V)) e^jwt)."""
+    time = np.arange(0, periods * T_REF + step / 2, step)
+    w = 2 * math.pi * F0
+    angle = np.radians(sweep) * np.exp(-time / (4 * T_REF))
+    swing = v_amp * np.exp(1j * angle)
+    current = ((locked + admit * swing + mix * swing.conj()) * np.exp(1j * w * time)).real
+    current = current + 25e-6 * np.cos(2 * math.pi * time / T_REF)   # other harmonics
+    rng = np.random.default_rng(7)
+    current = current + noise * abs(locked) * rng.standard_normal(time.size)
+    v = (swing * np.exp(1j * w * time)).real
+    record = {"time": time, "ic_p": 1e-3 + current, "ic_n": 1e-3 - current,
+              "tp": 0.9 + v, "tn": 0.9 - v}
+    centres = (np.arange(periods) + 0.5) * T_REF
+    return record, centres
+
+
+@pytest.mark.parametrize("locked, admit, mix", [(LOCKED, ADMIT, MIX), (2 * LOCKED, -ADMIT, 0j),
+                                                (LOCKED / 2, ADMIT.conjugate(), -MIX)])
+def test_split_gives_each_part_back(locked, admit, mix):
+    record, centres = span_record(locked, admit, mix)
+    used, swing, current = adler.period_phasors(record, centres, 0j)
+    assert used.size == 16
+    parts = adler.split_current(swing, current)
+    assert parts["locked"].real == pytest.approx(locked.real, abs=0.01 * abs(locked))
+    assert parts["locked"].imag == pytest.approx(locked.imag, abs=0.01 * abs(locked))
+    assert parts["admittance"].real == pytest.approx(admit.real, abs=0.02 * abs(admit))
+    assert parts["admittance"].imag == pytest.approx(admit.imag, abs=0.02 * abs(admit))
+    assert parts["mixing"].real == pytest.approx(mix.real, abs=0.02 * abs(admit))
+    assert parts["mixing"].imag == pytest.approx(mix.imag, abs=0.02 * abs(admit))
+    # period means of the angle: periods 0 and 15 at 52.7 and 1.3 deg
+    assert parts["span_deg"] == pytest.approx(51.4, abs=1.0)
+    assert parts["residual"] < 0.005
+
+
+def test_split_needs_a_span():
+    record, centres = span_record(sweep=45.0)                  # 38.5 deg: under 40
+    _, swing, current = adler.period_phasors(record, centres, 0j)
+    with pytest.raises(ValueError, match="spans"):
+        adler.split_current(swing, current)
+    record, centres = span_record(sweep=50.0)                  # 42.8 deg: enough
+    _, swing, current = adler.period_phasors(record, centres, 0j)
+    assert abs(adler.split_current(swing, current)["locked"]) == pytest.approx(40e-6, rel=0.01)
+
+
+def test_split_refuses_a_third_part():
+    # a current that scatters 8 % of the locked part a period is none of the parts
+    _, swing, current = adler.period_phasors(*span_record(), 0j)
+    rng = np.random.default_rng(3)
+    scatter = (rng.standard_normal(swing.size) + 1j * rng.standard_normal(swing.size)) / 2 ** 0.5
+    with pytest.raises(ValueError, match="misfit"):
+        adler.split_current(swing, current + 0.08 * 40e-6 * scatter)
+    assert adler.split_current(swing, current + 0.004 * 40e-6 * scatter)["residual"] < 0.01
+
+
+@pytest.mark.parametrize("garble", ["nan", "length", "zero", "short"])
+def test_split_garbled_fails(garble):
+    _, swing, current = adler.period_phasors(*span_record(), 0j)
+    if garble == "nan":
+        current[3] = complex(np.nan, 0)
+    elif garble == "length":
+        current = current[:-1]
+    elif garble == "zero":
+        swing[5] = 0
+    elif garble == "short":
+        swing, current = swing[:5], current[:5]
+    with pytest.raises(ValueError):
+        adler.split_current(swing, current)
+    if garble == "short":
+        swing, current = swing[:3], current[:3]
+    with pytest.raises(ValueError):
+        adler.settle(swing, current, {"locked": LOCKED, "admittance": ADMIT, "mixing": MIX},
+                     C_SIDE)
+
+
+def test_period_phasors_garbled_fails():
+    record, centres = span_record()
+    with pytest.raises(ValueError):
+        adler.period_phasors(record, centres[:2], 0j)           # under three periods
+    record["tn"] = record["tn"][:-1]
+    with pytest.raises(ValueError):
+        adler.period_phasors(record, centres, 0j)
+
+
+def adler_series(lock_deg, start_deg, locked_mhz=12.0, admit=ADMIT, mix=MIX / 4, periods=24,
+                 v_amp=0.42, steps=400, slope=1.0, beyond=0.0):
+    """Swing and current phasors a reference period of a tank that follows
+    Adler's relation, d angle / dt = 2 pi (df - q(angle)) (slope times it),
+    with q the whole drawn current's quadrature in Hz; df holds it at the
+    angle where the locked drawn current lies lock_deg short of pi from the
+    swing (the lock phase). Returns swing, current, the settled angle and A."""
+    a_mag = locked_mhz * 1e6 * 4 * math.pi * C_SIDE * v_amp
+    settled = 0.3
+    locked = a_mag * np.exp(1j * (settled + math.pi - math.radians(lock_deg)))
+
+    def q(x):
+        v = v_amp * np.exp(1j * x)
+        return ((locked + admit * v + mix * np.conj(v)) / v).imag / (4 * math.pi * C_SIDE)
+
+    detune = q(settled) + beyond
+    x = settled + math.radians(start_deg)
+    dt = T_REF / steps
+    swing, current = [], []
+    for _ in range(periods):
+        path = []
+        for _ in range(steps):
+            path.append(x)
+            x += slope * 2 * math.pi * (detune - q(x)) * dt
+        v = np.mean(v_amp * np.exp(1j * np.array(path)))
+        swing.append(v)
+        current.append(locked + admit * v + mix * v.conjugate())
+    return np.array(swing), np.array(current), settled, locked
+
+
+@pytest.mark.parametrize("lock_deg, start_deg", [(10.0, 65.0), (-10.0, 65.0), (30.0, -90.0)])
+def test_settle_finds_the_lock_point(lock_deg, start_deg):
+    swing, current, settled, locked = adler_series(lock_deg, start_deg,
+                                                   locked_mhz=12.0 if start_deg > 0 else 3.0,
+                                                   periods=24 if start_deg > 0 else 40)
+    parts = adler.split_current(swing, current)
+    point = adler.settle(swing, current, parts, C_SIDE)
+    assert point["angle"] == pytest.approx(settled, abs=math.radians(1.0))
+    assert point["adler_ratio"] == pytest.approx(1.0, abs=0.05)
+    assert point["v"] == pytest.approx(0.42, rel=0.01)
+    # the lock phase as run.py's lock_phase reads it from the locked part
+    import run as loop_run
+    at = complex(math.cos(point["angle"]), math.sin(point["angle"]))
+    phase = float(np.angle(parts["locked"] / at))
+    assert math.degrees(loop_run.lock_phase({"phase": phase})) == \
+        pytest.approx(lock_deg, abs=1.0)
+
+
+def test_settle_reports_a_tank_that_slips():
+    # detuned 2 MHz beyond the 3 MHz locked part's reach: no stable zero;
+    # the least drift a period is 2 pi T_ref 1.6 MHz or more
+    swing, current, _, _ = adler_series(30.0, -90.0, locked_mhz=3.0, periods=40,
+                                        beyond=5e6)
+    parts = adler.split_current(swing, current)
+    point = adler.settle(swing, current, parts, C_SIDE)
+    assert point["angle"] is None
+    assert abs(point["least_drift"]) > 2 * math.pi * T_REF * 1.6e6
+    assert point["v"] == pytest.approx(0.42, rel=0.01)
+    held = adler.settle(*adler_series(30.0, -90.0, locked_mhz=3.0, periods=40)[:2], parts,
+                        C_SIDE)
+    assert held["angle"] is not None and held["least_drift"] == 0.0
+
+
+def test_settle_refuses_a_wrong_slope():
+    swing, current, _, _ = adler_series(10.0, 65.0)
+    parts = adler.split_current(swing, current)
+    # time reversed (phasors conjugated): the drift runs away from every
+    # zero, refused or left without a settled phase
+    try:
+        point = adler.settle(swing.conjugate(), current.conjugate(), parts, C_SIDE)
+    except ValueError as error:
+        assert "slope" in str(error)
+    else:
+        assert point["angle"] is None
+    swing, current, _, _ = adler_series(10.0, 65.0, slope=3.0, periods=10)
+    with pytest.raises(ValueError, match="slope"):
+        adler.settle(swing, current, adler.split_current(swing, current), C_SIDE)
+
+
+def test_start_after_places_the_first_pulse():
+    # probe: first crossing 11.42 ps after the pulse; 65 deg after the crest
+    # is 19.53 - 14.11 = 5.42 ps after it, the reference 6.00 ps later
+    start = adler.start_after(11.42e-12, 65.0)
+    assert start - adler.PROBE_START == pytest.approx((11.42 - 19.53 + 14.11 + 78.125) % 78.125 * 1e-12, abs=0.02e-12)
+    assert adler.start_after(11.42e-12, -100.0) - adler.PROBE_START == \
+        pytest.approx((11.42 - 19.53 - 21.70 + 2 * 78.125) % 78.125 * 1e-12, abs=0.02e-12)
+
+
 # ---- the loop bench's model agreement -----------------------------------------
 
 def test_lock_phase_from_the_sink_current():

@@ -11,18 +11,34 @@
 # from one side (half the difference of its two collector currents, which
 # leaves the tail's common part out), V one side's amplitude at f0 (half
 # the difference of tp and tn), C the side's capacitance at resonance with
-# the coil's 0.25 nH a side (cells/coil.spice). Both are taken over whole
-# reference periods of a run started near lock (adler.cir: the first pulse
-# placed on the tank's crest by a probe run), strong, and weak from the
-# start with the weak fraction field as the logic sets it (started at the
-# strong crest: the phase still moves toward the weak lock point in the
-# window, which the magnitudes barely feel).
-# The pair's own capacitance draws a current at f0 with or without pulses
-# (tt: 7.4 fF a side, 256 uA against 63 uA of strong injection; schematic,
-# build/wip/loop/adler_tt). Its admittance is fitted in the measured window
-# itself, on the samples away from the pulses (window_idle), and its current
-# taken off: a free run's admittance, at another swing, left 10 to 50 uA
-# against the weak injection's 10 (tt, build/wip/loop/inj_tt).
+# the coil's 0.25 nH a side (cells/coil.spice).
+#
+# The current at f0 is read per reference period over a span of the tank's
+# phase (adler.cir: a probe run finds the tank's crest; the strong run's
+# first pulse is placed 65 deg after the crest, on the side a late reference
+# step moves it to, and pulls in; the weak run's 100 deg before it, where
+# the weak pull is near its largest). It is fitted as three parts:
+#
+#   I_k = A + Y V_k + Z conj(V_k)    (phasors at f0, absolute time, period k)
+#
+# A keeps its angle to the reference (the part locked to it, which turns
+# against the swing as the phase moves and so pulls it); Y V_k keeps its
+# angle to the swing (the pair's admittance while it conducts: its in-phase
+# part a loss, its quadrature a detuning of the tank); Z conj(V_k) is that
+# admittance gated by the pulses, mixed by their 2 f0 component (it turns
+# against the swing twice as fast as A: a second harmonic of the phase
+# response, which the model leaves out). Two parts alone left a bowed
+# misfit, 0.7 % at tt and 1.7 % at slow, and a locked part that moved 7 to
+# 12 % with the periods taken (build/wip/adler2). f_L and the lock phase
+# are A's, at the settled phase: where the phase's drift a period, fitted
+# against the whole current's quadrature (Adler's relation), is
+# zero. The pair's admittance between the pulses (C_bc, C_cs: tt 7.4 fF a
+# side, 256 uA against 63 uA of strong injection; part of the free-running
+# tank) is fitted on the samples away from the pulses (window_idle) and
+# taken off first. The weak run at the strong's codes may not hold: the
+# pair's idle capacitance is less with the weak tail, and the tank's
+# detuning then exceeds the weak f_L; its angle and swing are then read
+# at its last period ("held" 0).
 #
 # The collector currents are the terminal currents (charge currents
 # included): the run's copy of the shared tank lines gets a 0 V sense source
@@ -30,17 +46,22 @@
 # collector current leaves C_bc's displacement current out.
 #
 # Entry points for other benches:
-#   strength(time, ic_p, ic_n, tp, tn, f0, l_side, t0, t1)  the pure measure
+#   strength(time, ic_p, ic_n, tp, tn, f0, l_side, t0, t1)  one window's current
+#   period_phasors(record, centres, idle)  swing and current a reference period
+#   split_current(swing, current)        locked part, admittance, its mixing
+#   settle(swing, current, parts, c)     settled phase (Adler's relation)
 #   Setup(run=folder)                    the deck's set-up at signoff's corner
 #   run_params(vdig, coarse, fine, amp, wsel, ...)   adler.cir's parameters
 #   measure(setup, coarse, fine, amp, wsel)  probe, then strong and weak runs
 #
 #   python3 benches/loop/adler.py COARSE FINE AMP [WSEL]   one corner's runs
 
+import json
 import math
 import pathlib
 import re
 import sys
+import time
 
 import numpy as np
 
@@ -64,14 +85,26 @@ STEP      = 1.5e-12          # largest time step, as the inj decks
 EDGE      = 40e-12           # reference edges
 PROBE_START = 0.5e-9         # reference of the probe run
 PROBE_CYCLES = 2
-PULL      = 6                # strong periods before the strong window
-WEAK_PULL = 10               # weak periods before the weak window (tt: the weak
-                             # current still falls 1 % a period at period 8)
-# The weak run is weak from its start: after a switch from strong the tail
-# node settles over more than 12 reference periods (tt, build/wip/loop/
-# adler_tt), and the pair's idle admittance with it, whose current is as
-# large as the weak injection (0.42 fF apart between the strengths)
-WINDOW    = 4                # reference periods measured
+# first pulse against the crest, deg of the tank (positive: the reference
+# later, as fit.cir's step moves it; the strong lock points lie 5 to 18 deg
+# that way, the weak 22 to 53 deg)
+STRONG_START = 65.0
+WEAK_START   = -100.0        # the weak pull near its largest, 1.2 to 1.8 deg a period
+STRONG_SKIP  = 0             # periods not fitted (the first period's misfit 0.3 to
+                             # 1.4 %, the locked part within 2 % of a fit from
+                             # period 2: tt, slow, fast, build/wip/adler2)
+WEAK_SKIP    = 10            # the weak tail settles (tt: its current still fell
+                             # 1 % a period at period 8, build/wip/loop/adler_tt)
+STRONG_FIT   = 20            # periods fitted
+WEAK_FIT     = 20
+MIN_SPAN     = 40.0          # deg of phase over the fitted periods, at least (the
+                             # locked part moved 3 % between subsets of 40 deg and
+                             # more, 12 % at 26: tt and slow strong, build/wip/adler2)
+MAX_RESIDUAL = 0.01          # rms misfit a period, of the locked part, at most
+                             # (0.1 to 0.4 % found; two parts alone: 0.7 to 1.7 %)
+ADLER_SLOPE  = (0.5, 2.0)    # fitted drift against quadrature, of Adler's 2 pi T_ref
+SETTLED      = 4             # last fitted periods: swing and crossings reported
+WINDOW    = 4                # reference periods of window_strength's window
 HALVES_AGREE = 0.05          # I_f0 and V of the window's halves, at most this apart
 GUARD     = 100e-12          # idle fit: samples this far from every pulse centre
 WEAK_SEL  = 1                # weak_sel for the reset tail code (4 is 0 by the table)
@@ -205,6 +238,176 @@ def window_strength(record, t0, periods, idle=None, f0=F0, l_side=L_SIDE, per=MU
     return whole
 
 
+# ---- the span: locked part and admittance ----------------------------------------
+
+def period_phasors(record, centres, idle, f0=F0, per=MULTIPLY):
+    """Swing and current a side at f0, one reference period about each pulse
+    centre whose period lies in the record; the idle admittance's current
+    taken off. Returns (centres used, swing, current), phasors in absolute
+    time: x(t) = Re(X exp(j w0 t))."""
+    names = ("time", "ic_p", "ic_n", "tp", "tn")
+    time, ic_p, ic_n, tp, tn = check_record(*(record[n] for n in names))
+    centres = np.asarray(centres, dtype=float)
+    if centres.ndim != 1 or not np.all(np.isfinite(centres)):
+        raise ValueError("pulse centres must be a finite series")
+    if not np.isfinite(complex(idle)):
+        raise ValueError("idle admittance not finite")
+    half = 0.5 * per / f0
+    used = centres[(centres - half >= time[0]) & (centres + half <= time[-1])]
+    if used.size < 3:
+        raise ValueError("fewer than three whole reference periods")
+    swing, current = [], []
+    for centre in used:
+        check_window(time, f0, centre - half, centre + half)
+        v = component(time, 0.5 * (tp - tn), f0, centre - half, centre + half)
+        i = component(time, 0.5 * (ic_p - ic_n), f0, centre - half, centre + half)
+        swing.append(v)
+        current.append(i - idle * v)
+    return used, np.array(swing), np.array(current)
+
+
+def split_current(swing, current, min_span=MIN_SPAN, max_residual=MAX_RESIDUAL):
+    """current = A + Y swing + Z conj(swing), complex least squares over
+    the periods.
+
+    A: the part locked to the reference (a fixed phasor); Y: the pair's
+    admittance while it conducts, whose current keeps its angle to the
+    swing; Z: the same admittance mixed by the pulses' 2 f0 component (a
+    gated admittance y(t) draws y0 V + y2 conj(V) at f0), which turns
+    against the swing twice as fast as A. Refuses a span of the swing's
+    angle under min_span deg (the parts then look alike) and an rms misfit
+    a period over max_residual of |A|."""
+    swing = np.asarray(swing, dtype=complex)
+    current = np.asarray(current, dtype=complex)
+    if swing.ndim != 1 or swing.shape != current.shape or swing.size < 6:
+        raise ValueError("swing and current must be matching series of 6 periods or more")
+    if not (np.all(np.isfinite(swing)) and np.all(np.isfinite(current))):
+        raise ValueError("a phasor is not finite")
+    if np.any(np.abs(swing) <= 0):
+        raise ValueError("no swing in a period")
+    angle = np.unwrap(np.angle(swing))
+    span = math.degrees(float(np.ptp(angle)))
+    if span < min_span:
+        raise ValueError(f"phase spans {span:.1f} deg, under {min_span:.0f}: the locked "
+                         f"part and the admittance cannot be told apart")
+    terms = np.stack([np.ones(swing.size), swing, swing.conj()], axis=1)
+    (locked, admittance, mixing), *_ = np.linalg.lstsq(terms, current, rcond=None)
+    misfit = current - terms @ np.array([locked, admittance, mixing])
+    residual = float(np.sqrt(np.mean(np.abs(misfit) ** 2)) / abs(locked))
+    if not residual <= max_residual:
+        raise ValueError(f"rms misfit {residual * 100:.1f} % of the locked part, over "
+                         f"{max_residual * 100:.0f} %: the current is not these parts")
+    return {"locked": complex(locked), "admittance": complex(admittance),
+            "mixing": complex(mixing), "residual": residual, "span_deg": span}
+
+
+def settle(swing, current, parts, c, per=MULTIPLY, f0=F0, slope=ADLER_SLOPE):
+    """The settled phase: the swing's angle where its drift a period is zero.
+
+    The drift a period (the swing's angle, period to period) is fitted as
+    a + b q against the whole current's quadrature q (Im(I / V) / 4 pi C,
+    Hz; the mean of the two periods'): Adler's relation, b near -2 pi T_ref.
+    q at any angle comes from the split's parts, the swing's amplitude
+    from a + b cos + c sin of its angle. The stable zero nearest the last
+    period's angle is taken. Returns its angle, the swing's amplitude
+    there, the fitted a and b, and b over Adler's; with no stable zero (the
+    tank's detuning in the run's state beyond what the current can hold:
+    it slips), angle None, the amplitude at the last period and the least
+    drift a period over a turn (rad)."""
+    swing = np.asarray(swing, dtype=complex)
+    current = np.asarray(current, dtype=complex)
+    if swing.ndim != 1 or swing.shape != current.shape or swing.size < 4:
+        raise ValueError("swing and current must be matching series of 4 periods or more")
+    if not (c > 0 and np.all(np.isfinite(swing)) and np.all(np.isfinite(current))):
+        raise ValueError("garbled phasors or capacitance")
+    if np.any(np.abs(swing) <= 0):
+        raise ValueError("no swing in a period")
+    t_ref = per / f0
+    angle = np.unwrap(np.angle(swing))
+    drift = np.diff(angle)
+    quad = (current / swing).imag / (4 * math.pi * c)
+    quad = 0.5 * (quad[1:] + quad[:-1])
+    (a, b), *_ = np.linalg.lstsq(np.stack([np.ones(drift.size), quad], axis=1), drift,
+                                 rcond=None)
+    ratio = float(b / (-2 * math.pi * t_ref))
+    if not slope[0] <= ratio <= slope[1]:
+        raise ValueError(f"drift against quadrature {ratio:.2f} times Adler's slope, "
+                         f"outside {slope[0]} to {slope[1]}")
+    amp_terms = np.stack([np.ones(angle.size), np.cos(angle), np.sin(angle)], axis=1)
+    amp, *_ = np.linalg.lstsq(amp_terms, np.abs(swing), rcond=None)
+
+    def amplitude(x):
+        return float(amp[0] + amp[1] * math.cos(x) + amp[2] * math.sin(x))
+
+    def rate(x):
+        v = amplitude(x) * complex(math.cos(x), math.sin(x))
+        whole = parts["locked"] + parts["admittance"] * v + parts.get("mixing", 0j) * v.conjugate()
+        q = (whole / v).imag / (4 * math.pi * c)
+        return a + b * q
+
+    last = float(angle[-1])
+    grid = last + np.linspace(-math.pi, math.pi, 721)
+    values = np.array([rate(x) for x in grid])
+    stable = [k for k in range(grid.size - 1) if values[k] > 0 >= values[k + 1]]
+    common = {"drift_a": float(a), "drift_b": float(b), "adler_ratio": ratio,
+              "drift_rms": float(np.sqrt(np.mean((drift - a - b * quad) ** 2)))}
+    if not stable:
+        # the tank's detuning in this state lies beyond the locked part: it
+        # slips; the least drift a period over a turn is returned
+        least = values[np.argmin(np.abs(values))]
+        return {"angle": None, "v": amplitude(last), "least_drift": float(least), **common}
+    k = min(stable, key=lambda k: abs(grid[k] - last))
+    low, high = grid[k], grid[k + 1]
+    for _ in range(60):
+        mid = 0.5 * (low + high)
+        low, high = (mid, high) if rate(mid) > 0 else (low, mid)
+    settled = 0.5 * (low + high)
+    return {"angle": settled, "v": amplitude(settled), "least_drift": 0.0, **common}
+
+
+def span_strength(record, centres, skip, periods, f0=F0, l_side=L_SIDE, per=MULTIPLY,
+                  slips=False):
+    """f_L and the lock phase of the locked part from `periods` reference
+    periods after the first `skip` pulses: the idle admittance fitted over
+    them, the current split (split_current), the settled phase (settle).
+    The keys of strength() (f_lock, i_f0, v, c, phase: the locked current's
+    angle to the swing at the settled phase) and the admittance's. slips:
+    a run whose tank does not settle (no stable zero; "held" 0) is read at
+    its last period instead of refused."""
+    centres = np.asarray(centres, dtype=float)
+    if centres.size < skip + periods:
+        raise SimulationError(f"{centres.size} pulses, {skip + periods} expected")
+    fitted = centres[skip:skip + periods]
+    half = 0.5 * per / f0
+    names = ("time", "ic_p", "ic_n", "tp", "tn")
+    idle = window_idle(*(record[n] for n in names), centres, f0,
+                       fitted[0] - half, fitted[-1] + half)
+    used, swing, current = period_phasors(record, fitted, idle, f0, per)
+    if used.size != periods:
+        raise SimulationError(f"{used.size} whole periods in the record, {periods} expected")
+    c = 1.0 / ((2 * math.pi * f0) ** 2 * l_side)
+    parts = split_current(swing, current)
+    point = settle(swing, current, parts, c, per, f0)
+    angles = np.unwrap(np.angle(swing))
+    held = point["angle"] is not None
+    if not held and not slips:
+        raise SimulationError(f"no settled phase: the drift a period is "
+                              f"{math.degrees(point['least_drift']):.2f} deg at least")
+    angle = point["angle"] if held else float(angles[-1])
+    locked, admittance = parts["locked"], parts["admittance"]
+    at = complex(math.cos(angle), math.sin(angle))
+    i_f0, v = abs(locked), point["v"]
+    return {"f_lock": i_f0 / (4 * math.pi * c * v), "i_f0": i_f0, "v": v, "c": c,
+            "phase": float(np.angle(locked / at)),
+            "conductance": admittance.real, "detuning": -admittance.imag / (4 * math.pi * c),
+            "mixing": abs(parts["mixing"]) / (4 * math.pi * c),
+            "residual": parts["residual"], "span_deg": parts["span_deg"],
+            "adler_ratio": point["adler_ratio"], "drift_rms": point["drift_rms"],
+            "held": float(held), "least_drift": point["least_drift"],
+            "settled_angle": angle, "angles": angles.tolist(),
+            "idle": [idle.real, idle.imag], "periods": periods, "centres": fitted.tolist()}
+
+
 # ---- the deck -------------------------------------------------------------------
 
 def patch_loads(text):
@@ -324,8 +527,45 @@ def crest_shift(first_error, period=T_OSC):
     return (first_error - period / 4) % period
 
 
-def measure(setup, coarse, fine, amp, wsel=WEAK_SEL, tag=""):
-    """Probe run, then the strong and weak runs side by side; f_L of each."""
+def start_after(first, degrees, period=T_OSC):
+    """Reference start after PROBE_START that puts the first pulse `degrees`
+    of the tank after the crest (positive: the reference later)."""
+    return PROBE_START + (crest_shift(first, period) + degrees / 360 * period) % period
+
+
+def span_figures(record, vdig, skip, periods, weak):
+    """span_strength of a run's record, with its crossings: the tank cycles
+    in each fitted period (16 each in lock or pull-in), the pulse-to-crossing
+    errors, and the settled error the settled phase stands for."""
+    centres = pulse_centres(record["time"], record["pulse"])
+    if centres.size < skip + periods:
+        raise SimulationError(f"{centres.size} pulses, {skip + periods} expected")
+    fitted = centres[skip:skip + periods]
+    if weak and not np.all(np.interp(fitted, record["time"], record["weak"]) > vdig / 2):
+        raise SimulationError("inj_weak not high in the fitted periods")
+    figures = span_strength(record, centres, skip, periods, slips=weak)
+    tank = loopmeas.rising_crossings(record["time"], record["tp"] - record["tn"])
+    bounds = np.append(fitted, fitted[-1] + T_REF)
+    counts = loopmeas.cycles_per_interval(tank, bounds - T_REF / 2)
+    errors = loopmeas.phase_errors(tank, fitted, T_OSC)
+    errors = np.unwrap(errors * 2 * math.pi * F0) / (2 * math.pi * F0)
+    # a later crossing is an earlier swing: error + angle / w0 holds still,
+    # taken over the last periods (the crossing follows the pulse's kick,
+    # the period's phasor holds half of it)
+    angles = np.asarray(figures["angles"])
+    offset = float(np.mean((errors + angles / (2 * math.pi * F0))[-SETTLED:]))
+    settled = offset - figures["settled_angle"] / (2 * math.pi * F0)
+    settled = (settled + T_OSC / 2) % T_OSC - T_OSC / 2
+    figures.update({"counts": [int(c) for c in counts],
+                    "span_errors": [float(e) for e in errors],
+                    "phase_errors": [float(e) for e in errors[-SETTLED:]],
+                    "settled_error": float(settled)})
+    return figures
+
+
+def measure(setup, coarse, fine, amp, wsel=WEAK_SEL, tag="", minutes=90):
+    """Probe run, then the strong and weak runs side by side over their
+    spans of phase; f_L of each from the current's locked part."""
     suffix = f"c{coarse:02d}_f{fine:03d}_a{amp}_w{wsel}{tag}"
     probe = run_params(setup.vdig, coarse, fine, amp, wsel, PROBE_START, PROBE_CYCLES)
     name = "adler_probe_" + suffix
@@ -336,58 +576,101 @@ def measure(setup, coarse, fine, amp, wsel=WEAK_SEL, tag=""):
         raise SimulationError(f"{name}: {centres.size} pulses, {PROBE_CYCLES} expected")
     tank = loopmeas.rising_crossings(record["time"], record["tp"] - record["tn"])
     first = float(loopmeas.phase_errors(tank, centres[:1], T_OSC)[0])
-    start = PROBE_START + crest_shift(first)
-    strong = run_params(setup.vdig, coarse, fine, amp, wsel, start, PULL + WINDOW)
-    weak = run_params(setup.vdig, coarse, fine, amp, wsel, start, WEAK_PULL + WINDOW,
-                      weak_from=0)
-    runs = [("adler_strong_" + suffix, "adler.cir", strong),
-            ("adler_weak_" + suffix, "adler.cir", weak)]
-    done = setup.run_decks(runs, minutes=40)
+    strong = run_params(setup.vdig, coarse, fine, amp, wsel, start_after(first, STRONG_START),
+                        STRONG_SKIP + STRONG_FIT)
+    weak = run_params(setup.vdig, coarse, fine, amp, wsel, start_after(first, WEAK_START),
+                      WEAK_SKIP + WEAK_FIT, weak_from=0)
+    runs = [("adler_weak_" + suffix, "adler.cir", weak),
+            ("adler_strong_" + suffix, "adler.cir", strong)]
+    done = setup.run_decks(runs, minutes=minutes)
     result = {}
-    for (name, _, params), label, skip in zip(runs, ("strong", "weak"), (PULL, WEAK_PULL)):
-        record = read_record(done[name][0])
-        centres = pulse_centres(record["time"], record["pulse"])
-        if centres.size < skip + WINDOW:
-            raise SimulationError(f"{name}: {centres.size} pulses, {skip + WINDOW} expected")
-        if label == "weak" and not np.all(np.interp(centres[skip:], record["time"],
-                                                     record["weak"]) > setup.vdig / 2):
-            raise SimulationError(f"{name}: inj_weak not high in the window")
-        tank = loopmeas.rising_crossings(record["time"], record["tp"] - record["tn"])
-        counts = loopmeas.cycles_per_interval(tank, centres[skip:skip + WINDOW + 1])
-        # the window starts half a reference period before its first pulse
-        figures = window_strength(record, float(centres[skip]) - T_REF / 2, WINDOW,
-                                  centres=centres)
-        errors = loopmeas.phase_errors(tank, centres[skip:skip + WINDOW + 1], T_OSC)
-        figures.update({"counts": [int(c) for c in counts], "run": str(done[name][0]),
-                        "phase_errors": [float(e) for e in errors],
+    for (name, _, params), label in zip(runs, ("weak", "strong")):
+        skip, periods = (WEAK_SKIP, WEAK_FIT) if label == "weak" else (STRONG_SKIP, STRONG_FIT)
+        try:
+            figures = span_figures(read_record(done[name][0]), setup.vdig, skip, periods,
+                                   label == "weak")
+        except (ValueError, loopmeas.MeasureError) as error:
+            raise SimulationError(f"{name}: {error}") from error
+        figures.update({"run": str(done[name][0]), "first_probe": first,
                         "cpu_s": done[name][1].get("cpu_s", math.nan)})
         result[label] = figures
-    return result
+    return {"strong": result["strong"], "weak": result["weak"]}
 
 
 def report(result):
-    for label, f in result.items():
-        print(f"adler {label}: f_L {f['f_lock'] / 1e6:.3f} MHz (I_f0 {f['i_f0'] * 1e6:.1f} uA, "
-              f"V {f['v'] * 1e3:.1f} mV a side, C {f['c'] * 1e15:.1f} fF, current "
-              f"{math.degrees(f['phase']):.1f} deg from the swing; idle "
-              f"{f['idle'][1] / (2 * math.pi * F0) * 1e15:.2f} fF "
-              f"{f['idle'][0] * 1e6:.1f} uS; halves I "
-              f"{f['i_f0_halves'][0] * 1e6:.1f}/{f['i_f0_halves'][1] * 1e6:.1f} uA; "
-              f"cycles a period {f['counts']}; pulse-to-crossing "
-              f"{f['phase_errors'][0] * 1e12:.2f} to {f['phase_errors'][-1] * 1e12:.2f} ps; "
-              f"{f['cpu_s']:.0f} s CPU; {f['run']})", flush=True)
+    for label in ("strong", "weak"):
+        f = result[label]
+        print(f"adler {label}: f_L {f['f_lock'] / 1e6:.3f} MHz (locked part {f['i_f0'] * 1e6:.1f} uA, "
+              f"V {f['v'] * 1e3:.1f} mV a side at the settled phase, C {f['c'] * 1e15:.1f} fF, "
+              f"locked current {math.degrees(f['phase']):.1f} deg from the swing, its lock phase "
+              f"{math.degrees((2 * math.pi - f['phase']) % (2 * math.pi) - math.pi):+.1f} deg; "
+              f"admittance {f['conductance'] * 1e6:.1f} uS in phase, quadrature a detuning of "
+              f"{f['detuning'] / 1e6:+.3f} MHz, its 2 f0 mixing {f['mixing'] / 1e6:.3f} MHz; idle {f['idle'][1] / (2 * math.pi * F0) * 1e15:.2f} fF "
+              f"{f['idle'][0] * 1e6:.1f} uS; span {f['span_deg']:.1f} deg over {f['periods']} "
+              f"periods, misfit {f['residual'] * 100:.2f} %, drift {f['adler_ratio']:.2f} times "
+              f"Adler's slope; cycles a period {sorted(set(f['counts']))}; pulse-to-crossing "
+              f"{f['span_errors'][0] * 1e12:.2f} to {f['span_errors'][-1] * 1e12:.2f} ps, "
+              + (f"settled {f['settled_error'] * 1e12:.2f} ps" if f["held"] else
+                 f"NOT HELD: drift at least {math.degrees(f['least_drift']):.2f} deg a period, "
+                 f"angle and V at the last period")
+              + f"; {f['cpu_s']:.0f} s CPU; {f['run']})", flush=True)
+
+
+SECTION_KEYS = ("f_lock", "i_f0", "v", "c", "phase", "conductance", "detuning", "mixing",
+                "residual",
+                "span_deg", "adler_ratio", "held", "least_drift", "settled_error", "periods")
+
+
+def write_section(path, result, setup, coarse, fine, amp, wsel, made):
+    """The "adler" section of a corner's characterisation.json (the loop
+    bench's reader takes f_lock, i_f0, v, c and phase of each strength);
+    its other sections left as they are. Refused when the file is of
+    another corner, supplies, codes or weak_sel."""
+    path = pathlib.Path(path)
+    data = json.loads(path.read_text())
+    found = (data.get("corner"), data.get("coarse"), data.get("code"), data.get("amp_code"),
+             data.get("adler", {}).get("weak_sel"))
+    if found != (setup.corner, coarse, fine, amp, wsel):
+        raise SimulationError(f"{path}: corner, coarse, fine, amp code and weak_sel {found}, "
+                              f"not this run's {(setup.corner, coarse, fine, amp, wsel)}")
+    if any(abs(float(data[k]) - v) > 1e-9 for k, v in (("vdd", setup.vdd), ("vdig", setup.vdig))):
+        raise SimulationError(f"{path}: other supplies")
+    data["adler"] = {"weak_sel": int(wsel), **{
+        label: {key: float(result[label][key]) for key in SECTION_KEYS}
+        for label in ("strong", "weak")}, "run": made}
+    path.write_text(json.dumps(data, indent=1) + "\n")
+    print(f"* adler section written: {path}", flush=True)
 
 
 def main(argv):
-    if len(argv) not in (4, 5):
-        print("usage: adler.py COARSE FINE AMP [WSEL]", file=sys.stderr)
+    args = list(argv[1:])
+    replay = "--replay" in args
+    if replay:
+        args.remove("--replay")
+    into = None
+    if "--into" in args:
+        at = args.index("--into")
+        if at + 1 >= len(args):
+            args = []
+        else:
+            into = args[at + 1]
+            del args[at:at + 2]
+    if len(args) not in (3, 4):
+        print("usage: adler.py [--replay] [--into CHARACTERISATION] COARSE FINE AMP [WSEL]",
+              file=sys.stderr)
         return 2
-    coarse, fine, amp = (int(a) for a in argv[1:4])
-    wsel = int(argv[4]) if len(argv) == 5 else weak_sel(amp)
-    setup = Setup()
+    coarse, fine, amp = (int(a) for a in args[:3])
+    wsel = int(args[3]) if len(args) == 4 else weak_sel(amp)
+    setup = Replay() if replay else Setup()
     print(f"* adler at {setup.corner}: coarse {coarse}, fine {fine}, amp {amp}, "
           f"weak_sel {wsel}; run folder {setup.run}", flush=True)
-    report(measure(setup, coarse, fine, amp, wsel))
+    result = measure(setup, coarse, fine, amp, wsel)
+    report(result)
+    if into:
+        made = (f"benches/loop/adler.py's runs in {setup.run.relative_to(ROOT)} "
+                f"({time.strftime('%Y-%m-%d', time.gmtime())}, schematic, {setup.corner}; "
+                f"read {'again, ' if replay else ''}by adler.py --into)")
+        write_section(into, result, setup, coarse, fine, amp, wsel, made)
     return 0
 
 
