@@ -433,6 +433,27 @@ def test_settle_refuses_a_wrong_slope():
         adler.settle(swing, current, adler.split_current(swing, current), C_SIDE)
 
 
+@pytest.mark.parametrize("offset", [0.0, 1 / 5])
+def test_a_strong_run_that_slips_is_refused(monkeypatch, offset):
+    # the tank a fifth of a cycle a period off 16 f_ref: a 17 every 5 periods
+    periods = 12
+    time = np.arange(0, (periods + 1) * T_REF, 1e-12)
+    centres = (np.arange(periods) + 0.5) * T_REF
+    swing = 0.4 * np.sin(2 * math.pi * (F0 + offset / T_REF) * time)
+    pulse = sum(np.where(np.abs(time - c) < 20e-12, 1.0, -1.0) + 1.0 for c in centres) - 1.0
+    record = {"time": time, "tp": 0.9 + swing / 2, "tn": 0.9 - swing / 2, "pulse": pulse,
+              "weak": np.full_like(time, 1.2)}
+    monkeypatch.setattr(adler, "span_strength", lambda *a, **k: {
+        "angles": [0.0] * periods, "settled_angle": 0.0})
+    if offset:
+        with pytest.raises(SimulationError, match="slips"):
+            adler.span_figures(record, 1.2, 0, periods, False)
+        counts = adler.span_figures(record, 1.2, 0, periods, True)["counts"]
+        assert sorted(set(counts)) == [16, 17] and sum(counts) == 16 * periods + 2
+    else:
+        assert adler.span_figures(record, 1.2, 0, periods, False)["counts"] == [16] * periods
+
+
 def test_start_after_places_the_first_pulse():
     # probe: first crossing 11.42 ps after the pulse; 65 deg after the crest
     # is 19.53 - 14.11 = 5.42 ps after it, the reference 6.00 ps later

@@ -533,10 +533,11 @@ def start_after(first, degrees, period=T_OSC):
     return PROBE_START + (crest_shift(first, period) + degrees / 360 * period) % period
 
 
-def span_figures(record, vdig, skip, periods, weak):
+def span_figures(record, vdig, skip, periods, weak, per_ref=MULTIPLY):
     """span_strength of a run's record, with its crossings: the tank cycles
-    in each fitted period (16 each in lock or pull-in), the pulse-to-crossing
-    errors, and the settled error the settled phase stands for."""
+    in each fitted period (16 each in lock or pull-in; a strong run that
+    slips is refused), the pulse-to-crossing errors, and the settled error
+    the settled phase stands for."""
     centres = pulse_centres(record["time"], record["pulse"])
     if centres.size < skip + periods:
         raise SimulationError(f"{centres.size} pulses, {skip + periods} expected")
@@ -545,10 +546,17 @@ def span_figures(record, vdig, skip, periods, weak):
         raise SimulationError("inj_weak not high in the fitted periods")
     figures = span_strength(record, centres, skip, periods, slips=weak)
     tank = loopmeas.rising_crossings(record["time"], record["tp"] - record["tn"])
-    bounds = np.append(fitted, fitted[-1] + T_REF)
-    counts = loopmeas.cycles_per_interval(tank, bounds - T_REF / 2)
     errors = loopmeas.phase_errors(tank, fitted, T_OSC)
     errors = np.unwrap(errors * 2 * math.pi * F0) / (2 * math.pi * F0)
+    # cycles counted between instants half a tank period from the crossings
+    # (the middle of the errors' range): a crossing near an instant would
+    # count 15 or 17 where none slipped
+    middle = 0.5 * (float(np.min(errors)) + float(np.max(errors))) + T_OSC / 2
+    bounds = np.append(fitted, fitted[-1] + T_REF) + middle
+    counts = loopmeas.cycles_per_interval(tank, bounds)
+    if not weak and np.any(counts != per_ref):
+        raise SimulationError(f"tank cycles a reference period {sorted(set(counts.tolist()))}, "
+                              f"not {per_ref} in each: the strong run slips")
     # a later crossing is an earlier swing: error + angle / w0 holds still,
     # taken over the last periods (the crossing follows the pulse's kick,
     # the period's phasor holds half of it)
@@ -667,9 +675,10 @@ def main(argv):
     result = measure(setup, coarse, fine, amp, wsel)
     report(result)
     if into:
-        made = (f"benches/loop/adler.py's runs in {setup.run.relative_to(ROOT)} "
-                f"({time.strftime('%Y-%m-%d', time.gmtime())}, schematic, {setup.corner}; "
-                f"read {'again, ' if replay else ''}by adler.py --into)")
+        made = (f"benches/loop/adler.py's probe, strong and weak runs in "
+                f"{setup.run.relative_to(ROOT)} (schematic, {setup.corner})"
+                + ("; figures read again from them" if replay else "")
+                + f", {time.strftime('%Y-%m-%d', time.gmtime())}")
         write_section(into, result, setup, coarse, fine, amp, wsel, made)
     return 0
 
