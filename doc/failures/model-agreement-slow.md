@@ -47,14 +47,51 @@ Not taken: the lock phase from the tank curve with Adler's whole current
 (asin(detuning / f_L): -0.87, +0.21, -0.03 deg) reads 5.35, 20.08 and
 9.61 % at tt, slow and fast, the constant left in f_L.
 
-Fix, not made in this revision (adler.py and adler.cir enter the cells'
-digest, and the characterisation is not made again): Adler's strong run
-read per reference period over a span of phase (its first pulse about
-70 deg from the crest), its current fitted as a locked part and a
-constant; f_L and the lock phase from the locked part at the settled
-phase, the constant's quadrature in the detuning. tt and fast are not yet
-read over a span (their windows cover 1 ps); their probe periods, the
-first two of the injection, were not used, since slow's probe periods lie
-2.7 MHz in phase and 7.9 MHz in quadrature off slow's fit. model/step.py's
-figures are unchanged; its docstring says which current f_L and the lock
-phase belong to.
+Fix (benches/loop/adler.py; the characterisation's "adler" sections
+written again from its runs, digest, codes and fits untouched). Each
+strength's run sweeps a span of phase: the strong run's first pulse 65 deg
+of the tank after the probe's crest, on the side fit.cir's step moves it
+to, then the pull-in, 20 periods, all fitted; the weak run's 100 deg before
+it, 30 periods, the last 20 fitted (the weak tail settles over the first
+10). Per reference period the swing and the current at f0 (the idle
+admittance, fitted between the pulses, taken off) are fitted as
+
+  I_k = A + Y V_k + Z conj(V_k)
+
+A locked to the reference, Y the pair's admittance while it conducts, Z
+that admittance mixed by the pulses' 2 f0 component. With A and Y alone
+the misfit was bowed, 1.05 / 2.28 / 0.74 % of A at tt / slow / fast, and A
+moved 7 to 12 % with the periods taken; with Z, 0.23 / 0.61 / 0.15 %, and
+A within 2 % whether the fit starts at period 0, 1 or 2. f_L = |A| / (4 pi
+C V); the lock phase is A's angle at the settled phase, where the drift a
+period, fitted against the whole current's quadrature (Adler's relation:
+1.15 / 1.27 / 1.06 times its slope), is zero. Refused: a span under 40 deg
+(fast's strong run read from period 2 spans 34.7 deg, A then moves 12 %),
+a misfit over 1 % of A, a drift slope outside 0.5 to 2 times Adler's, a
+strong run whose tank count is not 16 every period.
+
+Runs (schematic, the characterisation's codes, amp code and weak_sel;
+probe, strong and weak at each corner, one thread each; build/wip/adler2):
+CPU strong 565 / 415 / 482 s, weak 767 / 741 / 676 s.
+
+| corner | strong f_L | lock phase | admittance, detuning | mixing | model | model_error_pct |
+|---|---|---|---|---|---|---|
+| tt   | 18.061 MHz | +1.6 deg | 9.6 uS, -1.36 MHz  | 2.44 MHz | 8.664 ns vs 8.540 | 1.45 |
+| slow | 12.164 MHz | -7.5 deg | 32.8 uS, -3.32 MHz | 2.36 MHz | 12.778 ns vs 12.701 | 0.60 |
+| fast | 18.449 MHz | +6.1 deg | -3.1 uS, -0.90 MHz | 2.83 MHz | 8.711 ns vs 7.746 | 12.46 |
+
+model_error_pct computed by benches/loop/run.py's print_model_agreement on
+the written characterisation (digest checked). With A and Y alone on the
+same periods: 20.45 / 14.25 / 23.30 MHz, 4.04 / 9.18 / 8.31 % (slow's
+misfit 2.28 %). Fast's figure is the least settled: its span is the
+smallest (48.5 deg), and fits over 20 to 41 deg gave A from 16.3 to
+18.5 MHz.
+
+Weak f_L (A of the weak run): 3.778 / 3.487 / 3.924 MHz (it was 2.96 /
+2.49 / 2.92 from the whole current in one window), above the logic's weak
+table's 2.7 to 3.3 MHz at every corner. At tt and slow the weak run does
+not hold at the strong's code: the pair's idle capacitance fitted in the
+weak run is 0.56 / 0.66 / 0.44 fF under the strong run's (5.8 / 6.8 /
+4.5 MHz of the tank), and at tt and slow the drift stays at 0.98 and
+2.04 deg a period at least over a turn; the weak lock phase there is read
+at the run's last period ("held" 0). Fast holds, at +50 deg.
