@@ -86,10 +86,11 @@ EDGE      = 40e-12           # reference edges
 PROBE_START = 0.5e-9         # reference of the probe run
 PROBE_CYCLES = 2
 # first pulse against the crest, deg of the tank (positive: the reference
-# later, as fit.cir's step moves it; the strong lock points lie 5 to 18 deg
-# that way, the weak 22 to 53 deg)
+# later, as fit.cir's step moves it; the strong lock points lie within
+# 8 deg of the crest, the weak ones 17 to 50 deg that way)
 STRONG_START = 65.0
-WEAK_START   = -100.0        # the weak pull near its largest, 1.2 to 1.8 deg a period
+WEAK_START   = -100.0        # the weak pull near its largest: the phase moved 2 to 4
+                             # deg a period in the fitted periods (tt, slow)
 STRONG_SKIP  = 0             # periods not fitted (the first period's misfit 0.3 to
                              # 1.4 %, the locked part within 2 % of a fit from
                              # period 2: tt, slow, fast, build/wip/adler2)
