@@ -800,9 +800,10 @@ def spur_sides(setup, coarse, tracked, amp, wsel, strong):
     result = outcome["adler"]
     adler.report(result)
     f_strong, f_weak = result["strong"]["f_lock"], result["weak"]["f_lock"]
-    weak_error = float(np.mean(result["weak"]["phase_errors"]))
-    null, reference = spurplan.current_null(weak_error, result["weak"]["phase"])
-    strong_null, _ = spurplan.current_null(float(np.mean(result["strong"]["phase_errors"])),
+    # adler.py gives the locked part's angle at its settled phase error
+    null, reference = spurplan.current_null(result["weak"]["settled_error"],
+                                            result["weak"]["phase"])
+    strong_null, _ = spurplan.current_null(result["strong"]["settled_error"],
                                            result["strong"]["phase"])
     print(f"* f_L (Adler, schematic, {setup.corner}, fine {centre}): strong "
           f"{f_strong / 1e6:.3f} MHz, weak {f_weak / 1e6:.3f} MHz; nulls from the current's "
