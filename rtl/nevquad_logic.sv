@@ -14,8 +14,9 @@ module nevquad_logic
   parameter logic [4:0]             START_CYCLES   = 5'd19,    // 200 ns
   parameter logic                   START_WEAK     = 1'b0,     // start in track: 1 weak, 0 acquire
   // weak_sel for amp code k at bits 2k + 1:2k: code 0 to 2, 1 to 3 to 1,
-  // 4 to 7 to 0, which holds f_L,w within 2.7 to 3.3 MHz at the codes that
-  // fast, tt and slow calibrate to (0, 1, 6)
+  // 4 to 7 to 0, set on single-window f_L,w figures (2.9 MHz at codes 0, 1
+  // and 6); the span-fitted f_L,w at the codes fast, tt and slow calibrate
+  // to now (0, 1, 5) is 3.9, 3.8 and 3.5 MHz, over the 3.3 MHz it aims at
   parameter logic [15:0]            WEAK_TABLE_RESET = 16'h0056,
   parameter logic [AMP_BITS-1:0]    AMP_RESET      = 3'd4,     // tail DAC before calibration
   parameter logic [2:0]             AMP_WAIT       = 3'd3      // cycles from trial code to read
