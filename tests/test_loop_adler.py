@@ -508,3 +508,46 @@ def test_weak_sel_follows_the_logic_table(tmp_path):
         adler.weak_sel(1, other)
     with pytest.raises(ValueError):
         adler.weak_sel(8)
+
+
+def test_section_written_at_the_tables_weak_sel_and_refused_otherwise(tmp_path):
+    import json
+    logic = tmp_path / "logic.sv"
+    logic.write_text("parameter logic [15:0] WEAK_TABLE_RESET = 16'h00E4,\n")   # 0, 1, 2, 3, 0...
+    setup = type("Corner", (), {"corner": "slow", "vdd": 1.425, "vdig": 1.14})()
+    filed = {"corner": "slow", "vdd": 1.425, "vdig": 1.14, "coarse": 22, "code": 61,
+             "amp_code": 2, "curve": [1.0, 2.0, 3.0],
+             "adler": {"weak_sel": 0, "strong": {}, "weak": {}, "run": "older"}}
+    path = tmp_path / "characterisation.json"
+
+    def figures(f_lock):
+        return dict({key: 0.5 for key in adler.SECTION_KEYS}, f_lock=f_lock)
+
+    result = {"strong": figures(16e6), "weak": figures(3.1e6)}
+
+    def write(wsel, amp=2, corner="slow"):
+        path.write_text(json.dumps(dict(filed, corner=corner)))
+        adler.write_section(path, result, setup, 22, 61, amp, wsel, "this run", logic)
+        return json.loads(path.read_text())
+
+    # the table's entry for amp code 2 is 2: taken over the file's 0
+    data = write(2)
+    assert data["adler"]["weak_sel"] == 2 and data["adler"]["run"] == "this run"
+    assert data["adler"]["weak"]["f_lock"] == 3.1e6 and data["adler"]["strong"]["f_lock"] == 16e6
+    assert data["curve"] == [1.0, 2.0, 3.0] and data["amp_code"] == 2
+    # the file's own weak_sel is still taken
+    assert write(0)["adler"]["weak_sel"] == 0
+    # neither the file's nor the table's: refused, the file left as it was
+    for wsel in (1, 3):
+        with pytest.raises(SimulationError, match="weak_sel"):
+            write(wsel)
+        assert json.loads(path.read_text())["adler"]["weak_sel"] == 0
+    # the table's entry of another amp code does not open the file of this one
+    with pytest.raises(SimulationError, match="amp code"):
+        write(3, amp=3)
+    with pytest.raises(SimulationError, match="corner"):
+        write(2, corner="fast")
+    # no table to read: refused
+    logic.write_text("no table here\n")
+    with pytest.raises(SimulationError, match="WEAK_TABLE_RESET"):
+        write(2)

@@ -630,18 +630,24 @@ SECTION_KEYS = ("f_lock", "i_f0", "v", "c", "phase", "conductance", "detuning", 
                 "span_deg", "adler_ratio", "held", "least_drift", "settled_error", "periods")
 
 
-def write_section(path, result, setup, coarse, fine, amp, wsel, made):
+def write_section(path, result, setup, coarse, fine, amp, wsel, made, logic=LOGIC):
     """The "adler" section of a corner's characterisation.json (the loop
     bench's reader takes f_lock, i_f0, v, c and phase of each strength);
     its other sections left as they are. Refused when the file is of
-    another corner, supplies, codes or weak_sel."""
+    another corner, supplies or codes, or of another weak_sel unless the
+    run's is the one the logic's table gives for the amp code (a table
+    changed since the file was written)."""
     path = pathlib.Path(path)
     data = json.loads(path.read_text())
-    found = (data.get("corner"), data.get("coarse"), data.get("code"), data.get("amp_code"),
-             data.get("adler", {}).get("weak_sel"))
-    if found != (setup.corner, coarse, fine, amp, wsel):
-        raise SimulationError(f"{path}: corner, coarse, fine, amp code and weak_sel {found}, "
-                              f"not this run's {(setup.corner, coarse, fine, amp, wsel)}")
+    found = (data.get("corner"), data.get("coarse"), data.get("code"), data.get("amp_code"))
+    if found != (setup.corner, coarse, fine, amp):
+        raise SimulationError(f"{path}: corner, coarse, fine and amp code {found}, "
+                              f"not this run's {(setup.corner, coarse, fine, amp)}")
+    filed = data.get("adler", {}).get("weak_sel")
+    if filed != wsel and wsel != weak_sel(amp, logic):
+        raise SimulationError(f"{path}: weak_sel {filed}, not this run's {wsel}, nor is "
+                              f"{wsel} the logic's table entry for amp code {amp} "
+                              f"({weak_sel(amp, logic)})")
     if any(abs(float(data[k]) - v) > 1e-9 for k, v in (("vdd", setup.vdd), ("vdig", setup.vdig))):
         raise SimulationError(f"{path}: other supplies")
     data["adler"] = {"weak_sel": int(wsel), **{
