@@ -97,12 +97,10 @@ inj-spur-ci: setup all
 	grep -q '^command = "python3 benches/inj/ci.py"' build/spur/nevquad_spur.toml
 	signoff sim build/spur/nevquad_spur.toml inj --corner $(CORNER) --out build/spur/$(CORNER)
 
-# Model bench at one corner (CORNER=tt|slow|fast), outside CI
+# Model bench at one corner (CORNER=tt|slow|fast), as in CI
 CORNER ?= tt
 model-bench: setup all
-	mkdir -p build/model
-	cat signoff/nevquad.toml benches/model/bench.toml > build/model/nevquad_model.toml
-	signoff sim build/model/nevquad_model.toml model --corner $(CORNER) --out build/model/$(CORNER)
+	signoff sim signoff/nevquad.toml model --corner $(CORNER) --out build/model/$(CORNER)
 
 # ---- longer runs, results recorded in doc/records -----------------------------
 sweep: setup
