@@ -67,12 +67,13 @@ def plant_copy(tmp_path):
 
 
 def test_committed_characterisation_gives_the_tt_values():
-    # known answers typed from tests/cases/plant/tt (the make plant run)
+    # known answers typed from tests/cases/plant/tt (the make plant run, its Adler
+    # section from adler.py's span runs)
     plant = bench.read_plant(Corner(), LOOP, PLANT, digest=TT_DIGEST)
     assert (plant["coarse"], plant["code"], plant["amp"]) == (35, 50, 1)
     injection = plant["injection"]
-    assert injection["lock_range_mhz"]["value"] == pytest.approx(19.032, abs=1e-3)
-    assert injection["weak_lock_range_mhz"]["value"] == pytest.approx(2.964, abs=1e-3)
+    assert injection["lock_range_mhz"]["value"] == pytest.approx(18.061, abs=1e-3)
+    assert injection["weak_lock_range_mhz"]["value"] == pytest.approx(3.778, abs=1e-3)
     assert injection["pulse_width_ps"]["value"] == pytest.approx(42.62, abs=1e-2)
     # search loading above lock loading; the turn-on shift takes it back
     assert plant["search_shift"] == pytest.approx(0.626e6, abs=1.0)
@@ -87,6 +88,7 @@ def test_committed_characterisation_gives_the_tt_values():
     assert all("tests/cases/plant/tt" in leaf["source"]
                for leaf in injection.values())
     assert "Adler" in injection["weak_lock_range_mhz"]["source"]
+    assert "build/wip/adler2/tt" in injection["weak_lock_range_mhz"]["source"]
 
 
 def test_committed_characterisations_match_the_cells_at_every_corner():

@@ -262,7 +262,9 @@ def read_plant(setup, loop, folder=PLANT, digest=None):
         raise DeckError(f"characterisation: {error}") from error
     here = pathlib.Path(folder) / setup.corner
     try:
-        run = str(json.loads((here / "characterisation.json").read_text())["run"])
+        recorded = json.loads((here / "characterisation.json").read_text())
+        run = str(recorded["run"])
+        adler_run = str(recorded["adler"].get("run", run))
         edges = plant_params.read_tuning(here / "tuning.csv")
         runs = plant_params.read_runs(here / "runs.log")
         sections = plant_params.sections(setup.corner, edges, runs)
@@ -293,8 +295,9 @@ def read_plant(setup, loop, folder=PLANT, digest=None):
     tank = sections["tank"]
     for item in tank.values():
         item["source"] = item["source"].replace(plant_params.RUN, label)
-    where = (f"{label}/characterisation.json (adler.cir at coarse {coarse} fine {code}, tail "
-             f"DAC code {amp}): Adler's f_L = I_inj,f0 / (4 pi C V), ")
+    where = (f"tests/cases/plant/{setup.corner}/characterisation.json, its Adler section "
+             f"({adler_run}; adler.cir at coarse {coarse} fine {code}, tail DAC code {amp}): "
+             "Adler's f_L = I_inj,f0 / (4 pi C V), ")
     section = adler_section(where, strengths["strong"], strengths["weak"],
                             injection["pulse_width"],
                             f"{label}/characterisation.json: the strong step fit (fit.cir)")
