@@ -6,7 +6,7 @@ nevquad logic d_cosim smoke test
 * written nevquad_logic_cosim.vvp there. amp_hi is held high, so the
 * amplitude calibration clears every trial bit (amp 4, 2, 1, then 0, a trial
 * each 4 cycles), and weak_sel ends on the default weak table's entry for
-* code 0, 2. The counter input is held at zero, so the search clears
+* code 0, 3. The counter input is held at zero, so the search clears
 * every coarse bit, keeps band 0, ends the fine search at 0 and, with no band
 * below, ends in cal fail after twelve count windows: 3 coarse steps of 5
 * cycles (W = 16), 4 of 11 (W = 64), 2 band-pick and 2 fine steps of 19

@@ -289,7 +289,7 @@ module function_tb;
     check_centre("nominal");
     check(lol === 1'b0 && cal_fail === 1'b0 && inj_en === 1'b1 && inj_weak === 1'b1,
           "nominal: flags, weak injection");
-    check(amp == 3'd5 && weak_sel == 2'd0, "nominal: weak_sel 0, the default table's entry for amp code 5");
+    check(amp == 3'd5 && weak_sel == 2'd1, "nominal: weak_sel 1, the default table's entry for amp code 5");
 
     // ---- count windows: 3 at W = 16, 4 at W = 64, 2 + 2 at W = 128, 1 at 256 -------
     // The W = 64 search spans 16 codes about the short result; the kept
@@ -324,9 +324,9 @@ module function_tb;
     write_register(5'h00, 16'h0003);
     read_register(5'h00, data);
     check(data == 16'h0033, "registers: control reads back, weak_sel as in force");
-    write_register(5'h07, 16'h0056);
+    write_register(5'h07, 16'h05AB);
     @(negedge clk);
-    check(weak_sel == 2'd0, "registers: weak table rewritten to its default");
+    check(weak_sel == 2'd1, "registers: weak table rewritten to its default");
     write_register(5'h00, 16'h0013);
 
     // ---- slow drift of the null, 6 codes at one code a microsecond ------------------------

@@ -31,7 +31,7 @@ checks=(
   "amp2_final_v      -0.1  0.2"
   "amp0_final_v      -0.1  0.2"
   "weak_sel1_end_v   1.0   1.3"
-  "weak_sel0_end_v   -0.1  0.2"
+  "weak_sel0_end_v   1.0   1.3"
   "div_en_start_v    -0.1  0.2"
   "div_en_search_v   1.0   1.3"
   "div_en_end_v      -0.1  0.2"
