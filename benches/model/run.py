@@ -291,11 +291,15 @@ def read_plant(setup, loop, folder=PLANT, digest=None):
             raise DeckError(f"characterisation: no band holds {target / 1e9:.2f} GHz")
         anchors[target] = holding
     swing = read_swing(here / "tuning.csv", coarse)
-    label = f"{run}, tests/cases/plant/{setup.corner}"
+    try:
+        named = here.resolve().relative_to(ROOT)
+    except ValueError:
+        named = here
+    label = f"{run}, {named}"
     tank = sections["tank"]
     for item in tank.values():
         item["source"] = item["source"].replace(plant_params.RUN, label)
-    where = (f"tests/cases/plant/{setup.corner}/characterisation.json, its Adler section "
+    where = (f"{named}/characterisation.json, its Adler section "
              f"({adler_run}; adler.cir at coarse {coarse} fine {code}, tail DAC code {amp}): "
              "Adler's f_L = I_inj,f0 / (4 pi C V), ")
     section = adler_section(where, strengths["strong"], strengths["weak"],
