@@ -37,7 +37,7 @@ module nevquad_logic_cosim #(
   parameter logic [2:0]  PRESET_AMP       = 3'd4,
   parameter logic [4:0]  START_CYCLES     = 5'd19,
   parameter logic        START_WEAK       = 1'b0,
-  parameter logic [15:0] WEAK_TABLE_RESET = 16'h05AB,
+  parameter logic [15:0] WEAK_TABLE_RESET = 16'h05AF,
   parameter logic [2:0]  AMP_RESET        = 3'd4,
   parameter logic [2:0]  AMP_WAIT         = 3'd3
 ) (

@@ -12,7 +12,7 @@ module regs
   parameter logic [FINE_BITS-1:0]   PRESET_FINE    = FINE_MID,
   parameter logic [AMP_BITS-1:0]    PRESET_AMP     = 3'd4,
   parameter logic                   START_WEAK     = 1'b0,
-  parameter logic [15:0]            WEAK_TABLE_RESET = 16'h05AB
+  parameter logic [15:0]            WEAK_TABLE_RESET = 16'h05AF
 ) (
   input  logic                   clk,
   input  logic                   rst_n,

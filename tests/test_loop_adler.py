@@ -498,8 +498,8 @@ def test_model_agreement_row_misses_with_f_lock_a_quarter_off(capsys):
 
 
 def test_weak_sel_follows_the_logic_table(tmp_path):
-    # 16'h05AB: tail code 0 takes 3, codes 1 to 3 take 2, 4 and 5 take 1, 6 and 7 take 0
-    assert [adler.weak_sel(a) for a in range(8)] == [3, 2, 2, 2, 1, 1, 0, 0]
+    # 16'h05AF: tail codes 0 and 1 take 3, 2 and 3 take 2, 4 and 5 take 1, 6 and 7 take 0
+    assert [adler.weak_sel(a) for a in range(8)] == [3, 3, 2, 2, 1, 1, 0, 0]
     other = tmp_path / "logic.sv"
     other.write_text("parameter logic [15:0] WEAK_TABLE_RESET = 16'hC0_01,\n")
     assert adler.weak_sel(0, other) == 1 and adler.weak_sel(7, other) == 3

@@ -30,7 +30,7 @@ fine=${PRESET_FINE:-64}
 amp=${PRESET_AMP:-4}
 start=${START_CYCLES:-19}
 weak=${START_WEAK:-0}
-weak_table=${WEAK_TABLE_RESET:-1451}
+weak_table=${WEAK_TABLE_RESET:-1455}
 amp_reset=${AMP_RESET:-4}
 amp_wait=${AMP_WAIT:-3}
 

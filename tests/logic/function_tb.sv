@@ -324,7 +324,7 @@ module function_tb;
     write_register(5'h00, 16'h0003);
     read_register(5'h00, data);
     check(data == 16'h0033, "registers: control reads back, weak_sel as in force");
-    write_register(5'h07, 16'h05AB);
+    write_register(5'h07, 16'h05AF);
     @(negedge clk);
     check(weak_sel == 2'd1, "registers: weak table rewritten to its default");
     write_register(5'h00, 16'h0013);

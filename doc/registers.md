@@ -34,7 +34,7 @@ The map is given in the following table.
 |         |           | 15:8  | handover_code  | RO     | 64             | fine code at the hand-over from strong to weak injection |
 | 0x06    | amplitude | 2:0   | amp            | RO     | AMP_RESET (4)  | tail DAC code driven to osc_core and injpair |
 |         |           | 6:4   | preset_amp     | RW     | PRESET_AMP (4) | tail DAC code for start in track |
-| 0x07    | weak      | 15:0  | weak_table     | RW     | WEAK_TABLE_RESET (0x05AB) | weak_sel for amp code k at bits 2k + 1 to 2k |
+| 0x07    | weak      | 15:0  | weak_table     | RW     | WEAK_TABLE_RESET (0x05AF) | weak_sel for amp code k at bits 2k + 1 to 2k |
 
 The reset values are parameters of nevquad_logic, so that a co-simulation can
 start in track without driving the register bus:
@@ -47,7 +47,7 @@ start in track without driving the register bus:
 | PRESET_AMP     | 3     | 4       | tail DAC code loaded with start in track |
 | START_CYCLES   | 5     | 19      | start lasts START_CYCLES + 1 cycles (200 ns) for the bias to settle |
 | START_WEAK     | 1     | 0       | start in track: 1 weak and locked-mode rules, 0 acquire strong |
-| WEAK_TABLE_RESET | 16  | 0x05AB  | reset value of the weak table (0x07): amp code 0 to weak_sel 3, codes 1 to 3 to 2, codes 4 and 5 to 1, codes 6 and 7 to 0; the weak f_L at codes 0, 1 and 5 (fast, tt, slow) from Adler's span runs on the schematic, the other codes on their trend, not measured |
+| WEAK_TABLE_RESET | 16  | 0x05AF  | reset value of the weak table (0x07): amp codes 0 and 1 to weak_sel 3, codes 2 and 3 to 2, codes 4 and 5 to 1, codes 6 and 7 to 0; the weak f_L at codes 0, 1 and 5 (fast 3.450, tt 2.852, slow 2.860 MHz) from Adler's span runs on the schematic, the other codes on their trend, not measured; fast lies over the 3.3 MHz bound at the weakest setting |
 | AMP_RESET      | 3     | 4       | tail DAC code after rst_n, before calibration |
 | AMP_WAIT       | 3     | 3       | logic cycles from a trial DAC code to the comparator read that decides it |
 
