@@ -16,5 +16,6 @@ The ladder's weakest step, 1/8, sits over fast's band (1/8.4 to 1/10.2).
 
 Fix: the weak diode group from 8 to 10 units (injpair), so that weak_sel
 0 to 3 gives 1/6, 1/7, 1/8, 1/9: slow 2.860 MHz at 1/6 and tt 2.852 at
-1/8 as run now, fast about 3.07 at 1/9 by the same scaling. A cell change, not made in this
-revision; the corners' weak runs then need making again.
+1/8 as run now, fast about 3.07 at 1/9 by the same scaling. A cell
+change, not made in this revision; the corners' weak runs then need
+making again.
