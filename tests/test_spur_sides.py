@@ -152,7 +152,8 @@ def test_cover_codes_garbled_fails():
 
 
 def test_weak_setting_table():
-    assert [bench.weak_setting(a) for a in (0, 1, 6)] == [2, 1, 0]
+    # the RTL table's reset value 0x05AF: codes 0, 1 to 3; 2, 3 to 2; 4, 5 to 1; 6, 7 to 0
+    assert [bench.weak_setting(a) for a in range(8)] == [3, 3, 2, 2, 1, 1, 0, 0]
     for amp in (-1, 8):
         with pytest.raises(ValueError):
             bench.weak_setting(amp)

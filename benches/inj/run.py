@@ -77,7 +77,7 @@ WEAK_SKIP   = 4                # periods after the switch left out of the weak f
 WINDOW      = 16               # FFT window, reference periods
 WEAK_STEP_AFTER = 512          # weak periods before measure_injection's weak step
 DRIFT       = 96               # drift run, reference periods
-WEAK_SEL    = 1                # reset value of weak_sel: 2/12 of the strong tail
+WEAK_SEL    = 1                # weak_sel where no tail DAC code is given
 # Start of the weak runs: the reference step at zero detuning that leaves
 # the tank at the weak lock point once the swing has settled, and the f_L
 # that move the lock points with the code (strong from the step run's
@@ -94,19 +94,13 @@ GUESS_WEAK_LOCK   = 2.22e6
 AMP_CODE    = {"tt": 1, "slow": 6, "fast": 1}
 
 
-# weak_sel for each tail DAC code, holding Adler's weak f_L within 2.7 to 3.3
-# MHz (P14). Measured (schematic, adler.py's weak window, build/wip/spur/runs/
-# p14_*): code 0 at fast 4.342 / 3.516 / 2.916 / 2.468 MHz for weak_sel 0 to
-# 3; code 1 at tt 3.614 / 2.908 (0, 1); code 6 at slow 2.782 / 2.297 (0, 1).
-# Codes 2 to 5 and 7 are not measured: taken from their neighbours.
-WEAK_TABLE  = (2, 1, 1, 1, 0, 0, 0, 0)
-
-
 def weak_setting(amp):
-    """weak_sel the logic sets for a tail DAC code."""
-    if not 0 <= amp < len(WEAK_TABLE):
-        raise ValueError(f"tail DAC code {amp} outside 0 to {len(WEAK_TABLE) - 1}")
-    return WEAK_TABLE[amp]
+    """weak_sel the logic sets for a tail DAC code: its table's reset value
+    (WEAK_TABLE_RESET in rtl/nevquad_logic.sv, read by adler.py), so the
+    chain runs the weak strength the chip would."""
+    if not 0 <= amp <= 7:
+        raise ValueError(f"tail DAC code {amp} outside 0 to 7")
+    return load_adler().weak_sel(amp)
 
 
 def amp_code(setup):
