@@ -1,9 +1,10 @@
 # Plant runs: each corner's characterisation
 
-Each corner's folder holds three files from the whole sign-off run of commit
-33c8b06 (`signoff run signoff/nevquad.toml` on a clean clone; schematic),
-collected by model/plant_collect.py (`make plant` makes them again from runs
-of the osc and inj benches at tt, slow and fast):
+Each corner's folder holds three files from the make plant run committed in
+ab7d7a4 (the osc bench and the inj bench's characterisation mode at tt, slow
+and fast on the committed cells; schematic), collected by
+model/plant_collect.py (`make plant` makes them again), with the "adler"
+section made again later by adler.py's span runs (below):
 
 - `tuning.csv`: the osc bench's band edges, copied whole from its run folder
   (spec/osc/<corner>/tuning.csv): the frequency at fine 0 and fine 128 of
@@ -23,10 +24,20 @@ of the osc and inj benches at tt, slow and fast):
   inj folders were read again by `benches/loop/run.py replay` (no
   simulation; every deck's parameters checked against the run's) to write
   it, as the inj bench now writes it in every run.
+  Its "adler" section (f_L, current, swing, capacitance and lock angle of
+  each strength, and weak_sel) comes from benches/loop/adler.py's span runs
+  at the same codes, written by `adler.py --replay --into` (the locked part
+  of injpair's current at f0 over a span of phase); its "run" field names
+  the runs each strength came from.
 
 Readers:
 - model/plant_params.py writes model/params_{tt,slow,fast}.json (the logic
   bench's plant) from `tuning.csv` and `runs.log`.
+- The model bench (benches/model/run.py) takes the tuning table, search
+  loading and turn-on shift from `tuning.csv` and `runs.log`, and the codes
+  and f_L of both strengths from `characterisation.json`, digest-checked.
+- The inj bench in CI (`benches/loop/run.py step`) takes its codes from
+  `characterisation.json`, digest-checked, and runs its own step run.
 - The loop bench (`benches/loop/run.py loop`) takes the codes, the tank
   curve, the injection fit and the tail DAC code from
   `characterisation.json`, and fails when its digest differs from the cells
