@@ -76,12 +76,24 @@ slid 0.2 to 0.9 ps a period in the windows, whose halves agree within
 | tt | 1 | 3.614 | **2.908** | not run | not run |
 | slow | 6 | **2.782** | 2.297 | not run | not run |
 
-The bench's table (`WEAK_TABLE` in run.py, which the CI spur chain takes
-for the corner's code) holds f_L,w within 2.7 to 3.3 MHz at the three
-corners: code 0 to weak_sel 2, code 1 to 1, code 6 to 0; codes 2 to 5 and
-7 are not measured and take their neighbours' settings (1 for 2 and 3, 0
-for 4 to 7). Slow holds 0.08 MHz above the lower bound with the largest
-weak fraction the field has. The logic's table must be the same.
+These single-window figures read the whole current at f0 at one phase.
+adler.py now fits the locked part of the current over a span of phase
+(doc/failures/model-agreement-slow.md), which reads higher; on its span runs
+(schematic, at each corner's characterisation codes; build/wip/adler2,
+build/wip/weaktable):
+
+| corner | tail DAC code | weak_sel 0 | 1 | 2 | 3 |
+|---|---|---|---|---|---|
+| fast | 0 | not run | not run | 3.924 | **3.450** MHz |
+| tt | 1 | not run | 3.778 | 3.247 | **2.852** MHz |
+| slow | 5 | 3.487 | **2.860** | not run | not run |
+
+The logic's table (register 0x07, reset 0x05AF: codes 0 and 1 to weak_sel
+3, 2 and 3 to 2, 4 and 5 to 1, 6 and 7 to 0) gives the settings in bold;
+the spur chain takes weak_sel from it (run.py weak_setting, through
+adler.py). tt and slow lie within 2.7 to 3.3 MHz; fast, at the weakest
+setting, reads 0.15 MHz over (weak_fl_table in signoff/pending;
+doc/failures/weak-table-fast.md).
 
 ## Runs of the spur chain
 
