@@ -92,8 +92,9 @@ from `tests/cases/plant/<corner>/characterisation.json` and refuses them once
 the cells change; `make plant` makes them again (the osc and inj benches at
 every corner, about an hour on 8 cores). Other targets: `make
 loop-transistor` runs the loop's transistor decks alone at tt; `make
-model-bench CORNER=tt` runs the model bench, outside CI (tank, Adler, the
-counter's windows, lock time, and at tt the device-noise decks); `make
+model-bench CORNER=tt` runs the model bench at one corner as CI runs it
+(the counter's windows, lock time on the committed characterisation, and at
+tt the device-noise decks); `make
 inj-spur-ci CORNER=tt` runs the injection bench with the spur chain beside
 its fits (about 70 minutes a corner, outside CI); `make inj-spur` runs the
 older spur, weak-lock and turn-phase runs; `make sweep` runs the RTL's
