@@ -111,6 +111,17 @@ def deck_text(setup, f_osc, w_ref, phase, windows, stress=0):
     return head + "\n".join(lines) + "\n" + END + tail
 
 
+def process_cpu(pid):
+    """CPU seconds a running process has used so far (its /proc stat: user
+    and system clock ticks); 0 once it has gone."""
+    try:
+        with open(f"/proc/{pid}/stat") as stat:
+            fields = stat.read().rsplit(")", 1)[1].split()
+    except (OSError, IndexError):
+        return 0.0
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
 def simulate(setup, name, text, minutes):
     """One deck in its own folder; returns (folder, measures, CPU seconds)."""
     folder = setup.run / name
@@ -122,15 +133,15 @@ def simulate(setup, name, text, minutes):
     with open(folder / "counter.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", "counter.cir"], cwd=folder,
                                    stdout=log, stderr=subprocess.STDOUT)
-        start = time.monotonic()
         while True:
             pid, status, usage = os.wait4(process.pid, os.WNOHANG)
             if pid:
                 break
-            if time.monotonic() - start > 60 * minutes:
+            # CPU, not wall: a loaded machine stretches the wall time
+            if process_cpu(process.pid) > 60 * minutes:
                 process.kill()
                 os.wait4(process.pid, 0)
-                raise BenchError(f"{name}: ngspice ran past {minutes} minutes")
+                raise BenchError(f"{name}: ngspice ran past {minutes} CPU minutes")
             time.sleep(0.5)
     process.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime

@@ -111,6 +111,8 @@ class Setup:
     def simulate(self, runs, minutes=40):
         """Run (name, deck, params) triples, at most self.jobs at once.
 
+        A deck that has used `minutes` of CPU is ended and fails (CPU, not
+        wall: a loaded machine stretches the wall time, not the work).
         Returns {name: measures}. Any failure raises after every run ends.
         """
         return {name: values for name, (_, values) in self.run_decks(runs, minutes).items()}
@@ -132,12 +134,12 @@ class Setup:
             for name in list(active):
                 process, log, folder, begun = active[name]
                 elapsed = time.monotonic() - begun
-                if process.poll() is None and elapsed < 60 * minutes:
+                if process.poll() is None and process_cpu(process.pid) < 60 * minutes:
                     continue
                 if process.poll() is None:
                     process.kill()
                     process.wait()
-                    errors.append(f"{name}: ngspice ran past {minutes} minutes")
+                    errors.append(f"{name}: ngspice ran past {minutes} CPU minutes")
                 log.close()
                 del active[name]
                 try:
@@ -152,6 +154,17 @@ class Setup:
         if errors:
             raise SimulationError("; ".join(errors))
         return results
+
+
+def process_cpu(pid):
+    """CPU seconds a running process has used so far (its /proc stat: user
+    and system clock ticks); 0 once it has gone."""
+    try:
+        with open(f"/proc/{pid}/stat") as stat:
+            fields = stat.read().rsplit(")", 1)[1].split()
+    except (OSError, IndexError):
+        return 0.0
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
 
 def param_text(params, writer="benches/loop/run.py"):

@@ -264,6 +264,17 @@ def load_lines(setup, amp, amp_nets=None, loading="lock"):
 
 # ---- running ------------------------------------------------------------------------
 
+def process_cpu(pid):
+    """CPU seconds a running process has used so far (its /proc stat: user
+    and system clock ticks); 0 once it has gone."""
+    try:
+        with open(f"/proc/{pid}/stat") as stat:
+            fields = stat.read().rsplit(")", 1)[1].split()
+    except (OSError, IndexError):
+        return 0.0
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
 def simulate(setup, name, text, minutes=30):
     """Run one deck in the run folder; return its printed figures and CPU seconds."""
     deck = setup.run / f"{name}.cir"
@@ -272,15 +283,15 @@ def simulate(setup, name, text, minutes=30):
     with open(log, "w") as output:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=setup.run,
                                    stdout=output, stderr=subprocess.STDOUT)
-        deadline = time.time() + 60 * minutes
         while True:
             pid, status, usage = os.wait4(process.pid, os.WNOHANG)
             if pid:
                 break
-            if time.time() > deadline:
+            # CPU, not wall: a loaded machine stretches the wall time
+            if process_cpu(process.pid) > 60 * minutes:
                 process.kill()
                 process.wait()
-                raise DeckError(f"{name}: ngspice ran past {minutes} minutes")
+                raise DeckError(f"{name}: ngspice ran past {minutes} CPU minutes")
             time.sleep(0.2)
     process.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
