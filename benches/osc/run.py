@@ -411,6 +411,9 @@ def band_batches(codes):
 
 
 def main():
+    # many short decks, none on the sign-off's longest path: they yield the
+    # cores to the loop and inj benches' long decks and fill them after
+    os.nice(5)
     conf = settings()
     prepare(conf)
     started = time.monotonic()
