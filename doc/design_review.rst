@@ -436,7 +436,7 @@ gives each finding, its fix, the test or run that covers it and its state.
      - benches/loop/adler.py on an ideal tank (tests/test_loop_adler.py); the
        loop bench's model_error_pct at every corner; a test in which the row
        fails with f_L off by 25 %.
-     - fixed at tt in a design run: Adler's f_L 19.03 MHz strong and 2.95 MHz weak (inj bench, schematic, build/wip/loop/inj_tt); the model's step 8.564 ns against the transistors' 8.590 ns, 0.31 %; on the characterisation of the committed cells 0.45 % at tt and 7.10 % at fast, 42.71 % at slow (model 18.13 ns against 12.70 ns; model_agreement)
+     - fixed: adler.py reads injpair's current at f0 a reference period at a time over a span of phase and fits a part locked to the reference, the pair's admittance while it conducts and its 2 f0 mixing; f_L and the lock phase come from the locked part (strong 18.06 / 12.16 / 18.45 MHz at tt / slow / fast, span runs build/wip/adler2, schematic); model_agreement 1.45 / 0.60 / 12.46 % in the CI run of 0f6b612 (the single-window reading had given 42.71 % at slow; doc/failures/model-agreement-slow.md)
    * - P2
      - The settling run took the strong injection for weak and the dead band
        from the pulse width, so a slip in weak lock could not show.
@@ -444,7 +444,7 @@ gives each finding, its fix, the test or run that covers it and its state.
      - The settling run takes the measured weak f_L and the turn phases
        measured on transistors in each strength.
      - Loop bench settling run at every corner.
-     - partly: the settling run takes Adler's weak f_L; the dead band and null are still derived from the pulse width, not measured turn phases (loop_turn_phases)
+     - partly: the settling run takes adler.py's span-fitted weak f_L (2.852 MHz at tt, weak_sel 3); the dead band and null are still derived from the pulse width, not measured turn phases (loop_turn_phases); locked at every corner, residual 0.289 / 0.040 / 0.013 MHz in the CI run of 0f6b612
    * - P3
      - The spur was measured at the free-running code nearest 12.8 GHz, not
        at the code locked mode holds, on one side at tt only.
@@ -478,7 +478,7 @@ gives each finding, its fix, the test or run that covers it and its state.
        20-sample mismatch run of the first stage.
      - Chained counter decks in the model bench at every corner; the first
        stage's mismatch run.
-     - fixed in design runs: the chained counter counts exactly at slow (top 280, r0 256), tt (r0, r4) and fast (r4, top); fast r0 reads 257 for 256, within the row; the first stage divides on all 20 mismatch samples at tt and slow (doc/counter_runs.md); r0 and r4 at every corner and slow's top are the model bench's counter cases, outside CI (counter); 103 LV devices still over 1.32 V at fast (counter_overstress)
+     - fixed in CI: the model bench's counter decks (r0 and r4 at every corner, the 14.0 GHz top window at slow) read count_error 0 / 0 / 1 in the CI run of 0f6b612 (fast r0 257 for 256, within the row); the first stage divides on all 20 mismatch samples at tt and slow (doc/counter_runs.md); 103 LV devices still over 1.32 V at fast (counter_overstress)
    * - P7
      - Opening div8buf's gate moved the tank 1.6 to 2.1 fine steps, past the
        turn-on budget at slow.
@@ -503,7 +503,7 @@ gives each finding, its fix, the test or run that covers it and its state.
        idle current counted; div8's taps and pull-downs off with div_en;
        lanebuf sized for 6.4 GHz into its load.
      - Loop bench power_mw at tt with the per-block table.
-     - partly: power in weak locked mode 43.48 mW at tt with the logic's estimate (2.23 mW) and the monitor's budget (0.15 mW) counted (loop bench design run build/wip/loop/tr_tt, schematic); lanebuf 2.62 mA; div8 still draws 1.97 mA off, since turning its taps off needs cml2cmos's ports changed
+     - partly: power in weak locked mode 43.37 mW at tt with the logic's estimate and the monitor's budget (0.15 mW) counted (loop bench, CI run of 0f6b612, schematic); lanebuf 2.62 mA; div8 still draws 1.97 mA off, since turning its taps off needs cml2cmos's ports changed
    * - P10
      - The lock-time sweep covered one band either side of 12.8 GHz; over
        the reference range the RTL locked in 3.892 us at slow.
@@ -512,7 +512,7 @@ gives each finding, its fix, the test or run that covers it and its state.
        under 0.8 of the strong f_L.
      - Logic bench sweep and the model bench's lock_time_us at tt, slow and
        fast.
-     - fixed on the plant model: worst lock time 3.115 / 3.255 / 3.164 us at tt / slow / fast over 12.48 to 13.12 GHz, count errors -1, 0, +1 (logic bench, RTL of 14ff42c); the model bench's lock_time_us, outside CI, 3.09 us at tt (lock_time)
+     - fixed: lock_time_us 3.103 / 2.964 / 3.090 us in the CI run of 0f6b612 (model bench on the committed characterisation, RTL in cocotb, 12.48 to 13.12 GHz, count errors -1, 0, +1); the logic bench's worst 3.104 / 3.017 / 3.160 us on the plant model
    * - P11
      - The logic had no monitor control and no frequency read in service.
      - blocks a row
@@ -525,7 +525,7 @@ gives each finding, its fix, the test or run that covers it and its state.
      - The oscillator from its ISF and .noise at the cycle's bias points,
        the other blocks from their own .noise, the weak f_L measured.
      - Model bench jitter_ps at tt.
-     - fixed at tt in a design run, outside CI (jitter): jitter_ps 0.243 ps from the ISF, .noise at the cycle's bias points and the slow sources' flicker (model bench, build/wip/model/tt2; an estimate from device noise); params_*.json still carry the planned noise sections, which the model's unit tests read and the bench's figure does not
+     - fixed in CI: jitter_ps 0.220 ps at tt in the CI run of 0f6b612 (model bench: ISF of 24 charge kicks and .noise at the cycle's bias points at the characterisation's lock point, the slow sources' flicker by their pushing, pulsegen, qdiv and lanebuf from their own .noise; an estimate from device noise); not counted: the locked-mode tracking wander, the bank control lines and the supplies; params_*.json still carry the planned noise sections, which the model's unit tests read and the bench's figure does not
    * - P13
      - Weak slices at a third of the current density and the off slices'
        C_bc feed-through keep a weak-only null shift.
@@ -540,7 +540,7 @@ gives each finding, its fix, the test or run that covers it and its state.
      - A table from the amplitude calibration's code to the weak setting,
        with register fields and defaults.
      - Injection bench f_L,w at each corner (Adler).
-     - partly: the weak table in the logic (register 0x07, amp code 0 to weak_sel 2, codes 1 to 3 to 1, 4 to 7 to 0) from Adler's weak f_L per setting: 2.916 MHz at fast, 2.908 at tt, 2.782 at slow at code 6 (inj bench design runs); slow now calibrates to code 5 (swing_calibrated), where weak_sel 0, the strongest weak setting, gives 2.488 MHz (make plant run of the committed cells, schematic): under 2.7 MHz, so the table does not hold the band at slow, and tt reads 2.964 MHz at weak_sel 1
+     - partly: the weak table (register 0x07, reset 0x05AF) from adler.py's span runs at each setting: f_L,w 2.852 MHz at tt (weak_sel 3) and 2.860 MHz at slow (1), within 2.7 to 3.3 MHz; fast reads 3.450 MHz at weak_sel 3, its weakest setting (weak_fl_table; doc/failures/weak-table-fast.md); the fix is injpair's weak group, a cell change
    * - P15
      - The spur bench's tracked code was the optimistic one.
      - misreports a row
@@ -555,7 +555,7 @@ gives each finding, its fix, the test or run that covers it and its state.
      - A strong step run of at least 3 tau; the model's own recursion at the
        measured lock point with slope g cos theta0.
      - Loop bench model_error_pct at every corner.
-     - fixed at tt: a 40-cycle step run and the model's recursion with slope g cos theta0 from the same start (0.31 % in the design run, 0.45 % on the committed characterisation); slow misses at 42.71 %
+     - fixed at every corner: a 40-cycle step run and the model's recursion with slope g cos theta0 at the locked part's f_L and lock phase: 1.45 / 0.60 / 12.46 % in the CI run of 0f6b612
    * - P17
      - The turn-on budget left out a count error of one, 6.25 MHz at slow.
      - misses the margin

@@ -29,51 +29,55 @@ the reference spur grows with the injection bandwidth.
 
 ## 2. Results
 
-The table below gives each row with its figures at tt, slow and fast. The
-last whole `signoff run`, made by `.ci/run` on a clean clone of commit
-ab7d7a4 (started 14:23 UTC, 8 cores, an empty HOME), had not ended when
-this table was written, so no verdict of it is recorded here. The figures
-come from the benches of that run that had ended (qdiv, lane, logic, and
-the loop bench's model agreement, which it computes from the committed
-characterisation), from the characterisation run of the same cells (`make
-plant`: the osc bench and the inj bench's fits, the same decks as CI's), and
-from design runs, each named. Every figure is from schematic netlists, the
-RTL, the model, or the settling run (oscillator and dividers behavioural,
-fitted at the corner by transistor runs); no block is drawn yet.
+The table below gives each row with its figures at tt, slow and fast, from
+the last whole `signoff run`, made by `.ci/run` on a clean clone of commit
+0f6b612 (started 19:40 UTC, 8 cores, an empty HOME): SIGNOFF OPEN, 26 of
+36 specification items passed, every failure on the pending list. Rows
+marked "characterisation" are computed by the bench from
+`tests/cases/plant` (the make plant run of the committed cells, with
+adler.py's span runs), digest-checked against the cells. Every figure is
+from schematic netlists, the RTL, the model, or the settling run
+(oscillator and dividers behavioural, fitted at the corner by transistor
+runs); no block is drawn yet.
 
 | row | limit | tt / slow / fast | run | kind |
 |---|---|---|---|---|
-| range_low | at most 12.48 GHz | 11.838 / 11.330 / 12.403 GHz | osc bench, make plant run | schematic |
-| range_high | at least 13.12 GHz | 14.309 / 13.799 / 14.832 GHz | osc bench, make plant run | schematic |
-| band_overlap | at least 30 % | 128.8 / 89.5 / 175.6 % | osc bench, make plant run | schematic |
-| fine_step, fine_step_weak (own) | at most 8, 0.9 MHz | 0.830 / 0.744 / 0.890 MHz | osc bench, make plant run | schematic |
-| fine_range (own) | at least 2 coarse steps | 2.552 / 2.199 / 3.055 | osc bench, make plant run | schematic |
-| swing_calibrated (own) | 0.40 to 0.45 V | 0.419 / 0.398 / 0.414 V (missed at slow, pending) | osc bench, make plant run | schematic |
-| vce_tank (own) | at most 1.5 V | 1.416 / 1.435 / 1.414 V, every run, top band included | osc bench, make plant run | schematic |
-| lv_oxide_osc (own) | at most 1.32 V | 1.263 / 1.220 / 1.328 V (missed at fast, pending) | osc bench, make plant run | schematic |
-| load_shift (own) | at most 0.5 fine step | 0.754 / 0.809 / 0.566 (missed, pending) | osc bench, make plant run | schematic |
-| injection_bandwidth | at most 80 MHz | 17.34 / 11.93 / 18.98 MHz | inj bench step run, make plant run | schematic |
-| model_agreement | at most 20 % | 0.45 / 42.71 / 7.10 % (missed at slow, pending) | loop bench (CI run of ab7d7a4): model/step.py's recursion at Adler's f_L 19.03 / 10.65 / 21.79 MHz against the step run | model and schematic |
-| quad_error | at most 1.5 deg, 20 samples | 0.168 to 1.588 deg (one sample over, pending) | qdiv bench, CI run of ab7d7a4 | schematic |
-| quad_error_corners | at most 1.5 deg | 0.244 / 0.340 / 0.044 deg | qdiv bench, CI run of ab7d7a4 | schematic |
-| lane_duty | 48 to 52 %, 20 samples | 49.258 to 50.742 % | lane bench, CI run of ab7d7a4 | schematic |
-| lane_duty_corners | 48 to 52 % | 49.998 to 50.002 % at every corner | lane bench, CI run of ab7d7a4 | schematic |
-| logic_bench, logic_reset | 0 | 0, 0; worst lock time 3.104 / 3.017 / 3.160 us on the plant model | logic bench, CI run of ab7d7a4 | RTL and model |
-| lock_typical, lock_corners, residual_detuning | 1, at most 8 MHz | tt design run: locked, 0.104 MHz on Adler's weak f_L | loop bench settling run (build/wip/loop/settle_tt) | behavioural blocks fitted at the corner, RTL |
-| lock_count, lock_sign | 0 | tt design run: 0, 0 | loop bench transistor decks (build/wip/loop/tr_tt) | schematic, every analog block as transistors, RTL in d_cosim |
-| power | at most 50 mW | 43.48 mW at tt, weak locked, logic estimate and monitor budget counted | loop bench weak deck (build/wip/loop/tr_tt) | schematic and estimate |
-| jitter (stretch 1.0 ps) | at most 1.5 ps | 0.243 ps at tt, an estimate from device noise (not in CI, pending) | model bench design run build/wip/model/tt2 | model on schematic block runs |
-| lock_time | at most 4 us | 3.09 us at tt (not in CI, pending) | model bench design run build/wip/model/tt2 | model and RTL |
-| counter | at most 1 count | 0 / 0 / +1 (fast r0) (not in CI, pending) | counter bench design runs (doc/counter_runs.md) | schematic |
-| count_window_64, count_window_128, early_retimed, late_retimed (own) | 64, 128, 0, 0 | as before at every corner | winsync bench | schematic |
+| range_low | at most 12.48 GHz | 11.838 / 11.330 / 12.403 GHz | osc bench, CI run of 0f6b612 | schematic |
+| range_high | at least 13.12 GHz | 14.309 / 13.799 / 14.832 GHz | osc bench, CI run of 0f6b612 | schematic |
+| band_overlap | at least 30 % | 128.8 / 86.9 / 177.2 % | osc bench, CI run of 0f6b612 | schematic |
+| fine_step (own rows too) | at most 8 MHz | 0.830 / 0.744 / 0.890 MHz | osc bench, CI run of 0f6b612 | schematic |
+| fine_range (own) | at least 2 coarse steps | 2.556 / 2.157 / 3.059 | osc bench, CI run of 0f6b612 | schematic |
+| swing_calibrated (own) | 0.40 to 0.45 V | 0.419 / 0.398 / 0.414 V (missed at slow, pending) | osc bench, CI run of 0f6b612 | schematic |
+| vce_tank (own) | at most 1.5 V | 1.416 / 1.435 / 1.414 V, every run, top band included | osc bench, CI run of 0f6b612 | schematic |
+| lv_oxide_osc (own) | at most 1.32 V | 1.263 / 1.220 / 1.328 V (missed at fast, pending) | osc bench, CI run of 0f6b612 | schematic |
+| load_shift (own) | at most 0.5 fine step | 0.754 / 0.809 / 0.566 (missed, pending) | osc bench, CI run of 0f6b612 | schematic |
+| injection_bandwidth | at most 80 MHz | 17.336 / 11.934 / 18.975 MHz | inj bench step run, CI run of 0f6b612 | schematic |
+| model_agreement | at most 20 % | 1.45 / 0.60 / 12.46 % | loop bench, CI run of 0f6b612 (characterisation): model/step.py's recursion at adler.py's locked-part f_L 18.06 / 12.16 / 18.45 MHz against the step run | model and schematic |
+| quad_error | at most 1.5 deg, 20 samples | 0.168 to 1.588 deg (one sample over, pending) | qdiv bench, CI run of 0f6b612 | schematic |
+| quad_error_corners | at most 1.5 deg | 0.244 / 0.340 / 0.044 deg | qdiv bench, CI run of 0f6b612 | schematic |
+| lane_duty | 48 to 52 %, 20 samples | 49.258 to 50.742 % | lane bench, CI run of 0f6b612 | schematic |
+| lane_duty_corners | 48 to 52 % | 49.998 to 50.002 % at every corner | lane bench, CI run of 0f6b612 | schematic |
+| jitter (stretch 1.0 ps) | at most 1.5 ps | 0.220 ps at tt, an estimate from device noise; not counted: the locked-mode tracking wander, the bank control lines, the supplies | model bench, CI run of 0f6b612 | model on schematic block runs |
+| lock_time | at most 4 us | 3.103 / 2.964 / 3.090 us | model bench, CI run of 0f6b612 (characterisation) | model and RTL |
+| counter | at most 1 count | 0 / 0 / 1 (fast r0 257 for 256) | model bench's counter decks, CI run of 0f6b612 | schematic |
+| lock_typical, lock_corners | 1 | locked at every corner | loop bench settling run, CI run of 0f6b612 | behavioural blocks fitted at the corner, RTL |
+| residual_detuning | at most 8 MHz | 0.289 / 0.040 / 0.013 MHz | loop bench settling run, CI run of 0f6b612 | behavioural blocks fitted at the corner, RTL |
+| lock_count | 0 | 0 / 0 / 0 | loop bench transistor decks, CI run of 0f6b612 | schematic, every analog block as transistors, RTL in d_cosim |
+| lock_sign | 0 | 0 / not decided / 0 (slow: the step deck too short for its lock point fit, pending) | loop bench transistor decks, CI run of 0f6b612 | schematic, every analog block as transistors, RTL in d_cosim |
+| power | at most 50 mW | 43.37 mW at tt, weak locked, logic estimate and monitor budget counted | loop bench weak deck, CI run of 0f6b612 | schematic and estimate |
+| logic_bench, logic_reset | 0 | 0, 0; worst lock time 3.104 / 3.017 / 3.160 us on the plant model | logic bench, CI run of 0f6b612 | RTL and model |
+| count_window_64, count_window_128, early_retimed, late_retimed (own) | 64, 128, 0, 0 | as specified at every corner | winsync bench, CI run of 0f6b612 | schematic |
 | ref_spur, monitor_flags, logic_route, logic_setup, logic_hold | | not measured in CI | | see signoff/pending |
 
 Rows that are not met, and parts that are not built, are listed with their
 reasons, and the design-run figures reached, in `signoff/pending`, which CI
-prints. The CI run of 33c8b06 took 72 minutes on 8 cores; the run of
-ab7d7a4 was still running after 45 minutes of sign-off, with every corner's
-benches sharing the 8 cores (about 35 processes), so CI is not yet within
-its 60 minutes (doc/failures/ci-time-slots.md).
+prints. The sign-off part of the CI run of 0f6b612 took 85 minutes on 8
+cores, over its 60: about 600 CPU minutes of decks with every corner's
+benches sharing the cores (25 to 35 processes); 50 minutes in, the osc and
+model benches' processes were set to nice 5 by hand so that the loop's
+transistor decks could end (the osc bench now sets it itself); the figures
+do not depend on it (doc/failures/ci-time-slots.md,
+doc/failures/ci-deck-wall-limits.md).
 
 ## 3. Use
 
