@@ -101,15 +101,15 @@ committed cells, at the typical corner unless stated.
 | calibrated amp code and swing a side, tt / slow / fast | 1, 0.419 V / 5, 0.398 V / 0, 0.414 V (slow under 0.40 V, pending) | schematic, same runs, calibrated by ampdet |
 | largest HBT Vce, every osc run, top band included, tt / slow / fast | 1.416 / 1.433 / 1.414 V | schematic, same runs |
 | load shift, div8buf's gate open against shut, tt / slow / fast | 0.754 / 0.809 / 0.566 fine steps | schematic, osc bench in the make plant run of the committed cells (build/plant/<corner>/osc) |
-| f_L by Adler's relation, strong / weak, tt | 19.03 / 2.95 MHz (I_f0 63.2 uA a side, swing 0.427 V) | schematic, inj bench design run build/wip/loop/inj_tt |
-| weak f_L by weak_sel 0 / 1 / 2 / 3 at fast (code 0) | 4.342 / 3.516 / 2.916 / 2.468 MHz; tt (code 1) 3.614 / 2.908 MHz at weak_sel 0 / 1; slow (code 6) 2.782 / 2.297 MHz | schematic, Adler runs (build/wip/spur/runs/p14_*) |
-| strong step settling, tt | 8.590 ns on transistors (40 cycles after a 10 ps step) against 8.564 ns from the model's recursion at Adler's f_L (0.31 %) | schematic and model, build/wip/loop/inj_tt |
-| transistor loop, tt | 16 cycles in every reference period in the strong step deck and the weak locked deck; sign errors 0 against the run's own lock point | schematic, every analog block as transistors, RTL in d_cosim (build/wip/loop/tr_tt) |
-| power, weak locked, tt | 43.48 mW: 41.09 mW of both supplies, 2.23 mW of logic (estimate from Yosys cell counts at 100 MHz) and a 0.15 mW monitor idle budget | schematic, weak locked deck of the loop bench (build/wip/loop/tr_tt) |
-| counter | exact at slow (r0, 14.0 GHz top), tt (r0, r4) and fast (r4, top); fast r0 257 for 256 | schematic, chained counter bench (build/wip/counter; doc/counter_runs.md) |
+| f_L by Adler's relation, strong, tt / slow / fast | 18.06 / 12.16 / 18.45 MHz (the locked part of injpair's current at f0, fitted over a span of phase) | schematic, adler.py's span runs (build/wip/adler2), committed in tests/cases/plant |
+| weak f_L by weak_sel | tt (code 1) 3.778 / 3.247 / 2.852 MHz at weak_sel 1 / 2 / 3; slow (code 5) 3.487 / 2.860 MHz at 0 / 1; fast (code 0) 3.924 / 3.450 MHz at 2 / 3; the table 0x05AF takes 3 / 1 / 3 (fast over 3.3 MHz, pending) | schematic, adler.py's span runs (build/wip/adler2, build/wip/weaktable) |
+| strong step settling, tt / slow / fast | 8.540 / 12.701 / 7.746 ns on transistors (40 cycles after a 10 ps step) against the model's recursion at the locked-part f_L: 1.45 / 0.60 / 12.46 % | schematic and model, loop bench in the CI run of 0f6b612 on the committed characterisation |
+| transistor loop, tt / slow / fast | 16 cycles in every reference period in both decks at every corner; sign errors 0 at tt and fast against the run's own lock point, not decided at slow (the step deck's 8 edges after the step are too short for its lock point fit) | schematic, every analog block as transistors, RTL in d_cosim (loop bench, CI run of 0f6b612) |
+| power, weak locked, tt | 43.37 mW of both supplies with the logic's estimate (Yosys cell counts at 100 MHz) and a 0.15 mW monitor idle budget | schematic, weak locked deck of the loop bench (CI run of 0f6b612) |
+| counter, tt / slow / fast | count_error 0 / 0 / 1: r0 and r4 exact at tt and slow, 280 for 280 at 14.0 GHz at slow, fast r4 exact and r0 257 for 256 | schematic, the model bench's counter decks (CI run of 0f6b612) |
 | div8 and div8buf currents, tt | div8 10.72 mA counting, 1.97 mA off; div8buf 1.215 mA gate shut, 1.525 mA open | schematic, chained counter bench |
-| lock time from power-up, worst over 12.48 to 13.12 GHz, tt / slow / fast | 3.115 / 3.255 / 3.164 us, count errors -1, 0, +1; worst turn-on detuning 7.12 MHz at slow | RTL against the plant model (logic bench, RTL of 14ff42c, build/wip/logic/bench4) |
-| integrated jitter 10 kHz to 100 MHz, tt | 0.243 ps rms (oscillator 0.243, reference 0.011, pulsegen 0.004, qdiv 0.003, lanebuf 0.003) | estimate from device noise: ISF of charge kicks, .noise at frozen bias points, the slow sources' flicker by their pushing (model bench design run build/wip/model/tt2) |
+| lock time from power-up, worst over 12.48 to 13.12 GHz, tt / slow / fast | 3.103 / 2.964 / 3.090 us, count errors -1, 0, +1 | model bench on the committed characterisation, RTL in cocotb (CI run of 0f6b612) |
+| integrated jitter 10 kHz to 100 MHz, tt | 0.220 ps rms; not counted: the locked-mode tracking wander, the bank control lines, the supplies | estimate from device noise: ISF of charge kicks, .noise at frozen bias points, the slow sources' flicker by their pushing (model bench, CI run of 0f6b612) |
 | pulse width tau, tt / slow / fast | 42.37 / 42.16 / 43.88 ps | schematic, benches/inj/pulsegen.cir |
 | refmon time-out, tt / slow / fast | 51.4 / 63.2 / 41.6 ns | schematic, refmon alone (earlier revision) |
 | count window, tt | exactly 64 and 128 reference cycles | schematic, winsync bench |
@@ -156,5 +156,5 @@ in doc/crossings/qdiv.md and lanebuf.md.
 ## 6. What is not built
 
 The duty and quadrature monitor, the drawn qdiv and the logic's OpenROAD flow
-are not built. The spur run and the model bench are built but run outside CI
-for their CPU time, and have not yet given their figures at every corner. `signoff/pending` lists each with its reason.
+are not built. The spur chain is built but runs outside CI for its CPU time
+(about 70 minutes a corner) and has not given a settled figure. `signoff/pending` lists each with its reason.
