@@ -63,3 +63,18 @@ at tt) outside CI, and every bench's time-out raised for the shared cores. Not y
 quarters of its CPU), and a model bench that reads the tank and Adler's
 figures from the committed characterisation, as the loop bench does, so
 that it can return to CI.
+
+## Fourth look
+
+The whole `.ci/run` on a clean clone of 0f6b612 passed in 88 minutes (the
+sign-off 85, make test beside it), with the model bench back in CI. Decks'
+CPU by bench, from their own printouts: osc 43.7 / 48.4 / 55.4 minutes at
+tt / slow / fast, inj about 30 a corner (no calibration or tank fits now),
+model 50 / 53 / 44 (the counter decks 13 to 21 each), loop about 45 a corner,
+qdiv and lane about 30 and 17 over their samples and corners, winsync 7 a
+corner: about 600 CPU minutes, so 8 cores need at least 75 minutes. With
+every bench started at once (25 to 35 processes) the loop's transistor decks,
+the longest chain, ran at a quarter of a core; 50 minutes in, the osc and
+model benches' processes were set to nice 5 by hand, and the osc bench now
+does it itself. Not yet done: fewer CPU minutes (the osc bench's band runs,
+the step run's twin, the counter decks), which is what 60 minutes needs.
