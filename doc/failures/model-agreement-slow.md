@@ -68,7 +68,10 @@ period, fitted against the whole current's quadrature (Adler's relation:
 1.15 / 1.27 / 1.06 times its slope), is zero. Refused: a span under 40 deg
 (fast's strong run read from period 2 spans 34.7 deg, A then moves 12 %),
 a misfit over 1 % of A, a drift slope outside 0.5 to 2 times Adler's, a
-strong run whose tank count is not 16 every period.
+strong run whose tank count is not 16 every period. The third part was
+taken on the misfit; its agreement at tt and slow had been computed before
+the strong fit was set to start at period 0, which was done because fast's
+span from period 2 was 34.7 deg.
 
 Runs (schematic, the characterisation's codes, amp code and weak_sel;
 probe, strong and weak at each corner, one thread each; build/wip/adler2):
