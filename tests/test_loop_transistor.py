@@ -103,6 +103,57 @@ def test_pull_in_toward_the_lock_point_is_no_sign_error():
     assert loopmeas.sign_errors(wrong[8:], final, loop_run.KICK_THRESHOLD) > 0
 
 
+def test_held_constant_fit_finds_the_lock_point():
+    # constant held: final and b only; a held constant a factor of 2 off
+    # moves the final value by picoseconds on a record under one constant,
+    # or is refused
+    t = np.arange(8) * T_REF
+    for step in (10 * PS, -10 * PS):
+        e = 12.4 * PS - step * np.exp(-t / 12.7e-9)
+        final, b, tau = loopmeas.step_final_fit(t, e, tau=12.7e-9)
+        assert final == pytest.approx(12.4 * PS, abs=0.01 * PS)
+        assert b == pytest.approx(-step, rel=1e-3)
+        assert tau == pytest.approx(12.7e-9)
+        for wrong in (6.35e-9, 25.4e-9):
+            try:
+                off, _, _ = loopmeas.step_final_fit(t, e, tau=wrong)
+            except loopmeas.MeasureError:
+                continue
+            assert abs(off - 12.4 * PS) > 2 * PS
+
+
+# slow, step deck of the CI run of 0f6b612 (schematic, every block as
+# transistors): pulse to crossing, ps, the 8 pulses before the step and the
+# 7 after it; the characterisation's step constant 12.70 ns
+SLOW_BEFORE = [8.82, 6.48, 5.66, 5.53, 5.76, 6.20, 6.78, 7.43]
+SLOW_AFTER = [0.51, 0.70, 1.72, 2.76, 3.80, 4.83, 5.85]
+
+
+def test_slow_record_decided_with_the_constant_held():
+    t = np.arange(len(SLOW_AFTER)) * T_REF
+    e = np.array(SLOW_AFTER) * PS
+    with pytest.raises(loopmeas.MeasureError, match="too short"):
+        loopmeas.step_final_fit(t, e)
+    final, _, _ = loopmeas.step_final_fit(t, e, tau=12.70e-9)
+    assert final == pytest.approx(12.39 * PS, abs=0.05 * PS)
+    before = np.array(SLOW_BEFORE) * PS
+    skip = loop_run.PULL_SKIP
+    assert loopmeas.sign_errors(before[skip:], final, loop_run.KICK_THRESHOLD) == 0
+    assert loopmeas.sign_errors(e, final, loop_run.KICK_THRESHOLD) == 0
+    # the same record judged against a lock point below it: every kick wrong
+    assert loopmeas.sign_errors(e, -1 * PS, loop_run.KICK_THRESHOLD) >= 5
+
+
+@pytest.mark.parametrize("tau", [0.0, -12.7e-9, float("nan"), float("inf")])
+def test_held_constant_refuses_garbage(tau):
+    t = np.arange(8) * T_REF
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.step_final_fit(t, 12 * PS - 10 * PS * np.exp(-t / 12.7e-9), tau=tau)
+    # a record that is no settling at the held constant
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.step_final_fit(t, np.where(np.arange(8) % 2, 5 * PS, -5 * PS), tau=12.7e-9)
+
+
 def test_step_fit_refuses_garbage():
     t = np.arange(8) * T_REF
     with pytest.raises(loopmeas.MeasureError):

@@ -22,6 +22,8 @@ import measure  # noqa: E402
 import stress   # noqa: E402
 
 ROOT     = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches" / "lib"))
+from proccpu import process_cpu  # noqa: E402,F401
 DECK     = ROOT / "benches/counter/counter.spice"
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 STDCELL  = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -109,17 +111,6 @@ def deck_text(setup, f_osc, w_ref, phase, windows, stress=0):
               f".param stress  = {stress}",
               f".param steps   = {setup.steps}"]
     return head + "\n".join(lines) + "\n" + END + tail
-
-
-def process_cpu(pid):
-    """CPU seconds a running process has used so far (its /proc stat: user
-    and system clock ticks); 0 once it has gone."""
-    try:
-        with open(f"/proc/{pid}/stat") as stat:
-            fields = stat.read().rsplit(")", 1)[1].split()
-    except (OSError, IndexError):
-        return 0.0
-    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
 
 def simulate(setup, name, text, minutes):

@@ -92,11 +92,12 @@ def sign_errors(errors, settled, threshold):
     return int(np.count_nonzero(wrong))
 
 
-def step_final_fit(times, errors):
+def step_final_fit(times, errors, tau=None):
     """final, step b and tau of e = final + b exp(-(t - t[0]) / tau), a least-
     squares fit of the response after a reference step (no span is asked
     of it: a short record extrapolates its final value, and a poor fit
-    raises MeasureError)."""
+    raises MeasureError). With tau given the constant is held and only
+    final and b are fitted (a linear least-squares fit)."""
     from scipy import optimize
     times = np.asarray(times, dtype=float)
     errors = np.asarray(errors, dtype=float)
@@ -106,18 +107,25 @@ def step_final_fit(times, errors):
         raise MeasureError("a value is not finite")
     if np.any(np.diff(times) <= 0):
         raise MeasureError("times must rise")
+    if tau is not None and not (math.isfinite(tau) and tau > 0):
+        raise MeasureError("the held settling constant must be positive")
     elapsed = times - times[0]
 
     def model(t, final, b, rate):
         return final + b * np.exp(-rate * t)
 
     span = elapsed[-1]
-    start = (float(errors[-1]), float(errors[0] - errors[-1]), 1.0 / span)
-    try:
-        (final, b, rate), _ = optimize.curve_fit(model, elapsed, errors, p0=start,
-                                                 maxfev=20000)
-    except (RuntimeError, optimize.OptimizeWarning) as error:
-        raise MeasureError(f"step fit failed: {error}") from error
+    if tau is None:
+        start = (float(errors[-1]), float(errors[0] - errors[-1]), 1.0 / span)
+        try:
+            (final, b, rate), _ = optimize.curve_fit(model, elapsed, errors, p0=start,
+                                                     maxfev=20000)
+        except (RuntimeError, optimize.OptimizeWarning) as error:
+            raise MeasureError(f"step fit failed: {error}") from error
+    else:
+        rate = 1.0 / tau
+        basis = np.column_stack([np.ones_like(elapsed), np.exp(-rate * elapsed)])
+        (final, b), *_ = np.linalg.lstsq(basis, errors, rcond=None)
     if not (np.isfinite(rate) and rate > 0 and np.isfinite(final)):
         raise MeasureError("step fit: the phase does not settle")
     # the extrapolation is bounded: the record holds a quarter of a settling

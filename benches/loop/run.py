@@ -121,8 +121,12 @@ TR_WARMUP    = 6.0e-9           # the banks settle (about 5 ns) before the refer
 TR_PROBE     = 0.45e-9          # probe run's crossings after the warm-up, then its
 TR_PROBE_LAG = 0.2e-9           # one reference edge, read for the reference's lag
 # Kicks (lock_sign): judged against the run's own lock point, the final value
-# of an exponential fit of the response after the step
-# (loopmeas.step_final_fit), at every pulse after the step and before it from
+# of an exponential fit of the response after the step with its constant
+# held at the characterisation's step run (loopmeas.step_final_fit with
+# tau_step: the inj bench's strong step on transistors at the same corner
+# and codes; the step deck's 8 pulses after the step are under one constant
+# at slow, 12.7 ns, where a free fit of the constant refuses), at every
+# pulse after the step and before it from
 # pulse PULL_SKIP on; the first PULL_SKIP pulses are the pull-in, the tank's
 # swing and detuning settling as the pulses start (the phase moved away from
 # the lock point over the first four cycles at slow in the loop bench run of
@@ -560,15 +564,22 @@ def transistor_figures(setup, columns, injection):
     first_after = int(np.argmax(after))
     judged = min(PULL_SKIP, first_after)
     try:
-        lock_point, _, tau_loop = loopmeas.step_final_fit(centres[after], errors[after])
+        lock_point, _, _ = loopmeas.step_final_fit(centres[after], errors[after],
+                                                   tau=injection["tau_step"])
         kick_errors = (loopmeas.sign_errors(errors[judged:first_after], lock_point,
                                             KICK_THRESHOLD)
                        if first_after - judged >= 2 else 0) \
             + loopmeas.sign_errors(errors[first_after:], lock_point, KICK_THRESHOLD)
         tau_reason = ""
     except loopmeas.MeasureError as error:
-        lock_point, tau_loop, kick_errors = math.nan, math.nan, None
+        lock_point, kick_errors = math.nan, None
         tau_reason = str(error)
+    # the free fit, its constant fitted too: printed beside, not judged
+    try:
+        free_point, _, tau_loop = loopmeas.step_final_fit(centres[after], errors[after])
+        free_reason = ""
+    except loopmeas.MeasureError as error:
+        free_point, tau_loop, free_reason = math.nan, math.nan, str(error)
     kick_reference = lock_point
     band = injection["dead_band"] + JUDGE_MARGIN
 
@@ -592,6 +603,7 @@ def transistor_figures(setup, columns, injection):
     return {"count_error": counted, "kick_errors": kick_errors, "raw_errors": raw,
             "lock_point": lock_point, "kick_reference": kick_reference,
             "handed_errors": handed, "tau_loop": tau_loop, "tau_reason": tau_reason,
+            "free_point": free_point, "free_reason": free_reason,
             "settled": settled, "null": null, "counts": counts, "raw_before": raw_before,
             "raw_bits": raw_bits,
             "errors": errors, "centres": centres, "taken": taken, "paired": paired,
@@ -744,12 +756,17 @@ def report_transistor(setup, decks, injection):
           f"({len(figures['taken'])} taken, {figures['judged']} outside "
           f"+-{figures['band'] * 1e12:.2f} ps of the null); against the phase before "
           f"the step instead, {figures['raw_before']} of elflop's own")
+    cycles = len(figures['centres']) - figures['first_after']
+    free = (f"{figures['free_point'] * 1e12:.2f} ps, constant "
+            f"{figures['tau_loop'] * 1e9:.3f} ns" if not figures["free_reason"]
+            else f"not decided ({figures['free_reason']})")
     print(f"* step deck: error {figures['settled'] * 1e12:.2f} ps before the step, the "
           f"null (the injection fit's lock point) {figures['null'] * 1e12:.2f} ps, the "
           f"run's own lock point {figures['lock_point'] * 1e12:.2f} ps (the final value "
-          f"of the step response's fit; its constant "
-          f"{figures['tau_loop'] * 1e9:.3f} ns over {len(figures['centres']) - figures['first_after']} "
-          f"cycles, not a model_agreement figure)")
+          f"of the step response's fit over {cycles} cycles with the characterisation's "
+          f"step constant {injection['tau_step'] * 1e9:.3f} ns held); the fit with its "
+          f"constant free, beside it and not judged: {free}; neither is a "
+          f"model_agreement figure")
     print("* step deck: cycles a period " + " ".join(str(c) for c in figures["counts"])
           + f" (the first {TR_START_PERIODS} the tank's start, not counted)")
     print("* weak deck: cycles a period " + " ".join(str(c) for c in weak["counts"])

@@ -15,10 +15,13 @@ import re
 import resource
 import shutil
 import subprocess
+import sys
 import time
 
 ROOT     = pathlib.Path(__file__).resolve().parents[2]
 HERE     = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(ROOT / "benches" / "lib"))
+from proccpu import process_cpu  # noqa: E402,F401
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 STDCELL  = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -154,17 +157,6 @@ class Setup:
         if errors:
             raise SimulationError("; ".join(errors))
         return results
-
-
-def process_cpu(pid):
-    """CPU seconds a running process has used so far (its /proc stat: user
-    and system clock ticks); 0 once it has gone."""
-    try:
-        with open(f"/proc/{pid}/stat") as stat:
-            fields = stat.read().rsplit(")", 1)[1].split()
-    except (OSError, IndexError):
-        return 0.0
-    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
 
 def param_text(params, writer="benches/loop/run.py"):

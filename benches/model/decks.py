@@ -11,9 +11,12 @@ import pathlib
 import re
 import shutil
 import subprocess
+import sys
 import time
 
 ROOT   = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches" / "lib"))
+from proccpu import process_cpu  # noqa: E402,F401
 LEVELS = ["coil", "bank_coarse", "bank_fine", "bank_fine_merged", "tank", "div8"]
 LOADS  = ROOT / "benches" / "lib" / "tank_loads.spice"
 
@@ -263,17 +266,6 @@ def load_lines(setup, amp, amp_nets=None, loading="lock"):
 
 
 # ---- running ------------------------------------------------------------------------
-
-def process_cpu(pid):
-    """CPU seconds a running process has used so far (its /proc stat: user
-    and system clock ticks); 0 once it has gone."""
-    try:
-        with open(f"/proc/{pid}/stat") as stat:
-            fields = stat.read().rsplit(")", 1)[1].split()
-    except (OSError, IndexError):
-        return 0.0
-    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
-
 
 def simulate(setup, name, text, minutes=30):
     """Run one deck in the run folder; return its printed figures and CPU seconds."""

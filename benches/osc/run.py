@@ -237,14 +237,13 @@ CPU_TOTAL = {"s": 0.0, "decks": 0}
 CPU_LOCK = threading.Lock()
 
 
-def simulate(conf, name, text, wanted, saves=()):
-    """One deck in ngspice; its CPU time from the process's own rusage (the
-    log's analysis time is wall time, which a loaded machine stretches)."""
+def run_deck(conf, name, text, points=""):
+    """ngspice on one deck in the run folder (its earlier outputs removed
+    by the caller); returns its log and its CPU seconds, from the process's
+    own rusage (the log's analysis time is wall time, which a loaded machine
+    stretches)."""
     run = conf["run"]
     (run / f"{name}.cir").write_text(text)
-    for old in run.glob(f"{name}.*"):
-        if old.suffix != ".cir":
-            old.unlink()
     start = time.monotonic()
     with open(run / f"{name}.log", "w") as log:
         proc = subprocess.Popen(["ngspice", "-b", f"{name}.cir"], cwd=run,
@@ -256,12 +255,22 @@ def simulate(conf, name, text, wanted, saves=()):
         CPU_TOTAL["s"] += cpu
         CPU_TOTAL["decks"] += 1
         total = CPU_TOTAL["s"]
-    sys.stderr.write(f"deck {name} done: {cpu:.0f} s CPU, {time.monotonic() - start:.0f} s wall; "
-                     f"bench {total / 60:.1f} CPU minutes so far\n")
+    sys.stderr.write(f"deck {name} done{points}: {cpu:.0f} s CPU, "
+                     f"{time.monotonic() - start:.0f} s wall; bench {total / 60:.1f} CPU "
+                     "minutes so far\n")
     sys.stderr.flush()
     if proc.returncode != 0:
         raise RuntimeError(f"{name}: ngspice exit {proc.returncode}")
-    output = (run / f"{name}.log").read_text(errors="replace")
+    return (run / f"{name}.log").read_text(errors="replace"), cpu
+
+
+def simulate(conf, name, text, wanted, saves=()):
+    """One deck in ngspice: its measures, waveform, CPU and device extremes."""
+    run = conf["run"]
+    for old in run.glob(f"{name}.*"):
+        if old.suffix != ".cir":
+            old.unlink()
+    output, cpu = run_deck(conf, name, text)
     values = measure.read_measures(output, wanted)
     measure.cpu_seconds(output)   # the analysis ran to its end
     time_s, vd = measure.read_wrdata(run / f"{name}.vd")
@@ -278,25 +287,7 @@ def simulate_batch(conf, name, text, labels, stop, saves):
     for label in [name] + list(labels):
         for old in run.glob(f"{label}.*"):
             old.unlink()
-    (run / f"{name}.cir").write_text(text)
-    start = time.monotonic()
-    with open(run / f"{name}.log", "w") as log:
-        proc = subprocess.Popen(["ngspice", "-b", f"{name}.cir"], cwd=run,
-                                stdout=log, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(proc.pid, 0)
-        proc.returncode = os.waitstatus_to_exitcode(status)
-    cpu = usage.ru_utime + usage.ru_stime
-    with CPU_LOCK:
-        CPU_TOTAL["s"] += cpu
-        CPU_TOTAL["decks"] += 1
-        total = CPU_TOTAL["s"]
-    sys.stderr.write(f"deck {name} done ({len(labels)} points): {cpu:.0f} s CPU, "
-                     f"{time.monotonic() - start:.0f} s wall; bench {total / 60:.1f} CPU "
-                     "minutes so far\n")
-    sys.stderr.flush()
-    if proc.returncode != 0:
-        raise RuntimeError(f"{name}: ngspice exit {proc.returncode}")
-    output = (run / f"{name}.log").read_text(errors="replace")
+    output, cpu = run_deck(conf, name, text, f" ({len(labels)} points)")
     found = {}
     for label, segment in measure.split_points(output, labels).items():
         values = measure.read_measures(segment, SWING)
