@@ -6,9 +6,9 @@ S {}
 E {}
 T {ampdet.sch   tank peak detector and clocked comparator} -40 -240 0 0 0.4 0.4 {}
 T {Junction areas: pre-layout, the kit model computes AS/AD/PS/PD from w and ng.} -40 -200 0 0 0.2 0.2 {}
-T {Trip: the peak a side minus vdd against (1 - 0.63) Vbe + V_T ln 8 (RS/R1) + the follower's peak Vbe excess, a} -40 -180 0 0 0.2 0.2 {}
-T {bandgap-like sum near 0.415 V on the peak whose vdd and temperature terms cancel (the tank's trough runs deeper} -40 -160 0 0 0.2 0.2 {}
-T {than its peak: about 0.43 to 0.45 V half peak to peak). Followers always biased (tank load fixed).} -40 -140 0 0 0.2 0.2 {}
+T {Trip: the peak a side minus vdd against (1 - 0.6525) Vbe + 3 V_T ln 8 (RS/R1) + the follower's peak Vbe excess, a} -40 -180 0 0 0.2 0.2 {}
+T {bandgap-like sum near 0.425 V on the peak whose vdd and temperature terms cancel (the tank's trough runs deeper} -40 -160 0 0 0.2 0.2 {}
+T {than its peak: 0.44 V half peak to peak at tt, slow and fast, between the tail DAC's codes). Followers always biased (tank load fixed).} -40 -140 0 0 0.2 0.2 {}
 T {Comparator on vdig: evaluates on clk rising; behind two inverters (a latch load on o1, o2 that follows its state gave 40 mV of hysteresis) a NOR latch holds amp_hi until the next rising edge. nbias unused:} -40 -120 0 0 0.2 0.2 {}
 T {the threshold carries its own PTAT cell, so the tail bias's spread does not reach it.} -40 -100 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 -120 0 0 {name=p1 lab=tp}
@@ -35,10 +35,10 @@ C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CPK model=cap_cmim w=8u l=8u m=1 spic
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l9 lab=pk}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l10 lab=vss}
 T {100 fF peak hold: settles in 1 ns, 6 mV ripple} 440 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RS w=0.5e-6 l=6.8e-6 model=rppd body=vss spiceprefix=X b=0}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RS w=0.5e-6 l=8.45e-6 model=rppd body=vss spiceprefix=X b=0}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l11 lab=pk}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l12 lab=pks}
-T {level shift, RS/R1 sets the PTAT part} 640 10 0 0 0.2 0.2 {}
+T {level shift, RS/R1 sets the PTAT part: 8.45 um, 91 to 137 mV fast to slow, lifts the trip at 105 C against -40 C} 640 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MNS l=1u w=2u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l13 lab=pks}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l14 lab=nio}
@@ -51,14 +51,14 @@ C {devices/lab_pin.sym} 980 0 0 0 {name=l18 lab=vdd}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l19 lab=rf}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l20 lab=vss}
 T {reference follower at the tank's dc level} 1040 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RDT w=0.5e-6 l=50.5e-6 model=rppd body=vss spiceprefix=X b=0}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RDT w=0.5e-6 l=52.2e-6 model=rppd body=vss spiceprefix=X b=0}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l22 lab=rt}
-T {divider top: rt = vdd - 0.63 Vbe} 1240 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=RDB w=0.5e-6 l=29.5e-6 model=rppd body=vss spiceprefix=X b=0}
+T {divider top: rt = vdd - 0.6525 Vbe; 52.2 + 27.8 um = 80 um kept, so the divider's current stays} 1240 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=RDB w=0.5e-6 l=27.8e-6 model=rppd body=vss spiceprefix=X b=0}
 C {devices/lab_pin.sym} 1400 -30 0 0 {name=l23 lab=rt}
 C {devices/lab_pin.sym} 1400 30 0 0 {name=l24 lab=rf}
-T {divider bottom} 1440 10 0 0 0.2 0.2 {}
+T {divider bottom: with RS, the trip 0.44 V a side at tt, slow and fast} 1440 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MNR l=1u w=2u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l25 lab=rf}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l26 lab=nio}
