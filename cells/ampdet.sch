@@ -38,7 +38,7 @@ T {100 fF peak hold: settles in 1 ns, 6 mV ripple} 440 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RS w=0.5e-6 l=8.45e-6 model=rppd body=vss spiceprefix=X b=0}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l11 lab=pk}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l12 lab=pks}
-T {level shift, RS/R1 sets the PTAT part: 8.45 um, 91 to 137 mV fast to slow, lifts the trip at 105 C against -40 C} 640 10 0 0 0.2 0.2 {}
+T {level shift, RS/R1 sets the PTAT part: 8.45 um, 93 to 135 mV fast to slow, lifts the trip at 105 C against -40 C} 640 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MNS l=1u w=2u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l13 lab=pks}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l14 lab=nio}
