@@ -32,3 +32,9 @@ Slow's top band run at code 6 (coarse 0, fine 0, to 2.2 ns; schematic;
 build/wip/ampdet/r2_slow_top): largest Vce 1.4865 V (xtank.xcore.xq2),
 against 1.4345 V at code 5, and largest LV-MOS terminal voltage 1.2449 V
 (xloads.xqdiv.xm2, gate to bulk), against 1.2197 V.
+The whole osc bench at slow with the committed cell (signoff sim, schematic,
+build/wip/ampdet/osc_slow, 31.6 CPU minutes) calibrated to code 6, 0.4271
+V a side; largest Vce 1.4865 V and LV-MOS 1.2449 V over every run, both in
+the top band run; load shift 0.773 fine steps (0.809 at code 5), fine range
+2.128 coarse steps (2.199 at code 5). tt and fast keep their codes, so
+their runs do not change.
