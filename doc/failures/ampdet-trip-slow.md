@@ -36,5 +36,6 @@ The whole osc bench at slow with the committed cell (signoff sim, schematic,
 build/wip/ampdet/osc_slow, 31.6 CPU minutes) calibrated to code 6, 0.4271
 V a side; largest Vce 1.4865 V and LV-MOS 1.2449 V over every run, both in
 the top band run; load shift 0.773 fine steps (0.809 at code 5), fine range
-2.128 coarse steps (2.199 at code 5). tt and fast keep their codes, so
-their runs do not change.
+2.128 coarse steps (2.199 at code 5). tt and fast keep their codes, and
+their calibration swings read as before to 0.1 mV; the rest of their osc
+bench was not run again with this cell.
