@@ -130,10 +130,10 @@ C {devices/lab_pin.sym} 380 400 0 0 {name=l68 lab=enb}
 C {devices/lab_pin.sym} 420 430 0 0 {name=l69 lab=vss}
 C {devices/lab_pin.sym} 420 400 0 0 {name=l70 lab=vss}
 T {off: tail gate to vss} 440 410 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_buf_1.sym} 600 400 0 0 {name=x1 VDD=vdig VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_buf_4.sym} 600 400 0 0 {name=x1 VDD=vdig VSS=vss prefix=sg13g2_}
 C {devices/lab_pin.sym} 560 400 0 0 {name=l71 lab=en}
 C {devices/lab_pin.sym} 640 400 0 0 {name=l72 lab=en_b}
-T {en buffer} 640 410 0 0 0.2 0.2 {}
+T {en buffer, x4: en_b's step as the tail starts settles by 0.5 ns (x1 into 400 fF: over 2 ns)} 640 410 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 800 400 0 0 {name=x2 VDD=vdig VSS=vss prefix=sg13g2_}
 C {devices/lab_pin.sym} 760 400 0 0 {name=l73 lab=en}
 C {devices/lab_pin.sym} 840 400 0 0 {name=l74 lab=enb}
@@ -150,10 +150,10 @@ C {sg13g2_stdcells/sg13g2_buf_1.sym} 1400 400 0 0 {name=x5 VDD=vdig VSS=vss pref
 C {devices/lab_pin.sym} 1360 400 0 0 {name=l79 lab=amp2}
 C {devices/lab_pin.sym} 1440 400 0 0 {name=l80 lab=a2_b}
 T {amp2 driver} 1440 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=CG0 model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=CG0 model=cap_cmim w=16.4u l=16.4u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 770 0 0 {name=l81 lab=en_b}
 C {devices/lab_pin.sym} 0 830 0 0 {name=l82 lab=vss}
-T {100 fF: holds the switch gate against the tail's swing} 40 810 0 0 0.2 0.2 {}
+T {400 fF: 6x XMSB's gate to tail and db (about 60 fF); the tail's 0.31 V p-p at 2 f0 leaves 41 mV p-p on en_b at fast (100 fF: 106 mV)} 40 810 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 800 0 0 {name=CG1 model=cap_cmim w=4.47u l=4.47u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 770 0 0 {name=l83 lab=a0_b}
 C {devices/lab_pin.sym} 200 830 0 0 {name=l84 lab=vss}
