@@ -12,7 +12,9 @@
 #   runs.log                 the osc bench's band-holding line and the inj
 #                            bench's tank-fit and injection-fit lines
 #   characterisation.json    the inj bench's, whose tail DAC code (its own
-#                            amplitude calibration) must be the osc bench's
+#                            amplitude calibration) must be the osc bench's,
+#                            with the turns of both strengths (the loop
+#                            bench's settling run refuses a file without)
 # A corner with any of these missing or unread fails the whole collection
 # and nothing is written.
 
@@ -64,6 +66,10 @@ def collect(runs, corner, spec, label):
     if data.get("amp_code") != int(amps[0]):
         raise SystemExit(f"{corner}: the inj bench's fits ran at tail DAC code "
                          f"{data.get('amp_code')}, the osc bench calibrated {amps[0]}")
+    turns = data.get("turns")
+    if not (isinstance(turns, dict) and all(isinstance(turns.get(s), dict)
+                                            for s in ("strong", "weak"))):
+        raise SystemExit(f"{corner}: {char} holds no turns of both strengths")
     data["run"] = f"{label} (schematic)"
     # the band edges byte for byte (the osc bench's csv writer ends lines in CRLF)
     return {"tuning.csv": tuning.read_bytes(), "runs.log": ("\n".join(lines) + "\n").encode(),

@@ -22,6 +22,10 @@ INJ_LOG = ("* tank fit (schematic, fit.cir): coarse 35, fine 62 nearest 12.8 GHz
            "bandwidth_mhz = 14.579\n")
 
 
+TURNS = {"strong": {"early_turn": -3e-12, "late_turn": 1e-12},
+         "weak": {"early_turn": -0.4e-12, "late_turn": 10.8e-12}}
+
+
 def lay_out(runs, amps=None, skip=None):
     amps = amps or {"tt": 1, "slow": 6, "fast": 0}
     for corner in plant_collect.CORNERS:
@@ -32,7 +36,8 @@ def lay_out(runs, amps=None, skip=None):
         (osc / "tuning.csv").write_bytes(b"coarse,fine0_ghz\r\n0,14.3\r\n")
         (inj / "command.log").write_text(INJ_LOG)
         (inj / "characterisation.json").write_text(
-            json.dumps({"corner": corner, "coarse": 35, "amp_code": amps[corner]}))
+            json.dumps({"corner": corner, "coarse": 35, "amp_code": amps[corner],
+                        "turns": TURNS}))
     if skip:
         skip(runs).unlink()
 
@@ -86,3 +91,16 @@ def test_fits_at_another_amp_code_than_the_calibration_fail(tmp_path):
     path.write_text(json.dumps({"corner": "slow", "amp_code": 4}))
     with pytest.raises(SystemExit, match="tail DAC code 4"):
         plant_collect.main([str(tmp_path / "runs"), "--into", str(tmp_path / "out")])
+
+
+def test_a_characterisation_without_turns_fails(tmp_path):
+    lay_out(tmp_path / "runs")
+    path = tmp_path / "runs" / "fast" / "inj" / "spec" / "inj" / "fast" / "characterisation.json"
+    for turns in (None, {"strong": TURNS["strong"]}):
+        data = {"corner": "fast", "coarse": 35, "amp_code": 0}
+        if turns:
+            data["turns"] = turns
+        path.write_text(json.dumps(data))
+        with pytest.raises(SystemExit, match="no turns"):
+            plant_collect.main([str(tmp_path / "runs"), "--into", str(tmp_path / "out")])
+        assert not (tmp_path / "out").exists()

@@ -36,6 +36,7 @@
 #   measure_turns(setup, coarse, fine, strength, amp, wsel, injection)
 #   find_codes(setup, amp)
 #   spur_sides(setup, coarse, fine, amp, wsel, strong)
+#   strength_turn_runs(setup, coarse, code, amp, wsel), strength_turns(record, null)
 
 import math
 import os
@@ -667,6 +668,89 @@ def turns_from_turn_run(record, centre):
     result = turns_from_record(record, delay, centre, after=after)
     result["pulse_delay"] = delay
     return result
+
+
+# ---- turn runs of both strengths (the corner's characterisation) -------------------------
+#
+# The turn run above with the strobes, probe and pulsed periods of either
+# strength: strong (weak_before 0) or weak (1). Placed before any null is
+# known (they run beside adler.py's runs), on the tank's crest, where a
+# pulse pushes no phase (the nulls of both strengths within 2.5 ps of it in
+# the spur chain's design run at tt, build/wip/spur/runs/tt5): the drift
+# then crosses either null's window of a quarter period either side.
+
+TURN_CENTRE = T_OSC / 4
+STRENGTH_WEAK = {"strong": 0, "weak": 1}
+
+
+def strength_probes(setup, items, amp, wsel, strength):
+    """probe_errors with the pulses and strobes of `strength`."""
+    weak = STRENGTH_WEAK[strength]
+    runs = [(name, "inj.cir", run_params(setup, coarse, fine, amp, wsel, inject=1, pulses=1,
+                                         weak_before=weak, ref_start=SIDE_START,
+                                         t_stop=SIDE_START + (PROBE_PERIODS + 0.4) * T_REF))
+            for name, coarse, fine in items]
+    results = setup.simulate(runs, minutes=15)
+    out = {}
+    for name, _, _ in runs:
+        record = read_record(results[name][0])
+        centres, _ = pulse_centres(record["time"], record["pulse"], least=PROBE_PERIODS)
+        tank = spurmeas.rising_crossings(record["time"], record["vd"])
+        out[name] = float(phase_errors(tank, centres[:1])[0])
+    return out
+
+
+def strength_turn_run(setup, coarse, fine, amp, wsel, strength, centre, first):
+    """turn_run with the strobes and pulsed periods of `strength`."""
+    name, params = turn_run(setup, coarse, fine, amp, wsel, centre, first)
+    params["weak_before"] = STRENGTH_WEAK[strength]
+    return f"turns_{strength}_c{coarse:02d}_f{fine:03d}_w{wsel}", params
+
+
+def strength_turn_runs(setup, coarse, code, amp, wsel, centre=TURN_CENTRE):
+    """Probes, then the turn runs of both strengths side by side, TURN_CODES
+    faster than `code`. Returns {strength: (run name, folder, CPU s)}."""
+    fine = code - TURN_CODES
+    probes = {s: (f"probe_turns_{s}_c{coarse:02d}_f{fine:03d}_w{wsel}", coarse, fine)
+              for s in STRENGTH_WEAK}
+    firsts = {}
+    for strength, item in probes.items():
+        firsts.update(strength_probes(setup, [item], amp, wsel, strength))
+    runs = {s: strength_turn_run(setup, coarse, fine, amp, wsel, s, centre, firsts[probes[s][0]])
+            for s in STRENGTH_WEAK}
+    done = setup.simulate([(n, "inj.cir", p) for n, p in runs.values()], minutes=40)
+    return {s: (n, done[n][0], done[n][1].get("cpu_s", math.nan)) for s, (n, _) in runs.items()}
+
+
+def decision_sense(record, turns, null):
+    """Refuses decisions on the wrong side: early must be high where the tank
+    leads the null past its turn (crossing earlier), late where it trails."""
+    time = record["time"]
+    ref_edges = spurmeas.rising_crossings(time, record["ref"] - record["ref"].max() / 2)
+    ref_edges = ref_edges[ref_edges > ref_edges[TURN_PULSED] - T_REF / 4]
+    centres = ref_edges + turns["pulse_delay"]
+    tank = spurmeas.rising_crossings(time, record["vd"])
+    keep = centres < tank[-1] - T_OSC
+    phase = phase_errors(tank, centres[keep])
+    phase = np.unwrap(phase * 2 * math.pi / T_OSC) * T_OSC / (2 * math.pi)
+    early, late = decisions(record, ref_edges[keep] + 0.9 * T_REF)
+    shifted = phase - null
+    shifted -= T_OSC * np.round(np.median(shifted) / T_OSC)
+    inside = np.abs(shifted) < T_OSC / 4
+    shifted, early, late = shifted[inside], early[inside], late[inside]
+    first, last = int(np.argmin(shifted)), int(np.argmax(shifted))
+    if not (early[first] == 1 and early[last] == 0):
+        raise SimulationError("early is high on the late side of its turn: decisions swapped")
+    if not (late[last] == 1 and late[first] == 0):
+        raise SimulationError("late is high on the early side of its turn: decisions swapped")
+
+
+def strength_turns(record, null):
+    """Turns of one strength's turn run about its null (s after its pulse
+    centre), the decisions' sense checked."""
+    turns = turns_from_turn_run(record, null)
+    decision_sense(record, turns, null)
+    return turns
 
 
 def side_run(setup, coarse, fine, amp, wsel, first, phase):

@@ -25,7 +25,9 @@
 #                        characterisation (below)
 #   run.py transistor    fits, then the transistor run (make loop-transistor)
 #   run.py settling      fits, then the settling run
-#   run.py inj           fits only, f_L printed; writes characterisation.json
+#   run.py inj           fits, Adler's runs and the turn runs of both
+#                        strengths (benches/inj/run.py), f_L printed; writes
+#                        characterisation.json
 #   run.py step          the inj bench in CI: the step run and its twin at the
 #                        codes of the corner's characterisation, f_L printed
 #   run.py replay DIR    the inj bench's measurement read again from the run
@@ -34,7 +36,9 @@
 #
 # The characterisation: the fits take about an hour a corner, the same
 # decks as the inj bench, whose run folder gets characterisation.json (tank
-# fit, injection fit, and a digest of the circuit they ran on). The loop
+# fit, injection fit, Adler's f_L, elflop's turns in each strength, and a
+# digest of the circuit they ran on). The settling run takes each
+# strength's dead band from the turns, and refuses a file without them. The loop
 # bench reads tests/cases/plant/<corner>/characterisation.json and refuses
 # it when the digest differs from the cells being signed off; `make plant`
 # writes it again from a run of the inj bench.
@@ -874,7 +878,7 @@ def print_injection(injection, source):
           f"{injection['pulse_delay'] * 1e12:.1f} ps, settled "
           f"{injection['settled_error'] * 1e12:.1f} ps; dead band "
           f"{injection['dead_band'] * 1e12:.2f} ps derived from the pulse width "
-          "(the inj bench's turn phases are not yet read)", flush=True)
+          "(the settling run takes the turn runs' measured bands instead)", flush=True)
 
 
 # ---- characterisation -----------------------------------------------------------
@@ -901,10 +905,137 @@ def netlist_digest(root=ROOT):
 
 ADLER_KEYS = ("f_lock", "i_f0", "v", "c", "phase")
 STRENGTHS  = ("strong", "weak")
+TURN_KEYS  = ("early_turn", "late_turn", "offset", "half_width", "null")
+TURN_FIELDS = TURN_KEYS + ("pulse_delay", "cpu_s")
+TURN_AGREE = 1e-16             # offset and half-width against the turns, s
 
 
-def characterisation(setup, coarse, curve, code, injection, points, digest, strengths):
-    return {
+# ---- turn phases (L4, P2) ---------------------------------------------------------
+#
+# Where elflop's early and late turn against the injection null in each
+# strength, from benches/inj/run.py's turn runs (inj.cir: the tank and every
+# load on transistors, the strobes of the strength, the pulses off after two
+# periods, the tank 14 codes fast so that it slides about 1.1 ps a period).
+# Each strength's null comes from adler.py's run of the same strength: the
+# locked current's angle to the swing (spurplan.current_null), after that
+# strength's own pulse centre. Phases are tank crossings after the null: a
+# leading tank's crossing is earlier.
+
+def band_from_turns(early_turn, late_turn):
+    """Offset (the dead band's centre against the null) and half-width, s."""
+    return 0.5 * (early_turn + late_turn), 0.5 * (late_turn - early_turn)
+
+
+def load_inj():
+    """benches/inj/run.py as a module (its file name is this one's)."""
+    spec = importlib.util.spec_from_file_location("inj_run", ROOT / "benches" / "inj" / "run.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def turn_runs(setup, coarse, code, replay=False):
+    """The turn runs of both strengths at the fits' codes and tail DAC code,
+    weak_sel as the logic's table sets it, in a folder of this run; replay:
+    read again from that folder (each run's parameters checked)."""
+    inj = load_inj()
+    kind = replay_of(inj.Setup) if replay else inj.Setup
+    runs = kind("inj", run=setup.run / "turns", jobs=setup.jobs)
+    amp = int(getattr(setup, "amp", AMP_CODE))
+    return inj.strength_turn_runs(runs, coarse, code, amp, adler.weak_sel(amp))
+
+
+def replay_of(kind):
+    """A Setup class whose runs are read again from their folders, each
+    holding this run's parameter file line for line and a finished log."""
+    class Again(kind):
+        def run_decks(self, runs, minutes=40):
+            results = {}
+            for name, _, params in runs:
+                folder = self.run / name
+                wanted = param_text({"vdd_run": self.vdd, "vdig_run": self.vdig, **params},
+                                    self.WRITER)
+                found = folder / self.PARAMS
+                if not found.is_file() or found.read_text() != wanted:
+                    raise SimulationError(f"replay: {found} does not hold this run's parameters")
+                results[name] = (folder, check_log(
+                    name, 0, (folder / "ngspice.log").read_text(errors="replace")))
+                print(f"* run {name} read again from {folder}", flush=True)
+            return results
+    return Again
+
+
+def measure_turns(runs, strengths, inj=None):
+    """Each strength's turns against its null (adler.py's settled error and
+    current angle); runs: {strength: (name, folder, CPU s)}; inj: the inj
+    bench's module (load_inj())."""
+    import spurplan
+    inj = inj or load_inj()
+    out = {}
+    for label in STRENGTHS:
+        name, folder, cpu = runs[label]
+        null, _ = spurplan.current_null(strengths[label]["settled_error"],
+                                        strengths[label]["phase"])
+        try:
+            turns = inj.strength_turns(inj.read_record(folder), null)
+        except (ValueError, SimulationError, inj.spurmeas.MeasureError) as error:
+            raise SimulationError(f"turn run {name}: {error}") from error
+        offset, half = band_from_turns(turns["early_turn"], turns["late_turn"])
+        out[label] = {"early_turn": turns["early_turn"], "late_turn": turns["late_turn"],
+                      "offset": offset, "half_width": half, "null": null,
+                      "pulse_delay": turns["pulse_delay"], "cpu_s": cpu, "run": name}
+        print(f"* {label} turns (turn run {name}, schematic, {cpu:.0f} s CPU): early "
+              f"{turns['early_turn'] * 1e12:+.2f} ps, late {turns['late_turn'] * 1e12:+.2f} ps "
+              f"against the {label} null ({null * 1e12:.2f} ps after the {label} pulse centre, "
+              f"adler.py's current angle): offset {offset * 1e12:+.2f} ps, half-width "
+              f"{half * 1e12:.2f} ps", flush=True)
+    return out
+
+
+def read_turns(data):
+    """The turns section of a characterisation: {strength: TURN_KEYS}, or None
+    when the file has none; raises on a garbled one."""
+    if "turns" not in data:
+        return None
+    section = data["turns"]
+    turns = {label: {key: float(section[label][key]) for key in TURN_KEYS}
+             for label in STRENGTHS}
+    for label, values in turns.items():
+        if not all(math.isfinite(v) for v in values.values()):
+            raise ValueError(f"{label} turns not finite")
+        offset, half = band_from_turns(values["early_turn"], values["late_turn"])
+        if (abs(offset - values["offset"]) > TURN_AGREE
+                or abs(half - values["half_width"]) > TURN_AGREE):
+            raise ValueError(f"{label} offset and half-width are not those of its turns")
+        if max(abs(values["early_turn"]), abs(values["late_turn"])) > T_OSC / 4:
+            raise ValueError(f"{label} turns outside a quarter period of the null")
+    return turns
+
+
+def with_turns(injection, strengths):
+    """The settling run's strengths (P2): adler.py's weak f_L and each
+    strength's dead band as measured on transistors. settling.cir's phases
+    lead positive (a later crossing is a negative phase there), so its null
+    is the measured offset negated; its band the half-width."""
+    turns = strengths["turns"]
+    gain = 2 * math.pi * strengths["weak"]["f_lock"] / F_REF
+    for label in STRENGTHS:
+        print(f"* settling run's {label} dead band: offset {turns[label]['offset'] * 1e12:+.2f} ps "
+              f"(crossing after the {label} null), half-width "
+              f"{turns[label]['half_width'] * 1e12:.2f} ps; measured (turn runs, schematic)",
+              flush=True)
+    print(f"* settling run's weak strength: f_L {strengths['weak']['f_lock'] / 1e6:.3f} MHz "
+          f"(adler.py, schematic; per-pulse gain {gain:.4f}); strong from the step run",
+          flush=True)
+    return dict(injection, null=-turns["strong"]["offset"],
+                dead_band=turns["strong"]["half_width"],
+                weak={"gain": gain, "null": -turns["weak"]["offset"],
+                      "dead_band": turns["weak"]["half_width"]})
+
+
+def characterisation(setup, coarse, curve, code, injection, points, digest, strengths,
+                     turns=None):
+    data = {
         "about": "tank and strong injection fits of one corner (schematic, fit.cir), "
                  "and the injection strength from injpair's current at f0 and the "
                  "swing in both strengths (schematic, adler.cir); written by "
@@ -920,12 +1051,22 @@ def characterisation(setup, coarse, curve, code, injection, points, digest, stre
             label: {key: float(strengths[label][key]) for key in ADLER_KEYS}
             for label in STRENGTHS}},
     }
+    if turns is not None:
+        data["turns"] = {
+            "about": "early and late turns of elflop in each strength against that "
+                     "strength's injection null (tank crossing after the null, s; a leading "
+                     "tank's is earlier), the dead band's offset (its centre) and "
+                     "half-width; turn runs of benches/inj/run.py (schematic, inj.cir), "
+                     "nulls from adler.py's current angle",
+            **{label: {**{key: float(turns[label][key]) for key in TURN_FIELDS},
+                       "run": str(turns[label]["run"])} for label in STRENGTHS}}
+    return data
 
 
 def write_characterisation(setup, coarse, curve, code, injection, points, strengths,
-                           root=ROOT):
+                           root=ROOT, turns=None):
     data = characterisation(setup, coarse, curve, code, injection, points,
-                            netlist_digest(root), strengths)
+                            netlist_digest(root), strengths, turns)
     path = setup.run / "characterisation.json"
     path.write_text(json.dumps(data, indent=1) + "\n")
     print(f"* characterisation written: {path}")
@@ -949,8 +1090,10 @@ def load_strengths(setup, folder=PLANT, digest=None):
     return read_characterisation(setup, folder, digest)[5]
 
 
-def read_characterisation(setup, folder=PLANT, digest=None):
-    """load_characterisation's values and adler.py's figures of each strength."""
+def read_characterisation(setup, folder=PLANT, digest=None, turns=False):
+    """load_characterisation's values and adler.py's figures of each strength;
+    with a turns section, strengths["turns"] holds each strength's turns
+    (read_turns). turns: a file without them is refused (the settling run's)."""
     path = folder / setup.corner / "characterisation.json"
     if not path.is_file():
         raise SimulationError(f"no characterisation for corner {setup.corner}: {path}")
@@ -964,8 +1107,12 @@ def read_characterisation(setup, folder=PLANT, digest=None):
         amp = int(data["amp_code"])
         strengths = {label: {key: float(data["adler"][label][key]) for key in ADLER_KEYS}
                      for label in STRENGTHS}
+        measured = read_turns(data)
     except (KeyError, TypeError, ValueError) as error:
         raise SimulationError(f"{path}: unreadable characterisation ({error})") from error
+    if turns and measured is None:
+        raise SimulationError(f"{path}: unreadable characterisation (no turn phases: made "
+                              "before the turn runs; `make plant` makes it again)")
     if (curve.size != 3 or not all(math.isfinite(v) for v in injection.values())
             or not 0 <= amp <= 7
             or not all(math.isfinite(v) for s in strengths.values() for v in s.values())
@@ -981,6 +1128,8 @@ def read_characterisation(setup, folder=PLANT, digest=None):
     if recorded != digest:
         raise SimulationError(f"{path}: made on other cells (digest {recorded[:12]}, "
                               f"the cells now {digest[:12]}); `make plant` makes it again")
+    if measured is not None:
+        strengths["turns"] = measured
     return coarse, curve, code, injection, amp, strengths
 
 
@@ -1025,16 +1174,20 @@ def adler_runs(setup, coarse, code):
 def bench_inj(setup):
     calibrate_amplitude(setup)
     coarse, curve, code, points = tank_fits(setup)
-    # Adler's runs and the step run need only the fits' codes, so they run
-    # side by side: the bench's longest chain is then the step run's
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    # Adler's runs, the step run and the turn runs need only the fits' codes,
+    # so they run side by side: the bench's longest chain is then the step
+    # run's; the turns are measured once Adler's runs give the nulls
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         adler_job = pool.submit(adler_runs, setup, coarse, code)
         step_job = pool.submit(injection_fit, setup, coarse, code)
-        strengths, injection = adler_job.result(), step_job.result()
+        turn_job = pool.submit(turn_runs, setup, coarse, code)
+        strengths, injection, runs = adler_job.result(), step_job.result(), turn_job.result()
+    turns = measure_turns(runs, strengths)
     print(f"bandwidth_mhz = {injection['f_lock'] / 1e6:.3f}")
     print(f"swing_v = {injection['swing']:.3f}")
     print(f"tau_ps = {injection['pulse_width'] * 1e12:.2f}")
-    write_characterisation(setup, coarse, curve, code, injection, points, strengths)
+    write_characterisation(setup, coarse, curve, code, injection, points, strengths,
+                           turns=turns)
 
 
 def bench_step(setup):
@@ -1090,14 +1243,16 @@ def bench_loop(setup):
     """The transistor run and the settling run side by side, both taking the
     corner's characterisation (tank fit and strong injection fit)."""
     plant = pathlib.Path(os.environ.get("LOOP_PLANT", PLANT))
-    coarse, curve, code, injection, amp, strengths = read_characterisation(setup, plant)
+    coarse, curve, code, injection, amp, strengths = read_characterisation(setup, plant,
+                                                                           turns=True)
     print(f"* characterisation of corner {setup.corner} "
           f"({plant}/{setup.corner}/characterisation.json, digest of "
           f"the cells matched): coarse {coarse}, fine {code}, tail DAC code {amp} "
           f"(calibrated), the fits' and the transistor run's")
     print_injection(injection, "fit.cir, the characterisation's step run")
     print_model_agreement(injection, strengths["strong"])
-    injection = with_weak(injection, strengths["weak"])
+    # the transistor run judges its kicks on the injection fit as it stands
+    settle_injection = with_turns(injection, strengths)
     outcome = {}
 
     def transistors():
@@ -1109,24 +1264,12 @@ def bench_loop(setup):
     worker = threading.Thread(target=transistors)
     worker.start()
     try:
-        settling_run(setup, coarse, curve, injection)
+        settling_run(setup, coarse, curve, settle_injection)
     finally:
         worker.join()
     if "error" in outcome:
         raise outcome["error"]
     report_transistor(setup, outcome["transistor"], injection)
-
-
-def with_weak(injection, weak):
-    """The settling run's weak strength: adler.py's weak f_L (P2); its dead
-    band and null are still the strong ones, derived from the pulse width
-    (the turn phases on transistors are not read)."""
-    gain = 2 * math.pi * weak["f_lock"] / F_REF
-    print(f"* settling run's weak strength: f_L {weak['f_lock'] / 1e6:.3f} MHz (adler.py, "
-          f"schematic; per-pulse gain {gain:.4f}); dead band and null as strong, derived "
-          f"from the pulse width, not measured", flush=True)
-    return dict(injection, weak={"gain": gain, "dead_band": injection["dead_band"],
-                                 "null": 0.0})
 
 
 def bench_transistor(setup):
@@ -1143,10 +1286,11 @@ def bench_settling(setup):
     """The settling run alone on the corner's characterisation (LOOP_PLANT:
     another folder of characterisations, for design runs)."""
     plant = pathlib.Path(os.environ.get("LOOP_PLANT", PLANT))
-    coarse, curve, code, injection, amp, strengths = read_characterisation(setup, plant)
+    coarse, curve, code, injection, amp, strengths = read_characterisation(setup, plant,
+                                                                           turns=True)
     print(f"* characterisation {plant}/{setup.corner}: coarse {coarse}, fine {code}, "
           f"tail DAC code {amp}")
-    settling_run(setup, coarse, curve, with_weak(injection, strengths["weak"]))
+    settling_run(setup, coarse, curve, with_turns(injection, strengths))
 
 
 def bench_replay(folder):
@@ -1162,8 +1306,10 @@ def bench_replay(folder):
     strengths = adler.measure(runs, coarse, code, amp, adler.weak_sel(amp))
     adler.report(strengths)
     strengths["weak_sel"] = adler.weak_sel(amp)
+    turns = measure_turns(turn_runs(setup, coarse, code, replay=True), strengths)
     print(f"bandwidth_mhz = {injection['f_lock'] / 1e6:.3f}")
-    write_characterisation(setup, coarse, curve, code, injection, points, strengths, root)
+    write_characterisation(setup, coarse, curve, code, injection, points, strengths, root,
+                           turns=turns)
 
 
 def main():

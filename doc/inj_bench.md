@@ -169,6 +169,26 @@ rises, in the strong and the weak runs at tt alike).
   both modes; the largest LV terminal pair and HBT Vce in pulsegen, injpair
   and elflop.
 
+## Turn phases of both strengths (the characterisation)
+
+`make plant`'s inj mode (`benches/loop/run.py inj`) runs the turn run in
+each strength (`strength_turn_runs`: strong strobes and pulses with
+`weak_before` 0, weak with 1) at the fits' coarse code, 14 codes faster
+than their fine code, at the calibrated tail code and the table's
+weak_sel, beside Adler's runs and the step run: a probe of the strength
+each, then both turn runs side by side. The runs are placed before any
+null is known, from the tank's crest (a quarter period after the pulse
+centre, where a pulse pushes no phase). Each strength's turns are read
+against its own null, from Adler's run of that strength (the locked
+current's angle to the swing) after its own pulse centre; early must be
+high where the tank leads past its turn and late where it trails, or the
+run is refused as swapped. characterisation.json's `turns` section holds
+each strength's early and late turn, offset (the band's centre against
+the null; a later crossing positive) and half-width; the loop bench's
+settling run takes them (its null is the offset negated, since
+settling.cir counts a leading phase positive) and refuses a file without
+them.
+
 ## Entry points for other benches
 
 ```python
