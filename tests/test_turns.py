@@ -198,3 +198,21 @@ def test_inj_mode_writes_both_strengths_turns(monkeypatch, tmp_path):
     assert data["turns"]["weak"]["offset"] == pytest.approx(5.2 * PS, abs=TOL)
     assert data["turns"]["strong"]["half_width"] == pytest.approx(2 * PS, abs=TOL)
     assert data["turns"]["weak"]["run"] == "turns_weak"
+
+
+def test_overlapping_turns_give_a_negative_half_width(tmp_path, capsys):
+    # early turns after late: both decisions high across 2 ps
+    records = {"strong": turn_record(early_at=4 * PS, late_at=2 * PS),
+               "weak": turn_record(**RECORDS["weak"])}
+    turns = measured(records)
+    assert turns["strong"]["half_width"] == pytest.approx(-1 * PS, abs=TOL)
+    assert turns["strong"]["offset"] == pytest.approx(1 * PS, abs=TOL)
+    setup = Corner()
+    write(tmp_path, setup, turns)
+    coarse, curve, code, injection, amp, strengths = loop_run.read_characterisation(
+        setup, tmp_path, digest="abc", turns=True)
+    params = settling.parameters(coarse, curve, loop_run.with_turns(injection, strengths),
+                                 40, 0.0)
+    assert params["band_strong"] == pytest.approx(-1.0, abs=0.6)
+    assert params["null_strong"] == pytest.approx(-1.0, abs=0.6)
+    assert "both high" in capsys.readouterr().out

@@ -1020,10 +1020,12 @@ def with_turns(injection, strengths):
     turns = strengths["turns"]
     gain = 2 * math.pi * strengths["weak"]["f_lock"] / F_REF
     for label in STRENGTHS:
+        half = turns[label]["half_width"]
         print(f"* settling run's {label} dead band: offset {turns[label]['offset'] * 1e12:+.2f} ps "
-              f"(crossing after the {label} null), half-width "
-              f"{turns[label]['half_width'] * 1e12:.2f} ps; measured (turn runs, schematic)",
-              flush=True)
+              f"(crossing after the {label} null), half-width {half * 1e12:.2f} ps"
+              + (" (negative: early and late both high across the band, which the logic "
+                 "reads as dead, as it reads both low)" if half < 0 else "")
+              + "; measured (turn runs, schematic)", flush=True)
     print(f"* settling run's weak strength: f_L {strengths['weak']['f_lock'] / 1e6:.3f} MHz "
           f"(adler.py, schematic; per-pulse gain {gain:.4f}); strong from the step run",
           flush=True)
