@@ -187,7 +187,15 @@ each strength's early and late turn, offset (the band's centre against
 the null; a later crossing positive) and half-width; the loop bench's
 settling run takes them (its null is the offset negated, since
 settling.cir counts a leading phase positive) and refuses a file without
-them.
+them. Design run at tt (schematic, the committed characterisation's codes:
+coarse 35, fine 36 for 50, tail code 1, weak_sel 3; build/wip/turns/tt1 of
+the turns worktree): probes 55 and 52 s, turn runs 754 and 768 s CPU side
+by side (13 minutes wall); strong turns +5.83 and +4.72 ps about the strong
+null (17.80 ps after the strong pulse centre), an overlap of one period of
+the drift (1.09 ps a period): offset +5.28 ps, half-width -0.55 ps; weak
+turns -2.89 and +7.19 ps about the weak null (23.84 ps; the weak tank
+slides 1.64 ps a period): offset +2.15 ps, half-width 5.04 ps
+(doc/failures/elflop-strong-band-late.md).
 
 ## Entry points for other benches
 
