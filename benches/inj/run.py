@@ -675,9 +675,10 @@ def turns_from_turn_run(record, centre):
 # The turn run above with the strobes, probe and pulsed periods of either
 # strength: strong (weak_before 0) or weak (1). Placed before any null is
 # known (they run beside adler.py's runs), on the tank's crest, where a
-# pulse pushes no phase (the nulls of both strengths within 2.5 ps of it in
-# the spur chain's design run at tt, build/wip/spur/runs/tt5): the drift
-# then crosses either null's window of a quarter period either side.
+# pulse pushes no phase (the nulls 19.71 and 20.02 ps after the pulse centre,
+# strong and weak, in the spur chain's design run at tt, build/wip/spur/
+# runs/tt5; 17.80 and 23.84 ps at the characterisation's codes, build/wip/
+# turns/tt1): the drift then crosses the turns about either null.
 
 TURN_CENTRE = T_OSC / 4
 STRENGTH_WEAK = {"strong": 0, "weak": 1}
