@@ -23,4 +23,12 @@ lock phase about 5 ps late of the null, with no band to rest in.
 Fix: not made here; as pulsegen_strobe_centre (the strobes moved about
 5 ps earlier against the pulse, or elflop's replicas re-centred), then the
 turn runs again at every corner. The settling run now takes these measured
-bands (a negative half-width as measured), so its lock figures carry them.
+bands (a negative half-width as measured); on them at tt (build/wip/turns/
+settle_tt, behavioural blocks fitted at the corner, RTL in d_cosim, 385 s
+CPU) it does not lock: strong injection holds fine 60 (-7.76 MHz, the
+strong lock phase about 5.8 ps late, inside the overlap), the logic goes
+weak there, and weak injection (f_L,w 2.852 MHz) slips with the code held:
+residual detuning 7.758 MHz, lock never high. The same run with the
+overlap read as a band of both low gives the same figures; with the strong
+turns moved by hand onto the null (a design variant) it reaches fine 50,
+0.289 MHz, and the lock is refused as the phase leaves its window.
