@@ -169,6 +169,34 @@ rises, in the strong and the weak runs at tt alike).
   both modes; the largest LV terminal pair and HBT Vce in pulsegen, injpair
   and elflop.
 
+## Turn phases of both strengths (the characterisation)
+
+`make plant`'s inj mode (`benches/loop/run.py inj`) runs the turn run in
+each strength (`strength_turn_runs`: strong strobes and pulses with
+`weak_before` 0, weak with 1) at the fits' coarse code, 14 codes faster
+than their fine code, at the calibrated tail code and the table's
+weak_sel, beside Adler's runs and the step run: a probe of the strength
+each, then both turn runs side by side. The runs are placed before any
+null is known, from the tank's crest (a quarter period after the pulse
+centre, where a pulse pushes no phase). Each strength's turns are read
+against its own null, from Adler's run of that strength (the locked
+current's angle to the swing) after its own pulse centre; early must be
+high where the tank leads past its turn and late where it trails, or the
+run is refused as swapped. characterisation.json's `turns` section holds
+each strength's early and late turn, offset (the band's centre against
+the null; a later crossing positive) and half-width; the loop bench's
+settling run takes them (its null is the offset negated, since
+settling.cir counts a leading phase positive) and refuses a file without
+them. Design run at tt (schematic, the committed characterisation's codes:
+coarse 35, fine 36 for 50, tail code 1, weak_sel 3; build/wip/turns/tt1 of
+the turns worktree): probes 55 and 52 s, turn runs 754 and 768 s CPU side
+by side (13 minutes wall); strong turns +5.83 and +4.72 ps about the strong
+null (17.80 ps after the strong pulse centre), an overlap of one period of
+the drift (1.09 ps a period): offset +5.28 ps, half-width -0.55 ps; weak
+turns -2.89 and +7.19 ps about the weak null (23.84 ps; the weak tank
+slides 1.64 ps a period): offset +2.15 ps, half-width 5.04 ps
+(doc/failures/elflop-strong-band-late.md).
+
 ## Entry points for other benches
 
 ```python
