@@ -67,11 +67,11 @@ C {devices/lab_pin.sym} 40 -450 0 0 {name=l28 lab=nbias}
 C {devices/lab_pin.sym} 80 -420 0 0 {name=l29 lab=vss}
 C {devices/lab_pin.sym} 80 -450 0 0 {name=l30 lab=vss}
 T {gate stage: the tail steers between a pass pair and a park pair on the same bases, so the input stage's load stays put} 600 -900 0 0 0.25 0.25 {}
-T {loads: 400 ohm, 0.8 mA: 0.32 V into div8's clock driver bases} 600 -860 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 -760 0 0 {name=R7 w=1e-6 l=1.26e-6 model=rppd body=vss spiceprefix=X b=0}
+T {loads: 530 ohm, 0.6 mA: 0.32 V into div8's clock driver bases; 530 ohm and the bases still pass 14 GHz at slow} 600 -860 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 -760 0 0 {name=R7 w=1e-6 l=1.78e-6 model=rppd body=vss spiceprefix=X b=0}
 C {devices/lab_pin.sym} 600 -790 0 0 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 600 -730 0 0 {name=l32 lab=o_p}
-C {sg13g2_pr/rppd.sym} 700 -760 0 0 {name=R8 w=1e-6 l=1.26e-6 model=rppd body=vss spiceprefix=X b=0}
+C {sg13g2_pr/rppd.sym} 700 -760 0 0 {name=R8 w=1e-6 l=1.78e-6 model=rppd body=vss spiceprefix=X b=0}
 C {devices/lab_pin.sym} 700 -790 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 700 -730 0 0 {name=l34 lab=o_n}
 T {pass pair, Nx=1} 600 -680 0 0 0.2 0.2 {}
@@ -97,8 +97,8 @@ C {devices/lab_pin.sym} 820 -480 0 0 {name=l47 lab=ep}
 C {devices/lab_pin.sym} 780 -450 0 0 {name=l48 lab=vpark}
 C {devices/lab_pin.sym} 820 -420 0 0 {name=l49 lab=tg}
 C {devices/lab_pin.sym} 820 -450 0 0 {name=l50 lab=vss}
-T {tail: 8 units, 0.8 mA} 600 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -320 0 0 {name=M4 l=0.5u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+T {tail: 6 units, 0.6 mA: 8 units drew 1.22 mA shut at tt against the 1.0 mA budget} 600 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -320 0 0 {name=M4 l=0.5u w=2u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 -350 0 0 {name=l51 lab=tg}
 C {devices/lab_pin.sym} 680 -320 0 0 {name=l52 lab=nbias}
 C {devices/lab_pin.sym} 720 -290 0 0 {name=l53 lab=vss}
@@ -137,7 +137,7 @@ T {park gate hold, MIM 10 um square, 150 fF: the gate edge kicked vpark 50 mV fo
 C {sg13g2_pr/cap_cmim.sym} -200 -50 0 0 {name=C4 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -200 -80 0 0 {name=l77 lab=vpark}
 C {devices/lab_pin.sym} -200 -20 0 0 {name=l78 lab=vss}
-T {neutralizer, two units' Cbc (base and emitter tied) from a_n to o_n: with the pass pair on, Q4 and Q6 put 2 Cbc (1 + A) on a_n, which moved Q1's Miller load on tp 117 aF; 2 Cbc (1 - A) take the A terms out, so a_n's load stays put gate open or shut (also 3 collectors on each output)} 1000 -700 0 0 0.2 0.2 {}
+T {neutralizer, 2 units' Cbc (base and emitter tied) from a_n to o_n: with the pass pair on, Q4 and Q6 put 2 Cbc (1 + A) on a_n and moved Q1's Miller load on tp; 2 Cbc (1 - A) take the A terms out, so a_n's load stays put with the gate (3 collectors on each output)} 1000 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1000 -600 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 1020 -630 0 0 {name=l79 lab=o_n}
 C {devices/lab_pin.sym} 980 -600 0 0 {name=l80 lab=a_n}
