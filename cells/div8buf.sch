@@ -85,8 +85,8 @@ C {devices/lab_pin.sym} 720 -630 0 0 {name=l39 lab=o_p}
 C {devices/lab_pin.sym} 680 -600 0 0 {name=l40 lab=a_n}
 C {devices/lab_pin.sym} 720 -570 0 0 {name=l41 lab=eg}
 C {devices/lab_pin.sym} 720 -600 0 0 {name=l42 lab=vss}
-T {pass switch, 8 um: gate at 1.2 V outruns the park switch; 32 um cost the first stage cycles at ss} 600 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -450 0 0 {name=M2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pass switch, 16 um: gate at 1.2 V outruns the park switch; at 8 um the tail node sat low, the park pair took 15 % of the tail gate open (50 mV offset) and the first cycle was lost at slow} 600 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -450 0 0 {name=M2 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -480 0 0 {name=l43 lab=eg}
 C {devices/lab_pin.sym} 580 -450 0 0 {name=l44 lab=gate}
 C {devices/lab_pin.sym} 620 -420 0 0 {name=l45 lab=tg}
