@@ -145,7 +145,9 @@ LOGIC_CLOCK     = 100e6         # clk_lg
 # Characterisation of each corner (tank and injection fits), committed
 PLANT        = ROOT / "tests" / "cases" / "plant"
 # the circuit the fits ran on, besides every leaf netlist in build/cells
-DIGEST_FILES = LEVELS + ["benches/loop/fit.cir", "benches/loop/adler.cir"]
+# (inj.cir: the turn runs of both strengths)
+DIGEST_FILES = LEVELS + ["benches/loop/fit.cir", "benches/loop/adler.cir",
+                         "benches/inj/inj.cir"]
 
 # ---- codes ----------------------------------------------------------------------
 
