@@ -137,14 +137,7 @@ T {park gate hold, MIM 10 um square, 150 fF: the gate edge kicked vpark 50 mV fo
 C {sg13g2_pr/cap_cmim.sym} -200 -50 0 0 {name=C4 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -200 -80 0 0 {name=l77 lab=vpark}
 C {devices/lab_pin.sym} -200 -20 0 0 {name=l78 lab=vss}
-T {neutralizer, 2 units' Cbc (base and emitter tied) from a_n to o_n: with the pass pair on, Q4 and Q6 put 2 Cbc (1 + A) on a_n and moved Q1's Miller load on tp; 2 Cbc (1 - A) take the A terms out, so a_n's load stays put with the gate (3 collectors on each output)} 1000 -700 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1000 -600 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1020 -630 0 0 {name=l79 lab=o_n}
-C {devices/lab_pin.sym} 980 -600 0 0 {name=l80 lab=a_n}
-C {devices/lab_pin.sym} 1020 -570 0 0 {name=l81 lab=a_n}
-C {devices/lab_pin.sym} 1020 -600 0 0 {name=l82 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1100 -600 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1120 -630 0 0 {name=l83 lab=o_n}
-C {devices/lab_pin.sym} 1080 -600 0 0 {name=l84 lab=a_n}
-C {devices/lab_pin.sym} 1120 -570 0 0 {name=l85 lab=a_n}
-C {devices/lab_pin.sym} 1120 -600 0 0 {name=l86 lab=vss}
+T {neutralizer, MIM 1.5 um square, about 3.4 fF from a_n to o_n: with the pass pair on, Q4 and Q6 put 2 Cbc (1 + A) on a_n and moved Q1's Miller load on tp; this cap, near 2 Cbc, takes the A terms out, so a_n's load stays put with the gate (a tied-base npn pair did the same but lost the operating point in a mismatch sample)} 1000 -700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 -600 0 0 {name=C5 model=cap_cmim w=1.5u l=1.5u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 -630 0 0 {name=l79 lab=a_n}
+C {devices/lab_pin.sym} 1000 -570 0 0 {name=l80 lab=o_n}
