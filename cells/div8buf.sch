@@ -137,7 +137,7 @@ T {park gate hold, MIM 10 um square, 150 fF: the gate edge kicked vpark 50 mV fo
 C {sg13g2_pr/cap_cmim.sym} -200 -50 0 0 {name=C4 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -200 -80 0 0 {name=l77 lab=vpark}
 C {devices/lab_pin.sym} -200 -20 0 0 {name=l78 lab=vss}
-T {neutralizer, MIM 1.5 um square, about 3.4 fF from a_n to o_n: with the pass pair on, Q4 and Q6 put 2 Cbc (1 + A) on a_n and moved Q1's Miller load on tp; this cap, near 2 Cbc, takes the A terms out, so a_n's load stays put with the gate (a tied-base npn pair did the same but lost the operating point in a mismatch sample)} 1000 -700 0 0 0.2 0.2 {}
+T {neutralizer, MIM 1.5 um square, 3.6 fF from a_n to o_n: with the pass pair on, Q4 and Q6 put 2 Cbc (1 + A) on a_n and moved Q1's Miller load on tp; this cap, near 2 Cbc, takes the A terms out, so a_n's load stays put with the gate (a tied-base npn pair did the same but lost the operating point in a mismatch sample)} 1000 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 -600 0 0 {name=C5 model=cap_cmim w=1.5u l=1.5u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -630 0 0 {name=l79 lab=a_n}
 C {devices/lab_pin.sym} 1000 -570 0 0 {name=l80 lab=o_n}
