@@ -42,7 +42,7 @@ INDUCTANCE_NH = 0.25
 FIT_STEP_TOLERANCE = 0.15       # the loop fit's step against the curve's, relative
 CARRIED = ("reference", "counter", "logic", "oscillator_noise", "pulsegen_noise",
            "qdiv_noise", "lanebuf_noise", "run")
-RUN = "make plant run committed in ab7d7a4 (osc and inj benches at tt, slow and fast on the committed cells), schematic"
+RUN = "make plant run of 513099a (osc and inj benches at tt, slow and fast on the committed cells), schematic"
 
 # ---- planned values: nothing measured exists ---------------------------------------
 PLANNED = {

@@ -136,15 +136,54 @@ def test_swapped_decisions_fail():
     with pytest.raises(SimulationError, match="swapped"):
         inj.strength_turns(record, 0.0)
     records = {"strong": turn_record(**RECORDS["strong"]), "weak": record}
-    with pytest.raises(SimulationError, match="turns_weak"):
-        measured(records)
+    turns = measured(records)
+    assert "turns_weak" in turns["weak"]["refused"] and "swapped" in turns["weak"]["refused"]
+    assert "refused" not in turns["strong"]
+    refused_in_the_settling_run(turns)
 
 
 def test_a_turn_run_missing_the_band_fails():
     records = {s: turn_record(**RECORDS[s]) for s in RECORDS}
     records["strong"] = turn_record(start_error=-2 * PS, periods=20, **RECORDS["strong"])
+    turns = measured(records)
+    assert "turns_strong" in turns["strong"]["refused"]
+    assert "refused" not in turns["weak"]
+    refused_in_the_settling_run(turns)
+
+
+def refused_in_the_settling_run(turns, tmp=None):
+    """A refused strength is written, read back as refused, and the settling
+    run refuses the file (TurnsRefused, a SimulationError)."""
+    import tempfile
+    with tempfile.TemporaryDirectory() as folder:
+        folder = pathlib.Path(folder)
+        setup = Corner()
+        write(folder, setup, turns)
+        strengths = loop_run.read_characterisation(setup, folder, digest="abc", turns=True)[5]
+        refused = [s for s in ("strong", "weak") if "refused" in turns[s]]
+        assert [s for s in ("strong", "weak") if "refused" in strengths["turns"][s]] == refused
+        with pytest.raises(loop_run.TurnsRefused, match=refused[0]):
+            loop_run.with_turns(INJECTION, strengths)
+        assert issubclass(loop_run.TurnsRefused, SimulationError)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda e: e.update(refused=""),                    # no reason
+    lambda e: e.update(refused=3),                     # not text
+    lambda e: e.update(early_turn=1e-12),              # a refusal with a turn
+])
+def test_garbled_refusal_is_refused(tmp_path, garble):
+    records = {"strong": turn_record(**RECORDS["strong"]),
+               "weak": turn_record(start_error=-2 * PS, periods=20, **RECORDS["weak"])}
+    turns = measured(records)
+    setup = Corner()
+    write(tmp_path, setup, turns)
+    path = tmp_path / setup.corner / "characterisation.json"
+    data = json.loads(path.read_text())
+    garble(data["turns"]["weak"])
+    path.write_text(json.dumps(data))
     with pytest.raises(SimulationError):
-        measured(records)
+        loop_run.read_characterisation(setup, tmp_path, digest="abc", turns=True)
 
 
 def test_file_without_turns_is_refused_by_the_settling_run(tmp_path):
@@ -216,3 +255,19 @@ def test_overlapping_turns_give_a_negative_half_width(tmp_path, capsys):
     assert params["band_strong"] == pytest.approx(-1.0, abs=0.6)
     assert params["null_strong"] == pytest.approx(-1.0, abs=0.6)
     assert "both high" in capsys.readouterr().out
+
+
+def test_replay_takes_the_calibrated_code_from_the_runs_log(tmp_path):
+    line = ("* amplitude calibration (osc bench decks, coarse 32, fine 64): code 4 amp_hi 0 "
+            "swing 0.380 V, code 6 amp_hi 0 swing 0.427 V, code 7 amp_hi 1 swing 0.455 V; "
+            "result 6, 0.427 V a side\n")
+    assert loop_run.replay_amp(tmp_path) == loop_run.AMP_CODE        # no log
+    (tmp_path / "command.log").write_text("* tank fit ...\n")
+    assert loop_run.replay_amp(tmp_path) == loop_run.AMP_CODE        # made before it
+    (tmp_path / "command.log").write_text("x\n" + line)
+    assert loop_run.replay_amp(tmp_path) == 6
+    (tmp_path / "command.log").write_text(line.replace("result 6", "result 2"))
+    assert loop_run.replay_amp(tmp_path) == 2
+    (tmp_path / "command.log").write_text(line + line)
+    with pytest.raises(SimulationError):
+        loop_run.replay_amp(tmp_path)

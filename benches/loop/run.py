@@ -981,7 +981,14 @@ def measure_turns(runs, strengths, inj=None):
         try:
             turns = inj.strength_turns(inj.read_record(folder), null)
         except (ValueError, SimulationError, inj.spurmeas.MeasureError) as error:
-            raise SimulationError(f"turn run {name}: {error}") from error
+            # the run ended but its turns were refused: written down in the
+            # characterisation, and the settling run refuses it at this corner
+            out[label] = {"refused": f"turn run {name}: {error}", "null": null,
+                          "cpu_s": cpu, "run": name}
+            print(f"* {label} turns (turn run {name}, schematic, {cpu:.0f} s CPU): refused: "
+                  f"{error} (the {label} null {null * 1e12:.2f} ps after the {label} pulse "
+                  "centre, adler.py's current angle)", flush=True)
+            continue
         offset, half = band_from_turns(turns["early_turn"], turns["late_turn"])
         out[label] = {"early_turn": turns["early_turn"], "late_turn": turns["late_turn"],
                       "offset": offset, "half_width": half, "null": null,
@@ -1000,8 +1007,17 @@ def read_turns(data):
     if "turns" not in data:
         return None
     section = data["turns"]
-    turns = {label: {key: float(section[label][key]) for key in TURN_KEYS}
-             for label in STRENGTHS}
+    turns, refused = {}, {}
+    for label in STRENGTHS:
+        entry = section[label]
+        if "refused" in entry:
+            reason = entry["refused"]
+            if not (isinstance(reason, str) and reason.strip()) or \
+                    any(key in entry for key in TURN_KEYS if key != "null"):
+                raise ValueError(f"{label} turns: a refusal must give its reason and no turns")
+            refused[label] = reason
+        else:
+            turns[label] = {key: float(entry[key]) for key in TURN_KEYS}
     for label, values in turns.items():
         if not all(math.isfinite(v) for v in values.values()):
             raise ValueError(f"{label} turns not finite")
@@ -1011,7 +1027,12 @@ def read_turns(data):
             raise ValueError(f"{label} offset and half-width are not those of its turns")
         if max(abs(values["early_turn"]), abs(values["late_turn"])) > T_OSC / 4:
             raise ValueError(f"{label} turns outside a quarter period of the null")
+    turns.update({label: {"refused": reason} for label, reason in refused.items()})
     return turns
+
+
+class TurnsRefused(SimulationError):
+    """The characterisation's turn runs were refused at this corner."""
 
 
 def with_turns(injection, strengths):
@@ -1020,6 +1041,11 @@ def with_turns(injection, strengths):
     lead positive (a later crossing is a negative phase there), so its null
     is the measured offset negated; its band the half-width."""
     turns = strengths["turns"]
+    refused = [f"{label}: {turns[label]['refused']}" for label in STRENGTHS
+               if "refused" in turns[label]]
+    if refused:
+        raise TurnsRefused("the characterisation's turns were refused at this corner ("
+                           + "; ".join(refused) + ")")
     gain = 2 * math.pi * strengths["weak"]["f_lock"] / F_REF
     for label in STRENGTHS:
         half = turns[label]["half_width"]
@@ -1062,8 +1088,12 @@ def characterisation(setup, coarse, curve, code, injection, points, digest, stre
                      "tank's is earlier), the dead band's offset (its centre) and "
                      "half-width; turn runs of benches/inj/run.py (schematic, inj.cir), "
                      "nulls from adler.py's current angle",
-            **{label: {**{key: float(turns[label][key]) for key in TURN_FIELDS},
-                       "run": str(turns[label]["run"])} for label in STRENGTHS}}
+            **{label: ({"refused": str(turns[label]["refused"]),
+                        "null": float(turns[label]["null"]),
+                        "cpu_s": float(turns[label]["cpu_s"]),
+                        "run": str(turns[label]["run"])} if "refused" in turns[label] else
+                       {**{key: float(turns[label][key]) for key in TURN_FIELDS},
+                        "run": str(turns[label]["run"])}) for label in STRENGTHS}}
     return data
 
 
@@ -1256,7 +1286,13 @@ def bench_loop(setup):
     print_injection(injection, "fit.cir, the characterisation's step run")
     print_model_agreement(injection, strengths["strong"])
     # the transistor run judges its kicks on the injection fit as it stands
-    settle_injection = with_turns(injection, strengths)
+    try:
+        settle_injection = with_turns(injection, strengths)
+    except TurnsRefused as error:
+        # the transistor decks still run; locked and residual_detuning_mhz
+        # are not printed, so their rows fail as not measured
+        settle_injection = None
+        print(f"* settling run not made: {error}", flush=True)
     outcome = {}
 
     def transistors():
@@ -1268,7 +1304,8 @@ def bench_loop(setup):
     worker = threading.Thread(target=transistors)
     worker.start()
     try:
-        settling_run(setup, coarse, curve, settle_injection)
+        if settle_injection is not None:
+            settling_run(setup, coarse, curve, settle_injection)
     finally:
         worker.join()
     if "error" in outcome:
@@ -1297,6 +1334,20 @@ def bench_settling(setup):
     settling_run(setup, coarse, curve, with_turns(injection, strengths))
 
 
+def replay_amp(folder):
+    """The tail DAC code the run's amplitude calibration gave, from its log
+    (command.log, the line calibrate_amplitude prints); the logic's reset
+    code for a run made before the calibration (no such line, no log)."""
+    log = folder / "command.log"
+    if not log.is_file():
+        return AMP_CODE
+    found = re.findall(r"^\* amplitude calibration .*; result (\d+), ", log.read_text(
+        errors="replace"), re.M)
+    if len(found) > 1:
+        raise SimulationError(f"{log}: {len(found)} amplitude calibrations")
+    return int(found[0]) if found else AMP_CODE
+
+
 def bench_replay(folder):
     """The inj bench's fits read again from an earlier run's folders; writes
     characterisation.json there. The circuit's digest is that of the project
@@ -1304,6 +1355,7 @@ def bench_replay(folder):
     build/cells), which must be given as REPLAY_ROOT."""
     root = pathlib.Path(os.environ.get("REPLAY_ROOT", ROOT)).resolve()
     setup = Replay("replay", run=folder)
+    setup.amp = replay_amp(folder)
     coarse, curve, code, injection, points = fits(setup)
     runs = adler.Replay(run=setup.run / "adler")
     amp = int(getattr(setup, "amp", AMP_CODE))
