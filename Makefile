@@ -50,8 +50,9 @@ test: setup all
 	bash tests/logic/run_cosim_smoke.sh
 
 # ---- corner characterisation ----------------------------------------------------
-# The osc and inj benches at tt, slow and fast, side by side (about 45 and 30
-# minutes a corner on 3 and 2 cores), collected into tests/cases/plant: the
+# The osc and inj benches at tt, slow and fast, side by side (about an hour on
+# 8 cores; the inj bench's turn runs of both strengths, about 27 CPU minutes
+# each, beside Adler's runs and the step run), collected into tests/cases/plant: the
 # loop bench's characterisation (refused by it once the cells change) and the
 # logic bench's plant runs; then model/params_*.json.
 # The inj bench's characterisation mode (run.py inj: Adler's runs beside the

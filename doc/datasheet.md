@@ -70,8 +70,8 @@ Each block's schematic carries the reasons for its sizes beside the devices.
 |---|---|---|
 | bias | self-biased core with kit rppd and start-up; one w=2u l=0.5u unit sinks 100 uA | 0.5 mA |
 | coil | pi model, 0.25 nH a side, Q = 10 at 12.8 GHz (no kit inductor model) | |
-| osc_core | cross-coupled npn13G2, bases AC-coupled and biased below vdd; tail from a 3-bit DAC (32 + 3 code units of 100 uA) | 4.1 mA at the calibrated code |
-| ampdet | HBT emitter followers into a 100 fF peak hold, StrongARM comparator on clk_lg; trip about 0.41 V a side | 0.2 mA |
+| osc_core | cross-coupled npn13G2, bases AC-coupled and biased below vdd; base switch gate held by a 400 fF MIM from a kit buf_4 (doc/failures/osc-core-enable-overshoot.md); tail from a 3-bit DAC (32 + 3 code units of 100 uA) | 4.1 mA at the calibrated code |
+| ampdet | HBT emitter followers into a 100 fF peak hold, StrongARM comparator on clk_lg; trip about 0.44 V a side (divider 52.2 / 27.8 um off a diode, level shift 8.45 um; doc/failures/ampdet-trip-slow.md) | 0.2 mA |
 | bank_coarse | 6 binary units of two 2.07 um MIM behind LV NMOS switches, HV pull-ups, switch nodes held at 0.07 vdd; about 39 MHz a step at tt | |
 | bank_fine | 128 unary switched MOS-capacitor units behind 135 fF series couplers; 0.69 to 0.89 MHz a step | |
 | pulsegen | CMOS-to-CML input (HV), two equal CML delay cells with HV trims held near threshold on a 0.37 vdd divider, single-level NOR, strobe gates copying the NOR's edges against their own reference; weak input widens the strobe spacing | 4.63 mA |
@@ -79,7 +79,7 @@ Each block's schematic carries the reasons for its sizes beside the devices.
 | qdiv | CML master-slave divide-by-two; data and hold pairs with each HBT two npn13G2 Nx=1 instances; rppd loads of 106 ohm, 4 by 1.365 um; AC-coupled LV MOS clock pair; tail of 30 units of 100 uA a latch | 5.33 mA at tt, 4.26 slow, 5.83 fast (qdiv bench, schematic) |
 | lanebuf | CML buffer: npn13G2 Nx=2 pair, 130 ohm rppd loads, tail of 27 units of 100 uA, into 50 fF kit MIM a side | 2.62 mA each at tt, 2.26 slow, 2.51 fast (lane bench, schematic) |
 | elflop | CML flops: at each strobe one flop samples the qdiv phase that turns there and one the steady phase; a CML XNOR removes the divider state (early = Q xnor I at the leading strobe, late = I xnor Q at the trailing one) | 3.2 mA |
-| div8buf, div8 | always-biased input buffer, gate after it, three clearable CML stages behind series enable switches | 1.7 mA, 6.1 mA enabled |
+| div8buf, div8 | always-biased input buffer, gate stage of 6 units steered between a pass and a park pair with a 3.6 fF neutralizer on the input stage's output (doc/failures/load-shift-third-look.md), three clearable CML stages behind series enable switches | 1.7 mA, 6.1 mA enabled |
 | cml2cmos | CML to vdig CMOS | 0.3 mA each |
 | tspc_cnt | 10-bit TSPC ripple counter, first stage on the falling edge of div8's bit 2 | |
 | refdiv8, winsync | kit flip-flops: reference divide-by-8, re-timing at state 4 | |
@@ -107,7 +107,7 @@ committed cells, at the typical corner unless stated.
 | transistor loop, tt / slow / fast | 16 cycles in every reference period in both decks at every corner; sign errors 0 at tt and fast against the run's own lock point, not decided at slow (the step deck's 8 edges after the step are too short for its lock point fit) | schematic, every analog block as transistors, RTL in d_cosim (loop bench, CI run of 0f6b612) |
 | power, weak locked, tt | 43.37 mW of both supplies with the logic's estimate (Yosys cell counts at 100 MHz) and a 0.15 mW monitor idle budget | schematic, weak locked deck of the loop bench (CI run of 0f6b612) |
 | counter, tt / slow / fast | count_error 0 / 0 / 1: r0 and r4 exact at tt and slow, 280 for 280 at 14.0 GHz at slow, fast r4 exact and r0 257 for 256 | schematic, the model bench's counter decks (CI run of 0f6b612) |
-| div8 and div8buf currents, tt | div8 10.72 mA counting, 1.97 mA off; div8buf 1.215 mA gate shut, 1.525 mA open | schematic, chained counter bench |
+| div8 and div8buf currents, tt | div8 10.72 mA counting, 1.97 mA off (chained counter bench, earlier div8buf); div8buf 1.087 mA gate shut, 1.338 mA open (0.867 / 1.125 at slow, 1.125 / 1.333 at fast; over its 1.0 mA budget at tt and fast) | schematic, div8 bench design runs of div8buf 93c6bd9 |
 | lock time from power-up, worst over 12.48 to 13.12 GHz, tt / slow / fast | 3.103 / 2.964 / 3.090 us, count errors -1, 0, +1 | model bench on the committed characterisation, RTL in cocotb (CI run of 0f6b612) |
 | integrated jitter 10 kHz to 100 MHz, tt | 0.220 ps rms; not counted: the locked-mode tracking wander, the bank control lines, the supplies | estimate from device noise: ISF of charge kicks, .noise at frozen bias points, the slow sources' flicker by their pushing (model bench, CI run of 0f6b612) |
 | pulse width tau, tt / slow / fast | 42.37 / 42.16 / 43.88 ps | schematic, benches/inj/pulsegen.cir |

@@ -1,10 +1,9 @@
 # Plant runs: each corner's characterisation
 
-Each corner's folder holds three files from the make plant run committed in
-ab7d7a4 (the osc bench and the inj bench's characterisation mode at tt, slow
-and fast on the committed cells; schematic), collected by
-model/plant_collect.py (`make plant` makes them again), with the "adler"
-section made again later by adler.py's span runs (below):
+Each corner's folder holds three files from the make plant run of 513099a
+(the osc bench and the inj bench's characterisation mode at tt, slow and
+fast on the committed cells; schematic), collected by
+model/plant_collect.py (`make plant` makes them again):
 
 - `tuning.csv`: the osc bench's band edges, copied whole from its run folder
   (spec/osc/<corner>/tuning.csv): the frequency at fine 0 and fine 128 of
@@ -19,16 +18,16 @@ section made again later by adler.py's span runs (below):
   quadratic, every free-running run) and strong injection fit (f_L, gain,
   settling constant, pulse width and delay, settled phase, derived dead
   band, swing), with a digest of the circuit they ran on (every leaf netlist
-  in build/cells, the hand-written levels and fit.cir, comment lines left
-  out), and the osc bench's calibrated tail DAC code at the corner. This run's
-  inj folders were read again by `benches/loop/run.py replay` (no
-  simulation; every deck's parameters checked against the run's) to write
-  it, as the inj bench now writes it in every run.
-  Its "adler" section (f_L, current, swing, capacitance and lock angle of
-  each strength, and weak_sel) comes from benches/loop/adler.py's span runs
-  at the same codes, written by `adler.py --replay --into` (the locked part
-  of injpair's current at f0 over a span of phase); its "run" field names
-  the runs each strength came from.
+  in build/cells, the hand-written levels, fit.cir, adler.cir and
+  benches/inj/inj.cir, comment lines left out), the osc bench's calibrated
+  tail DAC code at the corner, adler.py's figures of each strength (the
+  locked part of injpair's current at f0 over a span of phase: f_L, current,
+  swing, capacitance, lock angle) and elflop's turns in each strength
+  against that strength's null (the turn runs of benches/inj/run.py), or
+  the reason a turn run was refused. At slow the inj bench ended on its
+  refused weak turn run; that corner's file was written from the run's
+  folders by `benches/loop/run.py replay` (no simulation, every deck's
+  parameters checked against the run's), its "run" field says so.
 
 Readers:
 - model/plant_params.py writes model/params_{tt,slow,fast}.json (the logic
@@ -39,6 +38,7 @@ Readers:
 - The inj bench in CI (`benches/loop/run.py step`) takes its codes from
   `characterisation.json`, digest-checked, and runs its own step run.
 - The loop bench (`benches/loop/run.py loop`) takes the codes, the tank
-  curve, the injection fit and the tail DAC code from
-  `characterisation.json`, and fails when its digest differs from the cells
+  curve, the injection fit, the tail DAC code, adler.py's weak f_L and each
+  strength's turns from `characterisation.json` (the settling run is not
+  made at a corner whose turn run was refused), and fails when its digest differs from the cells
   being signed off, or its corner or supplies differ from the run's.
