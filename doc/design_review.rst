@@ -238,7 +238,7 @@ fixes.
        measured on transistors at each corner, in both strengths, and the
        settling run takes them; g = 1 - exp(-T_ref/tau), f_L = f_ref g / 2 pi.
      - Injection bench turn phases; loop bench settling run.
-     - partly: g and f_L are one quantity in the fits and the model, and the step is fitted against a twin run with no step; the weak turn phases were measured on the tank at tt (measure_turns: half-width 4.5 ps, centre 7.5 ps late of the weak null), strong ones only to 5 to 8 ps at slow and fast by the elflop bench; the settling run still takes a derived dead band (inj_turn_phases, loop_turn_phases)
+     - partly: g and f_L are one quantity in the fits and the model, and the step is fitted against a twin run with no step; the turn phases of both strengths are measured on the tank at every corner in make plant (turn runs beside Adler's runs) and the settling run takes them: strong centres 5.56 / 12.38 / 8.22 ps late of the strong null, the weak turn run at slow refused; the loop does not lock on them (inj_turn_phases, loop_turn_phases, P2, P8)
    * - L5
      - The transistor run paired each decision with the wrong pulse, and its
        logic left reset after the run had ended.
@@ -248,7 +248,7 @@ fixes.
        settled error is taken before the step, and the logic leaves reset in
        its first two cycles.
      - Transistor run in the loop bench at every corner.
-     - partly: the transistor run pairs decisions from refdiv8's state bits and runs in the loop bench in CI at every corner; it starts after a 6 ns warm-up from a probe run, at the fits of the calibrated tail code (loop-transistor-not-in-lock.md); runs of the committed code (build/wip/lead/loop2_*, schematic) read count_error 0 at tt, slow and fast, sign_errors 0, 7 and 0 (slow: kicks in the pull-in judged against the fit's null, lock_sign) and model_error_pct 8.78 %, undecided and 5.12 % (slow: the settling does not reach two constants in the run, model_agreement)
+     - fixed: the transistor run pairs decisions from refdiv8's state bits and runs in the loop bench in CI at every corner, started after a 6 ns warm-up from a probe run at the fits of the calibrated tail code (loop-transistor-not-in-lock.md); kicks are judged against the run's own lock point, the step fit's final value with the characterisation's settling constant held (loop-transistor-step-record-short.md, second look): count_error 0 and sign_errors 0 at tt, slow and fast in the CI run of 9ffa979
    * - L6
      - The model's Python copy of the logic was one cycle short per count,
        hiding about 0.15 us of lock time.
@@ -436,7 +436,7 @@ gives each finding, its fix, the test or run that covers it and its state.
      - benches/loop/adler.py on an ideal tank (tests/test_loop_adler.py); the
        loop bench's model_error_pct at every corner; a test in which the row
        fails with f_L off by 25 %.
-     - fixed: adler.py reads injpair's current at f0 a reference period at a time over a span of phase and fits a part locked to the reference, the pair's admittance while it conducts and its 2 f0 mixing; f_L and the lock phase come from the locked part (strong 18.06 / 12.16 / 18.45 MHz at tt / slow / fast, span runs build/wip/adler2, schematic); model_agreement 1.45 / 0.60 / 12.46 % in the CI run of 0f6b612 (the single-window reading had given 42.71 % at slow; doc/failures/model-agreement-slow.md)
+     - fixed: adler.py reads injpair's current at f0 a reference period at a time over a span of phase and fits a part locked to the reference, the pair's admittance while it conducts and its 2 f0 mixing; f_L and the lock phase come from the locked part (strong 17.825 / 11.357 / 18.179 MHz at tt / slow / fast in the make plant run of 513099a, schematic); model_agreement 1.94 / 0.26 / 11.29 % in the CI run of 9ffa979 (the single-window reading had given 42.71 % at slow; doc/failures/model-agreement-slow.md)
    * - P2
      - The settling run took the strong injection for weak and the dead band
        from the pulse width, so a slip in weak lock could not show.
@@ -444,7 +444,7 @@ gives each finding, its fix, the test or run that covers it and its state.
      - The settling run takes the measured weak f_L and the turn phases
        measured on transistors in each strength.
      - Loop bench settling run at every corner.
-     - partly: the settling run takes adler.py's span-fitted weak f_L (2.852 MHz at tt, weak_sel 3); the dead band and null are still derived from the pulse width, not measured turn phases (loop_turn_phases); locked at every corner, residual 0.289 / 0.040 / 0.013 MHz in the CI run of 0f6b612
+     - partly: make plant's inj mode runs elflop's turn runs in both strengths beside Adler's runs and the step run, the characterisation holds each strength's turns against its own null, and the settling run takes them with adler.py's weak f_L (benches/loop/run.py, tests/test_turns.py); on them the loop does not lock: the strong turns lie 5.56 / 12.38 / 8.22 ps after the strong null with half-widths 0.00 / 1.15 / 0.60 ps, the weak turn run at slow is refused (its late turn past a quarter period), and the CI run of 9ffa979 reads locked 0 at tt and fast (residual 5.607 and 10.612 MHz), no settling run at slow (lock_typical, lock_corners, residual_detuning pending); the fix is P8; the model bench's lock time and the logic bench still take the derived dead band
    * - P3
      - The spur was measured at the free-running code nearest 12.8 GHz, not
        at the code locked mode holds, on one side at tt only.
@@ -468,7 +468,7 @@ gives each finding, its fix, the test or run that covers it and its state.
      - misreports a row
      - The row's maximum over every band run, the top band included.
      - Oscillator bench vce_max_v at every corner.
-     - fixed: Vce over every run of the osc bench, the top band included, 1.416 / 1.433 / 1.414 V at tt / slow / fast (design runs build/wip/osc/new_<corner>, schematic)
+     - fixed: Vce over every run of the osc bench, the top band included, 1.416 / 1.490 / 1.417 V at tt / slow / fast in the CI run of 9ffa979 (slow at amp code 6 since ampdet's trip moved, 10 mV under the limit)
    * - P6
      - The counter missed at slow and at three crossings: div8's first
        clock pair was driven far below the swing it needs.
@@ -478,7 +478,7 @@ gives each finding, its fix, the test or run that covers it and its state.
        20-sample mismatch run of the first stage.
      - Chained counter decks in the model bench at every corner; the first
        stage's mismatch run.
-     - fixed in CI: the model bench's counter decks (r0 and r4 at every corner, the 14.0 GHz top window at slow) read count_error 0 / 0 / 1 in the CI run of 0f6b612 (fast r0 257 for 256, within the row); the first stage divides on all 20 mismatch samples at tt and slow (doc/counter_runs.md); 103 LV devices still over 1.32 V at fast (counter_overstress)
+     - fixed in CI: the model bench's counter decks (r0 and r4 at every corner, the 14.0 GHz top window at slow) read count_error 0 / 1 / 1 in the CI run of 9ffa979 with div8buf of 93c6bd9 (within the row); the first stage divides on all 20 mismatch samples at tt and slow (doc/counter_runs.md, earlier div8buf); 103 LV devices still over 1.32 V at fast in the stress deck of the earlier cells (counter_overstress)
    * - P7
      - Opening div8buf's gate moved the tank 1.6 to 2.1 fine steps, past the
        turn-on budget at slow.
@@ -486,7 +486,7 @@ gives each finding, its fix, the test or run that covers it and its state.
      - div8buf's pass and park pair on the same bases; the remaining shift
        counted in the turn-on budget.
      - Oscillator bench load_shift_steps at every corner.
-     - partly: the pass and park pair gives 0.754 / 0.809 / 0.566 fine steps at tt / slow / fast against 1.60 / 2.30 / 1.00 before (osc bench, make plant run of the committed cells); the row, tightened to half a step, is missed (load_shift); the logic's turn-on trim of one code takes the rest
+     - fixed: the shift was div8buf's pass pair putting Miller-multiplied Cbc on one side of the input stage's output (a_n), which moved Q1's Miller load on tp; a 3.6 fF MIM neutralizer from a_n to o_n, the pass switch 16 um and the gate stage 6 units into 530 ohm give 0.150 / 0.283 / 0.061 fine steps at tt / slow / fast (osc bench, CI run of 9ffa979; doc/failures/load-shift-third-look.md)
    * - P8
      - The early/late zero sat 4 to 12 ps off the injection null over the
        corners, and the weak band's centre 7.5 ps off the weak null at tt.
@@ -494,7 +494,7 @@ gives each finding, its fix, the test or run that covers it and its state.
      - Strobe gates as replicas of the pulse's NOR stage, symmetric weak
        widening, identical injpair slices that all conduct.
      - elflop bench and the turn-phase runs in each strength.
-     - open: not revised in this revision (pulsegen_strobe_centre, inj_turn_phases, elflop_crossing)
+     - open, now measured at every corner: the turn runs in the make plant run of 513099a put the strong dead band's centre 5.56 / 12.38 / 8.22 ps after the strong null (half-widths 0.00 / 1.15 / 0.60 ps) and the weak one 2.12 / refused / 3.18 ps after the weak null (doc/failures/elflop-strong-band-late.md); not revised (pulsegen_strobe_centre, inj_turn_phases); the loop does not lock on these bands (P2)
    * - P9
      - The power row was taken in strong injection without the logic and
        the monitor; div8 drew 1.93 mA disabled and each lanebuf 3.81 mA.
@@ -503,7 +503,7 @@ gives each finding, its fix, the test or run that covers it and its state.
        idle current counted; div8's taps and pull-downs off with div_en;
        lanebuf sized for 6.4 GHz into its load.
      - Loop bench power_mw at tt with the per-block table.
-     - partly: power in weak locked mode 43.37 mW at tt with the logic's estimate and the monitor's budget (0.15 mW) counted (loop bench, CI run of 0f6b612, schematic); lanebuf 2.62 mA; div8 still draws 1.97 mA off, since turning its taps off needs cml2cmos's ports changed
+     - partly: power in weak locked mode 43.19 mW at tt with the logic's estimate and the monitor's budget (0.15 mW) counted (loop bench, CI run of 9ffa979, schematic); lanebuf 2.62 mA; div8buf 1.087 mA shut at tt with the revised gate stage (over its 1.0 mA budget, div8buf_current); div8 still draws 1.97 mA off, since turning its taps off needs cml2cmos's ports changed
    * - P10
      - The lock-time sweep covered one band either side of 12.8 GHz; over
        the reference range the RTL locked in 3.892 us at slow.
@@ -512,7 +512,7 @@ gives each finding, its fix, the test or run that covers it and its state.
        under 0.8 of the strong f_L.
      - Logic bench sweep and the model bench's lock_time_us at tt, slow and
        fast.
-     - fixed: lock_time_us 3.103 / 2.964 / 3.090 us in the CI run of 0f6b612 (model bench on the committed characterisation, RTL in cocotb, 12.48 to 13.12 GHz, count errors -1, 0, +1); the logic bench's worst 3.104 / 3.017 / 3.160 us on the plant model
+     - fixed: lock_time_us 3.108 / 2.977 / 3.068 us in the CI run of 9ffa979 (model bench on the committed characterisation, RTL in cocotb, 12.48 to 13.12 GHz, count errors -1, 0, +1); the plant model's dead band is still derived from the pulse width (P2)
    * - P11
      - The logic had no monitor control and no frequency read in service.
      - blocks a row
@@ -525,7 +525,7 @@ gives each finding, its fix, the test or run that covers it and its state.
      - The oscillator from its ISF and .noise at the cycle's bias points,
        the other blocks from their own .noise, the weak f_L measured.
      - Model bench jitter_ps at tt.
-     - fixed in CI: jitter_ps 0.220 ps at tt in the CI run of 0f6b612 (model bench: ISF of 24 charge kicks and .noise at the cycle's bias points at the characterisation's lock point, the slow sources' flicker by their pushing, pulsegen, qdiv and lanebuf from their own .noise; an estimate from device noise); not counted: the locked-mode tracking wander, the bank control lines and the supplies; params_*.json still carry the planned noise sections, which the model's unit tests read and the bench's figure does not
+     - fixed in CI: jitter_ps 0.225 ps at tt in the CI run of 9ffa979 (model bench: ISF of 24 charge kicks and .noise at the cycle's bias points at the characterisation's lock point, the slow sources' flicker by their pushing, pulsegen, qdiv and lanebuf from their own .noise; an estimate from device noise); not counted: the locked-mode tracking wander, the bank control lines and the supplies; params_*.json still carry the planned noise sections, which the model's unit tests read and the bench's figure does not
    * - P13
      - Weak slices at a third of the current density and the off slices'
        C_bc feed-through keep a weak-only null shift.
@@ -540,7 +540,7 @@ gives each finding, its fix, the test or run that covers it and its state.
      - A table from the amplitude calibration's code to the weak setting,
        with register fields and defaults.
      - Injection bench f_L,w at each corner (Adler).
-     - partly: the weak table (register 0x07, reset 0x05AF) from adler.py's span runs at each setting: f_L,w 2.852 MHz at tt (weak_sel 3) and 2.860 MHz at slow (1), within 2.7 to 3.3 MHz; fast reads 3.450 MHz at weak_sel 3, its weakest setting (weak_fl_table; doc/failures/weak-table-fast.md); the fix is injpair's weak group, a cell change
+     - partly: the weak table (register 0x07, reset 0x05AF) from adler.py's span runs of the earlier cells; in the make plant run of 513099a f_L,w reads 2.819 MHz at tt (weak_sel 3), 3.322 MHz at slow (amp code 6 now, weak_sel 0) and 3.376 MHz at fast (weak_sel 3, its weakest setting), slow and fast over 3.3 MHz (weak_fl_table); the fix is a finer weak ladder in injpair, a cell change
    * - P15
      - The spur bench's tracked code was the optimistic one.
      - misreports a row
@@ -555,7 +555,7 @@ gives each finding, its fix, the test or run that covers it and its state.
      - A strong step run of at least 3 tau; the model's own recursion at the
        measured lock point with slope g cos theta0.
      - Loop bench model_error_pct at every corner.
-     - fixed at every corner: a 40-cycle step run and the model's recursion with slope g cos theta0 at the locked part's f_L and lock phase: 1.45 / 0.60 / 12.46 % in the CI run of 0f6b612
+     - fixed at every corner: a 40-cycle step run and the model's recursion with slope g cos theta0 at the locked part's f_L and lock phase: 1.94 / 0.26 / 11.29 % in the CI run of 9ffa979
    * - P17
      - The turn-on budget left out a count error of one, 6.25 MHz at slow.
      - misses the margin

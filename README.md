@@ -31,53 +31,58 @@ the reference spur grows with the injection bandwidth.
 
 The table below gives each row with its figures at tt, slow and fast, from
 the last whole `signoff run`, made by `.ci/run` on a clean clone of commit
-0f6b612 (started 19:40 UTC, 8 cores, an empty HOME): SIGNOFF OPEN, 26 of
-36 specification items passed, every failure on the pending list. Rows
-marked "characterisation" are computed by the bench from
-`tests/cases/plant` (the make plant run of the committed cells, with
-adler.py's span runs), digest-checked against the cells. Every figure is
-from schematic netlists, the RTL, the model, or the settling run
-(oscillator and dividers behavioural, fitted at the corner by transistor
-runs); no block is drawn yet.
+9ffa979 (started 01:13 UTC, 8 cores, an empty HOME, 69 minutes): SIGNOFF
+OPEN, 27 of 36 specification items passed, every failure on the pending
+list, the planted lock-detector fault caught. Rows marked
+"characterisation" are computed by the bench from `tests/cases/plant` (the
+make plant run of 513099a on the committed cells), digest-checked against
+the cells. Every figure is from schematic netlists, the RTL, the model, or
+the settling run (oscillator and dividers behavioural, fitted at the corner
+by transistor runs, elflop's dead band in each strength from its turns
+measured on transistors); no block is drawn yet.
+
+The closed loop does not lock in the settling run: elflop's strong turns,
+measured on transistors, lie 5.6 / 12.4 / 8.2 ps after the strong null
+with no dead band to speak of, so strong injection leaves the fine code
+several MHz off and weak injection slips there (loop_turn_phases,
+inj_turn_phases and pulsegen_strobe_centre in `signoff/pending`; the fix
+is finding P8). Until this revision the settling run took a dead band
+derived from the pulse width and centred on the null, and locked at every
+corner on it.
 
 | row | limit | tt / slow / fast | run | kind |
 |---|---|---|---|---|
-| range_low | at most 12.48 GHz | 11.838 / 11.330 / 12.403 GHz | osc bench, CI run of 0f6b612 | schematic |
-| range_high | at least 13.12 GHz | 14.309 / 13.799 / 14.832 GHz | osc bench, CI run of 0f6b612 | schematic |
-| band_overlap | at least 30 % | 128.8 / 86.9 / 177.2 % | osc bench, CI run of 0f6b612 | schematic |
-| fine_step (own rows too) | at most 8 MHz | 0.830 / 0.744 / 0.890 MHz | osc bench, CI run of 0f6b612 | schematic |
-| fine_range (own) | at least 2 coarse steps | 2.556 / 2.157 / 3.059 | osc bench, CI run of 0f6b612 | schematic |
-| swing_calibrated (own) | 0.40 to 0.45 V | 0.419 / 0.398 / 0.414 V (missed at slow, pending) | osc bench, CI run of 0f6b612 | schematic |
-| vce_tank (own) | at most 1.5 V | 1.416 / 1.435 / 1.414 V, every run, top band included | osc bench, CI run of 0f6b612 | schematic |
-| lv_oxide_osc (own) | at most 1.32 V | 1.263 / 1.220 / 1.328 V (missed at fast, pending) | osc bench, CI run of 0f6b612 | schematic |
-| load_shift (own) | at most 0.5 fine step | 0.754 / 0.809 / 0.566 (missed, pending) | osc bench, CI run of 0f6b612 | schematic |
-| injection_bandwidth | at most 80 MHz | 17.336 / 11.934 / 18.975 MHz | inj bench step run, CI run of 0f6b612 | schematic |
-| model_agreement | at most 20 % | 1.45 / 0.60 / 12.46 % | loop bench, CI run of 0f6b612 (characterisation): model/step.py's recursion at adler.py's locked-part f_L 18.06 / 12.16 / 18.45 MHz against the step run | model and schematic |
-| quad_error | at most 1.5 deg, 20 samples | 0.168 to 1.588 deg (one sample over, pending) | qdiv bench, CI run of 0f6b612 | schematic |
-| quad_error_corners | at most 1.5 deg | 0.244 / 0.340 / 0.044 deg | qdiv bench, CI run of 0f6b612 | schematic |
-| lane_duty | 48 to 52 %, 20 samples | 49.258 to 50.742 % | lane bench, CI run of 0f6b612 | schematic |
-| lane_duty_corners | 48 to 52 % | 49.998 to 50.002 % at every corner | lane bench, CI run of 0f6b612 | schematic |
-| jitter (stretch 1.0 ps) | at most 1.5 ps | 0.220 ps at tt, an estimate from device noise; not counted: the locked-mode tracking wander, the bank control lines, the supplies | model bench, CI run of 0f6b612 | model on schematic block runs |
-| lock_time | at most 4 us | 3.103 / 2.964 / 3.090 us | model bench, CI run of 0f6b612 (characterisation) | model and RTL |
-| counter | at most 1 count | 0 / 0 / 1 (fast r0 257 for 256) | model bench's counter decks, CI run of 0f6b612 | schematic |
-| lock_typical, lock_corners | 1 | locked at every corner | loop bench settling run, CI run of 0f6b612 | behavioural blocks fitted at the corner, RTL |
-| residual_detuning | at most 8 MHz | 0.289 / 0.040 / 0.013 MHz | loop bench settling run, CI run of 0f6b612 | behavioural blocks fitted at the corner, RTL |
-| lock_count | 0 | 0 / 0 / 0 | loop bench transistor decks, CI run of 0f6b612 | schematic, every analog block as transistors, RTL in d_cosim |
-| lock_sign | 0 | 0 / not decided / 0 (slow: the step deck too short for its lock point fit, pending) | loop bench transistor decks, CI run of 0f6b612 | schematic, every analog block as transistors, RTL in d_cosim |
-| power | at most 50 mW | 43.37 mW at tt, weak locked, logic estimate and monitor budget counted | loop bench weak deck, CI run of 0f6b612 | schematic and estimate |
-| logic_bench, logic_reset | 0 | 0, 0; worst lock time 3.104 / 3.017 / 3.160 us on the plant model | logic bench, CI run of 0f6b612 | RTL and model |
-| count_window_64, count_window_128, early_retimed, late_retimed (own) | 64, 128, 0, 0 | as specified at every corner | winsync bench, CI run of 0f6b612 | schematic |
+| range_low | at most 12.48 GHz | 11.845 / 11.340 / 12.415 GHz | osc bench, CI run of 9ffa979 | schematic |
+| range_high | at least 13.12 GHz | 14.318 / 13.787 / 14.840 GHz | osc bench, CI run of 9ffa979 | schematic |
+| band_overlap | at least 30 % | 128.9 / 85.7 / 176.8 % | osc bench, CI run of 9ffa979 | schematic |
+| fine_step (own rows too) | at most 8 MHz | 0.825 / 0.713 / 0.876 MHz | osc bench, CI run of 9ffa979 | schematic |
+| fine_range (own) | at least 2 coarse steps | 2.551 / 2.167 / 3.039 | osc bench, CI run of 9ffa979 | schematic |
+| swing_calibrated (own) | 0.40 to 0.45 V | 0.422 / 0.429 / 0.420 V (amp codes 1 / 6 / 0) | osc bench, CI run of 9ffa979 | schematic |
+| vce_tank (own) | at most 1.5 V | 1.416 / 1.490 / 1.417 V, every run, top band included | osc bench, CI run of 9ffa979 | schematic |
+| lv_oxide_osc (own) | at most 1.32 V | 1.244 / 1.245 / 1.291 V | osc bench, CI run of 9ffa979 | schematic |
+| load_shift (own) | at most 0.5 fine step | 0.150 / 0.283 / 0.061 | osc bench, CI run of 9ffa979 | schematic |
+| injection_bandwidth | at most 80 MHz | 17.108 / 11.081 / 18.600 MHz | inj bench step run, CI run of 9ffa979 | schematic |
+| model_agreement | at most 20 % | 1.94 / 0.26 / 11.29 % | loop bench, CI run of 9ffa979 (characterisation): model/step.py's recursion at adler.py's locked-part f_L 17.825 / 11.357 / 18.179 MHz against the step run | model and schematic |
+| quad_error | at most 1.5 deg, 20 samples | 0.171 to 1.603 deg (sample 17 over, pending) | qdiv bench, CI run of 9ffa979 | schematic |
+| quad_error_corners | at most 1.5 deg | 0.248 / 0.342 / 0.041 deg | qdiv bench, CI run of 9ffa979 | schematic |
+| lane_duty | 48 to 52 %, 20 samples | 49.261 to 50.739 % | lane bench, CI run of 9ffa979 | schematic |
+| lane_duty_corners | 48 to 52 % | 49.998 to 50.002 % at every corner | lane bench, CI run of 9ffa979 | schematic |
+| jitter (stretch 1.0 ps) | at most 1.5 ps | 0.225 ps at tt, an estimate from device noise; not counted: the locked-mode tracking wander, the bank control lines, the supplies | model bench, CI run of 9ffa979 | model on schematic block runs |
+| lock_time | at most 4 us | 3.108 / 2.977 / 3.068 us (the plant model's dead band still derived from the pulse width) | model bench, CI run of 9ffa979 (characterisation) | model and RTL |
+| counter | at most 1 count | 0 / 1 / 1 | model bench's counter decks, CI run of 9ffa979 | schematic |
+| lock_typical, lock_corners | 1 | 0 / not measured / 0 (slow: its weak turn run refused; pending) | loop bench settling run, CI run of 9ffa979 | behavioural blocks fitted at the corner, measured turns, RTL |
+| residual_detuning | at most 8 MHz | 5.607 / not measured / 10.612 MHz (pending) | loop bench settling run, CI run of 9ffa979 | behavioural blocks fitted at the corner, measured turns, RTL |
+| lock_count | 0 | 0 / 0 / 0 | loop bench transistor decks, CI run of 9ffa979 | schematic, every analog block as transistors, RTL in d_cosim |
+| lock_sign | 0 | 0 / 0 / 0, against the run's own lock point (the step fit with the characterisation's settling constant held) | loop bench transistor decks, CI run of 9ffa979 | schematic, every analog block as transistors, RTL in d_cosim |
+| power | at most 50 mW | 43.19 mW at tt, weak locked, logic estimate and monitor budget counted | loop bench weak deck, CI run of 9ffa979 | schematic and estimate |
+| logic_bench, logic_reset | 0 | 0, 0 | logic bench, CI run of 9ffa979 | RTL and model |
+| count_window_64, count_window_128, early_retimed, late_retimed (own) | 64, 128, 0, 0 | as specified at every corner | winsync bench, CI run of 9ffa979 | schematic |
 | ref_spur, monitor_flags, logic_route, logic_setup, logic_hold | | not measured in CI | | see signoff/pending |
 
 Rows that are not met, and parts that are not built, are listed with their
 reasons, and the design-run figures reached, in `signoff/pending`, which CI
-prints. The sign-off part of the CI run of 0f6b612 took 85 minutes on 8
-cores, over its 60: about 600 CPU minutes of decks with every corner's
-benches sharing the cores (25 to 35 processes); 50 minutes in, the osc and
-model benches' processes were set to nice 5 by hand so that the loop's
-transistor decks could end (the osc bench now sets it itself); the figures
-do not depend on it (doc/failures/ci-time-slots.md,
-doc/failures/ci-deck-wall-limits.md).
+prints. The sign-off part of the CI run of 9ffa979 took 66 minutes on 8
+cores, over its 60, with make test beside it (ci_time).
 
 ## 3. Use
 

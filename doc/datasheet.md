@@ -94,22 +94,25 @@ committed cells, at the typical corner unless stated.
 
 | figure | value | run |
 |---|---|---|
-| tuning range, tt / slow / fast | 11.84 to 14.31 / 11.33 to 13.80 / 12.40 to 14.83 GHz | schematic, osc bench design runs of commit a6859a4 (build/wip/osc/new_<corner>) |
-| least coarse band overlap, tt / slow / fast | 128.2 / 85.6 / 175.6 % | schematic, same runs |
-| largest fine step, tt / slow / fast | 0.83 / 0.79 / 0.89 MHz (static runs at code and code + 1, read from 0.85 ns) | schematic, same runs |
-| fine range in coarse steps, tt / slow / fast | 2.56 / 2.19 / 3.06 | schematic, same runs |
-| calibrated amp code and swing a side, tt / slow / fast | 1, 0.419 V / 5, 0.398 V / 0, 0.414 V (slow under 0.40 V, pending) | schematic, same runs, calibrated by ampdet |
-| largest HBT Vce, every osc run, top band included, tt / slow / fast | 1.416 / 1.433 / 1.414 V | schematic, same runs |
-| load shift, div8buf's gate open against shut, tt / slow / fast | 0.754 / 0.809 / 0.566 fine steps | schematic, osc bench in the make plant run of the committed cells (build/plant/<corner>/osc) |
-| f_L by Adler's relation, strong, tt / slow / fast | 18.06 / 12.16 / 18.45 MHz (the locked part of injpair's current at f0, fitted over a span of phase) | schematic, adler.py's span runs (build/wip/adler2), committed in tests/cases/plant |
-| weak f_L by weak_sel | tt (code 1) 3.778 / 3.247 / 2.852 MHz at weak_sel 1 / 2 / 3; slow (code 5) 3.487 / 2.860 MHz at 0 / 1; fast (code 0) 3.924 / 3.450 MHz at 2 / 3; the table 0x05AF takes 3 / 1 / 3 (fast over 3.3 MHz, pending) | schematic, adler.py's span runs (build/wip/adler2, build/wip/weaktable) |
-| strong step settling, tt / slow / fast | 8.540 / 12.701 / 7.746 ns on transistors (40 cycles after a 10 ps step) against the model's recursion at the locked-part f_L: 1.45 / 0.60 / 12.46 % | schematic and model, loop bench in the CI run of 0f6b612 on the committed characterisation |
-| transistor loop, tt / slow / fast | 16 cycles in every reference period in both decks at every corner; sign errors 0 at tt and fast against the run's own lock point, not decided at slow (the step deck's 8 edges after the step are too short for its lock point fit) | schematic, every analog block as transistors, RTL in d_cosim (loop bench, CI run of 0f6b612) |
-| power, weak locked, tt | 43.37 mW of both supplies with the logic's estimate (Yosys cell counts at 100 MHz) and a 0.15 mW monitor idle budget | schematic, weak locked deck of the loop bench (CI run of 0f6b612) |
-| counter, tt / slow / fast | count_error 0 / 0 / 1: r0 and r4 exact at tt and slow, 280 for 280 at 14.0 GHz at slow, fast r4 exact and r0 257 for 256 | schematic, the model bench's counter decks (CI run of 0f6b612) |
+| tuning range, tt / slow / fast | 11.85 to 14.32 / 11.34 to 13.79 / 12.41 to 14.84 GHz | schematic, osc bench (CI run of 9ffa979; the same figures in the make plant run of 513099a) |
+| least coarse band overlap, tt / slow / fast | 128.9 / 85.7 / 176.8 % | schematic, same run |
+| largest fine step, tt / slow / fast | 0.825 / 0.713 / 0.876 MHz (static runs at code and code + 1) | schematic, same run |
+| fine range in coarse steps, tt / slow / fast | 2.55 / 2.17 / 3.04 | schematic, same run |
+| calibrated amp code and swing a side, tt / slow / fast | 1, 0.422 V / 6, 0.429 V / 0, 0.420 V (ampdet's trip about 0.44 V a side) | schematic, same run, calibrated by ampdet |
+| largest HBT Vce, every osc run, top band included, tt / slow / fast | 1.416 / 1.490 / 1.417 V (slow 10 mV under the limit, at code 6 in the top band) | schematic, same run |
+| largest LV MOS terminal voltage, every osc run, tt / slow / fast | 1.244 / 1.245 / 1.291 V | schematic, same run |
+| load shift, div8buf's gate open against shut, tt / slow / fast | 0.150 / 0.283 / 0.061 fine steps | schematic, same run |
+| f_L by Adler's relation, strong, tt / slow / fast | 17.825 / 11.357 / 18.179 MHz (the locked part of injpair's current at f0, fitted over a span of phase) | schematic, adler.py in the make plant run of 513099a, committed in tests/cases/plant |
+| weak f_L at the table's weak_sel, tt / slow / fast | 2.819 / 3.322 / 3.376 MHz at weak_sel 3 / 0 / 3 (codes 1 / 6 / 0; slow and fast over 3.3 MHz, pending) | schematic, same run |
+| elflop's turns against each strength's null, tt / slow / fast | strong: centre 5.56 / 12.38 / 8.22 ps late, half-width 0.00 / 1.15 / 0.60 ps; weak: centre 2.12 ps / refused (its late turn past a quarter period) / 3.18 ps late, half-width 5.11 / - / 5.38 ps (P8, pending) | schematic, turn runs in the make plant run of 513099a |
+| strong step settling, tt / slow / fast | 8.663 / 13.728 / 7.915 ns on transistors (40 cycles after a 10 ps step) against the model's recursion at the locked-part f_L: 1.94 / 0.26 / 11.29 % | schematic and model, loop bench in the CI run of 9ffa979 on the committed characterisation |
+| settling run, tt / slow / fast | not locked, residual detuning 5.607 / not run (weak turns refused) / 10.612 MHz | behavioural blocks fitted at the corner with the measured turns, RTL in d_cosim (loop bench, CI run of 9ffa979) |
+| transistor loop, tt / slow / fast | 16 cycles in every reference period in both decks at every corner; sign errors 0 / 0 / 0 against the run's own lock point (the step fit with the characterisation's settling constant held) | schematic, every analog block as transistors, RTL in d_cosim (loop bench, CI run of 9ffa979) |
+| power, weak locked, tt | 43.19 mW of both supplies with the logic's estimate (Yosys cell counts at 100 MHz) and a 0.15 mW monitor idle budget (slow 37.12, fast 45.43 mW) | schematic, weak locked deck of the loop bench (CI run of 9ffa979) |
+| counter, tt / slow / fast | count_error 0 / 1 / 1 | schematic, the model bench's counter decks (CI run of 9ffa979) |
 | div8 and div8buf currents, tt | div8 10.72 mA counting, 1.97 mA off (chained counter bench, earlier div8buf); div8buf 1.087 mA gate shut, 1.338 mA open (0.867 / 1.125 at slow, 1.125 / 1.333 at fast; over its 1.0 mA budget at tt and fast) | schematic, div8 bench design runs of div8buf 93c6bd9 |
-| lock time from power-up, worst over 12.48 to 13.12 GHz, tt / slow / fast | 3.103 / 2.964 / 3.090 us, count errors -1, 0, +1 | model bench on the committed characterisation, RTL in cocotb (CI run of 0f6b612) |
-| integrated jitter 10 kHz to 100 MHz, tt | 0.220 ps rms; not counted: the locked-mode tracking wander, the bank control lines, the supplies | estimate from device noise: ISF of charge kicks, .noise at frozen bias points, the slow sources' flicker by their pushing (model bench, CI run of 0f6b612) |
+| lock time from power-up, worst over 12.48 to 13.12 GHz, tt / slow / fast | 3.108 / 2.977 / 3.068 us, count errors -1, 0, +1 (the plant model's dead band derived from the pulse width, not the measured turns) | model bench on the committed characterisation, RTL in cocotb (CI run of 9ffa979) |
+| integrated jitter 10 kHz to 100 MHz, tt | 0.225 ps rms; not counted: the locked-mode tracking wander, the bank control lines, the supplies | estimate from device noise: ISF of charge kicks, .noise at frozen bias points, the slow sources' flicker by their pushing (model bench, CI run of 9ffa979) |
 | pulse width tau, tt / slow / fast | 42.37 / 42.16 / 43.88 ps | schematic, benches/inj/pulsegen.cir |
 | refmon time-out, tt / slow / fast | 51.4 / 63.2 / 41.6 ns | schematic, refmon alone (earlier revision) |
 | count window, tt | exactly 64 and 128 reference cycles | schematic, winsync bench |
@@ -142,12 +145,12 @@ in doc/crossings/qdiv.md and lanebuf.md.
 | figure | value | run |
 |---|---|---|
 | division ratio | 2 at every corner, crossing and sample: each output cycle holds 2 rising tank crossings | schematic, qdiv and lane benches (every run named here) |
-| quadrature error, tt / slow / fast | 0.245 / 0.334 / 0.044 deg, worst of 12.48, 12.8 and 13.12 GHz | schematic, qdiv bench (qdiv_samples2 nominal, qdiv_slow3, qdiv_fast2) |
+| quadrature error, tt / slow / fast | 0.248 / 0.342 / 0.041 deg, worst of 12.48, 12.8 and 13.12 GHz | schematic, qdiv bench in the CI run of 9ffa979 (cells of that commit) |
 | quadrature error, four crossings | 0.07 to 0.37 deg | schematic, qdiv bench (crossings/qdiv) |
-| quadrature error, 20 mismatch samples at tt | 0.168 to 0.965 deg on 19 samples; 1.589 deg on sample 17, over the 1.5 deg limit (missed; signoff/pending, quad_error) | schematic, qdiv bench, 12.8 GHz deck (qdiv_samples2) |
+| quadrature error, 20 mismatch samples at tt | 0.171 to 1.603 deg, sample 17 the one over the 1.5 deg limit (missed; signoff/pending, quad_error); sigma 0.358 deg in a run of the same cells (build/wip/lead/qdiv_s20, 1.609 deg there) | schematic, qdiv bench, 12.8 GHz deck, CI run of 9ffa979; earlier cells 0.168 to 1.589 deg (qdiv_samples2) |
 | lane duty, tt / slow / fast | 49.998 to 50.002 % | schematic, lane bench (lane_samples nominal, lane_corners) |
 | lane duty, four crossings | 50.00 % within 0.003 % | schematic, lane bench (crossings/lane) |
-| lane duty, 20 mismatch samples at tt | 49.259 to 50.741 % | schematic, lane bench (lane_samples) |
+| lane duty, 20 mismatch samples at tt | 49.261 to 50.739 % | schematic, lane bench in the CI run of 9ffa979 |
 | single-ended duty, for information | 51.0 to 51.7 % at the corners and crossings; 50.49 to 51.97 % over the 20 samples | schematic, lane bench (lane_samples, lane_corners, crossings/lane) |
 | lane swing a side | 0.36 V at tt, 0.33 slow, 0.32 fast; lowest 0.242 V at the ss -40 C crossing | schematic, lane bench (lane_samples nominal, lane_corners, crossings/lane) |
 | divider's own frequency at I, still clock | 14.05 GHz at tt, 18.69 at fast; stands still at slow | schematic, qdiv bench, quiet deck (qdiv_samples2 nominal, qdiv_slow3, qdiv_fast2) |

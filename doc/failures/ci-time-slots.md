@@ -78,3 +78,8 @@ the longest chain, ran at a quarter of a core; 50 minutes in, the osc and
 model benches' processes were set to nice 5 by hand, and the osc bench now
 does it itself. Not yet done: fewer CPU minutes (the osc bench's band runs,
 the step run's twin, the counter decks), which is what 60 minutes needs.
+
+Fifth look: .ci/run on a clean clone of 9ffa979 took 69 minutes (sign-off
+66) with no change to the slots: the loop bench's settling run was not
+made at slow (its weak turns refused), the osc bench ran at nice 5 from
+the start, and no deck was shortened. Still over the 60 minutes (ci_time).

@@ -32,3 +32,29 @@ residual detuning 7.758 MHz, lock never high. The same run with the
 overlap read as a band of both low gives the same figures; with the strong
 turns moved by hand onto the null (a design variant) it reaches fine 50,
 0.289 MHz, and the lock is refused as the phase leaves its window.
+
+## At every corner, and the loop on the measured bands
+
+The make plant run of 513099a (schematic; the turn runs beside Adler's
+runs and the step run at the characterisation's codes, about 1630 s CPU
+each) reads the strong turns at +5.56 / +5.56 ps (tt), +11.23 / +13.52 ps
+(slow) and +7.62 / +8.82 ps (fast) after the strong null: offsets 5.56 /
+12.38 / 8.22 ps, half-widths 0.00 / 1.15 / 0.60 ps. The weak turns lie at
+-2.99 / +7.23 ps (tt) and -2.20 / +8.57 ps (fast) about the weak null. At
+slow the weak turn run was refused: read from its record, early turns
+about 9.3 ps and late about 23.7 ps after the weak null (14.26 ps after
+the weak pulse centre), the late turn past the quarter period in which
+the measurement looks; the characterisation records the refusal
+(benches/loop/run.py measure_turns) and the settling run is not made at
+slow.
+
+The loop bench on these characterisations (design runs
+build/wip/lead/verify/loop_<corner>, settling run with the RTL in
+d_cosim): locked 0 at tt (residual 5.607 MHz) and fast (10.612 MHz), no
+settling run at slow. The transistor decks are unchanged by the bands:
+count 0 and sign errors 0 at every corner.
+
+Fix, not made: the strobes placed on each strength's null with a strong
+dead band of a few ps (finding P8: strobe gates as replicas of the
+pulse's NOR stage, so that the strobes track the pulse over corners),
+then make plant.
