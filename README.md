@@ -48,7 +48,12 @@ several MHz off and weak injection slips there (loop_turn_phases,
 inj_turn_phases and pulsegen_strobe_centre in `signoff/pending`; the fix
 is finding P8). Until this revision the settling run took a dead band
 derived from the pulse width and centred on the null, and locked at every
-corner on it.
+corner on it. Design runs after that CI run found that the turn runs take
+their pulse centre with the tank about 27 ps off the null, which makes the
+measured bands later than the circuit's by about 4.1 / 8.4 / 2.5 ps;
+against the reference edge the strong zero lies +1.0 to +2.2 ps late of
+the null at tt, still with no dead band (doc/failures/elflop-strong-band-late.md,
+third look). Both the measurement and the strobes are open.
 
 | row | limit | tt / slow / fast | run | kind |
 |---|---|---|---|---|

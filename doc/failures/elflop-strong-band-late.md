@@ -58,3 +58,48 @@ Fix, not made: the strobes placed on each strength's null with a strong
 dead band of a few ps (finding P8: strobe gates as replicas of the
 pulse's NOR stage, so that the strobes track the pulse over corners),
 then make plant.
+
+## Third look: the turn runs' reference, and a trim trial at tt
+
+Design runs at tt (schematic, inj.cir at the turn run's codes with
+internal nodes saved, and pulsegen.cir; a helper's worktree,
+build/wip/strobes there, not committed) found most of the strong band's
+lateness at tt in the measurement, not the circuit. turns_from_turn_run
+(benches/inj/run.py) takes the pulse centre from the turn run's two pulsed
+periods, where the tank sits about 27 ps off the null; the pulse centre
+moves with the tank's phase (the tank couples into the pulse lines through
+injpair, 0.13 to 0.3 ps a ps), so it reads 104.91 ps after the reference
+edge there against 108.99 ps at the end of the step run and 109.13 ps at
+the end of adler's strong run: 4.1 ps early at tt, and in the plant
+records 8.4 ps at slow and 2.5 ps at fast. Against the reference edge the
+strong turns lie +1.0 to +2.2 ps after the strong null at tt (pulses off
+and on), about +3.3 ps at slow and +5.7 ps at fast, half-width about 0;
+the weak band at tt lies about 1.1 ps early of its null, half-width 5.1
+to 6.1 ps. So the settling runs of the CI run of 9ffa979 took bands made
+later by that error; the loop rows stay pending until the turns are
+measured against the reference edge (or the pulse delay of the locked
+runs) and the plant is made again.
+
+In the chip the strong strobe centre lies +0.2 ps after the locked pulse
+centre; pulsegen's bench reads +2.53 ps with no tank on injpair. The
+strong band's zero width is set by the strong-only lead trim (MC7/MC8,
+4.5 um), which brings the effective strobe spacing to T0/2. elflop's
+replica path cancels qdiv's 11.3 ps delay to within 0.4 to 1.1 ps; its
+flops' clock through the level shift is slow (0.12 V 20 ps after its
+crossing), so near a turn the decisions stay balanced for 30 to 40 ps and
+two runs' first periods disagreed with the drift's turn by 2.5 ps or more.
+
+A trims-only pulsegen trial (MC7/MC8 moved from the lead to the trail
+strobe lines at 2.5 um; new weak-only lead trims MC13/MC14 of 4 um, gate
+on the lead lines, channel on weak_bar; MC11/MC12 from 14 to 13 um; tails
+and power unchanged) read at tt, against the reference edge: strong
+centre +0.51 / +1.44 ps (pulses off / on), half-width 2.85 / 3.00 ps;
+weak centre +0.43 / +0.61 ps, half-width 4.24 / 4.41 ps. Trims shift the
+strobes by a fixed amount and do not track: about +2.5 ps at slow and +5
+ps at fast would remain (estimate, not run). Not taken into the cells:
+the trial ran at tt only and the characterisation was not made on it.
+
+Next: the turns and the null referred to the reference edge (or the
+locked runs' pulse delay), strobe gates as replicas of the NOR stage
+(P8) so that the strobes track the pulse, a sharper clock in elflop's
+flops, then make plant and the turn runs at every corner.
