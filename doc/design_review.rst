@@ -444,7 +444,7 @@ gives each finding, its fix, the test or run that covers it and its state.
      - The settling run takes the measured weak f_L and the turn phases
        measured on transistors in each strength.
      - Loop bench settling run at every corner.
-     - partly: make plant's inj mode runs elflop's turn runs in both strengths beside Adler's runs and the step run, the characterisation holds each strength's turns against its own null, and the settling run takes them with adler.py's weak f_L (benches/loop/run.py, tests/test_turns.py); on them the loop does not lock: the strong turns lie 5.56 / 12.38 / 8.22 ps after the strong null with half-widths 0.00 / 1.15 / 0.60 ps, the weak turn run at slow is refused (its late turn past a quarter period), and the CI run of 9ffa979 reads locked 0 at tt and fast (residual 5.607 and 10.612 MHz), no settling run at slow (lock_typical, lock_corners, residual_detuning pending); the fix is P8; the model bench's lock time and the logic bench still take the derived dead band
+     - partly: make plant's inj mode runs elflop's turn runs in both strengths beside Adler's runs and the step run, the characterisation holds each strength's turns against its own null, and the settling run takes them with adler.py's weak f_L (benches/loop/run.py, tests/test_turns.py); on them the CI run of 9ffa979 reads locked 0 at tt and fast (residual 5.607 and 10.612 MHz) and no settling run at slow, whose weak turn run was refused (lock_typical, lock_corners, residual_detuning pending); the turn runs' reference makes the bands later than the circuit's by about 4.1 / 8.4 / 2.5 ps (found after that run, inj_turn_phases), so the measurement is mended first, then P8; the model bench's lock time and the logic bench still take the derived dead band
    * - P3
      - The spur was measured at the free-running code nearest 12.8 GHz, not
        at the code locked mode holds, on one side at tt only.
@@ -494,7 +494,7 @@ gives each finding, its fix, the test or run that covers it and its state.
      - Strobe gates as replicas of the pulse's NOR stage, symmetric weak
        widening, identical injpair slices that all conduct.
      - elflop bench and the turn-phase runs in each strength.
-     - open, now measured at every corner: the turn runs in the make plant run of 513099a put the strong dead band's centre 5.56 / 12.38 / 8.22 ps after the strong null (half-widths 0.00 / 1.15 / 0.60 ps) and the weak one 2.12 / refused / 3.18 ps after the weak null (doc/failures/elflop-strong-band-late.md); not revised (pulsegen_strobe_centre, inj_turn_phases); the loop does not lock on these bands (P2)
+     - open, measured at every corner: the turn runs in the make plant run of 513099a put the strong dead band's centre 5.56 / 12.38 / 8.22 ps after the strong null (half-widths 0.00 / 1.15 / 0.60 ps) and the weak one 2.12 / refused / 3.18 ps after the weak null; design runs at tt found the turn runs' pulse centre 4.1 ps early (8.4 at slow, 2.5 at fast, from the plant records), and against the reference edge the strong zero lies +1.0 to +2.2 ps late at tt with no dead band; a trims-only pulsegen trial at tt gave +0.5 ps and a 2.85 ps half-width, not taken (doc/failures/elflop-strong-band-late.md); strobe replicas not built (pulsegen_strobe_centre, inj_turn_phases)
    * - P9
      - The power row was taken in strong injection without the logic and
        the monitor; div8 drew 1.93 mA disabled and each lanebuf 3.81 mA.
