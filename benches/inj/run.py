@@ -632,18 +632,7 @@ def probe_errors(setup, items, amp, wsel):
 
     items: [(name, coarse, fine)]; each run holds weak pulses for
     PROBE_PERIODS from SIDE_START, as the side and turn runs start."""
-    runs = [(name, "inj.cir", run_params(setup, coarse, fine, amp, wsel, inject=1, pulses=1,
-                                         weak_before=1, ref_start=SIDE_START,
-                                         t_stop=SIDE_START + (PROBE_PERIODS + 0.4) * T_REF))
-            for name, coarse, fine in items]
-    results = setup.simulate(runs, minutes=15)
-    out = {}
-    for name, _, _ in runs:
-        record = read_record(results[name][0])
-        centres, _ = pulse_centres(record["time"], record["pulse"], least=PROBE_PERIODS)
-        tank = spurmeas.rising_crossings(record["time"], record["vd"])
-        out[name] = float(phase_errors(tank, centres[:1])[0])
-    return out
+    return strength_probes(setup, items, amp, wsel, "weak")
 
 
 def turn_run(setup, coarse, fine, amp, wsel, centre, first):

@@ -62,8 +62,8 @@ then make plant.
 ## Third look: the turn runs' reference, and a trim trial at tt
 
 Design runs at tt (schematic, inj.cir at the turn run's codes with
-internal nodes saved, and pulsegen.cir; a helper's worktree,
-build/wip/strobes there, not committed) found most of the strong band's
+internal nodes saved, and pulsegen.cir; in a separate checkout with
+trial cells, run folder build/wip/strobes, not kept) found most of the strong band's
 lateness at tt in the measurement, not the circuit. turns_from_turn_run
 (benches/inj/run.py) takes the pulse centre from the turn run's two pulsed
 periods, where the tank sits about 27 ps off the null; the pulse centre
@@ -89,11 +89,13 @@ flops' clock through the level shift is slow (0.12 V 20 ps after its
 crossing), so near a turn the decisions stay balanced for 30 to 40 ps and
 two runs' first periods disagreed with the drift's turn by 2.5 ps or more.
 
-A trims-only pulsegen trial (MC7/MC8 moved from the lead to the trail
-strobe lines at 2.5 um; new weak-only lead trims MC13/MC14 of 4 um, gate
-on the lead lines, channel on weak_bar; MC11/MC12 from 14 to 13 um; tails
-and power unchanged) read at tt, against the reference edge: strong
-centre +0.51 / +1.44 ps (pulses off / on), half-width 2.85 / 3.00 ps;
+A trims-only pulsegen trial (tails and power unchanged): the strong-only
+trims MC7/MC8 (4.5 um on the lead strobe lines in the committed cell)
+moved to the trail strobe lines at 2.5 um; a new pair of weak-only trims
+of 4 um, gate on the lead strobe lines, channel on weak_bar, as MC11/MC12
+are on the trail lines; MC11/MC12 from 14 to 13 um. At tt, against the
+reference edge: strong centre +0.51 / +1.44 ps (pulses off / on),
+half-width 2.85 / 3.00 ps;
 weak centre +0.43 / +0.61 ps, half-width 4.24 / 4.41 ps. Trims shift the
 strobes by a fixed amount and do not track: about +2.5 ps at slow and +5
 ps at fast would remain (estimate, not run). Not taken into the cells:
