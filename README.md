@@ -75,8 +75,8 @@ third look). Both the measurement and the strobes are open.
 | jitter (stretch 1.0 ps) | at most 1.5 ps | 0.225 ps at tt, an estimate from device noise; not counted: the locked-mode tracking wander, the bank control lines, the supplies | model bench, CI run of 9ffa979 | model on schematic block runs |
 | lock_time | at most 4 us | 3.108 / 2.977 / 3.068 us (the plant model's dead band still derived from the pulse width) | model bench, CI run of 9ffa979 (characterisation) | model and RTL |
 | counter | at most 1 count | 0 / 1 / 1 | model bench's counter decks, CI run of 9ffa979 | schematic |
-| lock_typical, lock_corners | 1 | 0 / not measured / 0 (slow: its weak turn run refused; pending) | loop bench settling run, CI run of 9ffa979 | behavioural blocks fitted at the corner, measured turns, RTL |
-| residual_detuning | at most 8 MHz | 5.607 / not measured / 10.612 MHz (pending) | loop bench settling run, CI run of 9ffa979 | behavioural blocks fitted at the corner, measured turns, RTL |
+| lock_typical, lock_corners | 1 | 0 / fails / 0 (slow: lock lost at the strong-to-weak hand-over; the settling run not made, its weak turn run refused; pending) | loop bench settling run, CI run of 9ffa979 | behavioural blocks fitted at the corner, measured turns, RTL |
+| residual_detuning | at most 8 MHz | 5.607 / fails (lock lost at the hand-over; not run) / 10.612 MHz (pending) | loop bench settling run, CI run of 9ffa979 | behavioural blocks fitted at the corner, measured turns, RTL |
 | lock_count | 0 | 0 / 0 / 0 | loop bench transistor decks, CI run of 9ffa979 | schematic, every analog block as transistors, RTL in d_cosim |
 | lock_sign | 0 | 0 / 0 / 0, against the run's own lock point (the step fit with the characterisation's settling constant held) | loop bench transistor decks, CI run of 9ffa979 | schematic, every analog block as transistors, RTL in d_cosim |
 | power | at most 50 mW | 43.19 mW at tt, weak locked, logic estimate and monitor budget counted | loop bench weak deck, CI run of 9ffa979 | schematic and estimate |

@@ -106,7 +106,7 @@ committed cells, at the typical corner unless stated.
 | weak f_L at the table's weak_sel, tt / slow / fast | 2.819 / 3.322 / 3.376 MHz at weak_sel 3 / 0 / 3 (codes 1 / 6 / 0; slow and fast over 3.3 MHz, pending) | schematic, same run |
 | elflop's turns against each strength's null, tt / slow / fast | strong: centre 5.56 / 12.38 / 8.22 ps late, half-width 0.00 / 1.15 / 0.60 ps; weak: centre 2.12 ps / refused (its late turn past a quarter period) / 3.18 ps late, half-width 5.11 / - / 5.38 ps (P8, pending) | schematic, turn runs in the make plant run of 513099a |
 | strong step settling, tt / slow / fast | 8.663 / 13.728 / 7.915 ns on transistors (40 cycles after a 10 ps step) against the model's recursion at the locked-part f_L: 1.94 / 0.26 / 11.29 % | schematic and model, loop bench in the CI run of 9ffa979 on the committed characterisation |
-| settling run, tt / slow / fast | not locked, residual detuning 5.607 / not run (weak turns refused) / 10.612 MHz | behavioural blocks fitted at the corner with the measured turns, RTL in d_cosim (loop bench, CI run of 9ffa979) |
+| settling run, tt / slow / fast | not locked, residual detuning 5.607 / not run (weak turns refused; lock fails at slow, lost at the strong-to-weak hand-over, pending) / 10.612 MHz | behavioural blocks fitted at the corner with the measured turns, RTL in d_cosim (loop bench, CI run of 9ffa979) |
 | transistor loop, tt / slow / fast | 16 cycles in every reference period in both decks at every corner; sign errors 0 / 0 / 0 against the run's own lock point (the step fit with the characterisation's settling constant held) | schematic, every analog block as transistors, RTL in d_cosim (loop bench, CI run of 9ffa979) |
 | power, weak locked, tt | 43.19 mW of both supplies with the logic's estimate (Yosys cell counts at 100 MHz) and a 0.15 mW monitor idle budget (slow 37.12, fast 45.43 mW) | schematic, weak locked deck of the loop bench (CI run of 9ffa979) |
 | counter, tt / slow / fast | count_error 0 / 1 / 1 | schematic, the model bench's counter decks (CI run of 9ffa979) |
@@ -132,7 +132,13 @@ differential crossings, where its receiver switches. It is given as d and
 single-ended duty, each output against the midpoint of its own swing, is
 given for information only. The quadrature error is the largest departure
 from 90 degrees among the four quarter periods between the differential
-crossings of I and Q at qdiv's outputs.
+crossings of I and Q at qdiv's outputs. At the lane outputs (ck0 - ck180
+against ck90 - ck270), where a user takes the clocks, the quadrature error
+includes both lanebufs' mismatch besides qdiv's error, so under mismatch it
+is larger than at qdiv's outputs, and it is not specified: the qdiv bench
+prints it for information (nominal devices 0.274 / 0.458 / 0.057 deg at
+tt / slow / fast; qdiv_samples2 nominal, qdiv_slow3, qdiv_fast2), and no
+figure under mismatch is recorded.
 
 The output clocks' figures are in the following table. All are from the
 schematic, qdiv and both lanebufs on the corner's tank with the core's
