@@ -441,10 +441,11 @@ def test_a_strong_run_that_slips_is_refused(monkeypatch, offset):
     centres = (np.arange(periods) + 0.5) * T_REF
     swing = 0.4 * np.sin(2 * math.pi * (F0 + offset / T_REF) * time)
     pulse = sum(np.where(np.abs(time - c) < 20e-12, 1.0, -1.0) + 1.0 for c in centres) - 1.0
+    ref = np.where((time - T_REF / 2 + 109e-12) % T_REF < T_REF / 2, 1.2, 0.0)
     record = {"time": time, "tp": 0.9 + swing / 2, "tn": 0.9 - swing / 2, "pulse": pulse,
-              "weak": np.full_like(time, 1.2)}
+              "weak": np.full_like(time, 1.2), "ref": ref}
     monkeypatch.setattr(adler, "span_strength", lambda *a, **k: {
-        "angles": [0.0] * periods, "settled_angle": 0.0})
+        "angles": [0.0] * periods, "settled_angle": 0.0, "phase": math.pi})
     if offset:
         with pytest.raises(SimulationError, match="slips"):
             adler.span_figures(record, 1.2, 0, periods, False)
@@ -452,6 +453,105 @@ def test_a_strong_run_that_slips_is_refused(monkeypatch, offset):
         assert sorted(set(counts)) == [16, 17] and sum(counts) == 16 * periods + 2
     else:
         assert adler.span_figures(record, 1.2, 0, periods, False)["counts"] == [16] * periods
+
+
+def locked_record(delay, lag, periods=12, step=0.25e-12):
+    """A locked run's record: the reference edge `delay` before each pulse
+    centre (centres at (k + 1/2) T_ref), the tank crossing `lag` after it."""
+    time = np.arange(0, (periods + 1) * T_REF, step)
+    centres = (np.arange(periods) + 0.5) * T_REF
+    swing = 0.4 * np.sin(2 * math.pi * F0 * (time - lag))
+    pulse = sum(np.where(np.abs(time - c) < 20e-12, 1.0, -1.0) + 1.0 for c in centres) - 1.0
+    # 20 ps ramps, so that the edges' crossings lie on their instants
+    u = (time - T_REF / 2 + delay + T_REF / 4) % T_REF - T_REF / 4
+    ref = 1.2 * (np.clip(0.5 + u / 20e-12, 0.0, 1.0)
+                 * np.clip(0.5 - (u - T_REF / 2) / 20e-12, 0.0, 1.0))
+    return {"time": time, "tp": 0.9 + swing / 2, "tn": 0.9 - swing / 2, "pulse": pulse,
+            "weak": np.full_like(time, 1.2), "ref": ref}
+
+
+@pytest.mark.parametrize("delay, lag, turn", [(109e-12, 5e-12, -0.1), (104e-12, -7e-12, 0.3)])
+def test_null_against_the_reference_edge_known_answer(monkeypatch, delay, lag, turn):
+    # the locked current `turn` rad off opposite the swing: the null lies
+    # -turn / w0 from the settled crossing (spurplan.current_null), and the
+    # pulse centre `delay` after the reference edge
+    periods = 12
+    monkeypatch.setattr(adler, "span_strength", lambda *a, **k: {
+        "angles": [0.0] * periods, "settled_angle": 0.0, "phase": math.pi + turn})
+    figures = adler.span_figures(locked_record(delay, lag), 1.2, 0, periods, False)
+    w0 = 2 * math.pi * F0
+    # within 0.1 ps (the pulse's square edges on the time grid); the turn's
+    # sign or a factor 2 moves the null by 1.2 ps or more
+    assert figures["settled_error"] == pytest.approx(lag, abs=0.1e-12)
+    assert figures["pulse_delay"] == pytest.approx(delay, abs=0.1e-12)
+    assert figures["null"] == pytest.approx(lag - turn / w0, abs=0.1e-12)
+    assert figures["null_delay"] == pytest.approx(delay + lag - turn / w0, abs=0.1e-12)
+    assert figures["null_delay"] == pytest.approx(figures["pulse_delay"] + figures["null"],
+                                                  abs=1e-18)
+
+
+def test_reference_delays_refuse_a_pulse_without_its_edge():
+    edges = np.array([1e-9, 1e-9 + T_REF])
+    assert adler.reference_delays(edges, edges + 100e-12) == pytest.approx([100e-12] * 2)
+    with pytest.raises(ValueError):
+        adler.reference_delays(edges, np.array([0.5e-9]))           # before the first edge
+    with pytest.raises(ValueError):
+        adler.reference_delays(edges[:1], np.array([1e-9 + 1.2 * T_REF]))   # an edge missing
+    with pytest.raises(ValueError):
+        adler.reference_delays(np.array([]), np.array([1e-9]))
+
+
+# ---- free-running shift under each strength ----------------------------------------
+# The span record with the pair's idle capacitance drawing its current
+# everywhere; the idle fit itself has its own test above, so here it is
+# given. A smaller idle capacitance and a different conducting quadrature
+# under weak give a known step.
+
+def free_figures(monkeypatch, c_idle, admit):
+    w0 = 2 * math.pi * F0
+    idle = complex(5e-6, w0 * c_idle)
+    record, centres = span_record(admit=admit)
+    v = 0.5 * (record["tp"] - record["tn"])
+    extra = idle.real * v + c_idle * np.gradient(v, record["time"])      # a side
+    record = dict(record, ic_p=record["ic_p"] + extra, ic_n=record["ic_n"] - extra)
+    monkeypatch.setattr(adler, "window_idle", lambda *a, **k: idle)
+    # the span record's phase follows no Adler relation: its settled phase
+    # given (the shifts take none)
+    monkeypatch.setattr(adler, "settle", lambda *a, **k: {
+        "angle": 0.0, "v": 0.42, "least_drift": 0.0, "adler_ratio": 1.0, "drift_rms": 0.0})
+    return adler.span_strength(record, centres, 0, 16)
+
+
+def test_free_shift_and_weak_step_known_answer(monkeypatch):
+    w0 = 2 * math.pi * F0
+    strong = free_figures(monkeypatch, 7.45e-15, ADMIT)                  # 80 uS quadrature
+    weak = free_figures(monkeypatch, 6.95e-15, complex(20e-6, -30e-6))
+    # -B / (4 pi C): 7.45 fF lowers the tank by f0 7.45 / (2 618.4) = 77.1 MHz
+    assert strong["idle_detuning"] == pytest.approx(-F0 * 7.45e-15 / (2 * C_SIDE), rel=2e-3)
+    assert strong["detuning"] == pytest.approx(-80e-6 / (4 * math.pi * C_SIDE), rel=0.02)
+    for f in (strong, weak):
+        assert f["free_shift"] == pytest.approx(f["idle_detuning"] + f["detuning"], abs=1.0)
+    step = adler.free_step({"strong": dict(strong, null_delay=127e-12),
+                            "weak": dict(weak, null_delay=132e-12)})
+    known = (F0 * 0.5e-15 / (2 * C_SIDE)                      # 0.5 fF less idle: +5.17 MHz
+             + (80e-6 + 30e-6) / (4 * math.pi * C_SIDE))      # conducting: +14.2 MHz
+    assert known == pytest.approx(19.3e6, rel=0.01)
+    assert step["weak_step"] == pytest.approx(known, rel=0.02)       # catches a factor 2, a sign
+    assert step["null_gap"] == pytest.approx(5e-12, abs=1e-18)
+    # the strengths exchanged: the step's sign turns
+    swapped = adler.free_step({"strong": dict(weak, null_delay=132e-12),
+                               "weak": dict(strong, null_delay=127e-12)})
+    assert swapped["weak_step"] == pytest.approx(-known, rel=0.02)
+    assert swapped["null_gap"] == pytest.approx(-5e-12, abs=1e-18)
+    # the gap within half a tank period: a null one tank cycle on reads the same
+    wrapped = adler.free_step({"strong": dict(strong, null_delay=127e-12),
+                               "weak": dict(weak, null_delay=132e-12 + 1 / F0)})
+    assert wrapped["null_gap"] == pytest.approx(5e-12, abs=1e-16)
+    with pytest.raises(ValueError):
+        adler.free_step({"strong": dict(strong, null_delay=float("nan")),
+                         "weak": dict(weak, null_delay=132e-12)})
+    with pytest.raises(KeyError):
+        adler.free_step({"strong": dict(strong, null_delay=127e-12), "weak": {"free_shift": 1.0}})
 
 
 def test_start_after_places_the_first_pulse():

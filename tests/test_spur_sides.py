@@ -66,7 +66,13 @@ def turn_record(early_at=-6e-12, late_at=3e-12, rate=-1.1e-12, start_error=25e-1
     time = np.arange(0.0, START + (periods + 0.4) * T_REF, DT)
     k = np.floor((time - START) / T_REF)
     local = time - START - k * T_REF
-    ref = np.where((time >= START) & (local < T_REF / 2), 1.2, 0.0)
+    # reference edges 20 ps linear ramps centred on START + k T_REF (rising)
+    # and half a period later (falling), so that their crossings lie on
+    # those instants, not on the sampling grid
+    u = (time - START + T_REF / 4) % T_REF - T_REF / 4
+    ref = 1.2 * (np.clip(0.5 + u / 20e-12, 0.0, 1.0)
+                 * np.clip(0.5 - (u - T_REF / 2) / 20e-12, 0.0, 1.0))
+    ref = np.where(time >= START - 10e-12, ref, 0.0)
     error = start_error + rate * (time - START - DELAY) / T_REF
     vd = 0.8 * np.sin(2 * math.pi * (time - START - DELAY - error) / T_OSC)
     on = (time >= START) & (k < pulsed)

@@ -2,8 +2,9 @@
 # test_turns.py                  turn phases into the settling run
 # =============================================================================
 # The characterisation holds elflop's turns in each strength against that
-# strength's null; the settling run takes each strength's offset and
-# half-width from them, and the loop bench refuses a file without them.
+# strength's null, both against the reference edge; the settling run takes
+# each strength's offset and half-width from them, and the loop bench
+# refuses a file without them.
 
 import json
 import math
@@ -19,7 +20,7 @@ ROOT = TESTS.parent
 sys.path.insert(0, str(TESTS))
 sys.path.insert(0, str(ROOT / "benches" / "loop"))
 
-from test_spur_sides import turn_record, bench as inj  # noqa: E402
+from test_spur_sides import turn_record, bench as inj, DELAY, START, T_REF  # noqa: E402
 import run as loop_run  # noqa: E402
 import settling  # noqa: E402
 from spice import SimulationError  # noqa: E402
@@ -31,14 +32,24 @@ INJECTION = {"f_lock": 11.68e6, "gain": 0.0917, "tau_step": 12.995e-9,
              "settled_error": 15.1e-12, "dead_band": 1.65e-12, "swing": 0.42}
 CURVE = np.array([-1.5e-3, -0.708e6, 12.83e9])
 # phase pi: the locked current opposite the swing, so each null is the
-# settled error itself (spurplan.current_null)
-STRENGTHS = {"strong": {"f_lock": 11.2e6, "i_f0": 38e-6, "v": 0.43, "c": 618.4e-15,
-                        "phase": math.pi, "settled_error": 2 * PS},
-             "weak": {"f_lock": 2.9e6, "i_f0": 9.6e-6, "v": 0.42, "c": 618.4e-15,
-                      "phase": math.pi, "settled_error": 0.0}}
-# turns as errors after the pulse centre: strong -1 and +3 ps about its null
-# at 2 ps (offset -1, half-width 2); weak -0.4 and +10.8 ps about 0 (offset
-# +5.2, half-width 5.6)
+# settled error itself (spurplan.current_null); adler.py's locked runs put
+# the pulse centre DELAY after the reference edge, as the turn records do
+LOCKED_DELAY = DELAY
+
+
+def adler_figures(f_lock, i_f0, v, settled, idle_mhz, conducting_mhz, delay=LOCKED_DELAY):
+    return {"f_lock": f_lock, "i_f0": i_f0, "v": v, "c": 618.4e-15, "phase": math.pi,
+            "settled_error": settled, "pulse_delay": delay, "null": settled,
+            "null_delay": delay + settled, "idle_detuning": idle_mhz * 1e6,
+            "detuning": conducting_mhz * 1e6, "free_shift": (idle_mhz + conducting_mhz) * 1e6}
+
+
+STRENGTHS = {"strong": adler_figures(11.2e6, 38e-6, 0.43, 2 * PS, -14.5, -1.2),
+             "weak": adler_figures(2.9e6, 9.6e-6, 0.42, 0.0, -9.8, -0.3)}
+WEAK_STEP = (-9.8 - 0.3 + 14.5 + 1.2) * 1e6         # +5.6 MHz: weak runs higher
+# turns as crossings after the pulse centre: strong -1 and +3 ps about its
+# null at 2 ps (offset -1, half-width 2); weak -0.4 and +10.8 ps about 0
+# (offset +5.2, half-width 5.6); against the reference edge DELAY later
 RECORDS = {"strong": dict(early_at=-1 * PS, late_at=3 * PS),
            "weak": dict(early_at=-0.4 * PS, late_at=10.8 * PS)}
 
@@ -56,10 +67,24 @@ def fake_inj(records):
     return module
 
 
-def measured(records=None):
+def measured(records=None, strengths=STRENGTHS):
     records = records or {s: turn_record(**RECORDS[s]) for s in RECORDS}
     runs = {s: (f"turns_{s}", s, 800.0) for s in RECORDS}
-    return loop_run.measure_turns(runs, STRENGTHS, fake_inj(records))
+    return loop_run.measure_turns(runs, strengths, fake_inj(records))
+
+
+def moved_pulses(record, shift):
+    """The record's pulsed periods with the pulse centre `shift` later (the
+    centre moves with the tank's phase: the turn run's pulsed periods sit
+    far off the null); the tank and decisions as they were."""
+    time = record["time"]
+    k = np.floor((time - START) / T_REF)
+    local = time - START - k * T_REF
+    on = (time >= START) & (k < 2)
+    centre = DELAY + shift
+    pulse = np.where(on, 0.3 * (np.tanh((local - centre + 21e-12) / 3e-12)
+                                - np.tanh((local - centre - 21e-12) / 3e-12)) - 0.3, -0.3)
+    return dict(record, pulse=pulse)
 
 
 def write(folder, setup, turns, digest="abc"):
@@ -84,14 +109,51 @@ def test_band_from_turns_known_answer():
 
 def test_turns_of_each_strength_about_its_own_null():
     turns = measured()
-    assert turns["strong"]["null"] == pytest.approx(2 * PS, abs=1e-18)
+    # the nulls against the reference edge: the locked pulse delay plus each
+    assert turns["strong"]["null"] == pytest.approx(DELAY + 2 * PS, abs=1e-18)
+    assert turns["weak"]["null"] == pytest.approx(DELAY, abs=1e-18)
+    assert turns["strong"]["pulse_delay"] == pytest.approx(DELAY, abs=1e-18)
     assert turns["strong"]["early_turn"] == pytest.approx(-3 * PS, abs=TOL)
     assert turns["strong"]["late_turn"] == pytest.approx(1 * PS, abs=TOL)
     assert turns["strong"]["offset"] == pytest.approx(-1 * PS, abs=TOL)
     assert turns["strong"]["half_width"] == pytest.approx(2 * PS, abs=TOL)
     assert turns["weak"]["offset"] == pytest.approx(5.2 * PS, abs=TOL)
     assert turns["weak"]["half_width"] == pytest.approx(5.6 * PS, abs=TOL)
-    assert turns["weak"]["pulse_delay"] == pytest.approx(110 * PS, abs=0.5 * PS)
+    assert turns["weak"]["turn_pulse_delay"] == pytest.approx(110 * PS, abs=0.5 * PS)
+
+
+@pytest.mark.parametrize("shift", [-4.1 * PS, -8.4 * PS, +2.5 * PS])
+def test_turns_do_not_move_with_the_turn_runs_pulse_centre(shift):
+    # the turn run's pulsed periods put the pulse centre `shift` off the
+    # locked runs'; the tank's crossings after the reference edge, and so the
+    # turns, are unchanged; read against that pulse centre (the earlier
+    # measure) every turn would move by -shift
+    records = {s: moved_pulses(turn_record(**RECORDS[s]), shift) for s in RECORDS}
+    plain, moved = measured(), measured(records)
+    for s in RECORDS:
+        assert moved[s]["turn_pulse_delay"] == pytest.approx(DELAY + shift, abs=0.3 * PS)
+        for key in ("early_turn", "late_turn", "offset", "half_width"):
+            assert moved[s][key] == pytest.approx(plain[s][key], abs=1e-15)
+    # the strong band (its turns stay inside the window either way)
+    old = inj.turns_from_turn_run(records["strong"], STRENGTHS["strong"]["null"])
+    assert old["offset"] - moved["strong"]["offset"] == pytest.approx(-shift, abs=TOL)
+    assert moved["strong"]["offset"] == pytest.approx(-1 * PS, abs=TOL)
+    assert moved["weak"]["offset"] == pytest.approx(5.2 * PS, abs=TOL)
+
+
+def test_turns_follow_the_locked_runs_pulse_delay():
+    # adler.py's locked run with its pulse centre 3 ps later: its null 3 ps
+    # later against the reference edge, every turn 3 ps earlier of it
+    later = {s: dict(STRENGTHS[s], pulse_delay=DELAY + 3 * PS,
+                     null_delay=STRENGTHS[s]["null_delay"] + 3 * PS) for s in RECORDS}
+    plain, moved = measured(), measured(strengths=later)
+    for s in RECORDS:
+        assert moved[s]["offset"] == pytest.approx(plain[s]["offset"] - 3 * PS, abs=TOL)
+        assert moved[s]["half_width"] == pytest.approx(plain[s]["half_width"], abs=TOL)
+    # a null that is not adler.py's settled error and angle: refused
+    garbled = dict(STRENGTHS, weak=dict(STRENGTHS["weak"], null=1 * PS))
+    with pytest.raises(SimulationError, match="null"):
+        measured(strengths=garbled)
 
 
 def test_settling_parameters_from_the_file(tmp_path):
@@ -134,7 +196,7 @@ def test_swapped_decisions_fail():
     record = turn_record(**RECORDS["weak"])
     record["early"], record["late"] = record["late"], record["early"]
     with pytest.raises(SimulationError, match="swapped"):
-        inj.strength_turns(record, 0.0)
+        inj.strength_turns(record, STRENGTHS["weak"]["null_delay"])
     records = {"strong": turn_record(**RECORDS["strong"]), "weak": record}
     turns = measured(records)
     assert "turns_weak" in turns["weak"]["refused"] and "swapped" in turns["weak"]["refused"]
@@ -234,6 +296,10 @@ def test_inj_mode_writes_both_strengths_turns(monkeypatch, tmp_path):
     monkeypatch.setattr(loop_run, "netlist_digest", lambda *_: "abc")
     loop_run.bench_inj(setup)
     data = json.loads((tmp_path / "characterisation.json").read_text())
+    assert data["turns"]["reference"] == "reference edge"
+    assert data["adler"]["weak_step"] == pytest.approx(WEAK_STEP, abs=1e-3)
+    assert data["adler"]["null_gap"] == pytest.approx(-2 * PS, abs=1e-18)
+    assert data["turns"]["strong"]["null"] == data["adler"]["strong"]["null_delay"]
     assert data["turns"]["weak"]["offset"] == pytest.approx(5.2 * PS, abs=TOL)
     assert data["turns"]["strong"]["half_width"] == pytest.approx(2 * PS, abs=TOL)
     assert data["turns"]["weak"]["run"] == "turns_weak"
@@ -271,3 +337,108 @@ def test_replay_takes_the_calibrated_code_from_the_runs_log(tmp_path):
     (tmp_path / "command.log").write_text(line + line)
     with pytest.raises(SimulationError):
         loop_run.replay_amp(tmp_path)
+
+
+# ---- free-running shifts and the reference frame in the file ---------------------------
+
+def test_free_shifts_read_back_where_the_turns_are(tmp_path, capsys):
+    setup = Corner()
+    write(tmp_path, setup, measured())
+    strengths = loop_run.read_characterisation(setup, tmp_path, digest="abc", turns=True)[5]
+    free = strengths["free"]
+    assert free["weak_step"] == pytest.approx(WEAK_STEP, abs=1e-3)
+    assert free["weak_step"] > 0                                    # weak runs higher
+    assert free["strong"]["idle_detuning"] == pytest.approx(-14.5e6, abs=1e-3)
+    assert free["weak"]["null_delay"] == pytest.approx(DELAY, abs=1e-18)
+    assert free["null_gap"] == pytest.approx(-2 * PS, abs=1e-18)
+    loop_run.with_turns(INJECTION, strengths)
+    out = capsys.readouterr().out
+    assert "weak step +5.600 MHz" in out and "not in settling.cir's plant" in out
+
+
+@pytest.mark.parametrize("garble", [
+    lambda d: d["adler"].pop("weak_step"),
+    lambda d: d["adler"]["weak"].pop("free_shift"),
+    lambda d: d["adler"]["strong"].pop("null_delay"),
+    lambda d: d["turns"].pop("reference"),
+])
+def test_file_without_the_keys_is_refused_where_the_turns_are_read(tmp_path, garble):
+    setup = Corner()
+    path = write(tmp_path, setup, measured())
+    data = json.loads(path.read_text())
+    garble(data)
+    path.write_text(json.dumps(data))
+    with pytest.raises(SimulationError, match="unreadable"):
+        loop_run.read_characterisation(setup, tmp_path, digest="abc", turns=True)
+    # readers that take neither still read it
+    strengths = loop_run.read_characterisation(setup, tmp_path, digest="abc")[5]
+    assert "free" not in strengths and strengths["weak"]["f_lock"] == 2.9e6
+
+
+@pytest.mark.parametrize("garble", [
+    lambda a: a.update(weak_step=2 * a["weak_step"]),                       # factor 2
+    lambda a: a.update(weak_step=-a["weak_step"]),                          # swapped sign
+    lambda a: a["weak"].update(free_shift=a["weak"]["free_shift"] + 1e6),   # not its sum
+    lambda a: a["weak"].update(idle_detuning=float("nan")),
+    lambda a: a["strong"].update(null_delay=a["strong"]["null_delay"] + 1 * PS),
+    lambda a: a.update(null_gap=-a["null_gap"]),
+    lambda a: a["weak"].update(pulse_delay="late"),
+])
+def test_garbled_free_shifts_are_refused(tmp_path, garble):
+    setup = Corner()
+    path = write(tmp_path, setup, measured())
+    data = json.loads(path.read_text())
+    garble(data["adler"])
+    path.write_text(json.dumps(data))
+    with pytest.raises(SimulationError, match="unreadable"):
+        loop_run.read_characterisation(setup, tmp_path, digest="abc", turns=True)
+
+
+def test_turns_null_must_be_adlers_null_delay(tmp_path):
+    setup = Corner()
+    path = write(tmp_path, setup, measured())
+    data = json.loads(path.read_text())
+    data["turns"]["weak"]["null"] -= DELAY                # the null after the pulse centre
+    path.write_text(json.dumps(data))
+    with pytest.raises(SimulationError, match="null delay"):
+        loop_run.read_characterisation(setup, tmp_path, digest="abc", turns=True)
+
+
+def test_committed_files_of_the_earlier_frame_are_refused_by_the_settling_run():
+    # the committed characterisations were made before the turns were
+    # referred to the reference edge: the settling run refuses them until
+    # `make plant` makes them again; the other readers still take them
+    for corner, vdd, vdig in (("tt", 1.5, 1.2), ("slow", 1.425, 1.14), ("fast", 1.575, 1.26)):
+        data = json.loads((loop_run.PLANT / corner / "characterisation.json").read_text())
+        if data.get("turns", {}).get("reference") == "reference edge":
+            continue
+        setup = Corner(corner, vdd, vdig)
+        with pytest.raises(SimulationError, match="reference edge"):
+            loop_run.read_characterisation(setup, digest=data["digest"], turns=True)
+        assert loop_run.read_characterisation(setup, digest=data["digest"])[0] == data["coarse"]
+
+
+def test_replay_writes_the_turns_against_the_reference_edge(monkeypatch, tmp_path, capsys):
+    # run.py replay DIR: the same measure as the inj mode, read from the
+    # folder's runs (here from memory)
+    records = {s: moved_pulses(turn_record(**RECORDS[s]), -4.1 * PS) for s in RECORDS}
+    monkeypatch.setattr(loop_run, "fits",
+                        lambda s: (22, CURVE, 42, dict(INJECTION), {(22, 64): 12.8e9}))
+    monkeypatch.setattr(loop_run.adler, "Replay", lambda run: None)
+    monkeypatch.setattr(loop_run.adler, "measure", lambda *a, **k: {
+        s: dict(v) for s, v in STRENGTHS.items()})
+    monkeypatch.setattr(loop_run.adler, "report", lambda result: None)
+    monkeypatch.setattr(loop_run, "turn_runs", lambda s, c, f, replay=False:
+                        {k: (f"turns_{k}", k, 800.0) for k in RECORDS} if replay else None)
+    monkeypatch.setattr(loop_run, "load_inj", lambda: fake_inj(records))
+    monkeypatch.setenv("REPLAY_ROOT", str(ROOT))
+    loop_run.bench_replay(tmp_path)
+    data = json.loads((tmp_path / "characterisation.json").read_text())
+    assert data["turns"]["reference"] == "reference edge"
+    assert data["turns"]["weak"]["offset"] == pytest.approx(5.2 * PS, abs=TOL)
+    assert data["turns"]["strong"]["offset"] == pytest.approx(-1 * PS, abs=TOL)
+    assert data["turns"]["strong"]["turn_pulse_delay"] == pytest.approx(DELAY - 4.1 * PS,
+                                                                         abs=0.3 * PS)
+    assert data["adler"]["weak_step"] == pytest.approx(WEAK_STEP, abs=1e-3)
+    out = capsys.readouterr().out
+    assert "weak step +5.600 MHz" in out and "weak null -2.00 ps after the strong" in out

@@ -36,7 +36,7 @@
 #   measure_turns(setup, coarse, fine, strength, amp, wsel, injection)
 #   find_codes(setup, amp)
 #   spur_sides(setup, coarse, fine, amp, wsel, strong)
-#   strength_turn_runs(setup, coarse, code, amp, wsel), strength_turns(record, null)
+#   strength_turn_runs(setup, coarse, code, amp, wsel), strength_turns(record, null_delay)
 
 import math
 import os
@@ -668,6 +668,12 @@ def turns_from_turn_run(record, centre):
 # strong and weak, in the spur chain's design run at tt, build/wip/spur/
 # runs/tt5; 17.80 and 23.84 ps at the characterisation's codes, build/wip/
 # turns/tt1): the drift then crosses the turns about either null.
+# Their turns are read against the reference edge, as the null is
+# (strength_turns): the pulse centre moves with the tank's phase, and in
+# the two pulsed periods, the tank about 27 ps off the null, it read 4.1 /
+# 8.4 / 2.5 ps (tt / slow / fast) earlier than in the locked runs, which
+# made every turn read against it that much late (the make plant run of
+# 513099a; the failure note on elflop's late strong band, its third look).
 
 TURN_CENTRE = T_OSC / 4
 STRENGTH_WEAK = {"strong": 0, "weak": 1}
@@ -714,7 +720,9 @@ def strength_turn_runs(setup, coarse, code, amp, wsel, centre=TURN_CENTRE):
 
 def decision_sense(record, turns, null):
     """Refuses decisions on the wrong side: early must be high where the tank
-    leads the null past its turn (crossing earlier), late where it trails."""
+    leads the null past its turn (crossing earlier), late where it trails.
+    Phases are tank crossings after the reference edge plus
+    turns["pulse_delay"] (0: against the reference edge)."""
     time = record["time"]
     ref_edges = spurmeas.rising_crossings(time, record["ref"] - record["ref"].max() / 2)
     ref_edges = ref_edges[ref_edges > ref_edges[TURN_PULSED] - T_REF / 4]
@@ -735,11 +743,33 @@ def decision_sense(record, turns, null):
         raise SimulationError("late is high on the early side of its turn: decisions swapped")
 
 
-def strength_turns(record, null):
-    """Turns of one strength's turn run about its null (s after its pulse
-    centre), the decisions' sense checked."""
-    turns = turns_from_turn_run(record, null)
-    decision_sense(record, turns, null)
+def turns_from_reference(record, null_delay):
+    """Turns of a turn run against a null given as the tank crossing after
+    the reference edge (null_delay, s: adler.py's locked run of the
+    strength): each turn the tank crossing after the run's own reference
+    edge where the decision turns, less null_delay. The pulse centre of the
+    run's pulsed periods (the tank there far off the null, the centre moved
+    with it) is returned as turn_pulse_delay and not used."""
+    if not math.isfinite(null_delay):
+        raise SimulationError("null delay not finite")
+    time = record["time"]
+    centres, _ = pulse_centres(time, record["pulse"], least=TURN_PULSED)
+    ref_edges = spurmeas.rising_crossings(time, record["ref"] - record["ref"].max() / 2)
+    if centres.size != TURN_PULSED or ref_edges.size < TURN_PULSED + 8:
+        raise SimulationError(f"turn run: {centres.size} pulses, {ref_edges.size} edges")
+    delay = float(np.median(centres[:TURN_PULSED] - ref_edges[:TURN_PULSED]))
+    after = ref_edges[TURN_PULSED] - T_REF / 4
+    result = turns_from_record(record, 0.0, null_delay, after=after)
+    result["turn_pulse_delay"] = delay
+    return result
+
+
+def strength_turns(record, null_delay):
+    """Turns of one strength's turn run about its null, both against the
+    reference edge (turns_from_reference; s after the null), the
+    decisions' sense checked."""
+    turns = turns_from_reference(record, null_delay)
+    decision_sense(record, {"pulse_delay": 0.0}, null_delay)
     return turns
 
 

@@ -38,7 +38,28 @@
 # taken off first. The weak run at the strong's codes may not hold: the
 # pair's idle capacitance is less with the weak tail, and the tank's
 # detuning then exceeds the weak f_L; its angle and swing are then read
-# at its last period ("held" 0).
+# at its last period ("held" 0). Its admittance fits (idle and
+# conducting) stand either way: they take no settled phase.
+#
+# Each strength's free-running frequency at the run's code, against the
+# same tank with the pair's admittance absent, is the sum of the pair's
+# quadrature parts, idle and conducting (a capacitance B / w0 a side
+# lowers the tank by B / (4 pi C)):
+#
+#   free_shift = (-B_idle - Im(Y)) / (4 pi C) = idle_detuning + detuning
+#
+# and weak_step = free_shift(weak) - free_shift(strong): the tank under
+# weak injection less under strong at the same code (positive: weak runs
+# higher, its idle capacitance the smaller).
+#
+# Each strength's null is also given against the reference edge
+# (null_delay): the pulse centre after the reference edge (v(ref) at half
+# its top, as the inj bench's decks read theirs) over the last SETTLED
+# fitted periods, plus the null as the tank crossing after the pulse
+# centre (spurplan.current_null of the settled error and the locked
+# current's angle). The pulse centre moves with the tank's phase (the
+# tank couples into the pulse lines), so the turn runs' turns are read in
+# this frame (benches/inj/run.py strength_turns).
 #
 # The collector currents are the terminal currents (charge currents
 # included): the run's copy of the shared tank lines gets a 0 V sense source
@@ -53,6 +74,7 @@
 #   Setup(run=folder)                    the deck's set-up at signoff's corner
 #   run_params(vdig, coarse, fine, amp, wsel, ...)   adler.cir's parameters
 #   measure(setup, coarse, fine, amp, wsel)  probe, then strong and weak runs
+#   free_step(result)                    weak_step and the nulls' gap
 #
 #   python3 benches/loop/adler.py COARSE FINE AMP [WSEL]   one corner's runs
 
@@ -68,9 +90,11 @@ import numpy as np
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(HERE))
+sys.path.append(str(ROOT / "benches" / "inj"))
 
 import loopmeas                                  # noqa: E402
 import spice                                     # noqa: E402
+import spurplan                                  # noqa: E402
 from spice import SimulationError                # noqa: E402
 
 # ---- settings -----------------------------------------------------------------
@@ -401,6 +425,8 @@ def span_strength(record, centres, skip, periods, f0=F0, l_side=L_SIDE, per=MULT
     return {"f_lock": i_f0 / (4 * math.pi * c * v), "i_f0": i_f0, "v": v, "c": c,
             "phase": float(np.angle(locked / at)),
             "conductance": admittance.real, "detuning": -admittance.imag / (4 * math.pi * c),
+            "idle_detuning": -idle.imag / (4 * math.pi * c),
+            "free_shift": (-idle.imag - admittance.imag) / (4 * math.pi * c),
             "mixing": abs(parts["mixing"]) / (4 * math.pi * c),
             "residual": parts["residual"], "span_deg": parts["span_deg"],
             "adler_ratio": point["adler_ratio"], "drift_rms": point["drift_rms"],
@@ -565,11 +591,48 @@ def span_figures(record, vdig, skip, periods, weak, per_ref=MULTIPLY):
     offset = float(np.mean((errors + angles / (2 * math.pi * F0))[-SETTLED:]))
     settled = offset - figures["settled_angle"] / (2 * math.pi * F0)
     settled = (settled + T_OSC / 2) % T_OSC - T_OSC / 2
+    edges = loopmeas.rising_crossings(record["time"], record["ref"] - np.max(record["ref"]) / 2)
+    delay = float(np.mean(reference_delays(edges, fitted)[-SETTLED:]))
+    null, _ = spurplan.current_null(float(settled), figures["phase"])
     figures.update({"counts": [int(c) for c in counts],
                     "span_errors": [float(e) for e in errors],
                     "phase_errors": [float(e) for e in errors[-SETTLED:]],
-                    "settled_error": float(settled)})
+                    "settled_error": float(settled), "pulse_delay": delay,
+                    "null": float(null), "null_delay": delay + float(null)})
     return figures
+
+
+def reference_delays(edges, centres, period=T_REF):
+    """Each pulse centre after the last reference edge before it (s);
+    raises when a centre has no edge within a reference period before it."""
+    edges = np.asarray(edges, dtype=float)
+    centres = np.asarray(centres, dtype=float)
+    if edges.ndim != 1 or edges.size == 0 or centres.ndim != 1 or centres.size == 0:
+        raise ValueError("no reference edges or pulse centres")
+    index = np.searchsorted(edges, centres) - 1
+    if np.any(index < 0):
+        raise ValueError("a pulse centre before the first reference edge")
+    delays = centres - edges[index]
+    if np.any(delays >= period):
+        raise ValueError("a pulse centre a reference period or more after its edge")
+    return delays
+
+
+def wrap(value, period=T_OSC):
+    """A time difference into [-period/2, period/2)."""
+    return (value + period / 2) % period - period / 2
+
+
+def free_step(result):
+    """weak_step (Hz): the free-running frequency under weak less under strong
+    at the same code; null_gap (s): the weak null less the strong null
+    against the reference edge, within half a tank period."""
+    strong, weak = result["strong"], result["weak"]
+    values = [float(d[k]) for d in (strong, weak) for k in ("free_shift", "null_delay")]
+    if not all(math.isfinite(v) for v in values):
+        raise ValueError("free shift or null delay not finite")
+    return {"weak_step": float(weak["free_shift"] - strong["free_shift"]),
+            "null_gap": float(wrap(weak["null_delay"] - strong["null_delay"]))}
 
 
 def measure(setup, coarse, fine, amp, wsel=WEAK_SEL, tag="", minutes=90):
@@ -603,7 +666,7 @@ def measure(setup, coarse, fine, amp, wsel=WEAK_SEL, tag="", minutes=90):
         figures.update({"run": str(done[name][0]), "first_probe": first,
                         "cpu_s": done[name][1].get("cpu_s", math.nan)})
         result[label] = figures
-    return {"strong": result["strong"], "weak": result["weak"]}
+    return {"strong": result["strong"], "weak": result["weak"], **free_step(result)}
 
 
 def report(result):
@@ -621,12 +684,23 @@ def report(result):
               f"{f['span_errors'][0] * 1e12:.2f} to {f['span_errors'][-1] * 1e12:.2f} ps, "
               + (f"settled {f['settled_error'] * 1e12:.2f} ps" if f["held"] else
                  f"NOT HELD: drift at least {math.degrees(f['least_drift']):.2f} deg a period, "
-                 f"angle and V at the last period")
+                 f"angle and V at the last period (its admittance fits stand)")
               + f"; {f['cpu_s']:.0f} s CPU; {f['run']})", flush=True)
+    for label in ("strong", "weak"):
+        f = result[label]
+        print(f"adler {label} free-running: {f['free_shift'] / 1e6:+.3f} MHz against the tank "
+              f"without the pair (idle {f['idle_detuning'] / 1e6:+.3f} MHz, conducting "
+              f"{f['detuning'] / 1e6:+.3f} MHz); null {f['null_delay'] * 1e12:.2f} ps after the "
+              f"reference edge (pulse centre {f['pulse_delay'] * 1e12:.2f} ps over the last "
+              f"{SETTLED} fitted periods, null {f['null'] * 1e12:.2f} ps after it)", flush=True)
+    step = free_step(result)
+    print(f"adler weak_step {step['weak_step'] / 1e6:+.3f} MHz (free-running under weak less "
+          f"under strong at the same code); weak null {step['null_gap'] * 1e12:+.2f} ps after "
+          f"the strong null against the reference edge", flush=True)
 
 
 SECTION_KEYS = ("f_lock", "i_f0", "v", "c", "phase", "conductance", "detuning", "mixing",
-                "residual",
+                "residual", "idle_detuning", "free_shift", "pulse_delay", "null", "null_delay",
                 "span_deg", "adler_ratio", "held", "least_drift", "settled_error", "periods")
 
 
@@ -652,7 +726,7 @@ def write_section(path, result, setup, coarse, fine, amp, wsel, made, logic=LOGI
         raise SimulationError(f"{path}: other supplies")
     data["adler"] = {"weak_sel": int(wsel), **{
         label: {key: float(result[label][key]) for key in SECTION_KEYS}
-        for label in ("strong", "weak")}, "run": made}
+        for label in ("strong", "weak")}, **free_step(result), "run": made}
     path.write_text(json.dumps(data, indent=1) + "\n")
     print(f"* adler section written: {path}", flush=True)
 

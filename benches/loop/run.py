@@ -906,10 +906,17 @@ def netlist_digest(root=ROOT):
 
 
 ADLER_KEYS = ("f_lock", "i_f0", "v", "c", "phase")
+# each strength's free-running shift and its null against the reference
+# edge (adler.py: free_shift = idle_detuning + detuning, Hz; null_delay =
+# pulse_delay + null, s), read where the turns are
+ADLER_FREE_KEYS = ("free_shift", "idle_detuning", "detuning", "pulse_delay", "null",
+                   "null_delay")
 STRENGTHS  = ("strong", "weak")
 TURN_KEYS  = ("early_turn", "late_turn", "offset", "half_width", "null")
-TURN_FIELDS = TURN_KEYS + ("pulse_delay", "cpu_s")
+TURN_FIELDS = TURN_KEYS + ("pulse_delay", "turn_pulse_delay", "cpu_s")
 TURN_AGREE = 1e-16             # offset and half-width against the turns, s
+FREE_AGREE = 1e-3              # Hz: sums and differences of the free shifts
+REFERENCE  = "reference edge"  # the frame of the turns and nulls
 
 
 # ---- turn phases (L4, P2) ---------------------------------------------------------
@@ -919,8 +926,13 @@ TURN_AGREE = 1e-16             # offset and half-width against the turns, s
 # load on transistors, the strobes of the strength, the pulses off after two
 # periods, the tank 14 codes fast so that it slides about 1.1 ps a period).
 # Each strength's null comes from adler.py's run of the same strength: the
-# locked current's angle to the swing (spurplan.current_null), after that
-# strength's own pulse centre. Phases are tank crossings after the null: a
+# locked current's angle to the swing (spurplan.current_null) after the
+# pulse centre, plus the pulse centre after the reference edge in that
+# run's last fitted periods (null_delay). The turns are tank crossings
+# after the turn run's own reference edges where the decisions turn, less
+# null_delay: both in the reference edge's frame. (The pulse centre moves
+# with the tank's phase; read in the turn run's pulsed periods, the tank
+# about 27 ps off the null, it made every turn 2.5 to 8.4 ps late.) A
 # leading tank's crossing is earlier.
 
 def band_from_turns(early_turn, late_turn):
@@ -976,29 +988,81 @@ def measure_turns(runs, strengths, inj=None):
     out = {}
     for label in STRENGTHS:
         name, folder, cpu = runs[label]
-        null, _ = spurplan.current_null(strengths[label]["settled_error"],
-                                        strengths[label]["phase"])
+        figures = strengths[label]
+        null, _ = spurplan.current_null(figures["settled_error"], figures["phase"])
+        if abs(null - figures["null"]) > TURN_AGREE:
+            raise SimulationError(f"{label}: adler.py's null {figures['null'] * 1e12:.3f} ps "
+                                  f"is not its settled error's and angle's "
+                                  f"{null * 1e12:.3f} ps")
+        null_delay, delay = figures["null_delay"], figures["pulse_delay"]
+        where = (f"the {label} null {null_delay * 1e12:.2f} ps after the reference edge: "
+                 f"{null * 1e12:.2f} ps after the pulse centre, {delay * 1e12:.2f} ps after the "
+                 f"edge in adler.py's {label} run")
         try:
-            turns = inj.strength_turns(inj.read_record(folder), null)
+            turns = inj.strength_turns(inj.read_record(folder), null_delay)
         except (ValueError, SimulationError, inj.spurmeas.MeasureError) as error:
             # the run ended but its turns were refused: written down in the
             # characterisation, and the settling run refuses it at this corner
-            out[label] = {"refused": f"turn run {name}: {error}", "null": null,
+            out[label] = {"refused": f"turn run {name}: {error}", "null": null_delay,
                           "cpu_s": cpu, "run": name}
             print(f"* {label} turns (turn run {name}, schematic, {cpu:.0f} s CPU): refused: "
-                  f"{error} (the {label} null {null * 1e12:.2f} ps after the {label} pulse "
-                  "centre, adler.py's current angle)", flush=True)
+                  f"{error} ({where})", flush=True)
             continue
         offset, half = band_from_turns(turns["early_turn"], turns["late_turn"])
         out[label] = {"early_turn": turns["early_turn"], "late_turn": turns["late_turn"],
-                      "offset": offset, "half_width": half, "null": null,
-                      "pulse_delay": turns["pulse_delay"], "cpu_s": cpu, "run": name}
+                      "offset": offset, "half_width": half, "null": null_delay,
+                      "pulse_delay": delay, "turn_pulse_delay": turns["turn_pulse_delay"],
+                      "cpu_s": cpu, "run": name}
         print(f"* {label} turns (turn run {name}, schematic, {cpu:.0f} s CPU): early "
               f"{turns['early_turn'] * 1e12:+.2f} ps, late {turns['late_turn'] * 1e12:+.2f} ps "
-              f"against the {label} null ({null * 1e12:.2f} ps after the {label} pulse centre, "
-              f"adler.py's current angle): offset {offset * 1e12:+.2f} ps, half-width "
-              f"{half * 1e12:.2f} ps", flush=True)
+              f"against the {label} null, both against the reference edge ({where}; the turn "
+              f"run's pulsed periods put the pulse centre "
+              f"{turns['turn_pulse_delay'] * 1e12:.2f} ps after it, not used): offset "
+              f"{offset * 1e12:+.2f} ps, half-width {half * 1e12:.2f} ps", flush=True)
     return out
+
+
+def read_free(data):
+    """The adler section's free-running shifts and nulls against the
+    reference edge: {strength: ADLER_FREE_KEYS, "weak_step", "null_gap"};
+    raises KeyError on a file without them, ValueError on garbled ones."""
+    section = data["adler"]
+    free = {label: {key: float(section[label][key]) for key in ADLER_FREE_KEYS}
+            for label in STRENGTHS}
+    free["weak_step"], free["null_gap"] = float(section["weak_step"]), float(section["null_gap"])
+    values = [v for label in STRENGTHS for v in free[label].values()]
+    if not all(math.isfinite(v) for v in values + [free["weak_step"], free["null_gap"]]):
+        raise ValueError("free shifts or nulls not finite")
+    for label in STRENGTHS:
+        f = free[label]
+        if abs(f["idle_detuning"] + f["detuning"] - f["free_shift"]) > FREE_AGREE:
+            raise ValueError(f"{label} free shift is not its idle and conducting parts' sum")
+        if abs(f["pulse_delay"] + f["null"] - f["null_delay"]) > TURN_AGREE:
+            raise ValueError(f"{label} null delay is not its pulse delay and null's sum")
+        if not 0 < f["pulse_delay"] < T_REF:
+            raise ValueError(f"{label} pulse delay outside a reference period")
+    if abs(free["weak"]["free_shift"] - free["strong"]["free_shift"]
+           - free["weak_step"]) > FREE_AGREE:
+        raise ValueError("weak_step is not the weak free shift less the strong")
+    gap = free["weak"]["null_delay"] - free["strong"]["null_delay"]
+    if abs(adler.wrap(gap, T_OSC) - free["null_gap"]) > TURN_AGREE:
+        raise ValueError("null_gap is not the weak null delay less the strong")
+    return free
+
+
+def print_free(free):
+    """The free-running shifts and the nulls against the reference edge."""
+    print(f"* weak step {free['weak_step'] / 1e6:+.3f} MHz: the tank free-running under weak "
+          f"{free['weak']['free_shift'] / 1e6:+.3f} MHz (idle "
+          f"{free['weak']['idle_detuning'] / 1e6:+.3f}, conducting "
+          f"{free['weak']['detuning'] / 1e6:+.3f}), under strong "
+          f"{free['strong']['free_shift'] / 1e6:+.3f} MHz (idle "
+          f"{free['strong']['idle_detuning'] / 1e6:+.3f}, conducting "
+          f"{free['strong']['detuning'] / 1e6:+.3f}) against the tank without the pair, at the "
+          f"same code (adler.py, schematic)", flush=True)
+    print(f"* nulls after the reference edge: strong {free['strong']['null_delay'] * 1e12:.2f} "
+          f"ps, weak {free['weak']['null_delay'] * 1e12:.2f} ps; the weak null "
+          f"{free['null_gap'] * 1e12:+.2f} ps after the strong (adler.py, schematic)", flush=True)
 
 
 def read_turns(data):
@@ -1041,6 +1105,10 @@ def with_turns(injection, strengths):
     lead positive (a later crossing is a negative phase there), so its null
     is the measured offset negated; its band the half-width."""
     turns = strengths["turns"]
+    if "free" in strengths:
+        print_free(strengths["free"])
+        print("* the weak step is not in settling.cir's plant (its free frequency does not "
+              "follow inj_weak)", flush=True)
     refused = [f"{label}: {turns[label]['refused']}" for label in STRENGTHS
                if "refused" in turns[label]]
     if refused:
@@ -1078,16 +1146,31 @@ def characterisation(setup, coarse, curve, code, injection, points, digest, stre
         "tank_runs": [[int(c), int(f), float(hz)] for (c, f), hz in sorted(points.items())],
         "injection": {key: float(value) for key, value in injection.items()},
         "adler": {"weak_sel": int(strengths.get("weak_sel", adler.WEAK_SEL)), **{
-            label: {key: float(strengths[label][key]) for key in ADLER_KEYS}
-            for label in STRENGTHS}},
+            label: {key: float(strengths[label][key]) for key in ADLER_KEYS + ADLER_FREE_KEYS}
+            for label in STRENGTHS}, **adler.free_step(strengths),
+            "about": "f_lock, i_f0, v, c, phase: Adler's strength at the settled phase; "
+                     "free_shift: the tank free-running under the strength against the "
+                     "tank without the pair (idle_detuning, the pair between pulses, plus "
+                     "detuning, while it conducts), Hz; weak_step: free_shift of weak "
+                     "less strong at the same code, Hz; null_delay: the null as the tank "
+                     "crossing after the reference edge (pulse_delay, the pulse centre "
+                     "after the edge in the run's last fitted periods, plus null, the "
+                     "null after the pulse centre), s; null_gap: weak null_delay less "
+                     "strong, s"},
     }
     if turns is not None:
         data["turns"] = {
             "about": "early and late turns of elflop in each strength against that "
-                     "strength's injection null (tank crossing after the null, s; a leading "
-                     "tank's is earlier), the dead band's offset (its centre) and "
-                     "half-width; turn runs of benches/inj/run.py (schematic, inj.cir), "
-                     "nulls from adler.py's current angle",
+                     "strength's injection null, both against the reference edge: each "
+                     "turn the tank crossing after the turn run's reference edge where "
+                     "the decision turns, less the null (null: adler.py's null_delay, "
+                     "the tank crossing after the reference edge at the null in its "
+                     "locked run; pulse_delay: that run's pulse centre after the edge; "
+                     "turn_pulse_delay: the turn run's in its pulsed periods, not used), "
+                     "s, a leading tank's earlier; the dead band's offset (its centre) "
+                     "and half-width; turn runs of benches/inj/run.py (schematic, "
+                     "inj.cir)",
+            "reference": REFERENCE,
             **{label: ({"refused": str(turns[label]["refused"]),
                         "null": float(turns[label]["null"]),
                         "cpu_s": float(turns[label]["cpu_s"]),
@@ -1147,6 +1230,24 @@ def read_characterisation(setup, folder=PLANT, digest=None, turns=False):
     if turns and measured is None:
         raise SimulationError(f"{path}: unreadable characterisation (no turn phases: made "
                               "before the turn runs; `make plant` makes it again)")
+    if turns:
+        # the turns' reader takes the nulls against the reference edge and
+        # the free-running shifts: refused without them
+        if data["turns"].get("reference") != REFERENCE:
+            raise SimulationError(f"{path}: unreadable characterisation (turns not against "
+                                  "the reference edge: made before the turns were referred "
+                                  "to it; `make plant` makes it again)")
+        try:
+            free = read_free(data)
+        except (KeyError, TypeError, ValueError) as error:
+            raise SimulationError(f"{path}: unreadable characterisation (no free-running "
+                                  f"shifts or nulls against the reference edge: {error}; "
+                                  "`make plant` makes it again)") from error
+        for label in STRENGTHS:
+            if "refused" not in measured[label] and \
+                    abs(measured[label]["null"] - free[label]["null_delay"]) > TURN_AGREE:
+                raise SimulationError(f"{path}: unreadable characterisation ({label} turns' "
+                                      "null is not adler.py's null delay)")
     if (curve.size != 3 or not all(math.isfinite(v) for v in injection.values())
             or not 0 <= amp <= 7
             or not all(math.isfinite(v) for s in strengths.values() for v in s.values())
@@ -1164,6 +1265,8 @@ def read_characterisation(setup, folder=PLANT, digest=None, turns=False):
                               f"the cells now {digest[:12]}); `make plant` makes it again")
     if measured is not None:
         strengths["turns"] = measured
+    if turns:
+        strengths["free"] = free
     return coarse, curve, code, injection, amp, strengths
 
 
@@ -1216,6 +1319,7 @@ def bench_inj(setup):
         step_job = pool.submit(injection_fit, setup, coarse, code)
         turn_job = pool.submit(turn_runs, setup, coarse, code)
         strengths, injection, runs = adler_job.result(), step_job.result(), turn_job.result()
+    print_free(read_free({"adler": {**strengths, **adler.free_step(strengths)}}))
     turns = measure_turns(runs, strengths)
     print(f"bandwidth_mhz = {injection['f_lock'] / 1e6:.3f}")
     print(f"swing_v = {injection['swing']:.3f}")
@@ -1362,6 +1466,7 @@ def bench_replay(folder):
     strengths = adler.measure(runs, coarse, code, amp, adler.weak_sel(amp))
     adler.report(strengths)
     strengths["weak_sel"] = adler.weak_sel(amp)
+    print_free(read_free({"adler": {**strengths, **adler.free_step(strengths)}}))
     turns = measure_turns(turn_runs(setup, coarse, code, replay=True), strengths)
     print(f"bandwidth_mhz = {injection['f_lock'] / 1e6:.3f}")
     write_characterisation(setup, coarse, curve, code, injection, points, strengths, root,

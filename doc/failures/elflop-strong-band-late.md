@@ -105,3 +105,32 @@ Next: the turns and the null referred to the reference edge (or the
 locked runs' pulse delay), strobe gates as replicas of the NOR stage
 (P8) so that the strobes track the pulse, a sharper clock in elflop's
 flops, then make plant and the turn runs at every corner.
+
+## The measurement's fix: turns and nulls against the reference edge
+
+benches/inj/run.py strength_turns now reads each turn as the tank
+crossing after the turn run's own reference edge where the decision
+turns, and benches/loop/run.py measure_turns subtracts that strength's
+null in the same frame: adler.py's null_delay, the pulse centre after the
+reference edge over the locked run's last four fitted periods plus the
+null after the pulse centre. The pulse centre of the turn run's pulsed
+periods is kept in the file (turn_pulse_delay) and not used. The
+characterisation's turns section says "reference": "reference edge"; the
+settling run refuses a file without it, so the committed files of the
+513099a run are refused there until `make plant` is run again.
+
+adler.py at tt on the characterisation's codes (coarse 35, fine 62, tail
+code 1, weak_sel 3; schematic; run folder build/wip/plantmeas/adler_tt,
+not committed; strong run 142 s CPU, weak 217 s): strong null 126.97 ps after
+the reference edge (pulse centre 109.20 ps, null 17.78 ps after it), weak
+null 132.13 ps (108.54 + 23.58 ps; the weak run does not hold, read at
+its last period): the weak null 5.15 ps after the strong. The same runs
+give each strength's free-running frequency at the same code: strong
+-78.52 MHz (idle -77.13, conducting -1.39), weak -69.54 MHz (idle -70.17,
+conducting +0.63) against the tank without the pair, so the tank runs
+8.98 MHz higher under weak than under strong at the same code (weak_step).
+settling.cir's free frequency does not follow inj_weak, so its plant
+leaves that step out; the settling run's weak residual at tt (7.76 MHz)
+is of that size, which was not traced further here. The turn runs were
+not run again with this change; the figures of the turns above stay
+those of the earlier frame until `make plant`.
