@@ -131,6 +131,17 @@ conducting +0.63) against the tank without the pair, so the tank runs
 8.98 MHz higher under weak than under strong at the same code (weak_step).
 settling.cir's free frequency does not follow inj_weak, so its plant
 leaves that step out; the settling run's weak residual at tt (7.76 MHz)
-is of that size, which was not traced further here. The turn runs were
-not run again with this change; the figures of the turns above stay
-those of the earlier frame until `make plant`.
+is of that size, which was not traced further here.
+
+The turn runs of both strengths at tt, at the same codes (fine 48,
+schematic, inj.cir, run folder build/wip/plantmeas/turns_tt, not
+committed; 448 and 429 s CPU), read in the new frame against those nulls:
+strong turns +1.42 / +1.42 ps after the strong null (offset +1.42 ps,
+half-width 0.00 ps; the earlier frame read +5.56 ps), weak turns -6.80 /
++3.43 ps about the weak null (offset -1.68 ps, half-width 5.11 ps; the
+earlier frame -2.99 / +7.23 ps). The turn runs' pulsed periods put the
+pulse centre 104.91 ps (strong) and 104.52 ps (weak) after the reference
+edge, against 109.20 and 108.54 ps in adler.py's locked runs. Slow and
+fast were not run; the committed characterisations keep the earlier
+frame's turns until `make plant`. The strong band still has no width
+(P8, the strobes as replicas of the pulse's NOR stage, stays open).
