@@ -50,7 +50,10 @@
 #
 # and weak_step = free_shift(weak) - free_shift(strong): the tank under
 # weak injection less under strong at the same code (positive: weak runs
-# higher, its idle capacitance the smaller).
+# higher, its idle capacitance the smaller). The weak run sits WEAK_CODES
+# faster than the strong run, so that it spans enough phase; the pair's
+# admittances do not depend on the bank's code, so the step stands for
+# any one code.
 #
 # Each strength's null is also given against the reference edge
 # (null_delay): the pulse centre after the reference edge (v(ref) at half
@@ -122,6 +125,15 @@ WEAK_SKIP    = 10            # the weak tail settles (tt: its current still fell
                              # 1 % a period at period 8, build/wip/loop/adler_tt)
 STRONG_FIT   = 20            # periods fitted
 WEAK_FIT     = 20
+WEAK_CODES   = 10            # the weak run this many fine codes faster than the
+                             # strong run's code (about 7 to 9 MHz at 0.71 to 0.88
+                             # MHz a step): the weak pull moves the phase at most
+                             # f_L,w (1.3 deg a period at 2.8 MHz), so a weak run
+                             # that holds near its lock point spans too little for
+                             # the split (26.6 deg over 20 periods at tt with an
+                             # injpair whose weak and strong free-running frequencies
+                             # agree, build/wip/h2/new_tt); the pair's admittances
+                             # and so the free shifts do not depend on the bank code
 MIN_SPAN     = 40.0          # deg of phase over the fitted periods, at least (the
                              # locked part moved 3 % between subsets of 40 deg and
                              # more, 12 % at 26: tt and slow strong, build/wip/adler2)
@@ -636,8 +648,10 @@ def free_step(result):
 
 
 def measure(setup, coarse, fine, amp, wsel=WEAK_SEL, tag="", minutes=90):
-    """Probe run, then the strong and weak runs side by side over their
-    spans of phase; f_L of each from the current's locked part."""
+    """Probe run, then the strong run at `fine` and the weak run WEAK_CODES
+    faster, side by side over their spans of phase; f_L of each from the
+    current's locked part, each strength's free shift from the pair's
+    admittances (the same at either code)."""
     suffix = f"c{coarse:02d}_f{fine:03d}_a{amp}_w{wsel}{tag}"
     probe = run_params(setup.vdig, coarse, fine, amp, wsel, PROBE_START, PROBE_CYCLES)
     name = "adler_probe_" + suffix
@@ -650,9 +664,12 @@ def measure(setup, coarse, fine, amp, wsel=WEAK_SEL, tag="", minutes=90):
     first = float(loopmeas.phase_errors(tank, centres[:1], T_OSC)[0])
     strong = run_params(setup.vdig, coarse, fine, amp, wsel, start_after(first, STRONG_START),
                         STRONG_SKIP + STRONG_FIT)
-    weak = run_params(setup.vdig, coarse, fine, amp, wsel, start_after(first, WEAK_START),
+    weak_fine = fine - WEAK_CODES
+    if weak_fine < 0:
+        raise SimulationError(f"fine code {fine}: the weak run's code {weak_fine} is off the bank")
+    weak = run_params(setup.vdig, coarse, weak_fine, amp, wsel, start_after(first, WEAK_START),
                       WEAK_SKIP + WEAK_FIT, weak_from=0)
-    runs = [("adler_weak_" + suffix, "adler.cir", weak),
+    runs = [(f"adler_weak_c{coarse:02d}_f{weak_fine:03d}_a{amp}_w{wsel}{tag}", "adler.cir", weak),
             ("adler_strong_" + suffix, "adler.cir", strong)]
     done = setup.run_decks(runs, minutes=minutes)
     result = {}
@@ -664,7 +681,8 @@ def measure(setup, coarse, fine, amp, wsel=WEAK_SEL, tag="", minutes=90):
         except (ValueError, loopmeas.MeasureError) as error:
             raise SimulationError(f"{name}: {error}") from error
         figures.update({"run": str(done[name][0]), "first_probe": first,
-                        "cpu_s": done[name][1].get("cpu_s", math.nan)})
+                        "cpu_s": done[name][1].get("cpu_s", math.nan),
+                        "fine": float(weak_fine if label == "weak" else fine)})
         result[label] = figures
     return {"strong": result["strong"], "weak": result["weak"], **free_step(result)}
 
@@ -701,7 +719,7 @@ def report(result):
 
 SECTION_KEYS = ("f_lock", "i_f0", "v", "c", "phase", "conductance", "detuning", "mixing",
                 "residual", "idle_detuning", "free_shift", "pulse_delay", "null", "null_delay",
-                "span_deg", "adler_ratio", "held", "least_drift", "settled_error", "periods")
+                "span_deg", "adler_ratio", "held", "least_drift", "settled_error", "periods", "fine")
 
 
 def write_section(path, result, setup, coarse, fine, amp, wsel, made, logic=LOGIC):
