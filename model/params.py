@@ -92,19 +92,23 @@ SCHEMA = {
 # Optional leaves: a measured tuning table replaces the capacitance model,
 # a measured phase-response curve replaces the sine, a phase-noise profile
 # from the impulse sensitivity function replaces Leeson's form, and the weak
-# injection's lock range and elflop band stand beside the strong ones.
+# injection's lock range, elflop band, null and frequency step stand beside
+# the strong ones (the logic's plant needs them all: model.plant).
 OPTIONAL = {
     "tank": {
         "table_fine_codes":       "list",
         "table_f_ghz":            "table",
         "coarse_code":            "count",
         "fine_step_mhz":          "number",
+        "weak_step_mhz":          "number",
     },
     "injection": {
         "prc_phase_rad":          "list",
         "prc_kick_rad":           "list",
         "weak_lock_range_mhz":    "number",
         "pulse_width_ps":         "number",
+        "null_delay_ps":          "number",
+        "weak_null_delay_ps":     "number",
     },
     "elflop": {
         "weak_dead_band_ps":      "number",
@@ -129,7 +133,7 @@ OPTIONAL = {
 # Optional leaves that only stand together.
 TOGETHER = {
     "tank": [("table_fine_codes", "table_f_ghz")],
-    "injection": [("prc_phase_rad", "prc_kick_rad")],
+    "injection": [("prc_phase_rad", "prc_kick_rad"), ("null_delay_ps", "weak_null_delay_ps")],
     "elflop": [("weak_dead_band_ps", "weak_offset_ps")],
     "oscillator_noise": [("profile_offset_hz", "profile_dbc_hz", "isf_rms", "isf_dc",
                           "charge_max_fc"),

@@ -234,17 +234,36 @@ def elflop(timing_ps, dead_band_ps, offset_ps, period_ps=math.inf):
 
 
 class Strength:
-    """Injection gain and elflop band for one injection strength."""
+    """Injection gain, injection null and elflop band for one strength.
 
-    def __init__(self, gain, dead_band_ps, offset_ps, prc=None):
+    Times are in ps against the plant's phase zero, the strong injection
+    null, positive early (a leading tank): null_ps is this strength's
+    injection null, offset_ps the centre of its elflop band, dead_band_ps
+    the band's half-width (negative: early and late both high across it).
+    The kick is the strength's sine or phase-response curve about its own
+    null.
+    """
+
+    def __init__(self, gain, dead_band_ps, offset_ps, prc=None, null_ps=0.0, f_osc_hz=12.8e9):
         if not 0.0 < gain < 1.0:
             raise ValueError(f"per-pulse gain {gain} outside (0, 1)")
+        if not (math.isfinite(null_ps) and f_osc_hz > 0):
+            raise ValueError("the null must be finite and the frequency positive")
         self.gain = gain
         self.dead_band_ps = dead_band_ps
         self.offset_ps = offset_ps
         self.prc = prc
+        self.null_ps = null_ps
+        self.f_osc_hz = f_osc_hz
+        self.null_rad = TWO_PI * f_osc_hz * null_ps * 1e-12
+
+    def at(self, f_osc_hz):
+        """The same strength with its null as a phase at another frequency."""
+        return Strength(self.gain, self.dead_band_ps, self.offset_ps, self.prc, self.null_ps,
+                        f_osc_hz)
 
     def kick(self, theta):
+        theta = theta - self.null_rad
         if self.prc is not None:
             return self.prc(theta)
         return self.gain * math.sin(theta)
@@ -264,8 +283,13 @@ class Amplitude:
 
 
 class PlantSettings:
+    """The plant of one corner. turn_on_shift_hz moves the tank from search
+    loading to its frequency under strong injection at the same code;
+    weak_step_hz is the weak strength's free-running frequency less the
+    strong one's at the same code."""
+
     def __init__(self, curve, multiply, f_ref, strong, weak, amplitude,
-                 turn_on_shift_hz=0.0, sources=None):
+                 turn_on_shift_hz=0.0, sources=None, weak_step_hz=0.0):
         self.curve = curve
         self.multiply = multiply
         self.f_ref = f_ref
@@ -273,59 +297,70 @@ class PlantSettings:
         self.weak = weak
         self.amplitude = amplitude
         self.turn_on_shift_hz = turn_on_shift_hz
+        self.weak_step_hz = weak_step_hz
         self.sources = sources or {}
 
-
-def _overlay_value(overlay, key, corner):
-    try:
-        leaf = overlay[corner][key]
-        value, source = leaf["value"], leaf["source"]
-    except (KeyError, TypeError) as error:
-        raise ValueError(f"weak-mode values: no {key} for corner {corner}") from error
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise ValueError(f"weak-mode values: {key} for corner {corner} is not a number")
-    if not isinstance(source, str) or not source.strip():
-        raise ValueError(f"weak-mode values: {key} for corner {corner} names no source")
-    return float(value), source
+    def injected_shift_hz(self, weak):
+        """Tank frequency under injection less the search-loading curve."""
+        return self.turn_on_shift_hz + (self.weak_step_hz if weak else 0.0)
 
 
-def plant_settings(params, amplitude, weak_overlay=None):
+# Leaves of the parameter file the plant needs beside the required schema:
+# the weak strength, both nulls and the weak step, each measured.
+PLANT_LEAVES = (("tank", "weak_step_mhz"), ("injection", "weak_lock_range_mhz"),
+                ("injection", "null_delay_ps"), ("injection", "weak_null_delay_ps"),
+                ("elflop", "weak_dead_band_ps"), ("elflop", "weak_offset_ps"))
+
+
+def plant_settings(params, amplitude):
     """Plant settings from checked model parameters (model.params).
 
-    Weak-injection values come from the parameters when they hold them
-    (injection.weak_lock_range_mhz, elflop.weak_dead_band_ps,
-    elflop.weak_offset_ps), otherwise from weak_overlay, {corner: {key:
-    {"value", "source"}}}; neither is a ValueError.
+    The strong strength: injection.lock_range_mhz, elflop.dead_band_ps and
+    offset_ps (band centre against the strong null, positive early). The
+    weak one: injection.weak_lock_range_mhz, elflop.weak_dead_band_ps and
+    weak_offset_ps (against the weak null). The nulls: injection.null_delay_ps
+    and weak_null_delay_ps, tank crossing after the reference edge at each
+    null. tank.weak_step_mhz: the weak strength's tank frequency less the
+    strong one's at the same code. A file without any of these is a
+    ValueError: the plant is not built on a guessed strength.
     """
+    missing = [f"{section}.{key}" for section, key in PLANT_LEAVES
+               if key not in params.get(section, {})]
+    if missing:
+        raise ValueError(f"parameters of corner {params.get('corner')}: no {', '.join(missing)}"
+                         " (the weak strength, the nulls and the weak step are measured by "
+                         "make plant; the plant cannot be built without them)")
     f_ref = params["reference"]["f_mhz"] * 1e6
-    injection, flop = params["injection"], params["elflop"]
-    sources = {}
+    f_osc = params["reference"]["multiply"] * f_ref
+    injection, flop, tank = params["injection"], params["elflop"], params["tank"]
+    sources = params["sources"]
 
     strong_gain = gain_from_lock_range(injection["lock_range_mhz"] * 1e6, f_ref)
     prc = PhaseResponse(injection, f_ref) if "prc_phase_rad" in injection else None
-    strong = Strength(strong_gain, flop["dead_band_ps"], flop["offset_ps"], prc)
-    sources["strong"] = "; ".join(sorted({params["sources"]["injection"]["lock_range_mhz"],
-                                           params["sources"]["elflop"]["dead_band_ps"]}))
+    strong = Strength(strong_gain, flop["dead_band_ps"], flop["offset_ps"], prc, 0.0, f_osc)
 
-    weak = {}
-    for section, key in (("injection", "weak_lock_range_mhz"), ("elflop", "weak_dead_band_ps"),
-                         ("elflop", "weak_offset_ps")):
-        if key in params[section]:
-            weak[key] = (params[section][key], params["sources"][section][key])
-        else:
-            weak[key] = _overlay_value(weak_overlay or {}, key, params["corner"])
-    weak_gain = gain_from_lock_range(weak["weak_lock_range_mhz"][0] * 1e6, f_ref)
+    # the weak null in the plant's frame: positive early, against the strong null
+    weak_null = -(injection["weak_null_delay_ps"] - injection["null_delay_ps"])
+    weak_gain = gain_from_lock_range(injection["weak_lock_range_mhz"] * 1e6, f_ref)
     weak_prc = None
     if prc is not None:
         scale = weak_gain / strong_gain
         weak_prc = lambda theta: scale * prc(theta)                       # noqa: E731
-    weak_strength = Strength(weak_gain, weak["weak_dead_band_ps"][0],
-                             weak["weak_offset_ps"][0], weak_prc)
-    sources["weak"] = "; ".join(sorted({source for _, source in weak.values()}))
+    weak = Strength(weak_gain, flop["weak_dead_band_ps"], flop["weak_offset_ps"] + weak_null,
+                    weak_prc, weak_null, f_osc)
 
-    return PlantSettings(TuningCurve(params["tank"]), params["reference"]["multiply"], f_ref,
-                         strong, weak_strength, amplitude,
-                         params["tank"]["turn_on_shift_mhz"] * 1e6, sources)
+    def named(*leaves):
+        return "; ".join(sorted({sources[section][key] for section, key in leaves}))
+    kept = {
+        "strong": named(("injection", "lock_range_mhz"), ("elflop", "dead_band_ps"),
+                        ("elflop", "offset_ps"), ("injection", "null_delay_ps")),
+        "weak": named(("injection", "weak_lock_range_mhz"), ("elflop", "weak_dead_band_ps"),
+                      ("elflop", "weak_offset_ps"), ("injection", "weak_null_delay_ps")),
+        "weak_step": named(("tank", "weak_step_mhz")),
+    }
+    return PlantSettings(TuningCurve(tank), params["reference"]["multiply"], f_ref, strong,
+                         weak, amplitude, tank["turn_on_shift_mhz"] * 1e6, kept,
+                         tank["weak_step_mhz"] * 1e6)
 
 
 class Controls:
@@ -365,7 +400,7 @@ class LoopPlant:
         self.codes = None
         self.free_hz = 0.0
         self.injecting = False
-        self.strength = settings.strong
+        self.strength = self.strong
         self.amp_code = 0
 
         self.window_open = False
@@ -378,9 +413,18 @@ class LoopPlant:
         self.f_ref = f_ref
         self.period = 1.0 / f_ref
         self.target_hz = self.multiply * f_ref
+        # each strength's null as a phase of the oscillator locked to this reference
+        weak = getattr(self, "strength", None) is getattr(self, "weak", False)
+        self.strong = self.settings.strong.at(self.target_hz)
+        self.weak = self.settings.weak.at(self.target_hz)
+        if hasattr(self, "strength"):
+            self.strength = self.weak if weak else self.strong
 
     def frequency(self):
-        shift = self.settings.turn_on_shift_hz if self.injecting else 0.0
+        """The tank as it runs: the curve (search loading), moved under
+        injection to the strength's own free-running frequency."""
+        shift = self.settings.injected_shift_hz(self.strength is self.weak) \
+            if self.injecting else 0.0
         return self.free_hz + self.shift_hz + shift
 
     def detuning_hz(self):
@@ -400,7 +444,7 @@ class LoopPlant:
             self.codes = codes
             self.free_hz = self.curve(*codes)
         self.injecting = bool(controls.inj_en)
-        self.strength = self.settings.weak if controls.inj_weak else self.settings.strong
+        self.strength = self.weak if controls.inj_weak else self.strong
 
     # ---- one reference cycle ---------------------------------------------------------
     def reference_cycle(self):

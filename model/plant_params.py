@@ -5,9 +5,16 @@
 #   python3 -m model.plant_params [--runs tests/cases/plant] [--out model] [--check]
 #
 # Writes model/params_<corner>.json: the tank, injection and elflop sections
-# from the osc and loop benches' runs in tests/cases/plant/<corner>/, the
-# other sections carried unchanged from the file it rewrites. The tuning curve
-# is the band edges with the fine steps' measured shape between them:
+# from the osc and inj benches' runs in tests/cases/plant/<corner>/, the
+# other sections carried unchanged from the file it rewrites. Each injection
+# strength comes from characterisation.json: f_L from its Adler section, the
+# null (tank crossing after the reference edge at that strength's null), the
+# weak step (tank frequency under weak injection less under strong at the
+# same code) and elflop's turns (referred to the reference edge, taken
+# against the strength's own null here). A characterisation without any of
+# them, or one whose turn run was refused, gives no file for its corner: the
+# plant cannot be built there. The tuning curve is the band edges with the
+# fine steps' measured shape between them:
 #
 #   f(c, n) = f0(c) - (f0(c) - f128(c)) S(n) + (f_search - f_lock)
 #
@@ -42,17 +49,11 @@ INDUCTANCE_NH = 0.25
 FIT_STEP_TOLERANCE = 0.15       # the loop fit's step against the curve's, relative
 CARRIED = ("reference", "counter", "logic", "oscillator_noise", "pulsegen_noise",
            "qdiv_noise", "lanebuf_noise", "run")
-RUN = "make plant run of 513099a (osc and inj benches at tt, slow and fast on the committed cells), schematic"
-
-# ---- planned values: nothing measured exists ---------------------------------------
-PLANNED = {
-    "tt":   {"weak_lock_range_mhz": 3.0},
-    "slow": {"weak_lock_range_mhz": 2.7},
-    "fast": {"weak_lock_range_mhz": 3.3},
-}
-WEAK_DEAD_BAND_PS = 4.0
-PLANNED_SOURCE = ("planned, not measured: no run of the weak strength on the tank exists "
-                  "(the loop bench fits the strong one only); the nevquad architecture's budget")
+T_OSC = 1 / 12.8e9
+TURN_AGREE = 0.01e-12           # offset and half-width against the turns, s
+STRENGTHS = ("strong", "weak")
+ADLER_STRENGTH_KEYS = ("f_lock", "null_delay")
+TURN_KEYS = ("early_turn", "late_turn", "offset", "half_width")
 
 OSC_LINE = re.compile(
     r"^band holding 12\.8 GHz: (?P<band>\d+); .*fine steps 0->1: (?P<s0>-?\d+\.\d+) MHz, "
@@ -123,6 +124,66 @@ def read_runs(path):
     return found
 
 
+def read_characterisation(path):
+    """Both strengths from characterisation.json: {"run", "weak_step" (Hz),
+    strong and weak: {"f_lock" (Hz), "null_delay" (s), and the turns
+    early_turn, late_turn, offset, half_width (s, tank crossing after the
+    reference edge)}}. A missing or garbled key, or a refused turn run, is a
+    RunError that names it."""
+    try:
+        data = json.loads(pathlib.Path(path).read_text())
+    except OSError as error:
+        raise RunError(f"{path}: cannot read ({error.strerror})") from error
+    except ValueError as error:
+        raise RunError(f"{path}: not parsed ({error})") from error
+    if not isinstance(data, dict):
+        raise RunError(f"{path}: not a characterisation (top level is not a table)")
+
+    def number(where, value):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value):
+            raise RunError(f"{path}: {where} is not a number ({value!r})")
+        return float(value)
+
+    def take(section, where, key):
+        if not isinstance(section, dict) or key not in section:
+            raise RunError(f"{path}: no {where}.{key} (a characterisation made before the "
+                           "strengths' free-running and null runs; make plant makes it again)")
+        return number(f"{where}.{key}", section[key])
+
+    adler, turns = data.get("adler"), data.get("turns")
+    if not isinstance(data.get("run"), str) or not data["run"].strip():
+        raise RunError(f"{path}: no run named")
+    found = {"run": data["run"], "weak_step": take(adler, "adler", "weak_step")}
+    refused = []
+    for label in STRENGTHS:
+        entry = {key: take((adler or {}).get(label), f"adler.{label}", key)
+                 for key in ADLER_STRENGTH_KEYS}
+        turn = (turns or {}).get(label)
+        if isinstance(turn, dict) and "refused" in turn:
+            refused.append(f"{label}: {turn['refused']}")
+            continue
+        entry.update({key: take(turn, f"turns.{label}", key) for key in TURN_KEYS})
+        if entry["f_lock"] <= 0:
+            raise RunError(f"{path}: adler.{label}.f_lock {entry['f_lock']} is not positive")
+        centre = (entry["early_turn"] + entry["late_turn"]) / 2
+        half = (entry["late_turn"] - entry["early_turn"]) / 2
+        if abs(centre - entry["offset"]) > TURN_AGREE or abs(half - entry["half_width"]) > TURN_AGREE:
+            raise RunError(f"{path}: turns.{label}: offset and half-width are not those of its "
+                           "turns")
+        for key in ("early_turn", "late_turn"):
+            if abs(entry[key] - entry["null_delay"]) > T_OSC / 4:
+                raise RunError(f"{path}: turns.{label}.{key} lies more than a quarter period "
+                               "from the strength's null")
+        found[label] = entry
+    if refused:
+        raise RunError(f"{path}: a turn run was refused ({'; '.join(refused)}): the plant "
+                       "cannot be built at this corner")
+    if abs(found["weak"]["null_delay"] - found["strong"]["null_delay"]) > T_OSC / 4:
+        raise RunError(f"{path}: the nulls lie more than a quarter period apart")
+    return found
+
+
 # ---- curve ------------------------------------------------------------------------------
 def step_shape(steps):
     """S(n) at n = 0 to 128: running sum of the quadratic through the steps
@@ -154,8 +215,15 @@ def capacitance_fit(table):
 
 
 # ---- sections ---------------------------------------------------------------------------
-def sections(corner, edges, runs):
+def sections(corner, edges, runs, measured, label=None, folder=None):
+    """tank, injection and elflop sections of the corner's parameter file:
+    the tuning table from tuning.csv and runs.log, both strengths from the
+    characterisation (read_characterisation). label names the run in every
+    source (default the characterisation's own run field), folder the files'
+    folder (default tests/cases/plant/<corner>)."""
     osc, tank_fit, injection = runs["osc"], runs["tank"], runs["injection"]
+    run = label or measured["run"]
+    folder = folder or f"tests/cases/plant/{corner}"
     shift = (osc["search"] - osc["lock"]) * 1e9
     shape = step_shape([osc["s0"], osc["s63"], osc["s127"]])
     table = curve(edges, shape, shift)
@@ -168,9 +236,10 @@ def sections(corner, edges, runs):
                        f"{fine} misses the loop fit's {tank_fit['step']:.3f} MHz by "
                        f"{100 * error:.0f} %")
 
-    osc_where = f"{RUN}, osc bench at {corner}"
-    loop_where = f"{RUN}, loop bench at {corner} (fit.cir, strong injection)"
-    table_source = (f"{osc_where}: band edges at fine 0 and 128 (tests/cases/plant/{corner}/"
+    osc_where = f"{run}, osc bench at {corner}"
+    loop_where = f"{run}, loop bench at {corner} (fit.cir, strong injection)"
+    held = f"{run}, inj bench at {corner}, {folder}/characterisation.json"
+    table_source = (f"{osc_where}: band edges at fine 0 and 128 ({folder}/"
                     f"tuning.csv), the fine steps' shape between them from the steps at codes "
                     f"0, 63, 127 ({osc['s0']}, {osc['s63']}, {osc['s127']} MHz), moved to "
                     f"search loading by {shift / 1e6:+.3f} MHz; the curve's step at coarse "
@@ -179,6 +248,7 @@ def sections(corner, edges, runs):
     fixed, lsb, unit = capacitance_fit(curve(edges, np.array([0.0] * FINE_UNITS + [1.0]), 0.0))
     fit_source = (f"{osc_where}: least-squares capacitance fit (1/(2 pi f)^2 L, L = "
                   f"{INDUCTANCE_NH} nH) of the band edges; the plant reads the table")
+    strong, weak = measured["strong"], measured["weak"]
     tank = {
         "table_fine_codes":  leaf([float(n) for n in TABLE_CODES], table_source),
         "table_f_ghz":       leaf([[round(float(table[c, n]) / 1e9, 7) for n in TABLE_CODES]
@@ -192,46 +262,69 @@ def sections(corner, edges, runs):
         "cap_scale":         leaf(1.0, "capacitances above are the corner's own fit"),
         "turn_on_shift_mhz": leaf(round((osc["lock"] - osc["search"]) * 1e3, 4),
                                   f"{osc_where}: frequency at one code in lock loading less "
-                                  "search loading (div8buf's gate shut against open)"),
+                                  "search loading (div8buf's gate shut against open); the "
+                                  "tank under strong injection"),
+        "weak_step_mhz":     leaf(round(measured["weak_step"] / 1e6, 4),
+                                  f"{held}: adler.weak_step, the free-running frequency under "
+                                  "weak injection less under strong at the same code"),
         "coarse_code":       leaf(code, f"{loop_where}: the tank fit's code nearest 12.8 GHz"),
         "fine_step_mhz":     leaf(tank_fit["step"], f"{loop_where}: tank fit's step at coarse "
                                   f"{code} fine {fine}"),
     }
-    weak = PLANNED[corner]
     injection_section = {
-        "lock_range_mhz":      leaf(injection["f_lock"], f"{loop_where}: f_L = f_ref g / 2 pi "
-                                    "of a reference step"),
-        "weak_lock_range_mhz": leaf(weak["weak_lock_range_mhz"], PLANNED_SOURCE +
-                                    ": weak f_L 2.7 MHz at slow to 3.3 MHz at fast"),
+        "lock_range_mhz":      leaf(round(strong["f_lock"] / 1e6, 4),
+                                    f"{held}: adler.strong.f_lock (Adler's f_L)"),
+        "weak_lock_range_mhz": leaf(round(weak["f_lock"] / 1e6, 4),
+                                    f"{held}: adler.weak.f_lock (Adler's f_L)"),
         "pulse_width_ps":      leaf(injection["pulse"], f"{loop_where}: pulse width"),
+        "null_delay_ps":       leaf(round(strong["null_delay"] * 1e12, 4),
+                                    f"{held}: adler.strong.null_delay, tank crossing after "
+                                    "the reference edge at the strong null"),
+        "weak_null_delay_ps":  leaf(round(weak["null_delay"] * 1e12, 4),
+                                    f"{held}: adler.weak.null_delay, tank crossing after the "
+                                    "reference edge at the weak null"),
     }
-    elflop = {
-        "dead_band_ps":      leaf(injection["band"], f"{loop_where}: derived from the pulse "
-                                  "width (tau/2 - T0/4); the turn phases on the tank are not "
-                                  "measured yet"),
-        "offset_ps":         leaf(0.0, "planned, not measured: the loop fit gives no offset "
-                                  "(turn phases not measured); taken as zero"),
-        "weak_dead_band_ps": leaf(WEAK_DEAD_BAND_PS, PLANNED_SOURCE + ": locked-mode dead "
-                                  "band 2.5 to 8 ps half-width"),
-        "weak_offset_ps":    leaf(0.0, PLANNED_SOURCE + ": locked-mode dead band centred on "
-                                  "the injection null"),
-    }
+
+    def band(label, values):
+        where = (f"{held}: turns.{label} (early turn {values['early_turn'] * 1e12:+.3f} ps, "
+                 f"late turn {values['late_turn'] * 1e12:+.3f} ps after the reference edge)")
+        # the band's centre as a timing against the strength's own null,
+        # positive early: a crossing after the null is a negative timing
+        centre = -(values["offset"] - values["null_delay"]) * 1e12
+        return (leaf(round(values["half_width"] * 1e12, 4), where + ": half-width"),
+                leaf(round(centre, 4), where + ": centre against the " + label + " null, "
+                     "positive early"))
+    strong_band, strong_offset = band("strong", strong)
+    weak_band, weak_offset = band("weak", weak)
+    elflop = {"dead_band_ps": strong_band, "offset_ps": strong_offset,
+              "weak_dead_band_ps": weak_band, "weak_offset_ps": weak_offset}
     return {"tank": tank, "injection": injection_section, "elflop": elflop}
+
+
+def named(folder):
+    """A folder as the sources name it: from the checkout's root when inside."""
+    try:
+        return str(pathlib.Path(folder).resolve().relative_to(ROOT))
+    except ValueError:
+        return str(folder)
 
 
 def compose(corner, runs_dir, carried):
     folder = pathlib.Path(runs_dir) / corner
+    measured = read_characterisation(folder / "characterisation.json")
     data = {"about": (f"nevquad plant and model parameters, {corner} corner, written by "
                       "model/plant_params.py; every value names its source. tank, injection "
-                      f"and elflop come from the {RUN} (tests/cases/plant/{corner}); the weak "
-                      "strength is planned, since nothing measured exists; reference, counter, "
-                      "logic, run and the noise sections are carried unchanged (the reference's "
-                      "profile from the specification, the rest planned or model choices). The "
-                      "model bench replaces every section a block simulation gives."),
+                      f"and elflop come from the {measured['run']} ({named(folder)}:"
+                      " tuning.csv, runs.log, characterisation.json), both injection strengths"
+                      " measured; reference, counter, logic, run and the noise sections are "
+                      "carried unchanged (the reference's profile from the specification, the "
+                      "rest planned or model choices). The model bench replaces every section "
+                      "a block simulation gives."),
             "corner": corner}
     for section in ("reference",):
         data[section] = carried[section]
-    data.update(sections(corner, read_tuning(folder / "tuning.csv"), read_runs(folder / "runs.log")))
+    data.update(sections(corner, read_tuning(folder / "tuning.csv"),
+                         read_runs(folder / "runs.log"), measured, folder=named(folder)))
     for section in CARRIED[1:]:
         data[section] = carried[section]
     parameters.parse(data, f"params_{corner}")
@@ -260,8 +353,10 @@ def main(argv=None):
             carried = json.loads(path.read_text())
             text = dumps(compose(corner, args.runs, carried))
         except (OSError, ValueError, KeyError) as error:
+            # this corner's file is not written; the others still are
             print(f"error: {corner}: {error}", file=sys.stderr)
-            return 1
+            status = 1
+            continue
         if args.check:
             same = path.read_text() == text
             print(f"{corner}: {'same' if same else 'differs from the runs'}")

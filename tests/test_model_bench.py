@@ -61,15 +61,33 @@ class Corner:
         self.corner, self.vdd, self.vdig, self.run = corner, vdd, vdig, pathlib.Path("/nowhere")
 
 
+# The keys the frozen file predates, made up here (not a run): each strength's
+# null and turns (s, after the reference edge) and the weak step (Hz)
+MADE_UP = {"weak_step": 2.5e6, "strong": 2.0e-12, "weak": 4.0e-12,
+           "turns": {"strong": (1.5e-12, 2.5e-12), "weak": (1.0e-12, 7.0e-12)}}
+
+
 def plant_copy(tmp_path):
     folder = tmp_path / "plant"
     shutil.copytree(FROZEN / "tt", folder / "tt")
+    path = folder / "tt" / "characterisation.json"
+    data = json.loads(path.read_text())
+    data["adler"]["weak_step"] = MADE_UP["weak_step"]
+    data["turns"] = {}
+    for label in ("strong", "weak"):
+        data["adler"][label]["null_delay"] = MADE_UP[label]
+        early, late = MADE_UP["turns"][label]
+        data["turns"][label] = {"early_turn": early, "late_turn": late,
+                                "offset": (early + late) / 2, "half_width": (late - early) / 2,
+                                "null": MADE_UP[label]}
+    path.write_text(json.dumps(data))
     return folder
 
 
-def test_committed_characterisation_gives_the_tt_values():
-    # known answers typed from the frozen tt files
-    plant = bench.read_plant(Corner(), LOOP, FROZEN, digest=TT_DIGEST)
+def test_committed_characterisation_gives_the_tt_values(tmp_path):
+    # known answers typed from the frozen tt files and the made-up keys
+    folder = plant_copy(tmp_path)
+    plant = bench.read_plant(Corner(), LOOP, folder, digest=TT_DIGEST)
     assert (plant["coarse"], plant["code"], plant["amp"]) == (35, 50, 1)
     injection = plant["injection"]
     assert injection["lock_range_mhz"]["value"] == pytest.approx(18.061, abs=1e-3)
@@ -85,12 +103,34 @@ def test_committed_characterisation_gives_the_tt_values():
     curve = TuningCurve({key: leaf["value"] for key, leaf in plant["tank"].items()})
     # fine 0 of coarse 35 in search loading: tuning.csv's 12.837096 GHz + 0.626 MHz
     assert curve(35, 0) == pytest.approx(12.837096e9 + 0.626e6, abs=2e3)
-    assert all("tests/cases/model_plant/tt" in leaf["source"]
-               for leaf in injection.values())
+    assert all(str(folder / "tt") in leaf["source"] for leaf in injection.values())
     assert "Adler" in injection["weak_lock_range_mhz"]["source"]
     assert "build/wip/adler2/tt" in injection["weak_lock_range_mhz"]["source"]
+    # each strength's null and band against its own null, the weak step
+    assert injection["null_delay_ps"]["value"] == pytest.approx(2.0, abs=1e-9)
+    assert injection["weak_null_delay_ps"]["value"] == pytest.approx(4.0, abs=1e-9)
+    flop = {key: leaf["value"] for key, leaf in plant["elflop"].items()}
+    assert flop == pytest.approx({"dead_band_ps": 0.5, "offset_ps": 0.0,
+                                  "weak_dead_band_ps": 3.0, "weak_offset_ps": 0.0}, abs=1e-9)
+    assert plant["tank"]["weak_step_mhz"]["value"] == 2.5
 
 
+def test_a_characterisation_without_the_strengths_keys_is_refused(tmp_path):
+    # the frozen file as it is: no weak step, nulls or turns
+    with pytest.raises(bench.DeckError, match="weak_step"):
+        bench.read_plant(Corner(), LOOP, FROZEN, digest=TT_DIGEST)
+    folder = plant_copy(tmp_path)
+    path = folder / "tt" / "characterisation.json"
+    data = json.loads(path.read_text())
+    data["turns"]["weak"] = {"refused": "a made-up refusal", "null": 4.0e-12}
+    path.write_text(json.dumps(data))
+    with pytest.raises(bench.DeckError, match="cannot be built"):
+        bench.read_plant(Corner(), LOOP, folder, digest=TT_DIGEST)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the committed characterisations (make "
+                   "plant run of 513099a) hold no weak_step or null_delay, and slow's weak "
+                   "turn run was refused; make plant makes them again")
 def test_committed_characterisations_match_the_cells_at_every_corner():
     if not any((ROOT / "build" / "cells").glob("*.spice")):
         pytest.fail("build/cells holds no netlists: make cells first")

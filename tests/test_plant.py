@@ -12,19 +12,27 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import params as parameters                                  # noqa: E402
-from model.plant import (Amplitude, Controls, LoopPlant, Strength, elflop,  # noqa: E402
-                         gain_from_lock_range, plant_settings, pulse_gain)
+from model.plant import (PLANT_LEAVES, Amplitude, Controls, LoopPlant, Strength,  # noqa: E402
+                         elflop, gain_from_lock_range, plant_settings, pulse_gain)
 
 TT = ROOT / "tests" / "cases" / "params_planned_tt.json"
 VOLTS = [0.365, 0.385, 0.405, 0.425, 0.445, 0.465, 0.485, 0.505]
-WEAK = {"tt": {"weak_lock_range_mhz": {"value": 3.0, "source": "test"},
-               "weak_dead_band_ps": {"value": 4.0, "source": "test"},
-               "weak_offset_ps": {"value": 0.5, "source": "test"}}}
+# the weak strength typed in for these tests: no weak step, both nulls alike
+WEAK = {"injection": {"weak_lock_range_mhz": 3.0, "null_delay_ps": 20.0,
+                      "weak_null_delay_ps": 20.0},
+        "elflop": {"weak_dead_band_ps": 4.0, "weak_offset_ps": 0.5},
+        "tank": {"weak_step_mhz": 0.0}}
+
+
+def planned(changes=None):
+    """The frozen planned tt set with the weak strength above and changes."""
+    params = parameters.with_changes(parameters.load(TT), WEAK)
+    return parameters.with_changes(params, changes or {})
 
 
 @pytest.fixture(scope="module")
 def settings():
-    return plant_settings(parameters.load(TT), Amplitude(VOLTS, 0.42), WEAK)
+    return plant_settings(planned(), Amplitude(VOLTS, 0.42))
 
 
 def plant_at(settings, detuning_hz=0.0, coarse=20, fine=64, **keywords):
@@ -198,34 +206,20 @@ def test_amplitude_must_rise_with_the_code():
 
 
 # ---- settings ---------------------------------------------------------------------------
-def test_weak_values_missing_raise():
-    params = parameters.load(TT)
-    with pytest.raises(ValueError):
-        plant_settings(params, Amplitude(VOLTS, 0.42), {})
-    garbled = {"tt": dict(WEAK["tt"], weak_dead_band_ps={"value": "wide", "source": "test"})}
-    with pytest.raises(ValueError):
-        plant_settings(params, Amplitude(VOLTS, 0.42), garbled)
-    sourceless = {"tt": dict(WEAK["tt"], weak_offset_ps={"value": 0.0, "source": " "})}
-    with pytest.raises(ValueError):
-        plant_settings(params, Amplitude(VOLTS, 0.42), sourceless)
+@pytest.mark.parametrize("section, key", PLANT_LEAVES)
+def test_a_missing_weak_leaf_is_refused(section, key):
+    params = planned()
+    del params[section][key]
+    with pytest.raises(ValueError, match=key):
+        plant_settings(params, Amplitude(VOLTS, 0.42))
 
 
-def test_weak_values_in_the_parameters_come_first():
-    params = parameters.load(TT)
-    params["injection"]["weak_lock_range_mhz"] = 2.0
-    params["sources"]["injection"]["weak_lock_range_mhz"] = "measured"
-    settings = plant_settings(params, Amplitude(VOLTS, 0.42), WEAK)
+def test_the_weak_values_are_the_parameters_own():
+    settings = plant_settings(planned({"injection": {"weak_lock_range_mhz": 2.0}}),
+                              Amplitude(VOLTS, 0.42))
     assert settings.weak.gain == pytest.approx(2 * math.pi * 2e6 / 800e6, rel=1e-9)
     assert settings.weak.offset_ps == 0.5
-
-
-def test_the_bench_weak_file_covers_every_corner():
-    import json
-    weak = json.loads((ROOT / "tests" / "cases" / "logic_weak_mode.json").read_text())["corners"]
-    for corner in ("tt", "slow", "fast"):
-        params = parameters.load(ROOT / "model" / f"params_{corner}.json")
-        settings = plant_settings(params, Amplitude(VOLTS, 0.42), weak)
-        assert 2.5 <= settings.weak.dead_band_ps <= 8.0
+    assert settings.weak_step_hz == 0.0 and settings.weak.null_ps == 0.0
 
 
 @pytest.mark.parametrize("timing, expected", [(38.0, (0, 0)), (-38.0, (0, 0)), (30.0, (1, 0)),

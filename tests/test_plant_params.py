@@ -17,6 +17,15 @@ from model.plant import TuningCurve                                     # noqa: 
 from model import params as parameters                                  # noqa: E402
 
 RUNS = ROOT / "tests" / "cases" / "plant_known"     # the runs of 2d08a0a, frozen
+HANDOVER = ROOT / "tests" / "cases" / "plant_handover"  # made up: the strengths' keys
+
+
+def known_runs(tmp_path, corner="tt"):
+    """plant_known's tuning.csv and runs.log beside plant_handover's made-up
+    characterisation (the strengths' keys the generator also needs)."""
+    shutil.copytree(RUNS / corner, tmp_path / corner)
+    shutil.copy(HANDOVER / corner / "characterisation.json", tmp_path / corner)
+    return tmp_path
 
 
 def edges(top_ghz=14.0, step_mhz=40.0, span_mhz=100.0):
@@ -67,8 +76,8 @@ def test_committed_runs_read_their_figures():
     assert (runs["osc"]["s0"], runs["osc"]["s127"]) == (-0.799, -0.599)
 
 
-def test_turn_on_shift_is_lock_less_search():
-    data = plant_params.compose("tt", RUNS, _carried("tt"))
+def test_turn_on_shift_is_lock_less_search(tmp_path):
+    data = plant_params.compose("tt", known_runs(tmp_path), _carried("tt"))
     assert data["tank"]["turn_on_shift_mhz"]["value"] == pytest.approx(-1.29, abs=1e-6)
     curve = TuningCurve({key: leaf["value"] for key, leaf in data["tank"].items()})
     # the table is search loading: 1.29 MHz above the band edge in lock loading
@@ -112,21 +121,46 @@ def test_garbled_and_short_tuning_fail(tmp_path):
 
 
 def test_fit_step_far_from_the_curve_fails(tmp_path):
-    for corner in ("tt",):
-        shutil.copytree(RUNS / corner, tmp_path / corner)
+    known_runs(tmp_path)
     text = (tmp_path / "tt" / "runs.log").read_text().replace("step -0.708", "step -1.416")
     (tmp_path / "tt" / "runs.log").write_text(text)
     with pytest.raises(plant_params.RunError, match="misses the loop fit"):
         plant_params.compose("tt", tmp_path, _carried("tt"))
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the committed characterisations "
+                   "(make plant run of 513099a) hold no weak_step or null_delay, so no "
+                   "parameter file is written from them until make plant runs again; "
+                   "model/params_*.json stay as that run left them")
 def test_committed_files_are_the_generators_output():
     assert plant_params.main(["--check"]) == 0
 
 
 @pytest.mark.parametrize("corner", plant_params.CORNERS)
-def test_committed_files_have_six_coarse_bits_and_name_planned_values(corner):
+def test_committed_files_have_six_coarse_bits(corner):
     data = parameters.load(ROOT / "model" / f"params_{corner}.json")
     assert data["tank"]["coarse_bits"] == 6 and len(data["tank"]["table_f_ghz"]) == 64
-    assert data["sources"]["injection"]["weak_lock_range_mhz"].startswith("planned, not measured")
-    assert plant_params.RUN in data["sources"]["injection"]["lock_range_mhz"]
+
+
+def test_written_files_name_both_strengths_measured(tmp_path):
+    for corner in ("tt", "fast"):
+        shutil.copytree(HANDOVER / corner, tmp_path / "runs" / corner)
+        shutil.copy(ROOT / "model" / f"params_{corner}.json", tmp_path)
+    # slow's weak turn run was refused: its file is not written, the others are
+    shutil.copytree(HANDOVER / "slow", tmp_path / "runs" / "slow")
+    shutil.copy(ROOT / "model" / "params_slow.json", tmp_path)
+    before = (tmp_path / "params_slow.json").read_text()
+    assert plant_params.main(["--runs", str(tmp_path / "runs"), "--out", str(tmp_path)]) == 1
+    assert (tmp_path / "params_slow.json").read_text() == before
+    for corner in ("tt", "fast"):
+        data = parameters.load(tmp_path / f"params_{corner}.json")
+        sources = [text for section in ("tank", "injection", "elflop")
+                   for text in data["sources"][section].values()]
+        assert not any("planned" in text for text in sources)
+        assert "adler.weak.f_lock" in data["sources"]["injection"]["weak_lock_range_mhz"]
+        assert "turns.weak" in data["sources"]["elflop"]["weak_offset_ps"]
+        assert "made-up test input" in data["sources"]["tank"]["weak_step_mhz"]
+    assert parameters.load(tmp_path / "params_fast.json")["tank"]["weak_step_mhz"] == 4.6
+    # --check on what it wrote: tt and fast the same, slow still fails
+    assert plant_params.main(["--runs", str(tmp_path / "runs"), "--out", str(tmp_path),
+                              "--check"]) == 1

@@ -48,10 +48,9 @@ def load_json(path):
 
 
 class Setup:
-    """Parameters, weak-mode values and amplitude curves named by the plan."""
+    """Parameters and amplitude curves named by the plan."""
 
     def __init__(self, plan):
-        self.weak = load_json(plan["weak_mode"])["corners"]
         curves = load_json(plan["amplitude"])
         self.threshold_v = curves["threshold_v"]
         self.curves = curves["curves"]
@@ -64,8 +63,7 @@ class Setup:
             params = parameters.load(job["params"])
             params = parameters.with_changes(params, job.get("changes", {}))
             volts = self.curves[curve or self.sweep_curve]["volts"]
-            self.cache[key] = plant_settings(params, Amplitude(volts, self.threshold_v),
-                                             self.weak)
+            self.cache[key] = plant_settings(params, Amplitude(volts, self.threshold_v))
         return self.cache[key]
 
     def plant(self, job, curve=None):
@@ -121,14 +119,14 @@ def judge_hold(harness, faults, start, what="hold"):
 
 def null_code(plant, coarse, away_ps=0.0):
     """Fractional fine code of the locked-mode null in a coarse band: the code
-    whose tank, as it runs under injection, holds the phase read at the weak
-    dead band's centre (its offset), or away_ps from it; None when no code of
-    the band does."""
+    whose tank, as it runs under weak injection (the turn-on shift and the
+    weak step), holds the phase read at the weak dead band's centre (its
+    offset), or away_ps from it; None when no code of the band does."""
     settings = plant.settings
-    weak = settings.weak
+    weak = plant.weak
     held = measure.held_detuning_hz(weak.kick, weak.gain, plant.period, plant.target_hz,
                                     weak.offset_ps + away_ps)
-    wanted = plant.target_hz + held - plant.shift_hz - settings.turn_on_shift_hz
+    wanted = plant.target_hz + held - plant.shift_hz - settings.injected_shift_hz(weak=True)
     curve = plant.curve
     return measure.fractional_code([curve(coarse, code) for code in range(curve.fine_codes + 1)],
                                    wanted)
@@ -201,14 +199,15 @@ def codes(harness):
 
 def band_target(settings, fine_code):
     """A target at a fractional fine code of the band nearest N f_ref, as the
-    tank runs under injection (the curve moved by the turn-on shift)."""
+    tank runs under weak injection (the curve moved by the turn-on shift and
+    the weak step)."""
     curve = settings.curve
     nominal = settings.multiply * settings.f_ref
     band = min(range(curve.coarse_codes), key=lambda code: abs(curve.band_centre(code) - nominal))
     low = math.floor(fine_code)
     fraction = fine_code - low
     return band, ((1 - fraction) * curve(band, low) + fraction * curve(band, low + 1)
-                  + settings.turn_on_shift_hz)
+                  + settings.injected_shift_hz(weak=True))
 
 
 # ---- jobs -------------------------------------------------------------------------
@@ -301,7 +300,9 @@ async def job_dead_band(harness, setup, job):
     f_lock = base.weak.gain * base.f_ref / (2 * math.pi)
     code_ps = step / (2 * math.pi * f_lock * target) * 1e12
     settings = copy.copy(base)
-    settings.weak = Strength(base.weak.gain, job["half_codes"] * code_ps, 0.0, base.weak.prc)
+    # the band centred on the weak null, which keeps its place
+    settings.weak = Strength(base.weak.gain, job["half_codes"] * code_ps, base.weak.null_ps,
+                             base.weak.prc, base.weak.null_ps, base.weak.f_osc_hz)
     theta = random.Random(job.get("seed", 1)).uniform(-math.pi, math.pi)
     plant = LoopPlant(settings, target / settings.multiply, job.get("count_error", 0), theta)
     check_coarse(harness, plant)

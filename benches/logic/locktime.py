@@ -24,7 +24,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from benches.logic import measure                                        # noqa: E402
-from benches.logic.run import AMPLITUDE, WEAK_MODE, number, simulate, sweep_jobs  # noqa: E402
+from benches.logic.run import AMPLITUDE, number, simulate, sweep_jobs  # noqa: E402
 from model import params as parameters                                  # noqa: E402
 
 
@@ -34,7 +34,7 @@ def lock_time(params_path, step_mhz=2.5, out=None, processes=2):
     corner = parameters.load(params_path)["corner"]
     jobs = sweep_jobs(params_path, corner, step_mhz * 1e6)
     number(jobs)
-    plan = {"weak_mode": str(ROOT / WEAK_MODE), "amplitude": str(ROOT / AMPLITUDE), "jobs": jobs}
+    plan = {"amplitude": str(ROOT / AMPLITUDE), "jobs": jobs}
     out = pathlib.Path(out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
     records = simulate(plan, out.resolve() / "logic_locktime", processes)
 

@@ -34,7 +34,6 @@ from model.sweep import COUNT_OFFSETS, case_target, load_case, sweep_targets  # 
 CORNERS = ("tt", "slow", "fast")
 NAMED_CASES = ("below_centre_75mhz_typical.json", "below_centre_85mhz_slow.json",
                "lock_time_wide_dead_band_fast.json")
-WEAK_MODE = "tests/cases/logic_weak_mode.json"
 AMPLITUDE = "tests/cases/logic_amplitude.json"
 OUTSIDE_MHZ = 300.0
 
@@ -129,7 +128,7 @@ def build_plan(corners, step_hz, kinds):
     if "function" in kinds:
         jobs += function_jobs()
     number(jobs)
-    return {"weak_mode": str(ROOT / WEAK_MODE), "amplitude": str(ROOT / AMPLITUDE), "jobs": jobs}
+    return {"amplitude": str(ROOT / AMPLITUDE), "jobs": jobs}
 
 
 # ---- simulation -------------------------------------------------------------------

@@ -9,17 +9,20 @@
 # characterisation (tests/cases/plant/<corner>: characterisation.json read by
 # the loop bench's reader and refused when the cells' digest, the corner or
 # the supplies differ; tuning.csv and runs.log of the same run through
-# model/plant_params.py), measures the rest on transistors at the corner
-# through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, writes
+# model/plant_params.py; each strength's null, elflop turns and the weak step
+# from characterisation.json through model/plant_params.py, refused when a
+# key is missing or a turn run was refused), measures the rest on transistors
+# at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, writes
 # $SIGNOFF_DIR/params_<corner>.json beside the values that no block
-# simulation gives (model/params_*.json: the reference's profile, elflop's
-# bands and the logic's constants), and runs the model on it.
+# simulation gives (model/params_*.json: the reference's profile and the
+# logic's constants), and runs the model on it.
 #
 #   every corner   tank: band, fine step, tuning table in search loading,
 #                  turn-on shift, range anchors at 12.48 and 13.12 GHz, amp
 #                  code (characterisation, no deck)
-#                  injection: f_L of both strengths by Adler's relation
-#                  (characterisation, no deck)
+#                  injection: f_L of both strengths by Adler's relation,
+#                  each strength's null, elflop's turns in each strength,
+#                  the weak step (characterisation, no deck)
 #                  counter: the chained counter's CI cases (benches/counter)
 #                  lock time: the RTL against the plant on this file
 #                  (python3 -m benches.logic.locktime)
@@ -262,12 +265,21 @@ def read_plant(setup, loop, folder=PLANT, digest=None):
         raise DeckError(f"characterisation: {error}") from error
     here = pathlib.Path(folder) / setup.corner
     try:
+        named = here.resolve().relative_to(ROOT)
+    except ValueError:
+        named = here
+    try:
         recorded = json.loads((here / "characterisation.json").read_text())
         run = str(recorded["run"])
         adler_run = str(recorded["adler"].get("run", run))
+        label = f"{run}, {named}"
         edges = plant_params.read_tuning(here / "tuning.csv")
         runs = plant_params.read_runs(here / "runs.log")
-        sections = plant_params.sections(setup.corner, edges, runs)
+        # both strengths' nulls, turns and the weak step: refused when any is
+        # missing or a turn run was refused (no plant at this corner)
+        measured = plant_params.read_characterisation(here / "characterisation.json")
+        sections = plant_params.sections(setup.corner, edges, runs, measured, label,
+                                         str(named))
     except (plant_params.RunError, KeyError, TypeError, ValueError, OSError) as error:
         raise DeckError(f"characterisation: {error}") from error
     # the three files of one run: the tank and injection fits agree
@@ -291,25 +303,20 @@ def read_plant(setup, loop, folder=PLANT, digest=None):
             raise DeckError(f"characterisation: no band holds {target / 1e9:.2f} GHz")
         anchors[target] = holding
     swing = read_swing(here / "tuning.csv", coarse)
-    try:
-        named = here.resolve().relative_to(ROOT)
-    except ValueError:
-        named = here
-    label = f"{run}, {named}"
     tank = sections["tank"]
-    for item in tank.values():
-        item["source"] = item["source"].replace(plant_params.RUN, label)
     where = (f"{named}/characterisation.json, its Adler section "
              f"({adler_run}; adler.cir at coarse {coarse} fine {code}, tail DAC code {amp}): "
              "Adler's f_L = I_inj,f0 / (4 pi C V), ")
     section = adler_section(where, strengths["strong"], strengths["weak"],
                             injection["pulse_width"],
                             f"{label}/characterisation.json: the strong step fit (fit.cir)")
+    for key in ("null_delay_ps", "weak_null_delay_ps"):
+        section[key] = sections["injection"][key]
     return {"coarse": coarse, "code": code, "amp": amp, "curve": curve, "edges": edges,
             "anchors": anchors, "swing": swing, "run": label,
             "search_shift": (osc["search"] - osc["lock"]) * 1e9,
             "fine_step": tank_fit["step"] * 1e6,
-            "tank": tank, "injection": section}
+            "tank": tank, "injection": section, "elflop": sections["elflop"]}
 
 
 def read_swing(path, coarse):
@@ -681,7 +688,7 @@ class Bench:
         return result
 
     # ---- parameter file -------------------------------------------------------------
-    def compose(self, tank, oscillator, edges, injection, counter):
+    def compose(self, tank, oscillator, edges, injection, counter, elflop):
         """The corner's parameter file: measured sections over the given ones."""
         given_path = ROOT / "model" / f"params_{self.corner}.json"
         given = json.loads(given_path.read_text())
@@ -691,9 +698,9 @@ class Bench:
                 "corner": self.corner}
         for section in ("reference", "logic", "run"):
             data[section] = given[section]
-        # elflop's turn phases are not measured by this bench: the given file's
-        # values stand, each with its own source
-        data["elflop"] = given["elflop"]
+        # elflop's bands: each strength's turns from the characterisation
+        # (the inj bench's turn runs), against its own null
+        data["elflop"] = elflop
         data["tank"] = tank
         data["injection"] = injection
         if oscillator is not None:
@@ -749,7 +756,7 @@ class Bench:
             f"{self.runner.pool._max_workers} decks at once, run folder {self.setup.run}; "
             + ("jitter, counter and lock time" if self.jitter else
                "counter and lock time (jitter at tt only)"))
-        tank = oscillator = edges = injection = counter = None
+        tank = oscillator = edges = injection = counter = elflop = None
         if self.setup.shared_loads:
             say(f"# tank loads: the shared tank lines, {decks.LOADS.relative_to(ROOT)}")
         else:
@@ -764,7 +771,7 @@ class Bench:
         try:
             plant = read_plant(self.setup, loop_module())
             self.take_plant(plant)
-            tank, injection = plant["tank"], plant["injection"]
+            tank, injection, elflop = plant["tank"], plant["injection"], plant["elflop"]
         except (DeckError, ValueError) as error:
             self.fail("characterisation (tank and injection)", error)
             plant = None
@@ -783,10 +790,10 @@ class Bench:
         counter = self.counter(counter_started)
         self.write_partial(tank, oscillator, edges, counter)
         path = None
-        wanted = [tank, injection] + ([oscillator, edges] if self.jitter else [])
+        wanted = [tank, injection, elflop] + ([oscillator, edges] if self.jitter else [])
         if all(part is not None for part in wanted):
             try:
-                path = self.compose(tank, oscillator, edges, injection, counter)
+                path = self.compose(tank, oscillator, edges, injection, counter, elflop)
             except (OSError, ValueError, KeyError, parameters.ParamError) as error:
                 self.fail("parameter file", error)
         else:
@@ -882,8 +889,8 @@ class Bench:
                 say("# jitter_*_ps: estimates from simulated sensitivities and device noise "
                     "(oscillator: ISF and .noise at its bias points, slow sources by their "
                     "pushing and .noise, flicker included), not from a transient run; the "
-                    "locked-mode tracking's wander is not in jitter_ps (elflop's weak dead band "
-                    "is not measured by this bench)")
+                    "locked-mode tracking's wander is not in jitter_ps (not computed by this "
+                    "bench)")
                 try:
                     for name, value in model_run.figures(params, measured_only=True,
                                                          wander=False):
