@@ -105,3 +105,43 @@ Next: the turns and the null referred to the reference edge (or the
 locked runs' pulse delay), strobe gates as replicas of the NOR stage
 (P8) so that the strobes track the pulse, a sharper clock in elflop's
 flops, then make plant and the turn runs at every corner.
+
+## The measurement's fix: turns and nulls against the reference edge
+
+benches/inj/run.py strength_turns now reads each turn as the tank
+crossing after the turn run's own reference edge where the decision
+turns, and benches/loop/run.py measure_turns subtracts that strength's
+null in the same frame: adler.py's null_delay, the pulse centre after the
+reference edge over the locked run's last four fitted periods plus the
+null after the pulse centre. The pulse centre of the turn run's pulsed
+periods is kept in the file (turn_pulse_delay) and not used. The
+characterisation's turns section says "reference": "reference edge"; the
+settling run refuses a file without it, so the committed files of the
+513099a run are refused there until `make plant` is run again.
+
+adler.py at tt on the characterisation's codes (coarse 35, fine 62, tail
+code 1, weak_sel 3; schematic; run folder build/wip/plantmeas/adler_tt,
+not committed; strong run 142 s CPU, weak 217 s): strong null 126.97 ps after
+the reference edge (pulse centre 109.20 ps, null 17.78 ps after it), weak
+null 132.13 ps (108.54 + 23.58 ps; the weak run does not hold, read at
+its last period): the weak null 5.15 ps after the strong. The same runs
+give each strength's free-running frequency at the same code: strong
+-78.52 MHz (idle -77.13, conducting -1.39), weak -69.54 MHz (idle -70.17,
+conducting +0.63) against the tank without the pair, so the tank runs
+8.98 MHz higher under weak than under strong at the same code (weak_step).
+settling.cir's free frequency does not follow inj_weak, so its plant
+leaves that step out; the settling run's weak residual at tt (7.76 MHz)
+is of that size, which was not traced further here.
+
+The turn runs of both strengths at tt, at the same codes (fine 48,
+schematic, inj.cir, run folder build/wip/plantmeas/turns_tt, not
+committed; 448 and 429 s CPU), read in the new frame against those nulls:
+strong turns +1.42 / +1.42 ps after the strong null (offset +1.42 ps,
+half-width 0.00 ps; the earlier frame read +5.56 ps), weak turns -6.80 /
++3.43 ps about the weak null (offset -1.68 ps, half-width 5.11 ps; the
+earlier frame -2.99 / +7.23 ps). The turn runs' pulsed periods put the
+pulse centre 104.91 ps (strong) and 104.52 ps (weak) after the reference
+edge, against 109.20 and 108.54 ps in adler.py's locked runs. Slow and
+fast were not run; the committed characterisations keep the earlier
+frame's turns until `make plant`. The strong band still has no width
+(P8, the strobes as replicas of the pulse's NOR stage, stays open).
