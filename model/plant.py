@@ -339,8 +339,11 @@ def plant_settings(params, amplitude):
     prc = PhaseResponse(injection, f_ref) if "prc_phase_rad" in injection else None
     strong = Strength(strong_gain, flop["dead_band_ps"], flop["offset_ps"], prc, 0.0, f_osc)
 
-    # the weak null in the plant's frame: positive early, against the strong null
-    weak_null = -(injection["weak_null_delay_ps"] - injection["null_delay_ps"])
+    # the weak null in the plant's frame: positive early, against the strong
+    # null, the gap taken within half a tank period
+    period_ps = 1e12 / f_osc
+    gap = injection["weak_null_delay_ps"] - injection["null_delay_ps"]
+    weak_null = -((gap + period_ps / 2) % period_ps - period_ps / 2)
     weak_gain = gain_from_lock_range(injection["weak_lock_range_mhz"] * 1e6, f_ref)
     weak_prc = None
     if prc is not None:

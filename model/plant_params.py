@@ -10,10 +10,10 @@
 # strength comes from characterisation.json: f_L from its Adler section, the
 # null (tank crossing after the reference edge at that strength's null), the
 # weak step (tank frequency under weak injection less under strong at the
-# same code) and elflop's turns (referred to the reference edge, taken
-# against the strength's own null here). A characterisation without any of
-# them, or one whose turn run was refused, gives no file for its corner: the
-# plant cannot be built there. The tuning curve is the band edges with the
+# same code) and elflop's turns (against the strength's own null, both read
+# from the reference edge). A characterisation without any of them, or one
+# whose turn run was refused, gives no file for its corner: the plant cannot
+# be built there. The tuning curve is the band edges with the
 # fine steps' measured shape between them:
 #
 #   f(c, n) = f0(c) - (f0(c) - f128(c)) S(n) + (f_search - f_lock)
@@ -51,9 +51,11 @@ CARRIED = ("reference", "counter", "logic", "oscillator_noise", "pulsegen_noise"
            "qdiv_noise", "lanebuf_noise", "run")
 T_OSC = 1 / 12.8e9
 TURN_AGREE = 0.01e-12           # offset and half-width against the turns, s
+FREE_AGREE = 1e-3               # Hz: weak_step against the free shifts
 STRENGTHS = ("strong", "weak")
-ADLER_STRENGTH_KEYS = ("f_lock", "null_delay")
+ADLER_STRENGTH_KEYS = ("f_lock", "free_shift", "null_delay")
 TURN_KEYS = ("early_turn", "late_turn", "offset", "half_width")
+REFERENCE = "reference edge"    # the frame turns.reference names
 
 OSC_LINE = re.compile(
     r"^band holding 12\.8 GHz: (?P<band>\d+); .*fine steps 0->1: (?P<s0>-?\d+\.\d+) MHz, "
@@ -124,12 +126,20 @@ def read_runs(path):
     return found
 
 
+def wrap(value, period=T_OSC):
+    """A time difference into [-period/2, period/2)."""
+    return (value + period / 2) % period - period / 2
+
+
 def read_characterisation(path):
     """Both strengths from characterisation.json: {"run", "weak_step" (Hz),
-    strong and weak: {"f_lock" (Hz), "null_delay" (s), and the turns
-    early_turn, late_turn, offset, half_width (s, tank crossing after the
-    reference edge)}}. A missing or garbled key, or a refused turn run, is a
-    RunError that names it."""
+    "null_gap" (s), strong and weak: {"f_lock" (Hz), "free_shift" (Hz),
+    "null_delay" (s, the tank crossing after the reference edge at the
+    strength's null) and the turns early_turn, late_turn, offset, half_width
+    (s, against the strength's own null, both read from the reference edge:
+    turns.reference)}}. A missing or garbled key, a file whose turns are not
+    against the reference edge, or a refused turn run, is a RunError that
+    names it."""
     try:
         data = json.loads(pathlib.Path(path).read_text())
     except OSError as error:
@@ -148,39 +158,49 @@ def read_characterisation(path):
     def take(section, where, key):
         if not isinstance(section, dict) or key not in section:
             raise RunError(f"{path}: no {where}.{key} (a characterisation made before the "
-                           "strengths' free-running and null runs; make plant makes it again)")
+                           "strengths' free-running shifts and nulls against the reference "
+                           "edge; make plant makes it again)")
         return number(f"{where}.{key}", section[key])
 
     adler, turns = data.get("adler"), data.get("turns")
     if not isinstance(data.get("run"), str) or not data["run"].strip():
         raise RunError(f"{path}: no run named")
-    found = {"run": data["run"], "weak_step": take(adler, "adler", "weak_step")}
+    found = {"run": data["run"], "weak_step": take(adler, "adler", "weak_step"),
+             "null_gap": take(adler, "adler", "null_gap")}
+    if not isinstance(turns, dict) or turns.get("reference") != REFERENCE:
+        raise RunError(f"{path}: no turns against the reference edge (turns.reference is not "
+                       f"{REFERENCE!r}; make plant makes it again)")
     refused = []
     for label in STRENGTHS:
         entry = {key: take((adler or {}).get(label), f"adler.{label}", key)
                  for key in ADLER_STRENGTH_KEYS}
-        turn = (turns or {}).get(label)
+        if entry["f_lock"] <= 0:
+            raise RunError(f"{path}: adler.{label}.f_lock {entry['f_lock']} is not positive")
+        turn = turns.get(label)
         if isinstance(turn, dict) and "refused" in turn:
             refused.append(f"{label}: {turn['refused']}")
             continue
         entry.update({key: take(turn, f"turns.{label}", key) for key in TURN_KEYS})
-        if entry["f_lock"] <= 0:
-            raise RunError(f"{path}: adler.{label}.f_lock {entry['f_lock']} is not positive")
+        if abs(take(turn, f"turns.{label}", "null") - entry["null_delay"]) > TURN_AGREE:
+            raise RunError(f"{path}: turns.{label}.null is not adler.{label}.null_delay")
         centre = (entry["early_turn"] + entry["late_turn"]) / 2
         half = (entry["late_turn"] - entry["early_turn"]) / 2
         if abs(centre - entry["offset"]) > TURN_AGREE or abs(half - entry["half_width"]) > TURN_AGREE:
             raise RunError(f"{path}: turns.{label}: offset and half-width are not those of its "
                            "turns")
         for key in ("early_turn", "late_turn"):
-            if abs(entry[key] - entry["null_delay"]) > T_OSC / 4:
+            if abs(entry[key]) > T_OSC / 4:
                 raise RunError(f"{path}: turns.{label}.{key} lies more than a quarter period "
                                "from the strength's null")
         found[label] = entry
     if refused:
         raise RunError(f"{path}: a turn run was refused ({'; '.join(refused)}): the plant "
                        "cannot be built at this corner")
-    if abs(found["weak"]["null_delay"] - found["strong"]["null_delay"]) > T_OSC / 4:
-        raise RunError(f"{path}: the nulls lie more than a quarter period apart")
+    strong, weak = found["strong"], found["weak"]
+    if abs(weak["free_shift"] - strong["free_shift"] - found["weak_step"]) > FREE_AGREE:
+        raise RunError(f"{path}: adler.weak_step is not the weak free shift less the strong")
+    if abs(wrap(weak["null_delay"] - strong["null_delay"]) - found["null_gap"]) > TURN_AGREE:
+        raise RunError(f"{path}: adler.null_gap is not the weak null delay less the strong")
     return found
 
 
@@ -287,10 +307,10 @@ def sections(corner, edges, runs, measured, label=None, folder=None):
 
     def band(label, values):
         where = (f"{held}: turns.{label} (early turn {values['early_turn'] * 1e12:+.3f} ps, "
-                 f"late turn {values['late_turn'] * 1e12:+.3f} ps after the reference edge)")
+                 f"late turn {values['late_turn'] * 1e12:+.3f} ps after the {label} null)")
         # the band's centre as a timing against the strength's own null,
         # positive early: a crossing after the null is a negative timing
-        centre = -(values["offset"] - values["null_delay"]) * 1e12
+        centre = -values["offset"] * 1e12
         return (leaf(round(values["half_width"] * 1e12, 4), where + ": half-width"),
                 leaf(round(centre, 4), where + ": centre against the " + label + " null, "
                      "positive early"))

@@ -62,9 +62,9 @@ class Corner:
 
 
 # The keys the frozen file predates, made up here (not a run): each strength's
-# null and turns (s, after the reference edge) and the weak step (Hz)
-MADE_UP = {"weak_step": 2.5e6, "strong": 2.0e-12, "weak": 4.0e-12,
-           "turns": {"strong": (1.5e-12, 2.5e-12), "weak": (1.0e-12, 7.0e-12)}}
+# null after the reference edge (s) and turns against it, the free shifts (Hz)
+MADE_UP = {"free_shift": {"strong": -1.0e6, "weak": 1.5e6}, "strong": 120.0e-12,
+           "weak": 122.0e-12, "turns": {"strong": (-0.2e-12, 0.8e-12), "weak": (-1.0e-12, 5.0e-12)}}
 
 
 def plant_copy(tmp_path):
@@ -72,14 +72,18 @@ def plant_copy(tmp_path):
     shutil.copytree(FROZEN / "tt", folder / "tt")
     path = folder / "tt" / "characterisation.json"
     data = json.loads(path.read_text())
-    data["adler"]["weak_step"] = MADE_UP["weak_step"]
-    data["turns"] = {}
+    data["turns"] = {"reference": "reference edge"}
     for label in ("strong", "weak"):
-        data["adler"][label]["null_delay"] = MADE_UP[label]
+        shift = MADE_UP["free_shift"][label]
+        data["adler"][label].update(free_shift=shift, idle_detuning=shift, detuning=0.0,
+                                    pulse_delay=100.0e-12, null=MADE_UP[label] - 100.0e-12,
+                                    null_delay=MADE_UP[label])
         early, late = MADE_UP["turns"][label]
         data["turns"][label] = {"early_turn": early, "late_turn": late,
                                 "offset": (early + late) / 2, "half_width": (late - early) / 2,
                                 "null": MADE_UP[label]}
+    data["adler"]["weak_step"] = 2.5e6
+    data["adler"]["null_gap"] = 2.0e-12
     path.write_text(json.dumps(data))
     return folder
 
@@ -107,11 +111,12 @@ def test_committed_characterisation_gives_the_tt_values(tmp_path):
     assert "Adler" in injection["weak_lock_range_mhz"]["source"]
     assert "build/wip/adler2/tt" in injection["weak_lock_range_mhz"]["source"]
     # each strength's null and band against its own null, the weak step
-    assert injection["null_delay_ps"]["value"] == pytest.approx(2.0, abs=1e-9)
-    assert injection["weak_null_delay_ps"]["value"] == pytest.approx(4.0, abs=1e-9)
+    assert injection["null_delay_ps"]["value"] == pytest.approx(120.0, abs=1e-9)
+    assert injection["weak_null_delay_ps"]["value"] == pytest.approx(122.0, abs=1e-9)
     flop = {key: leaf["value"] for key, leaf in plant["elflop"].items()}
-    assert flop == pytest.approx({"dead_band_ps": 0.5, "offset_ps": 0.0,
-                                  "weak_dead_band_ps": 3.0, "weak_offset_ps": 0.0}, abs=1e-9)
+    # centres after the null are late: a negative timing
+    assert flop == pytest.approx({"dead_band_ps": 0.5, "offset_ps": -0.3,
+                                  "weak_dead_band_ps": 3.0, "weak_offset_ps": -2.0}, abs=1e-9)
     assert plant["tank"]["weak_step_mhz"]["value"] == 2.5
 
 
@@ -122,7 +127,7 @@ def test_a_characterisation_without_the_strengths_keys_is_refused(tmp_path):
     folder = plant_copy(tmp_path)
     path = folder / "tt" / "characterisation.json"
     data = json.loads(path.read_text())
-    data["turns"]["weak"] = {"refused": "a made-up refusal", "null": 4.0e-12}
+    data["turns"]["weak"] = {"refused": "a made-up refusal", "null": 122.0e-12}
     path.write_text(json.dumps(data))
     with pytest.raises(bench.DeckError, match="cannot be built"):
         bench.read_plant(Corner(), LOOP, folder, digest=TT_DIGEST)

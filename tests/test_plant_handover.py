@@ -98,13 +98,15 @@ def test_weak_step_moves_the_tank_only_under_weak_injection(step_mhz):
     assert plant.frequency() == pytest.approx(strong - setting.turn_on_shift_hz, abs=1e-3)
 
 
-@pytest.mark.parametrize("strong_null, weak_null", [(20.0, 25.0), (25.0, 20.0)])
-def test_the_weak_lock_sits_at_the_weak_null(strong_null, weak_null):
+@pytest.mark.parametrize("strong_null, weak_null, gap", [(20.0, 25.0, 5.0), (25.0, 20.0, -5.0),
+                                                       (76.0, 2.0, 4.125)])
+def test_the_weak_lock_sits_at_the_weak_null(strong_null, weak_null, gap):
     # no detuning under weak injection: the phase settles on the weak null, a
-    # later null (larger delay) being a later tank, negative timing
+    # later null (larger delay) being a later tank, negative timing; the gap
+    # is taken within half a 78.125 ps tank period
     setting = settings(step_mhz=0.0, strong_null=strong_null, weak_null=weak_null)
     plant, _ = hand_over(setting, 300, 3000)
-    assert plant.timing_ps() == pytest.approx(-(weak_null - strong_null), abs=0.01)
+    assert plant.timing_ps() == pytest.approx(-gap, abs=0.01)
     assert plant.slips == 0
 
 
@@ -167,8 +169,10 @@ def test_the_test_copy_gives_its_typed_values():
     assert values["tank"]["weak_step_mhz"] == 8.0
     assert values["injection"]["lock_range_mhz"] == pytest.approx(17.8254, abs=1e-4)
     assert values["injection"]["weak_lock_range_mhz"] == pytest.approx(2.8190, abs=1e-4)
-    assert values["injection"]["null_delay_ps"] == pytest.approx(17.7767, abs=1e-4)
-    assert values["injection"]["weak_null_delay_ps"] == pytest.approx(23.5838, abs=1e-4)
+    # null delays: the committed pulse delay plus null, 104.907 + 17.777 and
+    # 104.524 + 23.584 ps
+    assert values["injection"]["null_delay_ps"] == pytest.approx(122.6836, abs=1e-4)
+    assert values["injection"]["weak_null_delay_ps"] == pytest.approx(128.1082, abs=1e-4)
     # the committed turns against each null: strong 5.563 ps late, zero width;
     # weak centred 2.116 ps late, 5.111 ps half-width
     assert values["elflop"]["offset_ps"] == pytest.approx(-5.5634, abs=1e-4)
@@ -187,14 +191,33 @@ def test_swapped_strengths_swap_in_the_file(tmp_path):
     def swap(data):
         data["adler"]["strong"], data["adler"]["weak"] = data["adler"]["weak"], data["adler"]["strong"]
         data["turns"]["strong"], data["turns"]["weak"] = data["turns"]["weak"], data["turns"]["strong"]
+        data["adler"]["weak_step"] = -data["adler"]["weak_step"]
+        data["adler"]["null_gap"] = -data["adler"]["null_gap"]
     edit(path, swap)
     measured = plant_params.read_characterisation(path)
     assert measured["strong"]["f_lock"] == pytest.approx(2.819e6, rel=1e-3)
-    assert measured["weak"]["null_delay"] == pytest.approx(17.7767e-12, rel=1e-4)
+    assert measured["weak"]["null_delay"] == pytest.approx(122.6836e-12, rel=1e-6)
     assert measured["strong"]["half_width"] == pytest.approx(5.1106e-12, rel=1e-4)
+    assert measured["weak_step"] == -8.0e6
 
 
-@pytest.mark.parametrize("where", [("adler", "weak_step"), ("adler", "strong", "f_lock"),
+def test_a_step_that_is_not_the_free_shifts_difference_is_refused(tmp_path):
+    # swapped strengths with the step's sign kept: weak_step no longer the
+    # weak free shift less the strong
+    path = copy_corner(tmp_path)
+    edit(path, lambda data: data["adler"].update(weak_step=-8.0e6))
+    with pytest.raises(plant_params.RunError, match="weak_step"):
+        plant_params.read_characterisation(path)
+    path = copy_corner(tmp_path / "gap")
+    edit(path, lambda data: data["adler"].update(null_gap=-data["adler"]["null_gap"]))
+    with pytest.raises(plant_params.RunError, match="null_gap"):
+        plant_params.read_characterisation(path)
+
+
+@pytest.mark.parametrize("where", [("adler", "weak_step"), ("adler", "null_gap"),
+                                   ("adler", "strong", "free_shift"),
+                                   ("adler", "weak", "free_shift"), ("turns", "reference"),
+                                   ("turns", "weak", "null"), ("adler", "strong", "f_lock"),
                                    ("adler", "weak", "f_lock"), ("adler", "strong", "null_delay"),
                                    ("adler", "weak", "null_delay"),
                                    ("turns", "strong", "early_turn"),

@@ -16,8 +16,8 @@ strong acquisition to weak tracking.
 **Fix (model/plant.py, model/plant_params.py, model/params.py,
 benches/logic/cases.py, benches/model/run.py).** The plant takes from the
 corner's characterisation each strength's Adler f_L, its null (tank crossing
-after the reference edge at that null), its elflop turns (referred to the
-reference edge, read against the strength's own null) and the weak step: under
+after the reference edge at that null), its elflop turns (against the
+strength's own null, both read from the reference edge) and the weak step: under
 weak injection the tank runs weak_step above its frequency under strong
 injection at the same code. A characterisation without any of these keys, or
 one whose turn run was refused, builds no plant at that corner, and every
@@ -25,13 +25,14 @@ figure on it fails.
 
 **What the fixed plant shows.** On the made-up copy tests/cases/plant_handover
 (the committed characterisations of 513099a with the weak step typed in and
-the nulls copied from the turn runs; model, not a run of the cells), the RTL
-on the plant, lock-time sweep of the model bench (targets 12.48 to 13.12 GHz
-at 10 MHz, count errors -1, 0, +1, 195 runs a corner):
+the nulls made from the turn runs' pulse delays and nulls; model, not a run
+of the cells), the RTL on the plant, the model bench's lock-time part (its
+reader, then the lock-time sweep: targets 12.48 to 13.12 GHz at 10 MHz,
+count errors -1, 0, +1, 195 runs a corner):
 
 | plant | tt | slow | fast |
 |---|---|---|---|
-| weak step +8.0 / +10.1 / +4.6 MHz | all lock, worst 3.317 us | no plant: weak turn run refused | none of 195 locks in 8 us |
+| weak step +8.0 / +10.1 / +4.6 MHz | all lock, worst 3.316 us | no plant: weak turn run refused | none of 195 locks in 8 us |
 | weak step 0 | none of 195 locks | no plant | none of 195 locks |
 | weak step 0, strong band centred on its null | all lock, worst 3.063 us | no plant | all lock, worst 2.913 us |
 
