@@ -132,13 +132,44 @@ def test_bench_runs_no_fit_and_prints_its_own_f_lock(tmp_path, monkeypatch, caps
     monkeypatch.setattr(loop_run, "tank_fits", refused)
     monkeypatch.setattr(loop_run, "fit_tank", refused)
     monkeypatch.setattr(loop_run, "injection_fit", injection_fit)
+    handed = []
+
+    def handover_run(run_setup):
+        handed.append(run_setup.run)
+        return {"ratio": 2.8571, "refused": ""}
+
+    monkeypatch.setattr(loop_run, "handover_run", handover_run)
     loop_run.bench_step(setup)
     out = capsys.readouterr().out
-    assert taken == [(22, 42, 3)]
+    assert taken == [(22, 42, 3)] and handed == [tmp_path]
+    assert "handover_ratio = 2.857\n" in out
     assert "bandwidth_mhz = 20.500\n" in out
     assert "bandwidth_mhz = 11.680" not in out
     assert str(tmp_path / "slow" / "characterisation.json") in out and RUN in out
     monkeypatch.setattr(loop_run, "netlist_digest", lambda *_: "abd")
     with pytest.raises(SimulationError, match="other cells"):
         loop_run.bench_step(setup)
-    assert len(taken) == 1
+    assert len(taken) == 1 and len(handed) == 1
+
+
+def test_refused_handover_prints_no_figure(tmp_path, monkeypatch, capsys):
+    setup = Corner(run=tmp_path)
+    write(tmp_path, setup, amp=3)
+    monkeypatch.setattr(loop_run, "PLANT", tmp_path)
+    monkeypatch.setattr(loop_run, "netlist_digest", lambda *_: "abc")
+    monkeypatch.setattr(loop_run, "injection_fit",
+                        lambda *_: dict(INJECTION, f_lock=20.5e6))
+
+    monkeypatch.setattr(loop_run, "handover_run",
+                        lambda _: {"ratio": 0.43, "refused": "strong part drifts"})
+    loop_run.bench_step(setup)
+    out = capsys.readouterr().out
+    assert "bandwidth_mhz = 20.500\n" in out and "handover_ratio =" not in out
+    assert "handover_ratio not printed" in out and "strong part drifts" in out
+
+    def failed(_):
+        raise SimulationError("handover_c22: ngspice exit 1")
+
+    monkeypatch.setattr(loop_run, "handover_run", failed)
+    with pytest.raises(SimulationError, match="ngspice exit"):
+        loop_run.bench_step(setup)

@@ -29,7 +29,9 @@
 #                        strengths (benches/inj/run.py), f_L printed; writes
 #                        characterisation.json
 #   run.py step          the inj bench in CI: the step run and its twin at the
-#                        codes of the corner's characterisation, f_L printed
+#                        codes of the corner's characterisation, f_L printed;
+#                        beside them the hand-over deck (handover.py),
+#                        handover_ratio printed
 #   run.py replay DIR    the inj bench's measurement read again from the run
 #                        folders of an earlier inj bench run in DIR (no
 #                        simulation; every deck's parameters must match)
@@ -1229,7 +1231,10 @@ def bench_step(setup):
     tail DAC code, coarse and fine codes of the corner's committed
     characterisation (the calibration and the tank fits of `make plant`'s inj
     mode, on the same cells), for bandwidth_mhz. f_L is this run's own; the
-    file's step run is printed beside it, not used."""
+    file's step run is printed beside it, not used. Beside them the
+    hand-over deck (handover.py) for handover_ratio; a hand-over run whose
+    strong part is refused prints no handover_ratio (its row then fails
+    for want of the figure), a failed simulation fails the bench."""
     point = step_operating_point(setup, PLANT)
     setup.amp = point["amp"]
     print(f"* operating point from {point['path']} (digest {point['digest']}, the "
@@ -1238,13 +1243,32 @@ def bench_step(setup):
           f"{point['code']} nearest 12.8 GHz on its tank curve "
           f"({point['f_code'] / 1e9:.4f} GHz, step {point['step'] / 1e6:+.3f} MHz); "
           "no calibration or tank fit runs in this mode", flush=True)
-    injection = injection_fit(setup, point["coarse"], point["code"])
-    print(f"bandwidth_mhz = {injection['f_lock'] / 1e6:.3f}")
-    print(f"swing_v = {injection['swing']:.3f}")
-    print(f"tau_ps = {injection['pulse_width'] * 1e12:.2f}")
-    print(f"* f_L {injection['f_lock'] / 1e6:.3f} MHz from this run's step run; the "
-          f"characterisation's step run gave {point['f_file'] / 1e6:.3f} MHz "
-          "(printed only)", flush=True)
+    # the hand-over deck (benches/loop/handover.py: its probe, then strong
+    # injection at the hand-over code and inj_weak) beside the step run
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        handover_job = pool.submit(handover_run, setup)
+        step_job = pool.submit(injection_fit, setup, point["coarse"], point["code"])
+        injection = step_job.result()
+        print(f"bandwidth_mhz = {injection['f_lock'] / 1e6:.3f}")
+        print(f"swing_v = {injection['swing']:.3f}")
+        print(f"tau_ps = {injection['pulse_width'] * 1e12:.2f}")
+        print(f"* f_L {injection['f_lock'] / 1e6:.3f} MHz from this run's step run; the "
+              f"characterisation's step run gave {point['f_file'] / 1e6:.3f} MHz "
+              "(printed only)", flush=True)
+        handed = handover_job.result()
+    if handed["refused"]:
+        # the row then fails on its missing figure; the step run's stand
+        print(f"* handover_ratio not printed: the hand-over run was refused "
+              f"({handed['refused']})", flush=True)
+    else:
+        print(f"handover_ratio = {handed['ratio']:.3f}")
+
+
+def handover_run(setup):
+    """The hand-over deck at the corner's characterisation (handover.py),
+    in a folder of this run, one deck at a time."""
+    import handover
+    return handover.bench(handover.Setup(run=setup.run / "handover", jobs=1))
 
 
 def step_operating_point(setup, folder=PLANT, digest=None):

@@ -67,6 +67,7 @@ third look). Both the measurement and the strobes are open.
 | lv_oxide_osc (own) | at most 1.32 V | 1.244 / 1.245 / 1.291 V | osc bench, CI run of 9ffa979 | schematic |
 | load_shift (own) | at most 0.5 fine step | 0.150 / 0.283 / 0.061 | osc bench, CI run of 9ffa979 | schematic |
 | injection_bandwidth | at most 80 MHz | 17.108 / 11.081 / 18.600 MHz | inj bench step run, CI run of 9ffa979 | schematic |
+| handover_hold (own) | at most 0.8 (weak detuning at the hand-over code over f_L,w) | 0.679 / not measured (run refused: the strong part settled 4.7 ps late of its prediction) / 2.627 (pending) | inj bench's hand-over deck, design runs of the handover_deck branch (benches/loop/handover.py) | schematic |
 | model_agreement | at most 20 % | 1.94 / 0.26 / 11.29 % | loop bench, CI run of 9ffa979 (characterisation): model/step.py's recursion at adler.py's locked-part f_L 17.825 / 11.357 / 18.179 MHz against the step run | model and schematic |
 | quad_error | at most 1.5 deg, 20 samples | 0.171 to 1.603 deg (sample 17 over, pending) | qdiv bench, CI run of 9ffa979 | schematic |
 | quad_error_corners | at most 1.5 deg | 0.248 / 0.342 / 0.041 deg | qdiv bench, CI run of 9ffa979 | schematic |
