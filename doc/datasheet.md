@@ -75,7 +75,7 @@ Each block's schematic carries the reasons for its sizes beside the devices.
 | bank_coarse | 6 binary units of two 2.07 um MIM behind LV NMOS switches, HV pull-ups, switch nodes held at 0.07 vdd; about 39 MHz a step at tt | |
 | bank_fine | 128 unary switched MOS-capacitor units behind 135 fF series couplers; 0.69 to 0.89 MHz a step | |
 | pulsegen | CMOS-to-CML input (HV), two equal CML delay cells with HV trims held near threshold on a 0.37 vdd divider, single-level NOR, strobe gates copying the NOR's edges against their own reference; weak input widens the strobe spacing | 4.63 mA |
-| injpair | npn13G2 pair on the tank; tail mirrored 0.85:1 from the same DAC as osc_core's half, weak mode 1/5 to 1/8 of it by wsel | 2.2 mA strong at amp code 4 |
+| injpair | two npn13G2 Nx=1 slices on the tank: A injects in both strengths with 2/D of the tail (D = 8, 9, 11, 12 by wsel), B takes the rest and injects strong, weak its tail is steered into a dummy pair with both collectors on tn, so the tank carries the same devices at the same currents in both strengths (doc/failures/injpair-strength-step.md); Nx=2 C_bc neutralisers cross-connected; total tail mirrored 0.85:1 from the same DAC as osc_core's half | 2.2 mA at amp code 4, both strengths |
 | qdiv | CML master-slave divide-by-two; data and hold pairs with each HBT two npn13G2 Nx=1 instances; rppd loads of 106 ohm, 4 by 1.365 um; AC-coupled LV MOS clock pair; tail of 30 units of 100 uA a latch | 5.33 mA at tt, 4.26 slow, 5.83 fast (qdiv bench, schematic) |
 | lanebuf | CML buffer: npn13G2 Nx=2 pair, 130 ohm rppd loads, tail of 27 units of 100 uA, into 50 fF kit MIM a side | 2.62 mA each at tt, 2.26 slow, 2.51 fast (lane bench, schematic) |
 | elflop | CML flops: at each strobe one flop samples the qdiv phase that turns there and one the steady phase; a CML XNOR removes the divider state (early = Q xnor I at the leading strobe, late = I xnor Q at the trailing one) | 3.2 mA |

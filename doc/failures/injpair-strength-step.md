@@ -48,12 +48,69 @@ injpair is two slices and a dummy pair, all npn13G2 Nx = 1:
   two slices' devices on each side (DB1 and DB2 cancel each other);
 - slice B's tail DAC is a copy of slice A's on vtb, fed through a PMOS 1:1
   mirror from replicas of the vtail diode's D - 2 units; the vtail diode is
-  2 + 7 + 2 wsel0 + 4 wsel1 units (the 8 fixed weak units went to 7 so that
-  f_L,w stays in its 2.7 to 3.3 MHz range with the dummy's pulse feed-through
-  gone); slice A's tail switch M2 10 um (it carries at most 0.6 mA; the
-  40 um switch's capacitance on its emitter slowed the weak slice).
+  2 + 6 + 1 wsel0 + 3 wsel1 units, D = 8, 9, 11, 12 (was 10, 12, 14, 16):
+  with the pair's pulse feed-through neutralised, the old fractions read
+  f_L,w 2.48 / 2.53 / 2.28 MHz (tt / slow / fast, build/wip/h2/new_*),
+  under the 2.7 to 3.3 MHz range at the logic table's codes; slice A's tail
+  switch M2 is 10 um (it carries at most 0.6 mA; the 40 um switch's
+  capacitance on its emitter slowed the weak slice).
 
 Probe deck at the characterisation's tail codes (weak - strong free-running
-frequency, both parts; build/wip/h2/probe, candidate 5): tt -0.3, slow
--0.1, fast -0.3 MHz.
+frequency, both parts; build/wip/h2/probe, candidate 5 with the old weak
+fractions): tt -0.3, slow -0.1, fast -0.3 MHz.
+
+## Measured on the committed cell (schematic, adler.cir's deck)
+
+The pair's idle capacitance is now 17.5 / 19.6 / 15.8 fF a side (was 7.45 at
+tt, wire estimate of 1 fF on tp and 2 fF on tn included): the tank's bands
+sit about 105 MHz (3 coarse codes) lower. The free-running tank at tt
+(reference held, build/wip/h2/free_tt) is 12800.7 MHz at coarse 32, fine 62
+(12695.7 at the old characterisation's coarse 35); slow c19 f75 12804.8 MHz,
+fast c49 f48 12801.6 MHz (build/wip/h2/free_slow, free_fast). The plant
+characterisation (tests/cases/plant) was made on the old cell and was not
+run again here.
+
+adler.py's runs (build/wip/h2/run_one.py: its probe and one run, read by
+build/wip/h2/readruns.py with adler.py's span_figures). adler.py's span
+rule (at least 40 deg of phase over the fitted periods) refuses the weak
+run at a code where the weak lock now nearly holds, and the strong run at a
+code a few MHz off; so the strong run is taken at the code nearest
+12.8 GHz and the weak run 8 to 14 fine codes higher (a few MHz above the
+reference, as the old cell's weak run sat). The step is built from the
+parts each run fits (idle capacitance and the conducting part's detuning),
+which do not depend on the code to first order.
+
+| corner | codes strong / weak | f_L strong | f_L weak | step weak - strong (idle, conducting) | run folders |
+|---|---|---|---|---|---|
+| tt | c32 f62 / f54, amp 1, wsel 3 | 16.34 MHz (was 17.83) | 3.02 MHz (was 2.82) | +0.31 MHz (+0.84, -0.53); was +9.0 (+6.96, +2.02) | build/wip/h2/fin_tt; old cell base_tt |
+| slow | c19 f82 / f68, amp 6, wsel 0 | 9.32 MHz (was 11.36) | 2.81 MHz (was 3.32) | +0.57 MHz (+0.51, +0.06); was +10.1 | build/wip/h2/fin_slow |
+| fast | c49 f50 / f40, amp 0, wsel 3 | 24.16 MHz (was 18.18) | 2.94 MHz (was 3.38) | -0.15 MHz (+0.50, -0.65); was +4.6 | build/wip/h2/fin_fast |
+
+The old cell's slow and fast steps are the make plant run's (513099a), not
+run again here. The strong and weak locked currents' angles now lie 18.6 /
+26.9 / 6.2 deg apart (tt / slow / fast), against 29.1 / 42.8 / 2.6 deg
+before; the strong lock phase moved 10.6 deg (tt) with the neutralisers.
+
+Terminal extremes at fast (probe deck, ideal swing on the collectors,
+build/wip/h2/probe/extremes.py): HBT Vce at most 1.476 V (QB1, strong;
+amp code 0, 0.42 V a side, the calibrated fast swing), 1.507 V at 0.45 V a
+side and 1.531 V at amp code 7 and 0.45 V: over 1.5 V at the top of the
+calibration window; LV MOS at most 1.26 V (gates on vdig).
+
+## Left open
+
+- strong f_L moved: -8 / -18 / +33 % (tt / slow / fast); the injection
+  bandwidth row (80 MHz) keeps its margin, but the lock-time and loop runs
+  take f_L from the characterisation and were not run again;
+- the tank's bands moved about 105 MHz down: the plant characterisation,
+  the osc bench's range rows and the benches' code tables need a new run;
+- the pulse lines carry three Nx = 1 bases and an Nx = 2 neutraliser a side
+  (one Nx = 2 base before): pulsegen's pulse and strobe timing, and
+  elflop's replicas of injpair's delay, were not run again;
+- HBT Vce 1.507 V at fast with 0.45 V a side (above).
+
+CPU (ngspice logs): adler runs 0.38 ks on the old cell (base_tt), 1.87 ks on
+the revision with weak units 7 + 2 + 4 (new_tt, new_slow, new_fast), 1.27 ks
+on this one (fin_*); free-running runs about 0.5 ks; the probe decks
+(build/wip/h2/probe, seconds to a minute each) were not summed.
 
