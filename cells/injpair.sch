@@ -355,7 +355,7 @@ C {devices/lab_pin.sym} 1620 1120 0 0 {name=l211 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1580 1150 0 0 {name=l212 sig_type=std_logic lab=xd}
 C {devices/lab_pin.sym} 1620 1180 0 0 {name=l213 sig_type=std_logic lab=xd}
 C {devices/lab_pin.sym} 1620 1150 0 0 {name=l214 sig_type=std_logic lab=vdd}
-T {diode: 25 to 45 uA} 1640 1140 0 0 0.2 0.2 {}
+T {diode: (D - 2)/D of the 57 uA reference, 43 to 48 uA} 1640 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1150 0 0 {name=MP4 l=0.5u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1120 0 0 {name=l215 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1780 1150 0 0 {name=l216 sig_type=std_logic lab=xd}
