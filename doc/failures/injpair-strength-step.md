@@ -59,7 +59,18 @@ Probe deck at the characterisation's tail codes (weak - strong free-running
 frequency, both parts; build/wip/h2/probe, candidate 5 with the old weak
 fractions): tt -0.3, slow -0.1, fast -0.3 MHz.
 
-## Measured on the committed cell (schematic, adler.cir's deck)
+- keepers MKB and MKD (LV NMOS w = 0.15 um, l = 10 um, gate on vdig,
+  about 1 uA) give the idle pair's emitter (emitter_d strong, emitter_b
+  weak) a DC path: without them the pulsegen bench's deck (no rshunt) failed
+  its operating point ("timestep too small", build/wip/h2/pg_new). The same
+  on both emitters, so the two strengths still see the same currents.
+
+## Measured on the cell before the keepers (schematic, adler.cir's deck)
+
+The adler and free-running runs below were made on 893d7ad, before MKB and
+MKD; they were not run again with them (1 uA a keeper against 0.26 to 0.66
+mA in slice A).
+
 
 The pair's idle capacitance is now 17.5 / 19.6 / 15.8 fF a side (was 7.45 at
 tt, wire estimate of 1 fF on tp and 2 fF on tn included): the tank's bands
@@ -97,6 +108,13 @@ amp code 0, 0.42 V a side, the calibrated fast swing), 1.507 V at 0.45 V a
 side and 1.531 V at amp code 7 and 0.45 V: over 1.5 V at the top of the
 calibration window; LV MOS at most 1.26 V (gates on vdig).
 
+The pulsegen bench's deck (benches/inj/run.py's pulsegen_run at tt, with
+the keepers; build/wip/h2/pg_new2, 33 s CPU) against the same deck with the
+old cell (build/wip/h2/pg_old): pulse width 41.04 / 40.67 ps strong / weak
+(was 42.38 / 42.11), strobe centre 0.94 / 2.60 ps after the pulse centre
+(was 2.53 / 4.32), dead band 0.82 / 5.02 ps (was 0.84 / 5.08); largest HBT
+Vce there 1.048 V (DB1), LV 1.259 V (MBW).
+
 ## Left open
 
 - strong f_L moved: -8 / -18 / +33 % (tt / slow / fast); the injection
@@ -105,8 +123,12 @@ calibration window; LV MOS at most 1.26 V (gates on vdig).
 - the tank's bands moved about 105 MHz down: the plant characterisation,
   the osc bench's range rows and the benches' code tables need a new run;
 - the pulse lines carry three Nx = 1 bases and an Nx = 2 neutraliser a side
-  (one Nx = 2 base before): pulsegen's pulse and strobe timing, and
-  elflop's replicas of injpair's delay, were not run again;
+  (one Nx = 2 base before): the strobes moved 1.6 / 1.7 ps against the pulse
+  (pulsegen deck above); the turn runs on the tank were not run again;
+- the adler, free-running and extremes runs predate the keepers;
+- the design probe deck (ideal swing) still fails its operating point at tt
+  in the strong idle run with this cell (build/wip/h2/probe); not looked
+  into; the bench decks run (adler.cir with rshunt, pulsegen.cir without);
 - HBT Vce 1.507 V at fast with 0.45 V a side (above).
 
 CPU (ngspice logs): adler runs 0.38 ks on the old cell (base_tt), 1.87 ks on
