@@ -67,9 +67,13 @@ fractions): tt -0.3, slow -0.1, fast -0.3 MHz.
 
 ## Measured on the cell before the keepers (schematic, adler.cir's deck)
 
-The adler and free-running runs below were made on 893d7ad, before MKB and
-MKD; they were not run again with them (1 uA a keeper against 0.26 to 0.66
-mA in slice A).
+The adler and free-running runs in the table were made on 893d7ad, before
+MKB and MKD (1 uA a keeper against 0.26 to 0.66 mA in slice A). Run again
+with the keepers (build/wip/h2/kp_tt, kp_tt2, kp_slow): tt strong f_L
+16.60 MHz, weak 3.00 MHz, step +0.34 MHz (idle +0.91, conducting -0.58);
+slow weak f_L 2.82 MHz, and against the slow strong run without keepers a
+step of -0.20 MHz (one run each side of the change); the slow strong run and
+both fast runs were not repeated.
 
 
 The pair's idle capacitance is now 17.5 / 19.6 / 15.8 fF a side (was 7.45 at
@@ -125,7 +129,8 @@ Vce there 1.048 V (DB1), LV 1.259 V (MBW).
 - the pulse lines carry three Nx = 1 bases and an Nx = 2 neutraliser a side
   (one Nx = 2 base before): the strobes moved 1.6 / 1.7 ps against the pulse
   (pulsegen deck above); the turn runs on the tank were not run again;
-- the adler, free-running and extremes runs predate the keepers;
+- slow strong, fast strong and weak, the free-running and the extremes runs
+  predate the keepers;
 - the design probe deck (ideal swing) still fails its operating point at tt
   in the strong idle run with this cell (build/wip/h2/probe); not looked
   into; the bench decks run (adler.cir with rshunt, pulsegen.cir without);
