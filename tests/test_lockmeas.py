@@ -302,8 +302,12 @@ def test_deck_parameters_known_answer():
     # as the code rises), fine_curve 1e-5 MHz; both strengths' gains kept apart
     curve = (10.0, -1.2e6, 12.9e9)
     injection = {"gain": 0.15, "dead_band": 1.5e-12, "pulse_width": 42e-12, "null": -0.5e-12,
-                 "weak": {"gain": 0.025, "dead_band": 4e-12, "null": 1e-12}}
+                 "weak": {"gain": 0.025, "dead_band": 4e-12, "null": 1e-12},
+                 "weak_step": 8.0e6, "null_gap": -3.5e-12}
     params = settling.parameters(11, curve, injection, 60, 1.0)
+    # the weak step in MHz, the weak null's gap in ps, signs kept
+    assert params["weak_step"] == pytest.approx(8.0, abs=1e-12)
+    assert params["null_gap"] == pytest.approx(-3.5, abs=1e-9)
     assert params["band_fit"] == pytest.approx(12900.0)
     assert params["fine_step"] == pytest.approx(1.2)
     assert params["fine_curve"] == pytest.approx(1e-5)

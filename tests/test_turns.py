@@ -353,7 +353,9 @@ def test_free_shifts_read_back_where_the_turns_are(tmp_path, capsys):
     assert free["null_gap"] == pytest.approx(-2 * PS, abs=1e-18)
     loop_run.with_turns(INJECTION, strengths)
     out = capsys.readouterr().out
-    assert "weak step +5.600 MHz" in out and "not in settling.cir's plant" in out
+    assert "weak step +5.600 MHz" in out
+    assert "settling run's tank under weak injection +5.600 MHz" in out
+    assert "weak null -2.00 ps after the strong" in out
 
 
 @pytest.mark.parametrize("garble", [
@@ -442,3 +444,104 @@ def test_replay_writes_the_turns_against_the_reference_edge(monkeypatch, tmp_pat
     assert data["adler"]["weak_step"] == pytest.approx(WEAK_STEP, abs=1e-3)
     out = capsys.readouterr().out
     assert "weak step +5.600 MHz" in out and "weak null -2.00 ps after the strong" in out
+
+
+# ---- the weak step and each strength's null into the settling deck ------------------
+
+def deck_params(tmp_path, strengths=STRENGTHS):
+    setup = Corner()
+    setup.amp = 6
+    data = loop_run.characterisation(setup, 22, CURVE, 42, INJECTION, {(22, 64): 12.8e9},
+                                     "abc", strengths, measured(strengths=strengths))
+    path = tmp_path / setup.corner / "characterisation.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data))
+    coarse, curve, code, injection, amp, read = loop_run.read_characterisation(
+        setup, tmp_path, digest="abc", turns=True)
+    return settling.parameters(coarse, curve, loop_run.with_turns(injection, read), 40, 0.0)
+
+
+def test_deck_takes_the_weak_step_and_the_null_gap(tmp_path):
+    # weak free-running +5.6 MHz above strong at the same code; the weak null
+    # (DELAY after the reference edge) 2 ps before the strong (DELAY + 2 ps):
+    # the deck gets MHz and ps, the weak step positive, the gap negative
+    params = deck_params(tmp_path)
+    assert params["weak_step"] == pytest.approx(5.6, abs=1e-9)
+    assert params["null_gap"] == pytest.approx(-2.0, abs=1e-6)
+
+
+def test_deck_weak_step_and_gap_follow_the_strengths_in_both_orders(tmp_path):
+    # the strengths' free shifts and nulls exchanged: the step and the gap
+    # change sign, their sizes stay (a picked absolute value or a fixed sign
+    # would give the same in both orders)
+    exchanged = {"strong": dict(STRENGTHS["strong"], **{k: STRENGTHS["weak"][k] for k in (
+                     "idle_detuning", "detuning", "free_shift", "pulse_delay", "null",
+                     "null_delay", "settled_error")}),
+                 "weak": dict(STRENGTHS["weak"], **{k: STRENGTHS["strong"][k] for k in (
+                     "idle_detuning", "detuning", "free_shift", "pulse_delay", "null",
+                     "null_delay", "settled_error")})}
+    params = deck_params(tmp_path, exchanged)
+    assert params["weak_step"] == pytest.approx(-5.6, abs=1e-9)
+    assert params["null_gap"] == pytest.approx(+2.0, abs=1e-6)
+
+
+def test_deck_takes_the_made_up_handover_copy():
+    # tests/cases/plant_handover/tt (made-up test input): weak_step +8.0 MHz,
+    # the weak null 128.108 ps after the reference edge, the strong 122.684
+    folder = ROOT / "tests" / "cases" / "plant_handover"
+    data = json.loads((folder / "tt" / "characterisation.json").read_text())
+    setup = Corner("tt", 1.5, 1.2, "27")
+    coarse, curve, code, injection, amp, strengths = loop_run.read_characterisation(
+        setup, folder, digest=data["digest"], turns=True)
+    params = settling.parameters(coarse, curve, loop_run.with_turns(injection, strengths),
+                                 40, 0.0)
+    assert params["weak_step"] == pytest.approx(8.0, abs=1e-9)
+    assert params["null_gap"] == pytest.approx(128.10815720 - 122.68364931, abs=1e-6)
+    # each strength's elflop null against its own injection null
+    assert params["null_weak"] == pytest.approx(-2.1165, abs=1e-3)
+    assert params["null_strong"] == pytest.approx(-5.5634, abs=1e-3)
+
+
+def test_every_written_parameter_is_used_by_the_deck(tmp_path):
+    # a parameter written but not read would leave the deck on one tank and
+    # one null for both strengths
+    deck = (ROOT / "benches" / "loop" / "settling.cir").read_text()
+    body = "\n".join(line for line in deck.splitlines() if not line.startswith("*"))
+    for key in deck_params(tmp_path):
+        assert "{" + key + "}" in body or key + "}" in body, key
+    lines = {line.split()[0]: line for line in body.replace("\n+", " ").splitlines()
+             if line.strip()}
+    assert "{weak_step}*v(inj_weak)" in lines["bffree"]
+    assert "-{psps}*{null_gap}*v(inj_weak)" in lines["binull"]        # a later weak null lags
+    assert "sin(v(phase_centre)-v(inj_null))" in lines["bnext"]
+    assert "v(inj_null)" in lines["bnull"]
+
+
+@pytest.mark.parametrize("key", ["weak_step", "null_gap"])
+def test_deck_parameters_without_the_step_or_gap_are_refused(tmp_path, key):
+    setup = Corner()
+    write(tmp_path, setup, measured())
+    coarse, curve, code, injection, amp, strengths = loop_run.read_characterisation(
+        setup, tmp_path, digest="abc", turns=True)
+    settle = loop_run.with_turns(injection, strengths)
+    settle.pop(key)
+    with pytest.raises(KeyError):
+        settling.parameters(coarse, curve, settle, 40, 0.0)
+
+
+def test_settling_strengths_without_the_free_shifts_are_refused(tmp_path):
+    # strengths read without turns=True carry no weak step or nulls
+    setup = Corner()
+    write(tmp_path, setup, measured())
+    strengths = loop_run.read_characterisation(setup, tmp_path, digest="abc")[5]
+    assert "free" not in strengths
+    with pytest.raises(SimulationError, match="weak step"):
+        loop_run.with_turns(INJECTION, strengths)
+
+
+@pytest.mark.parametrize("gap", [40e-12, float("nan")])
+def test_deck_null_gap_past_half_a_period_or_garbled_is_refused(gap):
+    injection = dict(INJECTION, weak={"gain": 0.02, "dead_band": 5e-12, "null": 0.0},
+                     null=0.0, weak_step=8e6, null_gap=gap)
+    with pytest.raises(ValueError):
+        settling.parameters(22, CURVE, injection, 40, 0.0)

@@ -38,7 +38,8 @@
 # decks as the inj bench, whose run folder gets characterisation.json (tank
 # fit, injection fit, Adler's f_L, elflop's turns in each strength, and a
 # digest of the circuit they ran on). The settling run takes each
-# strength's dead band from the turns, and refuses a file without them. The loop
+# strength's dead band from the turns, each strength's null and the weak
+# step from adler.py's free shifts, and refuses a file without them. The loop
 # bench reads tests/cases/plant/<corner>/characterisation.json and refuses
 # it when the digest differs from the cells being signed off; `make plant`
 # writes it again from a run of the inj bench.
@@ -1101,14 +1102,18 @@ class TurnsRefused(SimulationError):
 
 def with_turns(injection, strengths):
     """The settling run's strengths (P2): adler.py's weak f_L and each
-    strength's dead band as measured on transistors. settling.cir's phases
-    lead positive (a later crossing is a negative phase there), so its null
-    is the measured offset negated; its band the half-width."""
+    strength's dead band as measured on transistors, each against its own
+    null, and the weak step and the weak null's gap (read_free). settling.cir's
+    phases lead positive (a later crossing is a negative phase there), so its
+    null is the measured offset negated; its band the half-width. strengths
+    must come from read_characterisation(turns=True): without the free
+    shifts and nulls the settling run is refused."""
     turns = strengths["turns"]
-    if "free" in strengths:
-        print_free(strengths["free"])
-        print("* the weak step is not in settling.cir's plant (its free frequency does not "
-              "follow inj_weak)", flush=True)
+    if "free" not in strengths:
+        raise SimulationError("the settling run needs the weak step and each strength's null "
+                              "(read with turns=True)")
+    free = strengths["free"]
+    print_free(free)
     refused = [f"{label}: {turns[label]['refused']}" for label in STRENGTHS
                if "refused" in turns[label]]
     if refused:
@@ -1125,10 +1130,15 @@ def with_turns(injection, strengths):
     print(f"* settling run's weak strength: f_L {strengths['weak']['f_lock'] / 1e6:.3f} MHz "
           f"(adler.py, schematic; per-pulse gain {gain:.4f}); strong from the step run",
           flush=True)
+    print(f"* settling run's tank under weak injection {free['weak_step'] / 1e6:+.3f} MHz off "
+          f"its frequency under strong at the same code, the weak null "
+          f"{free['null_gap'] * 1e12:+.2f} ps after the strong (adler.py, schematic)",
+          flush=True)
     return dict(injection, null=-turns["strong"]["offset"],
                 dead_band=turns["strong"]["half_width"],
                 weak={"gain": gain, "null": -turns["weak"]["offset"],
-                      "dead_band": turns["weak"]["half_width"]})
+                      "dead_band": turns["weak"]["half_width"]},
+                weak_step=free["weak_step"], null_gap=free["null_gap"])
 
 
 def characterisation(setup, coarse, curve, code, injection, points, digest, strengths,

@@ -16,8 +16,16 @@ nevquad settling run: behavioural blocks fitted at the corner, real logic
 *   fine_step fine_curve       f = band_fit - fine_step c + fine_curve c^2, MHz
 *   gain_strong gain_weak      per-pulse gain g = 1 - exp(-T_ref/tau_step)
 *                              in each strength (f_L = f_ref g / 2 pi)
-*   null_strong band_strong    elflop null against the injection null and the
-*   null_weak band_weak        dead band half-width in each strength, ps
+*   null_strong band_strong    elflop null against the strength's own injection
+*   null_weak band_weak        null and the dead band half-width in each
+*                              strength, ps (elflop's turns, turn runs on
+*                              transistors; the characterisation's turns)
+*   weak_step                  the tank free-running under weak injection less
+*                              under strong at the same code, MHz (adler.py,
+*                              the characterisation's adler.weak_step)
+*   null_gap                   the weak injection null's tank crossing after
+*                              the reference edge less the strong one's, ps
+*                              (adler.py, the characterisation's adler.null_gap)
 *   pulse_tau                  pulse width, ns
 *   theta_start run_time step_max
 
@@ -60,7 +68,12 @@ cramp   ramp 0  1 ic=0
 * ---- oscillator ----------------------------------------------------------------------
 * theta, the phase less 2 pi fosc t, is the free-running phase plus the sum of
 * the injection kicks. The free part integrates the detuning, a constant
-* between code changes, so no time step rounds it.
+* between code changes and strength changes, so no time step rounds it.
+* The free frequency is the bank's (ffree: the tank fit of fit.cir, the pair
+* set to strong and no pulses), taken as it is under strong injection, plus
+* weak_step while inj_weak is high: at the weak strength the tank runs
+* weak_step off its strong-injection frequency at the same code. The logic
+* raises inj_weak only while tracking with inj_en high.
 bfree   0 theta_free i = 2*pi*(v(ffree)*1e6-{fosc})
 cfree   theta_free 0 1 ic={theta_start}
 btheta  theta 0 v = v(theta_free)+v(kick)
@@ -68,17 +81,21 @@ btp     tp 0  v = {vdd_run} + 0.4*cos(2*pi*{fosc}*time+v(theta))
 btn     tn 0  v = {vdd_run} - 0.4*cos(2*pi*{fosc}*time+v(theta))
 
 * ---- injection -------------------------------------------------------------------------
-* Per pulse the phase at the pulse centre phi moves by -g sin(phi): a small
-* error falls by 1 - g a pulse, exp(-T_ref/tau_step), as on transistors. g
-* is the strong or the weak gain as the logic's inj_weak selects.
+* Per pulse the phase at the pulse centre phi moves by -g sin(phi - phi_n): a
+* small error falls by 1 - g a pulse, exp(-T_ref/tau_step), as on
+* transistors. g is the strong or the weak gain and phi_n the strong or the
+* weak null as the logic's inj_weak selects: the phase is counted from the
+* strong null, and the weak null lies null_gap later as a tank crossing, a
+* phase of -psps null_gap here (a leading tank counts positive).
 * kick_next takes the new sum in the pulse's first half, kick follows it just
 * after the centre; the windows stay 10 ps apart so that they never chase
 * each other.
 bgain   gain 0 v = {gain_strong}*(1-v(inj_weak))+{gain_weak}*v(inj_weak)
+binull  inj_null 0 v = -{psps}*{null_gap}*v(inj_weak)
 bcentre centre_a 0 v = time-(v(ramp)-{pulse_start}-{pulse_tau}/2)*1e-9
 bphic   phase_centre 0 v = 2*pi*{fosc}*v(centre_a)+v(theta)
 bnext   0 kick_next i = 1e12*span({pulse_start}, {pulse_start}+{pulse_tau}/2-0.005)
-+       *(v(kick)-v(gain)*v(inj_en)*sin(v(phase_centre))-v(kick_next))
++       *(v(kick)-v(gain)*v(inj_en)*sin(v(phase_centre)-v(inj_null))-v(kick_next))
 cnext   kick_next 0 1 ic=0
 bkick   0 kick i = 1e12*span({pulse_start}+{pulse_tau}/2+0.005, {pulse_start}+{pulse_tau}/2+0.017)
 +       *(v(kick_next)-v(kick))
@@ -88,12 +105,13 @@ ckick   kick 0 1 ic=0
 * The phase at the pulse centre before its kick, folded into +-pi, against
 * the null and dead band measured on transistors in the strength in use:
 * early when the oscillator leads the null by more than the band, late when
-* it trails by more.
+* it trails by more. Each strength's turns are read against its own
+* injection null, so the weak band sits null_weak from the weak null.
 bhcent  0 hold_centre i = 1e12*before({pulse_start}+{pulse_tau}/2-0.005)*(v(theta)-v(hold_centre))
 chcent  hold_centre 0 1 ic={theta_start}
 bphi    phi 0 v = 2*pi*{fosc}*(v(centre_a)-{tref}*floor(v(centre_a)/{tref}))+v(hold_centre)
 bfold   phi_fold 0 v = v(phi)-2*pi*floor((v(phi)+pi)/(2*pi))
-bnull   null 0 v = {psps}*({null_strong}*(1-v(inj_weak))+{null_weak}*v(inj_weak))
+bnull   null 0 v = {psps}*({null_strong}*(1-v(inj_weak))+{null_weak}*v(inj_weak))+v(inj_null)
 bband   band 0 v = {psps}*({band_strong}*(1-v(inj_weak))+{band_weak}*v(inj_weak))
 bearly  early_a 0 v = {vdig_run}*edge((v(phi_fold)-v(null)-v(band))/1e-4)
 blate   late_a  0 v = {vdig_run}*edge((v(null)-v(band)-v(phi_fold))/1e-4)
@@ -105,6 +123,7 @@ bfine   fine_code 0 v = 128*v(fine7)+64*v(fine6)+32*v(fine5)+16*v(fine4)
 +       + 8*v(fine3)+4*v(fine2)+2*v(fine1)+v(fine0)
 bffree  ffree 0 v = {band_fit} - {coarse_lsb}*(v(coarse_code)-{coarse_fit})
 +       - {fine_step}*v(fine_code) + {fine_curve}*v(fine_code)*v(fine_code)
++       + {weak_step}*v(inj_weak)
 
 * ---- digital: bridges ------------------------------------------------------------------
 vreset  reset_src 0  pwl(0 0 5n 0 5.04n {vdig_run})

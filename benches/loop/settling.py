@@ -74,9 +74,21 @@ def build_logic(folder, coarse, fine, start_weak):
 
 def parameters(coarse, curve, injection, start_fine, theta):
     """loop_params.spice values: the band and fine curve, both strengths' gain,
-    null and dead band, the start phase."""
+    null and dead band, the weak step and the weak null's gap, the start phase.
+
+    injection["weak_step"] (Hz): the tank free-running under weak injection
+    less under strong at the same code; injection["null_gap"] (s): the weak
+    null's tank crossing after the reference edge less the strong one's. Both
+    come from the characterisation's adler section (run.py with_turns); a
+    dictionary without them is a KeyError: the deck is never run on one tank
+    and one null for both strengths."""
     a, b, c = curve
     weak = injection.get("weak", injection)
+    weak_step, null_gap = float(injection["weak_step"]), float(injection["null_gap"])
+    if not (math.isfinite(weak_step) and math.isfinite(null_gap)):
+        raise ValueError("weak step or null gap not finite")
+    if abs(null_gap) > T_REF / MULTIPLY / 2:
+        raise ValueError(f"null gap {null_gap * 1e12:.2f} ps is not within half a tank period")
     return {
         "coarse_fit":  coarse,
         "band_fit":    c / 1e6,
@@ -89,6 +101,8 @@ def parameters(coarse, curve, injection, start_fine, theta):
         "band_strong": injection["dead_band"] * 1e12,
         "null_weak":   weak.get("null", 0.0) * 1e12,
         "band_weak":   weak["dead_band"] * 1e12,
+        "weak_step":   weak_step / 1e6,
+        "null_gap":    null_gap * 1e12,
         "pulse_tau":   injection["pulse_width"] * 1e9,
         "theta_start": theta,
         "run_time":    RUN_TIME,

@@ -51,9 +51,12 @@ folder, runs them there and reads their results.
   own recursion (model/step.py); the settling run takes the weak f_L.
 - settling.cir: the settling run. The real logic in d_cosim; the
   oscillator, the injection (strong and weak gain as the logic's inj_weak
-  selects), elflop (null and dead band in each strength) and the dividers
-  behavioural, fitted at the corner. It gives `locked` and
-  `residual_detuning_mhz`.
+  selects, each kicking about its own null, the weak null the
+  characterisation's null_gap after the strong), elflop (null and dead band
+  in each strength, against that strength's null) and the dividers
+  behavioural, fitted at the corner; under weak injection the oscillator
+  runs the characterisation's weak_step off its strong-injection frequency
+  at the same code. It gives `locked` and `residual_detuning_mhz`.
 - transistor.cir: two decks of every analog block as transistors
   (nevquad_core, the fine bank with its static units merged), the logic in
   d_cosim, started in lock at the fitted codes and the calibrated tail DAC

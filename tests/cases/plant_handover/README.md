@@ -21,7 +21,9 @@ in by hand:
 The slow corner keeps its refused weak turn run: the plant cannot be built
 there. tuning.csv and runs.log are the committed ones. The `run` field of
 each file says it is made up, so every source in a parameter file written
-from it says so too. tests/test_plant_handover.py and
-tests/test_plant_params.py read them; the runs named in the commits that
-added them used them with `model.plant_params --runs
-tests/cases/plant_handover`.
+from it says so too. tests/test_plant_handover.py,
+tests/test_plant_params.py and tests/test_turns.py read them; the runs named
+in the commits that added them used them with `model.plant_params --runs
+tests/cases/plant_handover`, and the settling runs named in the commit that
+gave settling.cir the weak step with `LOOP_PLANT=tests/cases/plant_handover
+benches/loop/run.py settling` (tt).
