@@ -46,6 +46,15 @@ acquisition and over to weak again every 0.8 us and never raises lock.
 
 **Open.** The cells: the strong band's place against the strong null and the
 weak step (the pulse generator, elflop and injpair). The settling run
-(benches/loop/settling.cir) has one injection null and one tank for both
-strengths; it takes the weak step and the nulls only once that deck takes
-them as parameters.
+(benches/loop/settling.cir) now takes the weak step (the oscillator's free
+frequency moves by weak_step while inj_weak is high) and each strength's
+null (the kick's sine and elflop's null move by null_gap under weak). On
+the made-up tt copy (tests/cases/plant_handover/tt, settling run at tt,
+behavioural blocks, the RTL in d_cosim, build/wip/settling of the settling
+worktree): weak step +8.0 MHz, locked 1 at 979 ns, residual detuning
+-0.511 MHz, the held phase 7.91 ps behind the strong null; weak step 0
+(the same copy, weak free shift set to 0), locked 0 (no lock window),
+residual -7.062 MHz, inj_weak high in 857 of 2801 captured cycles and
+lock never raised. As the
+model's plant, at tt the loop locks only because the step nearly cancels
+the strong band's offset.

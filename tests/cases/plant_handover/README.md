@@ -24,6 +24,6 @@ each file says it is made up, so every source in a parameter file written
 from it says so too. tests/test_plant_handover.py,
 tests/test_plant_params.py and tests/test_turns.py read them; the runs named
 in the commits that added them used them with `model.plant_params --runs
-tests/cases/plant_handover`, and the settling runs named in the commit that
-gave settling.cir the weak step with `LOOP_PLANT=tests/cases/plant_handover
-benches/loop/run.py settling` (tt).
+tests/cases/plant_handover`, and the settling runs named in the commit
+that ran settling.cir with the weak step used the tt copy with
+`LOOP_PLANT=tests/cases/plant_handover benches/loop/run.py settling`.
