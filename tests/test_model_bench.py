@@ -133,9 +133,6 @@ def test_a_characterisation_without_the_strengths_keys_is_refused(tmp_path):
         bench.read_plant(Corner(), LOOP, folder, digest=TT_DIGEST)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the committed characterisations (make "
-                   "plant run of 513099a) hold no weak_step or null_delay, and slow's weak "
-                   "turn run was refused; make plant makes them again")
 def test_committed_characterisations_match_the_cells_at_every_corner():
     if not any((ROOT / "build" / "cells").glob("*.spice")):
         pytest.fail("build/cells holds no netlists: make cells first")

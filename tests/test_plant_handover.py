@@ -254,12 +254,12 @@ def test_a_refused_turn_run_builds_no_plant():
         plant_params.read_characterisation(HANDOVER / "slow" / "characterisation.json")
 
 
-def test_the_committed_characterisations_lack_the_keys_and_are_refused():
-    # until make plant runs again: the plant is not built on them
+def test_the_committed_characterisations_carry_the_keys():
+    # the make plant run's files give each strength's f_L, free shift, null
+    # and turns, and the weak step, at every corner
     for corner in plant_params.CORNERS:
         path = ROOT / "tests" / "cases" / "plant" / corner / "characterisation.json"
-        with pytest.raises(plant_params.RunError):
-            plant_params.read_characterisation(path)
+        plant_params.read_characterisation(path)
 
 
 def test_a_garbled_or_missing_file_is_refused(tmp_path):

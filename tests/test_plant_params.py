@@ -128,10 +128,6 @@ def test_fit_step_far_from_the_curve_fails(tmp_path):
         plant_params.compose("tt", tmp_path, _carried("tt"))
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the committed characterisations "
-                   "(make plant run of 513099a) hold no weak_step or null_delay, so no "
-                   "parameter file is written from them until make plant runs again; "
-                   "model/params_*.json stay as that run left them")
 def test_committed_files_are_the_generators_output():
     assert plant_params.main(["--check"]) == 0
 
