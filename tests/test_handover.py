@@ -212,3 +212,27 @@ def test_run_whose_weak_rises_elsewhere_is_refused():
     for weak_from in (handover.STRONG_PERIODS - 1, handover.STRONG_PERIODS + 1):
         with pytest.raises(handover.SimulationError, match="inj_weak"):
             handover.judge(run_record(strong, -1.7e6, weak_from), VDIG, PLAN)
+
+
+
+class _Corner:
+    def __init__(self, corner, vdd, vdig):
+        self.corner, self.vdd, self.vdig = corner, vdd, vdig
+
+
+@pytest.mark.parametrize("corner,vdd,vdig", [("tt", 1.5, 1.2), ("slow", 1.425, 1.14),
+                                             ("fast", 1.575, 1.26)])
+def test_plan_reads_the_nulls_in_the_decks_frame(corner, vdd, vdig):
+    # the deck reads crossings after the pulse centre: both nulls must be
+    # adler.py's (about 15 to 25 ps), not the turns section's null after the
+    # reference edge (about 100 to 170 ps); the committed characterisation
+    # is read against the built cells (make all first)
+    import json
+    import run
+    if not any((ROOT / "build" / "cells").glob("*.spice")):
+        pytest.fail("build/cells holds no netlists: make cells first")
+    data = json.loads((run.PLANT / corner / "characterisation.json").read_text())
+    plan = handover.plan_from(_Corner(corner, vdd, vdig))
+    for key, label in (("strong_null", "strong"), ("weak_null", "weak")):
+        assert plan[key] == pytest.approx(data["adler"][label]["null"])
+        assert 0 < plan[key] < T_OSC / 2

@@ -45,7 +45,7 @@
 #   Delta_w,k = (theta_k+1 - theta_k) / (2 pi T_k) + f_L,w sin(theta_mid - theta_null,w)
 #
 # with f_L,w and the weak null from the characterisation (adler.py's weak
-# f_lock; turns.weak.null, the tank crossing after the weak pulse centre at
+# f_lock; its weak "null", the tank crossing after the weak pulse centre at
 # the weak null); Delta_w is their mean. handover_ratio = |Delta_w| / f_L,w:
 # under 1 weak injection holds the code; over 1 the tank slips. Printed
 # beside it: the drift a period after the hand-over and whether the phase
@@ -249,12 +249,17 @@ def plan_from(setup, folder=None):
     if "refused" in turns["strong"]:
         raise SimulationError(f"{path}: strong turns refused ({turns['strong']['refused']})")
     try:
-        weak_null = float(data["turns"]["weak"]["null"])
+        # the nulls as the tank crossing after the pulse centre, the frame
+        # this deck reads its crossings in (adler.py's "null" of each
+        # strength; the turns section gives them after the reference edge)
+        weak_null = float(data["adler"]["weak"]["null"])
+        strong_null = float(data["adler"]["strong"]["null"])
         wsel = int(data["adler"]["weak_sel"])
     except (KeyError, TypeError, ValueError) as error:
         raise SimulationError(f"{path}: no weak null or weak_sel ({error})") from error
-    if not math.isfinite(weak_null) or abs(weak_null) > T_OSC / 2:
-        raise SimulationError(f"{path}: weak null {weak_null} not within half a period")
+    for label, null in (("weak", weak_null), ("strong", strong_null)):
+        if not math.isfinite(null) or abs(null) > T_OSC / 2:
+            raise SimulationError(f"{path}: {label} null {null} not within half a period")
     if wsel != adler.weak_sel(amp):
         raise SimulationError(f"{path}: adler's weak f_L at weak_sel {wsel}, the logic's "
                               f"table gives {adler.weak_sel(amp)} for amp code {amp}")
@@ -263,7 +268,7 @@ def plan_from(setup, folder=None):
     return {"path": str(path), "coarse": coarse, "code": code, "amp": amp, "wsel": wsel,
             "curve": [float(c) for c in curve], "f_code": f_code,
             "strong_f_lock": strengths["strong"]["f_lock"], "offset": offset,
-            "strong_detuning": detuning, "strong_null": turns["strong"]["null"],
+            "strong_detuning": detuning, "strong_null": strong_null,
             "weak_f_lock": strengths["weak"]["f_lock"], "weak_null": weak_null}
 
 
