@@ -533,14 +533,14 @@ gives each finding, its fix, the test or run that covers it and its state.
      - Every slice conducts in both strengths, dummy pairs take the unused
        current, neutralising devices.
      - Turn-phase runs in each strength, the gap between the nulls printed.
-     - open: injpair is not revised (pending with P8)
+     - partly: injpair is two slices that conduct in both strengths, the weak slice's current in a dummy pair whose collectors sit on tn (so the tank's idle load is the same), with cross-connected neutralisers; the make plant run of 053366f reads the weak null 4.06 / 2.69 / 3.06 ps before the strong against the reference edge and the weak step +0.257 / +0.666 / -0.119 MHz at tt / slow / fast (adler.py, schematic); the turns stay off their nulls (P8)
    * - P14
      - A fixed weak fraction cannot hold f_L,w over the corners.
      - misses the spur margin
      - A table from the amplitude calibration's code to the weak setting,
        with register fields and defaults.
      - Injection bench f_L,w at each corner (Adler).
-     - partly: the weak table (register 0x07, reset 0x05AF) from adler.py's span runs of the earlier cells; in the make plant run of 513099a f_L,w reads 2.819 MHz at tt (weak_sel 3), 3.322 MHz at slow (amp code 6 now, weak_sel 0) and 3.376 MHz at fast (weak_sel 3, its weakest setting), slow and fast over 3.3 MHz (weak_fl_table); the fix is a finer weak ladder in injpair, a cell change
+     - fixed at the corners: the weak table (register 0x07, reset 0x05AF) with injpair's weak ladder of D = 8, 9, 11, 12 units; the make plant run of 053366f reads f_L,w 2.994 / 2.879 / 2.979 MHz at tt / slow / fast (amp codes 1 / 6 / 0, weak_sel 3 / 0 / 3; adler.py, schematic)
    * - P15
      - The spur bench's tracked code was the optimistic one.
      - misreports a row
@@ -563,3 +563,10 @@ gives each finding, its fix, the test or run that covers it and its state.
      - Logic bench sweep: worst turn-on detuning against 0.8 of the strong
        f_L.
      - fixed on the plant model: one count over 2 Wf sets the code; worst turn-on detuning 7.12 MHz at slow against 0.8 of its strong f_L, 7.68 MHz (logic bench, RTL of 14ff42c)
+
+   * - H1
+     - Weak injection could not hold the code strong acquisition left: the pair's idle capacitance followed its tail.
+     - blocks lock
+     - injpair slices with a dummy pair on tn.
+     - Hand-over deck (handover_hold).
+     - STATE_H1

@@ -14,14 +14,11 @@ module nevquad_logic
   parameter logic [4:0]             START_CYCLES   = 5'd19,    // 200 ns
   parameter logic                   START_WEAK     = 1'b0,     // start in track: 1 weak, 0 acquire
   // weak_sel for amp code k at bits 2k + 1:2k: codes 0 and 1 to 3, 2 and 3
-  // to 2, 4 and 5 to 1, 6 and 7 to 0, for f_L,w in 2.7 to 3.3 MHz, nearest
-  // 3.0. f_L,w from adler.py's span runs (schematic, locked part) at the
-  // codes the corners calibrate to: fast code 0 3.924 / 3.450 MHz at
-  // weak_sel 2 / 3, over the band at its weakest; tt code 1 3.778 / 3.247 /
-  // 2.852 at 1 / 2 / 3; slow code 5 3.487 / 2.860 at 0 / 1 (build/wip/adler2,
-  // build/wip/weaktable). Codes 2 to 4, 6 and 7 are not measured: set on
-  // each weak_sel's line from code 1 to 5 (slow's weak_sel 2 and 3 scaled
-  // by tt's ratios), 6 and 7 on its extension
+  // to 2, 4 and 5 to 1, 6 and 7 to 0, for f_L,w in 2.7 to 3.3 MHz. At the
+  // codes the corners calibrate to, adler.py's span runs in the make plant
+  // run of 053366f (schematic) read f_L,w 2.994 MHz at tt (code 1),
+  // 2.879 MHz at slow (code 6) and 2.979 MHz at fast (code 0); the other
+  // codes are not measured
   parameter logic [15:0]            WEAK_TABLE_RESET = 16'h05AF,
   parameter logic [AMP_BITS-1:0]    AMP_RESET      = 3'd4,     // tail DAC before calibration
   parameter logic [2:0]             AMP_WAIT       = 3'd3      // cycles from trial code to read

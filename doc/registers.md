@@ -47,7 +47,7 @@ start in track without driving the register bus:
 | PRESET_AMP     | 3     | 4       | tail DAC code loaded with start in track |
 | START_CYCLES   | 5     | 19      | start lasts START_CYCLES + 1 cycles (200 ns) for the bias to settle |
 | START_WEAK     | 1     | 0       | start in track: 1 weak and locked-mode rules, 0 acquire strong |
-| WEAK_TABLE_RESET | 16  | 0x05AF  | reset value of the weak table (0x07): amp codes 0 and 1 to weak_sel 3, codes 2 and 3 to 2, codes 4 and 5 to 1, codes 6 and 7 to 0; the weak f_L it gives at each corner's calibrated code is in section 2 (tt inside 2.7 to 3.3 MHz, slow and fast over it) |
+| WEAK_TABLE_RESET | 16  | 0x05AF  | reset value of the weak table (0x07): amp codes 0 and 1 to weak_sel 3, codes 2 and 3 to 2, codes 4 and 5 to 1, codes 6 and 7 to 0; the weak f_L it gives at each corner's calibrated code is in section 2 (inside 2.7 to 3.3 MHz at tt, slow and fast) |
 | AMP_RESET      | 3     | 4       | tail DAC code after rst_n, before calibration |
 | AMP_WAIT       | 3     | 3       | logic cycles from a trial DAC code to the comparator read that decides it |
 
@@ -100,17 +100,16 @@ table's entry (0x07) for the amp code in force, registered, so it follows
 the amplitude calibration one cycle later. The calibrated code tells the
 corner of each die apart, and the table sets the weak slices by it for
 f_L,w of 2.7 to 3.3 MHz. The default (reset 0x05AF) takes amp codes 0 and
-1 to weak_sel 3, 2 and 3 to 2, 4 and 5 to 1, 6 and 7 to 0. It holds f_L,w
-inside 2.7 to 3.3 MHz at tt only: slow and fast read over 3.3 MHz
-(weak_fl_table in signoff/pending). The weak f_L at the code each corner
-calibrates to, from adler.py's span runs in the make plant run of 513099a
-(schematic), is given in the following table.
+1 to weak_sel 3, 2 and 3 to 2, 4 and 5 to 1, 6 and 7 to 0. At the code
+each corner calibrates to it holds f_L,w inside 2.7 to 3.3 MHz at tt, slow
+and fast, from adler.py's span runs in the make plant run of 053366f
+(schematic), as the following table gives.
 
 | corner | amp code | weak_sel | f_L,w |
 |---|---|---|---|
-| tt | 1 | 3 | 2.819 MHz |
-| slow | 6 | 0 | 3.322 MHz |
-| fast | 0 | 3 | 3.376 MHz |
+| tt | 1 | 3 | 2.994 MHz |
+| slow | 6 | 0 | 2.879 MHz |
+| fast | 0 | 3 | 2.979 MHz |
 
 Codes 2 to 5 and 7 were not run on these cells; their entries follow each
 weak_sel's trend over the earlier cells' span runs (doc/inj_bench.md).
