@@ -111,43 +111,62 @@ def step_figures(params, step_ps=1.0):
     return {"step_tau_ns": tau * 1e9, "step_lock_range_mhz": lock_range(tau, f_ref) * 1e-6}
 
 
-def injection_step(f_lock, lock_phase, f_ref, multiply, step_s, cycles):
+def injection_step(f_lock, lock_phase, f_ref, multiply, step_s, cycles, mixing=0j):
     """The model's response to a reference step at a lock point (a large-
     signal response: a 10 ps step is 46 degrees at 12.8 GHz).
 
-    The model's own recursion, one kick a reference cycle from the sine
-    phase response whose peak holds f_L (Plant.step, tracking held):
-    theta += 2 pi df T_ref - g sin(theta), g = 2 pi f_L / f_ref, with the
-    detuning df = f_L sin(lock_phase) that holds theta at lock_phase (its
-    slope there g cos(lock_phase)). lock_phase is positive for a tank that
-    runs fast (the swing leads the injected current). The reference moves
-    later by step_s, which takes theta up by 2 pi N f_ref step_s. Returns the
-    time of each pulse from the first after the step, and the tank's
-    crossing after the pulse less its lock value, s (-step_s at the first
-    pulse, then toward 0), as the transistor step run records it.
+    The model's own recursion, one kick a reference cycle (Plant.step,
+    tracking held) from the whole pull the tank feels, Hz:
 
-    f_lock and lock_phase are those of the part of the injected current
-    that is locked to the reference: the part that turns against the swing
-    as the tank's phase moves against the pulses, and so pulls the phase.
+      pull(theta) = f_L sin(theta) + Im(M exp(-2j (theta - lock_phase)))
+
+    theta += 2 pi T_ref (pull(lock_phase) - pull(theta)): the detuning that
+    holds theta at lock_phase is taken off. The sine is the part of the
+    injected current locked to the reference (g = 2 pi f_L / f_ref); M is the
+    pair's admittance gated by the pulses, mixed by their 2 f0 component: a
+    current Z conj(V) that turns against the swing twice as fast as the
+    locked part, over the swing at the lock point and 4 pi C, Hz (adler.py's
+    mixing_re, mixing_im over 4 pi C). M = 0 is Adler's sine alone; the
+    slope at the lock point is f_L cos(lock_phase) - 2 Re(M). lock_phase is
+    positive for a tank that runs fast (the swing leads the injected
+    current). The reference moves later by step_s, which takes theta up by
+    2 pi N f_ref step_s. Returns the time of each pulse from the first after
+    the step, and the tank's crossing after the pulse less its lock value, s
+    (-step_s at the first pulse, then toward 0), as the transistor step run
+    records it.
+
     A current that the pulses draw in proportion to the swing (the pair's
-    admittance while it conducts) keeps its angle to the swing whatever the
-    phase: it belongs to the tank, its in-phase part a loss and its
-    quadrature part a detuning, and is not part of f_lock. Both inputs are
-    taken at the settled lock point, not in the pull-in.
+    admittance while it conducts, Y V) keeps its angle to the swing whatever
+    the phase: it belongs to the tank, its in-phase part a loss and its
+    quadrature part a detuning, and takes no part in the pull. All inputs
+    are taken at the settled lock point, not in the pull-in.
     """
     if not (f_lock > 0 and f_ref > 0 and multiply > 0 and cycles >= 2):
         raise ValueError("f_L, reference, multiply and cycles must be positive")
     if not (math.isfinite(lock_phase) and abs(lock_phase) < math.pi / 2):
         raise ValueError("lock phase must lie within a quarter turn of the null")
+    mixing = complex(mixing)
+    if not (math.isfinite(mixing.real) and math.isfinite(mixing.imag)):
+        raise ValueError("mixing part must be finite")
     prc = PhaseResponse({"lock_range_mhz": f_lock * 1e-6}, f_ref)
     if not prc.sine < 1.0:
         raise ValueError(f"f_L {f_lock} Hz gives a per-pulse gain of 1 or more")
+    gain = 2.0 * math.pi / f_ref * (f_lock * math.cos(lock_phase) - 2.0 * mixing.real)
+    if not 0.0 < gain < 1.0:
+        raise ValueError(f"the whole pull's per-pulse gain at the lock point is {gain:.3f}, "
+                         f"outside (0, 1)")
     f_osc = multiply * f_ref
-    drift = prc(lock_phase)
+
+    def mixed(theta):
+        # the mixing part's kick a pulse, rad
+        turn = complex(math.cos(2.0 * (theta - lock_phase)), -math.sin(2.0 * (theta - lock_phase)))
+        return 2.0 * math.pi / f_ref * (mixing * turn).imag
+
+    drift = prc(lock_phase) + mixed(lock_phase)
     theta = lock_phase + 2.0 * math.pi * f_osc * step_s
     time, response = [], []
     for k in range(cycles):
         time.append(k / f_ref)
         response.append(-(theta - lock_phase) / (2.0 * math.pi * f_osc))
-        theta += drift - prc(theta)
+        theta += drift - prc(theta) - mixed(theta)
     return np.array(time), np.array(response)

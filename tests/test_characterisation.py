@@ -32,6 +32,11 @@ STRENGTHS = {"strong": {"f_lock": 11.2e6, "i_f0": 38e-6, "v": 0.43, "c": 618.4e-
                         "phase": 2.95, "f_free": 12.802e9},
              "weak": {"f_lock": 2.9e6, "i_f0": 9.6e-6, "v": 0.42, "c": 618.4e-15,
                       "phase": -1.1, "f_free": 12.803e9}}
+# adler.py's parts of the pull against the swing at the settled phase
+PULL = {"locked_re": -37.0e-6, "locked_im": 7.3e-6, "admittance_re": -14.9e-6,
+        "admittance_im": -5.5e-6, "mixing_re": -24.4e-6, "mixing_im": -0.4e-6}
+STRENGTHS["strong"].update(PULL)
+STRENGTHS["weak"].update(PULL)
 # adler.py's free-running shifts and nulls against the reference edge
 STRENGTHS["strong"].update(free_shift=-78.5e6, idle_detuning=-77.1e6, detuning=-1.4e6,
                            pulse_delay=109.2e-12, null=17.8e-12, null_delay=127.0e-12)
@@ -109,6 +114,21 @@ def test_missing_or_garbled_file_is_refused(tmp_path):
     path.write_text(json.dumps(data))
     with pytest.raises(SimulationError, match="unreadable"):
         loop_run.load_characterisation(setup, tmp_path, digest="abc")
+    # the pull's parts: read back; a garbled one refused; one that is missing
+    # leaves the strength without it (the model's step refuses it)
+    data = json.loads(write(tmp_path, setup).read_text())
+    assert loop_run.load_strengths(setup, tmp_path, digest="abc")["strong"]["mixing_re"] == \
+        STRENGTHS["strong"]["mixing_re"]
+    data["adler"]["strong"]["mixing_im"] = "garbled"
+    path.write_text(json.dumps(data))
+    with pytest.raises(SimulationError, match="unreadable"):
+        loop_run.load_characterisation(setup, tmp_path, digest="abc")
+    del data["adler"]["strong"]["mixing_im"]
+    path.write_text(json.dumps(data))
+    strong = loop_run.load_strengths(setup, tmp_path, digest="abc")["strong"]
+    assert "mixing_im" not in strong
+    with pytest.raises(ValueError, match="mixing_im"):
+        loop_run.model_prediction(strong)
     data = json.loads(write(tmp_path, setup).read_text())
     data["adler"]["weak"]["f_lock"] = 0.0
     path.write_text(json.dumps(data))

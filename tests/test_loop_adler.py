@@ -580,9 +580,13 @@ def test_model_agreement_row_misses_with_f_lock_a_quarter_off(capsys):
     import run as loop_run
     from model import step
     import injmeas
-    strong = {"f_lock": 16.0e6, "phase": math.radians(172.0)}
+    # no mixing part: the sine alone (with the mixing part's slope beside it a
+    # quarter in f_L moves tau less; its own test is below)
+    strong = {"f_lock": 16.0e6, "phase": math.radians(172.0), "c": 618.4e-15,
+              "mixing_re": 0.0, "mixing_im": 0.0}
     time, record = step.injection_step(16.0e6, loop_run.lock_phase(strong), 800e6, 16,
-                                       10e-12, loop_run.FIT_AFTER)
+                                       10e-12, loop_run.FIT_AFTER,
+                                       loop_run.pull_mixing(strong))
     injection = {"tau_step": injmeas.settling_time_constant(time, record), "f_lock": 15e6}
 
     def printed(f_lock):
@@ -595,6 +599,52 @@ def test_model_agreement_row_misses_with_f_lock_a_quarter_off(capsys):
     assert printed(16.0e6) < 0.5
     assert printed(1.25 * 16.0e6) > 20.0
     assert printed(16.0e6 / 1.25) > 20.0
+
+
+def test_model_agreement_takes_the_mixing_part_and_refuses_a_strength_without_it(capsys):
+    import run as loop_run
+    # 24.4 uS over 4 pi 618.4 fF: 3.14 MHz
+    strong = {"f_lock": 16.6e6, "phase": math.radians(169.7), "c": 618.4e-15,
+              "mixing_re": -24.4e-6, "mixing_im": -0.4e-6}
+    assert loop_run.pull_mixing(strong) == pytest.approx(
+        complex(-24.4e-6, -0.4e-6) / (4 * math.pi * 618.4e-15), rel=1e-12)
+    assert abs(loop_run.pull_mixing(strong)) == pytest.approx(3.140e6, rel=1e-3)
+    tau = loop_run.model_prediction(strong)
+    injection = {"tau_step": tau, "f_lock": 18e6}
+
+    def printed(**changes):
+        loop_run.print_model_agreement(injection, dict(strong, **changes))
+        lines = [l for l in capsys.readouterr().out.splitlines()
+                 if l.startswith("model_error_pct = ")]
+        return float(lines[0].split("=")[1]) if lines else None
+
+    assert printed() < 0.01
+    assert printed(mixing_re=2 * strong["mixing_re"]) > 20.0
+    assert printed(mixing_re=0.0, mixing_im=0.0) > 20.0
+    for key in ("mixing_re", "mixing_im", "c"):
+        short = {k: v for k, v in strong.items() if k != key}
+        with pytest.raises(ValueError, match=key):
+            loop_run.model_prediction(short)
+        loop_run.print_model_agreement(injection, short)
+        out = capsys.readouterr().out
+        assert "model_error_pct" not in out and "not measured" in out
+
+
+def test_committed_characterisations_give_the_model_agreement(capsys):
+    # the model's step on adler.py's pull against the step run of each
+    # corner's committed characterisation (make plant run of 053366f, its
+    # adler section read again): both from the files, nothing simulated
+    import json
+    import run as loop_run
+    found = {}
+    for corner in ("tt", "slow", "fast"):
+        data = json.loads((ROOT / "tests/cases/plant" / corner / "characterisation.json")
+                          .read_text())
+        loop_run.print_model_agreement(data["injection"], data["adler"]["strong"])
+        lines = [l for l in capsys.readouterr().out.splitlines()
+                 if l.startswith("model_error_pct = ")]
+        found[corner] = float(lines[0].split("=")[1])
+    assert found == pytest.approx({"tt": 10.84, "slow": 1.15, "fast": 17.28}, abs=0.01)
 
 
 def test_weak_sel_follows_the_logic_table(tmp_path):

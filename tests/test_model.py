@@ -316,6 +316,55 @@ def test_injection_step_large_signal_depends_on_the_side_of_the_lock_point():
         injection_step(200e6, 0.0, 800e6, 16, 10e-12, 40)   # g above 1
 
 
+def test_injection_step_without_mixing_is_the_sine_exactly():
+    # M = 0: the whole pull is Adler's sine, point for point
+    for theta0 in (math.radians(10.3), math.radians(-15.6)):
+        _, sine = injection_step(16.6e6, theta0, 800e6, 16, 10e-12, 40)
+        _, whole = injection_step(16.6e6, theta0, 800e6, 16, 10e-12, 40, mixing=0j)
+        assert np.array_equal(sine, whole)
+
+
+def test_mixing_part_adds_its_slope_to_the_sine():
+    # a 0.01 ps step settles as (1 - g_w)^k, g_w = 2 pi (f_L cos theta0 - 2 Re M) / f_ref:
+    # f_L 16.6 MHz at 10.3 deg, M = -3.13 MHz: 16.33 + 6.26 = 22.59 MHz a rad
+    f_lock, theta0, mixing = 16.6e6, math.radians(10.3), complex(-3.13e6, -0.05e6)
+    whole = f_lock * math.cos(theta0) - 2 * mixing.real
+    for m, slope in ((0j, f_lock * math.cos(theta0)), (mixing, whole)):
+        time, response = injection_step(f_lock, theta0, 800e6, 16, 0.01e-12, 40, mixing=m)
+        gain = 2 * math.pi * slope / 800e6
+        assert (response[1:] / response[:-1])[0] == pytest.approx(1 - gain, rel=1e-4)
+        tau = settling_constant(time, response, final=0.0)
+        assert tau == pytest.approx(-1 / (800e6 * math.log(1 - gain)), rel=1e-3)
+    # M's imaginary part adds no slope at the lock point
+    _, real_only = injection_step(f_lock, theta0, 800e6, 16, 0.01e-12, 40,
+                                  mixing=complex(mixing.real, 0.0))
+    _, with_imag = injection_step(f_lock, theta0, 800e6, 16, 0.01e-12, 40, mixing=mixing)
+    assert with_imag[1] / with_imag[0] == pytest.approx(real_only[1] / real_only[0], rel=1e-6)
+    # a mixing part that takes the slope to 0 or past a whole kick is refused
+    with pytest.raises(ValueError):
+        injection_step(f_lock, theta0, 800e6, 16, 10e-12, 40, mixing=complex(whole, 0.0))
+    with pytest.raises(ValueError):
+        injection_step(f_lock, theta0, 800e6, 16, 10e-12, 40, mixing=complex(-70e6, 0.0))
+    with pytest.raises(ValueError):
+        injection_step(f_lock, theta0, 800e6, 16, 10e-12, 40, mixing=complex(math.nan, 0.0))
+
+
+def test_model_agreement_catches_a_factor_of_two_in_the_mixing_part():
+    # the transistors' record stood for by the model's own with M; the model
+    # given 2 M or none misses the 20 % row, the same M meets it
+    f_lock, theta0, mixing = 16.6e6, math.radians(10.3), complex(-3.13e6, -0.05e6)
+    time, record = injection_step(f_lock, theta0, 800e6, 16, 10e-12, 40, mixing=mixing)
+    tau_record = settling_constant(time, record, final=0.0)
+
+    def error(m):
+        t, r = injection_step(f_lock, theta0, 800e6, 16, 10e-12, 40, mixing=m)
+        return model_error_pct(tau_record, settling_constant(t, r, final=0.0))
+
+    assert error(mixing) < 0.5
+    assert error(2 * mixing) > 20.0
+    assert error(0j) > 20.0
+
+
 def test_model_agreement_fails_when_f_lock_is_off_by_a_quarter():
     # the transistors' record stood for by the model's own at 16 MHz; a model
     # given 1.25 or 0.75 times that f_L misses the 20 % row, the same f_L meets it

@@ -34,6 +34,11 @@ STRENGTHS = {"strong": {"f_lock": 11.2e6, "i_f0": 38e-6, "v": 0.43, "c": 618.4e-
                         "phase": 2.95},
              "weak": {"f_lock": 2.9e6, "i_f0": 9.6e-6, "v": 0.42, "c": 618.4e-15,
                       "phase": -1.1}}
+# adler.py's parts of the pull against the swing at the settled phase
+PULL = {"locked_re": -37.0e-6, "locked_im": 7.3e-6, "admittance_re": -14.9e-6,
+        "admittance_im": -5.5e-6, "mixing_re": -24.4e-6, "mixing_im": -0.4e-6}
+STRENGTHS["strong"].update(PULL)
+STRENGTHS["weak"].update(PULL)
 # adler.py's free-running shifts and nulls against the reference edge
 STRENGTHS["strong"].update(free_shift=-78.5e6, idle_detuning=-77.1e6, detuning=-1.4e6,
                            pulse_delay=109.2e-12, null=17.8e-12, null_delay=127.0e-12)

@@ -41,7 +41,9 @@ def adler_figures(f_lock, i_f0, v, settled, idle_mhz, conducting_mhz, delay=LOCK
     return {"f_lock": f_lock, "i_f0": i_f0, "v": v, "c": 618.4e-15, "phase": math.pi,
             "settled_error": settled, "pulse_delay": delay, "null": settled,
             "null_delay": delay + settled, "idle_detuning": idle_mhz * 1e6,
-            "detuning": conducting_mhz * 1e6, "free_shift": (idle_mhz + conducting_mhz) * 1e6}
+            "detuning": conducting_mhz * 1e6, "free_shift": (idle_mhz + conducting_mhz) * 1e6,
+            "locked_re": -i_f0, "locked_im": 0.0, "admittance_re": -14.9e-6,
+            "admittance_im": -5.5e-6, "mixing_re": -24.4e-6, "mixing_im": -0.4e-6}
 
 
 STRENGTHS = {"strong": adler_figures(11.2e6, 38e-6, 0.43, 2 * PS, -14.5, -1.2),

@@ -27,7 +27,7 @@
 # part a loss, its quadrature a detuning of the tank); Z conj(V_k) is that
 # admittance gated by the pulses, mixed by their 2 f0 component (it turns
 # against the swing twice as fast as A: a second harmonic of the phase
-# response, which the model leaves out). Two parts alone left a bowed
+# response; the model's pull takes it, model/step.py). Two parts alone left a bowed
 # misfit, 0.7 % at tt and 1.7 % at slow, and a locked part that moved 7 to
 # 12 % with the periods taken (build/wip/adler2). f_L and the lock phase
 # are A's, at the settled phase: where the phase's drift a period, fitted
@@ -440,6 +440,14 @@ def span_strength(record, centres, skip, periods, f0=F0, l_side=L_SIDE, per=MULT
             "idle_detuning": -idle.imag / (4 * math.pi * c),
             "free_shift": (-idle.imag - admittance.imag) / (4 * math.pi * c),
             "mixing": abs(parts["mixing"]) / (4 * math.pi * c),
+            # the three parts as complex numbers against the swing at the
+            # settled phase (the model's pull, model/step.py): the locked
+            # current, A; the admittance, Y; the mixing part's current over
+            # the swing there, Z conj(V) / V (S)
+            "locked_re": (locked / at).real, "locked_im": (locked / at).imag,
+            "admittance_re": admittance.real, "admittance_im": admittance.imag,
+            "mixing_re": (parts["mixing"] / at ** 2).real,
+            "mixing_im": (parts["mixing"] / at ** 2).imag,
             "residual": parts["residual"], "span_deg": parts["span_deg"],
             "adler_ratio": point["adler_ratio"], "drift_rms": point["drift_rms"],
             "held": float(held), "least_drift": point["least_drift"],
@@ -718,6 +726,8 @@ def report(result):
 
 
 SECTION_KEYS = ("f_lock", "i_f0", "v", "c", "phase", "conductance", "detuning", "mixing",
+                "locked_re", "locked_im", "admittance_re", "admittance_im", "mixing_re",
+                "mixing_im",
                 "residual", "idle_detuning", "free_shift", "pulse_delay", "null", "null_delay",
                 "span_deg", "adler_ratio", "held", "least_drift", "settled_error", "periods", "fine")
 

@@ -651,17 +651,34 @@ def lock_phase(strength):
     return (phase + math.pi) % (2 * math.pi) - math.pi
 
 
+def pull_mixing(strength):
+    """The mixing part of the pull at the lock point, Hz (model/step.py's M):
+    adler.py's mixing current over the swing at the settled phase, over
+    4 pi C. Refuses a strength without it."""
+    try:
+        mixing = complex(float(strength["mixing_re"]), float(strength["mixing_im"]))
+        c = float(strength["c"])
+    except KeyError as error:
+        raise ValueError(f"adler.py's strength has no {error.args[0]}: made before the "
+                         "pull kept its parts; `make plant` makes it again") from error
+    if not (c > 0 and math.isfinite(abs(mixing))):
+        raise ValueError("mixing part or capacitance not finite and positive")
+    return mixing / (4 * math.pi * c)
+
+
 def model_prediction(strength, cycles=FIT_AFTER):
     """The model's settling constant for the 10 ps step at the corner's lock
-    point, from adler.py's strong f_L (model/step.py's own recursion, fitted
-    as the transistor step run is: a large-signal response)."""
+    point, from adler.py's strong run: the whole pull, its locked part's
+    f_L and lock phase and its 2 f0 mixing part (model/step.py's own
+    recursion, fitted as the transistor step run is: a large-signal
+    response)."""
     time, response = step.injection_step(strength["f_lock"], lock_phase(strength), F_REF,
-                                         MULTIPLY, PHASE_STEP, cycles)
+                                         MULTIPLY, PHASE_STEP, cycles, pull_mixing(strength))
     return injmeas.settling_time_constant(time, response)
 
 
 def print_model_agreement(injection, strong):
-    """model_error_pct: the model's step settling at adler.py's f_L against
+    """model_error_pct: the model's step settling on adler.py's pull against
     the transistor step run of the characterisation (fit.cir)."""
     try:
         tau_model = model_prediction(strong)
@@ -669,14 +686,18 @@ def print_model_agreement(injection, strong):
         print(f"* model agreement not measured: the model's step: {error}")
         return
     error = loopmeas.percent_error(tau_model, injection["tau_step"])
+    mixing = pull_mixing(strong)
     print(f"model_error_pct = {error:.2f}")
     print(f"* model agreement: transistor step run (fit.cir, schematic, strong, 10 ps "
           f"step, {FIT_AFTER} cycles after it) tau {injection['tau_step'] * 1e9:.3f} ns; "
-          f"model (model/step.py's recursion, sine phase response, large-signal) "
+          f"model (model/step.py's recursion on the whole pull, large-signal) "
           f"{tau_model * 1e9:.3f} ns at adler.py's f_L {strong['f_lock'] / 1e6:.3f} MHz "
-          f"(injected current at f0 and the swing, schematic) and lock phase "
-          f"{math.degrees(lock_phase(strong)):+.1f} deg; the step run's own f_L "
-          f"{injection['f_lock'] / 1e6:.3f} MHz is not the model's input", flush=True)
+          f"(injected current at f0 and the swing, schematic), lock phase "
+          f"{math.degrees(lock_phase(strong)):+.1f} deg and 2 f0 mixing part "
+          f"{mixing.real / 1e6:+.3f}{mixing.imag / 1e6:+.3f}j MHz (slope at the lock point "
+          f"{(strong['f_lock'] * math.cos(lock_phase(strong)) - 2 * mixing.real) / 1e6:.3f} "
+          f"MHz a rad); the step run's own f_L {injection['f_lock'] / 1e6:.3f} MHz is not "
+          f"the model's input", flush=True)
 
 
 LOGIC_SOURCES = ["rtl/nevquad_pkg.sv", "rtl/band_search.sv", "rtl/lock_det.sv",
@@ -909,6 +930,11 @@ def netlist_digest(root=ROOT):
 
 
 ADLER_KEYS = ("f_lock", "i_f0", "v", "c", "phase")
+# the pull's parts against the swing at the settled phase (adler.py): the
+# model agreement's input, read where present; the model's step refuses a
+# strength without them (pull_mixing)
+ADLER_PULL_KEYS = ("locked_re", "locked_im", "admittance_re", "admittance_im",
+                   "mixing_re", "mixing_im")
 # each strength's free-running shift and its null against the reference
 # edge (adler.py: free_shift = idle_detuning + detuning, Hz; null_delay =
 # pulse_delay + null, s), read where the turns are
@@ -1158,9 +1184,14 @@ def characterisation(setup, coarse, curve, code, injection, points, digest, stre
         "tank_runs": [[int(c), int(f), float(hz)] for (c, f), hz in sorted(points.items())],
         "injection": {key: float(value) for key, value in injection.items()},
         "adler": {"weak_sel": int(strengths.get("weak_sel", adler.WEAK_SEL)), **{
-            label: {key: float(strengths[label][key]) for key in ADLER_KEYS + ADLER_FREE_KEYS}
+            label: {key: float(strengths[label][key])
+                    for key in ADLER_KEYS + ADLER_PULL_KEYS + ADLER_FREE_KEYS}
             for label in STRENGTHS}, **adler.free_step(strengths),
             "about": "f_lock, i_f0, v, c, phase: Adler's strength at the settled phase; "
+                     "locked_re, locked_im (A), admittance_re, admittance_im (S), "
+                     "mixing_re, mixing_im (S): the current's parts against the swing at "
+                     "the settled phase (the locked current, the admittance, the 2 f0 "
+                     "mixing current over the swing), the model's pull; "
                      "free_shift: the tank free-running under the strength against the "
                      "tank without the pair (idle_detuning, the pair between pulses, plus "
                      "detuning, while it conducts), Hz; weak_step: free_shift of weak "
@@ -1236,6 +1267,9 @@ def read_characterisation(setup, folder=PLANT, digest=None, turns=False):
         amp = int(data["amp_code"])
         strengths = {label: {key: float(data["adler"][label][key]) for key in ADLER_KEYS}
                      for label in STRENGTHS}
+        for label in STRENGTHS:
+            strengths[label].update({key: float(data["adler"][label][key])
+                                     for key in ADLER_PULL_KEYS if key in data["adler"][label]})
         measured = read_turns(data)
     except (KeyError, TypeError, ValueError) as error:
         raise SimulationError(f"{path}: unreadable characterisation ({error})") from error

@@ -47,7 +47,9 @@ folder, runs them there and reads their results.
   run in each strength with the reference held gives the pair's idle
   admittance, then a strong run and a weak run started on the crest give
   f_L = I_f0 / (4 pi C V) a side (benches/loop/adler.py). The model takes
-  the strong f_L and lock phase and predicts the step's settling by its
+  the strong run's whole pull (the locked part's f_L and lock phase, and
+  the pair's admittance mixed by the pulses' 2 f0 component, which adds
+  its slope at the lock point) and predicts the step's settling by its
   own recursion (model/step.py); the settling run takes the weak f_L.
 - settling.cir: the settling run. The real logic in d_cosim; the
   oscillator, the injection (strong and weak gain as the logic's inj_weak

@@ -42,3 +42,11 @@ Readers:
   strength's turns from `characterisation.json` (the settling run is not
   made at a corner whose turn run was refused), and fails when its digest differs from the cells
   being signed off, or its corner or supplies differ from the run's.
+
+The adler sections of the three characterisation.json files were written
+again by `benches/loop/adler.py --replay --into` from copies of the make
+plant run of 053366f's adler folders (no simulation): the same figures,
+with every key adler.py writes, among them the pull's parts against the
+swing at the settled phase (locked_re, locked_im, admittance_re,
+admittance_im, mixing_re, mixing_im) that the model agreement takes. The
+other sections are those of the make plant run.
