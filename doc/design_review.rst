@@ -567,6 +567,6 @@ gives each finding, its fix, the test or run that covers it and its state.
    * - H1
      - Weak injection could not hold the code strong acquisition left: the pair's idle capacitance followed its tail.
      - blocks lock
-     - injpair slices with a dummy pair on tn.
-     - Hand-over deck (handover_hold).
-     - STATE_H1
+     - injpair slices, dummy pair on tn.
+     - handover_hold
+     - partly: step under 0.7 MHz; fast misses (strong turns late, P8)
