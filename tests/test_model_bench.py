@@ -258,3 +258,38 @@ def test_jitter_without_wander_is_the_device_noise_alone():
     names = dict(run.figures(params, wander=False))
     assert "jitter_wander_ps" not in names
     assert names["jitter_ps"] == pytest.approx(names["jitter_random_ps"], abs=0)
+
+
+# ---- the lock-time sweep's outcome ----------------------------------------------------
+
+def _fake_locktime(monkeypatch, code, stdout):
+    def fake_run(command, **kwargs):
+        return types.SimpleNamespace(returncode=code, stdout=stdout)
+    monkeypatch.setattr(bench.subprocess, "run", fake_run)
+
+
+def test_lock_time_reads_the_worst_lock(monkeypatch, tmp_path):
+    _fake_locktime(monkeypatch, 0, "lock_time_runs = 195\nlock_time_failing_runs = 0\n"
+                                    "lock_time_us = 3.337\n")
+    value, runs, _ = bench.lock_time(tmp_path / "p.json", tmp_path)
+    assert (value, runs) == (3.337, 195)
+
+
+def test_a_sweep_that_does_not_lock_is_a_missing_figure_not_a_bench_error(monkeypatch, tmp_path):
+    _fake_locktime(monkeypatch, 1, "lock_time_runs = 195\nlock_time_failing_runs = 26\n"
+                                    "# widest turn-on detuning +7.896 MHz: sweep fast\n")
+    with pytest.raises(bench.NotLocked) as missed:
+        bench.lock_time(tmp_path / "p.json", tmp_path)
+    assert (missed.value.failing, missed.value.runs) == (26, 195)
+
+
+@pytest.mark.parametrize("code,stdout", [
+    (1, "lock_time_runs = 195\n"),                                  # no count of failing runs
+    (2, "error: garbled\n"),                                        # a bad parameter file
+    (1, "lock_time_runs = 195\nlock_time_failing_runs = 0\n"),      # exit 1 with none failing
+    (0, "lock_time_runs = 195\n"),                                  # exit 0 with no figure
+])
+def test_a_broken_sweep_is_a_bench_error(monkeypatch, tmp_path, code, stdout):
+    _fake_locktime(monkeypatch, code, stdout)
+    with pytest.raises(bench.DeckError):
+        bench.lock_time(tmp_path / "p.json", tmp_path)

@@ -233,10 +233,25 @@ def lock_time(params_path, out):
     (out / "locktime.log").write_text(result.stdout)
     found = re.search(r"^lock_time_us\s*=\s*([-+0-9.eE]+)\s*$", result.stdout, re.M)
     runs = re.search(r"^lock_time_runs\s*=\s*(\d+)\s*$", result.stdout, re.M)
+    failing = re.search(r"^lock_time_failing_runs\s*=\s*(\d+)\s*$", result.stdout, re.M)
+    if result.returncode == 1 and runs and failing and int(failing.group(1)) > 0 and not found:
+        # the sweep ran to its end and some runs did not lock: a result of
+        # the design, not of the bench; lock_time_us stays unprinted, so its
+        # row fails on the missing figure while the bench's other figures
+        # (the counter's) still count
+        raise NotLocked(int(failing.group(1)), int(runs.group(1)), result.stdout)
     if result.returncode != 0 or not found or not runs:
         tail = " | ".join(result.stdout.strip().splitlines()[-3:])
         raise DeckError(f"lock time: the logic bench's entry exited {result.returncode}: {tail}")
     return float(found.group(1)), int(runs.group(1)), result.stdout
+
+
+class NotLocked(Exception):
+    """The lock-time sweep ended with runs that did not lock."""
+
+    def __init__(self, failing, runs, output):
+        super().__init__(f"{failing} of {runs} runs did not lock")
+        self.failing, self.runs, self.output = failing, runs, output
 
 
 def loop_module():
@@ -905,6 +920,14 @@ class Bench:
                         " 0, +1); model")
                     self.figure("lock_time_runs", runs)
                     self.figure("lock_time_us", value)
+                except NotLocked as missed:
+                    widest = re.search(r"^# widest turn-on detuning .*$", missed.output, re.M)
+                    say(f"# lock_time_us not printed: {missed.failing} of {missed.runs} runs of "
+                        f"the RTL on the plant of this file did not lock (targets at "
+                        f"{LOCK_STEP_MHZ:g} MHz steps, count errors -1, 0, +1; model)"
+                        + (f"; {widest.group(0)[2:]}" if widest else ""))
+                    self.figure("lock_time_runs", missed.runs)
+                    self.figure("lock_time_failing_runs", missed.failing)
                 except (DeckError, OSError, subprocess.TimeoutExpired) as error:
                     self.fail("lock_time_us", error)
         else:

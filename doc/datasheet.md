@@ -94,24 +94,26 @@ committed cells, at the typical corner unless stated.
 
 | figure | value | run |
 |---|---|---|
-| tuning range, tt / slow / fast | 11.85 to 14.32 / 11.34 to 13.79 / 12.41 to 14.84 GHz | schematic, osc bench (CI run of 9ffa979; the same figures in the make plant run of 513099a) |
-| least coarse band overlap, tt / slow / fast | 128.9 / 85.7 / 176.8 % | schematic, same run |
-| largest fine step, tt / slow / fast | 0.825 / 0.713 / 0.876 MHz (static runs at code and code + 1) | schematic, same run |
-| fine range in coarse steps, tt / slow / fast | 2.55 / 2.17 / 3.04 | schematic, same run |
-| calibrated amp code and swing a side, tt / slow / fast | 1, 0.422 V / 6, 0.429 V / 0, 0.420 V (ampdet's trip about 0.44 V a side) | schematic, same run, calibrated by ampdet |
-| largest HBT Vce, every osc run, top band included, tt / slow / fast | 1.416 / 1.490 / 1.417 V (slow 10 mV under the limit, at code 6 in the top band) | schematic, same run |
-| largest LV MOS terminal voltage, every osc run, tt / slow / fast | 1.244 / 1.245 / 1.291 V | schematic, same run |
-| load shift, div8buf's gate open against shut, tt / slow / fast | 0.150 / 0.283 / 0.061 fine steps | schematic, same run |
-| f_L by Adler's relation, strong, tt / slow / fast | 17.825 / 11.357 / 18.179 MHz (the locked part of injpair's current at f0, fitted over a span of phase) | schematic, adler.py in the make plant run of 513099a, committed in tests/cases/plant |
-| weak f_L at the table's weak_sel, tt / slow / fast | 2.819 / 3.322 / 3.376 MHz at weak_sel 3 / 0 / 3 (codes 1 / 6 / 0; slow and fast over 3.3 MHz, pending) | schematic, same run |
-| elflop's turns against each strength's null, tt / slow / fast | strong: centre 5.56 / 12.38 / 8.22 ps late, half-width 0.00 / 1.15 / 0.60 ps; weak: centre 2.12 ps / refused (its late turn past a quarter period) / 3.18 ps late, half-width 5.11 / - / 5.38 ps (P8, pending) | schematic, turn runs in the make plant run of 513099a |
-| strong step settling, tt / slow / fast | 8.663 / 13.728 / 7.915 ns on transistors (40 cycles after a 10 ps step) against the model's recursion at the locked-part f_L: 1.94 / 0.26 / 11.29 % | schematic and model, loop bench in the CI run of 9ffa979 on the committed characterisation |
-| settling run, tt / slow / fast | not locked, residual detuning 5.607 / not run (weak turns refused; lock fails at slow, lost at the strong-to-weak hand-over, pending) / 10.612 MHz | behavioural blocks fitted at the corner with the measured turns, RTL in d_cosim (loop bench, CI run of 9ffa979) |
+| tuning range, tt / slow / fast | 11.76 to 14.19 / 11.26 to 13.66 / 12.33 to 14.70 GHz | schematic, osc bench (make plant run of 053366f; CI runs the same decks) |
+| least coarse band overlap, tt / slow / fast | 129.0 / 88.0 / 177.3 % | schematic, same run |
+| largest fine step, tt / slow / fast | 0.834 / 0.712 / 0.880 MHz (static runs at code and code + 1) | schematic, same run |
+| fine range in coarse steps, tt / slow / fast | 2.28 / 2.08 / 3.16 | schematic, same run |
+| calibrated amp code and swing a side, tt / slow / fast | 1, 0.409 V / 6, 0.417 V / 0, 0.406 V (ampdet's trip about 0.44 V a side) | schematic, same run, calibrated by ampdet |
+| largest HBT Vce, every osc run, top band included, tt / slow / fast | 1.430 / 1.471 / 1.430 V | schematic, same run |
+| largest LV MOS terminal voltage, every osc run, tt / slow / fast | 1.230 / 1.233 / 1.292 V | schematic, same run |
+| load shift, div8buf's gate open against shut, tt / slow / fast | 0.177 / 0.283 / 0.072 fine steps | schematic, same run |
+| f_L by Adler's relation, strong, tt / slow / fast | 16.600 / 8.972 / 23.901 MHz (the locked part of injpair's current at f0, fitted over a span of phase); the whole pull's slope at the lock point, the 2 f0 mixing part included, 22.6 / 13.8 / 28.5 MHz a radian | schematic, adler.py in the make plant run of 053366f, committed in tests/cases/plant |
+| weak f_L at the table's weak_sel, tt / slow / fast | 2.994 / 2.879 / 2.979 MHz at weak_sel 3 / 0 / 3 (codes 1 / 6 / 0) | schematic, same run |
+| weak step and null gap, tt / slow / fast | the tank free-running under weak less under strong at the same code +0.257 / +0.666 / -0.119 MHz; the weak null 4.06 / 2.69 / 3.06 ps before the strong against the reference edge | schematic, adler.py's admittance fits in the make plant run of 053366f |
+| hand-over deck, tt / slow / fast | weak detuning at the code strong acquisition leaves over f_L,w: 0.736 / refused (the strong part still drifting) / 2.335 (pending) | schematic, inj bench's hand-over deck (CI_RUN) |
+| elflop's turns against each strength's null, against the reference edge, tt / slow / fast | strong: centre -1.51 / +1.07 / +3.28 ps, half-width 0.00 / 1.14 / 0.58 ps; weak: centre +4.87 / +5.55 / +8.68 ps, half-width 5.31 / 6.91 / 5.31 ps (P8, pending) | schematic, turn runs in the make plant run of 053366f |
+| strong step settling, tt / slow / fast | 8.159 / 13.258 / 6.679 ns on transistors (40 cycles after a 10 ps step) against the model's recursion on adler.py's whole pull (locked and mixing parts): 10.84 / 1.15 / 17.28 % | schematic step run and model, CI_RUN |
+| settling run, tt / slow / fast | not locked at any corner: tt locks at 1239 ns and loses it at 2944 ns, slow at 819 and 1256 ns, fast hunts over fine 56 to 58; residual detuning 0.758 / 1.313 / 6.161 MHz (pending) | behavioural blocks fitted at the corner with each strength's measured f_L, free-running frequency, null and turns, RTL in d_cosim (loop bench, CI_RUN) |
 | transistor loop, tt / slow / fast | 16 cycles in every reference period in both decks at every corner; sign errors 0 / 0 / 0 against the run's own lock point (the step fit with the characterisation's settling constant held) | schematic, every analog block as transistors, RTL in d_cosim (loop bench, CI run of 9ffa979) |
 | power, weak locked, tt | 43.19 mW of both supplies with the logic's estimate (Yosys cell counts at 100 MHz) and a 0.15 mW monitor idle budget (slow 37.12, fast 45.43 mW) | schematic, weak locked deck of the loop bench (CI run of 9ffa979) |
 | counter, tt / slow / fast | count_error 0 / 1 / 1 | schematic, the model bench's counter decks (CI run of 9ffa979) |
 | div8 and div8buf currents, tt | div8 10.72 mA counting, 1.97 mA off (chained counter bench, earlier div8buf); div8buf 1.087 mA gate shut, 1.338 mA open (0.867 / 1.125 at slow, 1.125 / 1.333 at fast; over its 1.0 mA budget at tt and fast) | schematic, div8 bench design runs of div8buf 93c6bd9 |
-| lock time from power-up, worst over 12.48 to 13.12 GHz, tt / slow / fast | 3.108 / 2.977 / 3.068 us, count errors -1, 0, +1 (the plant model's dead band derived from the pulse width, not the measured turns) | model bench on the committed characterisation, RTL in cocotb (CI run of 9ffa979) |
+| lock time from power-up, worst over 12.48 to 13.12 GHz, tt / slow / fast | 3.337 / 3.089 us / no lock within 8 us at fast (pending), count errors -1, 0, +1 | RTL in cocotb on the plant with each strength's measured f_L, free-running frequency, null and turns (logic bench, design run build/wip/lead/verify/logic on the committed parameters; the model bench's lock_time in CI_RUN) |
 | integrated jitter 10 kHz to 100 MHz, tt | 0.225 ps rms; not counted: the locked-mode tracking wander, the bank control lines, the supplies | estimate from device noise: ISF of charge kicks, .noise at frozen bias points, the slow sources' flicker by their pushing (model bench, CI run of 9ffa979) |
 | pulse width tau, tt / slow / fast | 42.37 / 42.16 / 43.88 ps | schematic, benches/inj/pulsegen.cir |
 | refmon time-out, tt / slow / fast | 51.4 / 63.2 / 41.6 ns | schematic, refmon alone (earlier revision) |
