@@ -31,64 +31,60 @@ the reference spur grows with the injection bandwidth.
 
 The table below gives each row with its figures at tt, slow and fast, from
 the last whole `signoff run`, made by `.ci/run` on a clean clone of commit
-9ffa979 (started 01:13 UTC, 8 cores, an empty HOME, 69 minutes): SIGNOFF
-OPEN, 27 of 36 specification items passed, every failure on the pending
-list, the planted lock-detector fault caught. Rows marked
-"characterisation" are computed by the bench from `tests/cases/plant` (the
-make plant run of 513099a on the committed cells), digest-checked against
-the cells. Every figure is from schematic netlists, the RTL, the model, or
-the settling run (oscillator and dividers behavioural, fitted at the corner
-by transistor runs, elflop's dead band in each strength from its turns
+f6e0b1e (started 23:39 UTC, 8 cores, an empty HOME, 44 minutes): SIGNOFF
+OPEN, 27 of 37 specification items passed, every failure on the pending
+list, the planted lock-detector fault caught. Rows marked "characterisation" are computed by the
+bench from `tests/cases/plant` (the make plant run of 053366f on the
+committed cells), digest-checked against the cells. Every figure is from
+schematic netlists, the RTL, the model, or the settling run (oscillator and
+dividers behavioural, fitted at the corner by transistor runs, each
+injection strength's f_L, free-running frequency, null and elflop turns
 measured on transistors); no block is drawn yet.
 
-The closed loop does not lock in the settling run: elflop's strong turns,
-measured on transistors, lie 5.6 / 12.4 / 8.2 ps after the strong null
-with no dead band to speak of, so strong injection leaves the fine code
-several MHz off and weak injection slips there (loop_turn_phases,
-inj_turn_phases and pulsegen_strobe_centre in `signoff/pending`; the fix
-is finding P8). Until this revision the settling run took a dead band
-derived from the pulse width and centred on the null, and locked at every
-corner on it. Design runs after that CI run found that the turn runs take
-their pulse centre with the tank about 27 ps off the null, which makes the
-measured bands later than the circuit's by about 4.1 / 8.4 / 2.5 ps;
-against the reference edge the strong zero lies +1.0 to +2.2 ps late of
-the null at tt, still with no dead band (doc/failures/elflop-strong-band-late.md,
-third look). Both the measurement and the strobes are open.
+injpair now holds the tank's frequency when the strength changes (the weak
+step is +0.26 / +0.67 / -0.12 MHz at tt / slow / fast, against +9.0 MHz at
+tt before; doc/failures/injpair-strength-step.md). The closed loop still
+does not hold lock: elflop's turns lie off their nulls with no strong dead
+band (inj_turn_phases, pulsegen_strobe_centre; finding P8), so at fast
+strong acquisition stops with the tank about 6 MHz off, beyond the weak
+lock range, and lock never completes (handover_hold, logic_bench,
+lock_time), and the settling run loses lock at tt and slow as the weak
+tracker steps the held code (lock_typical, lock_corners).
 
 | row | limit | tt / slow / fast | run | kind |
 |---|---|---|---|---|
-| range_low | at most 12.48 GHz | 11.845 / 11.340 / 12.415 GHz | osc bench, CI run of 9ffa979 | schematic |
-| range_high | at least 13.12 GHz | 14.318 / 13.787 / 14.840 GHz | osc bench, CI run of 9ffa979 | schematic |
-| band_overlap | at least 30 % | 128.9 / 85.7 / 176.8 % | osc bench, CI run of 9ffa979 | schematic |
-| fine_step (own rows too) | at most 8 MHz | 0.825 / 0.713 / 0.876 MHz | osc bench, CI run of 9ffa979 | schematic |
-| fine_range (own) | at least 2 coarse steps | 2.551 / 2.167 / 3.039 | osc bench, CI run of 9ffa979 | schematic |
-| swing_calibrated (own) | 0.40 to 0.45 V | 0.422 / 0.429 / 0.420 V (amp codes 1 / 6 / 0) | osc bench, CI run of 9ffa979 | schematic |
-| vce_tank (own) | at most 1.5 V | 1.416 / 1.490 / 1.417 V, every run, top band included | osc bench, CI run of 9ffa979 | schematic |
-| lv_oxide_osc (own) | at most 1.32 V | 1.244 / 1.245 / 1.291 V | osc bench, CI run of 9ffa979 | schematic |
-| load_shift (own) | at most 0.5 fine step | 0.150 / 0.283 / 0.061 | osc bench, CI run of 9ffa979 | schematic |
-| injection_bandwidth | at most 80 MHz | 17.108 / 11.081 / 18.600 MHz | inj bench step run, CI run of 9ffa979 | schematic |
-| handover_hold (own) | at most 0.8 (weak detuning at the hand-over code over f_L,w) | 0.679 / not measured (run refused: the strong part settled 4.7 ps late of its prediction) / 2.627 (pending) | inj bench's hand-over deck, design runs of the handover_deck branch (benches/loop/handover.py) | schematic |
-| model_agreement | at most 20 % | 1.94 / 0.26 / 11.29 % | loop bench, CI run of 9ffa979 (characterisation): model/step.py's recursion at adler.py's locked-part f_L 17.825 / 11.357 / 18.179 MHz against the step run | model and schematic |
-| quad_error | at most 1.5 deg, 20 samples | 0.171 to 1.603 deg (sample 17 over, pending) | qdiv bench, CI run of 9ffa979 | schematic |
-| quad_error_corners | at most 1.5 deg | 0.248 / 0.342 / 0.041 deg | qdiv bench, CI run of 9ffa979 | schematic |
-| lane_duty | 48 to 52 %, 20 samples | 49.261 to 50.739 % | lane bench, CI run of 9ffa979 | schematic |
-| lane_duty_corners | 48 to 52 % | 49.998 to 50.002 % at every corner | lane bench, CI run of 9ffa979 | schematic |
-| jitter (stretch 1.0 ps) | at most 1.5 ps | 0.225 ps at tt, an estimate from device noise; not counted: the locked-mode tracking wander, the bank control lines, the supplies | model bench, CI run of 9ffa979 | model on schematic block runs |
-| lock_time | at most 4 us | 3.108 / 2.977 / 3.068 us (the plant model's dead band still derived from the pulse width) | model bench, CI run of 9ffa979 (characterisation) | model and RTL |
-| counter | at most 1 count | 0 / 1 / 1 | model bench's counter decks, CI run of 9ffa979 | schematic |
-| lock_typical, lock_corners | 1 | 0 / fails / 0 (slow: lock lost at the strong-to-weak hand-over; the settling run not made, its weak turn run refused; pending) | loop bench settling run, CI run of 9ffa979 | behavioural blocks fitted at the corner, measured turns, RTL |
-| residual_detuning | at most 8 MHz | 5.607 / fails (lock lost at the hand-over; not run) / 10.612 MHz (pending) | loop bench settling run, CI run of 9ffa979 | behavioural blocks fitted at the corner, measured turns, RTL |
-| lock_count | 0 | 0 / 0 / 0 | loop bench transistor decks, CI run of 9ffa979 | schematic, every analog block as transistors, RTL in d_cosim |
-| lock_sign | 0 | 0 / 0 / 0, against the run's own lock point (the step fit with the characterisation's settling constant held) | loop bench transistor decks, CI run of 9ffa979 | schematic, every analog block as transistors, RTL in d_cosim |
-| power | at most 50 mW | 43.19 mW at tt, weak locked, logic estimate and monitor budget counted | loop bench weak deck, CI run of 9ffa979 | schematic and estimate |
-| logic_bench, logic_reset | 0 | 0, 0 | logic bench, CI run of 9ffa979 | RTL and model |
-| count_window_64, count_window_128, early_retimed, late_retimed (own) | 64, 128, 0, 0 | as specified at every corner | winsync bench, CI run of 9ffa979 | schematic |
+| range_low | at most 12.48 GHz | 11.764 / 11.261 / 12.332 GHz | osc bench, CI run of f6e0b1e | schematic |
+| range_high | at least 13.12 GHz | 14.187 / 13.657 / 14.704 GHz | osc bench, CI run of f6e0b1e | schematic |
+| band_overlap | at least 30 % | 129.0 / 88.0 / 177.3 % | osc bench, CI run of f6e0b1e | schematic |
+| fine_step (own rows too) | at most 8 MHz | 0.834 / 0.712 / 0.880 MHz | osc bench, CI run of f6e0b1e | schematic |
+| fine_range (own) | at least 2 coarse steps | 2.277 / 2.076 / 3.163 | osc bench, CI run of f6e0b1e | schematic |
+| swing_calibrated (own) | 0.40 to 0.45 V | 0.409 / 0.417 / 0.406 V (amp codes 1 / 6 / 0) | osc bench, CI run of f6e0b1e | schematic |
+| vce_tank (own) | at most 1.5 V | 1.430 / 1.471 / 1.430 V, every run, top band included | osc bench, CI run of f6e0b1e | schematic |
+| lv_oxide_osc (own) | at most 1.32 V | 1.230 / 1.233 / 1.292 V | osc bench, CI run of f6e0b1e | schematic |
+| load_shift (own) | at most 0.5 fine step | 0.177 / 0.283 / 0.072 | osc bench, CI run of f6e0b1e | schematic |
+| injection_bandwidth | at most 80 MHz | 18.086 / 11.456 / 21.731 MHz | inj bench step run, CI run of f6e0b1e | schematic |
+| handover_hold (own) | at most 0.8 (weak detuning at the hand-over code over f_L,w) | 0.736 / not measured (run refused: its strong part still drifting) / 2.335 (pending) | inj bench's hand-over deck, CI run of f6e0b1e | schematic |
+| model_agreement | at most 20 % | 10.84 / 1.15 / 17.28 % | loop bench, CI run of f6e0b1e (characterisation): model/step.py's recursion on adler.py's whole pull (locked part 16.600 / 8.972 / 23.901 MHz and its 2 f0 mixing part) against the step run | model and schematic |
+| quad_error | at most 1.5 deg, 20 samples | 0.073 to 0.973 deg | qdiv bench, CI run of f6e0b1e | schematic |
+| quad_error_corners | at most 1.5 deg | 0.224 / 0.242 / 0.037 deg | qdiv bench, CI run of f6e0b1e | schematic |
+| lane_duty | 48 to 52 %, 20 samples | 49.312 to 50.688 % | lane bench, CI run of f6e0b1e | schematic |
+| lane_duty_corners | 48 to 52 % | 49.999 to 50.001 % at every corner | lane bench, CI run of f6e0b1e | schematic |
+| jitter (stretch 1.0 ps) | at most 1.5 ps | 0.219 ps at tt, an estimate from device noise; not counted: the locked-mode tracking wander, the bank control lines, the supplies | model bench, CI run of f6e0b1e | model on schematic block runs |
+| lock_time | at most 4 us | 3.337 / 3.072 us / no lock at fast (195 of 195 runs; pending) | model bench, CI run of f6e0b1e (characterisation: each strength's f_L, free-running frequency, null and turns) | model and RTL |
+| counter | at most 1 count | 0 / 1 / 1 | model bench's counter decks, CI run of f6e0b1e | schematic |
+| lock_typical, lock_corners | 1 | 0 / 0 / 0 (pending) | loop bench settling run, CI run of f6e0b1e | behavioural blocks fitted at the corner, measured strengths and turns, RTL |
+| residual_detuning | at most 8 MHz | 0.758 / 1.313 / 6.161 MHz | loop bench settling run, CI run of f6e0b1e | behavioural blocks fitted at the corner, measured strengths and turns, RTL |
+| lock_count | 0 | 0 / 0 / 0 | loop bench transistor decks, CI run of f6e0b1e | schematic, every analog block as transistors, RTL in d_cosim |
+| lock_sign | 0 | 0 / 0 / 0, against the run's own lock point (the step fit with the characterisation's settling constant held) | loop bench transistor decks, CI run of f6e0b1e | schematic, every analog block as transistors, RTL in d_cosim |
+| power | at most 50 mW | 46.30 mW at tt, weak locked, logic estimate and monitor budget counted (7.4 % margin; power_margin) | loop bench weak deck, CI run of f6e0b1e | schematic and estimate |
+| logic_bench, logic_reset | 0 | 416 (slow and fast; pending), 0 | logic bench, CI run of f6e0b1e | RTL and model |
+| count_window_64, count_window_128, early_retimed, late_retimed (own) | 64, 128, 0, 0 | as specified at every corner | winsync bench, CI run of f6e0b1e | schematic |
 | ref_spur, monitor_flags, logic_route, logic_setup, logic_hold | | not measured in CI | | see signoff/pending |
 
 Rows that are not met, and parts that are not built, are listed with their
 reasons, and the design-run figures reached, in `signoff/pending`, which CI
-prints. The sign-off part of the CI run of 9ffa979 took 66 minutes on 8
-cores, over its 60, with make test beside it (ci_time).
+prints. The CI run of f6e0b1e took 44 minutes on 8 cores, make test
+beside the sign-off.
 
 ## 3. Use
 

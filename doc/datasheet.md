@@ -105,16 +105,16 @@ committed cells, at the typical corner unless stated.
 | f_L by Adler's relation, strong, tt / slow / fast | 16.600 / 8.972 / 23.901 MHz (the locked part of injpair's current at f0, fitted over a span of phase); the whole pull's slope at the lock point, the 2 f0 mixing part included, 22.6 / 13.8 / 28.5 MHz a radian | schematic, adler.py in the make plant run of 053366f, committed in tests/cases/plant |
 | weak f_L at the table's weak_sel, tt / slow / fast | 2.994 / 2.879 / 2.979 MHz at weak_sel 3 / 0 / 3 (codes 1 / 6 / 0) | schematic, same run |
 | weak step and null gap, tt / slow / fast | the tank free-running under weak less under strong at the same code +0.257 / +0.666 / -0.119 MHz; the weak null 4.06 / 2.69 / 3.06 ps before the strong against the reference edge | schematic, adler.py's admittance fits in the make plant run of 053366f |
-| hand-over deck, tt / slow / fast | weak detuning at the code strong acquisition leaves over f_L,w: 0.736 / refused (the strong part still drifting) / 2.335 (pending) | schematic, inj bench's hand-over deck (CI_RUN) |
+| hand-over deck, tt / slow / fast | weak detuning at the code strong acquisition leaves over f_L,w: 0.736 / refused (the strong part still drifting) / 2.335 (pending) | schematic, inj bench's hand-over deck (CI run of f6e0b1e) |
 | elflop's turns against each strength's null, against the reference edge, tt / slow / fast | strong: centre -1.51 / +1.07 / +3.28 ps, half-width 0.00 / 1.14 / 0.58 ps; weak: centre +4.87 / +5.55 / +8.68 ps, half-width 5.31 / 6.91 / 5.31 ps (P8, pending) | schematic, turn runs in the make plant run of 053366f |
-| strong step settling, tt / slow / fast | 8.159 / 13.258 / 6.679 ns on transistors (40 cycles after a 10 ps step) against the model's recursion on adler.py's whole pull (locked and mixing parts): 10.84 / 1.15 / 17.28 % | schematic step run and model, CI_RUN |
-| settling run, tt / slow / fast | not locked at any corner: tt locks at 1239 ns and loses it at 2944 ns, slow at 819 and 1256 ns, fast hunts over fine 56 to 58; residual detuning 0.758 / 1.313 / 6.161 MHz (pending) | behavioural blocks fitted at the corner with each strength's measured f_L, free-running frequency, null and turns, RTL in d_cosim (loop bench, CI_RUN) |
-| transistor loop, tt / slow / fast | 16 cycles in every reference period in both decks at every corner; sign errors 0 / 0 / 0 against the run's own lock point (the step fit with the characterisation's settling constant held) | schematic, every analog block as transistors, RTL in d_cosim (loop bench, CI run of 9ffa979) |
-| power, weak locked, tt | 43.19 mW of both supplies with the logic's estimate (Yosys cell counts at 100 MHz) and a 0.15 mW monitor idle budget (slow 37.12, fast 45.43 mW) | schematic, weak locked deck of the loop bench (CI run of 9ffa979) |
-| counter, tt / slow / fast | count_error 0 / 1 / 1 | schematic, the model bench's counter decks (CI run of 9ffa979) |
+| strong step settling, tt / slow / fast | 8.159 / 13.258 / 6.679 ns on transistors (40 cycles after a 10 ps step) against the model's recursion on adler.py's whole pull (locked and mixing parts): 10.84 / 1.15 / 17.28 % | schematic step run and model, CI run of f6e0b1e |
+| settling run, tt / slow / fast | not locked at any corner: tt locks at 1239 ns and loses it at 2944 ns, slow at 819 and 1256 ns, fast hunts over fine 56 to 58; residual detuning 0.758 / 1.313 / 6.161 MHz (pending) | behavioural blocks fitted at the corner with each strength's measured f_L, free-running frequency, null and turns, RTL in d_cosim (loop bench, CI run of f6e0b1e) |
+| transistor loop, tt / slow / fast | 16 cycles in every reference period in both decks at every corner; sign errors 0 / 0 / 0 against the run's own lock point (the step fit with the characterisation's settling constant held) | schematic, every analog block as transistors, RTL in d_cosim (loop bench, CI run of f6e0b1e) |
+| power, weak locked, tt | 46.30 mW of both supplies with the logic's estimate (Yosys cell counts at 100 MHz) and a 0.15 mW monitor idle budget (slow 39.81, fast 48.90 mW); injpair keeps its whole tail in weak mode | schematic, weak locked deck of the loop bench (CI run of f6e0b1e) |
+| counter, tt / slow / fast | count_error 0 / 1 / 1 | schematic, the model bench's counter decks (CI run of f6e0b1e) |
 | div8 and div8buf currents, tt | div8 10.72 mA counting, 1.97 mA off (chained counter bench, earlier div8buf); div8buf 1.087 mA gate shut, 1.338 mA open (0.867 / 1.125 at slow, 1.125 / 1.333 at fast; over its 1.0 mA budget at tt and fast) | schematic, div8 bench design runs of div8buf 93c6bd9 |
-| lock time from power-up, worst over 12.48 to 13.12 GHz, tt / slow / fast | 3.337 / 3.089 us / no lock within 8 us at fast (pending), count errors -1, 0, +1 | RTL in cocotb on the plant with each strength's measured f_L, free-running frequency, null and turns (logic bench, design run build/wip/lead/verify/logic on the committed parameters; the model bench's lock_time in CI_RUN) |
-| integrated jitter 10 kHz to 100 MHz, tt | 0.225 ps rms; not counted: the locked-mode tracking wander, the bank control lines, the supplies | estimate from device noise: ISF of charge kicks, .noise at frozen bias points, the slow sources' flicker by their pushing (model bench, CI run of 9ffa979) |
+| lock time from power-up, worst over 12.48 to 13.12 GHz, tt / slow / fast | 3.337 / 3.072 us / no lock at fast (195 of 195 runs; pending), count errors -1, 0, +1 | model: the RTL in cocotb on the plant with each strength's f_L, free-running frequency, null and turns measured on transistors (model bench, CI run of f6e0b1e) |
+| integrated jitter 10 kHz to 100 MHz, tt | 0.219 ps rms; not counted: the locked-mode tracking wander, the bank control lines, the supplies | estimate from device noise: ISF of charge kicks, .noise at frozen bias points, the slow sources' flicker by their pushing (model bench, CI run of f6e0b1e) |
 | pulse width tau, tt / slow / fast | 42.37 / 42.16 / 43.88 ps | schematic, benches/inj/pulsegen.cir |
 | refmon time-out, tt / slow / fast | 51.4 / 63.2 / 41.6 ns | schematic, refmon alone (earlier revision) |
 | count window, tt | exactly 64 and 128 reference cycles | schematic, winsync bench |
@@ -153,12 +153,12 @@ in doc/crossings/qdiv.md and lanebuf.md.
 | figure | value | run |
 |---|---|---|
 | division ratio | 2 at every corner, crossing and sample: each output cycle holds 2 rising tank crossings | schematic, qdiv and lane benches (every run named here) |
-| quadrature error, tt / slow / fast | 0.248 / 0.342 / 0.041 deg, worst of 12.48, 12.8 and 13.12 GHz | schematic, qdiv bench in the CI run of 9ffa979 (cells of that commit) |
+| quadrature error, tt / slow / fast | 0.224 / 0.242 / 0.037 deg | schematic, qdiv bench in the CI run of f6e0b1e |
 | quadrature error, four crossings | 0.07 to 0.37 deg | schematic, qdiv bench (crossings/qdiv) |
-| quadrature error, 20 mismatch samples at tt | 0.171 to 1.603 deg, sample 17 the one over the 1.5 deg limit (missed; signoff/pending, quad_error); sigma 0.358 deg in a run of the same cells (build/wip/lead/qdiv_s20, 1.609 deg there) | schematic, qdiv bench, 12.8 GHz deck, CI run of 9ffa979; earlier cells 0.168 to 1.589 deg (qdiv_samples2) |
+| quadrature error, 20 mismatch samples at tt | 0.073 to 0.973 deg (sample 13 the largest); sample 17, over the limit in the runs of the cells before the injpair revision, reads under it: whether each sample's draws moved with injpair's added devices was not checked | schematic, qdiv bench, 12.8 GHz deck, CI run of f6e0b1e |
 | lane duty, tt / slow / fast | 49.998 to 50.002 % | schematic, lane bench (lane_samples nominal, lane_corners) |
 | lane duty, four crossings | 50.00 % within 0.003 % | schematic, lane bench (crossings/lane) |
-| lane duty, 20 mismatch samples at tt | 49.261 to 50.739 % | schematic, lane bench in the CI run of 9ffa979 |
+| lane duty, 20 mismatch samples at tt | 49.312 to 50.688 % | schematic, lane bench in the CI run of f6e0b1e |
 | single-ended duty, for information | 51.0 to 51.7 % at the corners and crossings; 50.49 to 51.97 % over the 20 samples | schematic, lane bench (lane_samples, lane_corners, crossings/lane) |
 | lane swing a side | 0.36 V at tt, 0.33 slow, 0.32 fast; lowest 0.242 V at the ss -40 C crossing | schematic, lane bench (lane_samples nominal, lane_corners, crossings/lane) |
 | divider's own frequency at I, still clock | 14.05 GHz at tt, 18.69 at fast; stands still at slow | schematic, qdiv bench, quiet deck (qdiv_samples2 nominal, qdiv_slow3, qdiv_fast2) |
