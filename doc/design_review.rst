@@ -288,7 +288,7 @@ fixes.
      - div8 biased from cnt_clr to the read-out only, tails sized for their
        real Vds, every block's current printed.
      - Transistor run power_mw and its current table.
-     - met at tt: the transistor run in the loop bench reads 47.16 mW at tt at the calibrated tail code 1 (schematic; pulsegen 4.75 mA, injpair 1.83, tank 4.03, qdiv 5.18, lanebuf 3.81 each, elflop 3.20, div8buf 1.45, div8 1.93 mA while disabled against none budgeted: the divider revision does not cut it, 2.0 mA at tt; build/wip/lead/loop2_tt)
+     - met at tt: the transistor run in the loop bench reads 47.16 mW at tt at the calibrated tail code 1 (schematic; pulsegen 4.75 mA, injpair 1.83, tank 4.03, qdiv 5.18, lanebuf 3.81 each, elflop 3.20, div8buf 1.45, div8 1.93 mA while disabled against none budgeted: the divider revision does not cut it, 2.0 mA at tt; build/wip/design/loop2_tt)
    * - L11
      - Lane duty was measured single-ended and no duty_pct was printed.
      - misreports a row

@@ -16,13 +16,13 @@
 #
 # Phases. e_k is the tank's rising crossing after pulse centre k (adler.py,
 # loopmeas.phase_errors; a later crossing is a lagging tank). The tank's
-# lead is theta = -2 pi f0 e, rad. Adler's relation, in Hz:
+# phase advance is theta = -2 pi f0 e, rad. Adler's relation, in Hz:
 #
 #   d(theta)/dt / 2 pi = Delta - f_L sin(theta - theta_null)
 #
 # Delta the tank's free-running frequency less 16 f_ref (positive: the
 # tank runs fast, so its phase runs early), f_L the strength's lock range,
-# theta_null the lead at the strength's injection null, where a pulse
+# theta_null the phase advance at the strength's injection null, where a pulse
 # pushes no phase. Locked, sin(theta - theta_null) = Delta / f_L: a tank that
 # runs fast leads its null, one that runs slow lags it.
 #
@@ -165,12 +165,12 @@ def weak_detuning(centres, errors, f_lock, null, f0=F0, t_ref=T_REF):
     middle = 0.5 * (theta[1:] + theta[:-1])
     pull = f_lock * np.sin(middle - theta_null)
     terms = rate + pull
-    lead = theta - theta[0]
+    advance = theta - theta[0]
     return {"detuning": float(np.mean(terms)), "spread": float(np.std(terms)),
             "rate": float(np.mean(rate)), "pull": float(np.mean(pull)),
             "ratio": float(abs(np.mean(terms)) / f_lock),
             "drift_ps": float(np.mean(np.diff(errors)) * 1e12),
-            "moved": float(np.max(np.abs(lead)) / (2 * math.pi * f0)),
+            "moved": float(np.max(np.abs(advance)) / (2 * math.pi * f0)),
             "pairs": int(rate.size)}
 
 
@@ -181,7 +181,7 @@ def slipped(errors, period=T_OSC, limit=SLIP):
 
 
 def strong_hold(centres, errors, f0=F0):
-    """Drift (Hz of the tank's lead, a line through the errors) and mean
+    """Drift (Hz of the tank's phase advance, a line through the errors) and mean
     crossing error of the last strong pulses."""
     centres = np.asarray(centres, dtype=float)
     errors = unwrapped(errors, 1 / f0)
@@ -329,7 +329,7 @@ def report(plan, out):
           + (f"; REFUSED: {out['refused']}" if out["refused"] else ""), flush=True)
     print(f"* hand-over weak part (pulses {STRONG_PERIODS + WEAK_SKIP} to "
           f"{STRONG_PERIODS + WEAK_PERIODS - 1}): Delta_w {out['detuning'] / 1e6:+.3f} MHz "
-          f"(spread {out['spread'] / 1e6:.3f}; drift {out['rate'] / 1e6:+.3f} MHz of lead, "
+          f"(spread {out['spread'] / 1e6:.3f}; drift {out['rate'] / 1e6:+.3f} MHz of phase advance, "
           f"{out['drift_ps']:+.3f} ps a period of crossing; pull {out['pull'] / 1e6:+.3f} MHz), "
           f"f_L,w {plan['weak_f_lock'] / 1e6:.3f} MHz, ratio {out['ratio']:.3f}; the phase "
           f"{'SLIPS, leaving' if out['slip'] else 'does not leave'} a quarter period "

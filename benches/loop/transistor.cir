@@ -126,14 +126,14 @@ alogicrd [lock_d inj_en_d held_ok_d] [lock_r inj_en_r held_ok] from_logic
 * ---- run -----------------------------------------------------------------------------------
 * start-up kick: charge across the tank, no current in the coil, as fit.cir
 * (an initial condition on tp and tn stalls the time step at fast: 1.9e-24 s
-* at 15 ps, build/wip/lead/loop_fast); the tank then rises through zero
+* at 15 ps, build/wip/design/loop_fast); the tank then rises through zero
 * 36.0 to 36.3 ps after t = 0 and every period after (the fit runs of the
 * sign-off run of 33c8b06 at the codes near 12.8 GHz, every corner)
 ikick   tp      tn      pwl(0 0 5e-12 10e-3 25e-12 10e-3 30e-12 0)
 * bridge and source breakpoints a rounding error apart stall the step
 * KLU: the tank's crossings as SPARSE to 0.02 ps and the supply currents to
 * 0.01 % over 5 ns at tt, 23 % less CPU; passes its start at fast
-* (build/wip/lead/trklu_*)
+* (build/wip/design/trklu_*)
 .options method=trap minbreak=1e-14 klu
 .tran {step_max} {t_stop} 0 {step_max}
 

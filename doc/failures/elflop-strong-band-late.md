@@ -49,7 +49,7 @@ the measurement looks; the characterisation records the refusal
 slow.
 
 The loop bench on these characterisations (design runs
-build/wip/lead/verify/loop_<corner>, settling run with the RTL in
+build/wip/design/verify/loop_<corner>, settling run with the RTL in
 d_cosim): locked 0 at tt (residual 5.607 MHz) and fast (10.612 MHz), no
 settling run at slow. The transistor decks are unchanged by the bands:
 count 0 and sign errors 0 at every corner.
@@ -82,7 +82,7 @@ runs) and the plant is made again.
 
 In the chip the strong strobe centre lies +0.2 ps after the locked pulse
 centre; pulsegen's bench reads +2.53 ps with no tank on injpair. The
-strong band's zero width is set by the strong-only lead trim (MC7/MC8,
+strong band's zero width is set by the strong-only leading-strobe trim (MC7/MC8,
 4.5 um), which brings the effective strobe spacing to T0/2. elflop's
 replica path cancels qdiv's 11.3 ps delay to within 0.4 to 1.1 ps; its
 flops' clock through the level shift is slow (0.12 V 20 ps after its
@@ -90,9 +90,9 @@ crossing), so near a turn the decisions stay balanced for 30 to 40 ps and
 two runs' first periods disagreed with the drift's turn by 2.5 ps or more.
 
 A trims-only pulsegen trial (tails and power unchanged): the strong-only
-trims MC7/MC8 (4.5 um on the lead strobe lines in the committed cell)
-moved to the trail strobe lines at 2.5 um; a new pair of weak-only trims
-of 4 um, gate on the lead strobe lines, channel on weak_bar, as MC11/MC12
+trims MC7/MC8 (4.5 um on the leading strobe lines in the committed cell)
+moved to the trailing strobe lines at 2.5 um; a new pair of weak-only trims
+of 4 um, gate on the leading strobe lines, channel on weak_bar, as MC11/MC12
 are on the trail lines; MC11/MC12 from 14 to 13 um. At tt, against the
 reference edge: strong centre +0.51 / +1.44 ps (pulses off / on),
 half-width 2.85 / 3.00 ps;

@@ -20,7 +20,7 @@ KLU: its free-running and step runs at fast gave the same frequency and the
 same f_L (19.027 MHz) as SPARSE, and its free runs passed at tt and slow.
 
 Second attempt at the osc bench (decks of the whole sign-off run of commit
-2d08a0a, rerun in build/wip/lead/klu): `.options klu rshunt=1e12 gmin=1e-11`
+2d08a0a, rerun in build/wip/design/klu): `.options klu rshunt=1e12 gmin=1e-11`
 passes the operating point at slow and fast and gives the SPARSE figures
 (the fast band edge at coarse 0 fine 128 to 15 kHz, the swing to 5 uV),
 but the same band deck run both ways side by side on the loaded machine

@@ -16,7 +16,7 @@ near the null. The check and the second start are in benches/loop/run.py
 (fit_injection).
 
 Second fix, after the records of the whole sign-off run of commit 2d08a0a
-were read again (build/wip/lead/pullin.py on its inj and loop folders):
+were read again (build/wip/design/pullin.py on its inj and loop folders):
 the settled phase error was 18.9 to 19.6 ps at every corner, a quarter
 tank period, where the pulse sits on the tank's crest and pushes no phase;
 the first pulse had landed 25 ps (tt), 41 ps (slow) and -12 ps (fast) from

@@ -38,7 +38,7 @@ its settling fit sees the pull-in and the step together (undecided); its
 start must come from a probe of the tank's start, as the injection fit's
 now does.
 
-Causes found after (runs build/wip/lead/loop_<corner>, cells of 33c8b06):
+Causes found after (runs build/wip/design/loop_<corner>, cells of 33c8b06):
 
 - The fits ran at the reset tail code 4 and the transistor run at the
   calibrated code (1 at tt, 6 at slow, 0 at fast); the tank's frequency

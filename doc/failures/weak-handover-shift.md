@@ -42,7 +42,7 @@ files.
 ## After the injpair revision
 
 Make plant run of 053366f, design runs of 1c423fe (signoff sim,
-build/wip/lead/verify/inj2_<corner>, schematic):
+build/wip/design/verify/inj2_<corner>, schematic):
 
 | corner | weak step | code | Delta_w | f_L,w | ratio |
 |---|---|---|---|---|---|
