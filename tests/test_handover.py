@@ -222,13 +222,19 @@ class _Corner:
 
 @pytest.mark.parametrize("corner,vdd,vdig", [("tt", 1.5, 1.2), ("slow", 1.425, 1.14),
                                              ("fast", 1.575, 1.26)])
-def test_plan_reads_the_nulls_in_the_decks_frame(corner, vdd, vdig):
+def test_plan_reads_the_nulls_in_the_decks_frame(corner, vdd, vdig, monkeypatch):
     # the deck reads crossings after the pulse centre: both nulls must be
     # adler.py's (about 15 to 25 ps), not the turns section's null after the
     # reference edge (about 100 to 170 ps); the committed characterisation
     # is read against the built cells (make all first)
+    import importlib.util
     import json
-    import run
+    # the loop bench's run.py under the name handover.py imports it by (other
+    # tests load other modules named run)
+    spec = importlib.util.spec_from_file_location("run", ROOT / "benches" / "loop" / "run.py")
+    run = importlib.util.module_from_spec(spec)
+    monkeypatch.setitem(sys.modules, "run", run)
+    spec.loader.exec_module(run)
     if not any((ROOT / "build" / "cells").glob("*.spice")):
         pytest.fail("build/cells holds no netlists: make cells first")
     data = json.loads((run.PLANT / corner / "characterisation.json").read_text())

@@ -645,15 +645,21 @@ def turn_run(setup, coarse, fine, amp, wsel, centre, first):
     return f"turns_c{coarse:02d}_f{fine:03d}_w{wsel}", params
 
 
-def turns_from_turn_run(record, centre):
-    """Weak pulse delay from the pulsed periods, then the turns about centre."""
+def pulsed_delay(record):
+    """A turn run's pulse centre after the reference edge over its pulsed
+    periods, and the instant after them from which its turns are read."""
     time = record["time"]
     centres, _ = pulse_centres(time, record["pulse"], least=TURN_PULSED)
     ref_edges = spurmeas.rising_crossings(time, record["ref"] - record["ref"].max() / 2)
     if centres.size != TURN_PULSED or ref_edges.size < TURN_PULSED + 8:
         raise SimulationError(f"turn run: {centres.size} pulses, {ref_edges.size} edges")
     delay = float(np.median(centres[:TURN_PULSED] - ref_edges[:TURN_PULSED]))
-    after = ref_edges[TURN_PULSED] - T_REF / 4
+    return delay, ref_edges[TURN_PULSED] - T_REF / 4
+
+
+def turns_from_turn_run(record, centre):
+    """Weak pulse delay from the pulsed periods, then the turns about centre."""
+    delay, after = pulsed_delay(record)
     result = turns_from_record(record, delay, centre, after=after)
     result["pulse_delay"] = delay
     return result
@@ -752,13 +758,7 @@ def turns_from_reference(record, null_delay):
     with it) is returned as turn_pulse_delay and not used."""
     if not math.isfinite(null_delay):
         raise SimulationError("null delay not finite")
-    time = record["time"]
-    centres, _ = pulse_centres(time, record["pulse"], least=TURN_PULSED)
-    ref_edges = spurmeas.rising_crossings(time, record["ref"] - record["ref"].max() / 2)
-    if centres.size != TURN_PULSED or ref_edges.size < TURN_PULSED + 8:
-        raise SimulationError(f"turn run: {centres.size} pulses, {ref_edges.size} edges")
-    delay = float(np.median(centres[:TURN_PULSED] - ref_edges[:TURN_PULSED]))
-    after = ref_edges[TURN_PULSED] - T_REF / 4
+    delay, after = pulsed_delay(record)
     result = turns_from_record(record, 0.0, null_delay, after=after)
     result["turn_pulse_delay"] = delay
     return result
