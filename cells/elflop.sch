@@ -55,18 +55,18 @@ C {devices/lab_pin.sym} 220 -1030 0 0 {name=l13 lab=e_e1}
 C {devices/lab_pin.sym} 180 -1000 0 0 {name=l14 lab=nbias}
 C {devices/lab_pin.sym} 220 -970 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 220 -1000 0 0 {name=l16 lab=vss}
-T {clock level shift: 4.3 kohm at 118 uA to near 0.8 V; bypass MIM 5 um,} 400 -1300 0 0 0.2 0.2 {}
-T {about 2x the clock gates it drives (13 um a side over both flops)} 400 -1280 0 0 0.2 0.2 {}
+T {clock level shift: 4.3 kohm at 118 uA to near 0.8 V; bypass MIM 12 um,} 400 -1300 0 0 0.2 0.2 {}
+T {about 9x the clock gates it drives (13 um a side over both flops): the edge passes whole, no slow tail that moves with the corner} 400 -1280 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 -1180 0 0 {name=R17 w=0.5e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0}
 C {devices/lab_pin.sym} 400 -1210 0 0 {name=l17 lab=e_r1p}
 C {devices/lab_pin.sym} 400 -1150 0 0 {name=l18 lab=e_gp}
 C {sg13g2_pr/rppd.sym} 500 -1180 0 0 {name=R18 w=0.5e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0}
 C {devices/lab_pin.sym} 500 -1210 0 0 {name=l19 lab=e_r1n}
 C {devices/lab_pin.sym} 500 -1150 0 0 {name=l20 lab=e_gn}
-C {sg13g2_pr/cap_cmim.sym} 600 -1180 0 0 {name=C13 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -1180 0 0 {name=C13 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -1210 0 0 {name=l21 lab=e_r1p}
 C {devices/lab_pin.sym} 600 -1150 0 0 {name=l22 lab=e_gp}
-C {sg13g2_pr/cap_cmim.sym} 700 -1180 0 0 {name=C14 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 -1180 0 0 {name=C14 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -1210 0 0 {name=l23 lab=e_r1n}
 C {devices/lab_pin.sym} 700 -1150 0 0 {name=l24 lab=e_gn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -1060 0 0 {name=M15 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -353,18 +353,18 @@ C {devices/lab_pin.sym} 1820 -1030 0 0 {name=l225 lab=l_e1}
 C {devices/lab_pin.sym} 1780 -1000 0 0 {name=l226 lab=nbias}
 C {devices/lab_pin.sym} 1820 -970 0 0 {name=l227 lab=vss}
 C {devices/lab_pin.sym} 1820 -1000 0 0 {name=l228 lab=vss}
-T {clock level shift: 4.3 kohm at 118 uA to near 0.8 V; bypass MIM 5 um,} 2000 -1300 0 0 0.2 0.2 {}
-T {about 2x the clock gates it drives (13 um a side over both flops)} 2000 -1280 0 0 0.2 0.2 {}
+T {clock level shift: 4.3 kohm at 118 uA to near 0.8 V; bypass MIM 12 um,} 2000 -1300 0 0 0.2 0.2 {}
+T {about 9x the clock gates it drives (13 um a side over both flops): the edge passes whole, no slow tail that moves with the corner} 2000 -1280 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2000 -1180 0 0 {name=R27 w=0.5e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0}
 C {devices/lab_pin.sym} 2000 -1210 0 0 {name=l229 lab=l_r1p}
 C {devices/lab_pin.sym} 2000 -1150 0 0 {name=l230 lab=l_gp}
 C {sg13g2_pr/rppd.sym} 2100 -1180 0 0 {name=R28 w=0.5e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0}
 C {devices/lab_pin.sym} 2100 -1210 0 0 {name=l231 lab=l_r1n}
 C {devices/lab_pin.sym} 2100 -1150 0 0 {name=l232 lab=l_gn}
-C {sg13g2_pr/cap_cmim.sym} 2200 -1180 0 0 {name=C23 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2200 -1180 0 0 {name=C23 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2200 -1210 0 0 {name=l233 lab=l_r1p}
 C {devices/lab_pin.sym} 2200 -1150 0 0 {name=l234 lab=l_gp}
-C {sg13g2_pr/cap_cmim.sym} 2300 -1180 0 0 {name=C24 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2300 -1180 0 0 {name=C24 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2300 -1210 0 0 {name=l235 lab=l_r1n}
 C {devices/lab_pin.sym} 2300 -1150 0 0 {name=l236 lab=l_gn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -1060 0 0 {name=M25 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -627,3 +627,10 @@ C {devices/lab_pin.sym} 2800 -170 0 0 {name=l422 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2900 -200 0 0 {name=Cw24 model=cparasitic C=3f spiceprefix=X}
 C {devices/lab_pin.sym} 2900 -230 0 0 {name=l423 lab=l_r1n}
 C {devices/lab_pin.sym} 2900 -170 0 0 {name=l424 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3000 -200 0 0 {name=C25 model=cap_cmim w=3.2u l=3.2u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3000 -230 0 0 {name=l425 lab=l_r1p}
+C {devices/lab_pin.sym} 3000 -170 0 0 {name=l426 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3100 -200 0 0 {name=C26 model=cap_cmim w=3.2u l=3.2u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3100 -230 0 0 {name=l427 lab=l_r1n}
+C {devices/lab_pin.sym} 3100 -170 0 0 {name=l428 lab=vss}
+T {trailing replica load: 15 fF MIM a side, about 7 ps at tt; sets the late turn on the strong null} 3000 -280 0 0 0.2 0.2 {}

@@ -40,10 +40,6 @@ C {sg13g2_stdcells/sg13g2_buf_1.sym} -500 750 0 0 {name=x5 VDD=vdig VSS=vss pref
 C {devices/lab_pin.sym} -540 750 0 0 {name=l93 sig_type=std_logic lab=weak}
 C {devices/lab_pin.sym} -460 750 0 0 {name=l94 sig_type=std_logic lab=weak_b}
 T {weak from the logic} -540 710 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} -500 900 0 0 {name=x6 VDD=vdig VSS=vss prefix=sg13g2_ }
-C {devices/lab_pin.sym} -540 900 0 0 {name=l95 sig_type=std_logic lab=weak_b}
-C {devices/lab_pin.sym} -460 900 0 0 {name=l96 sig_type=std_logic lab=weak_bar}
-T {low while weak: second trail trim in} -540 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -350 300 0 0 {name=Cw1 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} -350 270 0 0 {name=l97 sig_type=std_logic lab=refout}
 C {devices/lab_pin.sym} -350 330 0 0 {name=l98 sig_type=std_logic lab=vss}
@@ -325,13 +321,13 @@ T {route to the early/late flop} 570 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 1750 0 0 {name=Cw10 model=cparasitic C=15f spiceprefix=X}
 C {devices/lab_pin.sym} 600 1720 0 0 {name=l197 sig_type=std_logic lab=lead_n}
 C {devices/lab_pin.sym} 600 1780 0 0 {name=l198 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 1900 0 0 {name=MC7 l=0.45u w=4.5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 1900 0 0 {name=MC7 l=0.45u w=9.5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 1870 0 0 {name=l199 sig_type=std_logic lab=weak_b}
 C {devices/lab_pin.sym} 680 1900 0 0 {name=l200 sig_type=std_logic lab=lead_p}
 C {devices/lab_pin.sym} 720 1930 0 0 {name=l201 sig_type=std_logic lab=weak_b}
 C {devices/lab_pin.sym} 720 1900 0 0 {name=l202 sig_type=std_logic lab=vss}
-T {trim in while strong: channel at 0 V inverts, at vdig it is off; weak: lead earlier; 4.5 um sets the strong spacing} 740 1890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 850 1900 0 0 {name=MC8 l=0.45u w=4.5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {trim in while strong: channel at 0 V inverts, at vdig it is off; weak: lead earlier; 9.5 um: the weak early turn about 6 ps before the strong} 740 1890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 850 1900 0 0 {name=MC8 l=0.45u w=9.5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 870 1870 0 0 {name=l203 sig_type=std_logic lab=weak_b}
 C {devices/lab_pin.sym} 830 1900 0 0 {name=l204 sig_type=std_logic lab=lead_n}
 C {devices/lab_pin.sym} 870 1930 0 0 {name=l205 sig_type=std_logic lab=weak_b}
@@ -369,16 +365,16 @@ T {route to the early/late flop} 1570 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1600 1750 0 0 {name=Cw12 model=cparasitic C=15f spiceprefix=X}
 C {devices/lab_pin.sym} 1600 1720 0 0 {name=l233 sig_type=std_logic lab=trail_n}
 C {devices/lab_pin.sym} 1600 1780 0 0 {name=l234 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1900 0 0 {name=MC11 l=0.45u w=14u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 1870 0 0 {name=l243 sig_type=std_logic lab=weak_bar}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1900 0 0 {name=MC11 l=0.45u w=0.9u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1870 0 0 {name=l243 sig_type=std_logic lab=weak_b}
 C {devices/lab_pin.sym} 1980 1900 0 0 {name=l244 sig_type=std_logic lab=trail_p}
-C {devices/lab_pin.sym} 2020 1930 0 0 {name=l245 sig_type=std_logic lab=weak_bar}
+C {devices/lab_pin.sym} 2020 1930 0 0 {name=l245 sig_type=std_logic lab=weak_b}
 C {devices/lab_pin.sym} 2020 1900 0 0 {name=l246 sig_type=std_logic lab=vss}
-T {second trim in while weak: trail later; 14 um: weak spacing about 8.5 ps over the strong} 2040 1890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2150 1900 0 0 {name=MC12 l=0.45u w=14u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2170 1870 0 0 {name=l247 sig_type=std_logic lab=weak_bar}
+T {trail trim in while strong, as MC7: weak: trail earlier, so the weak band centres on the weak null, about 3 ps before the strong; 0.9 um} 2040 1890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2150 1900 0 0 {name=MC12 l=0.45u w=0.9u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2170 1870 0 0 {name=l247 sig_type=std_logic lab=weak_b}
 C {devices/lab_pin.sym} 2130 1900 0 0 {name=l248 sig_type=std_logic lab=trail_n}
-C {devices/lab_pin.sym} 2170 1930 0 0 {name=l249 sig_type=std_logic lab=weak_bar}
+C {devices/lab_pin.sym} 2170 1930 0 0 {name=l249 sig_type=std_logic lab=weak_b}
 C {devices/lab_pin.sym} 2170 1900 0 0 {name=l250 sig_type=std_logic lab=vss}
 T {mid level, half the swing below vdd} 0 2250 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 2350 0 0 {name=R11 w=1e-6 l=5.56e-6 model=rppd body=vss spiceprefix=X b=0}

@@ -601,7 +601,7 @@ def print_pulsegen(figures):
 #       current's angle to the swing
 #   the turn run: weak strobes, two pulsed periods (the weak pulse centre),
 #       then the pulses off at TURN_CODES codes faster, so the tank slides
-#       about 1 ps a period across the band; its start placed by a probe
+#       about 0.55 ps a period across the band; its start placed by a probe
 #   the sides, one step outward from the outermost held code: free runs at
 #       their codes, a probe each, then weak lock from the first pulse, the
 #       first pulse on the predicted lock phase; FFT over the last WINDOW
@@ -615,9 +615,16 @@ DRIFT_LIMIT   = 0.002e-12       # window's drift a period, at most: a side 1 % p
 ANGLE_LIMIT   = 80.0            # settled lock angle from the weak null, degrees, at most:
                                 # nearer the edge a window cannot tell lock from a crawl
 CURVE_CODES   = 6               # free runs at the tracked code and this many either side
-TURN_CODES    = 14              # turn run: codes faster than the tracked one (about 1.1 ps a period)
+TURN_CODES    = 7               # turn run: codes faster than the tracked one (about 0.55 ps a period)
 TURN_PULSED   = 2               # turn run: pulsed periods
-TURN_PERIODS  = 44              # turn run: drift periods, over half a tank period and more
+TURN_PERIODS  = 78              # turn run: drift periods, over half a tank period and more
+# The drift sets how finely a turn is read (half a period's slide either
+# side): at fast one ps of strong turn is about 1.9 MHz of strong detuning
+# at the hand-over against a weak f_L of 3 MHz, so the 1.1 ps of 14 codes
+# read the strong centre in steps of 1 ps and the hand-over code with it.
+# 7 codes and 78 periods: 594 to 724 s of ngspice analysis a run in the
+# design runs of the strobe revision (344 s at 14 codes and 44 periods at
+# tt), both strengths side by side beside Adler's runs in make plant.
 FINE_MAX      = 127             # highest fine code with a unit either side
 TURN_MARGIN   = 3e-12           # turn run starts this far past a quarter period from the centre
 
@@ -720,7 +727,7 @@ def strength_turn_runs(setup, coarse, code, amp, wsel, centre=TURN_CENTRE):
         firsts.update(strength_probes(setup, [item], amp, wsel, strength))
     runs = {s: strength_turn_run(setup, coarse, fine, amp, wsel, s, centre, firsts[probes[s][0]])
             for s in STRENGTH_WEAK}
-    done = setup.simulate([(n, "inj.cir", p) for n, p in runs.values()], minutes=40)
+    done = setup.simulate([(n, "inj.cir", p) for n, p in runs.values()], minutes=60)
     return {s: (n, done[n][0], done[n][1].get("cpu_s", math.nan)) for s, (n, _) in runs.items()}
 
 
@@ -886,7 +893,7 @@ def spur_sides(setup, coarse, tracked, amp, wsel, strong):
         first = probe_errors(setup, [(turn_probe, coarse, drift_fine)], amp, wsel)[turn_probe]
         name, params = turn_run(setup, coarse, drift_fine, amp, wsel,
                                 strong["settled_error"], first)
-        turn_folder = setup.simulate([(name, "inj.cir", params)], minutes=40)[name][0]
+        turn_folder = setup.simulate([(name, "inj.cir", params)], minutes=60)[name][0]
         # the codes near 16 f_ref, at a guessed f_L,w of 4 MHz; more below
         guess = [c for c in cover_codes(points, 4e6) if c not in points]
         points.update(free_points(setup, coarse, guess, amp, wsel))

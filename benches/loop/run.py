@@ -953,7 +953,7 @@ REFERENCE  = "reference edge"  # the frame of the turns and nulls
 # Where elflop's early and late turn against the injection null in each
 # strength, from benches/inj/run.py's turn runs (inj.cir: the tank and every
 # load on transistors, the strobes of the strength, the pulses off after two
-# periods, the tank 14 codes fast so that it slides about 1.1 ps a period).
+# periods, the tank 7 codes fast so that it slides about 0.55 ps a period).
 # Each strength's null comes from adler.py's run of the same strength: the
 # locked current's angle to the swing (spurplan.current_null) after the
 # pulse centre, plus the pulse centre after the reference edge in that

@@ -38,7 +38,7 @@ every deck started where its measurement starts:
 |---|---|---|
 | free runs, weak | injection off, inj_weak high: the fit's code and 6 either side, then every code whose detuning lies within f_L,w and two steps, one more at each end | 3 ns each |
 | `benches/loop/adler.cir` | at the code nearest 16 f_ref: Adler's f_L = I_f0 / (4 pi C V) in both strengths (`benches/loop/adler.py`); the weak null from the weak current's angle to the swing (no quadrature current at the null) | about 18 ns |
-| turn run | weak strobes, two weak pulses (the weak pulse centre), then the pulses off 14 codes faster: the tank slides about 1.1 ps a period over more than half a tank period about the strong fit's lock point, placed by a probe | 46 periods |
+| turn run | weak strobes, two weak pulses (the weak pulse centre), then the pulses off 7 codes faster: the tank slides about 0.55 ps a period over more than half a tank period about the strong fit's lock point, placed by a probe | 80 periods |
 | probe | two weak pulses from 1 ns: the first pulse's phase | 2.4 periods |
 | side | weak from the first pulse, which the probe places on the side's predicted lock phase; FFT over the last 16 of 60 periods | 60 periods |
 
@@ -175,7 +175,7 @@ rises, in the strong and the weak runs at tt alike).
 
 `make plant`'s inj mode (`benches/loop/run.py inj`) runs the turn run in
 each strength (`strength_turn_runs`: strong strobes and pulses with
-`weak_before` 0, weak with 1) at the fits' coarse code, 14 codes faster
+`weak_before` 0, weak with 1) at the fits' coarse code, 7 codes faster
 than their fine code, at the calibrated tail code and the table's
 weak_sel, beside Adler's runs and the step run: a probe of the strength
 each, then both turn runs side by side. The runs are placed before any
