@@ -83,10 +83,12 @@ FINE_UNITS = 128
 
 # ---- settings -----------------------------------------------------------------
 
-STRONG_PERIODS = 20          # strong pulses before inj_weak rises (per-pulse gain
+STRONG_PERIODS = 32          # strong pulses before inj_weak rises (per-pulse gain
                              # 0.14 at tt's 17.8 MHz, 0.09 at slow's 11.4: after 12
                              # the slow strong part still drifted 2.3 to 3.1 MHz,
-                             # build/wip/handover_deck/slow, slow_c88)
+                             # build/wip/handover_deck/slow, slow_c88; after 20,
+                             # +1.134 MHz on the strobe revision's characterisation,
+                             # build/wip/design/verify/inj_slow)
 STRONG_JUDGED  = 4           # last strong pulses: drift and lock phase judged
 STRONG_DRIFT   = 1.0e6       # Hz, the strong part's drift at most (0.08 ps a period)
 STRONG_PHASE   = 3.0e-12     # s, its lock phase from the predicted one at most
