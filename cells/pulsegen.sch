@@ -365,13 +365,13 @@ T {route to the early/late flop} 1570 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1600 1750 0 0 {name=Cw12 model=cparasitic C=15f spiceprefix=X}
 C {devices/lab_pin.sym} 1600 1720 0 0 {name=l233 sig_type=std_logic lab=trail_n}
 C {devices/lab_pin.sym} 1600 1780 0 0 {name=l234 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1900 0 0 {name=MC11 l=0.45u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1900 0 0 {name=MC11 l=0.45u w=0.9u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1870 0 0 {name=l243 sig_type=std_logic lab=weak_b}
 C {devices/lab_pin.sym} 1980 1900 0 0 {name=l244 sig_type=std_logic lab=trail_p}
 C {devices/lab_pin.sym} 2020 1930 0 0 {name=l245 sig_type=std_logic lab=weak_b}
 C {devices/lab_pin.sym} 2020 1900 0 0 {name=l246 sig_type=std_logic lab=vss}
-T {trail trim in while strong, as MC7: weak: trail earlier, so the weak band centres on the weak null, about 3 ps before the strong; 2 um: the strong band no more than about 2.5 codes of weak walk from the weak band at tt} 2040 1890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2150 1900 0 0 {name=MC12 l=0.45u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {trail trim in while strong, as MC7: weak: trail earlier, so the weak band centres on the weak null, about 3 ps before the strong; 0.9 um} 2040 1890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2150 1900 0 0 {name=MC12 l=0.45u w=0.9u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2170 1870 0 0 {name=l247 sig_type=std_logic lab=weak_b}
 C {devices/lab_pin.sym} 2130 1900 0 0 {name=l248 sig_type=std_logic lab=trail_n}
 C {devices/lab_pin.sym} 2170 1930 0 0 {name=l249 sig_type=std_logic lab=weak_b}
