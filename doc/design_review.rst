@@ -238,7 +238,7 @@ fixes.
        measured on transistors at each corner, in both strengths, and the
        settling run takes them; g = 1 - exp(-T_ref/tau), f_L = f_ref g / 2 pi.
      - Injection bench turn phases; loop bench settling run.
-     - partly: g and f_L are one quantity in the fits and the model, and the step is fitted against a twin run with no step; the turn phases of both strengths are measured on the tank at every corner in make plant (turn runs beside Adler's runs) and the settling run takes them: strong centres 5.56 / 12.38 / 8.22 ps late of the strong null, the weak turn run at slow refused; the loop does not lock on them (inj_turn_phases, loop_turn_phases, P2, P8)
+     - fixed: g and f_L are one quantity in the fits and the model, and the step is fitted against a twin run with no step; the turn phases of both strengths are measured on the tank at every corner in make plant (turn runs beside Adler's runs) and the settling run takes them: on the make plant run of f90c7be (strong centres -1.52 / -0.26 / +0.74 ps, weak -1.04 / -0.86 / +0.53 ps from their nulls) it locks at tt, slow and fast (design runs, signoff sim; P8)
    * - L5
      - The transistor run paired each decision with the wrong pulse, and its
        logic left reset after the run had ended.
@@ -397,7 +397,7 @@ hand arithmetic.
      - Locked-mode dead band half-width 2.5 to 8 ps at every corner, centred
        on the injection null.
      - Injection bench weak-mode turn phases.
-     - partly: the pulse generator's weak-mode dead band reads 5.08, 6.47 and 5.57 ps half-width at tt, slow and fast at its outputs after its power revision (benches/inj/pulsegen.cir); on the tank at tt elflop's weak band is 4.5 ps half-width but its centre lies 7.5 ps late of the weak null (inj_turn_phases, pulsegen_strobe_centre)
+     - partly: the pulse generator's weak-mode dead band reads 5.08, 6.47 and 5.57 ps half-width at tt, slow and fast at its outputs after its power revision (benches/inj/pulsegen.cir); on the tank (make plant run of f90c7be) elflop's weak band is 2.15 / 4.28 / 2.63 ps half-width at tt / slow / fast, centred -1.04 / -0.86 / +0.53 ps from the weak null (P8)
    * - W4
      - Lock time grew to 4.3 to 4.8 us worst with the extra coarse bit, the
        finer step and the weak settling.
@@ -444,7 +444,7 @@ gives each finding, its fix, the test or run that covers it and its state.
      - The settling run takes the measured weak f_L and the turn phases
        measured on transistors in each strength.
      - Loop bench settling run at every corner.
-     - partly: make plant's inj mode runs elflop's turn runs in both strengths beside Adler's runs and the step run, the characterisation holds each strength's turns against its own null, and the settling run takes them with adler.py's weak f_L (benches/loop/run.py, tests/test_turns.py); on them the CI run of 9ffa979 reads locked 0 at tt and fast (residual 5.607 and 10.612 MHz) and no settling run at slow, whose weak turn run was refused (lock_typical, lock_corners, residual_detuning pending); the turn runs' reference makes the bands later than the circuit's by about 4.1 / 8.4 / 2.5 ps (found after that run, inj_turn_phases), so the measurement is mended first, then P8; the model bench's lock time and the logic bench still take the derived dead band
+     - fixed: make plant's inj mode runs elflop's turn runs in both strengths beside Adler's runs and the step run, the characterisation holds each strength's turns against its own null, and the settling run takes them with adler.py's weak f_L (benches/loop/run.py, tests/test_turns.py); the turns and nulls are both referred to the reference edge, and the logic bench's and the model bench's plant take each strength's f_L, free-running frequency, null and turns too; on the make plant run of f90c7be the settling run locks at tt, slow and fast (residual 0.628 / 0.059 / 0.027 MHz, design runs, signoff sim), while the logic bench and lock time miss at tt (logic_bench, lock_time)
    * - P3
      - The spur was measured at the free-running code nearest 12.8 GHz, not
        at the code locked mode holds, on one side at tt only.
@@ -494,7 +494,7 @@ gives each finding, its fix, the test or run that covers it and its state.
      - Strobe gates as replicas of the pulse's NOR stage, symmetric weak
        widening, identical injpair slices that all conduct.
      - elflop bench and the turn-phase runs in each strength.
-     - open, measured at every corner: the turn runs in the make plant run of 513099a put the strong dead band's centre 5.56 / 12.38 / 8.22 ps after the strong null (half-widths 0.00 / 1.15 / 0.60 ps) and the weak one 2.12 / refused / 3.18 ps after the weak null; design runs at tt found the turn runs' pulse centre 4.1 ps early (8.4 at slow, 2.5 at fast, from the plant records), and against the reference edge the strong zero lies +1.0 to +2.2 ps late at tt with no dead band; a trims-only pulsegen trial at tt gave +0.5 ps and a 2.85 ps half-width, not taken (doc/failures/elflop-strong-band-late.md); strobe replicas not built (pulsegen_strobe_centre, inj_turn_phases)
+     - partly: elflop's clock level shift passes its edge whole (MIM 5 to 12 um) and pulsegen's strong-only trims set each strength's place; the make plant run of f90c7be puts the strong centre -1.52 / -0.26 / +0.74 ps and the weak -1.04 / -0.86 / +0.53 ps from their nulls at tt / slow / fast (schematic), no strong dead band (the turns cross at tt and fast); the latch's sampling delay still moves about 2.3 ps from tt to fast; strobe replicas of the NOR tried in a short deck, not taken (doc/failures/strobes-off-null-over-corners.md; inj_turn_phases, pulsegen_strobe_centre)
    * - P9
      - The power row was taken in strong injection without the logic and
        the monitor; div8 drew 1.93 mA disabled and each lanebuf 3.81 mA.
@@ -533,14 +533,14 @@ gives each finding, its fix, the test or run that covers it and its state.
      - Every slice conducts in both strengths, dummy pairs take the unused
        current, neutralising devices.
      - Turn-phase runs in each strength, the gap between the nulls printed.
-     - partly: injpair is two slices that conduct in both strengths, the weak slice's current in a dummy pair whose collectors sit on tn (so the tank's idle load is the same), with cross-connected neutralisers; the make plant run of 053366f reads the weak null 4.06 / 2.69 / 3.06 ps before the strong against the reference edge and the weak step +0.257 / +0.666 / -0.119 MHz at tt / slow / fast (adler.py, schematic); the turns stay off their nulls (P8)
+     - partly: injpair is two slices that conduct in both strengths, the weak slice's current in a dummy pair whose collectors sit on tn (so the tank's idle load is the same), with cross-connected neutralisers; the make plant run of f90c7be reads the weak null 4.15 / 2.58 / 2.93 ps before the strong against the reference edge and the weak step +0.146 / +0.714 / -0.161 MHz at tt / slow / fast (adler.py, schematic); the turns lie within 1.6 ps of their nulls (P8)
    * - P14
      - A fixed weak fraction cannot hold f_L,w over the corners.
      - misses the spur margin
      - A table from the amplitude calibration's code to the weak setting,
        with register fields and defaults.
      - Injection bench f_L,w at each corner (Adler).
-     - fixed at the corners: the weak table (register 0x07, reset 0x05AF) with injpair's weak ladder of D = 8, 9, 11, 12 units; the make plant run of 053366f reads f_L,w 2.994 / 2.879 / 2.979 MHz at tt / slow / fast (amp codes 1 / 6 / 0, weak_sel 3 / 0 / 3; adler.py, schematic)
+     - fixed at the corners: the weak table (register 0x07, reset 0x05AF) with injpair's weak ladder of D = 8, 9, 11, 12 units; the make plant run of f90c7be reads f_L,w 2.897 / 2.819 / 2.878 MHz at tt / slow / fast (amp codes 1 / 6 / 0, weak_sel 3 / 0 / 3; adler.py, schematic)
    * - P15
      - The spur bench's tracked code was the optimistic one.
      - misreports a row
@@ -569,4 +569,4 @@ gives each finding, its fix, the test or run that covers it and its state.
      - blocks lock
      - injpair slices, dummy pair on tn.
      - handover_hold
-     - partly: step under 0.7 MHz; fast misses (strong turns late, P8)
+     - partly: step under 0.75 MHz, strobes near nulls; slow misses (P8)

@@ -16,8 +16,8 @@ module nevquad_logic
   // weak_sel for amp code k at bits 2k + 1:2k: codes 0 and 1 to 3, 2 and 3
   // to 2, 4 and 5 to 1, 6 and 7 to 0, for f_L,w in 2.7 to 3.3 MHz. At the
   // codes the corners calibrate to, adler.py's span runs in the make plant
-  // run of 053366f (schematic) read f_L,w 2.994 MHz at tt (code 1),
-  // 2.879 MHz at slow (code 6) and 2.979 MHz at fast (code 0); the other
+  // run of f90c7be (schematic) read f_L,w 2.897 MHz at tt (code 1),
+  // 2.819 MHz at slow (code 6) and 2.878 MHz at fast (code 0); the other
   // codes are not measured
   parameter logic [15:0]            WEAK_TABLE_RESET = 16'h05AF,
   parameter logic [AMP_BITS-1:0]    AMP_RESET      = 3'd4,     // tail DAC before calibration

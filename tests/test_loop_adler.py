@@ -632,8 +632,8 @@ def test_model_agreement_takes_the_mixing_part_and_refuses_a_strength_without_it
 
 def test_committed_characterisations_give_the_model_agreement(capsys):
     # the model's step on adler.py's pull against the step run of each
-    # corner's committed characterisation (make plant run of 053366f, its
-    # adler section read again): both from the files, nothing simulated
+    # corner's committed characterisation (make plant run of f90c7be): both
+    # from the files, nothing simulated
     import json
     import run as loop_run
     found = {}
@@ -644,7 +644,7 @@ def test_committed_characterisations_give_the_model_agreement(capsys):
         lines = [l for l in capsys.readouterr().out.splitlines()
                  if l.startswith("model_error_pct = ")]
         found[corner] = float(lines[0].split("=")[1])
-    assert found == pytest.approx({"tt": 10.84, "slow": 1.15, "fast": 17.28}, abs=0.01)
+    assert found == pytest.approx({"tt": 10.69, "slow": 1.07, "fast": 17.17}, abs=0.01)
 
 
 def test_weak_sel_follows_the_logic_table(tmp_path):

@@ -102,11 +102,11 @@ committed cells, at the typical corner unless stated.
 | largest HBT Vce, every osc run, top band included, tt / slow / fast | 1.430 / 1.471 / 1.430 V | schematic, same run |
 | largest LV MOS terminal voltage, every osc run, tt / slow / fast | 1.230 / 1.233 / 1.292 V | schematic, same run |
 | load shift, div8buf's gate open against shut, tt / slow / fast | 0.177 / 0.283 / 0.072 fine steps | schematic, same run |
-| f_L by Adler's relation, strong, tt / slow / fast | 16.600 / 8.972 / 23.901 MHz (the locked part of injpair's current at f0, fitted over a span of phase); the whole pull's slope at the lock point, the 2 f0 mixing part included, 22.6 / 13.8 / 28.5 MHz a radian | schematic, adler.py in the make plant run of 053366f, committed in tests/cases/plant |
-| weak f_L at the table's weak_sel, tt / slow / fast | 2.994 / 2.879 / 2.979 MHz at weak_sel 3 / 0 / 3 (codes 1 / 6 / 0) | schematic, same run |
-| weak step and null gap, tt / slow / fast | the tank free-running under weak less under strong at the same code +0.257 / +0.666 / -0.119 MHz; the weak null 4.06 / 2.69 / 3.06 ps before the strong against the reference edge | schematic, adler.py's admittance fits in the make plant run of 053366f |
+| f_L by Adler's relation, strong, tt / slow / fast | 16.526 / 8.779 / 23.786 MHz (the locked part of injpair's current at f0, fitted over a span of phase); the whole pull's slope at the lock point, the 2 f0 mixing part included, 22.5 / 13.7 / 28.4 MHz a radian | schematic, adler.py in the make plant run of f90c7be, committed in tests/cases/plant |
+| weak f_L at the table's weak_sel, tt / slow / fast | 2.897 / 2.819 / 2.878 MHz at weak_sel 3 / 0 / 3 (codes 1 / 6 / 0) | schematic, same run |
+| weak step and null gap, tt / slow / fast | the tank free-running under weak less under strong at the same code +0.146 / +0.714 / -0.161 MHz; the weak null 4.15 / 2.58 / 2.93 ps before the strong against the reference edge | schematic, adler.py's admittance fits in the make plant run of f90c7be |
 | hand-over deck, tt / slow / fast | weak detuning at the code strong acquisition leaves over f_L,w: 0.736 / refused (the strong part still drifting) / 2.335 (pending) | schematic, inj bench's hand-over deck (CI run of f6e0b1e) |
-| elflop's turns against each strength's null, against the reference edge, tt / slow / fast | strong: centre -1.51 / +1.07 / +3.28 ps, half-width 0.00 / 1.14 / 0.58 ps; weak: centre +4.87 / +5.55 / +8.68 ps, half-width 5.31 / 6.91 / 5.31 ps (P8, pending) | schematic, turn runs in the make plant run of 053366f |
+| elflop's turns against each strength's null, against the reference edge, tt / slow / fast | strong: early / late turns -0.80 / -2.25, -1.66 / +1.13, +1.28 / +0.19 ps, centres -1.52 / -0.26 / +0.74 ps; weak: -3.19 / +1.12, -5.14 / +3.42, -2.09 / +3.16 ps, centres -1.04 / -0.86 / +0.53 ps (P8; at tt and fast the strong turns cross, the early turn after the late) | schematic, turn runs in the make plant run of f90c7be |
 | strong step settling, tt / slow / fast | 8.159 / 13.258 / 6.679 ns on transistors (40 cycles after a 10 ps step) against the model's recursion on adler.py's whole pull (locked and mixing parts): 10.84 / 1.15 / 17.28 % | schematic step run and model, CI run of f6e0b1e |
 | settling run, tt / slow / fast | not locked at any corner: tt locks at 1239 ns and loses it at 2944 ns, slow at 819 and 1256 ns, fast hunts over fine 56 to 58; residual detuning 0.758 / 1.313 / 6.161 MHz (pending) | behavioural blocks fitted at the corner with each strength's measured f_L, free-running frequency, null and turns, RTL in d_cosim (loop bench, CI run of f6e0b1e) |
 | transistor loop, tt / slow / fast | 16 cycles in every reference period in both decks at every corner; sign errors 0 / 0 / 0 against the run's own lock point (the step fit with the characterisation's settling constant held) | schematic, every analog block as transistors, RTL in d_cosim (loop bench, CI run of f6e0b1e) |

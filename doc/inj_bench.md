@@ -91,10 +91,10 @@ build/wip/weaktable):
 The logic's table (register 0x07, reset 0x05AF: codes 0 and 1 to weak_sel
 3, 2 and 3 to 2, 4 and 5 to 1, 6 and 7 to 0) gives the settings in bold;
 the spur chain takes weak_sel from it (run.py weak_setting, through
-adler.py). On the present cells (make plant run of 053366f, schematic)
+adler.py). On the present cells (make plant run of f90c7be, schematic)
 the table holds 2.7 to 3.3 MHz at the code each corner calibrates to:
-f_L,w reads 2.994 MHz at tt (amp code 1, weak_sel 3), 2.879 at slow (code
-6, weak_sel 0) and 2.979 at fast (code 0, weak_sel 3), with injpair's weak
+f_L,w reads 2.897 MHz at tt (amp code 1, weak_sel 3), 2.819 at slow (code
+6, weak_sel 0) and 2.878 at fast (code 0, weak_sel 3), with injpair's weak
 ladder of D = 8, 9, 11, 12 units (doc/failures/injpair-strength-step.md).
 
 ## Runs of the spur chain

@@ -102,14 +102,14 @@ corner of each die apart, and the table sets the weak slices by it for
 f_L,w of 2.7 to 3.3 MHz. The default (reset 0x05AF) takes amp codes 0 and
 1 to weak_sel 3, 2 and 3 to 2, 4 and 5 to 1, 6 and 7 to 0. At the code
 each corner calibrates to it holds f_L,w inside 2.7 to 3.3 MHz at tt, slow
-and fast, from adler.py's span runs in the make plant run of 053366f
+and fast, from adler.py's span runs in the make plant run of f90c7be
 (schematic), as the following table gives.
 
 | corner | amp code | weak_sel | f_L,w |
 |---|---|---|---|
-| tt | 1 | 3 | 2.994 MHz |
-| slow | 6 | 0 | 2.879 MHz |
-| fast | 0 | 3 | 2.979 MHz |
+| tt | 1 | 3 | 2.897 MHz |
+| slow | 6 | 0 | 2.819 MHz |
+| fast | 0 | 3 | 2.878 MHz |
 
 Codes 2 to 5 and 7 were not run on these cells; their entries follow each
 weak_sel's trend over the earlier cells' span runs (doc/inj_bench.md).

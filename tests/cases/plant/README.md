@@ -1,6 +1,6 @@
 # Plant runs: each corner's characterisation
 
-Each corner's folder holds three files from the make plant run of 513099a
+Each corner's folder holds three files from the make plant run of f90c7be
 (the osc bench and the inj bench's characterisation mode at tt, slow and
 fast on the committed cells; schematic), collected by
 model/plant_collect.py (`make plant` makes them again):
@@ -43,10 +43,9 @@ Readers:
   made at a corner whose turn run was refused), and fails when its digest differs from the cells
   being signed off, or its corner or supplies differ from the run's.
 
-The adler sections of the three characterisation.json files were written
-again by `benches/loop/adler.py --replay --into` from copies of the make
-plant run of 053366f's adler folders (no simulation): the same figures,
-with every key adler.py writes, among them the pull's parts against the
-swing at the settled phase (locked_re, locked_im, admittance_re,
-admittance_im, mixing_re, mixing_im) that the model agreement takes. The
-other sections are those of the make plant run.
+The three characterisation.json files, tuning.csv and runs.log are those
+of the make plant run of f90c7be (schematic), written by
+`model.plant_collect`; the adler sections hold every key adler.py writes,
+among them the pull's parts against the swing at the settled phase
+(locked_re, locked_im, admittance_re, admittance_im, mixing_re,
+mixing_im) that the model agreement takes.
