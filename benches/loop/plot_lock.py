@@ -38,7 +38,11 @@ def plot(record, result, title, output):
     phase_axis.set_ylabel("phase at injection (ps)")
     phase_axis.set_xlabel("time (ns)")
     phase_axis.grid(alpha=0.3)
-    phase_axis.set_ylim(-4, 4)
+    # the settled phase need not sit near 0 (it sits where the dead band
+    # holds it): the axis spans the record past its first 200 ns
+    late = [p for t, p in zip(time_ns, phase) if t > 200] or phase
+    low, high = min(late), max(late)
+    phase_axis.set_ylim(low - 1, high + 1)
 
     if result.locked:
         for axis in (code_axis, phase_axis):
@@ -46,7 +50,7 @@ def plot(record, result, title, output):
                          linewidth=0.8)
         phase_axis.annotate(
             f"lock {result.lock_time_ns:.0f} ns, window +-{tolerance:.2f} ps",
-            (result.lock_time_ns, 3.2), fontsize=8, ha="right")
+            (result.lock_time_ns, high + 0.5), fontsize=8, ha="right")
 
     figure.tight_layout()
     figure.savefig(output)

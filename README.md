@@ -31,59 +31,63 @@ the reference spur grows with the injection bandwidth.
 
 The table below gives each row with its figures at tt, slow and fast, from
 the last whole `signoff run`, made by `.ci/run` on a clean clone of commit
-f6e0b1e (started 23:39 UTC, 8 cores, an empty HOME, 44 minutes): SIGNOFF
-OPEN, 27 of 37 specification items passed, every failure on the pending
+065799e (started 06:31 UTC, 8 cores, an empty HOME, 101 minutes): SIGNOFF
+OPEN, 29 of 37 specification items passed, every failure on the pending
 list, the planted lock-detector fault caught. Rows marked "characterisation" are computed by the
-bench from `tests/cases/plant` (the make plant run of 053366f on the
+bench from `tests/cases/plant` (the make plant run of f90c7be on the
 committed cells), digest-checked against the cells. Every figure is from
 schematic netlists, the RTL, the model, or the settling run (oscillator and
 dividers behavioural, fitted at the corner by transistor runs, each
 injection strength's f_L, free-running frequency, null and elflop turns
 measured on transistors); no block is drawn yet.
 
-injpair now holds the tank's frequency when the strength changes (the weak
-step is +0.26 / +0.67 / -0.12 MHz at tt / slow / fast, against +9.0 MHz at
-tt before; doc/failures/injpair-strength-step.md). The closed loop still
-does not hold lock: elflop's turns lie off their nulls with no strong dead
-band (inj_turn_phases, pulsegen_strobe_centre; finding P8), so at fast
-strong acquisition stops with the tank about 6 MHz off, beyond the weak
-lock range, and lock never completes (handover_hold, logic_bench,
-lock_time), and the settling run loses lock at tt and slow as the weak
-tracker steps the held code (lock_typical, lock_corners).
+elflop's strobes now sit near each strength's injection null at every
+corner: the strong band's centre lies -1.52 / -0.26 / +0.74 ps and the weak
+band's -1.04 / -0.86 / +0.53 ps from their nulls at tt / slow / fast
+(doc/failures/strobes-off-null-over-corners.md). injpair holds the tank's
+frequency when the strength changes (weak step +0.15 / +0.71 / -0.16 MHz).
+The settling run locks at every corner. Weak injection holds the code that
+strong acquisition leaves at every corner, at 0.69 / 0.91 / 0.74 of its
+lock range; slow misses the 0.8 margin (handover_hold). The model's lock
+from power-up misses at tt (lock_time, logic_bench): strong acquisition
+stops with the tank about 2 MHz off, and the weak tracker's walk of about
+4 codes outlasts the lock detector's 64 cycles. There is no strong dead
+band, because elflop's sampling delay still moves about 2.3 ps from tt to
+fast (pulsegen_strobe_centre).
 
 | row | limit | tt / slow / fast | run | kind |
 |---|---|---|---|---|
-| range_low | at most 12.48 GHz | 11.764 / 11.261 / 12.332 GHz | osc bench, CI run of f6e0b1e | schematic |
-| range_high | at least 13.12 GHz | 14.187 / 13.657 / 14.704 GHz | osc bench, CI run of f6e0b1e | schematic |
-| band_overlap | at least 30 % | 129.0 / 88.0 / 177.3 % | osc bench, CI run of f6e0b1e | schematic |
-| fine_step (own rows too) | at most 8 MHz | 0.834 / 0.712 / 0.880 MHz | osc bench, CI run of f6e0b1e | schematic |
-| fine_range (own) | at least 2 coarse steps | 2.277 / 2.076 / 3.163 | osc bench, CI run of f6e0b1e | schematic |
-| swing_calibrated (own) | 0.40 to 0.45 V | 0.409 / 0.417 / 0.406 V (amp codes 1 / 6 / 0) | osc bench, CI run of f6e0b1e | schematic |
-| vce_tank (own) | at most 1.5 V | 1.430 / 1.471 / 1.430 V, every run, top band included | osc bench, CI run of f6e0b1e | schematic |
-| lv_oxide_osc (own) | at most 1.32 V | 1.230 / 1.233 / 1.292 V | osc bench, CI run of f6e0b1e | schematic |
-| load_shift (own) | at most 0.5 fine step | 0.177 / 0.283 / 0.072 | osc bench, CI run of f6e0b1e | schematic |
-| injection_bandwidth | at most 80 MHz | 18.086 / 11.456 / 21.731 MHz | inj bench step run, CI run of f6e0b1e | schematic |
-| handover_hold (own) | at most 0.8 (weak detuning at the hand-over code over f_L,w) | 0.736 / not measured (run refused: its strong part still drifting) / 2.335 (pending) | inj bench's hand-over deck, CI run of f6e0b1e | schematic |
-| model_agreement | at most 20 % | 10.84 / 1.15 / 17.28 % | loop bench, CI run of f6e0b1e (characterisation): model/step.py's recursion on adler.py's whole pull (locked part 16.600 / 8.972 / 23.901 MHz and its 2 f0 mixing part) against the step run | model and schematic |
-| quad_error | at most 1.5 deg, 20 samples | 0.073 to 0.973 deg | qdiv bench, CI run of f6e0b1e | schematic |
-| quad_error_corners | at most 1.5 deg | 0.224 / 0.242 / 0.037 deg | qdiv bench, CI run of f6e0b1e | schematic |
-| lane_duty | 48 to 52 %, 20 samples | 49.312 to 50.688 % | lane bench, CI run of f6e0b1e | schematic |
-| lane_duty_corners | 48 to 52 % | 49.999 to 50.001 % at every corner | lane bench, CI run of f6e0b1e | schematic |
-| jitter (stretch 1.0 ps) | at most 1.5 ps | 0.219 ps at tt, an estimate from device noise; not counted: the locked-mode tracking wander, the bank control lines, the supplies | model bench, CI run of f6e0b1e | model on schematic block runs |
-| lock_time | at most 4 us | 3.337 / 3.072 us / no lock at fast (195 of 195 runs; pending) | model bench, CI run of f6e0b1e (characterisation: each strength's f_L, free-running frequency, null and turns) | model and RTL |
-| counter | at most 1 count | 0 / 1 / 1 | model bench's counter decks, CI run of f6e0b1e | schematic |
-| lock_typical, lock_corners | 1 | 0 / 0 / 0 (pending) | loop bench settling run, CI run of f6e0b1e | behavioural blocks fitted at the corner, measured strengths and turns, RTL |
-| residual_detuning | at most 8 MHz | 0.758 / 1.313 / 6.161 MHz | loop bench settling run, CI run of f6e0b1e | behavioural blocks fitted at the corner, measured strengths and turns, RTL |
-| lock_count | 0 | 0 / 0 / 0 | loop bench transistor decks, CI run of f6e0b1e | schematic, every analog block as transistors, RTL in d_cosim |
-| lock_sign | 0 | 0 / 0 / 0, against the run's own lock point (the step fit with the characterisation's settling constant held) | loop bench transistor decks, CI run of f6e0b1e | schematic, every analog block as transistors, RTL in d_cosim |
-| power | at most 50 mW | 46.30 mW at tt, weak locked, logic estimate and monitor budget counted (7.4 % margin; power_margin) | loop bench weak deck, CI run of f6e0b1e | schematic and estimate |
-| logic_bench, logic_reset | 0 | 416 (slow and fast; pending), 0 | logic bench, CI run of f6e0b1e | RTL and model |
-| count_window_64, count_window_128, early_retimed, late_retimed (own) | 64, 128, 0, 0 | as specified at every corner | winsync bench, CI run of f6e0b1e | schematic |
+| range_low | at most 12.48 GHz | 11.764 / 11.261 / 12.332 GHz | osc bench, CI run of 065799e | schematic |
+| range_high | at least 13.12 GHz | 14.187 / 13.656 / 14.704 GHz | osc bench, CI run of 065799e | schematic |
+| band_overlap | at least 30 % | 128.9 / 87.0 / 178.1 % | osc bench, CI run of 065799e | schematic |
+| fine_step (own rows too) | at most 8 MHz | 0.840 / 0.717 / 0.870 MHz | osc bench, CI run of 065799e | schematic |
+| fine_range (own) | at least 2 coarse steps | 2.284 / 2.070 / 3.178 | osc bench, CI run of 065799e | schematic |
+| swing_calibrated (own) | 0.40 to 0.45 V | 0.409 / 0.417 / 0.406 V (amp codes 1 / 6 / 0) | osc bench, CI run of 065799e | schematic |
+| vce_tank (own) | at most 1.5 V | 1.430 / 1.471 / 1.430 V, every run, top band included | osc bench, CI run of 065799e | schematic |
+| lv_oxide_osc (own) | at most 1.32 V | 1.230 / 1.233 / 1.292 V | osc bench, CI run of 065799e | schematic |
+| load_shift (own) | at most 0.5 fine step | 0.153 / 0.281 / 0.048 | osc bench, CI run of 065799e | schematic |
+| injection_bandwidth | at most 80 MHz | 18.035 / 11.408 / 21.681 MHz | inj bench step run, CI run of 065799e | schematic |
+| handover_hold (own) | at most 0.8 (weak detuning at the hand-over code over f_L,w) | 0.692 / 0.914 (pending) / 0.737 | inj bench's hand-over deck, CI run of 065799e | schematic |
+| model_agreement | at most 20 % | 10.69 / 1.07 / 17.17 % | loop bench, CI run of 065799e (characterisation): model/step.py's recursion on adler.py's whole pull (locked part 16.526 / 8.779 / 23.786 MHz and its 2 f0 mixing part) against the step run | model and schematic |
+| quad_error | at most 1.5 deg, 20 samples | 0.090 to 0.679 deg | qdiv bench, CI run of 065799e | schematic |
+| quad_error_corners | at most 1.5 deg | 0.224 / 0.242 / 0.037 deg | qdiv bench, CI run of 065799e | schematic |
+| lane_duty | 48 to 52 %, 20 samples | 49.345 to 50.655 % | lane bench, CI run of 065799e | schematic |
+| lane_duty_corners | 48 to 52 % | 49.999 to 50.001 % at every corner | lane bench, CI run of 065799e | schematic |
+| jitter (stretch 1.0 ps) | at most 1.5 ps | 0.225 ps at tt, an estimate from device noise; not counted: the locked-mode tracking wander, the bank control lines, the supplies | model bench, CI run of 065799e | model on schematic block runs |
+| lock_time | at most 4 us | no figure at tt (22 of 195 runs do not lock; pending) / 3.259 / 3.139 us | model bench, CI run of 065799e (characterisation: each strength's f_L, free-running frequency, null and turns) | model and RTL |
+| counter | at most 1 count | 0 / 1 / 1 | model bench's counter decks, CI run of 065799e | schematic |
+| lock_typical, lock_corners | 1 | 1 / 1 / 1 | loop bench settling run, CI run of 065799e | behavioural blocks fitted at the corner, measured strengths and turns, RTL |
+| residual_detuning | at most 8 MHz | 0.628 / 0.059 / 0.027 MHz | loop bench settling run, CI run of 065799e | behavioural blocks fitted at the corner, measured strengths and turns, RTL |
+| lock_count | 0 | 0 / 0 / 0 | loop bench transistor decks, CI run of 065799e | schematic, every analog block as transistors, RTL in d_cosim |
+| lock_sign | 0 | 0 / 0 / 0, against the run's own lock point (the step fit with the characterisation's settling constant held) | loop bench transistor decks, CI run of 065799e | schematic, every analog block as transistors, RTL in d_cosim |
+| power | at most 50 mW | 46.48 mW at tt, weak locked, logic estimate and monitor budget counted (7.0 % margin; power_margin) | loop bench weak deck, CI run of 065799e | schematic and estimate |
+| logic_bench, logic_reset | 0 | 76 (73 tt sweep runs; pending), 0 | logic bench, CI run of 065799e | RTL and model |
+| count_window_64, count_window_128, early_retimed, late_retimed (own) | 64, 128, 0, 0 | as specified at every corner | winsync bench, CI run of 065799e | schematic |
 | ref_spur, monitor_flags, logic_route, logic_setup, logic_hold | | not measured in CI | | see signoff/pending |
 
 Rows that are not met, and parts that are not built, are listed with their
 reasons, and the design-run figures reached, in `signoff/pending`, which CI
-prints. The CI run of f6e0b1e took 44 minutes on 8 cores, make test
+prints. The CI run of 065799e took 101 minutes on 8 cores, make test
 beside the sign-off.
 
 ## 3. Use

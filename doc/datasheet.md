@@ -94,33 +94,33 @@ committed cells, at the typical corner unless stated.
 
 | figure | value | run |
 |---|---|---|
-| tuning range, tt / slow / fast | 11.76 to 14.19 / 11.26 to 13.66 / 12.33 to 14.70 GHz | schematic, osc bench (make plant run of 053366f; CI runs the same decks) |
-| least coarse band overlap, tt / slow / fast | 129.0 / 88.0 / 177.3 % | schematic, same run |
-| largest fine step, tt / slow / fast | 0.834 / 0.712 / 0.880 MHz (static runs at code and code + 1) | schematic, same run |
-| fine range in coarse steps, tt / slow / fast | 2.28 / 2.08 / 3.16 | schematic, same run |
+| tuning range, tt / slow / fast | 11.76 to 14.19 / 11.26 to 13.66 / 12.33 to 14.70 GHz | schematic, osc bench (CI run of 065799e; make plant ran the same decks) |
+| least coarse band overlap, tt / slow / fast | 128.9 / 87.0 / 178.1 % | schematic, same run |
+| largest fine step, tt / slow / fast | 0.840 / 0.717 / 0.870 MHz (static runs at code and code + 1) | schematic, same run |
+| fine range in coarse steps, tt / slow / fast | 2.28 / 2.07 / 3.18 | schematic, same run |
 | calibrated amp code and swing a side, tt / slow / fast | 1, 0.409 V / 6, 0.417 V / 0, 0.406 V (ampdet's trip about 0.44 V a side) | schematic, same run, calibrated by ampdet |
 | largest HBT Vce, every osc run, top band included, tt / slow / fast | 1.430 / 1.471 / 1.430 V | schematic, same run |
 | largest LV MOS terminal voltage, every osc run, tt / slow / fast | 1.230 / 1.233 / 1.292 V | schematic, same run |
-| load shift, div8buf's gate open against shut, tt / slow / fast | 0.177 / 0.283 / 0.072 fine steps | schematic, same run |
+| load shift, div8buf's gate open against shut, tt / slow / fast | 0.153 / 0.281 / 0.048 fine steps | schematic, same run |
 | f_L by Adler's relation, strong, tt / slow / fast | 16.526 / 8.779 / 23.786 MHz (the locked part of injpair's current at f0, fitted over a span of phase); the whole pull's slope at the lock point, the 2 f0 mixing part included, 22.5 / 13.7 / 28.4 MHz a radian | schematic, adler.py in the make plant run of f90c7be, committed in tests/cases/plant |
 | weak f_L at the table's weak_sel, tt / slow / fast | 2.897 / 2.819 / 2.878 MHz at weak_sel 3 / 0 / 3 (codes 1 / 6 / 0) | schematic, same run |
 | weak step and null gap, tt / slow / fast | the tank free-running under weak less under strong at the same code +0.146 / +0.714 / -0.161 MHz; the weak null 4.15 / 2.58 / 2.93 ps before the strong against the reference edge | schematic, adler.py's admittance fits in the make plant run of f90c7be |
-| hand-over deck, tt / slow / fast | weak detuning at the code strong acquisition leaves over f_L,w: 0.736 / refused (the strong part still drifting) / 2.335 (pending) | schematic, inj bench's hand-over deck (CI run of f6e0b1e) |
+| hand-over deck, tt / slow / fast | weak detuning at the code strong acquisition leaves over f_L,w: 0.692 / 0.914 (over the 0.8 margin; pending) / 0.737; under 1 at every corner, so weak injection holds the code | schematic, inj bench's hand-over deck, 32 strong pulses then 30 weak (CI run of 065799e) |
 | elflop's turns against each strength's null, against the reference edge, tt / slow / fast | strong: early / late turns -0.80 / -2.25, -1.66 / +1.13, +1.28 / +0.19 ps, centres -1.52 / -0.26 / +0.74 ps; weak: -3.19 / +1.12, -5.14 / +3.42, -2.09 / +3.16 ps, centres -1.04 / -0.86 / +0.53 ps (P8; at tt and fast the strong turns cross, the early turn after the late) | schematic, turn runs in the make plant run of f90c7be |
-| strong step settling, tt / slow / fast | 8.159 / 13.258 / 6.679 ns on transistors (40 cycles after a 10 ps step) against the model's recursion on adler.py's whole pull (locked and mixing parts): 10.84 / 1.15 / 17.28 % | schematic step run and model, CI run of f6e0b1e |
-| settling run, tt / slow / fast | not locked at any corner: tt locks at 1239 ns and loses it at 2944 ns, slow at 819 and 1256 ns, fast hunts over fine 56 to 58; residual detuning 0.758 / 1.313 / 6.161 MHz (pending) | behavioural blocks fitted at the corner with each strength's measured f_L, free-running frequency, null and turns, RTL in d_cosim (loop bench, CI run of f6e0b1e) |
-| transistor loop, tt / slow / fast | 16 cycles in every reference period in both decks at every corner; sign errors 0 / 0 / 0 against the run's own lock point (the step fit with the characterisation's settling constant held) | schematic, every analog block as transistors, RTL in d_cosim (loop bench, CI run of f6e0b1e) |
-| power, weak locked, tt | 46.30 mW of both supplies with the logic's estimate (Yosys cell counts at 100 MHz) and a 0.15 mW monitor idle budget (slow 39.81, fast 48.90 mW); injpair keeps its whole tail in weak mode | schematic, weak locked deck of the loop bench (CI run of f6e0b1e) |
-| counter, tt / slow / fast | count_error 0 / 1 / 1 | schematic, the model bench's counter decks (CI run of f6e0b1e) |
+| strong step settling, tt / slow / fast | 8.184 / 13.316 / 6.696 ns on transistors (40 cycles after a 10 ps step) against the model's recursion on adler.py's whole pull (locked and mixing parts): 10.69 / 1.07 / 17.17 % | schematic step run and model, CI run of 065799e |
+| settling run, tt / slow / fast | locked at every corner (lock at 1079 / 1089 / 1069 ns); residual detuning 0.628 / 0.059 / 0.027 MHz | behavioural blocks fitted at the corner with each strength's measured f_L, free-running frequency, null and turns, RTL in d_cosim (loop bench, CI run of 065799e) |
+| transistor loop, tt / slow / fast | 16 cycles in every reference period in both decks at every corner; sign errors 0 / 0 / 0 against the run's own lock point (the step fit with the characterisation's settling constant held) | schematic, every analog block as transistors, RTL in d_cosim (loop bench, CI run of 065799e) |
+| power, weak locked, tt | 46.48 mW of both supplies with the logic's estimate (Yosys cell counts at 100 MHz) and a 0.15 mW monitor idle budget (slow 39.94, fast 48.96 mW); injpair keeps its whole tail in weak mode | schematic, weak locked deck of the loop bench (CI run of 065799e) |
+| counter, tt / slow / fast | count_error 0 / 1 / 1 | schematic, the model bench's counter decks (CI run of 065799e) |
 | div8 and div8buf currents, tt | div8 10.72 mA counting, 1.97 mA off (chained counter bench, earlier div8buf); div8buf 1.087 mA gate shut, 1.338 mA open (0.867 / 1.125 at slow, 1.125 / 1.333 at fast; over its 1.0 mA budget at tt and fast) | schematic, div8 bench design runs of div8buf 93c6bd9 |
-| lock time from power-up, worst over 12.48 to 13.12 GHz, tt / slow / fast | 3.337 / 3.072 us / no lock at fast (195 of 195 runs; pending), count errors -1, 0, +1 | model: the RTL in cocotb on the plant with each strength's f_L, free-running frequency, null and turns measured on transistors (model bench, CI run of f6e0b1e) |
-| integrated jitter 10 kHz to 100 MHz, tt | 0.219 ps rms; not counted: the locked-mode tracking wander, the bank control lines, the supplies | estimate from device noise: ISF of charge kicks, .noise at frozen bias points, the slow sources' flicker by their pushing (model bench, CI run of f6e0b1e) |
+| lock time from power-up, worst over 12.48 to 13.12 GHz, tt / slow / fast | no figure at tt (22 of 195 runs do not lock within 8 us; pending) / 3.259 / 3.139 us, count errors -1, 0, +1 | model: the RTL in cocotb on the plant with each strength's f_L, free-running frequency, null and turns measured on transistors (model bench, CI run of 065799e) |
+| integrated jitter 10 kHz to 100 MHz, tt | 0.225 ps rms; not counted: the locked-mode tracking wander, the bank control lines, the supplies | estimate from device noise: ISF of charge kicks, .noise at frozen bias points, the slow sources' flicker by their pushing (model bench, CI run of 065799e) |
 | pulse width tau, tt / slow / fast | 42.37 / 42.16 / 43.88 ps | schematic, benches/inj/pulsegen.cir |
 | refmon time-out, tt / slow / fast | 51.4 / 63.2 / 41.6 ns | schematic, refmon alone (earlier revision) |
 | count window, tt | exactly 64 and 128 reference cycles | schematic, winsync bench |
 
 The plots in `doc/plots/` show the tuning curves at tt (`tuning_tt.png`,
-osc bench), the settling run's lock transient (`lock_settling_tt.png`), the
+osc bench), the settling run's lock transient (`lock_settling_tt.png`, design run of b9d41b4 on the committed characterisation, benches/loop/plot_lock.py), the
 transistor step run (`lock_step_tt.png`) and the phase noise by source at
 tt (`phase_noise_tt.png`, the model bench's run build/wip/model/tt2, an
 estimate from device noise).
@@ -153,12 +153,12 @@ in doc/crossings/qdiv.md and lanebuf.md.
 | figure | value | run |
 |---|---|---|
 | division ratio | 2 at every corner, crossing and sample: each output cycle holds 2 rising tank crossings | schematic, qdiv and lane benches (every run named here) |
-| quadrature error, tt / slow / fast | 0.224 / 0.242 / 0.037 deg | schematic, qdiv bench in the CI run of f6e0b1e |
+| quadrature error, tt / slow / fast | 0.224 / 0.242 / 0.037 deg | schematic, qdiv bench in the CI run of 065799e |
 | quadrature error, four crossings | 0.07 to 0.37 deg | schematic, qdiv bench (crossings/qdiv) |
-| quadrature error, 20 mismatch samples at tt | 0.073 to 0.973 deg (sample 13 the largest); sample 17, over the limit in the runs of the cells before the injpair revision, reads under it: whether each sample's draws moved with injpair's added devices was not checked | schematic, qdiv bench, 12.8 GHz deck, CI run of f6e0b1e |
+| quadrature error, 20 mismatch samples at tt | 0.090 to 0.679 deg (sample 3 the largest) | schematic, qdiv bench, 12.8 GHz deck, CI run of 065799e |
 | lane duty, tt / slow / fast | 49.998 to 50.002 % | schematic, lane bench (lane_samples nominal, lane_corners) |
 | lane duty, four crossings | 50.00 % within 0.003 % | schematic, lane bench (crossings/lane) |
-| lane duty, 20 mismatch samples at tt | 49.312 to 50.688 % | schematic, lane bench in the CI run of f6e0b1e |
+| lane duty, 20 mismatch samples at tt | 49.345 to 50.655 % | schematic, lane bench in the CI run of 065799e |
 | single-ended duty, for information | 51.0 to 51.7 % at the corners and crossings; 50.49 to 51.97 % over the 20 samples | schematic, lane bench (lane_samples, lane_corners, crossings/lane) |
 | lane swing a side | 0.36 V at tt, 0.33 slow, 0.32 fast; lowest 0.242 V at the ss -40 C crossing | schematic, lane bench (lane_samples nominal, lane_corners, crossings/lane) |
 | divider's own frequency at I, still clock | 14.05 GHz at tt, 18.69 at fast; stands still at slow | schematic, qdiv bench, quiet deck (qdiv_samples2 nominal, qdiv_slow3, qdiv_fast2) |
