@@ -58,3 +58,9 @@ strong part within the deck's bound.
 
 Fix left: the strobes centred on each null (finding P8,
 pulsegen_strobe_centre); at slow, more strong pulses before inj_weak.
+
+Both were then made: the strobe revision
+(doc/failures/strobes-off-null-over-corners.md) and 32 strong pulses in
+the deck. In the CI run of 065799e (schematic) the deck reads 0.692 /
+0.914 / 0.737 f_L,w at tt / slow / fast. Weak injection holds at every
+corner, but slow misses the 0.8 margin (handover_hold).
